@@ -1,0 +1,116 @@
+# ============================================================================
+# draw.py : row cell drawing on klayout.db with SG13_dev PCells
+# ============================================================================
+
+import os
+
+import klayout.db as db
+
+from omvote import template as tp
+
+DBU = 0.001
+
+
+def um(value):
+    """Database units of a length in um, on the 5 nm grid."""
+    return int(round(tp.snap(value) / DBU))
+
+
+def box(x0, y0, x1, y1):
+    return db.Box(um(x0), um(y0), um(x1), um(y1))
+
+
+class RowCell:
+    """One row cell of the template: rails, bands, boundary, devices, pins."""
+
+    def __init__(self, name, sites):
+        self.name   = name
+        self.sites  = sites
+        self.width  = tp.cell_width(sites)
+        self.layout = db.Layout()
+        self.layout.dbu = DBU
+        self.layout.technology_name = "sg13g2"
+        self.cell   = self.layout.create_cell(name)
+        self.pins   = []
+
+    # ------------------------------------------------------------------------
+    # Shapes
+    # ------------------------------------------------------------------------
+
+    def layer(self, name):
+        number, datatype = tp.LAYERS[name]
+        return self.layout.layer(number, datatype)
+
+    def rect(self, name, x0, y0, x1, y1):
+        if x1 <= x0 or y1 <= y0:
+            raise ValueError(f"{self.name}: empty {name} box {x0} {y0} {x1} {y1}")
+        self.cell.shapes(self.layer(name)).insert(box(x0, y0, x1, y1))
+
+    def pin(self, net, x0, y0, x1, y1):
+        """Metal1 with its pin shape and a label at the centre."""
+        self.rect("Metal1", x0, y0, x1, y1)
+        self.rect("Metal1.pin", x0, y0, x1, y1)
+        centre = db.Trans(um((x0 + x1) / 2), um((y0 + y1) / 2))
+        self.cell.shapes(self.layer("Metal1.text")).insert(db.Text(net, centre))
+        self.pins.append(net)
+
+    # ------------------------------------------------------------------------
+    # Devices
+    # ------------------------------------------------------------------------
+
+    def pcell(self, kind, x, y, **params):
+        """Place an SG13_dev PCell with its Activ origin at (x, y)."""
+        text = {key: str(value) for key, value in params.items()}
+        variant = self.layout.create_cell(kind, "SG13_dev", text)
+        if variant is None:
+            raise RuntimeError(f"SG13_dev has no PCell {kind}; is KLAYOUT_PATH the kit's?")
+        shift = db.Trans(um(x), um(y))
+
+        # drawing shapes only
+        # The PCells also draw pin shapes and labels of their own terminals,
+        # which would read as extra ports; only the cell's own pins keep them.
+        for index in self.layout.layer_indexes():
+            info = self.layout.get_info(index)
+            if info.datatype != 0:
+                continue
+            for shape in variant.begin_shapes_rec(index).each():
+                if shape.shape().is_text():
+                    continue
+                polygon = shape.shape().polygon.transformed(shape.trans())
+                self.cell.shapes(index).insert(polygon.transformed(shift))
+        return variant
+
+    def mos(self, kind, x, y, w, l=tp.GATE_L, ng=1):
+        """nmosHV or pmosHV; width and length in um."""
+        return self.pcell(kind, x, y, w=f"{w}u", l=f"{l}u", ng=ng)
+
+    # ------------------------------------------------------------------------
+    # Template
+    # ------------------------------------------------------------------------
+
+    def finish(self, nwell=True, psd=True):
+        """Rails, NWell, pSD and ThickGateOx bands, and the boundary."""
+        width, height = self.width, tp.HEIGHT
+        self.pin("VSS", 0, tp.VSS_Y - tp.RAIL_HALF, width, tp.VSS_Y + tp.RAIL_HALF)
+        self.pin("VDD", 0, tp.VDD_Y - tp.RAIL_HALF, width, tp.VDD_Y + tp.RAIL_HALF)
+
+        if nwell:
+            self.rect("NWell", -tp.NWELL_PAST, tp.NWELL_Y, width + tp.NWELL_PAST, height + tp.NWELL_PAST)
+        if psd:
+            self.rect("pSD", -tp.PSD_PAST, tp.PSD_Y, width + tp.PSD_PAST, height + tp.PSD_PAST)
+        self.rect("ThickGateOx", -tp.TGO_PAST, -tp.TGO_PAST, width + tp.TGO_PAST, height + tp.TGO_PAST)
+        self.rect("prBoundary", 0, 0, width, height)
+
+    def write(self, path):
+        """Drop the PCell variants, merge each layer and write the GDS."""
+        for index in [c.cell_index() for c in self.layout.each_cell() if c.cell_index() != self.cell.cell_index()]:
+            self.layout.delete_cell(index)
+        for index in self.layout.layer_indexes():
+            if self.layout.get_info(index).datatype == 0:
+                merged = db.Region(self.cell.shapes(index)).merged()
+                self.cell.shapes(index).clear()
+                self.cell.shapes(index).insert(merged)
+        folder = os.path.dirname(path)
+        if folder:
+            os.makedirs(folder, exist_ok=True)
+        self.layout.write(path)

@@ -1,0 +1,189 @@
+# ============================================================================
+# lef.py : LEF abstract writer for omvote row cells
+# ============================================================================
+
+import argparse
+import pathlib
+import re
+import sys
+
+import klayout.db as db
+
+from omvote import template as tp
+
+CLASSES   = {"om_tap": "CORE WELLTAP", "om_fill_1": "CORE SPACER"}
+DIRECTION = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
+SUPPLIES  = {"VDD": "POWER", "VSS": "GROUND"}
+
+
+class LefError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Inputs
+# ----------------------------------------------------------------------------
+
+def read_ports(netlist, cell):
+    """Ports of .subckt CELL in order, with directions from *.PININFO."""
+    text = pathlib.Path(netlist).read_text() if pathlib.Path(netlist).is_file() else None
+    if text is None:
+        raise LefError(f"no netlist {netlist}")
+    header = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", text, re.M | re.I)
+    if not header:
+        raise LefError(f"{netlist} has no .subckt {cell}")
+    ports = header.group(1).split()
+    info = re.search(r"^\*\.PININFO\s+(.*)$", text, re.M)
+    if not info:
+        raise LefError(f"{netlist} has no *.PININFO line, so pin directions are unknown")
+    directions = dict(item.split(":") for item in info.group(1).split())
+    missing = [port for port in ports if port not in directions]
+    if missing:
+        raise LefError(f"{netlist}: no direction for {' '.join(missing)}")
+    return [(port, directions[port]) for port in ports]
+
+
+def read_metal(gds, cell):
+    """Metal1 polygons of the top cell, grouped by the label each one holds."""
+    if not pathlib.Path(gds).is_file():
+        raise LefError(f"no layout {gds}")
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.cell(cell)
+    if top is None:
+        raise LefError(f"{gds} has no cell {cell}")
+    dbu = layout.dbu
+
+    def region(name):
+        index = layout.find_layer(*tp.LAYERS[name])
+        return db.Region() if index is None else db.Region(top.begin_shapes_rec(index)).merged()
+
+    boundary = region("prBoundary").bbox()
+    if boundary.empty():
+        raise LefError(f"{gds} has no prBoundary")
+
+    labels = {}
+    index = layout.find_layer(*tp.LAYERS["Metal1.text"])
+    if index is not None:
+        for shape in top.shapes(index).each():
+            if shape.is_text():
+                labels.setdefault(shape.text_string, []).append(shape.text_pos)
+
+    nets, loose = {}, []
+    for polygon in region("Metal1").each():
+        names = {name for name, points in labels.items() for point in points
+                 if polygon.inside(point) or any(edge.contains(point) for edge in polygon.each_edge())}
+        if len(names) > 1:
+            raise LefError(f"{cell}: one Metal1 shape holds the labels {' '.join(sorted(names))}")
+        (nets.setdefault(names.pop(), []) if names else loose).append(polygon)
+    return boundary, dbu, nets, loose
+
+
+# ----------------------------------------------------------------------------
+# Writer
+# ----------------------------------------------------------------------------
+
+def rects(polygons, dbu):
+    """Manhattan polygons as rectangles in um."""
+    found = []
+    for polygon in polygons:
+        for piece in polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids):
+            box = piece.bbox()
+            if db.Polygon(box).area() != piece.area():
+                raise LefError("Metal1 is not Manhattan")
+            found.append(tuple(round(v * dbu, 3) for v in (box.left, box.bottom, box.right, box.top)))
+    return found
+
+
+def lef_text(cell, ports, boundary, dbu, nets, loose, source):
+    width, height = round(boundary.width() * dbu, 3), round(boundary.height() * dbu, 3)
+    if abs(height - tp.HEIGHT) > 1e-6:
+        raise LefError(f"{cell} is {height} um high, the row is {tp.HEIGHT}")
+    if abs(width / tp.SITE_WIDTH - round(width / tp.SITE_WIDTH)) > 1e-6:
+        raise LefError(f"{cell} is {width} um wide, not a whole number of sites")
+    if boundary.left != 0 or boundary.bottom != 0:
+        raise LefError(f"{cell} boundary does not start at the origin")
+    absent = [port for port, _ in ports if port not in nets]
+    if absent:
+        raise LefError(f"{cell}: no labelled Metal1 for {' '.join(absent)}")
+    extra = sorted(set(nets) - {port for port, _ in ports})
+    if extra:
+        raise LefError(f"{cell}: labels {' '.join(extra)} are not ports")
+
+    lines = [
+        f"# {cell}.lef : written by omvote.lef from {source}",
+        "VERSION 5.8 ;",
+        'BUSBITCHARS "[]" ;',
+        'DIVIDERCHAR "/" ;',
+        "",
+        f"MACRO {cell}",
+        f"  CLASS {CLASSES.get(cell, 'CORE')} ;",
+        "  ORIGIN 0 0 ;",
+        f"  FOREIGN {cell} 0 0 ;",
+        f"  SIZE {width:.3f} BY {height:.3f} ;",
+        "  SYMMETRY X Y ;",
+        f"  SITE {tp.SITE_NAME} ;",
+    ]
+    for port, direction in ports:
+        lines += [f"  PIN {port}", f"    DIRECTION {DIRECTION[direction]} ;",
+                  f"    USE {SUPPLIES.get(port, 'SIGNAL')} ;"]
+        if port in SUPPLIES:
+            lines.append("    SHAPE ABUTMENT ;")
+        lines += ["    PORT", "      LAYER Metal1 ;"]
+        lines += [f"        RECT {x0:.3f} {y0:.3f} {x1:.3f} {y1:.3f} ;" for x0, y0, x1, y1 in rects(nets[port], dbu)]
+        lines += ["    END", f"  END {port}"]
+    if loose:
+        lines += ["  OBS", "    LAYER Metal1 ;"]
+        lines += [f"      RECT {x0:.3f} {y0:.3f} {x1:.3f} {y1:.3f} ;" for x0, y0, x1, y1 in rects(loose, dbu)]
+        lines.append("  END")
+    lines += [f"END {cell}", "", "END LIBRARY", ""]
+    return "\n".join(lines)
+
+
+def site_text():
+    return "\n".join([
+        "# omvote_site.lef : written by omvote.lef from omvote/template.py",
+        "VERSION 5.8 ;",
+        "",
+        f"SITE {tp.SITE_NAME}",
+        "  CLASS CORE ;",
+        "  SYMMETRY Y ;",
+        f"  SIZE {tp.SITE_WIDTH:.3f} BY {tp.HEIGHT:.3f} ;",
+        f"END {tp.SITE_NAME}",
+        "",
+        "END LIBRARY",
+        "",
+    ])
+
+
+def write(cell, gds, netlist, out):
+    ports = read_ports(netlist, cell)
+    boundary, dbu, nets, loose = read_metal(gds, cell)
+    text = lef_text(cell, ports, boundary, dbu, nets, loose, f"build/gds/{cell}.gds")
+    path = pathlib.Path(out)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="omvote.lef", description="write LEF abstracts")
+    parser.add_argument("cells", nargs="*")
+    parser.add_argument("--site", action="store_true", help="write the site LEF")
+    parser.add_argument("--out", default="build/lef")
+    args = parser.parse_args(argv)
+    try:
+        if args.site:
+            path = pathlib.Path(args.out) / "omvote_site.lef"
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(site_text())
+        for cell in args.cells:
+            write(cell, f"build/gds/{cell}.gds", f"build/netlist/{cell}.spice", f"{args.out}/{cell}.lef")
+    except LefError as error:
+        print(f"omvote.lef: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
