@@ -166,13 +166,70 @@ def write(cell, gds, netlist, out):
     return path
 
 
+# ----------------------------------------------------------------------------
+# Track check
+# ----------------------------------------------------------------------------
+
+def read_macros(text):
+    """{macro: (width, height, {signal pin: [rects]})} from LEF text."""
+    macros, macro, pin, use = {}, None, None, None
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.replace(";", " ").split()
+        if not words or words[0].startswith("#"):
+            continue
+        try:
+            if words[0] == "MACRO":
+                macro = words[1]
+                macros[macro] = [None, None, {}]
+            elif words[0] == "SIZE" and macro:
+                macros[macro][0], macros[macro][1] = float(words[1]), float(words[3])
+            elif words[0] == "PIN" and macro:
+                pin, use = words[1], "SIGNAL"
+            elif words[0] == "USE" and pin:
+                use = words[1]
+            elif words[0] == "RECT" and pin:
+                if use == "SIGNAL":
+                    macros[macro][2].setdefault(pin, []).append(tuple(float(v) for v in words[1:5]))
+            elif words[0] == "END" and len(words) > 1 and words[1] == pin:
+                pin = None
+            elif words[0] == "END" and len(words) > 1 and words[1] == macro:
+                macro = None
+        except (IndexError, ValueError):
+            raise LefError(f"line {number} is not LEF: {line.strip()}") from None
+    for name, (width, height, _) in macros.items():
+        if width is None:
+            raise LefError(f"macro {name} has no SIZE")
+    return {name: tuple(values) for name, values in macros.items()}
+
+
+def off_track(text):
+    """Signal pins with no rect around a Metal2 and Metal1 track crossing."""
+    macros = read_macros(text)
+    if not macros:
+        raise LefError("no MACRO in the LEF")
+    missed = []
+    for macro, (width, _, pins) in macros.items():
+        crossings = [(x, y) for x in tp.x_tracks(width) for y in tp.y_tracks()]
+        for pin, boxes in pins.items():
+            if not any(x0 < x < x1 and y0 < y < y1 for x0, y0, x1, y1 in boxes for x, y in crossings):
+                missed.append(f"{macro}/{pin}")
+    return missed
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="omvote.lef", description="write LEF abstracts")
     parser.add_argument("cells", nargs="*")
     parser.add_argument("--site", action="store_true", help="write the site LEF")
     parser.add_argument("--out", default="build/lef")
+    parser.add_argument("--tracks", nargs="*", metavar="LEF", help="check that signal pins reach tracks")
     args = parser.parse_args(argv)
     try:
+        for path in args.tracks or []:
+            if not pathlib.Path(path).is_file():
+                raise LefError(f"no LEF {path}")
+            missed = off_track(pathlib.Path(path).read_text())
+            if missed:
+                raise LefError(f"{path}: pins off every track crossing: {' '.join(missed)}")
         if args.site:
             path = pathlib.Path(args.out) / "omvote_site.lef"
             path.parent.mkdir(parents=True, exist_ok=True)

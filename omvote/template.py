@@ -72,6 +72,7 @@ NBL_B          = 1.50                          # nBuLay space, same net
 
 LU_A           = 20.0           # P+Activ in NWell to an NWell tie
 LU_B           = 20.0           # N+Activ in PWell to a substrate tie
+TAP_PITCH      = 85             # sites between tap origins, from omvote.tap
 
 # ----------------------------------------------------------------------------
 # GDS layers (kit numbering)

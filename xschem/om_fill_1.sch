@@ -1,4 +1,8 @@
-v {xschem version=3.4.7 file_version=1.2}
+v {xschem version=3.4.7 file_version=1.2
+* ============================================================================
+* om_fill_1.sch : one-site filler, rails only
+* ============================================================================
+}
 G {}
 K {}
 V {}

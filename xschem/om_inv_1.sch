@@ -1,4 +1,8 @@
-v {xschem version=3.4.7 file_version=1.2}
+v {xschem version=3.4.7 file_version=1.2
+* ============================================================================
+* om_inv_1.sch : reference inverter on thick-oxide devices
+* ============================================================================
+}
 G {}
 K {}
 V {}

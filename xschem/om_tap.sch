@@ -1,4 +1,8 @@
-v {xschem version=3.4.7 file_version=1.2}
+v {xschem version=3.4.7 file_version=1.2
+* ============================================================================
+* om_tap.sch : well and substrate ties
+* ============================================================================
+}
 G {}
 K {}
 V {}
@@ -19,12 +23,12 @@ C {iopin.sym} 160 -60 3 0 {name=p2 lab=VSS}
 C {sg13g2_pr/ntap1.sym} 0 0 0 0 {name=R1
 model=ntap1
 spiceprefix=X
-w=0.58e-6
+w=0.90e-6
 l=1.41e-6
 }
 C {sg13g2_pr/ptap1.sym} 160 0 0 0 {name=R2
 model=ptap1
 spiceprefix=X
-w=0.84e-6
+w=2.28e-6
 l=0.60e-6
 }

@@ -1,0 +1,106 @@
+# ============================================================================
+# Makefile : omvote views, benches and sign-off
+# ============================================================================
+
+SHELL  := /bin/bash
+PYTHON ?= python3
+
+# This machine sets PDK to another kit, and the kit's .spiceinit and
+# xschemrc resolve their paths through it, so every step gets its own.
+export PDK                := ihp-sg13g2
+export KLAYOUT_PATH       := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PYTHONPATH := $(CURDIR)
+export PYTHONPATH         := $(CURDIR)
+
+# ----------------------------------------------------------------------------
+# Cells
+# ----------------------------------------------------------------------------
+
+ROW_CELLS := om_tap om_fill_1 om_inv_1
+VIEW_SRC  := omvote/template.py omvote/draw.py omvote/sizing.py
+
+GDS     := $(ROW_CELLS:%=build/gds/%.gds)
+NETLIST := $(ROW_CELLS:%=build/netlist/%.spice)
+LEF     := $(ROW_CELLS:%=build/lef/%.lef) build/lef/omvote_site.lef
+
+.PHONY: all gds netlist lef views vm tap-pitch review-pair test pytest signoff \
+        pending lvs-klayout release clean
+
+all: lef build/reports/inv_vm.md build/reports/tap_pitch.txt review-pair
+
+gds: $(GDS)
+netlist: $(NETLIST)
+lef: $(LEF)
+
+# ----------------------------------------------------------------------------
+# Layout, netlist, abstract
+# ----------------------------------------------------------------------------
+
+build/gds/%.gds: layout/%.py $(VIEW_SRC)
+	@mkdir -p $(@D)
+	klayout -zz -r $< -rd out=$@ > build/gds/$*.out 2>&1 || { cat build/gds/$*.out; exit 1; }
+	@test -s $@ || { echo "no layout written for $*"; exit 1; }
+
+build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc omvote/netlist.py
+	$(PYTHON) -m omvote.netlist $*
+
+build/lef/%.lef: build/gds/%.gds build/netlist/%.spice omvote/lef.py
+	$(PYTHON) -m omvote.lef --out build/lef $*
+
+build/lef/omvote_site.lef: omvote/template.py omvote/lef.py
+	$(PYTHON) -m omvote.lef --out build/lef --site
+
+# committed abstracts, renewed only on request
+views: lef
+	cp $(LEF) lef/
+
+# ----------------------------------------------------------------------------
+# Benches and derivations
+# ----------------------------------------------------------------------------
+
+vm: build/reports/inv_vm.md
+build/reports/inv_vm.md: bench/inv_vm.sp omvote/vm.py omvote/ngspice.py omvote/sizing.py
+	@mkdir -p $(@D)
+	$(PYTHON) -m omvote.vm > $@.tmp && mv $@.tmp $@ && cat $@
+
+tap-pitch: build/reports/tap_pitch.txt
+build/reports/tap_pitch.txt: omvote/tap.py omvote/template.py
+	@mkdir -p $(@D)
+	$(PYTHON) -m omvote.tap > $@.tmp && mv $@.tmp $@ && cat $@
+
+# one MCML pair under CMOS and MCML input levels and a both-low upset
+review-pair:
+	$(PYTHON) -m omvote.ngspice bench/review_cml_pair.sp build/run/review/pair/typ_3p30V_25C
+
+# ----------------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------------
+
+test: pytest signoff pending
+
+pytest: lef
+	$(PYTHON) -m pytest -q tests
+
+signoff: gds netlist lef
+	signoff run signoff/omvote_row.toml
+
+pending:
+	@echo "signoff/pending (what is not met):"
+	@grep -v '^\s*#' signoff/pending | grep -v '^\s*$$' || echo "  (empty)"
+
+release:
+	@if grep -v '^\s*#' signoff/pending | grep -q '[^[:space:]]'; then \
+	    echo "release refused: signoff/pending holds rows"; exit 1; fi
+	signoff run signoff/omvote_row.toml --release
+
+# The kit's own LVS runner, for designers; its verdict is printed as it is.
+lvs-klayout: gds netlist
+	@status=0; for cell in $(ROW_CELLS); do \
+	    mkdir -p build/run/lvs-klayout/$$cell; \
+	    $(PYTHON) $(KLAYOUT_PATH)/tech/lvs/run_lvs.py --layout=build/gds/$$cell.gds \
+	        --netlist=build/netlist/$$cell.spice --run_dir=build/run/lvs-klayout/$$cell \
+	        --topcell=$$cell --run_mode=deep || status=1; \
+	done; exit $$status
+
+clean:
+	rm -rf build

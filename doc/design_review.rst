@@ -1,0 +1,202 @@
+==========================
+omvote design review table
+==========================
+
+1. Findings of the plan review
+==============================
+
+The plan was reviewed once before any design work, and the findings are
+kept below with the fix taken here and the test or run that covers each.
+A finding stays open until that test or run exists in the repository.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 20 7
+
+   * - id
+     - severity
+     - failing case
+     - fix, or reason for none
+     - test or run
+     - status
+   * - R1
+     - high
+     - This machine sets PDK to another kit, so the kit's .spiceinit loads
+       no PSP103 model and the kit's xschemrc finds no sg13_hv symbol.
+       xschem exits 0 on good and bad runs alike.
+     - The Makefile exports PDK=ihp-sg13g2, and omvote/netlist.py and
+       omvote/ngspice.py force it in each child. The netlist step fails on
+       "IS MISSING", "Symbol not found", a missing ``.subckt CELL`` or a
+       non-zero exit. The ngspice step fails on any error line or failed
+       measure.
+     - tests/test_netlist.py runs xschem and ngspice with PDK=nokit and
+       requires both to fail.
+     - closed
+   * - R2
+     - high
+     - xschem without LVS netlisting writes ``**.subckt``, a comment, so
+       signoff's lvs finds no subcircuit.
+     - The netlist step sets ``lvs_netlist 1`` and requires an uncommented
+       ``.subckt CELL`` line.
+     - tests/test_netlist.py netlists om_inv_1 and checks the subcircuit,
+       its four pins and both device widths.
+     - closed
+   * - R3
+     - high
+     - A fault planted in every view is a consistent renamed cell, and a
+       fault build that remakes every view takes up to an hour.
+     - Each fault patch changes only the schematic and the layout
+       generator, its build remakes only that netlist and GDS, and it must
+       fail ``logic``.
+     - ``signoff run`` with each [[fault]] caught and its build time
+       recorded. No fault is planted yet, because its cells are not built.
+     - open
+   * - R4
+     - high
+     - The Icarus test forces Q while om_maj3_1 reads Q_N, so it passes with
+       no voter.
+     - Force the nets that the voter reads, and add a patch that breaks the
+       voter, which must fail the test.
+     - Icarus run with and without the patch. Not built yet.
+     - open
+   * - R5
+     - high
+     - The plan allowed CI 120 min, but the specification sets 60 min.
+     - CI budget of 60 min on 2 cores, aiming for 45, with central cells
+       first.
+     - .ci/run timed on each landing, recorded in doc/budget.md.
+     - closed for this landing
+   * - R6
+     - high
+     - Characterisation had no run counts, and om_tmrdff_1 alone would
+       exceed the CI budget.
+     - 5 x 5 delay tables, 3 x 3 constraint tables, 8 search steps, many
+       instances a deck, and a run count per release.
+     - Run counts and CI time per issue. The characteriser is not built.
+     - open
+   * - R7
+     - medium
+     - om_dfrbp_1 with all its arcs and its fault was more than one issue,
+       and the block came after the current-mode cells.
+     - om_dfrbp_1 is split into layout with logic, then arcs, and the block
+       comes before every current-mode cell but om_cmlmaj3_eds.
+     - Issue order. Only the first three issues are filed.
+     - open
+   * - R8
+     - medium
+     - Rawfiles of about 4,100 runs fill about 15 GB, and signoff copies
+       the project for every fault.
+     - Decks measure with .meas in batch mode and write no rawfile.
+     - Disk used under build/ by a CI run, recorded in doc/budget.md.
+     - closed for this landing
+   * - R9
+     - medium
+     - With triode loads of fixed size the swing of om_cmlmaj3_eds moves
+       tenfold over the I_SS sweep and with the corner.
+     - Swing is stated per corner at the nominal I_SS, and the sweep
+       reports the drift.
+     - Spec row swing_eds at both corners. Not built yet.
+     - open
+   * - R10
+     - medium
+     - MCML outputs never cross half the supply, so 50 % Liberty arcs can
+       be neither measured nor simulated again.
+     - Current-mode Liberty has pin directions only, logic runs with
+       ``levels``, and delays are checked against 0.69 R_D C_L.
+     - signoff logic with levels, and the own delay check. Not built yet.
+     - open
+   * - R11
+     - medium
+     - Pins on x = 0.24 + 0.48k miss every Metal2 track of the kit's
+       technology LEF, whose OFFSET is 0.
+     - Every signal pin lies around a crossing of x = 0.48k and y = 0.42k
+       inside the cell.
+     - tests/test_template.py checks every committed LEF, and refuses a
+       pin 5 nm off every track and a pin whose edge only touches one.
+       signoff's routed check is open until the block exists.
+     - open (routed)
+   * - R12
+     - medium
+     - "The voted output stays on its side of VDD/2" can't fail for an MCML
+       output and barely can for a CMOS one.
+     - The SEU run uses the static TMR path, holds the voted output within
+       10 % of its rail, and shows that the strike flips an unvoted copy.
+     - reports/seu.md. Not built yet.
+     - open
+   * - R13
+     - low
+     - Each configuration needs its own Liberty, and the VSR bench can't
+       address renumbered devices of the extracted netlist.
+     - lib/omvote_row_CORNER.lib and lib/omvote_cml_CORNER.lib, and the VSR
+       bench finds the loads by their nets.
+     - signoff liberty, and the VSR bench's tests. Not built yet.
+     - open
+   * - \-
+     - none
+     - No LU.b check was found in the kit deck.
+     - Not a fault. LU.b runs in the main deck and LU.a in the extra rules,
+       and signoff runs both.
+     - None needed.
+     - closed
+
+2. Cases of the second review
+=============================
+
+A second reading of the plan gave four cases, none simulated by the
+reviewer. Each concerns a current-mode cell that is not built yet, so each
+rule is written into doc/current_mode.md and each case stands in
+signoff/pending until its cell lands. Cases 1 and 4 were shown on a bare
+MCML pair by ``make review-pair`` (bench/review_cml_pair.sp, typical
+corner, I_SS of 50 uA, triode PMOS loads of 0.5/0.45 um, pair devices of
+2/0.45 um), whose figures are quoted below from the run of 2026-12-19.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 25 10
+
+   * - case
+     - failing case
+     - rule taken
+     - test or run
+     - status
+   * - S1
+     - A strike that drives Q_N of one copy low while its Q is low turns
+       off the bottom pair of an MCML voter fed straight from Q and Q_N, so
+       the tail current stops and Y and Y_N both rise to VDD.
+     - Each copy reaches an MCML voter through an MCML buffer, counted in
+       the study. A bench holds each copy's two lines both low, then both
+       high, while the other two agree.
+     - The bare pair with both gates at 0 V carried 0.46 pA of its 51.3 uA
+       tail, and both outputs stood at 3.300 V. The voter bench waits for
+       om_cmlmaj3_eds (pending row brief:cml_voter_upset).
+     - not built yet
+   * - S2
+     - A differential amplifier into an inverter cannot drive the inverter
+       to full swing, because its output can't fall below the pair's
+       common source, so the inverter's NMOS always conducts.
+     - om_cml2cmos must have limits on the high and low levels of Y and on
+       static current, and is designed to meet them (for example PMOS diode
+       loads mirrored into a rail-to-rail node).
+     - Its own spec rows when the cell is built (pending row
+       brief:om_cml2cmos). Not simulated, since no converter exists.
+     - not built yet
+   * - S3
+     - Delay taken where Y and Y_N cross gives one instant for both
+       outputs, so the report would always find the outputs equal.
+     - Each output's tpHL and tpLH is taken at the midpoint of that
+       output's own swing. The crossing delay is kept as a separate
+       differential figure.
+     - reports/cml.md when built (pending row brief:eds_bdd_statement).
+       This case follows from the definition and needs no simulation.
+     - not built yet
+   * - S4
+     - A VSR bench that drives full CMOS levels puts 0 V on every off gate
+       and reads 100 % for any sizing.
+     - VSR and swing benches drive inputs at VDD and at VDD less the
+       driving cell's stated swing at that corner, for all three cells and
+       every point of the I_SS sweep.
+     - The bare pair read 100.00 % with CMOS levels and 98.76 % with a
+       0.4 V MCML swing, so CMOS levels hide the off-branch current. The
+       VSR rows wait for their cells (pending rows brief:om_cmlmaj3_eds,
+       brief:om_cmlmaj3_bdd, brief:om_cml2cmos).
+     - not built yet

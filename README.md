@@ -1,0 +1,58 @@
+# omvote
+
+omvote is a cell library and a Python 3.11 tool for IHP SG13G2 on the
+thick-oxide devices sg13_hv_nmos and sg13_hv_pmos at 3.3 V. It lays out rival
+majority-voter topologies (static CMOS, and MOS current-mode logic by the
+differential-symmetric and the BDD method) and compares them after
+extraction, so that a designer of SEU-tolerant 3.3 V control logic can see
+what triple modular redundancy costs.
+
+This release holds the row template and its first cells: om_tap, om_fill_1
+and the reference inverter om_inv_1. doc/template.md describes the row, and
+signoff/pending lists every cell, report and check that is not met yet.
+
+## 1. Set-up
+
+Two commands do all the set-up and work, from the repository root:
+
+| command | what it does |
+|---|---|
+| `make` | the main job: layouts, netlists, LEF abstracts, the inverter threshold bench and the tap pitch |
+| `make test` | pytest, then `signoff run signoff/omvote_row.toml`, then prints signoff/pending |
+
+`bash .ci/run` installs what both need (Debian and PyPI packages, and this
+package with `pip install -e .`) and then calls `make test`.
+
+## 2. Tools
+
+The project needs these tools on PATH, as the `chip` machine provides them:
+KLayout with the kit's SG13_dev PCells, xschem, ngspice, GNU Make, Python 3.11,
+and `signoff`. The kit is found through `$PDK_ROOT/ihp-sg13g2`. This machine
+sets PDK to another kit, so the Makefile and every own script export
+PDK=ihp-sg13g2 for each tool step.
+
+`signoff` is the project's sign-off. It judges the layouts against the kit's
+DRC decks, the xschem netlists (its lvs), the LEF abstracts and, once they
+exist, the Verilog and Liberty views. The last line of its output decides:
+only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is
+listed in signoff/pending with its reason.
+
+The kit's own KLayout LVS runner can be run with `make lvs-klayout`. Its
+output is shown as the kit prints it and is not judged by the project.
+
+## 3. Targets
+
+The Makefile has one target a step, and nothing but `make views` writes
+outside build/.
+
+| target | output |
+|---|---|
+| `gds` | build/gds/CELL.gds from layout/CELL.py (`klayout -zz -r`) |
+| `netlist` | build/netlist/CELL.spice from xschem/CELL.sch (LVS netlist) |
+| `lef` | build/lef/CELL.lef and build/lef/omvote_site.lef |
+| `views` | copies the built LEF abstracts into lef/ for commit |
+| `vm` | build/reports/inv_vm.md, the om_inv_1 threshold against PMOS width |
+| `tap-pitch` | build/reports/tap_pitch.txt, the tap pitch from LU.a and LU.b |
+| `signoff` | `signoff run signoff/omvote_row.toml` |
+| `release` | refuses while signoff/pending holds a row |
+| `lvs-klayout` | the kit's KLayout LVS runner on each cell |
