@@ -1,0 +1,27 @@
+# omvote budgets
+
+## 1. CI time and disk
+
+The specification allows .ci/run 60 minutes on 2 cores, and the project aims
+for 45. Each landing records its measured wall time and the disk used under
+build/ in the table below. Every run was `bash .ci/run` in a fresh clone of
+main, with CI=true, HOME set to an empty folder and no standard input. The
+2-core runs were started under `taskset -c 0,1`.
+
+| date | commit content | cores | wall time | build/ | verdict |
+|---|---|---|---|---|---|
+| 2026-12-19 | template, om_tap, om_fill_1, om_inv_1 | 2 | 48 s | 25 MB | SIGNOFF OPEN, 56 tests passed |
+| 2026-12-19 | template, om_tap, om_fill_1, om_inv_1 | 8 | 33 s | 25 MB | SIGNOFF OPEN, 56 tests passed |
+
+Of the 25 MB under build/, 24 MB is the Python venv that .ci/run makes, and
+signoff's own folder takes 1 MB. No bench writes a rawfile, because every
+deck runs in batch mode and measures with .meas.
+
+## 2. Run counts
+
+The benches of this landing are the threshold sweep of om_inv_1 (seven
+inverters in one DC run), the operating points that check it, and the bare
+MCML pair of the second review, each one ngspice run. pytest runs them once
+each, together with five short decks that test the ngspice step, so a CI
+run starts eight ngspice runs, each of under a second. The characteriser is not built yet, so no characterisation run is
+counted.
