@@ -38,7 +38,11 @@ only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is
 listed in signoff/pending with its reason.
 
 The kit's own KLayout LVS runner can be run with `make lvs-klayout`. Its
-output is shown as the kit prints it and is not judged by the project.
+output is shown as the kit prints it and is not judged by the project. Note
+that the row cells are tapless, so the runner extracts each cell on its own
+with its transistor bodies on floating well and substrate nets and reports a
+mismatch. signoff's lvs passes these cells, and its routed check compares
+each transistor's body once the cells stand in a placed block.
 
 ## 3. Targets
 
