@@ -41,7 +41,9 @@ doc/design_review.rst keeps the case with the run that showed it.
 4. Converter levels. om_cml2cmos has limits on the high and the low level of
    Y and on its static supply current, besides the VSR row of its input
    pair. A differential amplifier that drives an inverter directly can't pull
-   the inverter's input below the pair's common source, so the inverter's
-   NMOS never turns off. The converter is therefore designed to reach the
-   rails, for example with PMOS diode loads whose currents are mirrored into
-   a rail-to-rail node.
+   the inverter's input below the pair's common source. With a 0.5 V input
+   swing and the 95 % VSR row, the second review estimates that source above
+   1.7 V, so the inverter's NMOS would never turn off. That estimate was
+   reasoned from the plan and not simulated. The converter is therefore
+   designed to reach the rails, for example with PMOS diode loads whose
+   currents are mirrored into a rail-to-rail node.
