@@ -8,7 +8,7 @@ from omvote import template as tp
 from omvote.draw import RowCell
 
 SITES    = 3
-ACTIV_X  = 0.155            # both devices, Activ left edge
+ACTIV_X  = tp.ACTIV_SIDE     # both devices, Activ left edge
 SOURCE_X = (0.225, 0.385)   # PCell source strip, Metal1
 DRAIN_X  = (1.055, 1.215)   # PCell drain strip, Metal1
 GATE_X   = (0.495, 0.945)   # PCell gate, GatPoly

@@ -31,7 +31,6 @@ class RowCell:
         self.layout.dbu = DBU
         self.layout.technology_name = "sg13g2"
         self.cell   = self.layout.create_cell(name)
-        self.pins   = []
 
     # ------------------------------------------------------------------------
     # Shapes
@@ -52,7 +51,6 @@ class RowCell:
         self.rect("Metal1.pin", x0, y0, x1, y1)
         centre = db.Trans(um((x0 + x1) / 2), um((y0 + y1) / 2))
         self.cell.shapes(self.layer("Metal1.text")).insert(db.Text(net, centre))
-        self.pins.append(net)
 
     # ------------------------------------------------------------------------
     # Devices

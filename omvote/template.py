@@ -53,8 +53,6 @@ TGO_PAST       = 0.62           # ThickGateOx past every cell edge
 # ----------------------------------------------------------------------------
 
 GATE_L         = 0.45           # nmosHV least L, used for both kinds
-NMOS_MODEL     = "sg13_hv_nmos"
-PMOS_MODEL     = "sg13_hv_pmos"
 
 # ----------------------------------------------------------------------------
 # Tap cell (om_tap) tie geometry

@@ -29,6 +29,16 @@ def test_zones_keep_well_rules():
     assert tp.NMOS_ZONE[0] >= tp.RAIL_HALF + 0.18 - 1e-9
 
 
+def test_tap_nbulay_ring_keeps_half_nbl_b_from_edges():
+    x0, y0, x1, y1 = tp.NTAP_BOX
+    ring = (x0 - tp.NBULAY_RING, y0 - tp.NBULAY_RING, x1 + tp.NBULAY_RING, y1 + tp.NBULAY_RING)
+    half = tp.NBL_B / 2
+    width = tp.cell_width(tp.TAP_SITES)
+    assert ring[0] >= half - 1e-9 and width - ring[2] >= half - 1e-9
+    assert tp.HEIGHT - ring[3] >= half - 1e-9
+    assert ring[1] - tp.NMOS_ZONE[1] >= 1.0 - 1e-9       # NBL.e to N+Activ
+
+
 def test_cell_width_refuses_part_sites():
     with pytest.raises(ValueError):
         tp.cell_width(2.5)
