@@ -10,8 +10,8 @@ main, with CI=true, HOME set to an empty folder and no standard input. The
 
 | date | commit content | cores | wall time | build/ | verdict |
 |---|---|---|---|---|---|
-| 2026-12-19 | template, om_tap, om_fill_1, om_inv_1 | 2 | 59 s | 25 MB | SIGNOFF OPEN, 69 tests passed |
-| 2026-12-19 | template, om_tap, om_fill_1, om_inv_1 | 8 | 45 s | 25 MB | SIGNOFF OPEN, 69 tests passed |
+| 2026-12-19 | template, om_tap, om_fill_1, om_inv_1 | 2 | 62 s | 25 MB | SIGNOFF OPEN, 70 tests passed |
+| 2026-12-19 | template, om_tap, om_fill_1, om_inv_1 | 8 | 45 s | 25 MB | SIGNOFF OPEN, 69 tests passed (one commit earlier) |
 
 In both runs pytest took about 15 s, most of it in the layout generator
 tests, and signoff's drc and abutment checks took about 20 s.
