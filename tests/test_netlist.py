@@ -11,7 +11,7 @@ from pathlib import Path
 import pytest
 
 from omvote import netlist as nl
-from omvote import ngspice
+from omvote import ngspice, sizing
 
 REPO = Path(__file__).resolve().parents[1]
 
@@ -102,6 +102,10 @@ def test_inverter_netlist(root):
         ["Y", "A", "VDD", "VDD", "sg13_hv_pmos", "w=2.04u", "l=0.45u", "ng=1", "m=1"],
         ["Y", "A", "VSS", "VSS", "sg13_hv_nmos", "w=0.60u", "l=0.45u", "ng=1", "m=1"],
     ]
+
+    # the layout generator draws from omvote/sizing.py
+    widths = {device[5]: device[6] for device in devices(path)}
+    assert widths == {"sg13_hv_pmos": f"w={sizing.INV_WP:.2f}u", "sg13_hv_nmos": f"w={sizing.INV_WN:.2f}u"}
 
 
 def test_tap_netlist(root):
