@@ -36,9 +36,13 @@ lef: $(LEF)
 # Layout, netlist, abstract
 # ----------------------------------------------------------------------------
 
+# The kit's PCell library writes and deletes a fixed file name in the
+# temporary folder as it loads, so every klayout process gets its own.
 build/gds/%.gds: layout/%.py $(VIEW_SRC)
 	@mkdir -p $(@D)
-	klayout -zz -r $< -rd out=$@ > build/gds/$*.out 2>&1 || { cat build/gds/$*.out; exit 1; }
+	rm -rf build/run/gds/$* && mkdir -p build/run/gds/$*/tmp && \
+	TMPDIR=$(CURDIR)/build/run/gds/$*/tmp klayout -zz -r $< -rd out=$@ > build/gds/$*.out 2>&1 \
+	    || { cat build/gds/$*.out; exit 1; }
 	@test -s $@ || { echo "no layout written for $*"; exit 1; }
 
 build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc omvote/netlist.py
@@ -96,8 +100,8 @@ release:
 # The kit's own LVS runner, for designers; its verdict is printed as it is.
 lvs-klayout: gds netlist
 	@status=0; for cell in $(ROW_CELLS); do \
-	    mkdir -p build/run/lvs-klayout/$$cell; \
-	    $(PYTHON) $(KLAYOUT_PATH)/tech/lvs/run_lvs.py --layout=build/gds/$$cell.gds \
+	    rm -rf build/run/lvs-klayout/$$cell && mkdir -p build/run/lvs-klayout/$$cell/tmp; \
+	    TMPDIR=$(CURDIR)/build/run/lvs-klayout/$$cell/tmp $(PYTHON) $(KLAYOUT_PATH)/tech/lvs/run_lvs.py --layout=build/gds/$$cell.gds \
 	        --netlist=build/netlist/$$cell.spice --run_dir=build/run/lvs-klayout/$$cell \
 	        --topcell=$$cell --run_mode=deep || status=1; \
 	done; exit $$status

@@ -139,38 +139,42 @@ A finding stays open until that test or run exists in the repository.
      - None needed.
      - closed
 
-2. Cases of the second review
-=============================
+2. Cases of the second reading and the first landing
+====================================================
 
-A second reading of the plan gave four cases, none simulated by the
-reviewer. Each concerns a current-mode cell that is not built yet, so each
-rule is written into doc/current_mode.md and each case stands in
-signoff/pending until its cell lands. Cases 1 and 4 were shown on a bare
+A second reading of the plan gave the four cases S1 to S4, none simulated
+by the reviewer. Each concerns a current-mode cell that is not built yet,
+so each rule is written into doc/current_mode.md and each case stands in
+signoff/pending until its cell lands. Cases S1 and S4 were shown on a bare
 MCML pair by ``make review-pair`` (bench/review_cml_pair.sp, typical
 corner, I_SS of 50 uA, triode PMOS loads of 0.5/0.45 um, pair devices of
 2/0.45 um), whose figures are quoted below from the run of 2026-12-19.
+R14 was seen in a CI run of the first landing on a clean clone.
 
 .. list-table::
    :header-rows: 1
-   :widths: 5 30 30 25 10
+   :widths: 5 7 27 27 24 10
 
-   * - case
+   * - id
+     - severity
      - failing case
-     - rule taken
+     - fix, or reason for none
      - test or run
      - status
    * - S1
+     - high
      - A strike that drives Q_N of one copy low while its Q is low turns
        off the bottom pair of an MCML voter fed straight from Q and Q_N, so
        the tail current stops and Y and Y_N both rise to VDD.
-     - Each copy reaches an MCML voter through an MCML buffer, counted in
-       the study. A bench holds each copy's two lines both low, then both
-       high, while the other two agree.
+     - Each copy reaches an MCML voter through an MCML input stage
+       (om_cmos2cml), counted in the study. A bench holds each copy's two
+       lines both low, then both high, while the other two agree.
      - The bare pair with both gates at 0 V carried 0.46 pA of its 51.3 uA
        tail, and both outputs stood at 3.300 V. The voter bench waits for
        om_cmlmaj3_eds (pending row brief:cml_voter_upset).
-     - not built yet
+     - open, not built yet
    * - S2
+     - high
      - A differential amplifier into an inverter cannot drive the inverter
        to full swing, because its output can't fall below the pair's
        common source, so the inverter's NMOS always conducts.
@@ -179,8 +183,9 @@ corner, I_SS of 50 uA, triode PMOS loads of 0.5/0.45 um, pair devices of
        loads mirrored into a rail-to-rail node).
      - Its own spec rows when the cell is built (pending row
        brief:om_cml2cmos). Not simulated, since no converter exists.
-     - not built yet
+     - open, not built yet
    * - S3
+     - medium
      - Delay taken where Y and Y_N cross gives one instant for both
        outputs, so the report would always find the outputs equal.
      - Each output's tpHL and tpLH is taken at the midpoint of that
@@ -188,8 +193,9 @@ corner, I_SS of 50 uA, triode PMOS loads of 0.5/0.45 um, pair devices of
        differential figure.
      - reports/cml.md when built (pending row brief:eds_bdd_statement).
        This case follows from the definition and needs no simulation.
-     - not built yet
+     - open, not built yet
    * - S4
+     - high
      - A VSR bench that drives full CMOS levels puts 0 V on every off gate
        and reads 100 % for any sizing.
      - VSR and swing benches drive inputs at VDD and at VDD less the
@@ -199,4 +205,95 @@ corner, I_SS of 50 uA, triode PMOS loads of 0.5/0.45 um, pair devices of
        0.4 V MCML swing, so CMOS levels hide the off-branch current. The
        VSR rows wait for their cells (pending rows brief:om_cmlmaj3_eds,
        brief:om_cmlmaj3_bdd, brief:om_cml2cmos).
-     - not built yet
+     - open, not built yet
+   * - R14
+     - high
+     - Two klayout processes that load the kit's PCell library at once race
+       on a fixed file name in the temporary folder. One of two CI runs on
+       a clean clone under ``taskset -c 0,1`` failed in ``make -j2 lef``
+       with ``FileNotFoundError ... via_stack_code_pre.py`` and "SG13_dev
+       has no PCell ntap1", and 4 of 20 concurrent generator runs failed.
+     - The Makefile's GDS rule and ``make lvs-klayout`` make a TMPDIR for
+       each klayout process under its run folder in build/, in the same
+       recipe line as the run. The tests give every generator run its own
+       TMPDIR. A folder that two processes are given on purpose under one
+       name can't be told from an own one, and no recipe or test does so.
+     - tests/test_layout.py starts eight generator runs at once, each
+       with its own TMPDIR, in two rounds, and requires every GDS. A
+       probe on this machine with one TMPDIR shared by four concurrent
+       om_inv_1 runs, five rounds, saw 2 of 20 fail with the kit's
+       errors. Three clean-clone CI runs under ``taskset -c 0,1`` are
+       recorded in doc/budget.md.
+     - closed
+
+3. Cases of the reading of the current-mode path
+================================================
+
+A later reading of the changed plan (input stages, converter, benches and
+order of work) gave three cases on the current-mode path, of which one was
+rejected, and a fourth on the fix of R14. The reviewer's figures come from
+short ngspice runs at ss, 3.0 V and 125 C that were not repeated here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 27 27 24 10
+
+   * - id
+     - severity
+     - failing case
+     - fix, or reason for none
+     - test or run
+     - status
+   * - V1
+     - high
+     - No cell held the MCML input stages, so the study could not price
+       them. At I_SS of 50 uA and 10 fF a stage from Q and Q_N took
+       0.37 ns before the tree's 0.28 ns, and three stages add 15 devices
+       and three tail currents to a voter of 17 devices, so the MCML rows
+       would show about half the area, power and area-delay product.
+     - om_cmos2cml is a cell with every view, and each study row prices the
+       whole path from the register outputs to a full-swing CMOS output.
+     - The study rows of each path, with path power compared with VDD times
+       the sum of its tail currents. Neither the cell nor the study is
+       built yet (pending rows brief:study_report, brief:om_cmlmaj3_eds).
+     - open, not built yet
+   * - V2
+     - medium
+     - Triode loads of fixed size give a real driver a swing that scales
+       with I_SS (0.08 V at 10 uA, 0.41 V at 50 uA). A tree driven at a
+       fixed 0.40 V read 97.2 % or more everywhere, but 61.7, 80.8 and
+       93.2 % at 10, 20 and 30 uA from a real driver, and with small pairs
+       at 100 uA the error ran the other way.
+     - Each sweep point is driven through an instance of the real driving
+       stage at the same I_SS and corner, and points under 95 % are
+       printed misses.
+     - The sweep benches, with a test that refuses a deck with a fixed-swing
+       source. Not built yet (pending row brief:cml_sweeps).
+     - open, not built yet
+   * - V3
+     - none
+     - The current-mode configuration would judge om_cmlmaj3_eds together
+       with cells that are not central, and the row configuration judges
+       om_tiehi, om_tielo and om_buf_2 before it.
+     - Rejected. signoff prints the verdict of every cell of a
+       configuration in one run, so a central cell's result never waits on
+       another cell, and the order of work already puts the central cells
+       and the block first. A third configuration would split the locked
+       specification and change no check.
+     - None needed.
+     - rejected
+   * - V4
+     - low
+     - Python's ``tempfile.gettempdir()`` falls back to the shared folder
+       when TMPDIR names a folder that does not exist, so the fix of R14
+       can vanish with no error, and a race test of eight runs passes about
+       one time in six without the fix.
+     - Each recipe makes the folder in the same line as the run. Every
+       generator builds its cell through ``RowCell``, which stops with a
+       message unless TMPDIR is set, exists, is the folder that tempfile
+       resolved, and is not /tmp, /var/tmp or /usr/tmp.
+     - tests/test_layout.py runs a generator with TMPDIR unset, with
+       TMPDIR naming a missing folder and with TMPDIR=/tmp, and requires
+       each to fail with its message and write no GDS. Two more tests call
+       the check with its own folder and with a folder other than TMPDIR.
+     - closed

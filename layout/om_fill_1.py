@@ -1,7 +1,8 @@
 # ============================================================================
 # om_fill_1.py : one-site filler layout generator
 # ============================================================================
-# klayout -zz -r layout/om_fill_1.py -rd out=build/gds/om_fill_1.gds
+# mkdir -p build/run/gds/om_fill_1/tmp && TMPDIR=$PWD/build/run/gds/om_fill_1/tmp \
+#     klayout -zz -r layout/om_fill_1.py -rd out=build/gds/om_fill_1.gds
 
 from omvote.draw import RowCell
 

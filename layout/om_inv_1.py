@@ -1,7 +1,8 @@
 # ============================================================================
 # om_inv_1.py : reference inverter layout generator
 # ============================================================================
-# klayout -zz -r layout/om_inv_1.py -rd out=build/gds/om_inv_1.gds
+# mkdir -p build/run/gds/om_inv_1/tmp && TMPDIR=$PWD/build/run/gds/om_inv_1/tmp \
+#     klayout -zz -r layout/om_inv_1.py -rd out=build/gds/om_inv_1.gds
 
 from omvote import sizing
 from omvote import template as tp

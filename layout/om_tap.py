@@ -1,7 +1,8 @@
 # ============================================================================
 # om_tap.py : well and substrate tie cell layout generator
 # ============================================================================
-# klayout -zz -r layout/om_tap.py -rd out=build/gds/om_tap.gds
+# mkdir -p build/run/gds/om_tap/tmp && TMPDIR=$PWD/build/run/gds/om_tap/tmp \
+#     klayout -zz -r layout/om_tap.py -rd out=build/gds/om_tap.gds
 
 from omvote import template as tp
 from omvote.draw import RowCell

@@ -3,12 +3,36 @@
 # ============================================================================
 
 import os
+import tempfile
 
 import klayout.db as db
 
 from omvote import template as tp
 
-DBU = 0.001
+DBU         = 0.001
+SHARED_TEMP = ("/tmp", "/var/tmp", "/usr/tmp")
+
+
+def own_temp_folder(cell):
+    """The temporary folder of this process, refused unless it is its own.
+
+    The kit's PCell library writes and deletes a fixed file name there as it
+    loads, so two klayout processes sharing the folder break each other.
+    """
+    wanted = os.environ.get("TMPDIR", "")
+    used   = os.path.realpath(tempfile.gettempdir())
+    hint   = "run klayout with TMPDIR set to an existing folder of its own"
+
+    # Python falls back to the shared folder when TMPDIR does not exist.
+    if not wanted:
+        raise RuntimeError(f"{cell}: TMPDIR is not set, so the temporary folder is the shared {used}; {hint}")
+    if not os.path.isdir(wanted):
+        raise RuntimeError(f"{cell}: TMPDIR {wanted} does not exist, so the temporary folder is {used}; {hint}")
+    if used != os.path.realpath(wanted):
+        raise RuntimeError(f"{cell}: the temporary folder is {used}, not TMPDIR {wanted}; {hint}")
+    if used in {os.path.realpath(folder) for folder in SHARED_TEMP}:
+        raise RuntimeError(f"{cell}: TMPDIR {wanted} is a shared folder; {hint}")
+    return used
 
 
 def um(value):
@@ -24,6 +48,7 @@ class RowCell:
     """One row cell of the template: rails, bands, boundary, devices, pins."""
 
     def __init__(self, name, sites):
+        own_temp_folder(name)
         self.name   = name
         self.sites  = sites
         self.width  = tp.cell_width(sites)

@@ -5,32 +5,54 @@
 import os
 import pathlib
 import subprocess
+import tempfile
 
 import klayout.db as db
 import pytest
 
 from omvote import lef
 from omvote import template as tp
-from omvote.draw import RowCell
+from omvote.draw import RowCell, own_temp_folder
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 PINS = {"om_tap": {"VDD", "VSS"}, "om_fill_1": {"VDD", "VSS"}, "om_inv_1": {"A", "Y", "VDD", "VSS"}}
 
 
-def generate(cell, out=None):
+@pytest.fixture
+def own_tmp(tmp_path, monkeypatch):
+    """This process's temporary folder made its own, as a generator needs."""
+    monkeypatch.setenv("TMPDIR", str(tmp_path))
+    monkeypatch.setattr(tempfile, "tempdir", str(tmp_path))
+    return tmp_path
+
+
+def start(cell, out=None, tmpdir=None):
+    """A generator run in its own process; tmpdir None leaves TMPDIR unset."""
     env = dict(os.environ, PDK="ihp-sg13g2", KLAYOUT_PYTHONPATH=str(ROOT),
                KLAYOUT_PATH=str(pathlib.Path(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")))
+    env.pop("TMPDIR", None)
+    if tmpdir is not None:
+        env["TMPDIR"] = str(tmpdir)
     command = ["klayout", "-zz", "-r", str(ROOT / "layout" / f"{cell}.py")]
     if out:
         command += ["-rd", f"out={out}"]
-    return subprocess.run(command, env=env, capture_output=True, text=True, timeout=300)
+    return subprocess.Popen(command, env=env, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+
+
+def generate(cell, run_dir, out=None):
+    """One generator run with a TMPDIR of its own under run_dir."""
+    tmpdir = run_dir / f"tmp_{cell}"
+    tmpdir.mkdir(parents=True, exist_ok=True)
+    process = start(cell, out, tmpdir)
+    output, _ = process.communicate(timeout=300)
+    return process.returncode, output
 
 
 @pytest.mark.parametrize("cell", sorted(PINS))
 def test_generator_draws_cell_with_its_pins(cell, tmp_path):
     gds = tmp_path / f"{cell}.gds"
-    result = generate(cell, gds)
-    assert result.returncode == 0, result.stdout + result.stderr
+    code, output = generate(cell, tmp_path, gds)
+    assert code == 0, output
     layout = db.Layout()
     layout.read(str(gds))
     assert [c.name for c in layout.top_cells()] == [cell]
@@ -46,18 +68,75 @@ def test_committed_lef_size_is_the_boundary(cell):
     assert width == pytest.approx(round(width / tp.SITE_WIDTH) * tp.SITE_WIDTH)
 
 
-def test_generator_without_output_fails():
-    result = generate("om_fill_1")
-    assert result.returncode != 0
-    assert "out" in result.stdout + result.stderr
+def test_generator_without_output_fails(tmp_path):
+    code, output = generate("om_fill_1", tmp_path)
+    assert code != 0
+    assert "out" in output
 
 
-def test_pcell_outside_the_kit_fails():
+# ----------------------------------------------------------------------------
+# Temporary folder of each klayout process
+# ----------------------------------------------------------------------------
+
+def test_generator_with_missing_tmpdir_fails(tmp_path):
+    process = start("om_fill_1", tmp_path / "om_fill_1.gds", tmp_path / "absent")
+    output, _ = process.communicate(timeout=300)
+    assert process.returncode != 0
+    assert "does not exist" in output and "TMPDIR" in output
+    assert not (tmp_path / "om_fill_1.gds").exists()
+
+
+def test_generator_with_unset_tmpdir_fails(tmp_path):
+    process = start("om_fill_1", tmp_path / "om_fill_1.gds", None)
+    output, _ = process.communicate(timeout=300)
+    assert process.returncode != 0
+    assert "TMPDIR is not set" in output
+    assert not (tmp_path / "om_fill_1.gds").exists()
+
+
+def test_generator_with_shared_tmpdir_fails(tmp_path):
+    process = start("om_fill_1", tmp_path / "om_fill_1.gds", "/tmp")
+    output, _ = process.communicate(timeout=300)
+    assert process.returncode != 0
+    assert "shared folder" in output
+
+
+def test_own_temp_folder_accepts_its_own(own_tmp):
+    assert own_temp_folder("om_probe") == os.path.realpath(own_tmp)
+
+
+def test_own_temp_folder_refuses_a_fallback(tmp_path, monkeypatch):
+    # TMPDIR names a folder but tempfile resolved another one
+    monkeypatch.setenv("TMPDIR", str(tmp_path))
+    other = tmp_path / "other"
+    other.mkdir()
+    monkeypatch.setattr(tempfile, "tempdir", str(other))
+    with pytest.raises(RuntimeError, match="not TMPDIR"):
+        own_temp_folder("om_probe")
+
+
+@pytest.mark.parametrize("round_number", [1, 2])
+def test_eight_generators_at_once_each_write_their_layout(tmp_path, round_number):
+    cells = ["om_tap", "om_fill_1", "om_inv_1"] * 3
+    runs = []
+    for index, cell in enumerate(cells[:8]):
+        folder = tmp_path / f"run{index}"
+        (folder / "tmp").mkdir(parents=True)
+        runs.append((cell, folder / f"{cell}.gds", start(cell, folder / f"{cell}.gds", folder / "tmp")))
+    faults = []
+    for cell, gds, process in runs:
+        output, _ = process.communicate(timeout=300)
+        if process.returncode != 0 or not gds.is_file() or gds.stat().st_size == 0:
+            faults.append(f"{gds.parent.name} {cell}: exit {process.returncode}\n{output}")
+    assert not faults, "\n".join(faults)
+
+
+def test_pcell_outside_the_kit_fails(own_tmp):
     # plain klayout.db has no SG13_dev library registered
     with pytest.raises(RuntimeError, match="SG13_dev"):
         RowCell("om_probe", 1).mos("nmosHV", 0.2, 0.34, 0.6)
 
 
-def test_empty_box_fails():
+def test_empty_box_fails(own_tmp):
     with pytest.raises(ValueError, match="empty"):
         RowCell("om_probe", 1).rect("Metal1", 0.5, 0.0, 0.5, 1.0)

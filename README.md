@@ -46,12 +46,18 @@ each transistor's body once the cells stand in a placed block.
 
 ## 3. Targets
 
+Every klayout process that the project starts gets a temporary folder of its
+own, because the kit's PCell library writes and deletes a fixed file name
+there as it loads, and two loads at once break each other. A layout
+generator stops unless TMPDIR is set to an existing folder that is not
+/tmp, /var/tmp or /usr/tmp, so a generator run by hand needs one too.
+
 The Makefile has one target a step, and nothing but `make views` writes
 outside build/.
 
 | target | output |
 |---|---|
-| `gds` | build/gds/CELL.gds from layout/CELL.py (`klayout -zz -r`) |
+| `gds` | build/gds/CELL.gds from layout/CELL.py (`klayout -zz -r`, with TMPDIR build/run/gds/CELL/tmp) |
 | `netlist` | build/netlist/CELL.spice from xschem/CELL.sch (LVS netlist) |
 | `lef` | build/lef/CELL.lef and build/lef/omvote_site.lef |
 | `views` | copies the built LEF abstracts into lef/ for commit |
