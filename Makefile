@@ -16,17 +16,17 @@ export PYTHONPATH         := $(CURDIR)
 # Cells
 # ----------------------------------------------------------------------------
 
-ROW_CELLS := om_tap om_fill_1 om_inv_1
+ROW_CELLS := om_tap om_fill_1 om_inv_1 om_maj3_1
 VIEW_SRC  := omvote/template.py omvote/draw.py omvote/sizing.py
 
 GDS     := $(ROW_CELLS:%=build/gds/%.gds)
 NETLIST := $(ROW_CELLS:%=build/netlist/%.spice)
 LEF     := $(ROW_CELLS:%=build/lef/%.lef) build/lef/omvote_site.lef
 
-.PHONY: all gds netlist lef views vm tap-pitch review-pair test pytest signoff \
+.PHONY: all gds netlist lef views vm maj3-delay tap-pitch review-pair test pytest signoff \
         pending lvs-klayout release clean
 
-all: lef build/reports/inv_vm.md build/reports/tap_pitch.txt review-pair
+all: lef build/reports/inv_vm.md build/reports/maj3_delay.md build/reports/tap_pitch.txt review-pair
 
 gds: $(GDS)
 netlist: $(NETLIST)
@@ -71,6 +71,13 @@ tap-pitch: build/reports/tap_pitch.txt
 build/reports/tap_pitch.txt: omvote/tap.py omvote/template.py
 	@mkdir -p $(@D)
 	$(PYTHON) -m omvote.tap > $@.tmp && mv $@.tmp $@ && cat $@
+
+maj3-delay: build/reports/maj3_delay.md
+build/reports/maj3_delay.md: bench/maj3_delay.sp bench/corners/typ_3p30V_25C.inc \
+        bench/corners/slow_3p00V_125C.inc build/netlist/om_inv_1.spice build/netlist/om_maj3_1.spice \
+        omvote/delay.py omvote/ngspice.py signoff/pending
+	@mkdir -p $(@D)
+	$(PYTHON) -m omvote.delay > $@.tmp && mv $@.tmp $@ && cat $@
 
 # one MCML pair under CMOS and MCML input levels and a both-low upset
 review-pair:

@@ -107,6 +107,26 @@ class RowCell:
         """nmosHV or pmosHV; width and length in um."""
         return self.pcell(kind, x, y, w=f"{w}u", l=f"{l}u", ng=ng)
 
+    def gate_strip(self, x0, y0, y1, gates, length=tp.GATE_L):
+        """Activ strip of shared-diffusion gates, contacted pitch throughout.
+
+        Returns the x centres of the gates and of the gates + 1 diffusions.
+        Gate poly and contacts are drawn by the caller, because the NMOS and
+        PMOS strips of a cell share their gate columns.
+        """
+        width = 2 * tp.END_DIFF + gates * length + (gates - 1) * tp.INNER_DIFF
+        self.rect("Activ", x0, y0, x0 + width, y1)
+        pitch = length + tp.INNER_DIFF
+        first = x0 + tp.END_DIFF + length / 2
+        gate_x = [tp.snap(first + k * pitch) for k in range(gates)]
+        diff_x = [tp.snap(x0 + tp.CONT_IN_ACTIV + tp.CONT / 2 + k * pitch) for k in range(gates + 1)]
+        return gate_x, diff_x
+
+    def cont(self, x, y):
+        """One contact centred at (x, y)."""
+        half = tp.CONT / 2
+        self.rect("Cont", x - half, y - half, x + half, y + half)
+
     # ------------------------------------------------------------------------
     # Template
     # ------------------------------------------------------------------------

@@ -8,3 +8,13 @@ from omvote import template as tp
 INV_WN = 0.60
 INV_WP = 2.04
 INV_L  = tp.GATE_L
+
+# ----------------------------------------------------------------------------
+# om_maj3_1, series-stack rule: k times the inverter's W/L in a stack of k
+# ----------------------------------------------------------------------------
+
+MAJ_STACK   = 2                                 # every path holds two devices
+MAJ_WN      = round(MAJ_STACK * INV_WN, 3)      # 1.20, as two fingers of 0.60
+MAJ_WP      = round(MAJ_STACK * INV_WP, 3)      # 4.08, as two fingers of 2.04
+MAJ_FINGERS = 2
+MAJ_L       = tp.GATE_L

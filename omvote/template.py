@@ -54,6 +54,19 @@ TGO_PAST       = 0.62           # ThickGateOx past every cell edge
 
 GATE_L         = 0.45           # nmosHV least L, used for both kinds
 
+# drawn gate strips (Layout Rules 5.8, 5.14 and 5.16)
+CONT           = 0.16           # Cnt.a
+CONT_SPACE     = 0.18           # Cnt.b
+CONT_IN_ACTIV  = 0.07           # Cnt.c
+CONT_TO_GATE   = 0.11           # Cnt.f
+POLY_CONT_GAP  = 0.14           # Cnt.e, Cont on GatPoly to Activ
+M1_ENDCAP      = 0.05           # M1.c1
+M1_WIDTH       = 0.16           # M1.a
+M1_SPACE       = 0.18           # M1.b
+GATE_ENDCAP    = 0.18           # Gat.c
+END_DIFF       = round(CONT_IN_ACTIV + CONT + CONT_TO_GATE, 3)     # 0.34
+INNER_DIFF     = round(2 * CONT_TO_GATE + CONT, 3)                 # 0.38
+
 # ----------------------------------------------------------------------------
 # Tap cell (om_tap) tie geometry
 # ----------------------------------------------------------------------------

@@ -15,7 +15,8 @@ from omvote import template as tp
 from omvote.draw import RowCell, own_temp_folder
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-PINS = {"om_tap": {"VDD", "VSS"}, "om_fill_1": {"VDD", "VSS"}, "om_inv_1": {"A", "Y", "VDD", "VSS"}}
+PINS = {"om_tap": {"VDD", "VSS"}, "om_fill_1": {"VDD", "VSS"}, "om_inv_1": {"A", "Y", "VDD", "VSS"},
+        "om_maj3_1": {"A", "B", "C", "Y", "VDD", "VSS"}}
 
 
 @pytest.fixture

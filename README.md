@@ -7,9 +7,11 @@ differential-symmetric and the BDD method) and compares them after
 extraction, so that a designer of SEU-tolerant 3.3 V control logic can see
 what triple modular redundancy costs.
 
-This release holds the row template and its first cells: om_tap, om_fill_1
-and the reference inverter om_inv_1. doc/template.md describes the row, and
-signoff/pending lists every cell, report and check that is not met yet.
+This release holds the row template and its first cells: om_tap, om_fill_1,
+the reference inverter om_inv_1 and the static voter om_maj3_1.
+doc/template.md describes the row, doc/maj3.md the voter, and
+signoff/pending lists every cell, report, check and missed figure that is
+not met yet.
 
 ## 1. Set-up
 
@@ -17,7 +19,7 @@ Two commands do all the set-up and work, from the repository root:
 
 | command | what it does |
 |---|---|
-| `make` | the main job: layouts, netlists, LEF abstracts, the inverter threshold bench and the tap pitch |
+| `make` | the main job: layouts, netlists, LEF abstracts, the inverter threshold bench, the voter delay bench and the tap pitch |
 | `make test` | pytest, then `signoff run signoff/omvote_row.toml`, then prints signoff/pending |
 
 `bash .ci/run` installs what both need (Debian and PyPI packages, and this
@@ -62,6 +64,7 @@ outside build/.
 | `lef` | build/lef/CELL.lef and build/lef/omvote_site.lef |
 | `views` | copies the built LEF abstracts into lef/ for commit |
 | `vm` | build/reports/inv_vm.md, the om_inv_1 threshold against PMOS width |
+| `maj3-delay` | build/reports/maj3_delay.md, om_maj3_1 delay of every switching input against om_inv_1 at both corners |
 | `tap-pitch` | build/reports/tap_pitch.txt, the tap pitch from LU.a and LU.b |
 | `signoff` | `signoff run signoff/omvote_row.toml` |
 | `release` | refuses while signoff/pending holds a row |
