@@ -16,17 +16,23 @@ export PYTHONPATH         := $(CURDIR)
 # Cells
 # ----------------------------------------------------------------------------
 
-ROW_CELLS := om_tap om_fill_1 om_inv_1 om_maj3_1
-VIEW_SRC  := omvote/template.py omvote/draw.py omvote/sizing.py
+ROW_CELLS   := om_tap om_fill_1 om_inv_1 om_maj3_1
+LOGIC_CELLS := om_inv_1 om_maj3_1
+CORNERS     := typ_3p30V_25C slow_3p00V_125C
+VIEW_SRC    := omvote/template.py omvote/draw.py omvote/sizing.py
+CHAR_SRC    := $(wildcard omvote/char/*.py) omvote/corners.py omvote/ngspice.py omvote/lef.py
 
-GDS     := $(ROW_CELLS:%=build/gds/%.gds)
-NETLIST := $(ROW_CELLS:%=build/netlist/%.spice)
-LEF     := $(ROW_CELLS:%=build/lef/%.lef) build/lef/omvote_site.lef
+GDS       := $(ROW_CELLS:%=build/gds/%.gds)
+NETLIST   := $(ROW_CELLS:%=build/netlist/%.spice)
+LEF       := $(ROW_CELLS:%=build/lef/%.lef) build/lef/omvote_site.lef
+EXTRACTED := $(LOGIC_CELLS:%=build/extracted/%.spice)
+LIB       := $(CORNERS:%=build/lib/omvote_row_%.lib)
+VERILOG   := $(ROW_CELLS:%=build/verilog/%.v)
 
-.PHONY: all gds netlist lef views vm maj3-delay tap-pitch review-pair test pytest signoff \
+.PHONY: all gds netlist lef extract lib verilog views vm maj3-delay tap-pitch review-pair test pytest signoff \
         pending lvs-klayout release clean
 
-all: lef build/reports/inv_vm.md build/reports/maj3_delay.md build/reports/tap_pitch.txt review-pair
+all: lef lib verilog build/reports/inv_vm.md build/reports/maj3_delay.md build/reports/tap_pitch.txt review-pair
 
 gds: $(GDS)
 netlist: $(NETLIST)
@@ -54,9 +60,30 @@ build/lef/%.lef: build/gds/%.gds build/netlist/%.spice omvote/lef.py
 build/lef/omvote_site.lef: omvote/template.py omvote/lef.py
 	$(PYTHON) -m omvote.lef --out build/lef --site
 
-# committed abstracts, renewed only on request
-views: lef
+# ----------------------------------------------------------------------------
+# Extraction, characterisation and models
+# ----------------------------------------------------------------------------
+
+extract: $(EXTRACTED)
+lib: $(LIB)
+verilog: $(VERILOG)
+
+# signoff's extraction, the netlist that its arcs check simulates again
+$(EXTRACTED) &: $(LOGIC_CELLS:%=build/gds/%.gds) $(LOGIC_CELLS:%=build/netlist/%.spice) $(LEF)
+	signoff extract signoff/omvote_row.toml $(LOGIC_CELLS)
+
+$(LIB) &: $(EXTRACTED) $(LEF) $(CHAR_SRC) signoff/omvote_row.limits.toml
+	$(PYTHON) -m omvote.char --out build/lib --record build/reports/char.md
+
+$(VERILOG) &: build/lib/omvote_row_typ_3p30V_25C.lib omvote/char/verilog.py omvote/char/cells.py
+	$(PYTHON) -m omvote.char.verilog $< --out build/verilog
+
+# committed views, renewed only on request
+views: lef lib verilog
 	cp $(LEF) lef/
+	mkdir -p lib verilog
+	cp $(LIB) lib/
+	cp $(VERILOG) verilog/
 
 # ----------------------------------------------------------------------------
 # Benches and derivations
@@ -73,9 +100,9 @@ build/reports/tap_pitch.txt: omvote/tap.py omvote/template.py
 	$(PYTHON) -m omvote.tap > $@.tmp && mv $@.tmp $@ && cat $@
 
 maj3-delay: build/reports/maj3_delay.md
-build/reports/maj3_delay.md: bench/maj3_delay.sp bench/corners/typ_3p30V_25C.inc \
-        bench/corners/slow_3p00V_125C.inc build/netlist/om_inv_1.spice build/netlist/om_maj3_1.spice \
-        omvote/delay.py omvote/ngspice.py signoff/pending
+build/reports/maj3_delay.md: bench/maj3_delay.sp signoff/omvote_row.limits.toml \
+        build/netlist/om_inv_1.spice build/netlist/om_maj3_1.spice \
+        omvote/delay.py omvote/corners.py omvote/ngspice.py signoff/pending
 	@mkdir -p $(@D)
 	$(PYTHON) -m omvote.delay > $@.tmp && mv $@.tmp $@ && cat $@
 
@@ -89,10 +116,10 @@ review-pair:
 
 test: pytest signoff pending
 
-pytest: lef
+pytest: lef lib verilog
 	$(PYTHON) -m pytest -q tests
 
-signoff: gds netlist lef
+signoff: gds netlist lef lib verilog
 	signoff run signoff/omvote_row.toml
 
 pending:

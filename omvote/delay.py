@@ -11,6 +11,8 @@ import re
 import shutil
 import sys
 
+from omvote import corners
+
 DECK     = "bench/maj3_delay.sp"
 CELLS    = ("om_inv_1", "om_maj3_1")
 CORNERS  = ("typ_3p30V_25C", "slow_3p00V_125C")
@@ -128,12 +130,13 @@ def reconcile(results, keys):
 def prepare(corner, run_dir, root="."):
     """Run folder with the deck, its corner and the cells' netlists."""
     root = pathlib.Path(root)
-    source = root / "bench" / "corners" / f"{corner}.inc"
-    if not source.is_file():
-        raise DelayError(f"no corner file {source}")
+    try:
+        lines = corners.header(corner, root / corners.LIMITS)
+    except corners.CornerError as error:
+        raise DelayError(str(error)) from None
     shutil.rmtree(run_dir, ignore_errors=True)
     run_dir.mkdir(parents=True)
-    shutil.copyfile(source, run_dir / "corner.inc")
+    (run_dir / "corner.inc").write_text(lines)
     shutil.copyfile(root / DECK, run_dir / pathlib.Path(DECK).name)
     for cell in CELLS:
         netlist = root / "build" / "netlist" / f"{cell}.spice"
@@ -176,7 +179,7 @@ def main(argv=None):
     corners = args.corner or list(CORNERS)
     try:
         keys = listed()
-        workers = max(1, min(len(corners), os.cpu_count() or 1))
+        workers = max(1, min(len(corners), len(os.sched_getaffinity(0))))
         with concurrent.futures.ThreadPoolExecutor(workers) as pool:
             results = dict(zip(corners, pool.map(run_corner, corners)))
     except (DelayError, RuntimeError, OSError) as error:

@@ -200,7 +200,7 @@ def test_simulation_netlist_without_transistors_fails():
 
 
 def test_prepare_fails_on_an_unknown_corner(tmp_path):
-    with pytest.raises(delay.DelayError, match="no corner file"):
+    with pytest.raises(delay.DelayError, match="no corner nocorner"):
         delay.prepare("nocorner", tmp_path / "run", ROOT)
 
 

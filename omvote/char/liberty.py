@@ -1,0 +1,150 @@
+# ============================================================================
+# liberty.py : Liberty library of the row cells at one corner
+# ============================================================================
+
+from liberty.types import Attribute, EscapedString, Group
+
+from omvote.char import cells, deck
+
+DELAY_TEMPLATE  = "delay_5x5"
+ENERGY_TEMPLATE = "energy_5x5"
+
+
+def row(values, scale):
+    return EscapedString(", ".join(f"{value * scale:.6g}" for value in values))
+
+
+def table(name, template, values, scale):
+    """A 5 x 5 table group, input slew by load; values[slew][load]."""
+    return Group(name, [template], [
+        Attribute("index_1", [row(deck.SLEWS_NS, 1)]),
+        Attribute("index_2", [row(deck.LOADS_PF, 1)]),
+        Attribute("values", [row(line, scale) for line in values]),
+    ])
+
+
+def template(kind, name, first):
+    return Group(kind, [name], [
+        Attribute("variable_1", first),
+        Attribute("variable_2", "total_output_net_capacitance"),
+        Attribute("index_1", [row(deck.SLEWS_NS, 1)]),
+        Attribute("index_2", [row(deck.LOADS_PF, 1)]),
+    ])
+
+
+def supply_pins():
+    return [Group("pg_pin", ["VDD"], [Attribute("voltage_name", "VDD"), Attribute("pg_type", "primary_power")]),
+            Group("pg_pin", ["VSS"], [Attribute("voltage_name", "VSS"), Attribute("pg_type", "primary_ground")])]
+
+
+# ----------------------------------------------------------------------------
+# Cells
+# ----------------------------------------------------------------------------
+
+def logic_cell(cell, area, result):
+    """Cell group from a characterisation result (see omvote.char.run)."""
+    inputs, output, function = cells.LOGIC[cell]
+    groups = []
+
+    # leakage, pW
+    for state, power in zip(cells.states(inputs), result["leakage"]):
+        groups.append(Group("leakage_power", [], [Attribute("when", EscapedString(cells.when(state))),
+                                                  Attribute("value", f"{power * 1e12:.6g}")]))
+    groups += supply_pins()
+
+    # inputs, pF
+    for pin in inputs:
+        rise, fall = result["capacitance"][pin]["rise"] * 1e12, result["capacitance"][pin]["fall"] * 1e12
+        groups.append(Group("pin", [pin], [
+            Attribute("direction", "input"),
+            Attribute("related_power_pin", EscapedString("VDD")),
+            Attribute("related_ground_pin", EscapedString("VSS")),
+            Attribute("capacitance", f"{(rise + fall) / 2:.6g}"),
+            Attribute("rise_capacitance", f"{rise:.6g}"),
+            Attribute("fall_capacitance", f"{fall:.6g}"),
+            Attribute("max_transition", f"{deck.SLEWS_NS[-1]:g}"),
+        ]))
+
+    # output, ns and pJ
+    timing = []
+    for pin, sense, _ in cells.arcs(cell):
+        tables = result["arcs"][pin]
+        timing.append(Group("timing", [], [
+            Attribute("related_pin", EscapedString(pin)),
+            Attribute("timing_sense", sense),
+            Attribute("timing_type", "combinational"),
+        ], [
+            table("cell_rise", DELAY_TEMPLATE, tables["rise"]["delay"], 1e9),
+            table("rise_transition", DELAY_TEMPLATE, tables["rise"]["transition"], 1e9),
+            table("cell_fall", DELAY_TEMPLATE, tables["fall"]["delay"], 1e9),
+            table("fall_transition", DELAY_TEMPLATE, tables["fall"]["transition"], 1e9),
+        ]))
+        timing.append(Group("internal_power", [], [Attribute("related_pin", EscapedString(pin))], [
+            table("rise_power", ENERGY_TEMPLATE, tables["rise"]["energy"], 1e12),
+            table("fall_power", ENERGY_TEMPLATE, tables["fall"]["energy"], 1e12),
+        ]))
+    groups.append(Group("pin", [output], [
+        Attribute("direction", "output"),
+        Attribute("related_power_pin", EscapedString("VDD")),
+        Attribute("related_ground_pin", EscapedString("VSS")),
+        Attribute("function", EscapedString(function)),
+        Attribute("max_capacitance", f"{deck.LOADS_PF[-1]:g}"),
+    ], timing))
+
+    leakage = sum(result["leakage"]) / len(result["leakage"])
+    return Group("cell", [cell], [Attribute("area", f"{area:.6g}"),
+                                  Attribute("cell_leakage_power", f"{leakage * 1e12:.6g}")], groups)
+
+
+def physical_cell(cell, area):
+    return Group("cell", [cell], [Attribute("area", f"{area:.6g}"), Attribute("dont_use", "true")], supply_pins())
+
+
+# ----------------------------------------------------------------------------
+# Library
+# ----------------------------------------------------------------------------
+
+def library(name, corner, logic, areas, source):
+    """Liberty text of one corner; logic maps each logic cell to its result."""
+    vdd, temp = corner["vdd"], corner["temp"]
+    attributes = [
+        Attribute("delay_model", "table_lookup"),
+        Attribute("time_unit", EscapedString("1ns")),
+        Attribute("voltage_unit", EscapedString("1V")),
+        Attribute("current_unit", EscapedString("1uA")),
+        Attribute("leakage_power_unit", EscapedString("1pW")),
+        Attribute("pulling_resistance_unit", EscapedString("1kohm")),
+        Attribute("capacitive_load_unit", [1, "pf"]),
+        Attribute("nom_process", "1"),
+        Attribute("nom_voltage", f"{vdd:g}"),
+        Attribute("nom_temperature", f"{temp:g}"),
+        Attribute("default_operating_conditions", name),
+        Attribute("input_threshold_pct_rise", "50"),
+        Attribute("input_threshold_pct_fall", "50"),
+        Attribute("output_threshold_pct_rise", "50"),
+        Attribute("output_threshold_pct_fall", "50"),
+        Attribute("slew_lower_threshold_pct_rise", "20"),
+        Attribute("slew_lower_threshold_pct_fall", "20"),
+        Attribute("slew_upper_threshold_pct_rise", "80"),
+        Attribute("slew_upper_threshold_pct_fall", "80"),
+        Attribute("slew_derate_from_library", "1"),
+        Attribute("default_max_transition", f"{deck.SLEWS_NS[-1]:g}"),
+        Attribute("default_fanout_load", "1"),
+        Attribute("default_inout_pin_cap", "0"),
+        Attribute("default_input_pin_cap", "0"),
+        Attribute("default_output_pin_cap", "0"),
+        Attribute("default_cell_leakage_power", "0"),
+        Attribute("default_leakage_power_density", "0"),
+        Attribute("voltage_map", ["VDD", f"{vdd:g}"]),
+        Attribute("voltage_map", ["VSS", "0"]),
+    ]
+    groups = [
+        Group("operating_conditions", [name], [Attribute("process", "1"), Attribute("voltage", f"{vdd:g}"),
+                                              Attribute("temperature", f"{temp:g}")]),
+        template("lu_table_template", DELAY_TEMPLATE, "input_net_transition"),
+        template("power_lut_template", ENERGY_TEMPLATE, "input_transition_time"),
+    ]
+    groups += [physical_cell(cell, areas[cell]) for cell in cells.PHYSICAL]
+    groups += [logic_cell(cell, areas[cell], logic[cell]) for cell in logic]
+    text = str(Group("library", [name], attributes, groups))
+    return f"/* {name}.lib : written by omvote.char from {source} */\n{text}\n"

@@ -1,0 +1,117 @@
+# ============================================================================
+# verilog.py : Verilog models of the row cells from their Liberty
+# ============================================================================
+
+import argparse
+import pathlib
+import re
+import sys
+
+from liberty.parser import parse_liberty
+
+from omvote.char import cells, deck
+
+PICK     = (len(deck.SLEWS_NS) // 2, len(deck.LOADS_PF) // 2)     # table point of the specify delays
+FUNCTION = re.compile(r"^[A-Za-z0-9_!&|() ]+$")
+TITLES   = {"om_inv_1": "reference inverter model", "om_maj3_1": "static majority voter model",
+            "om_tap": "well and substrate tie, no logic", "om_fill_1": "one-site filler, no logic"}
+
+
+class VerilogError(Exception):
+    pass
+
+
+def banner(cell, source, timed=True):
+    rule = "// " + "=" * 76
+    lines = [rule, f"// {cell}.v : {TITLES[cell]}", rule, f"// Written by omvote.char.verilog from {source}."]
+    if timed:
+        lines += [f"// Specify delays are the Liberty tables at {deck.SLEWS_NS[PICK[0]]} ns input slew "
+                  f"and {deck.LOADS_PF[PICK[1]]} pF load."]
+    return lines + [""]
+
+
+def table_value(group, name):
+    tables = group.get_groups(name)
+    if len(tables) != 1:
+        raise VerilogError(f"expected one {name} table, found {len(tables)}")
+    values = tables[0].get_array("values")
+    if values.shape != (len(deck.SLEWS_NS), len(deck.LOADS_PF)):
+        raise VerilogError(f"{name} table is {values.shape}, not 5 x 5")
+    return float(values[PICK])
+
+
+def logic_model(library, cell, source):
+    groups = [group for group in library.get_groups("cell") if group.args and str(group.args[0]) == cell]
+    if len(groups) != 1:
+        raise VerilogError(f"no single cell {cell} in the Liberty")
+    inputs, output, _ = cells.LOGIC[cell]
+    pins = {str(pin.args[0]): pin for pin in groups[0].get_groups("pin")}
+    if output not in pins:
+        raise VerilogError(f"{cell} has no pin {output}")
+    function = pins[output].get("function")
+    text = str(function.value if hasattr(function, "value") else function or "")
+    if not FUNCTION.match(text):
+        raise VerilogError(f"{cell}/{output}: function '{text}' has operators this writer does not take")
+
+    # one path a related pin
+    paths = []
+    for timing in pins[output].get_groups("timing"):
+        related = str(timing.get("related_pin").value)
+        if related not in inputs:
+            raise VerilogError(f"{cell}: arc from unknown pin {related}")
+        paths.append(f"    ({related} => {output}) = ({table_value(timing, 'cell_rise'):.4f}, "
+                     f"{table_value(timing, 'cell_fall'):.4f});")
+    if sorted(line.split()[0][1:] for line in paths) != sorted(inputs):
+        raise VerilogError(f"{cell}: the Liberty lacks an arc from some input")
+
+    ports = ", ".join(list(inputs) + [output])
+    return "\n".join(banner(cell, source) + [
+        "`timescale 1ns/1ps",
+        "`celldefine",
+        f"module {cell} ({ports});",
+        f"  input {', '.join(inputs)};",
+        f"  output {output};",
+        "",
+        f"  assign {output} = {text.replace('!', '~')};",
+        "",
+        "  specify",
+    ] + paths + [
+        "  endspecify",
+        "endmodule",
+        "`endcelldefine",
+        "",
+    ])
+
+
+def physical_model(cell, source):
+    return "\n".join(banner(cell, source, timed=False) + ["`celldefine", f"module {cell} ();", "endmodule", "`endcelldefine", ""])
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="omvote.char.verilog", description="write Verilog models from Liberty")
+    parser.add_argument("liberty")
+    parser.add_argument("--out", default="build/verilog")
+    args = parser.parse_args(argv)
+    source = pathlib.Path(args.liberty)
+    try:
+        if not source.is_file():
+            raise VerilogError(f"no Liberty file {source}")
+        library = parse_liberty(source.read_text())
+        out = pathlib.Path(args.out)
+        out.mkdir(parents=True, exist_ok=True)
+        name = f"lib/{source.name}"
+        for cell in cells.LOGIC:
+            (out / f"{cell}.v").write_text(logic_model(library, cell, name))
+        for cell in cells.PHYSICAL:
+            (out / f"{cell}.v").write_text(physical_model(cell, name))
+    except (VerilogError, OSError) as error:
+        print(f"omvote.char.verilog: {error}", file=sys.stderr)
+        return 1
+    except Exception as error:      # the Liberty parser raises its own kinds
+        print(f"omvote.char.verilog: {source}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,287 @@
+# ============================================================================
+# test_char.py : characteriser measures, tables, Liberty and Verilog
+# ============================================================================
+
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+
+import pytest
+from liberty.parser import parse_liberty
+
+from omvote import lef, ngspice
+from omvote.char import cells, deck, measure
+from omvote.char import verilog as model
+
+ROOT  = pathlib.Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+LIBS  = {corner: ROOT / "build" / "lib" / f"omvote_row_{corner}.lib"
+         for corner in ("typ_3p30V_25C", "slow_3p00V_125C")}
+
+# ----------------------------------------------------------------------------
+# Cell logic
+# ----------------------------------------------------------------------------
+
+def test_voter_arcs_are_negative_with_two_side_states_each():
+    found = cells.arcs("om_maj3_1")
+    assert [pin for pin, _, _ in found] == ["A", "B", "C"]
+    assert all(sense == "negative_unate" for _, sense, _ in found)
+    assert found[0][2] == [{"B": 0, "C": 1}, {"B": 1, "C": 0}]
+
+
+def test_inverter_arc_has_no_side_pin():
+    assert cells.arcs("om_inv_1") == [("A", "negative_unate", [{}])]
+
+
+def test_a_pin_that_is_not_unate_fails(monkeypatch):
+    monkeypatch.setitem(cells.LOGIC, "om_probe", (("A", "B"), "Y", "(A&!B)|(!A&B)"))
+    with pytest.raises(cells.CellError, match="not unate"):
+        cells.arcs("om_probe")
+
+
+def test_a_garbled_function_fails():
+    with pytest.raises(cells.CellError, match="unparsed"):
+        cells.evaluate("A+B", {"A": 1, "B": 0})
+    with pytest.raises(cells.CellError, match="no value"):
+        cells.evaluate("A&D", {"A": 1})
+
+
+def test_unknown_cell_fails():
+    with pytest.raises(cells.CellError, match="no logic"):
+        cells.arcs("om_nocell")
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+
+def test_voter_deck_holds_every_arc_state_and_load():
+    text, placed = deck.transition_deck("om_maj3_1", "* corner", 0.2)
+    assert len(placed) == 3 * 2 * 5
+    assert text.count("\nx") == 30 and text.count(".meas tran") == 30 * 10
+    assert ".tran" in text and "write" not in text.lower()
+
+
+def test_ramp_is_the_slew_over_the_threshold_span():
+    assert deck.ramp(0.06) == pytest.approx(0.1)
+    first, second, stop = deck.timing(0.06)
+    assert second - first == pytest.approx(0.1 + deck.SETTLE_NS)
+    assert stop - second == pytest.approx(0.1 + deck.SETTLE_NS)
+
+
+# ----------------------------------------------------------------------------
+# Measures
+# ----------------------------------------------------------------------------
+
+def fake_output(placed, slew, delay=100e-12, transition=80e-12, targ_after=0.2e-9, charge=-1e-13,
+                current=-1e-12, cin=1.6e-14):
+    first, second, stop = deck.timing(slew)
+    lines = []
+    for instance in placed:
+        k = instance.index
+        starts = {instance.first: first * 1e-9, instance.second: second * 1e-9}
+        for edge in ("rise", "fall"):
+            e = edge[0]
+            targ = starts[edge] + targ_after
+            lines += [f"k{k}_d{e} = {delay:e} targ= {targ:e} trig= {starts[edge]:e}",
+                      f"k{k}_t{e} = {transition:e} targ= {targ:e} trig= {targ - transition:e}",
+                      f"k{k}_q{e} = {charge:e} from= 1e-09 to= 2e-09",
+                      f"k{k}_l{e} = {current:e}"]
+        lines += [f"k{k}_cinr = {-cin:e} from= 1e-09 to= 2e-09", f"k{k}_cinf = {cin:e} from= 1e-09 to= 2e-09"]
+    return "\n".join(lines) + "\n"
+
+
+def parsed(placed, slew, **values):
+    return measure.parse(fake_output(placed, slew, **values), [n for i in placed for n in deck.names(i)])
+
+
+def test_parse_reads_values_and_crossing_times():
+    _, placed = deck.transition_deck("om_inv_1", "", 0.2)
+    found = parsed(placed, 0.2)
+    assert found["k0_df"][0] == pytest.approx(100e-12)
+    assert found["k0_df"][1] == pytest.approx(1.2e-9)
+    assert found["k0_lr"] == (pytest.approx(-1e-12), None)
+
+
+def test_parse_fails_on_a_missing_measure():
+    _, placed = deck.transition_deck("om_inv_1", "", 0.2)
+    text = "\n".join(line for line in fake_output(placed, 0.2).splitlines() if not line.startswith("k3_tr"))
+    with pytest.raises(measure.MeasureError, match="k3_tr"):
+        measure.parse(text, [n for i in placed for n in deck.names(i)])
+
+
+def test_a_measure_that_never_crossed_fails():
+    # ngspice prints the word failed in place of a value
+    _, placed = deck.transition_deck("om_inv_1", "", 0.2)
+    text = re.sub(r"^k2_dr = \S+", "k2_dr = failed", fake_output(placed, 0.2), flags=re.M)
+    with pytest.raises(measure.MeasureError, match="unparsed value"):
+        measure.parse(text, [n for i in placed for n in deck.names(i)])
+
+
+def test_ngspice_run_of_a_waveform_that_never_crosses_fails(tmp_path):
+    deck_path = tmp_path / "flat.sp"
+    deck_path.write_text("* flat output\nv1 a 0 pwl(0 0 1n 3.3)\nr1 a 0 1k\nv2 y 0 0\n.tran 10p 2n\n"
+                         ".meas tran k0_df trig v(a) val=1.65 rise=1 targ v(y) val=1.65 fall=1\n.end\n")
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.run(deck_path, tmp_path / "run")
+
+
+def test_parse_fails_on_garbled_and_repeated_lines():
+    _, placed = deck.transition_deck("om_inv_1", "", 0.2)
+    names = [n for i in placed for n in deck.names(i)]
+    text = fake_output(placed, 0.2)
+    with pytest.raises(measure.MeasureError, match="twice"):
+        measure.parse(text + "k0_df = 1e-10\n", names)
+    with pytest.raises(measure.MeasureError, match="unparsed measure line"):
+        measure.parse(text + "k0_df =\n", names)
+    with pytest.raises(measure.MeasureError, match="missing"):
+        measure.parse("", names)
+
+
+@pytest.mark.parametrize("inside, passes", [(-1e-15, True), (1e-15, False)])
+def test_a_crossing_just_past_its_window_fails(inside, passes):
+    slew = 0.2
+    _, placed = deck.transition_deck("om_inv_1", "", slew)
+    first, second, _ = deck.timing(slew)
+    window = (second - first) * 1e-9
+    found = parsed(placed, slew, targ_after=window + inside)
+    if passes:
+        measure.instance(found, placed[0], slew, 3.3)
+    else:
+        with pytest.raises(measure.MeasureError, match="outside its window"):
+            measure.instance(found, placed[0], slew, 3.3)
+
+
+def test_a_zero_delay_fails():
+    _, placed = deck.transition_deck("om_inv_1", "", 0.2)
+    with pytest.raises(measure.MeasureError, match="not a time"):
+        measure.instance(parsed(placed, 0.2, delay=0.0), placed[0], 0.2, 3.3)
+
+
+def test_energy_against_a_hand_calculation():
+    # 0.1 pC from a 3.3 V supply over a 3.333 ns window with 1 pA leaking, 2 fF load
+    slew = 0.2
+    _, placed = deck.transition_deck("om_inv_1", "", slew)
+    first, second, stop = deck.timing(slew)
+    result = measure.instance(parsed(placed, slew), placed[0], slew, 3.3)
+    load = placed[0].load * 1e-12
+    rise_window = (stop - second) * 1e-9
+    fall_window = (second - first) * 1e-9
+    assert result["rise"]["energy"] == pytest.approx(3.3 * (1e-13 - 1e-12 * rise_window - load * 3.3))
+    assert result["fall"]["energy"] == pytest.approx(3.3 * (1e-13 - 1e-12 * fall_window))
+    assert result["capacitance"]["rise"] == pytest.approx(1.6e-14 / 3.3)
+
+
+def states_with(delays, transitions):
+    """Two side states of a voter arc at one table point."""
+    found = {}
+    for state, delay, transition, energy in zip(((("B", 0), ("C", 1)), (("B", 1), ("C", 0))),
+                                                delays, transitions, (1.0, 3.0)):
+        found[state] = {edge: {"delay": delay, "transition": transition, "energy": energy}
+                        for edge in ("rise", "fall")}
+    return found
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_slowest_side_state_wins_in_either_order(order):
+    by_state = states_with((100e-12, 130e-12), (90e-12, 80e-12))
+    by_state = dict(list(by_state.items())[::order])
+    chosen = measure.slowest(by_state, "fall")
+    assert chosen["state"] == (("B", 1), ("C", 0))
+    assert chosen["delay"] == pytest.approx(130e-12)
+    assert chosen["transition"] == pytest.approx(90e-12)
+    assert measure.mean_energy(by_state, "rise") == pytest.approx(2.0)
+
+
+def test_slowest_of_no_state_fails():
+    with pytest.raises(measure.MeasureError, match="no side state"):
+        measure.slowest({}, "rise")
+
+
+def test_leakage_that_sinks_current_fails():
+    assert measure.leakage({"s0_i": (-1e-12, None)}, 1, 3.3) == [pytest.approx(3.3e-12)]
+    with pytest.raises(measure.MeasureError, match="sinks"):
+        measure.leakage({"s0_i": (1e-12, None)}, 1, 3.3)
+
+
+# ----------------------------------------------------------------------------
+# Liberty and Verilog
+# ----------------------------------------------------------------------------
+
+def cell_group(library, name):
+    return [group for group in library.get_groups("cell") if str(group.args[0]) == name][0]
+
+
+@pytest.mark.parametrize("corner", sorted(LIBS))
+def test_liberty_has_every_cell_with_the_lef_area(corner):
+    library = parse_liberty(LIBS[corner].read_text())
+    assert LIBS[corner].read_text().startswith(f"/* omvote_row_{corner}.lib : written by omvote.char")
+    for cell in list(cells.PHYSICAL) + list(cells.LOGIC):
+        width, height, _ = lef.read_macros((ROOT / "lef" / f"{cell}.lef").read_text())[cell]
+        assert float(cell_group(library, cell).get("area")) == pytest.approx(width * height, abs=1e-4)
+
+
+def test_committed_liberty_and_verilog_name_their_generator():
+    for path in (ROOT / "lib").glob("*.lib"):
+        assert "written by omvote.char" in path.read_text().splitlines()[0]
+    for path in (ROOT / "verilog").glob("*.v"):
+        assert "Written by omvote.char.verilog" in path.read_text()
+
+
+def test_verilog_refuses_a_function_it_cannot_write(tmp_path):
+    text = LIBS["typ_3p30V_25C"].read_text().replace('function : "!A";', 'function : "A^B";')
+    library = parse_liberty(text)
+    with pytest.raises(model.VerilogError, match="operators"):
+        model.logic_model(library, "om_inv_1", "x.lib")
+
+
+def test_verilog_refuses_a_missing_arc():
+    library = parse_liberty(LIBS["typ_3p30V_25C"].read_text())
+    output = [pin for pin in cell_group(library, "om_maj3_1").get_groups("pin") if str(pin.args[0]) == "Y"][0]
+    output.groups = [group for group in output.groups
+                     if not (group.group_name == "timing" and str(group.get("related_pin").value) == "C")]
+    with pytest.raises(model.VerilogError, match="lacks an arc"):
+        model.logic_model(library, "om_maj3_1", "x.lib")
+
+
+def test_verilog_command_fails_without_its_liberty(tmp_path):
+    assert model.main([str(tmp_path / "absent.lib"), "--out", str(tmp_path)]) == 1
+
+
+def test_verilog_delay_is_the_middle_table_point():
+    text = (ROOT / "build" / "verilog" / "om_inv_1.v").read_text()
+    library = parse_liberty(LIBS["typ_3p30V_25C"].read_text())
+    timing = [pin for pin in cell_group(library, "om_inv_1").get_groups("pin")
+              if str(pin.args[0]) == "Y"][0].get_groups("timing")[0]
+    rise = timing.get_groups("cell_rise")[0].get_array("values")[2][2]
+    fall = timing.get_groups("cell_fall")[0].get_array("values")[2][2]
+    assert f"(A => Y) = ({rise:.4f}, {fall:.4f});" in text
+
+
+# ----------------------------------------------------------------------------
+# One inverter point against a second simulation
+# ----------------------------------------------------------------------------
+
+def test_inverter_point_agrees_with_a_second_simulation(tmp_path):
+    shutil.copyfile(CASES / "inv_one_point.sp", tmp_path / "deck.sp")
+    shutil.copyfile(ROOT / "build" / "extracted" / "om_inv_1.spice", tmp_path / "om_inv_1.spice")
+    spiceinit = pathlib.Path(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
+    (tmp_path / ".spiceinit").write_text(spiceinit.read_text() + "\nset num_threads=1\n")
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, env=dict(os.environ, PDK="ihp-sg13g2"),
+                            capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stdout + result.stderr
+    times = {name: float(value) for name, value in re.findall(r"^(\w+)\s*=\s*(\S+)", result.stdout, re.M)
+             if name in ("a_up", "y_down", "a_down", "y_up")}
+    fall, rise = (times["y_down"] - times["a_up"]) * 1e9, (times["y_up"] - times["a_down"]) * 1e9
+
+    # slew 0.05 ns is index 0, load 0.05 pF is index 4
+    library = parse_liberty(LIBS["typ_3p30V_25C"].read_text())
+    timing = [pin for pin in cell_group(library, "om_inv_1").get_groups("pin")
+              if str(pin.args[0]) == "Y"][0].get_groups("timing")[0]
+    table_fall = timing.get_groups("cell_fall")[0].get_array("values")[0][4]
+    table_rise = timing.get_groups("cell_rise")[0].get_array("values")[0][4]
+    assert table_fall == pytest.approx(fall, rel=0.02)
+    assert table_rise == pytest.approx(rise, rel=0.02)
+    assert abs(fall - rise) > 0.1 * rise

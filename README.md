@@ -19,8 +19,8 @@ Two commands do all the set-up and work, from the repository root:
 
 | command | what it does |
 |---|---|
-| `make` | the main job: layouts, netlists, LEF abstracts, the inverter threshold bench, the voter delay bench and the tap pitch |
-| `make test` | pytest, then `signoff run signoff/omvote_row.toml`, then prints signoff/pending |
+| `make` | the main job: layouts, netlists, LEF abstracts, extraction, characterisation with Liberty and Verilog at both corners, the inverter threshold bench, the voter delay bench and the tap pitch |
+| `make test` | the views, pytest, then `signoff run signoff/omvote_row.toml`, then prints signoff/pending |
 
 `bash .ci/run` installs what both need (Debian and PyPI packages, and this
 package with `pip install -e .`) and then calls `make test`.
@@ -62,7 +62,10 @@ outside build/.
 | `gds` | build/gds/CELL.gds from layout/CELL.py (`klayout -zz -r`, with TMPDIR build/run/gds/CELL/tmp) |
 | `netlist` | build/netlist/CELL.spice from xschem/CELL.sch (LVS netlist) |
 | `lef` | build/lef/CELL.lef and build/lef/omvote_site.lef |
-| `views` | copies the built LEF abstracts into lef/ for commit |
+| `extract` | build/extracted/CELL.spice of the logic cells, by `signoff extract` |
+| `lib` | build/lib/omvote_row_CORNER.lib at typ_3p30V_25C and slow_3p00V_125C, by `python -m omvote.char` |
+| `verilog` | build/verilog/CELL.v, models whose specify delays come from the typical Liberty |
+| `views` | copies the built LEF, Liberty and Verilog views into lef/, lib/ and verilog/ for commit |
 | `vm` | build/reports/inv_vm.md, the om_inv_1 threshold against PMOS width |
 | `maj3-delay` | build/reports/maj3_delay.md, om_maj3_1 delay of every switching input against om_inv_1 at both corners |
 | `tap-pitch` | build/reports/tap_pitch.txt, the tap pitch from LU.a and LU.b |
