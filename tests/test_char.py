@@ -285,3 +285,22 @@ def test_inverter_point_agrees_with_a_second_simulation(tmp_path):
     assert table_fall == pytest.approx(fall, rel=0.02)
     assert table_rise == pytest.approx(rise, rel=0.02)
     assert abs(fall - rise) > 0.1 * rise
+
+
+# ----------------------------------------------------------------------------
+# Command
+# ----------------------------------------------------------------------------
+
+def test_char_refuses_a_corner_that_is_not_locked(tmp_path, capsys):
+    from omvote.char import __main__ as char
+
+    assert char.main(["--corner", "nocorner", "--out", str(tmp_path), "--record", str(tmp_path / "r.md")]) == 1
+    assert "no locked corner nocorner" in capsys.readouterr().err
+    assert not list(tmp_path.iterdir())
+
+
+def test_char_job_without_its_extracted_netlist_fails(tmp_path):
+    from omvote.char import __main__ as char
+
+    with pytest.raises(char.CharError, match="no extracted netlist"):
+        char.job("om_inv_1", "typ_3p30V_25C", 0, tmp_path)

@@ -15,6 +15,8 @@ main, with CI=true, HOME set to an empty folder and no standard input. The
 | 2026-12-19 | own TMPDIR for every klayout run (commit 0965ca5), run 1 | 2 | 136 s | 33 MB | SIGNOFF OPEN, 77 tests passed |
 | 2026-12-19 | the same commit, run 2 | 2 | 148 s | 33 MB | SIGNOFF OPEN, 77 tests passed |
 | 2026-12-19 | the same commit, run 3 | 2 | 156 s | 33 MB | SIGNOFF OPEN, 77 tests passed |
+| 2026-12-19 | om_maj3_1 (commit 38eda2b) | 2 | 174 s | 33 MB | SIGNOFF OPEN, 103 tests passed |
+| 2026-12-19 | characteriser, Liberty and Verilog (commit 3fdac45) | 2 | 268 s | 36 MB | SIGNOFF OPEN, 131 tests passed |
 
 In the first two runs pytest took about 15 s, most of it in the layout
 generator tests, and signoff's drc and abutment checks took about 20 s. In
@@ -29,9 +31,17 @@ deck runs in batch mode and measures with .meas.
 
 ## 2. Run counts
 
-The benches of this landing are the threshold sweep of om_inv_1 (seven
-inverters in one DC run), the operating points that check it, and the bare
-MCML pair of the second review, each one ngspice run. pytest runs them once
-each, together with five short decks that test the ngspice step, so a CI
-run starts eight ngspice runs, each of under a second. The characteriser is not built yet, so no characterisation run is
-counted.
+A CI run starts the ngspice runs listed below. Every deck runs in batch
+mode, measures with .meas and writes no rawfile.
+
+| step | runs | note |
+|---|---|---|
+| characterisation (`make lib`) | 24 | 6 for each of om_inv_1 and om_maj3_1 at each of the two corners (doc/char.md) |
+| pytest | 12 | six decks that test the ngspice step and the characteriser's failure on a flat output, the om_inv_1 threshold sweep and its operating-point check, the bare MCML pair, the om_maj3_1 delay bench at the typical corner and the two second simulations (counted by a logging wrapper around ngspice in one pytest run) |
+| signoff logic and arcs | set by signoff | not counted here |
+
+In the CI run of commit 3fdac45 on 2 cores the characterisation took 103 s
+of the 268 s, pytest 79 s and signoff's run about 45 s. The main job `make`
+also runs the om_maj3_1 delay bench at both corners (two runs), which CI
+does not run. This leaves the CI run at 268 s against the specification's
+limit of 60 minutes and the project's aim of 45 minutes.

@@ -126,5 +126,5 @@ shared diffusions (two in each strip) and about 9 um of Metal1 line, against
 two diffusions in om_inv_1. In the worst case C = 0 holds MP1
 on, so p1 (three PMOS diffusions of 2.04 um and the p1 line) must discharge
 together with Y through the A-B stacks. This reading of the cause was not
-tested by a separate simulation. The delays after extraction come with the
-characteriser, whose Liberty tables will replace this pre-layout table.
+tested by a separate simulation. The delays after extraction are in the
+Liberty files of the row (doc/char.md).
