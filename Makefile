@@ -16,7 +16,7 @@ export PYTHONPATH         := $(CURDIR)
 # Cells
 # ----------------------------------------------------------------------------
 
-ROW_CELLS   := om_tap om_fill_1 om_inv_1 om_maj3_1
+ROW_CELLS   := om_tap om_fill_1 om_inv_1 om_maj3_1 om_dfrbp_1
 LOGIC_CELLS := om_inv_1 om_maj3_1
 CORNERS     := typ_3p30V_25C slow_3p00V_125C
 VIEW_SRC    := omvote/template.py omvote/draw.py omvote/sizing.py

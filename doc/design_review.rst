@@ -49,8 +49,10 @@ A finding stays open until that test or run exists in the repository.
        generator, its build remakes only that netlist and GDS, and it must
        fail ``logic``.
      - ``signoff run`` with each [[fault]] caught and its build time
-       recorded. No fault is planted yet, because its cells are not built.
-     - open
+       recorded. dfrbp_d_reset_swapped is planted and caught by logic
+       (doc/dfrbp.md, doc/budget.md). eds_tail_cut and
+       bdd_outputs_exchanged wait for their cells.
+     - open (two faults not planted)
    * - R4
      - high
      - The Icarus test forces Q while om_maj3_1 reads Q_N, so it passes with
@@ -83,8 +85,10 @@ A finding stays open until that test or run exists in the repository.
        and the block came after the current-mode cells.
      - om_dfrbp_1 is split into layout with logic, then arcs, and the block
        comes before every current-mode cell but om_cmlmaj3_eds.
-     - Issue order. Only the first three issues are filed.
-     - open
+     - Issue order. om_dfrbp_1 landed with layout, logic and its fault,
+       and its arcs and constraints have an issue of their own, filed
+       before the block.
+     - closed
    * - R8
      - medium
      - Rawfiles of about 4,100 runs fill about 15 GB, and signoff copies
@@ -299,4 +303,33 @@ short ngspice runs at ss, 3.0 V and 125 C that were not repeated here.
        TMPDIR naming a missing folder and with TMPDIR=/tmp, and requires
        each to fail with its message and write no GDS. Two more tests call
        the check with its own folder and with a folder other than TMPDIR.
+     - closed
+
+4. Findings of the project's own runs
+=====================================
+
+The case below was found by signoff in this project's own run, not by a
+reading of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 27 27 24 10
+
+   * - id
+     - severity
+     - failing case
+     - fix, or reason for none
+     - test or run
+     - status
+   * - L1
+     - high
+     - With om_dfrbp_1 in the row set, signoff's abutment check placed two
+       om_tap cells 0.96 um apart in abutting rows. The pSD bands of the
+       cells beside them end 0.40 um inside each tap, and the two band ends
+       left a gap of 0.16 um at the shared rail (pSD.b, 0.31 um).
+     - om_tap draws a pSD band from 0.03 um above its NWell tie (pSD.d1) to
+       0.40 um past the top edge and both sides, so the band of the row runs
+       on across every tap.
+     - signoff's abutment check of every row cell in every flip, in each
+       ``make test``.
      - closed

@@ -22,5 +22,11 @@ tap.pcell("ptap1", px0, py0, w=f"{px1 - px0:.3f}u", l=f"{py1 - py0:.3f}u")
 tap.rect("Metal1", nx0 + 0.13, ny1 - 0.30, nx1 - 0.13, tp.HEIGHT)
 tap.rect("Metal1", px0 + 0.10, 0, px1 - 0.10, py0 + 0.30)
 
+# pSD above the tie
+# Without it the pSD bands of the neighbours end 0.40 into the tap, and taps
+# that stand a few sites apart in abutting rows leave a pSD notch (pSD.b) at
+# the shared rail.
+tap.rect("pSD", -tp.PSD_PAST, ny1 + tp.PSD_TO_NTAP, tap.width + tp.PSD_PAST, tp.HEIGHT + tp.PSD_PAST)
+
 tap.finish(psd=False)
 tap.write(out)

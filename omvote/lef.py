@@ -69,6 +69,7 @@ def read_metal(gds, cell):
             if shape.is_text():
                 labels.setdefault(shape.text_string, []).append(shape.text_pos)
 
+    upper = list(region("Metal2").each())
     nets, loose = {}, []
     for polygon in region("Metal1").each():
         names = {name for name, points in labels.items() for point in points
@@ -76,7 +77,7 @@ def read_metal(gds, cell):
         if len(names) > 1:
             raise LefError(f"{cell}: one Metal1 shape holds the labels {' '.join(sorted(names))}")
         (nets.setdefault(names.pop(), []) if names else loose).append(polygon)
-    return boundary, dbu, nets, loose
+    return boundary, dbu, nets, loose, upper
 
 
 # ----------------------------------------------------------------------------
@@ -90,12 +91,12 @@ def rects(polygons, dbu):
         for piece in polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids):
             box = piece.bbox()
             if db.Polygon(box).area() != piece.area():
-                raise LefError("Metal1 is not Manhattan")
+                raise LefError("metal is not Manhattan")
             found.append(tuple(round(v * dbu, 3) for v in (box.left, box.bottom, box.right, box.top)))
     return found
 
 
-def lef_text(cell, ports, boundary, dbu, nets, loose, source):
+def lef_text(cell, ports, boundary, dbu, nets, loose, source, upper=()):
     width, height = round(boundary.width() * dbu, 3), round(boundary.height() * dbu, 3)
     if abs(height - tp.HEIGHT) > 1e-6:
         raise LefError(f"{cell} is {height} um high, the row is {tp.HEIGHT}")
@@ -132,9 +133,12 @@ def lef_text(cell, ports, boundary, dbu, nets, loose, source):
         lines += ["    PORT", "      LAYER Metal1 ;"]
         lines += [f"        RECT {x0:.3f} {y0:.3f} {x1:.3f} {y1:.3f} ;" for x0, y0, x1, y1 in rects(nets[port], dbu)]
         lines += ["    END", f"  END {port}"]
-    if loose:
-        lines += ["  OBS", "    LAYER Metal1 ;"]
-        lines += [f"      RECT {x0:.3f} {y0:.3f} {x1:.3f} {y1:.3f} ;" for x0, y0, x1, y1 in rects(loose, dbu)]
+    if loose or upper:
+        lines.append("  OBS")
+        for layer, polygons in (("Metal1", loose), ("Metal2", upper)):
+            if polygons:
+                lines.append(f"    LAYER {layer} ;")
+                lines += [f"      RECT {x0:.3f} {y0:.3f} {x1:.3f} {y1:.3f} ;" for x0, y0, x1, y1 in rects(polygons, dbu)]
         lines.append("  END")
     lines += [f"END {cell}", "", "END LIBRARY", ""]
     return "\n".join(lines)
@@ -158,8 +162,8 @@ def site_text():
 
 def write(cell, gds, netlist, out):
     ports = read_ports(netlist, cell)
-    boundary, dbu, nets, loose = read_metal(gds, cell)
-    text = lef_text(cell, ports, boundary, dbu, nets, loose, f"build/gds/{cell}.gds")
+    boundary, dbu, nets, loose, upper = read_metal(gds, cell)
+    text = lef_text(cell, ports, boundary, dbu, nets, loose, f"build/gds/{cell}.gds", upper)
     path = pathlib.Path(out)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)

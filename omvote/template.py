@@ -46,6 +46,7 @@ PMOS_ZONE      = (round(NWELL_Y + NW_C1, 3), round(HEIGHT - ACTIV_EDGE, 3))  # 2
 NWELL_PAST     = 0.62           # NWell past the top edge and both sides
 PSD_Y          = NWELL_Y        # pSD band lower edge
 PSD_PAST       = 0.40           # pSD past the top edge and both sides
+PSD_TO_NTAP    = 0.03           # pSD.d1, pSD to N+Activ in NWell
 TGO_PAST       = 0.62           # ThickGateOx past every cell edge
 
 # ----------------------------------------------------------------------------
@@ -96,6 +97,8 @@ LAYERS = {
     "Metal1":         (8, 0),
     "Metal1.pin":     (8, 2),
     "Metal1.text":    (8, 25),
+    "Via1":           (19, 0),
+    "Metal2":         (10, 0),
     "pSD":            (14, 0),
     "NWell":          (31, 0),
     "nBuLay":         (32, 0),

@@ -16,7 +16,8 @@ from omvote.draw import RowCell, own_temp_folder
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 PINS = {"om_tap": {"VDD", "VSS"}, "om_fill_1": {"VDD", "VSS"}, "om_inv_1": {"A", "Y", "VDD", "VSS"},
-        "om_maj3_1": {"A", "B", "C", "Y", "VDD", "VSS"}}
+        "om_maj3_1": {"A", "B", "C", "Y", "VDD", "VSS"},
+        "om_dfrbp_1": {"D", "CLK", "RESET_B", "Q", "Q_N", "VDD", "VSS"}}
 
 
 @pytest.fixture
@@ -141,3 +142,10 @@ def test_pcell_outside_the_kit_fails(own_tmp):
 def test_empty_box_fails(own_tmp):
     with pytest.raises(ValueError, match="empty"):
         RowCell("om_probe", 1).rect("Metal1", 0.5, 0.0, 0.5, 1.0)
+
+
+def test_flip_flop_lef_covers_its_metal2_as_obstruction():
+    text = (ROOT / "lef" / "om_dfrbp_1.lef").read_text()
+    obstruction = text[text.index("  OBS"):]
+    assert "LAYER Metal1 ;" in obstruction and "LAYER Metal2 ;" in obstruction
+    assert "Metal2" not in text[:text.index("  OBS")]

@@ -11,6 +11,11 @@ LOGIC = {
     "om_maj3_1": (("A", "B", "C"), "Y", "!((A&B)|(A&C)|(B&C))"),
 }
 PHYSICAL = ("om_tap", "om_fill_1")
+
+# data, clock, active-low clear, outputs
+SEQUENTIAL = {
+    "om_dfrbp_1": ("D", "CLK", "RESET_B", ("Q", "Q_N")),
+}
 TOKEN    = re.compile(r"\s*([A-Za-z_]\w*|[!&|()])")
 
 

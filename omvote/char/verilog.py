@@ -14,7 +14,8 @@ from omvote.char import cells, deck
 PICK     = (len(deck.SLEWS_NS) // 2, len(deck.LOADS_PF) // 2)     # table point of the specify delays
 FUNCTION = re.compile(r"^[A-Za-z0-9_!&|() ]+$")
 TITLES   = {"om_inv_1": "reference inverter model", "om_maj3_1": "static majority voter model",
-            "om_tap": "well and substrate tie, no logic", "om_fill_1": "one-site filler, no logic"}
+            "om_tap": "well and substrate tie, no logic", "om_fill_1": "one-site filler, no logic",
+            "om_dfrbp_1": "D flip-flop with asynchronous reset, functional model"}
 
 
 class VerilogError(Exception):
@@ -24,6 +25,8 @@ class VerilogError(Exception):
 def banner(cell, source, timed=True):
     rule = "// " + "=" * 76
     lines = [rule, f"// {cell}.v : {TITLES[cell]}", rule, f"// Written by omvote.char.verilog from {source}."]
+    if cell in cells.SEQUENTIAL:
+        lines = lines[:3] + ["// Written by omvote.char.verilog from its description in omvote/char/cells.py."]
     if timed:
         lines += [f"// Specify delays are the Liberty tables at {deck.SLEWS_NS[PICK[0]]} ns input slew "
                   f"and {deck.LOADS_PF[PICK[1]]} pF load."]
@@ -83,6 +86,30 @@ def logic_model(library, cell, source):
     ])
 
 
+def flip_flop_model(cell, source):
+    data, clock, clear, (q, q_n) = cells.SEQUENTIAL[cell]
+    return "\n".join(banner(cell, source, timed=False) + [
+        "`timescale 1ns/1ps",
+        "`celldefine",
+        f"module {cell} ({data}, {clock}, {clear}, {q}, {q_n});",
+        f"  input {data}, {clock}, {clear};",
+        f"  output {q}, {q_n};",
+        "  reg state;",
+        "",
+        f"  always @(posedge {clock} or negedge {clear})",
+        f"    if (!{clear})",
+        "      state <= 1'b0;",
+        "    else",
+        f"      state <= {data};",
+        "",
+        f"  assign {q} = state;",
+        f"  assign {q_n} = ~state;",
+        "endmodule",
+        "`endcelldefine",
+        "",
+    ])
+
+
 def physical_model(cell, source):
     return "\n".join(banner(cell, source, timed=False) + ["`celldefine", f"module {cell} ();", "endmodule", "`endcelldefine", ""])
 
@@ -104,6 +131,8 @@ def main(argv=None):
             (out / f"{cell}.v").write_text(logic_model(library, cell, name))
         for cell in cells.PHYSICAL:
             (out / f"{cell}.v").write_text(physical_model(cell, name))
+        for cell in cells.SEQUENTIAL:
+            (out / f"{cell}.v").write_text(flip_flop_model(cell, name))
     except (VerilogError, OSError) as error:
         print(f"omvote.char.verilog: {error}", file=sys.stderr)
         return 1

@@ -1,0 +1,52 @@
+# ============================================================================
+# test_faults.py : planted fault patches of the sign-off
+# ============================================================================
+
+import filecmp
+import pathlib
+import shutil
+import subprocess
+
+import pytest
+
+ROOT    = pathlib.Path(__file__).resolve().parent.parent
+PATCHES = {"dfrbp_d_reset_swapped.patch": {"xschem/om_dfrbp_1.sch", "layout/om_dfrbp_1.py"}}
+
+
+def changed(before, after):
+    found = set()
+    for path in after.rglob("*"):
+        if path.is_file():
+            relative = path.relative_to(after)
+            if not filecmp.cmp(path, before / relative, shallow=False):
+                found.add(str(relative))
+    return found
+
+
+@pytest.mark.parametrize("name", sorted(PATCHES))
+def test_patch_says_it_is_a_deliberate_test_bug(name):
+    first = (ROOT / "tests" / "faults" / name).read_text().splitlines()[0]
+    assert first.startswith("Deliberate test bug")
+
+
+@pytest.mark.parametrize("name", sorted(PATCHES))
+def test_patch_applies_to_a_clean_copy_and_changes_only_its_files(name, tmp_path):
+    clean, copy = tmp_path / "clean", tmp_path / "copy"
+    for folder in ("xschem", "layout", "verilog", "lef", "lib"):
+        shutil.copytree(ROOT / folder, clean / folder)
+        shutil.copytree(ROOT / folder, copy / folder)
+    result = subprocess.run(["patch", "-p1", "--batch", "-i", str(ROOT / "tests" / "faults" / name)],
+                            cwd=copy, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert changed(clean, copy) == PATCHES[name]
+
+
+def test_swap_patch_exchanges_the_two_pins_in_both_views(tmp_path):
+    shutil.copytree(ROOT / "xschem", tmp_path / "xschem")
+    shutil.copytree(ROOT / "layout", tmp_path / "layout")
+    subprocess.run(["patch", "-p1", "--batch", "-i", str(ROOT / "tests" / "faults" / "dfrbp_d_reset_swapped.patch")],
+                   cwd=tmp_path, check=True, capture_output=True)
+    layout = (tmp_path / "layout" / "om_dfrbp_1.py").read_text()
+    assert 'ff.pin("D", gb[0]' in layout and 'ff.pin("RESET_B", db[6]' in layout
+    schematic = (tmp_path / "xschem" / "om_dfrbp_1.sch").read_text()
+    assert schematic.count("lab=D}") == (ROOT / "xschem" / "om_dfrbp_1.sch").read_text().count("lab=RESET_B}")

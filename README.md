@@ -8,8 +8,9 @@ extraction, so that a designer of SEU-tolerant 3.3 V control logic can see
 what triple modular redundancy costs.
 
 This release holds the row template and its first cells: om_tap, om_fill_1,
-the reference inverter om_inv_1 and the static voter om_maj3_1.
-doc/template.md describes the row, doc/maj3.md the voter, and
+the reference inverter om_inv_1, the static voter om_maj3_1 and the
+flip-flop om_dfrbp_1. doc/template.md describes the row, doc/maj3.md the
+voter, doc/dfrbp.md the flip-flop and doc/char.md the characterisation, and
 signoff/pending lists every cell, report, check and missed figure that is
 not met yet.
 
