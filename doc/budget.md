@@ -17,6 +17,7 @@ main, with CI=true, HOME set to an empty folder and no standard input. The
 | 2026-12-19 | the same commit, run 3 | 2 | 156 s | 33 MB | SIGNOFF OPEN, 77 tests passed |
 | 2026-12-19 | om_maj3_1 (commit 38eda2b) | 2 | 174 s | 33 MB | SIGNOFF OPEN, 103 tests passed |
 | 2026-12-19 | characteriser, Liberty and Verilog (commit 3fdac45) | 2 | 268 s | 36 MB | SIGNOFF OPEN, 131 tests passed |
+| 2026-12-19 | om_dfrbp_1 and its fault (commit 158839d) | 2 | 444 s | 41 MB | SIGNOFF OPEN, 150 tests passed |
 
 In the first two runs pytest took about 15 s, most of it in the layout
 generator tests, and signoff's drc and abutment checks took about 20 s. In
@@ -41,7 +42,13 @@ mode, measures with .meas and writes no rawfile.
 | signoff logic and arcs | set by signoff | not counted here |
 
 In the CI run of commit 3fdac45 on 2 cores the characterisation took 103 s
-of the 268 s, pytest 79 s and signoff's run about 45 s. The main job `make`
+of the 268 s, pytest 79 s and signoff's run about 45 s. In the CI run of
+commit 158839d the characterisation took 141 s and pytest 115 s of the
+444 s, with the same decks as before, so about 40 s of the rise is the
+spread between runs on two cores. The fault dfrbp_d_reset_swapped, whose
+build remakes the netlist and GDS of om_dfrbp_1 in signoff's copy of the
+project and whose check runs logic on it, took 45 s of signoff's faults
+check, which runs beside the other checks. The main job `make`
 also runs the om_maj3_1 delay bench at both corners (two runs), which CI
 does not run. This leaves the CI run at 268 s against the specification's
 limit of 60 minutes and the project's aim of 45 minutes.
