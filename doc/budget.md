@@ -17,7 +17,7 @@ main, with CI=true, HOME set to an empty folder and no standard input. The
 | 2026-12-19 | the same commit, run 3 | 2 | 156 s | 33 MB | SIGNOFF OPEN, 77 tests passed |
 | 2026-12-19 | om_maj3_1 (commit 38eda2b) | 2 | 174 s | 33 MB | SIGNOFF OPEN, 103 tests passed |
 | 2026-12-19 | characteriser, Liberty and Verilog (commit 3fdac45) | 2 | 268 s | 36 MB | SIGNOFF OPEN, 131 tests passed |
-| 2026-12-19 | om_dfrbp_1 and its fault (commit 158839d) | 2 | 444 s | 41 MB | SIGNOFF OPEN, 150 tests passed |
+| 2026-12-19 | om_dfrbp_1 and its fault (commit 158839d) | 2 | 444 s | 52 MB | SIGNOFF OPEN, 150 tests passed |
 
 In the first two runs pytest took about 15 s, most of it in the layout
 generator tests, and signoff's drc and abutment checks took about 20 s. In
