@@ -4,7 +4,6 @@
 
 import argparse
 import concurrent.futures
-import math
 import os
 import pathlib
 import re
@@ -12,6 +11,7 @@ import shutil
 import sys
 
 from omvote import corners
+from omvote.char import measure
 
 DECK     = "bench/maj3_delay.sp"
 CELLS    = ("om_inv_1", "om_maj3_1")
@@ -21,7 +21,6 @@ EDGES    = ("fall", "rise")
 REFERENCE = "inv"
 PENDING  = "signoff/pending"
 KEY      = "maj3_delay"
-MEASURE  = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)(\s+targ=.*)?$", re.I)
 DEVICE   = re.compile(r"^M(\S+\s.*\ssg13_hv_[np]mos\s.*)$", re.I)
 
 
@@ -54,27 +53,14 @@ def simulation_netlist(text):
 
 def parse(text):
     """{measure: delay in s} of every expected measure in ngspice output."""
-    wanted, found = set(names()), {}
-    for line in text.splitlines():
-        head = line.strip().split("=")[0].strip().lower()
-        if head not in wanted:
-            continue
-        match = MEASURE.match(line)
-        if not match:
-            raise DelayError(f"unparsed measure line: {line.strip()}")
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise DelayError(f"unparsed value in: {line.strip()}") from None
-        if not math.isfinite(value) or value <= 0:
-            raise DelayError(f"{head} is {value}, not a delay")
-        if head in found:
-            raise DelayError(f"{head} printed twice")
-        found[head] = value
-    missing = [name for name in names() if name not in found]
-    if missing:
-        raise DelayError(f"no value for {' '.join(missing)}")
-    return found
+    try:
+        found = measure.parse(text, names())
+    except measure.MeasureError as error:
+        raise DelayError(str(error)) from None
+    for name, (value, _) in found.items():
+        if value <= 0:
+            raise DelayError(f"{name} is {value}, not a delay")
+    return {name: value for name, (value, _) in found.items()}
 
 
 # ----------------------------------------------------------------------------

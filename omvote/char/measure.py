@@ -42,7 +42,7 @@ def parse(text, wanted):
     missing = sorted(wanted - set(found))
     if missing:
         shown = " ".join(missing[:6]) + (" ..." if len(missing) > 6 else "")
-        raise MeasureError(f"{len(missing)} measures missing: {shown}")
+        raise MeasureError(f"no value for {len(missing)} missing measures: {shown}")
     return found
 
 

@@ -53,7 +53,7 @@ Every klayout process that the project starts gets a temporary folder of its
 own, because the kit's PCell library writes and deletes a fixed file name
 there as it loads, and two loads at once break each other. A layout
 generator stops unless TMPDIR is set to an existing folder that is not
-/tmp, /var/tmp or /usr/tmp, so a generator run by hand needs one too.
+/tmp, /var/tmp or /usr/tmp, so a generator started outside make needs one too.
 
 The Makefile has one target a step, and nothing but `make views` writes
 outside build/.
