@@ -17,7 +17,7 @@ export PYTHONPATH         := $(CURDIR)
 # ----------------------------------------------------------------------------
 
 ROW_CELLS   := om_tap om_fill_1 om_inv_1 om_maj3_1 om_dfrbp_1
-LOGIC_CELLS := om_inv_1 om_maj3_1
+CHAR_CELLS  := om_inv_1 om_maj3_1 om_dfrbp_1
 CORNERS     := typ_3p30V_25C slow_3p00V_125C
 VIEW_SRC    := omvote/template.py omvote/draw.py omvote/sizing.py
 CHAR_SRC    := $(wildcard omvote/char/*.py) omvote/corners.py omvote/ngspice.py omvote/lef.py
@@ -25,7 +25,7 @@ CHAR_SRC    := $(wildcard omvote/char/*.py) omvote/corners.py omvote/ngspice.py 
 GDS       := $(ROW_CELLS:%=build/gds/%.gds)
 NETLIST   := $(ROW_CELLS:%=build/netlist/%.spice)
 LEF       := $(ROW_CELLS:%=build/lef/%.lef) build/lef/omvote_site.lef
-EXTRACTED := $(LOGIC_CELLS:%=build/extracted/%.spice)
+EXTRACTED := $(CHAR_CELLS:%=build/extracted/%.spice)
 LIB       := $(CORNERS:%=build/lib/omvote_row_%.lib)
 VERILOG   := $(ROW_CELLS:%=build/verilog/%.v)
 
@@ -69,8 +69,8 @@ lib: $(LIB)
 verilog: $(VERILOG)
 
 # signoff's extraction, the netlist that its arcs check simulates again
-$(EXTRACTED) &: $(LOGIC_CELLS:%=build/gds/%.gds) $(LOGIC_CELLS:%=build/netlist/%.spice) $(LEF)
-	signoff extract signoff/omvote_row.toml $(LOGIC_CELLS)
+$(EXTRACTED) &: $(CHAR_CELLS:%=build/gds/%.gds) $(CHAR_CELLS:%=build/netlist/%.spice) $(LEF)
+	signoff extract signoff/omvote_row.toml $(CHAR_CELLS)
 
 $(LIB) &: $(EXTRACTED) $(LEF) $(CHAR_SRC) signoff/omvote_row.limits.toml
 	$(PYTHON) -m omvote.char --out build/lib --record build/reports/char.md

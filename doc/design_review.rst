@@ -74,10 +74,11 @@ A finding stays open until that test or run exists in the repository.
        exceed the CI budget.
      - 5 x 5 delay tables, 3 x 3 constraint tables, 8 search steps, many
        instances a deck, and a run count per release.
-     - Run counts and CI time per issue. The characteriser of the
-       combinational cells runs 6 decks a cell and corner, 24 in all, in
-       103 s of a 268 s CI run on 2 cores (doc/char.md, doc/budget.md).
-       Constraint tables and searches come with the flip-flop.
+     - Run counts and CI time per issue. The characteriser runs 6 decks a
+       combinational cell and corner, and 14 for om_dfrbp_1 (5 timing
+       decks, its leakage and 8 search steps, each step one deck of all 63
+       constraint searches of a corner), 52 in all for release 1 so far
+       (doc/char.md). The CI time on 2 cores is in doc/budget.md.
      - closed for this landing
    * - R7
      - medium

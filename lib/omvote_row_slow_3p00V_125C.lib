@@ -54,6 +54,22 @@ library (omvote_row_slow_3p00V_125C) {
       "0.002, 0.005, 0.01, 0.02, 0.05" \
     );
   }
+  lu_table_template (constraint_3x3) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ( \
+      "0.05, 0.2, 0.8" \
+    );
+    index_2 ( \
+      "0.05, 0.2, 0.8" \
+    );
+  }
+  lu_table_template (width_3) {
+    variable_1 : related_pin_transition;
+    index_1 ( \
+      "0.05, 0.2, 0.8" \
+    );
+  }
   cell (om_tap) {
     area : 13.3056;
     dont_use : true;
@@ -579,6 +595,490 @@ library (omvote_row_slow_3p00V_125C) {
             "0.00567194, 0.00614153, 0.00692001, 0.00832597, 0.0110575", \
             "0.0141212, 0.0137222, 0.0133209, 0.0130194, 0.0133758", \
             "0.0382059, 0.0368029, 0.0348245, 0.0318424, 0.0269265" \
+          );
+        }
+      }
+    }
+  }
+  cell (om_dfrbp_1) {
+    area : 75.3984;
+    cell_leakage_power : 780.022;
+    leakage_power () {
+      when : "!D&!CLK&RESET_B&!Q";
+      value : 745.642;
+    }
+    leakage_power () {
+      when : "D&!CLK&RESET_B&!Q";
+      value : 874.069;
+    }
+    leakage_power () {
+      when : "!D&CLK&RESET_B&!Q";
+      value : 745.642;
+    }
+    leakage_power () {
+      when : "D&CLK&RESET_B&!Q";
+      value : 877.314;
+    }
+    leakage_power () {
+      when : "!D&!CLK&RESET_B&Q";
+      value : 755.389;
+    }
+    leakage_power () {
+      when : "D&!CLK&RESET_B&Q";
+      value : 830.494;
+    }
+    leakage_power () {
+      when : "!D&CLK&RESET_B&Q";
+      value : 752.144;
+    }
+    leakage_power () {
+      when : "D&CLK&RESET_B&Q";
+      value : 830.494;
+    }
+    leakage_power () {
+      when : "!D&!CLK&!RESET_B&!Q";
+      value : 726.276;
+    }
+    leakage_power () {
+      when : "D&!CLK&!RESET_B&!Q";
+      value : 638.583;
+    }
+    leakage_power () {
+      when : "!D&CLK&!RESET_B&!Q";
+      value : 726.276;
+    }
+    leakage_power () {
+      when : "D&CLK&!RESET_B&!Q";
+      value : 857.948;
+    }
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    ff (IQ, IQN) {
+      next_state : "D";
+      clocked_on : "CLK";
+      clear : "!RESET_B";
+    }
+    pin (D) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      capacitance : 0.00510153;
+      rise_capacitance : 0.00510153;
+      fall_capacitance : 0.00510153;
+      max_transition : 0.8;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_3x3) {
+          index_1 ( \
+            "0.05, 0.2, 0.8" \
+          );
+          index_2 ( \
+            "0.05, 0.2, 0.8" \
+          );
+          values ( \
+            "0.210938, 0.164063, -0.0234375", \
+            "0.257813, 0.203125, 0.015625", \
+            "0.34375, 0.296875, 0.109375" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ( \
+            "0.05, 0.2, 0.8" \
+          );
+          index_2 ( \
+            "0.05, 0.2, 0.8" \
+          );
+          values ( \
+            "0.21875, 0.179688, 0.09375", \
+            "0.257813, 0.21875, 0.132812", \
+            "0.328125, 0.296875, 0.203125" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_3x3) {
+          index_1 ( \
+            "0.05, 0.2, 0.8" \
+          );
+          index_2 ( \
+            "0.05, 0.2, 0.8" \
+          );
+          values ( \
+            "0.015625, 0.0625, 0.226562", \
+            "-0.0234375, 0.0234375, 0.1875", \
+            "-0.117188, -0.0703125, 0.09375" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ( \
+            "0.05, 0.2, 0.8" \
+          );
+          index_2 ( \
+            "0.05, 0.2, 0.8" \
+          );
+          values ( \
+            "-0.1875, -0.15625, -0.0703125", \
+            "-0.226562, -0.195313, -0.109375", \
+            "-0.304688, -0.265625, -0.179688" \
+          );
+        }
+      }
+    }
+    pin (CLK) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      capacitance : 0.0051722;
+      rise_capacitance : 0.0051722;
+      fall_capacitance : 0.0051722;
+      max_transition : 0.8;
+      clock : true;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (width_3) {
+          index_1 ( \
+            "0.05, 0.2, 0.8" \
+          );
+          values ( \
+            "0.471094, 0.509375, 0.767773" \
+          );
+        }
+        fall_constraint (width_3) {
+          index_1 ( \
+            "0.05, 0.2, 0.8" \
+          );
+          values ( \
+            "0.499805, 0.499805, 0.576367" \
+          );
+        }
+      }
+    }
+    pin (RESET_B) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      capacitance : 0.0112697;
+      rise_capacitance : 0.0112697;
+      fall_capacitance : 0.0112697;
+      max_transition : 0.8;
+      timing () {
+        related_pin : "CLK";
+        timing_type : recovery_rising;
+        rise_constraint (constraint_3x3) {
+          index_1 ( \
+            "0.05, 0.2, 0.8" \
+          );
+          index_2 ( \
+            "0.05, 0.2, 0.8" \
+          );
+          values ( \
+            "-0.0546875, -0.101562, -0.289062", \
+            "-0.0234375, -0.0703125, -0.257813", \
+            "0.132812, 0.078125, -0.101562" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : removal_rising;
+        rise_constraint (constraint_3x3) {
+          index_1 ( \
+            "0.05, 0.2, 0.8" \
+          );
+          index_2 ( \
+            "0.05, 0.2, 0.8" \
+          );
+          values ( \
+            "0.335938, 0.382812, 0.554688", \
+            "0.3125, 0.351563, 0.523438", \
+            "0.1875, 0.234375, 0.398438" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_type : min_pulse_width;
+        fall_constraint (width_3) {
+          index_1 ( \
+            "0.05, 0.2, 0.8" \
+          );
+          values ( \
+            "0.222266, 0.279687, 0.442383" \
+          );
+        }
+      }
+    }
+    pin (Q) {
+      direction : output;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      function : "IQ";
+      max_capacitance : 0.05;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_5x5) {
+          index_1 ( \
+            "0.05, 0.1, 0.2, 0.4, 0.8" \
+          );
+          index_2 ( \
+            "0.002, 0.005, 0.01, 0.02, 0.05" \
+          );
+          values ( \
+            "0.784716, 0.816539, 0.861023, 0.936725, 1.13394", \
+            "0.798345, 0.830122, 0.874612, 0.950323, 1.14753", \
+            "0.828753, 0.860576, 0.905071, 0.980774, 1.17799", \
+            "0.892547, 0.924358, 0.968864, 1.04457, 1.24177", \
+            "1.00562, 1.03741, 1.0819, 1.15758, 1.35474" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ( \
+            "0.05, 0.1, 0.2, 0.4, 0.8" \
+          );
+          index_2 ( \
+            "0.002, 0.005, 0.01, 0.02, 0.05" \
+          );
+          values ( \
+            "0.0800914, 0.107604, 0.149678, 0.231435, 0.482458", \
+            "0.0799612, 0.107657, 0.149824, 0.231481, 0.48244", \
+            "0.0800988, 0.107535, 0.14974, 0.231397, 0.48246", \
+            "0.0798736, 0.107472, 0.149899, 0.231441, 0.482446", \
+            "0.0798782, 0.107513, 0.14995, 0.231491, 0.482461" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ( \
+            "0.05, 0.1, 0.2, 0.4, 0.8" \
+          );
+          index_2 ( \
+            "0.002, 0.005, 0.01, 0.02, 0.05" \
+          );
+          values ( \
+            "0.909327, 0.936725, 0.978, 1.05684, 1.28759", \
+            "0.922882, 0.950293, 0.991577, 1.07042, 1.30117", \
+            "0.953489, 0.980871, 1.02215, 1.101, 1.33174", \
+            "1.01762, 1.04499, 1.08628, 1.16513, 1.39587", \
+            "1.12549, 1.1529, 1.19417, 1.27302, 1.50376" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ( \
+            "0.05, 0.1, 0.2, 0.4, 0.8" \
+          );
+          index_2 ( \
+            "0.002, 0.005, 0.01, 0.02, 0.05" \
+          );
+          values ( \
+            "0.0633858, 0.0919744, 0.13811, 0.235029, 0.540044", \
+            "0.0634842, 0.0919484, 0.138136, 0.235016, 0.540027", \
+            "0.0634032, 0.0919528, 0.138077, 0.235025, 0.540048", \
+            "0.0634042, 0.0917711, 0.137991, 0.235032, 0.540047", \
+            "0.0634114, 0.0919698, 0.138133, 0.235024, 0.540035" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_sense : positive_unate;
+        timing_type : clear;
+        cell_fall (delay_5x5) {
+          index_1 ( \
+            "0.05, 0.1, 0.2, 0.4, 0.8" \
+          );
+          index_2 ( \
+            "0.002, 0.005, 0.01, 0.02, 0.05" \
+          );
+          values ( \
+            "0.184374, 0.214977, 0.25936, 0.341265, 0.576995", \
+            "0.2, 0.230479, 0.274774, 0.356679, 0.592526", \
+            "0.231362, 0.2614, 0.30533, 0.387031, 0.622938", \
+            "0.278772, 0.310092, 0.354776, 0.436339, 0.671658", \
+            "0.336385, 0.37011, 0.416373, 0.498776, 0.733878" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ( \
+            "0.05, 0.1, 0.2, 0.4, 0.8" \
+          );
+          index_2 ( \
+            "0.002, 0.005, 0.01, 0.02, 0.05" \
+          );
+          values ( \
+            "0.0567155, 0.0857633, 0.134414, 0.235375, 0.544284", \
+            "0.0565914, 0.0857875, 0.134483, 0.235402, 0.544257", \
+            "0.0572389, 0.086469, 0.13488, 0.235578, 0.544279", \
+            "0.0640391, 0.0926187, 0.13949, 0.237698, 0.54441", \
+            "0.0745726, 0.103177, 0.148667, 0.243574, 0.546633" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (energy_5x5) {
+          index_1 ( \
+            "0.05, 0.1, 0.2, 0.4, 0.8" \
+          );
+          index_2 ( \
+            "0.002, 0.005, 0.01, 0.02, 0.05" \
+          );
+          values ( \
+            "0.324279, 0.321564, 0.319713, 0.318591, 0.318117", \
+            "0.323415, 0.320703, 0.318849, 0.317727, 0.317259", \
+            "0.324084, 0.321372, 0.319521, 0.318396, 0.317937", \
+            "0.330087, 0.327366, 0.325497, 0.324351, 0.323883", \
+            "0.350403, 0.347607, 0.345636, 0.344346, 0.343755" \
+          );
+        }
+        fall_power (energy_5x5) {
+          index_1 ( \
+            "0.05, 0.1, 0.2, 0.4, 0.8" \
+          );
+          index_2 ( \
+            "0.002, 0.005, 0.01, 0.02, 0.05" \
+          );
+          values ( \
+            "0.343917, 0.341619, 0.340221, 0.33966, 0.339807", \
+            "0.343332, 0.341034, 0.339636, 0.339075, 0.339225", \
+            "0.34416, 0.341862, 0.34047, 0.339909, 0.340059", \
+            "0.34983, 0.347538, 0.346143, 0.345579, 0.345756", \
+            "0.367287, 0.364998, 0.363609, 0.363045, 0.363237" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "RESET_B";
+        fall_power (energy_5x5) {
+          index_1 ( \
+            "0.05, 0.1, 0.2, 0.4, 0.8" \
+          );
+          index_2 ( \
+            "0.002, 0.005, 0.01, 0.02, 0.05" \
+          );
+          values ( \
+            "0.332286, 0.331083, 0.330636, 0.330802, 0.331287", \
+            "0.331126, 0.329841, 0.329367, 0.329538, 0.330081", \
+            "0.332152, 0.330603, 0.329881, 0.329888, 0.330492", \
+            "0.341838, 0.33975, 0.338442, 0.337908, 0.338227", \
+            "0.371056, 0.368308, 0.366244, 0.364822, 0.364275" \
+          );
+        }
+      }
+    }
+    pin (Q_N) {
+      direction : output;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      function : "IQN";
+      max_capacitance : 0.05;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_5x5) {
+          index_1 ( \
+            "0.05, 0.1, 0.2, 0.4, 0.8" \
+          );
+          index_2 ( \
+            "0.002, 0.005, 0.01, 0.02, 0.05" \
+          );
+          values ( \
+            "0.70659, 0.743039, 0.792286, 0.875116, 1.08736", \
+            "0.720139, 0.756622, 0.80586, 0.888687, 1.10094", \
+            "0.750721, 0.787192, 0.83644, 0.91927, 1.13152", \
+            "0.814806, 0.851317, 0.90056, 0.983391, 1.19564", \
+            "0.922733, 0.95919, 1.00843, 1.09126, 1.30352" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ( \
+            "0.05, 0.1, 0.2, 0.4, 0.8" \
+          );
+          index_2 ( \
+            "0.002, 0.005, 0.01, 0.02, 0.05" \
+          );
+          values ( \
+            "0.0836991, 0.112951, 0.158204, 0.246273, 0.498273", \
+            "0.0835445, 0.11299, 0.158157, 0.246253, 0.498288", \
+            "0.0837385, 0.113012, 0.158201, 0.246269, 0.498261", \
+            "0.0837087, 0.113125, 0.158108, 0.246303, 0.498255", \
+            "0.0835645, 0.112959, 0.158165, 0.246253, 0.498279" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ( \
+            "0.05, 0.1, 0.2, 0.4, 0.8" \
+          );
+          index_2 ( \
+            "0.002, 0.005, 0.01, 0.02, 0.05" \
+          );
+          values ( \
+            "0.553345, 0.593273, 0.648659, 0.743346, 0.991951", \
+            "0.566961, 0.606876, 0.662245, 0.756935, 1.00554", \
+            "0.597388, 0.637319, 0.692709, 0.787388, 1.03599", \
+            "0.661212, 0.701134, 0.756504, 0.851167, 1.09975", \
+            "0.774477, 0.814399, 0.869722, 0.964298, 1.21278" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ( \
+            "0.05, 0.1, 0.2, 0.4, 0.8" \
+          );
+          index_2 ( \
+            "0.002, 0.005, 0.01, 0.02, 0.05" \
+          );
+          values ( \
+            "0.0840661, 0.119022, 0.17089, 0.269641, 0.563138", \
+            "0.0841365, 0.119077, 0.170873, 0.269643, 0.56314", \
+            "0.084, 0.118968, 0.170888, 0.269638, 0.563138", \
+            "0.084102, 0.118931, 0.170826, 0.269613, 0.563156", \
+            "0.0847713, 0.119607, 0.171458, 0.270151, 0.563398" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_sense : negative_unate;
+        timing_type : clear;
+        cell_rise (delay_5x5) {
+          index_1 ( \
+            "0.05, 0.1, 0.2, 0.4, 0.8" \
+          );
+          index_2 ( \
+            "0.002, 0.005, 0.01, 0.02, 0.05" \
+          );
+          values ( \
+            "0.50413, 0.540359, 0.588699, 0.668536, 0.870329", \
+            "0.519424, 0.555615, 0.603949, 0.683791, 0.885581", \
+            "0.549453, 0.585671, 0.634002, 0.713828, 0.915616", \
+            "0.597525, 0.633674, 0.681964, 0.761743, 0.963488", \
+            "0.658724, 0.694798, 0.743106, 0.822881, 1.02461" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ( \
+            "0.05, 0.1, 0.2, 0.4, 0.8" \
+          );
+          index_2 ( \
+            "0.002, 0.005, 0.01, 0.02, 0.05" \
+          );
+          values ( \
+            "0.0844099, 0.112737, 0.155206, 0.236399, 0.484784", \
+            "0.084308, 0.112552, 0.155238, 0.236369, 0.484786", \
+            "0.0844268, 0.112734, 0.155202, 0.236398, 0.484786", \
+            "0.0844064, 0.112664, 0.15518, 0.236377, 0.484777", \
+            "0.0844438, 0.112782, 0.15534, 0.2366, 0.484834" \
           );
         }
       }

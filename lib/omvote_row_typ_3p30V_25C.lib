@@ -54,6 +54,22 @@ library (omvote_row_typ_3p30V_25C) {
       "0.002, 0.005, 0.01, 0.02, 0.05" \
     );
   }
+  lu_table_template (constraint_3x3) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ( \
+      "0.05, 0.2, 0.8" \
+    );
+    index_2 ( \
+      "0.05, 0.2, 0.8" \
+    );
+  }
+  lu_table_template (width_3) {
+    variable_1 : related_pin_transition;
+    index_1 ( \
+      "0.05, 0.2, 0.8" \
+    );
+  }
   cell (om_tap) {
     area : 13.3056;
     dont_use : true;
@@ -579,6 +595,490 @@ library (omvote_row_typ_3p30V_25C) {
             "0.0116338, 0.0113823, 0.0112881, 0.0115404, 0.0129557", \
             "0.0358555, 0.0343858, 0.0323295, 0.029466, 0.0251845", \
             "0.0939749, 0.091051, 0.0867934, 0.079881, 0.0662221" \
+          );
+        }
+      }
+    }
+  }
+  cell (om_dfrbp_1) {
+    area : 75.3984;
+    cell_leakage_power : 4.88631;
+    leakage_power () {
+      when : "!D&!CLK&RESET_B&!Q";
+      value : 4.24868;
+    }
+    leakage_power () {
+      when : "D&!CLK&RESET_B&!Q";
+      value : 5.58937;
+    }
+    leakage_power () {
+      when : "!D&CLK&RESET_B&!Q";
+      value : 4.24882;
+    }
+    leakage_power () {
+      when : "D&CLK&RESET_B&!Q";
+      value : 4.96232;
+    }
+    leakage_power () {
+      when : "!D&!CLK&RESET_B&Q";
+      value : 5.07359;
+    }
+    leakage_power () {
+      when : "D&!CLK&RESET_B&Q";
+      value : 5.98932;
+    }
+    leakage_power () {
+      when : "!D&CLK&RESET_B&Q";
+      value : 5.70105;
+    }
+    leakage_power () {
+      when : "D&CLK&RESET_B&Q";
+      value : 5.98958;
+    }
+    leakage_power () {
+      when : "!D&!CLK&!RESET_B&!Q";
+      value : 3.96972;
+    }
+    leakage_power () {
+      when : "D&!CLK&!RESET_B&!Q";
+      value : 4.2098;
+    }
+    leakage_power () {
+      when : "!D&CLK&!RESET_B&!Q";
+      value : 3.96993;
+    }
+    leakage_power () {
+      when : "D&CLK&!RESET_B&!Q";
+      value : 4.68357;
+    }
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    ff (IQ, IQN) {
+      next_state : "D";
+      clocked_on : "CLK";
+      clear : "!RESET_B";
+    }
+    pin (D) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      capacitance : 0.00530282;
+      rise_capacitance : 0.00530282;
+      fall_capacitance : 0.00530282;
+      max_transition : 0.8;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (constraint_3x3) {
+          index_1 ( \
+            "0.05, 0.2, 0.8" \
+          );
+          index_2 ( \
+            "0.05, 0.2, 0.8" \
+          );
+          values ( \
+            "0.132812, 0.09375, -0.0546875", \
+            "0.164063, 0.125, -0.0234375", \
+            "0.234375, 0.1875, 0.0390625" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ( \
+            "0.05, 0.2, 0.8" \
+          );
+          index_2 ( \
+            "0.05, 0.2, 0.8" \
+          );
+          values ( \
+            "0.140625, 0.109375, 0.046875", \
+            "0.171875, 0.140625, 0.078125", \
+            "0.242188, 0.210938, 0.148438" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_rising;
+        rise_constraint (constraint_3x3) {
+          index_1 ( \
+            "0.05, 0.2, 0.8" \
+          );
+          index_2 ( \
+            "0.05, 0.2, 0.8" \
+          );
+          values ( \
+            "0.015625, 0.0546875, 0.179688", \
+            "-0.015625, 0.0234375, 0.148438", \
+            "-0.078125, -0.0390625, 0.0859375" \
+          );
+        }
+        fall_constraint (constraint_3x3) {
+          index_1 ( \
+            "0.05, 0.2, 0.8" \
+          );
+          index_2 ( \
+            "0.05, 0.2, 0.8" \
+          );
+          values ( \
+            "-0.117188, -0.09375, -0.03125", \
+            "-0.148438, -0.125, -0.0625", \
+            "-0.21875, -0.195313, -0.125" \
+          );
+        }
+      }
+    }
+    pin (CLK) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      capacitance : 0.00537418;
+      rise_capacitance : 0.00537418;
+      fall_capacitance : 0.00537418;
+      max_transition : 0.8;
+      clock : true;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (width_3) {
+          index_1 ( \
+            "0.05, 0.2, 0.8" \
+          );
+          values ( \
+            "0.327539, 0.35625, 0.576367" \
+          );
+        }
+        fall_constraint (width_3) {
+          index_1 ( \
+            "0.05, 0.2, 0.8" \
+          );
+          values ( \
+            "0.317969, 0.327539, 0.461523" \
+          );
+        }
+      }
+    }
+    pin (RESET_B) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      capacitance : 0.0115909;
+      rise_capacitance : 0.0115909;
+      fall_capacitance : 0.0115909;
+      max_transition : 0.8;
+      timing () {
+        related_pin : "CLK";
+        timing_type : recovery_rising;
+        rise_constraint (constraint_3x3) {
+          index_1 ( \
+            "0.05, 0.2, 0.8" \
+          );
+          index_2 ( \
+            "0.05, 0.2, 0.8" \
+          );
+          values ( \
+            "-0.046875, -0.0859375, -0.234375", \
+            "-0.0078125, -0.0546875, -0.195313", \
+            "0.125, 0.078125, -0.0625" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : removal_rising;
+        rise_constraint (constraint_3x3) {
+          index_1 ( \
+            "0.05, 0.2, 0.8" \
+          );
+          index_2 ( \
+            "0.05, 0.2, 0.8" \
+          );
+          values ( \
+            "0.226562, 0.273438, 0.40625", \
+            "0.203125, 0.242188, 0.375", \
+            "0.109375, 0.148438, 0.273438" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_type : min_pulse_width;
+        fall_constraint (width_3) {
+          index_1 ( \
+            "0.05, 0.2, 0.8" \
+          );
+          values ( \
+            "0.155273, 0.212695, 0.34668" \
+          );
+        }
+      }
+    }
+    pin (Q) {
+      direction : output;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      function : "IQ";
+      max_capacitance : 0.05;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_5x5) {
+          index_1 ( \
+            "0.05, 0.1, 0.2, 0.4, 0.8" \
+          );
+          index_2 ( \
+            "0.002, 0.005, 0.01, 0.02, 0.05" \
+          );
+          values ( \
+            "0.525746, 0.545918, 0.574251, 0.622773, 0.749293", \
+            "0.538365, 0.558515, 0.586836, 0.635354, 0.761877", \
+            "0.566518, 0.58671, 0.615071, 0.663584, 0.790098", \
+            "0.621786, 0.641964, 0.670315, 0.718813, 0.845324", \
+            "0.706976, 0.72711, 0.755427, 0.803894, 0.930339" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ( \
+            "0.05, 0.1, 0.2, 0.4, 0.8" \
+          );
+          index_2 ( \
+            "0.002, 0.005, 0.01, 0.02, 0.05" \
+          );
+          values ( \
+            "0.05239, 0.069834, 0.0964816, 0.148471, 0.307885", \
+            "0.0524984, 0.0698948, 0.0964815, 0.148466, 0.307886", \
+            "0.0522119, 0.0695472, 0.0965779, 0.148303, 0.307828", \
+            "0.0524431, 0.0697751, 0.0964831, 0.148334, 0.307846", \
+            "0.0520775, 0.0695482, 0.0966803, 0.148403, 0.307871" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ( \
+            "0.05, 0.1, 0.2, 0.4, 0.8" \
+          );
+          index_2 ( \
+            "0.002, 0.005, 0.01, 0.02, 0.05" \
+          );
+          values ( \
+            "0.607489, 0.626149, 0.654383, 0.70878, 0.869507", \
+            "0.620072, 0.638763, 0.666987, 0.721387, 0.882112", \
+            "0.648513, 0.66723, 0.695493, 0.749881, 0.910607", \
+            "0.702445, 0.721167, 0.74941, 0.803806, 0.964529", \
+            "0.780919, 0.799577, 0.827832, 0.882222, 1.04296" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ( \
+            "0.05, 0.1, 0.2, 0.4, 0.8" \
+          );
+          index_2 ( \
+            "0.002, 0.005, 0.01, 0.02, 0.05" \
+          );
+          values ( \
+            "0.0426133, 0.061684, 0.092995, 0.159183, 0.368189", \
+            "0.042648, 0.0615751, 0.0930117, 0.159153, 0.368199", \
+            "0.042974, 0.0619409, 0.0928788, 0.159175, 0.368187", \
+            "0.0428716, 0.0617725, 0.0929521, 0.159062, 0.368206", \
+            "0.0427507, 0.0618448, 0.0929135, 0.159199, 0.368165" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_sense : positive_unate;
+        timing_type : clear;
+        cell_fall (delay_5x5) {
+          index_1 ( \
+            "0.05, 0.1, 0.2, 0.4, 0.8" \
+          );
+          index_2 ( \
+            "0.002, 0.005, 0.01, 0.02, 0.05" \
+          );
+          values ( \
+            "0.126019, 0.146792, 0.177144, 0.233791, 0.397912", \
+            "0.142218, 0.162795, 0.192971, 0.249504, 0.413706", \
+            "0.171299, 0.191969, 0.221824, 0.277927, 0.441776", \
+            "0.209272, 0.231441, 0.262263, 0.318658, 0.481772", \
+            "0.256582, 0.280985, 0.314188, 0.371517, 0.533457" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ( \
+            "0.05, 0.1, 0.2, 0.4, 0.8" \
+          );
+          index_2 ( \
+            "0.002, 0.005, 0.01, 0.02, 0.05" \
+          );
+          values ( \
+            "0.037513, 0.0569839, 0.0900773, 0.159103, 0.37056", \
+            "0.0380295, 0.0573943, 0.0901358, 0.159177, 0.370599", \
+            "0.0405253, 0.0594297, 0.091516, 0.159586, 0.370592", \
+            "0.0466694, 0.065908, 0.0969659, 0.162826, 0.371253", \
+            "0.0569559, 0.0768761, 0.107288, 0.169455, 0.373418" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "CLK";
+        rise_power (energy_5x5) {
+          index_1 ( \
+            "0.05, 0.1, 0.2, 0.4, 0.8" \
+          );
+          index_2 ( \
+            "0.002, 0.005, 0.01, 0.02, 0.05" \
+          );
+          values ( \
+            "0.40487, 0.400752, 0.397749, 0.395627, 0.39433", \
+            "0.405167, 0.401046, 0.398039, 0.395914, 0.394614", \
+            "0.410286, 0.406144, 0.403125, 0.400983, 0.399663", \
+            "0.430501, 0.426337, 0.423245, 0.421001, 0.419582", \
+            "0.480401, 0.476074, 0.472741, 0.470168, 0.468349" \
+          );
+        }
+        fall_power (energy_5x5) {
+          index_1 ( \
+            "0.05, 0.1, 0.2, 0.4, 0.8" \
+          );
+          index_2 ( \
+            "0.002, 0.005, 0.01, 0.02, 0.05" \
+          );
+          values ( \
+            "0.427132, 0.423499, 0.420984, 0.419546, 0.419011", \
+            "0.427838, 0.424202, 0.421684, 0.420242, 0.419704", \
+            "0.432943, 0.429277, 0.426749, 0.425287, 0.424743", \
+            "0.45074, 0.447038, 0.444487, 0.443022, 0.442517", \
+            "0.493159, 0.489548, 0.487054, 0.485648, 0.485176" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "RESET_B";
+        fall_power (energy_5x5) {
+          index_1 ( \
+            "0.05, 0.1, 0.2, 0.4, 0.8" \
+          );
+          index_2 ( \
+            "0.002, 0.005, 0.01, 0.02, 0.05" \
+          );
+          values ( \
+            "0.414213, 0.412216, 0.411182, 0.410777, 0.410797", \
+            "0.414282, 0.412038, 0.410735, 0.410261, 0.410433", \
+            "0.423169, 0.42022, 0.418222, 0.417171, 0.41708", \
+            "0.453097, 0.449307, 0.446353, 0.444221, 0.443155", \
+            "0.528713, 0.52391, 0.519791, 0.516099, 0.512962" \
+          );
+        }
+      }
+    }
+    pin (Q_N) {
+      direction : output;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      function : "IQN";
+      max_capacitance : 0.05;
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : rising_edge;
+        cell_rise (delay_5x5) {
+          index_1 ( \
+            "0.05, 0.1, 0.2, 0.4, 0.8" \
+          );
+          index_2 ( \
+            "0.002, 0.005, 0.01, 0.02, 0.05" \
+          );
+          values ( \
+            "0.475503, 0.498914, 0.530323, 0.58333, 0.71991", \
+            "0.488148, 0.511509, 0.542925, 0.595932, 0.732515", \
+            "0.516568, 0.540005, 0.57143, 0.624434, 0.761007", \
+            "0.570528, 0.593906, 0.625332, 0.678335, 0.814929", \
+            "0.649031, 0.672366, 0.703746, 0.75674, 0.893325" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ( \
+            "0.05, 0.1, 0.2, 0.4, 0.8" \
+          );
+          index_2 ( \
+            "0.002, 0.005, 0.01, 0.02, 0.05" \
+          );
+          values ( \
+            "0.0551876, 0.0738049, 0.102267, 0.15831, 0.318862", \
+            "0.0551338, 0.0737667, 0.102301, 0.158324, 0.318852", \
+            "0.055072, 0.0736282, 0.102082, 0.158445, 0.318834", \
+            "0.0552279, 0.0736115, 0.102258, 0.158434, 0.318801", \
+            "0.0546503, 0.073727, 0.102159, 0.158268, 0.318837" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ( \
+            "0.05, 0.1, 0.2, 0.4, 0.8" \
+          );
+          index_2 ( \
+            "0.002, 0.005, 0.01, 0.02, 0.05" \
+          );
+          values ( \
+            "0.372373, 0.399025, 0.436134, 0.500001, 0.670329", \
+            "0.384963, 0.4116, 0.44872, 0.512583, 0.682911", \
+            "0.413247, 0.439838, 0.476927, 0.540803, 0.711119", \
+            "0.468611, 0.495131, 0.5322, 0.596017, 0.766274", \
+            "0.553631, 0.58039, 0.617522, 0.681342, 0.85153" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ( \
+            "0.05, 0.1, 0.2, 0.4, 0.8" \
+          );
+          index_2 ( \
+            "0.002, 0.005, 0.01, 0.02, 0.05" \
+          );
+          values ( \
+            "0.0555713, 0.0785479, 0.113261, 0.179834, 0.380556", \
+            "0.0556853, 0.0785585, 0.113307, 0.179844, 0.38056", \
+            "0.0555458, 0.0789051, 0.113251, 0.179712, 0.380509", \
+            "0.0556467, 0.0790241, 0.113474, 0.179938, 0.380608", \
+            "0.056904, 0.080039, 0.114508, 0.180945, 0.381072" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "RESET_B";
+        timing_sense : negative_unate;
+        timing_type : clear;
+        cell_rise (delay_5x5) {
+          index_1 ( \
+            "0.05, 0.1, 0.2, 0.4, 0.8" \
+          );
+          index_2 ( \
+            "0.002, 0.005, 0.01, 0.02, 0.05" \
+          );
+          values ( \
+            "0.336736, 0.359913, 0.390785, 0.441979, 0.571514", \
+            "0.352238, 0.375483, 0.406362, 0.457547, 0.587079", \
+            "0.380151, 0.403391, 0.43423, 0.485392, 0.614902", \
+            "0.419724, 0.442868, 0.473685, 0.5248, 0.654261", \
+            "0.471569, 0.49471, 0.525469, 0.576487, 0.705775" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ( \
+            "0.05, 0.1, 0.2, 0.4, 0.8" \
+          );
+          index_2 ( \
+            "0.002, 0.005, 0.01, 0.02, 0.05" \
+          );
+          values ( \
+            "0.0555757, 0.0736012, 0.100563, 0.152048, 0.309694", \
+            "0.0556084, 0.0734724, 0.100526, 0.152042, 0.309616", \
+            "0.0557573, 0.0736328, 0.10045, 0.15198, 0.309693", \
+            "0.0556886, 0.0735357, 0.100631, 0.152105, 0.309689", \
+            "0.0557001, 0.0735109, 0.100634, 0.152068, 0.309584" \
           );
         }
       }

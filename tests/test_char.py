@@ -302,5 +302,9 @@ def test_char_refuses_a_corner_that_is_not_locked(tmp_path, capsys):
 def test_char_job_without_its_extracted_netlist_fails(tmp_path):
     from omvote.char import __main__ as char
 
+    (tmp_path / "signoff").mkdir()
+    shutil.copyfile(ROOT / "signoff" / "omvote_row.limits.toml", tmp_path / "signoff" / "omvote_row.limits.toml")
     with pytest.raises(char.CharError, match="no extracted netlist"):
         char.job("om_inv_1", "typ_3p30V_25C", 0, tmp_path)
+    with pytest.raises(char.CharError, match="no extracted netlist"):
+        char.flop_job("om_dfrbp_1", "typ_3p30V_25C", "leakage", tmp_path)

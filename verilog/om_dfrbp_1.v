@@ -1,7 +1,9 @@
 // ============================================================================
-// om_dfrbp_1.v : D flip-flop with asynchronous reset, functional model
+// om_dfrbp_1.v : D flip-flop with asynchronous reset model
 // ============================================================================
-// Written by omvote.char.verilog from its description in omvote/char/cells.py.
+// Written by omvote.char.verilog from lib/omvote_row_typ_3p30V_25C.lib.
+// Specify delays are the Liberty tables at 0.2 ns input slew and 0.01 pF load.
+// Timing checks are the middle points of the Liberty constraint tables.
 
 `timescale 1ns/1ps
 `celldefine
@@ -18,5 +20,18 @@ module om_dfrbp_1 (D, CLK, RESET_B, Q, Q_N);
 
   assign Q = state;
   assign Q_N = ~state;
+
+  specify
+    (posedge CLK => (Q : D)) = (0.6151, 0.6955);
+    (posedge CLK => (Q_N : D)) = (0.5714, 0.4769);
+    (negedge RESET_B => (Q : 1'b0)) = (0.2218, 0.2218);
+    (negedge RESET_B => (Q_N : 1'b0)) = (0.4342, 0.4342);
+    $setuphold(posedge CLK, posedge D, 0.1250, 0.0234);
+    $setuphold(posedge CLK, negedge D, 0.1406, -0.1250);
+    $recrem(posedge RESET_B, posedge CLK, -0.0547, 0.2422);
+    $width(posedge CLK, 0.3563);
+    $width(negedge CLK, 0.3275);
+    $width(negedge RESET_B, 0.2127);
+  endspecify
 endmodule
 `endcelldefine

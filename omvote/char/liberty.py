@@ -4,10 +4,12 @@
 
 from liberty.types import Attribute, EscapedString, Group
 
-from omvote.char import cells, deck
+from omvote.char import cells, deck, flop
 
-DELAY_TEMPLATE  = "delay_5x5"
-ENERGY_TEMPLATE = "energy_5x5"
+DELAY_TEMPLATE      = "delay_5x5"
+ENERGY_TEMPLATE     = "energy_5x5"
+CONSTRAINT_TEMPLATE = "constraint_3x3"
+WIDTH_TEMPLATE      = "width_3"
 
 
 def row(values, scale):
@@ -96,6 +98,113 @@ def logic_cell(cell, area, result):
                                   Attribute("cell_leakage_power", f"{leakage * 1e12:.6g}")], groups)
 
 
+def constraint_table(name, values):
+    """A 3 x 3 constraint table, constrained slew by related slew, in ns."""
+    return Group(name, [CONSTRAINT_TEMPLATE], [
+        Attribute("index_1", [row(flop.CONSTRAINT_SLEWS, 1)]),
+        Attribute("index_2", [row(flop.CONSTRAINT_SLEWS, 1)]),
+        Attribute("values", [row(line, 1e9) for line in values]),
+    ])
+
+
+def width_table(name, values):
+    return Group(name, [WIDTH_TEMPLATE], [
+        Attribute("index_1", [row(flop.CONSTRAINT_SLEWS, 1)]),
+        Attribute("values", [row(values, 1e9)]),
+    ])
+
+
+def check(related, kind, tables):
+    return Group("timing", [], [Attribute("related_pin", EscapedString(related)),
+                                Attribute("timing_type", kind)], tables)
+
+
+def flop_cell(cell, area, result):
+    """Cell group of the flip-flop from omvote.char.flop results."""
+    data, clock, clear, (q, q_n) = cells.SEQUENTIAL[cell]
+    constraints = result["constraints"]
+    groups = []
+
+    # leakage, pW, in each held state
+    for state, power in zip(flop.leakage_states(cell), result["leakage"]):
+        condition = "&".join(pin if level else f"!{pin}" for pin, level in
+                             (("D", state["D"]), ("CLK", state["CLK"]), ("RESET_B", state["RESET_B"]),
+                              (q, state["Q"])))
+        groups.append(Group("leakage_power", [], [Attribute("when", EscapedString(condition)),
+                                                  Attribute("value", f"{power * 1e12:.6g}")]))
+    groups += supply_pins()
+    groups.append(Group("ff", ["IQ", "IQN"], [Attribute("next_state", EscapedString(data)),
+                                              Attribute("clocked_on", EscapedString(clock)),
+                                              Attribute("clear", EscapedString(f"!{clear}"))]))
+
+    def input_pin(pin, extra, timing):
+        capacitance = result["capacitance"][pin] * 1e12
+        return Group("pin", [pin], [
+            Attribute("direction", "input"),
+            Attribute("related_power_pin", EscapedString("VDD")),
+            Attribute("related_ground_pin", EscapedString("VSS")),
+            Attribute("capacitance", f"{capacitance:.6g}"),
+            Attribute("rise_capacitance", f"{capacitance:.6g}"),
+            Attribute("fall_capacitance", f"{capacitance:.6g}"),
+            Attribute("max_transition", f"{deck.SLEWS_NS[-1]:g}"),
+        ] + extra, timing)
+
+    groups.append(input_pin(data, [], [
+        check(clock, "setup_rising", [constraint_table("rise_constraint", constraints["setup_rise"]),
+                                      constraint_table("fall_constraint", constraints["setup_fall"])]),
+        check(clock, "hold_rising", [constraint_table("rise_constraint", constraints["hold_rise"]),
+                                     constraint_table("fall_constraint", constraints["hold_fall"])]),
+    ]))
+    groups.append(input_pin(clock, [Attribute("clock", "true")], [
+        check(clock, "min_pulse_width", [width_table("rise_constraint", constraints["width_clk_high"]),
+                                         width_table("fall_constraint", constraints["width_clk_low"])]),
+    ]))
+    groups.append(input_pin(clear, [], [
+        check(clock, "recovery_rising", [constraint_table("rise_constraint", constraints["recovery"])]),
+        check(clock, "removal_rising", [constraint_table("rise_constraint", constraints["removal"])]),
+        check(clear, "min_pulse_width", [width_table("fall_constraint", constraints["width_reset_low"])]),
+    ]))
+
+    # outputs, ns and pJ
+    senses = {("Q", "RESET_B"): "positive_unate", ("Q_N", "RESET_B"): "negative_unate"}
+    names = {"Q": q, "Q_N": q_n}
+    for out, function in ((q, "IQ"), (q_n, "IQN")):
+        timing = []
+        for arc_out, related, kind, edges in flop.ARCS:
+            if names[arc_out] != out:
+                continue
+            tables = result["arcs"][(arc_out, related)]
+            sense = senses.get((arc_out, related), "non_unate")
+            groups_of_arc = []
+            for edge in ("rise", "fall"):
+                if edge in edges:
+                    groups_of_arc += [table(f"cell_{edge}", DELAY_TEMPLATE, tables[edge]["delay"], 1e9),
+                                      table(f"{edge}_transition", DELAY_TEMPLATE, tables[edge]["transition"], 1e9)]
+            timing.append(Group("timing", [], [Attribute("related_pin", EscapedString(related)),
+                                               Attribute("timing_sense", sense),
+                                               Attribute("timing_type", kind)], groups_of_arc))
+        if out == q:
+            energy = result["energy"]
+            timing.append(Group("internal_power", [], [Attribute("related_pin", EscapedString(clock))], [
+                table("rise_power", ENERGY_TEMPLATE, energy["clock_rise"], 1e12),
+                table("fall_power", ENERGY_TEMPLATE, energy["clock_fall"], 1e12),
+            ]))
+            timing.append(Group("internal_power", [], [Attribute("related_pin", EscapedString(clear))], [
+                table("fall_power", ENERGY_TEMPLATE, energy["clear"], 1e12),
+            ]))
+        groups.append(Group("pin", [out], [
+            Attribute("direction", "output"),
+            Attribute("related_power_pin", EscapedString("VDD")),
+            Attribute("related_ground_pin", EscapedString("VSS")),
+            Attribute("function", EscapedString(function)),
+            Attribute("max_capacitance", f"{deck.LOADS_PF[-1]:g}"),
+        ], timing))
+
+    leakage = sum(result["leakage"]) / len(result["leakage"])
+    return Group("cell", [cell], [Attribute("area", f"{area:.6g}"),
+                                  Attribute("cell_leakage_power", f"{leakage * 1e12:.6g}")], groups)
+
+
 def physical_cell(cell, area):
     return Group("cell", [cell], [Attribute("area", f"{area:.6g}"), Attribute("dont_use", "true")], supply_pins())
 
@@ -104,8 +213,8 @@ def physical_cell(cell, area):
 # Library
 # ----------------------------------------------------------------------------
 
-def library(name, corner, logic, areas, source):
-    """Liberty text of one corner; logic maps each logic cell to its result."""
+def library(name, corner, logic, areas, source, flops=None):
+    """Liberty text of one corner; logic and flops map each cell to its result."""
     vdd, temp = corner["vdd"], corner["temp"]
     attributes = [
         Attribute("delay_model", "table_lookup"),
@@ -143,8 +252,19 @@ def library(name, corner, logic, areas, source):
                                               Attribute("temperature", f"{temp:g}")]),
         template("lu_table_template", DELAY_TEMPLATE, "input_net_transition"),
         template("power_lut_template", ENERGY_TEMPLATE, "input_transition_time"),
+        Group("lu_table_template", [CONSTRAINT_TEMPLATE], [
+            Attribute("variable_1", "constrained_pin_transition"),
+            Attribute("variable_2", "related_pin_transition"),
+            Attribute("index_1", [row(flop.CONSTRAINT_SLEWS, 1)]),
+            Attribute("index_2", [row(flop.CONSTRAINT_SLEWS, 1)]),
+        ]),
+        Group("lu_table_template", [WIDTH_TEMPLATE], [
+            Attribute("variable_1", "related_pin_transition"),
+            Attribute("index_1", [row(flop.CONSTRAINT_SLEWS, 1)]),
+        ]),
     ]
     groups += [physical_cell(cell, areas[cell]) for cell in cells.PHYSICAL]
     groups += [logic_cell(cell, areas[cell], logic[cell]) for cell in logic]
+    groups += [flop_cell(cell, areas[cell], result) for cell, result in (flops or {}).items()]
     text = str(Group("library", [name], attributes, groups))
     return f"/* {name}.lib : written by omvote.char from {source} */\n{text}\n"

@@ -15,7 +15,7 @@ PICK     = (len(deck.SLEWS_NS) // 2, len(deck.LOADS_PF) // 2)     # table point 
 FUNCTION = re.compile(r"^[A-Za-z0-9_!&|() ]+$")
 TITLES   = {"om_inv_1": "reference inverter model", "om_maj3_1": "static majority voter model",
             "om_tap": "well and substrate tie, no logic", "om_fill_1": "one-site filler, no logic",
-            "om_dfrbp_1": "D flip-flop with asynchronous reset, functional model"}
+            "om_dfrbp_1": "D flip-flop with asynchronous reset model"}
 
 
 class VerilogError(Exception):
@@ -25,11 +25,11 @@ class VerilogError(Exception):
 def banner(cell, source, timed=True):
     rule = "// " + "=" * 76
     lines = [rule, f"// {cell}.v : {TITLES[cell]}", rule, f"// Written by omvote.char.verilog from {source}."]
-    if cell in cells.SEQUENTIAL:
-        lines = lines[:3] + ["// Written by omvote.char.verilog from its description in omvote/char/cells.py."]
     if timed:
         lines += [f"// Specify delays are the Liberty tables at {deck.SLEWS_NS[PICK[0]]} ns input slew "
                   f"and {deck.LOADS_PF[PICK[1]]} pF load."]
+    if cell in cells.SEQUENTIAL:
+        lines += ["// Timing checks are the middle points of the Liberty constraint tables."]
     return lines + [""]
 
 
@@ -86,9 +86,55 @@ def logic_model(library, cell, source):
     ])
 
 
-def flip_flop_model(cell, source):
+def flop_value(pin, related, kind, name):
+    """Middle point of one table of a timing group of the flip-flop."""
+    groups = [group for group in pin.get_groups("timing")
+              if str(group.get("related_pin").value) == related and str(group.get("timing_type")) == kind]
+    if len(groups) != 1:
+        raise VerilogError(f"pin {pin.args[0]}: expected one {kind} group from {related}, found {len(groups)}")
+    tables = groups[0].get_groups(name)
+    if len(tables) != 1:
+        raise VerilogError(f"pin {pin.args[0]}: no single {name} in its {kind} group")
+    values = tables[0].get_array("values")
+    return float(values[tuple(size // 2 for size in values.shape)] if values.shape[0] > 1 else values[0][values.shape[1] // 2])
+
+
+def flip_flop_model(library, cell, source):
+    groups = [group for group in library.get_groups("cell") if group.args and str(group.args[0]) == cell]
+    if len(groups) != 1:
+        raise VerilogError(f"no single cell {cell} in the Liberty")
+    pins = {str(pin.args[0]): pin for pin in groups[0].get_groups("pin")}
     data, clock, clear, (q, q_n) = cells.SEQUENTIAL[cell]
-    return "\n".join(banner(cell, source, timed=False) + [
+    missing = [name for name in (data, clock, clear, q, q_n) if name not in pins]
+    if missing:
+        raise VerilogError(f"{cell} lacks the pins {' '.join(missing)}")
+
+    def arc(out, related, kind, edge):
+        return flop_value(pins[out], related, kind, f"cell_{edge}")
+
+    def limit(pin, related, kind, edge):
+        return flop_value(pins[pin], related, kind, f"{edge}_constraint")
+
+    specify = [
+        f"    (posedge {clock} => ({q} : {data})) = ({arc(q, clock, 'rising_edge', 'rise'):.4f}, "
+        f"{arc(q, clock, 'rising_edge', 'fall'):.4f});",
+        f"    (posedge {clock} => ({q_n} : {data})) = ({arc(q_n, clock, 'rising_edge', 'rise'):.4f}, "
+        f"{arc(q_n, clock, 'rising_edge', 'fall'):.4f});",
+        f"    (negedge {clear} => ({q} : 1'b0)) = ({arc(q, clear, 'clear', 'fall'):.4f}, "
+        f"{arc(q, clear, 'clear', 'fall'):.4f});",
+        f"    (negedge {clear} => ({q_n} : 1'b0)) = ({arc(q_n, clear, 'clear', 'rise'):.4f}, "
+        f"{arc(q_n, clear, 'clear', 'rise'):.4f});",
+        f"    $setuphold(posedge {clock}, posedge {data}, {limit(data, clock, 'setup_rising', 'rise'):.4f}, "
+        f"{limit(data, clock, 'hold_rising', 'rise'):.4f});",
+        f"    $setuphold(posedge {clock}, negedge {data}, {limit(data, clock, 'setup_rising', 'fall'):.4f}, "
+        f"{limit(data, clock, 'hold_rising', 'fall'):.4f});",
+        f"    $recrem(posedge {clear}, posedge {clock}, {limit(clear, clock, 'recovery_rising', 'rise'):.4f}, "
+        f"{limit(clear, clock, 'removal_rising', 'rise'):.4f});",
+        f"    $width(posedge {clock}, {limit(clock, clock, 'min_pulse_width', 'rise'):.4f});",
+        f"    $width(negedge {clock}, {limit(clock, clock, 'min_pulse_width', 'fall'):.4f});",
+        f"    $width(negedge {clear}, {limit(clear, clear, 'min_pulse_width', 'fall'):.4f});",
+    ]
+    return "\n".join(banner(cell, source) + [
         "`timescale 1ns/1ps",
         "`celldefine",
         f"module {cell} ({data}, {clock}, {clear}, {q}, {q_n});",
@@ -104,6 +150,10 @@ def flip_flop_model(cell, source):
         "",
         f"  assign {q} = state;",
         f"  assign {q_n} = ~state;",
+        "",
+        "  specify",
+    ] + specify + [
+        "  endspecify",
         "endmodule",
         "`endcelldefine",
         "",
@@ -132,7 +182,7 @@ def main(argv=None):
         for cell in cells.PHYSICAL:
             (out / f"{cell}.v").write_text(physical_model(cell, name))
         for cell in cells.SEQUENTIAL:
-            (out / f"{cell}.v").write_text(flip_flop_model(cell, name))
+            (out / f"{cell}.v").write_text(flip_flop_model(library, cell, name))
     except (VerilogError, OSError) as error:
         print(f"omvote.char.verilog: {error}", file=sys.stderr)
         return 1

@@ -42,36 +42,77 @@ The other figures are defined as follows.
   swing, at the middle point of the grid (0.2 ns, 0.01 pF), as the mean over
   the side states.
 
-## 2. Runs
+## 2. Flip-flop
 
-A cell takes six ngspice runs at each corner, one for each input slew and
-one for the leakage states. The table below is build/reports/char.md of the
-clean-clone CI run of commit 3fdac45 on 2 cores (`bash .ci/run` under
-`taskset -c 0,1`). The ngspice time is the sum of the cell's own runs.
+om_dfrbp_1 is characterised on the same grid by decks of its own
+(omvote/char/flop.py). Each timing deck holds one input slew and every load,
+each instance loading Q and Q_N alike, and runs the cell through a release
+of RESET_B, three rising clock edges (storing 1, 0 and 1) and a fall of
+RESET_B. It gives the CLK to Q and Q_N tables (rising_edge), the RESET_B to
+Q and Q_N tables (clear), the energy of each event and the capacitance of
+D, CLK and RESET_B. The clear arcs are taken at the slower of CLK low and
+CLK high while RESET_B falls. The energy of an event is the supply charge
+over its window times the supply, less C_L x VDD^2 for the output that
+rises. No leakage is taken off, because the supply current at the end of a
+window still carries the slow discharge of floating stack nodes, while the
+leakage of a held state is below a thousandth of an event's energy.
+
+Leakage is read from a DC solution of each of the twelve held states (D,
+CLK and RESET_B at each level, with Q at 0 or 1 where RESET_B is high), in
+which each latch starts at its stored level and Q is checked. A transient
+leaves the floating nodes of the series stacks beyond the rails for more
+than 300 ns.
+
+The constraints have 3 x 3 tables (0.05, 0.2 and 0.8 ns of constrained by
+related slew), and the pulse widths 3 points of the related slew. Each is
+found by bisection over -0.5 to 1.5 ns (pulse widths 0.05 to 2.5 ns) in
+exactly 8 steps, a deck a step holding all 63 searches of a corner with
+0.01 pF on Q and Q_N. A step passes where Q reaches its new level no later
+than 1.10 times the table delay at the same clock slew and load and ends
+within 10 % of its rail (removal: where Q stays within 10 % of VSS). The
+search keeps the last passing value, and fails unless it has seen both a
+pass and a fail, since otherwise the boundary may lie outside its range.
+Pulses narrower than one ramp are drawn as the two ramps meeting, short of
+the rail.
+
+## 3. Runs
+
+A combinational cell takes six ngspice runs at each corner, one for each
+input slew and one for the leakage states. The flip-flop takes fourteen,
+five timing decks, the leakage deck and the eight search steps, and its
+searches start once its timing decks of that corner are done. The table
+below is build/reports/char.md of `python -m omvote.char` on 8 workers on
+2026-12-19, on the commit that adds the flip-flop's arcs. The ngspice time
+is the sum of the cell's own runs.
 
 | cell | corner | ngspice runs | ngspice time (s) |
 |---|---|---|---|
-| om_inv_1 | typ_3p30V_25C | 6 | 1.9 |
-| om_maj3_1 | typ_3p30V_25C | 6 | 102.6 |
-| om_inv_1 | slow_3p00V_125C | 6 | 1.5 |
-| om_maj3_1 | slow_3p00V_125C | 6 | 95.3 |
+| om_inv_1 | typ_3p30V_25C | 6 | 4.0 |
+| om_maj3_1 | typ_3p30V_25C | 6 | 132.3 |
+| om_dfrbp_1 | typ_3p30V_25C | 14 | 1081.2 |
+| om_inv_1 | slow_3p00V_125C | 6 | 2.8 |
+| om_maj3_1 | slow_3p00V_125C | 6 | 131.9 |
+| om_dfrbp_1 | slow_3p00V_125C | 14 | 1056.6 |
 
-The 24 runs took 103.3 s of wall time on 2 workers. The voter's decks hold
-30 instances each (3 pins, 2 side states, 5 loads), the inverter's 5.
+The 52 runs took 970.9 s of wall time, of which the eight search steps of
+each corner, run one after another beside those of the other corner, take
+about 12 minutes. The voter's decks hold 30 instances each (3 pins, 2 side
+states, 5 loads), the inverter's 5, the flip-flop's timing decks 10 and its
+search decks 63. The figures of the 2-core CI run are in doc/budget.md.
 
-## 3. Reference inverter
+## 4. Reference inverter
 
 The delay of om_inv_1 at an input slew of 0.2 ns and a load of 0.01 pF is
 given below, read from the Liberty files that `make lib` wrote at commit
-3fdac45.
+3fdac45. The flip-flop's arcs did not change them.
 
 | corner | cell_rise (ps) | cell_fall (ps) | rise_transition (ps) | fall_transition (ps) |
 |---|---|---|---|---|
 | typ_3p30V_25C | 114.3 | 126.5 | 98.1 | 105.7 |
 | slow_3p00V_125C | 148.7 | 168.2 | 127.3 | 133.8 |
 
-In the same run signoff's liberty, arcs and logic checks passed for om_inv_1
-and om_maj3_1 at both corners (57 arc items), where each simulated table
+In the CI run of commit 3fdac45 signoff's liberty, arcs and logic checks
+passed for om_inv_1 and om_maj3_1 at both corners (57 arc items), where each simulated table
 point agreed with the Liberty within 5 % or 2 ps. tests/test_char.py
 compares the point at 0.05 ns and 0.05 pF with a deck of its own
 (tests/cases/inv_one_point.sp), which shares no code with the characteriser,

@@ -46,8 +46,10 @@ The topology was chosen for the following reasons.
 A transient run of the schematic netlist at the typical corner (clock period
 10 ns, D and RESET_B changed between edges) gave the expected Q after every
 edge and during and after reset. It was a single check while designing and is
-not kept as a bench; signoff's logic check runs the extracted cell through 96
-steps at each corner.
+not kept as a bench. signoff's logic check runs the extracted cell through
+its own sequence at each corner (96 steps against the Verilog model before
+the cell had a Liberty group, 55 steps against each of Verilog and Liberty
+since).
 
 ## 3. Devices
 
@@ -152,4 +154,42 @@ tests/faults/dfrbp_d_reset_swapped.patch, which exchanges D and RESET_B in
 the schematic and the layout generator of om_dfrbp_1 only. Its build remakes
 the netlist and the GDS of the cell, and its Verilog model, Liberty and LEF
 stay as the reference. In the run above signoff's faults check found it
-caught by logic, where 7 of 96 steps of Q differ at the typical corner.
+caught by logic, where 7 of 96 steps of Q differ at the typical corner. Since
+the flip-flop has its Liberty group, the check finds it caught against the
+Liberty function, where 13 of 55 steps of Q differ.
+
+## 6. Timing
+
+The flip-flop is characterised at both corners with the other row cells
+(doc/char.md). The table below gives its main figures at a slew of 0.2 ns on
+every input and a load of 0.01 pF on Q and on Q_N. They are the middle
+points of the Liberty tables that `python -m omvote.char` wrote on
+2026-12-19 on the commit that adds this section (lib/omvote_row_CORNER.lib).
+
+| figure (ps) | typ_3p30V_25C | slow_3p00V_125C |
+|---|---|---|
+| CLK to Q, Q rising | 615.1 | 905.1 |
+| CLK to Q, Q falling | 695.5 | 1022.1 |
+| setup of D, D rising | 125.0 | 203.1 |
+| setup of D, D falling | 140.6 | 218.8 |
+| hold of D, D rising | 23.4 | 23.4 |
+| hold of D, D falling | -125.0 | -195.3 |
+| recovery of RESET_B | -54.7 | -70.3 |
+| removal of RESET_B | 242.2 | 351.6 |
+| minimum width, CLK high | 356.2 | 509.4 |
+| minimum width, CLK low | 327.5 | 499.8 |
+| minimum width, RESET_B low | 212.7 | 279.7 |
+
+A constraint is the least value at which Q still reaches its new level no
+later than 1.10 times the CLK to Q delay of the Liberty table at the same
+clock slew and load (for RESET_B low, the RESET_B to Q delay), and ends
+within 10 % of its rail. Removal is the least value at which Q stays within
+10 % of VSS. A negative hold or recovery means that D or RESET_B may change
+that long before the clock edge. In the same run signoff's arcs check found
+the cell working at each constraint and disturbed 30 % short of it, and the
+delays, slews, energy, pin capacitances and leakage of the flip-flop within
+its bounds at both corners.
+
+The CLK to Q delay is about five times that of om_inv_1 at the same load.
+The clock passes two inverters and a clocked inverter of half strength
+before the slave NAND and the output inverter switch.
