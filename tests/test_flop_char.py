@@ -239,3 +239,16 @@ def test_setup_point_agrees_with_a_second_simulation(tmp_path):
     at_setup = values["t1"] * 1e9 - 7.0
     assert at_setup <= 1.12 * reference
     assert values["t2"] is None or values["t2"] * 1e9 - 7.0 > 1.10 * reference
+
+
+def test_search_output_with_a_missing_or_garbled_measure_fails():
+    from omvote.char import measure
+
+    order = flop.tests()[:2]
+    names = flop.search_names(order)
+    text = "k0_due = 3.3\nk0_end = 3.3\nk1_due = 3.3\nk1_end = 3.3\n"
+    assert set(measure.parse(text, names)) == set(names)
+    with pytest.raises(MeasureError, match="k1_end"):
+        measure.parse(text.replace("k1_end = 3.3\n", ""), names)
+    with pytest.raises(MeasureError, match="unparsed value"):
+        measure.parse(text.replace("k1_due = 3.3", "k1_due = failed"), names)
