@@ -307,4 +307,4 @@ def test_char_job_without_its_extracted_netlist_fails(tmp_path):
     with pytest.raises(char.CharError, match="no extracted netlist"):
         char.job("om_inv_1", "typ_3p30V_25C", 0, tmp_path)
     with pytest.raises(char.CharError, match="no extracted netlist"):
-        char.flop_job("om_dfrbp_1", "typ_3p30V_25C", "leakage", tmp_path)
+        char.job("om_dfrbp_1", "typ_3p30V_25C", "leakage", tmp_path)

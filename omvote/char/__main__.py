@@ -40,30 +40,20 @@ def run(cell, folder, text, root):
 
 
 def job(cell, corner, point, root):
-    """One deck of a combinational cell; point is a slew index or 'leakage'."""
+    """One deck of a cell; point is a slew index or 'leakage'."""
     root = pathlib.Path(root)
     header = corners.header(corner, root / corners.LIMITS)
+    sequential = cell in cells.SEQUENTIAL
     if point == "leakage":
-        text, placed = deck.leakage_deck(cell, header)
-        wanted = [f"s{s}_i" for s in range(len(placed))]
+        text, placed = (flop if sequential else deck).leakage_deck(cell, header)
+        kinds = ("i", "q") if sequential else ("i",)
+        wanted = [f"s{s}_{kind}" for s in range(len(placed)) for kind in kinds]
+    elif sequential:
+        text, placed = flop.timing_deck(cell, header, deck.SLEWS_NS[point])
+        wanted = [name for instance in placed for name in flop.timing_names(instance.index)]
     else:
         text, placed = deck.transition_deck(cell, header, deck.SLEWS_NS[point])
         wanted = [name for instance in placed for name in deck.names(instance)]
-    folder = root / RUNS / cell / corner / (point if point == "leakage" else f"slew{point}")
-    output, seconds = run(cell, folder, text, root)
-    return placed, measure.parse(output, wanted), seconds
-
-
-def flop_job(cell, corner, point, root):
-    """One timing or leakage deck of the flip-flop."""
-    root = pathlib.Path(root)
-    header = corners.header(corner, root / corners.LIMITS)
-    if point == "leakage":
-        text, placed = flop.leakage_deck(cell, header)
-        wanted = [f"s{s}_{kind}" for s in range(len(placed)) for kind in ("i", "q")]
-    else:
-        text, placed = flop.timing_deck(cell, header, deck.SLEWS_NS[point])
-        wanted = [name for instance in placed for name in flop.timing_names(instance.index)]
     folder = root / RUNS / cell / corner / (point if point == "leakage" else f"slew{point}")
     output, seconds = run(cell, folder, text, root)
     return placed, measure.parse(output, wanted), seconds
@@ -155,10 +145,10 @@ def main(argv=None):
             raise CharError(f"no locked corner {' '.join(unknown)}")
         sizes = areas(root)
         points = list(range(len(deck.SLEWS_NS))) + ["leakage"]
-        work = [(job, cell, corner, point) for corner in names for cell in cells.LOGIC for point in points]
-        work += [(flop_job, cell, corner, point) for corner in names for cell in cells.SEQUENTIAL for point in points]
+        work = [(cell, corner, point) for corner in names for cell in list(cells.LOGIC) + list(cells.SEQUENTIAL)
+                for point in points]
         with concurrent.futures.ThreadPoolExecutor(max(1, args.workers)) as pool:
-            futures = {key[1:]: pool.submit(key[0], *key[1:], root) for key in work}
+            futures = {key: pool.submit(job, *key, root) for key in work}
             outputs = {key: future.result() for key, future in futures.items()}
 
             # the searches need the CLK to Q delays of their own corner

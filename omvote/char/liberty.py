@@ -34,6 +34,36 @@ def template(kind, name, first):
     ])
 
 
+def input_pin(pin, rise, fall, extra=(), timing=()):
+    """Input pin with its capacitance in pF."""
+    return Group("pin", [pin], [
+        Attribute("direction", "input"),
+        Attribute("related_power_pin", EscapedString("VDD")),
+        Attribute("related_ground_pin", EscapedString("VSS")),
+        Attribute("capacitance", f"{(rise + fall) / 2:.6g}"),
+        Attribute("rise_capacitance", f"{rise:.6g}"),
+        Attribute("fall_capacitance", f"{fall:.6g}"),
+        Attribute("max_transition", f"{deck.SLEWS_NS[-1]:g}"),
+    ] + list(extra), list(timing))
+
+
+def output_pin(pin, function, timing):
+    return Group("pin", [pin], [
+        Attribute("direction", "output"),
+        Attribute("related_power_pin", EscapedString("VDD")),
+        Attribute("related_ground_pin", EscapedString("VSS")),
+        Attribute("function", EscapedString(function)),
+        Attribute("max_capacitance", f"{deck.LOADS_PF[-1]:g}"),
+    ], timing)
+
+
+def cell_group(cell, area, leakage, groups):
+    """Cell with its area and mean leakage; leakage lists W by state."""
+    mean = sum(leakage) / len(leakage)
+    return Group("cell", [cell], [Attribute("area", f"{area:.6g}"),
+                                  Attribute("cell_leakage_power", f"{mean * 1e12:.6g}")], groups)
+
+
 def supply_pins():
     return [Group("pg_pin", ["VDD"], [Attribute("voltage_name", "VDD"), Attribute("pg_type", "primary_power")]),
             Group("pg_pin", ["VSS"], [Attribute("voltage_name", "VSS"), Attribute("pg_type", "primary_ground")])]
@@ -56,16 +86,8 @@ def logic_cell(cell, area, result):
 
     # inputs, pF
     for pin in inputs:
-        rise, fall = result["capacitance"][pin]["rise"] * 1e12, result["capacitance"][pin]["fall"] * 1e12
-        groups.append(Group("pin", [pin], [
-            Attribute("direction", "input"),
-            Attribute("related_power_pin", EscapedString("VDD")),
-            Attribute("related_ground_pin", EscapedString("VSS")),
-            Attribute("capacitance", f"{(rise + fall) / 2:.6g}"),
-            Attribute("rise_capacitance", f"{rise:.6g}"),
-            Attribute("fall_capacitance", f"{fall:.6g}"),
-            Attribute("max_transition", f"{deck.SLEWS_NS[-1]:g}"),
-        ]))
+        groups.append(input_pin(pin, result["capacitance"][pin]["rise"] * 1e12,
+                                result["capacitance"][pin]["fall"] * 1e12))
 
     # output, ns and pJ
     timing = []
@@ -85,17 +107,8 @@ def logic_cell(cell, area, result):
             table("rise_power", ENERGY_TEMPLATE, tables["rise"]["energy"], 1e12),
             table("fall_power", ENERGY_TEMPLATE, tables["fall"]["energy"], 1e12),
         ]))
-    groups.append(Group("pin", [output], [
-        Attribute("direction", "output"),
-        Attribute("related_power_pin", EscapedString("VDD")),
-        Attribute("related_ground_pin", EscapedString("VSS")),
-        Attribute("function", EscapedString(function)),
-        Attribute("max_capacitance", f"{deck.LOADS_PF[-1]:g}"),
-    ], timing))
-
-    leakage = sum(result["leakage"]) / len(result["leakage"])
-    return Group("cell", [cell], [Attribute("area", f"{area:.6g}"),
-                                  Attribute("cell_leakage_power", f"{leakage * 1e12:.6g}")], groups)
+    groups.append(output_pin(output, function, timing))
+    return cell_group(cell, area, result["leakage"], groups)
 
 
 def constraint_table(name, values):
@@ -137,29 +150,21 @@ def flop_cell(cell, area, result):
                                               Attribute("clocked_on", EscapedString(clock)),
                                               Attribute("clear", EscapedString(f"!{clear}"))]))
 
-    def input_pin(pin, extra, timing):
+    def flop_input(pin, extra, timing):
         capacitance = result["capacitance"][pin] * 1e12
-        return Group("pin", [pin], [
-            Attribute("direction", "input"),
-            Attribute("related_power_pin", EscapedString("VDD")),
-            Attribute("related_ground_pin", EscapedString("VSS")),
-            Attribute("capacitance", f"{capacitance:.6g}"),
-            Attribute("rise_capacitance", f"{capacitance:.6g}"),
-            Attribute("fall_capacitance", f"{capacitance:.6g}"),
-            Attribute("max_transition", f"{deck.SLEWS_NS[-1]:g}"),
-        ] + extra, timing)
+        return input_pin(pin, capacitance, capacitance, extra, timing)
 
-    groups.append(input_pin(data, [], [
+    groups.append(flop_input(data, [], [
         check(clock, "setup_rising", [constraint_table("rise_constraint", constraints["setup_rise"]),
                                       constraint_table("fall_constraint", constraints["setup_fall"])]),
         check(clock, "hold_rising", [constraint_table("rise_constraint", constraints["hold_rise"]),
                                      constraint_table("fall_constraint", constraints["hold_fall"])]),
     ]))
-    groups.append(input_pin(clock, [Attribute("clock", "true")], [
+    groups.append(flop_input(clock, [Attribute("clock", "true")], [
         check(clock, "min_pulse_width", [width_table("rise_constraint", constraints["width_clk_high"]),
                                          width_table("fall_constraint", constraints["width_clk_low"])]),
     ]))
-    groups.append(input_pin(clear, [], [
+    groups.append(flop_input(clear, [], [
         check(clock, "recovery_rising", [constraint_table("rise_constraint", constraints["recovery"])]),
         check(clock, "removal_rising", [constraint_table("rise_constraint", constraints["removal"])]),
         check(clear, "min_pulse_width", [width_table("fall_constraint", constraints["width_reset_low"])]),
@@ -192,17 +197,8 @@ def flop_cell(cell, area, result):
             timing.append(Group("internal_power", [], [Attribute("related_pin", EscapedString(clear))], [
                 table("fall_power", ENERGY_TEMPLATE, energy["clear"], 1e12),
             ]))
-        groups.append(Group("pin", [out], [
-            Attribute("direction", "output"),
-            Attribute("related_power_pin", EscapedString("VDD")),
-            Attribute("related_ground_pin", EscapedString("VSS")),
-            Attribute("function", EscapedString(function)),
-            Attribute("max_capacitance", f"{deck.LOADS_PF[-1]:g}"),
-        ], timing))
-
-    leakage = sum(result["leakage"]) / len(result["leakage"])
-    return Group("cell", [cell], [Attribute("area", f"{area:.6g}"),
-                                  Attribute("cell_leakage_power", f"{leakage * 1e12:.6g}")], groups)
+        groups.append(output_pin(out, function, timing))
+    return cell_group(cell, area, result["leakage"], groups)
 
 
 def physical_cell(cell, area):
