@@ -44,9 +44,11 @@ sg13g2_dfrbp_1 spans 2.34 um of gate height in its two zones (NMOS gates from
 y = 0.57 to 1.78 um, PMOS gates from 2.05 to 3.18 um, read from the kit's
 GDS), so neither fits. At 11 tracks the zones hold 2.70 um, which covers both,
 and the 1.24 um between the zones carries two free Metal1 tracks (y = 1.26
-and 1.68) for the flip-flop's clock and feedback wiring. This judgement rests
-on the diffusion budget and on the kit's flip-flop. om_dfrbp_1 is not drawn
-yet, and its own layout will confirm or overturn it.
+and 1.68) for the flip-flop's clock and feedback wiring. This judgement rested
+on the diffusion budget and on the kit's flip-flop. om_dfrbp_1 has since been
+drawn on the unchanged 11-track row, 34 sites wide, with single-finger
+devices and Metal1 tracks over its PMOS gates (doc/dfrbp.md, section 4), so
+its layout confirms the choice.
 
 ## 3. DigiBnd
 
@@ -69,6 +71,13 @@ every cell edge. Two taps then face each other no closer than NBL.b (1.50 um),
 whether they abut, stand one narrow cell apart or meet in flipped rows. This
 is why the tap is 6 sites rather than 3, since a 3-site tap broke NBL.b with
 a 3-site cell between two taps.
+
+The tap draws no pSD over its ties, but it carries a pSD band from 0.03 um
+above the ntap1 (pSD.d1) to 0.40 um past its top edge and both sides. The
+pSD bands of the other cells end 0.40 um inside a tap, and without this band
+two taps a few sites apart in abutting rows left a pSD gap of 0.16 um at the
+shared rail (pSD.b, 0.31 um), as signoff's abutment check showed once
+om_dfrbp_1 joined the row set.
 
 The tap pitch is derived from LU.a and LU.b of section 7.2.2 (20 um each) by
 omvote/tap.py. Taps stand at a pitch P along each row, and the worst device
