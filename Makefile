@@ -29,10 +29,11 @@ EXTRACTED := $(CHAR_CELLS:%=build/extracted/%.spice)
 LIB       := $(CORNERS:%=build/lib/omvote_row_%.lib)
 VERILOG   := $(ROW_CELLS:%=build/verilog/%.v)
 
-.PHONY: all gds netlist lef extract lib verilog views vm maj3-delay tap-pitch review-pair test pytest signoff \
+.PHONY: all gds netlist lef extract lib verilog views platform block block-picture vm maj3-delay tap-pitch \
+        review-pair test pytest signoff \
         pending lvs-klayout release clean
 
-all: lef lib verilog build/reports/inv_vm.md build/reports/maj3_delay.md build/reports/tap_pitch.txt review-pair
+all: lef lib verilog block build/reports/inv_vm.md build/reports/maj3_delay.md build/reports/tap_pitch.txt review-pair
 
 gds: $(GDS)
 netlist: $(NETLIST)
@@ -57,6 +58,9 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc omvote/netlist.
 build/lef/%.lef: build/gds/%.gds build/netlist/%.spice omvote/lef.py
 	$(PYTHON) -m omvote.lef --out build/lef $*
 
+# antenna areas of the signal pins come from the extracted layout
+$(CHAR_CELLS:%=build/lef/%.lef): build/lef/%.lef: build/extracted/%.spice
+
 build/lef/omvote_site.lef: omvote/template.py omvote/lef.py
 	$(PYTHON) -m omvote.lef --out build/lef --site
 
@@ -69,7 +73,7 @@ lib: $(LIB)
 verilog: $(VERILOG)
 
 # signoff's extraction, the netlist that its arcs check simulates again
-$(EXTRACTED) &: $(CHAR_CELLS:%=build/gds/%.gds) $(CHAR_CELLS:%=build/netlist/%.spice) $(LEF)
+$(EXTRACTED) &: $(CHAR_CELLS:%=build/gds/%.gds) $(CHAR_CELLS:%=build/netlist/%.spice)
 	signoff extract signoff/omvote_row.toml $(CHAR_CELLS)
 
 $(LIB) &: $(EXTRACTED) $(LEF) $(CHAR_SRC) signoff/omvote_row.limits.toml
@@ -84,6 +88,35 @@ views: lef lib verilog
 	mkdir -p lib verilog
 	cp $(LIB) lib/
 	cp $(VERILOG) verilog/
+
+# ----------------------------------------------------------------------------
+# Routed block
+# ----------------------------------------------------------------------------
+
+BLOCK_RESULTS := build/block/results/omvote/om_tmr_reg4/base
+BLOCK_SRC     := rtl/om_tmr_reg4.v block/config.mk block/om_tmr_reg4.sdc block/no_buffer.tcl
+FLOW          := $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk \
+                 WORK_HOME=$(CURDIR)/build/block OMVOTE_ROOT=$(CURDIR) NUM_CORES=$(shell nproc)
+
+platform: build/platform/omvote/config.mk
+build/platform/omvote/config.mk: $(LEF) $(GDS) $(LIB) omvote/platform.py omvote/lef.py omvote/template.py
+	$(PYTHON) -m omvote.platform --out build/platform/omvote
+
+# The flow's klayout loads the kit's PCell library, so it gets a TMPDIR too.
+block: build/reports/block.md
+$(BLOCK_RESULTS)/6_final.gds: build/platform/omvote/config.mk $(BLOCK_SRC)
+	rm -rf build/block && mkdir -p build/block/tmp
+	start=$$(date +%s); TMPDIR=$(CURDIR)/build/block/tmp $(FLOW) finish > build/block/flow.log 2>&1 \
+	    || { tail -40 build/block/flow.log; exit 1; }; \
+	    echo "$$(( $$(date +%s) - start )) s" > build/block/flow_seconds.txt
+
+build/reports/block.md: $(BLOCK_RESULTS)/6_final.gds omvote/block.py
+	@mkdir -p $(@D)
+	$(PYTHON) -m omvote.block > $@.tmp && mv $@.tmp $@ && cat $@
+
+# committed picture, renewed only on request
+block-picture: build/reports/block.md
+	$(PYTHON) -m omvote.block --picture doc/block.png > /dev/null
 
 # ----------------------------------------------------------------------------
 # Benches and derivations
@@ -116,10 +149,10 @@ review-pair:
 
 test: pytest signoff pending
 
-pytest: lef lib verilog
+pytest: lef lib verilog block
 	$(PYTHON) -m pytest -q tests
 
-signoff: gds netlist lef lib verilog
+signoff: gds netlist lef lib verilog block
 	signoff run signoff/omvote_row.toml
 
 pending:

@@ -120,9 +120,10 @@ A finding stays open until that test or run exists in the repository.
      - Every signal pin lies around a crossing of x = 0.48k and y = 0.42k
        inside the cell.
      - tests/test_template.py checks every committed LEF, and refuses a
-       pin 5 nm off every track and a pin whose edge only touches one.
-       signoff's routed check is open until the block exists.
-     - open (routed)
+       pin 5 nm off every track and a pin whose edge only touches one. The
+       platform writer refuses such a LEF too (tests/test_block.py), and
+       signoff's routed check passes on om_tmr_reg4 (doc/block.md).
+     - closed
    * - R12
      - medium
      - "The voted output stays on its side of VDD/2" can't fail for an MCML

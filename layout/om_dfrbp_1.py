@@ -54,7 +54,7 @@ LOW_VIA   = (2.14, 2.43)        # Metal1 pad of a Via1 just above a G3 contact
 P3        = (2.65, 2.86)        # cp
 P2        = (3.04, 3.25)        # cn, then s2
 P1        = (3.43, 3.64)        # m2, then s1
-H         = (4.05, 4.25)        # Metal2, RESET_B
+H         = (3.89, 4.09)        # Metal2, RESET_B, 0.21 clear of P1 stubs and rail vias
 
 VIA       = 0.19
 VIA_END   = 0.05                # M2.c1 and V1.c1 endcap

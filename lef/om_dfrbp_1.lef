@@ -13,6 +13,7 @@ MACRO om_dfrbp_1
   PIN D
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 1.1880 ;
     PORT
       LAYER Metal1 ;
         RECT 7.190 1.560 8.060 1.720 ;
@@ -21,6 +22,7 @@ MACRO om_dfrbp_1
   PIN CLK
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 1.1880 ;
     PORT
       LAYER Metal1 ;
         RECT 0.600 1.560 1.740 1.720 ;
@@ -29,6 +31,7 @@ MACRO om_dfrbp_1
   PIN RESET_B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 2.3760 ;
     PORT
       LAYER Metal1 ;
         RECT 2.780 1.060 3.070 1.380 ;
@@ -38,6 +41,7 @@ MACRO om_dfrbp_1
   PIN Q
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.8976 ;
     PORT
       LAYER Metal1 ;
         RECT 14.190 2.310 14.450 2.470 ;
@@ -49,6 +53,7 @@ MACRO om_dfrbp_1
   PIN Q_N
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.8976 ;
     PORT
       LAYER Metal1 ;
         RECT 15.435 1.560 15.900 1.720 ;
@@ -164,10 +169,10 @@ MACRO om_dfrbp_1
       RECT 3.240 2.140 3.440 3.680 ;
       RECT 9.145 1.825 9.345 3.680 ;
       RECT 10.390 2.140 10.590 3.680 ;
-      RECT 2.825 1.075 3.025 4.050 ;
-      RECT 2.825 4.250 3.025 4.295 ;
-      RECT 2.825 4.050 13.295 4.250 ;
-      RECT 13.295 1.075 13.495 4.295 ;
+      RECT 2.825 1.075 3.025 3.890 ;
+      RECT 2.825 4.090 3.025 4.135 ;
+      RECT 2.825 3.890 13.295 4.090 ;
+      RECT 13.295 1.075 13.495 4.135 ;
   END
 END om_dfrbp_1
 

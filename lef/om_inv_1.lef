@@ -13,6 +13,7 @@ MACRO om_inv_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 1.1880 ;
     PORT
       LAYER Metal1 ;
         RECT 0.300 1.510 0.600 1.850 ;
@@ -21,6 +22,7 @@ MACRO om_inv_1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.8976 ;
     PORT
       LAYER Metal1 ;
         RECT 0.880 1.500 1.055 1.860 ;

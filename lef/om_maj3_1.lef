@@ -13,6 +13,7 @@ MACRO om_maj3_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 4.7520 ;
     PORT
       LAYER Metal1 ;
         RECT 1.525 1.180 7.595 1.340 ;
@@ -21,6 +22,7 @@ MACRO om_maj3_1
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 4.7520 ;
     PORT
       LAYER Metal1 ;
         RECT 0.695 1.600 8.425 1.760 ;
@@ -29,6 +31,7 @@ MACRO om_maj3_1
   PIN C
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 2.3760 ;
     PORT
       LAYER Metal1 ;
         RECT 2.355 1.940 6.765 2.180 ;
@@ -37,6 +40,7 @@ MACRO om_maj3_1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 2.0064 ;
     PORT
       LAYER Metal1 ;
         RECT 0.490 0.800 1.990 0.960 ;

@@ -668,9 +668,9 @@ library (omvote_row_slow_3p00V_125C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00510153;
-      rise_capacitance : 0.00510153;
-      fall_capacitance : 0.00510153;
+      capacitance : 0.00510183;
+      rise_capacitance : 0.00510183;
+      fall_capacitance : 0.00510183;
       max_transition : 0.8;
       timing () {
         related_pin : "CLK";
@@ -737,9 +737,9 @@ library (omvote_row_slow_3p00V_125C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.0051722;
-      rise_capacitance : 0.0051722;
-      fall_capacitance : 0.0051722;
+      capacitance : 0.0051718;
+      rise_capacitance : 0.0051718;
+      fall_capacitance : 0.0051718;
       max_transition : 0.8;
       clock : true;
       timing () {
@@ -767,9 +767,9 @@ library (omvote_row_slow_3p00V_125C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.0112697;
-      rise_capacitance : 0.0112697;
-      fall_capacitance : 0.0112697;
+      capacitance : 0.011348;
+      rise_capacitance : 0.011348;
+      fall_capacitance : 0.011348;
       max_transition : 0.8;
       timing () {
         related_pin : "CLK";
@@ -800,8 +800,8 @@ library (omvote_row_slow_3p00V_125C) {
           );
           values ( \
             "0.335938, 0.382812, 0.554688", \
-            "0.3125, 0.351563, 0.523438", \
-            "0.1875, 0.234375, 0.398438" \
+            "0.304688, 0.351563, 0.523438", \
+            "0.1875, 0.226562, 0.398438" \
           );
         }
       }
@@ -836,11 +836,11 @@ library (omvote_row_slow_3p00V_125C) {
             "0.002, 0.005, 0.01, 0.02, 0.05" \
           );
           values ( \
-            "0.784716, 0.816539, 0.861023, 0.936725, 1.13394", \
-            "0.798345, 0.830122, 0.874612, 0.950323, 1.14753", \
-            "0.828753, 0.860576, 0.905071, 0.980774, 1.17799", \
-            "0.892547, 0.924358, 0.968864, 1.04457, 1.24177", \
-            "1.00562, 1.03741, 1.0819, 1.15758, 1.35474" \
+            "0.785387, 0.817202, 0.861688, 0.937397, 1.13461", \
+            "0.798998, 0.830782, 0.875277, 0.950991, 1.14819", \
+            "0.829417, 0.861243, 0.905733, 0.981437, 1.17865", \
+            "0.893203, 0.925019, 0.969528, 1.04523, 1.24243", \
+            "1.00631, 1.0381, 1.0826, 1.15828, 1.35544" \
           );
         }
         rise_transition (delay_5x5) {
@@ -851,11 +851,11 @@ library (omvote_row_slow_3p00V_125C) {
             "0.002, 0.005, 0.01, 0.02, 0.05" \
           );
           values ( \
-            "0.0800914, 0.107604, 0.149678, 0.231435, 0.482458", \
-            "0.0799612, 0.107657, 0.149824, 0.231481, 0.48244", \
-            "0.0800988, 0.107535, 0.14974, 0.231397, 0.48246", \
-            "0.0798736, 0.107472, 0.149899, 0.231441, 0.482446", \
-            "0.0798782, 0.107513, 0.14995, 0.231491, 0.482461" \
+            "0.0800654, 0.107639, 0.149738, 0.231459, 0.482454", \
+            "0.0798813, 0.107651, 0.149862, 0.231491, 0.48243", \
+            "0.0801004, 0.10759, 0.149685, 0.231428, 0.482459", \
+            "0.0799614, 0.107472, 0.149881, 0.231418, 0.482453", \
+            "0.079978, 0.107517, 0.149935, 0.231469, 0.48247" \
           );
         }
         cell_fall (delay_5x5) {
@@ -866,11 +866,11 @@ library (omvote_row_slow_3p00V_125C) {
             "0.002, 0.005, 0.01, 0.02, 0.05" \
           );
           values ( \
-            "0.909327, 0.936725, 0.978, 1.05684, 1.28759", \
-            "0.922882, 0.950293, 0.991577, 1.07042, 1.30117", \
-            "0.953489, 0.980871, 1.02215, 1.101, 1.33174", \
-            "1.01762, 1.04499, 1.08628, 1.16513, 1.39587", \
-            "1.12549, 1.1529, 1.19417, 1.27302, 1.50376" \
+            "0.909991, 0.9374, 0.978681, 1.05753, 1.28827", \
+            "0.923553, 0.950968, 0.992256, 1.07111, 1.30185", \
+            "0.954154, 0.981552, 1.02283, 1.10167, 1.33242", \
+            "1.01831, 1.04567, 1.08696, 1.16581, 1.39655", \
+            "1.12621, 1.15362, 1.1949, 1.27375, 1.50449" \
           );
         }
         fall_transition (delay_5x5) {
@@ -881,11 +881,11 @@ library (omvote_row_slow_3p00V_125C) {
             "0.002, 0.005, 0.01, 0.02, 0.05" \
           );
           values ( \
-            "0.0633858, 0.0919744, 0.13811, 0.235029, 0.540044", \
-            "0.0634842, 0.0919484, 0.138136, 0.235016, 0.540027", \
-            "0.0634032, 0.0919528, 0.138077, 0.235025, 0.540048", \
-            "0.0634042, 0.0917711, 0.137991, 0.235032, 0.540047", \
-            "0.0634114, 0.0919698, 0.138133, 0.235024, 0.540035" \
+            "0.063362, 0.0919834, 0.138131, 0.235029, 0.540037", \
+            "0.0635303, 0.0919212, 0.138131, 0.235005, 0.540017", \
+            "0.0634002, 0.0919774, 0.138108, 0.23503, 0.540043", \
+            "0.0633332, 0.0918445, 0.13798, 0.235032, 0.540047", \
+            "0.0634836, 0.0919552, 0.138138, 0.235017, 0.540026" \
           );
         }
       }
@@ -901,11 +901,11 @@ library (omvote_row_slow_3p00V_125C) {
             "0.002, 0.005, 0.01, 0.02, 0.05" \
           );
           values ( \
-            "0.184374, 0.214977, 0.25936, 0.341265, 0.576995", \
-            "0.2, 0.230479, 0.274774, 0.356679, 0.592526", \
-            "0.231362, 0.2614, 0.30533, 0.387031, 0.622938", \
-            "0.278772, 0.310092, 0.354776, 0.436339, 0.671658", \
-            "0.336385, 0.37011, 0.416373, 0.498776, 0.733878" \
+            "0.184381, 0.214981, 0.259362, 0.341265, 0.576992", \
+            "0.200003, 0.230479, 0.274772, 0.356676, 0.592521", \
+            "0.231365, 0.2614, 0.305328, 0.387027, 0.62293", \
+            "0.278771, 0.31009, 0.354773, 0.436333, 0.671648", \
+            "0.336376, 0.370101, 0.416363, 0.498765, 0.733867" \
           );
         }
         fall_transition (delay_5x5) {
@@ -916,11 +916,11 @@ library (omvote_row_slow_3p00V_125C) {
             "0.002, 0.005, 0.01, 0.02, 0.05" \
           );
           values ( \
-            "0.0567155, 0.0857633, 0.134414, 0.235375, 0.544284", \
-            "0.0565914, 0.0857875, 0.134483, 0.235402, 0.544257", \
-            "0.0572389, 0.086469, 0.13488, 0.235578, 0.544279", \
-            "0.0640391, 0.0926187, 0.13949, 0.237698, 0.54441", \
-            "0.0745726, 0.103177, 0.148667, 0.243574, 0.546633" \
+            "0.056704, 0.0857501, 0.134401, 0.235363, 0.544299", \
+            "0.0565817, 0.0857753, 0.13447, 0.235389, 0.544271", \
+            "0.0572293, 0.0864563, 0.134867, 0.235565, 0.544294", \
+            "0.0640325, 0.0926107, 0.13948, 0.237686, 0.544428", \
+            "0.0745641, 0.103168, 0.148657, 0.243567, 0.546664" \
           );
         }
       }
@@ -934,11 +934,11 @@ library (omvote_row_slow_3p00V_125C) {
             "0.002, 0.005, 0.01, 0.02, 0.05" \
           );
           values ( \
-            "0.324279, 0.321564, 0.319713, 0.318591, 0.318117", \
-            "0.323415, 0.320703, 0.318849, 0.317727, 0.317259", \
-            "0.324084, 0.321372, 0.319521, 0.318396, 0.317937", \
-            "0.330087, 0.327366, 0.325497, 0.324351, 0.323883", \
-            "0.350403, 0.347607, 0.345636, 0.344346, 0.343755" \
+            "0.324597, 0.321882, 0.320025, 0.318897, 0.318417", \
+            "0.323733, 0.321018, 0.319161, 0.318033, 0.317559", \
+            "0.324402, 0.321687, 0.31983, 0.318699, 0.318234", \
+            "0.330399, 0.327675, 0.325803, 0.324651, 0.324177", \
+            "0.350706, 0.347907, 0.345933, 0.34464, 0.34404" \
           );
         }
         fall_power (energy_5x5) {
@@ -949,11 +949,11 @@ library (omvote_row_slow_3p00V_125C) {
             "0.002, 0.005, 0.01, 0.02, 0.05" \
           );
           values ( \
-            "0.343917, 0.341619, 0.340221, 0.33966, 0.339807", \
-            "0.343332, 0.341034, 0.339636, 0.339075, 0.339225", \
-            "0.34416, 0.341862, 0.34047, 0.339909, 0.340059", \
-            "0.34983, 0.347538, 0.346143, 0.345579, 0.345756", \
-            "0.367287, 0.364998, 0.363609, 0.363045, 0.363237" \
+            "0.34398, 0.341679, 0.340275, 0.339711, 0.339852", \
+            "0.343398, 0.341094, 0.33969, 0.339126, 0.33927", \
+            "0.344226, 0.341925, 0.340524, 0.33996, 0.340104", \
+            "0.349893, 0.347595, 0.346191, 0.345624, 0.345795", \
+            "0.367347, 0.365052, 0.363657, 0.36309, 0.363276" \
           );
         }
       }
@@ -967,11 +967,11 @@ library (omvote_row_slow_3p00V_125C) {
             "0.002, 0.005, 0.01, 0.02, 0.05" \
           );
           values ( \
-            "0.332286, 0.331083, 0.330636, 0.330802, 0.331287", \
-            "0.331126, 0.329841, 0.329367, 0.329538, 0.330081", \
-            "0.332152, 0.330603, 0.329881, 0.329888, 0.330492", \
-            "0.341838, 0.33975, 0.338442, 0.337908, 0.338227", \
-            "0.371056, 0.368308, 0.366244, 0.364822, 0.364275" \
+            "0.332883, 0.331677, 0.331226, 0.331388, 0.33187", \
+            "0.331695, 0.330406, 0.329933, 0.330098, 0.330637", \
+            "0.332679, 0.331128, 0.330402, 0.330405, 0.331005", \
+            "0.342313, 0.340221, 0.33891, 0.338371, 0.338688", \
+            "0.371469, 0.368718, 0.366652, 0.365228, 0.364678" \
           );
         }
       }
@@ -994,11 +994,11 @@ library (omvote_row_slow_3p00V_125C) {
             "0.002, 0.005, 0.01, 0.02, 0.05" \
           );
           values ( \
-            "0.70659, 0.743039, 0.792286, 0.875116, 1.08736", \
-            "0.720139, 0.756622, 0.80586, 0.888687, 1.10094", \
-            "0.750721, 0.787192, 0.83644, 0.91927, 1.13152", \
-            "0.814806, 0.851317, 0.90056, 0.983391, 1.19564", \
-            "0.922733, 0.95919, 1.00843, 1.09126, 1.30352" \
+            "0.707197, 0.743677, 0.79295, 0.875815, 1.08811", \
+            "0.720741, 0.757263, 0.806525, 0.88939, 1.10169", \
+            "0.751345, 0.787825, 0.837101, 0.919968, 1.13226", \
+            "0.815425, 0.851953, 0.901226, 0.984095, 1.19639", \
+            "0.923381, 0.959877, 1.00914, 1.09201, 1.30432" \
           );
         }
         rise_transition (delay_5x5) {
@@ -1009,11 +1009,11 @@ library (omvote_row_slow_3p00V_125C) {
             "0.002, 0.005, 0.01, 0.02, 0.05" \
           );
           values ( \
-            "0.0836991, 0.112951, 0.158204, 0.246273, 0.498273", \
-            "0.0835445, 0.11299, 0.158157, 0.246253, 0.498288", \
-            "0.0837385, 0.113012, 0.158201, 0.246269, 0.498261", \
-            "0.0837087, 0.113125, 0.158108, 0.246303, 0.498255", \
-            "0.0835645, 0.112959, 0.158165, 0.246253, 0.498279" \
+            "0.0837186, 0.113061, 0.158287, 0.246361, 0.498353", \
+            "0.0836611, 0.113058, 0.158213, 0.246344, 0.498361", \
+            "0.0837761, 0.113036, 0.158294, 0.246363, 0.498344", \
+            "0.0837997, 0.113189, 0.158234, 0.246387, 0.498322", \
+            "0.0835632, 0.113044, 0.158231, 0.246332, 0.498355" \
           );
         }
         cell_fall (delay_5x5) {
@@ -1024,11 +1024,11 @@ library (omvote_row_slow_3p00V_125C) {
             "0.002, 0.005, 0.01, 0.02, 0.05" \
           );
           values ( \
-            "0.553345, 0.593273, 0.648659, 0.743346, 0.991951", \
-            "0.566961, 0.606876, 0.662245, 0.756935, 1.00554", \
-            "0.597388, 0.637319, 0.692709, 0.787388, 1.03599", \
-            "0.661212, 0.701134, 0.756504, 0.851167, 1.09975", \
-            "0.774477, 0.814399, 0.869722, 0.964298, 1.21278" \
+            "0.553985, 0.593931, 0.649338, 0.744058, 0.992702", \
+            "0.567608, 0.607538, 0.662924, 0.757646, 1.00629", \
+            "0.598021, 0.637972, 0.693384, 0.788098, 1.03674", \
+            "0.661838, 0.701784, 0.757184, 0.851877, 1.1005", \
+            "0.775134, 0.815081, 0.870434, 0.965039, 1.21356" \
           );
         }
         fall_transition (delay_5x5) {
@@ -1039,11 +1039,11 @@ library (omvote_row_slow_3p00V_125C) {
             "0.002, 0.005, 0.01, 0.02, 0.05" \
           );
           values ( \
-            "0.0840661, 0.119022, 0.17089, 0.269641, 0.563138", \
-            "0.0841365, 0.119077, 0.170873, 0.269643, 0.56314", \
-            "0.084, 0.118968, 0.170888, 0.269638, 0.563138", \
-            "0.084102, 0.118931, 0.170826, 0.269613, 0.563156", \
-            "0.0847713, 0.119607, 0.171458, 0.270151, 0.563398" \
+            "0.0841619, 0.119126, 0.170976, 0.269734, 0.563201", \
+            "0.0841954, 0.11915, 0.170938, 0.269725, 0.563197", \
+            "0.0841094, 0.119088, 0.170983, 0.269737, 0.563203", \
+            "0.0841886, 0.118966, 0.170952, 0.269728, 0.563222", \
+            "0.0848588, 0.119611, 0.17157, 0.270252, 0.563465" \
           );
         }
       }
@@ -1059,11 +1059,11 @@ library (omvote_row_slow_3p00V_125C) {
             "0.002, 0.005, 0.01, 0.02, 0.05" \
           );
           values ( \
-            "0.50413, 0.540359, 0.588699, 0.668536, 0.870329", \
-            "0.519424, 0.555615, 0.603949, 0.683791, 0.885581", \
-            "0.549453, 0.585671, 0.634002, 0.713828, 0.915616", \
-            "0.597525, 0.633674, 0.681964, 0.761743, 0.963488", \
-            "0.658724, 0.694798, 0.743106, 0.822881, 1.02461" \
+            "0.505326, 0.541554, 0.589922, 0.6698, 0.871644", \
+            "0.520558, 0.556798, 0.60515, 0.685028, 0.886868", \
+            "0.550637, 0.586852, 0.635211, 0.715077, 0.916916", \
+            "0.598791, 0.634949, 0.683262, 0.76308, 0.964876", \
+            "0.660085, 0.696192, 0.744528, 0.824344, 1.02613" \
           );
         }
         rise_transition (delay_5x5) {
@@ -1074,11 +1074,11 @@ library (omvote_row_slow_3p00V_125C) {
             "0.002, 0.005, 0.01, 0.02, 0.05" \
           );
           values ( \
-            "0.0844099, 0.112737, 0.155206, 0.236399, 0.484784", \
-            "0.084308, 0.112552, 0.155238, 0.236369, 0.484786", \
-            "0.0844268, 0.112734, 0.155202, 0.236398, 0.484786", \
-            "0.0844064, 0.112664, 0.15518, 0.236377, 0.484777", \
-            "0.0844438, 0.112782, 0.15534, 0.2366, 0.484834" \
+            "0.0844892, 0.11277, 0.155248, 0.236463, 0.484855", \
+            "0.084368, 0.112655, 0.155326, 0.236443, 0.484856", \
+            "0.0844904, 0.112757, 0.155269, 0.236468, 0.484855", \
+            "0.084409, 0.112638, 0.155323, 0.236479, 0.48485", \
+            "0.084447, 0.112743, 0.155324, 0.236662, 0.484906" \
           );
         }
       }

@@ -668,9 +668,9 @@ library (omvote_row_typ_3p30V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00530282;
-      rise_capacitance : 0.00530282;
-      fall_capacitance : 0.00530282;
+      capacitance : 0.00530312;
+      rise_capacitance : 0.00530312;
+      fall_capacitance : 0.00530312;
       max_transition : 0.8;
       timing () {
         related_pin : "CLK";
@@ -737,9 +737,9 @@ library (omvote_row_typ_3p30V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00537418;
-      rise_capacitance : 0.00537418;
-      fall_capacitance : 0.00537418;
+      capacitance : 0.00537376;
+      rise_capacitance : 0.00537376;
+      fall_capacitance : 0.00537376;
       max_transition : 0.8;
       clock : true;
       timing () {
@@ -750,7 +750,7 @@ library (omvote_row_typ_3p30V_25C) {
             "0.05, 0.2, 0.8" \
           );
           values ( \
-            "0.327539, 0.35625, 0.576367" \
+            "0.327539, 0.36582, 0.576367" \
           );
         }
         fall_constraint (width_3) {
@@ -767,9 +767,9 @@ library (omvote_row_typ_3p30V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.0115909;
-      rise_capacitance : 0.0115909;
-      fall_capacitance : 0.0115909;
+      capacitance : 0.0116691;
+      rise_capacitance : 0.0116691;
+      fall_capacitance : 0.0116691;
       max_transition : 0.8;
       timing () {
         related_pin : "CLK";
@@ -800,7 +800,7 @@ library (omvote_row_typ_3p30V_25C) {
           );
           values ( \
             "0.226562, 0.273438, 0.40625", \
-            "0.203125, 0.242188, 0.375", \
+            "0.195313, 0.242188, 0.375", \
             "0.109375, 0.148438, 0.273438" \
           );
         }
@@ -836,11 +836,11 @@ library (omvote_row_typ_3p30V_25C) {
             "0.002, 0.005, 0.01, 0.02, 0.05" \
           );
           values ( \
-            "0.525746, 0.545918, 0.574251, 0.622773, 0.749293", \
-            "0.538365, 0.558515, 0.586836, 0.635354, 0.761877", \
-            "0.566518, 0.58671, 0.615071, 0.663584, 0.790098", \
-            "0.621786, 0.641964, 0.670315, 0.718813, 0.845324", \
-            "0.706976, 0.72711, 0.755427, 0.803894, 0.930339" \
+            "0.526182, 0.546347, 0.574674, 0.623195, 0.749718", \
+            "0.538779, 0.558933, 0.587258, 0.635775, 0.762301", \
+            "0.56693, 0.587126, 0.615488, 0.664005, 0.790516", \
+            "0.622203, 0.642386, 0.670742, 0.719243, 0.845752", \
+            "0.707433, 0.727569, 0.755887, 0.804358, 0.930801" \
           );
         }
         rise_transition (delay_5x5) {
@@ -851,11 +851,11 @@ library (omvote_row_typ_3p30V_25C) {
             "0.002, 0.005, 0.01, 0.02, 0.05" \
           );
           values ( \
-            "0.05239, 0.069834, 0.0964816, 0.148471, 0.307885", \
-            "0.0524984, 0.0698948, 0.0964815, 0.148466, 0.307886", \
-            "0.0522119, 0.0695472, 0.0965779, 0.148303, 0.307828", \
-            "0.0524431, 0.0697751, 0.0964831, 0.148334, 0.307846", \
-            "0.0520775, 0.0695482, 0.0966803, 0.148403, 0.307871" \
+            "0.0524473, 0.0698685, 0.096471, 0.148472, 0.307887", \
+            "0.0525311, 0.0699116, 0.0964888, 0.14846, 0.307885", \
+            "0.0521245, 0.0694677, 0.0965974, 0.14833, 0.307821", \
+            "0.0523884, 0.0697218, 0.0965238, 0.148332, 0.307844", \
+            "0.0520319, 0.0694705, 0.0966957, 0.148437, 0.307874" \
           );
         }
         cell_fall (delay_5x5) {
@@ -866,11 +866,11 @@ library (omvote_row_typ_3p30V_25C) {
             "0.002, 0.005, 0.01, 0.02, 0.05" \
           );
           values ( \
-            "0.607489, 0.626149, 0.654383, 0.70878, 0.869507", \
-            "0.620072, 0.638763, 0.666987, 0.721387, 0.882112", \
-            "0.648513, 0.66723, 0.695493, 0.749881, 0.910607", \
-            "0.702445, 0.721167, 0.74941, 0.803806, 0.964529", \
-            "0.780919, 0.799577, 0.827832, 0.882222, 1.04296" \
+            "0.607927, 0.626607, 0.654834, 0.709233, 0.869959", \
+            "0.620508, 0.639209, 0.667437, 0.721839, 0.882563", \
+            "0.648963, 0.667676, 0.695941, 0.750328, 0.911054", \
+            "0.702896, 0.721624, 0.749875, 0.804271, 0.964994", \
+            "0.781437, 0.800078, 0.82833, 0.882724, 1.04346" \
           );
         }
         fall_transition (delay_5x5) {
@@ -881,11 +881,11 @@ library (omvote_row_typ_3p30V_25C) {
             "0.002, 0.005, 0.01, 0.02, 0.05" \
           );
           values ( \
-            "0.0426133, 0.061684, 0.092995, 0.159183, 0.368189", \
-            "0.042648, 0.0615751, 0.0930117, 0.159153, 0.368199", \
-            "0.042974, 0.0619409, 0.0928788, 0.159175, 0.368187", \
-            "0.0428716, 0.0617725, 0.0929521, 0.159062, 0.368206", \
-            "0.0427507, 0.0618448, 0.0929135, 0.159199, 0.368165" \
+            "0.0426496, 0.0616221, 0.0930079, 0.159172, 0.368193", \
+            "0.0426282, 0.0615995, 0.0930138, 0.159136, 0.368201", \
+            "0.0429588, 0.061945, 0.0928887, 0.159186, 0.36818", \
+            "0.042923, 0.0618272, 0.0929273, 0.15908, 0.368203", \
+            "0.0426684, 0.0618046, 0.0929457, 0.159196, 0.368171" \
           );
         }
       }
@@ -901,11 +901,11 @@ library (omvote_row_typ_3p30V_25C) {
             "0.002, 0.005, 0.01, 0.02, 0.05" \
           );
           values ( \
-            "0.126019, 0.146792, 0.177144, 0.233791, 0.397912", \
-            "0.142218, 0.162795, 0.192971, 0.249504, 0.413706", \
-            "0.171299, 0.191969, 0.221824, 0.277927, 0.441776", \
-            "0.209272, 0.231441, 0.262263, 0.318658, 0.481772", \
-            "0.256582, 0.280985, 0.314188, 0.371517, 0.533457" \
+            "0.126021, 0.146792, 0.177143, 0.23379, 0.39791", \
+            "0.142219, 0.162794, 0.192969, 0.249502, 0.413703", \
+            "0.171299, 0.191968, 0.221823, 0.277924, 0.441772", \
+            "0.209268, 0.231437, 0.262258, 0.318653, 0.481765", \
+            "0.256574, 0.280977, 0.314179, 0.371507, 0.533449" \
           );
         }
         fall_transition (delay_5x5) {
@@ -916,11 +916,11 @@ library (omvote_row_typ_3p30V_25C) {
             "0.002, 0.005, 0.01, 0.02, 0.05" \
           );
           values ( \
-            "0.037513, 0.0569839, 0.0900773, 0.159103, 0.37056", \
-            "0.0380295, 0.0573943, 0.0901358, 0.159177, 0.370599", \
-            "0.0405253, 0.0594297, 0.091516, 0.159586, 0.370592", \
-            "0.0466694, 0.065908, 0.0969659, 0.162826, 0.371253", \
-            "0.0569559, 0.0768761, 0.107288, 0.169455, 0.373418" \
+            "0.0375073, 0.0569765, 0.0900693, 0.159095, 0.370568", \
+            "0.038023, 0.0573863, 0.0901274, 0.159169, 0.370606", \
+            "0.0405209, 0.0594235, 0.0915086, 0.159578, 0.370601", \
+            "0.0466651, 0.0659022, 0.0969607, 0.162819, 0.371266", \
+            "0.0569497, 0.0768703, 0.107283, 0.169451, 0.373442" \
           );
         }
       }
@@ -934,11 +934,11 @@ library (omvote_row_typ_3p30V_25C) {
             "0.002, 0.005, 0.01, 0.02, 0.05" \
           );
           values ( \
-            "0.40487, 0.400752, 0.397749, 0.395627, 0.39433", \
-            "0.405167, 0.401046, 0.398039, 0.395914, 0.394614", \
-            "0.410286, 0.406144, 0.403125, 0.400983, 0.399663", \
-            "0.430501, 0.426337, 0.423245, 0.421001, 0.419582", \
-            "0.480401, 0.476074, 0.472741, 0.470168, 0.468349" \
+            "0.405266, 0.401145, 0.398132, 0.396007, 0.3947", \
+            "0.405563, 0.401435, 0.398419, 0.39629, 0.39498", \
+            "0.410675, 0.406527, 0.403501, 0.401353, 0.400026", \
+            "0.430878, 0.42671, 0.423614, 0.421364, 0.419938", \
+            "0.48076, 0.476431, 0.473095, 0.470514, 0.468689" \
           );
         }
         fall_power (energy_5x5) {
@@ -949,11 +949,11 @@ library (omvote_row_typ_3p30V_25C) {
             "0.002, 0.005, 0.01, 0.02, 0.05" \
           );
           values ( \
-            "0.427132, 0.423499, 0.420984, 0.419546, 0.419011", \
-            "0.427838, 0.424202, 0.421684, 0.420242, 0.419704", \
-            "0.432943, 0.429277, 0.426749, 0.425287, 0.424743", \
-            "0.45074, 0.447038, 0.444487, 0.443022, 0.442517", \
-            "0.493159, 0.489548, 0.487054, 0.485648, 0.485176" \
+            "0.427228, 0.423585, 0.421064, 0.419618, 0.419074", \
+            "0.427931, 0.424288, 0.421763, 0.420311, 0.419763", \
+            "0.433036, 0.429363, 0.426822, 0.425353, 0.424802", \
+            "0.45082, 0.447114, 0.444556, 0.443084, 0.442576", \
+            "0.493234, 0.489624, 0.487123, 0.485704, 0.485222" \
           );
         }
       }
@@ -967,11 +967,11 @@ library (omvote_row_typ_3p30V_25C) {
             "0.002, 0.005, 0.01, 0.02, 0.05" \
           );
           values ( \
-            "0.414213, 0.412216, 0.411182, 0.410777, 0.410797", \
-            "0.414282, 0.412038, 0.410735, 0.410261, 0.410433", \
-            "0.423169, 0.42022, 0.418222, 0.417171, 0.41708", \
-            "0.453097, 0.449307, 0.446353, 0.444221, 0.443155", \
-            "0.528713, 0.52391, 0.519791, 0.516099, 0.512962" \
+            "0.414906, 0.412904, 0.411866, 0.411456, 0.411472", \
+            "0.414944, 0.412696, 0.411388, 0.410906, 0.411074", \
+            "0.423765, 0.420811, 0.41881, 0.417752, 0.417656", \
+            "0.453626, 0.44983, 0.446873, 0.444736, 0.443664", \
+            "0.529165, 0.524358, 0.520238, 0.516539, 0.513399" \
           );
         }
       }
@@ -994,11 +994,11 @@ library (omvote_row_typ_3p30V_25C) {
             "0.002, 0.005, 0.01, 0.02, 0.05" \
           );
           values ( \
-            "0.475503, 0.498914, 0.530323, 0.58333, 0.71991", \
-            "0.488148, 0.511509, 0.542925, 0.595932, 0.732515", \
-            "0.516568, 0.540005, 0.57143, 0.624434, 0.761007", \
-            "0.570528, 0.593906, 0.625332, 0.678335, 0.814929", \
-            "0.649031, 0.672366, 0.703746, 0.75674, 0.893325" \
+            "0.475926, 0.499334, 0.530764, 0.583793, 0.720405", \
+            "0.488558, 0.511928, 0.543364, 0.596394, 0.733008", \
+            "0.516971, 0.540434, 0.571871, 0.624896, 0.761497", \
+            "0.570942, 0.594344, 0.625788, 0.678816, 0.815436", \
+            "0.64948, 0.672839, 0.704235, 0.757251, 0.893869" \
           );
         }
         rise_transition (delay_5x5) {
@@ -1009,11 +1009,11 @@ library (omvote_row_typ_3p30V_25C) {
             "0.002, 0.005, 0.01, 0.02, 0.05" \
           );
           values ( \
-            "0.0551876, 0.0738049, 0.102267, 0.15831, 0.318862", \
-            "0.0551338, 0.0737667, 0.102301, 0.158324, 0.318852", \
-            "0.055072, 0.0736282, 0.102082, 0.158445, 0.318834", \
-            "0.0552279, 0.0736115, 0.102258, 0.158434, 0.318801", \
-            "0.0546503, 0.073727, 0.102159, 0.158268, 0.318837" \
+            "0.0551759, 0.0738429, 0.102341, 0.15836, 0.318905", \
+            "0.0552119, 0.0737892, 0.102362, 0.158412, 0.318892", \
+            "0.0551904, 0.073684, 0.102154, 0.158493, 0.31889", \
+            "0.0552564, 0.0736958, 0.102289, 0.158503, 0.318842", \
+            "0.0547962, 0.0737618, 0.102238, 0.1583, 0.318885" \
           );
         }
         cell_fall (delay_5x5) {
@@ -1024,11 +1024,11 @@ library (omvote_row_typ_3p30V_25C) {
             "0.002, 0.005, 0.01, 0.02, 0.05" \
           );
           values ( \
-            "0.372373, 0.399025, 0.436134, 0.500001, 0.670329", \
-            "0.384963, 0.4116, 0.44872, 0.512583, 0.682911", \
-            "0.413247, 0.439838, 0.476927, 0.540803, 0.711119", \
-            "0.468611, 0.495131, 0.5322, 0.596017, 0.766274", \
-            "0.553631, 0.58039, 0.617522, 0.681342, 0.85153" \
+            "0.372775, 0.399435, 0.436569, 0.500451, 0.670801", \
+            "0.385367, 0.412009, 0.449146, 0.513031, 0.68338", \
+            "0.413633, 0.440254, 0.477353, 0.541249, 0.711586", \
+            "0.469003, 0.495552, 0.532633, 0.596471, 0.766749", \
+            "0.554069, 0.580836, 0.617994, 0.68183, 0.852039" \
           );
         }
         fall_transition (delay_5x5) {
@@ -1039,11 +1039,11 @@ library (omvote_row_typ_3p30V_25C) {
             "0.002, 0.005, 0.01, 0.02, 0.05" \
           );
           values ( \
-            "0.0555713, 0.0785479, 0.113261, 0.179834, 0.380556", \
-            "0.0556853, 0.0785585, 0.113307, 0.179844, 0.38056", \
-            "0.0555458, 0.0789051, 0.113251, 0.179712, 0.380509", \
-            "0.0556467, 0.0790241, 0.113474, 0.179938, 0.380608", \
-            "0.056904, 0.080039, 0.114508, 0.180945, 0.381072" \
+            "0.0556739, 0.0786007, 0.113339, 0.179896, 0.380593", \
+            "0.0557575, 0.0786036, 0.113376, 0.179901, 0.380594", \
+            "0.0556036, 0.0789474, 0.113278, 0.17976, 0.380549", \
+            "0.0556235, 0.0790874, 0.113512, 0.179974, 0.380635", \
+            "0.057023, 0.0800237, 0.114532, 0.181023, 0.381115" \
           );
         }
       }
@@ -1059,11 +1059,11 @@ library (omvote_row_typ_3p30V_25C) {
             "0.002, 0.005, 0.01, 0.02, 0.05" \
           );
           values ( \
-            "0.336736, 0.359913, 0.390785, 0.441979, 0.571514", \
-            "0.352238, 0.375483, 0.406362, 0.457547, 0.587079", \
-            "0.380151, 0.403391, 0.43423, 0.485392, 0.614902", \
-            "0.419724, 0.442868, 0.473685, 0.5248, 0.654261", \
-            "0.471569, 0.49471, 0.525469, 0.576487, 0.705775" \
+            "0.337459, 0.360658, 0.391551, 0.442768, 0.572336", \
+            "0.35296, 0.376236, 0.407128, 0.45833, 0.587891", \
+            "0.38094, 0.404157, 0.435019, 0.486205, 0.61575", \
+            "0.420528, 0.4437, 0.474536, 0.525673, 0.655167", \
+            "0.472538, 0.49571, 0.526478, 0.577507, 0.706812" \
           );
         }
         rise_transition (delay_5x5) {
@@ -1074,11 +1074,11 @@ library (omvote_row_typ_3p30V_25C) {
             "0.002, 0.005, 0.01, 0.02, 0.05" \
           );
           values ( \
-            "0.0555757, 0.0736012, 0.100563, 0.152048, 0.309694", \
-            "0.0556084, 0.0734724, 0.100526, 0.152042, 0.309616", \
-            "0.0557573, 0.0736328, 0.10045, 0.15198, 0.309693", \
-            "0.0556886, 0.0735357, 0.100631, 0.152105, 0.309689", \
-            "0.0557001, 0.0735109, 0.100634, 0.152068, 0.309584" \
+            "0.0556759, 0.0736018, 0.100649, 0.152129, 0.309733", \
+            "0.0555756, 0.0735181, 0.100522, 0.152069, 0.309664", \
+            "0.055714, 0.0736769, 0.100574, 0.152085, 0.309743", \
+            "0.0557407, 0.0734905, 0.100688, 0.152171, 0.309721", \
+            "0.0556554, 0.0735759, 0.100617, 0.152081, 0.309592" \
           );
         }
       }

@@ -80,6 +80,52 @@ def read_metal(gds, cell):
     return boundary, dbu, nets, loose, upper
 
 
+def si(text):
+    """A SPICE value such as 0.204p or 0.6u, in its base unit."""
+    match = re.fullmatch(r"([-+0-9.eE]+)([fpnumk]?)", text)
+    if not match:
+        raise LefError(f"unparsed SPICE value {text}")
+    scale = {"": 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}[match.group(2)]
+    return float(match.group(1)) * scale
+
+
+def antenna(extracted, cell, ports):
+    """{pin: (LEF keyword, area in um2)} of each signal pin, from an extracted netlist.
+
+    An input gets the gate area it drives and an output the diffusion area
+    on its net, both as the layout was extracted.
+    """
+    text = pathlib.Path(extracted).read_text() if pathlib.Path(extracted).is_file() else None
+    if text is None:
+        raise LefError(f"{cell}: no extracted netlist {extracted} for the antenna areas")
+    if not re.search(rf"^\.subckt\s+{re.escape(cell)}\b", text, re.M | re.I):
+        raise LefError(f"{extracted} has no .subckt {cell}")
+    gate, diffusion = {}, {}
+    for line in text.splitlines():
+        words = line.split()
+        if not words or not words[0].upper().startswith("X") or len(words) < 6:
+            continue
+        drain, gate_net, source = words[1:4]
+        values = dict(word.split("=", 1) for word in words[6:] if "=" in word)
+        try:
+            area = si(values["w"]) * si(values["l"]) * 1e12
+            drain_area, source_area = si(values["ad"]) * 1e12, si(values["as"]) * 1e12
+        except KeyError as missing:
+            raise LefError(f"{extracted}: a device lacks {missing}: {line.strip()}") from None
+        gate[gate_net] = gate.get(gate_net, 0.0) + area
+        diffusion[drain] = diffusion.get(drain, 0.0) + drain_area
+        diffusion[source] = diffusion.get(source, 0.0) + source_area
+    found = {}
+    for port, direction in ports:
+        if port in SUPPLIES:
+            continue
+        keyword, areas = ("ANTENNAGATEAREA", gate) if direction == "I" else ("ANTENNADIFFAREA", diffusion)
+        if areas.get(port, 0.0) <= 0:
+            raise LefError(f"{cell}: no {'gate' if direction == 'I' else 'diffusion'} area on pin {port}")
+        found[port] = (keyword, areas[port])
+    return found
+
+
 # ----------------------------------------------------------------------------
 # Writer
 # ----------------------------------------------------------------------------
@@ -96,7 +142,7 @@ def rects(polygons, dbu):
     return found
 
 
-def lef_text(cell, ports, boundary, dbu, nets, loose, source, upper=()):
+def lef_text(cell, ports, boundary, dbu, nets, loose, source, upper=(), antennas=None):
     width, height = round(boundary.width() * dbu, 3), round(boundary.height() * dbu, 3)
     if abs(height - tp.HEIGHT) > 1e-6:
         raise LefError(f"{cell} is {height} um high, the row is {tp.HEIGHT}")
@@ -128,6 +174,9 @@ def lef_text(cell, ports, boundary, dbu, nets, loose, source, upper=()):
     for port, direction in ports:
         lines += [f"  PIN {port}", f"    DIRECTION {DIRECTION[direction]} ;",
                   f"    USE {SUPPLIES.get(port, 'SIGNAL')} ;"]
+        if antennas and port in antennas:
+            keyword, area = antennas[port]
+            lines.append(f"    {keyword} {area:.4f} ;")
         if port in SUPPLIES:
             lines.append("    SHAPE ABUTMENT ;")
         lines += ["    PORT", "      LAYER Metal1 ;"]
@@ -160,10 +209,12 @@ def site_text():
     ])
 
 
-def write(cell, gds, netlist, out):
+def write(cell, gds, netlist, out, extracted=None):
     ports = read_ports(netlist, cell)
+    signals = [port for port, _ in ports if port not in SUPPLIES]
+    antennas = antenna(extracted, cell, ports) if signals else None
     boundary, dbu, nets, loose, upper = read_metal(gds, cell)
-    text = lef_text(cell, ports, boundary, dbu, nets, loose, f"build/gds/{cell}.gds", upper)
+    text = lef_text(cell, ports, boundary, dbu, nets, loose, f"build/gds/{cell}.gds", upper, antennas)
     path = pathlib.Path(out)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)
@@ -239,7 +290,8 @@ def main(argv=None):
             path.parent.mkdir(parents=True, exist_ok=True)
             path.write_text(site_text())
         for cell in args.cells:
-            write(cell, f"build/gds/{cell}.gds", f"build/netlist/{cell}.spice", f"{args.out}/{cell}.lef")
+            write(cell, f"build/gds/{cell}.gds", f"build/netlist/{cell}.spice", f"{args.out}/{cell}.lef",
+                  f"build/extracted/{cell}.spice")
     except LefError as error:
         print(f"omvote.lef: {error}", file=sys.stderr)
         return 1

@@ -149,3 +149,35 @@ def test_flip_flop_lef_covers_its_metal2_as_obstruction():
     obstruction = text[text.index("  OBS"):]
     assert "LAYER Metal1 ;" in obstruction and "LAYER Metal2 ;" in obstruction
     assert "Metal2" not in text[:text.index("  OBS")]
+
+
+# ----------------------------------------------------------------------------
+# Antenna areas of the LEF pins
+# ----------------------------------------------------------------------------
+
+def test_inverter_antenna_areas_against_a_hand_calculation():
+    text = (ROOT / "lef" / "om_inv_1.lef").read_text()
+    gate = (0.60 + 2.04) * 0.45                     # both gates, W x L
+    drain = (0.60 + 2.04) * tp.END_DIFF              # both drains reach the cell edge, W x 0.34
+    assert f"ANTENNAGATEAREA {gate:.4f} ;" in text
+    assert f"ANTENNADIFFAREA {drain:.4f} ;" in text
+
+
+def test_antenna_needs_its_extracted_netlist(tmp_path):
+    with pytest.raises(lef.LefError, match="no extracted netlist"):
+        lef.antenna(tmp_path / "absent.spice", "om_inv_1", [("A", "I"), ("Y", "O")])
+
+
+def test_antenna_refuses_a_device_without_its_areas(tmp_path):
+    netlist = tmp_path / "om_probe.spice"
+    netlist.write_text(".subckt om_probe A Y VDD VSS\nX0 Y A VSS VSS sg13_hv_nmos w=0.6u l=0.45u\n.ends\n")
+    with pytest.raises(lef.LefError, match="lacks"):
+        lef.antenna(netlist, "om_probe", [("A", "I"), ("Y", "O")])
+
+
+def test_antenna_refuses_a_pin_with_no_area(tmp_path):
+    netlist = tmp_path / "om_probe.spice"
+    netlist.write_text(".subckt om_probe A B Y VDD VSS\n"
+                       "X0 Y A VSS VSS sg13_hv_nmos ad=0.2p pd=1u as=0.2p ps=1u w=0.6u l=0.45u\n.ends\n")
+    with pytest.raises(lef.LefError, match="no gate area on pin B"):
+        lef.antenna(netlist, "om_probe", [("A", "I"), ("B", "I"), ("Y", "O")])

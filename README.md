@@ -10,7 +10,8 @@ what triple modular redundancy costs.
 This release holds the row template and its first cells: om_tap, om_fill_1,
 the reference inverter om_inv_1, the static voter om_maj3_1 and the
 flip-flop om_dfrbp_1. doc/template.md describes the row, doc/maj3.md the
-voter, doc/dfrbp.md the flip-flop and doc/char.md the characterisation, and
+voter, doc/dfrbp.md the flip-flop, doc/char.md the characterisation and
+doc/block.md the routed TMR register block, and
 signoff/pending lists every cell, report, check and missed figure that is
 not met yet.
 
@@ -20,8 +21,8 @@ Two commands do all the set-up and work, from the repository root:
 
 | command | what it does |
 |---|---|
-| `make` | the main job: layouts, netlists, LEF abstracts, extraction, characterisation with Liberty and Verilog at both corners, the inverter threshold bench, the voter delay bench and the tap pitch |
-| `make test` | the views, pytest, then `signoff run signoff/omvote_row.toml`, then prints signoff/pending |
+| `make` | the main job: layouts, netlists, LEF abstracts, extraction, characterisation with Liberty and Verilog at both corners, the routed block, the inverter threshold bench, the voter delay bench and the tap pitch |
+| `make test` | the views and the routed block, pytest, then `signoff run signoff/omvote_row.toml`, then prints signoff/pending |
 
 `bash .ci/run` installs what both need (Debian and PyPI packages, and this
 package with `pip install -e .`) and then calls `make test`.
@@ -29,8 +30,8 @@ package with `pip install -e .`) and then calls `make test`.
 ## 2. Tools
 
 The project needs these tools on PATH, as the `chip` machine provides them:
-KLayout with the kit's SG13_dev PCells, xschem, ngspice, GNU Make, Python 3.11,
-and `signoff`. The kit is found through `$PDK_ROOT/ihp-sg13g2`. This machine
+KLayout with the kit's SG13_dev PCells, xschem, ngspice, OpenROAD with the
+OpenROAD flow scripts in $FLOW_HOME, GNU Make, Python 3.11, and `signoff`. The kit is found through `$PDK_ROOT/ihp-sg13g2`. This machine
 sets PDK to another kit, so the Makefile and every own script export
 PDK=ihp-sg13g2 for each tool step.
 
@@ -67,6 +68,9 @@ outside build/.
 | `lib` | build/lib/omvote_row_CORNER.lib at typ_3p30V_25C and slow_3p00V_125C, by `python -m omvote.char` |
 | `verilog` | build/verilog/CELL.v, models whose specify delays come from the typical Liberty |
 | `views` | copies the built LEF, Liberty and Verilog views into lef/, lib/ and verilog/ for commit |
+| `platform` | build/platform/omvote, the flow platform of the row cells |
+| `block` | the TMR register block om_tmr_reg4 through the OpenROAD flow in build/block, and build/reports/block.md |
+| `block-picture` | doc/block.png, the routed block drawn by KLayout, renewed only on request |
 | `vm` | build/reports/inv_vm.md, the om_inv_1 threshold against PMOS width |
 | `maj3-delay` | build/reports/maj3_delay.md, om_maj3_1 delay of every switching input against om_inv_1 at both corners |
 | `tap-pitch` | build/reports/tap_pitch.txt, the tap pitch from LU.a and LU.b |

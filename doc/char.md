@@ -81,20 +81,20 @@ A combinational cell takes six ngspice runs at each corner, one for each
 input slew and one for the leakage states. The flip-flop takes fourteen,
 five timing decks, the leakage deck and the eight search steps, and its
 searches start once its timing decks of that corner are done. The table
-below is build/reports/char.md of `python -m omvote.char` on 8 workers on
-2026-12-19, on the commit that adds the flip-flop's arcs. The ngspice time
-is the sum of the cell's own runs.
+below is build/reports/char.md of `make test` on 8 workers on 2026-12-19,
+on the commit that adds the routed block. The ngspice time is the sum of
+the cell's own runs.
 
 | cell | corner | ngspice runs | ngspice time (s) |
 |---|---|---|---|
-| om_inv_1 | typ_3p30V_25C | 6 | 4.0 |
-| om_maj3_1 | typ_3p30V_25C | 6 | 132.3 |
-| om_dfrbp_1 | typ_3p30V_25C | 14 | 1081.2 |
-| om_inv_1 | slow_3p00V_125C | 6 | 2.8 |
-| om_maj3_1 | slow_3p00V_125C | 6 | 131.9 |
-| om_dfrbp_1 | slow_3p00V_125C | 14 | 1056.6 |
+| om_inv_1 | typ_3p30V_25C | 6 | 2.5 |
+| om_maj3_1 | typ_3p30V_25C | 6 | 135.8 |
+| om_dfrbp_1 | typ_3p30V_25C | 14 | 1076.4 |
+| om_inv_1 | slow_3p00V_125C | 6 | 1.9 |
+| om_maj3_1 | slow_3p00V_125C | 6 | 138.0 |
+| om_dfrbp_1 | slow_3p00V_125C | 14 | 1058.6 |
 
-The 52 runs took 970.9 s of wall time, of which the eight search steps of
+The 52 runs took 949.8 s of wall time, of which the eight search steps of
 each corner, run one after another beside those of the other corner, take
 about 12 minutes. The voter's decks hold 30 instances each (3 pins, 2 side
 states, 5 loads), the inverter's 5, the flip-flop's timing decks 10 and its

@@ -135,9 +135,11 @@ The wiring uses the following resources.
 - The gap between the strips holds the contacts on GatPoly in three rows
   (y = 1.26, 1.68 and 2.10 um), the drains that join NMOS to PMOS, and short
   jogs to the next gate.
-- Metal2 carries RESET_B in one line along the top of the cell, with a
-  drop to each of its two gate contacts, and nine short stubs that join a
-  track to a gate contact or a drain past a lower track.
+- Metal2 carries RESET_B in one line along the top of the cell (y = 3.89
+  to 4.09 um, below the Metal2 pads of the vias that a power strap drops
+  onto the VDD rail), with a drop to each of its two gate contacts, and nine
+  short stubs that join a track to a gate contact or a drain past a lower
+  track.
   lef/om_dfrbp_1.lef lists all Metal2 as OBS. Every pin is Metal1 in the
   gap and crosses a Metal2 and a Metal1 track.
 
@@ -163,20 +165,21 @@ Liberty function, where 13 of 55 steps of Q differ.
 The flip-flop is characterised at both corners with the other row cells
 (doc/char.md). The table below gives its main figures at a slew of 0.2 ns on
 every input and a load of 0.01 pF on Q and on Q_N. They are the middle
-points of the Liberty tables that `python -m omvote.char` wrote on
-2026-12-19 on the commit that adds this section (lib/omvote_row_CORNER.lib).
+points of the Liberty tables that `make test` wrote on 2026-12-19 on the
+commit that adds the routed block (lib/omvote_row_CORNER.lib), after the
+RESET_B line of the cell was moved for the block's power straps.
 
 | figure (ps) | typ_3p30V_25C | slow_3p00V_125C |
 |---|---|---|
-| CLK to Q, Q rising | 615.1 | 905.1 |
-| CLK to Q, Q falling | 695.5 | 1022.1 |
+| CLK to Q, Q rising | 615.5 | 905.7 |
+| CLK to Q, Q falling | 695.9 | 1022.8 |
 | setup of D, D rising | 125.0 | 203.1 |
 | setup of D, D falling | 140.6 | 218.8 |
 | hold of D, D rising | 23.4 | 23.4 |
 | hold of D, D falling | -125.0 | -195.3 |
 | recovery of RESET_B | -54.7 | -70.3 |
 | removal of RESET_B | 242.2 | 351.6 |
-| minimum width, CLK high | 356.2 | 509.4 |
+| minimum width, CLK high | 365.8 | 509.4 |
 | minimum width, CLK low | 327.5 | 499.8 |
 | minimum width, RESET_B low | 212.7 | 279.7 |
 
