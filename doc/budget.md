@@ -18,6 +18,8 @@ main, with CI=true, HOME set to an empty folder and no standard input. The
 | 2026-12-19 | om_maj3_1 (commit 38eda2b) | 2 | 174 s | 33 MB | SIGNOFF OPEN, 103 tests passed |
 | 2026-12-19 | characteriser, Liberty and Verilog (commit 3fdac45) | 2 | 268 s | 36 MB | SIGNOFF OPEN, 131 tests passed |
 | 2026-12-19 | om_dfrbp_1 and its fault (commit 158839d) | 2 | 444 s | 52 MB | SIGNOFF OPEN, 150 tests passed |
+| 2026-12-19 | om_dfrbp_1 arcs and constraints (commit e7d43fa) | 2 | 1532 s | not read | SIGNOFF OPEN, 169 tests passed |
+| 2026-12-19 | routed block om_tmr_reg4 (commit 217a7c2) | 2 | 1528 s | 55 MB | SIGNOFF PASS, 183 tests passed |
 
 In the first two runs pytest took about 15 s, most of it in the layout
 generator tests, and signoff's drc and abutment checks took about 20 s. In
@@ -30,6 +32,14 @@ Of the 25 MB under build/, 24 MB is the Python venv that .ci/run makes, and
 signoff's own folder takes 1 MB. No bench writes a rawfile, because every
 deck runs in batch mode and measures with .meas.
 
+The run of commit e7d43fa shared the machine with a local characterisation
+for part of its time, so its figure is high. In the run of commit 217a7c2
+the characterisation took 1112 s of the 1528 s (25.5 minutes), pytest
+143 s, the OpenROAD flow of the block 62 s and signoff's run about
+3 minutes, of which its routed check took 66 s and its faults check 29 s,
+beside the other checks. The CI run stays within the specification's limit
+of 60 minutes and the project's aim of 45.
+
 ## 2. Run counts
 
 A CI run starts the ngspice runs listed below. Every deck runs in batch
@@ -37,9 +47,20 @@ mode, measures with .meas and writes no rawfile.
 
 | step | runs | note |
 |---|---|---|
-| characterisation (`make lib`) | 24 | 6 for each of om_inv_1 and om_maj3_1 at each of the two corners (doc/char.md) |
-| pytest | 12 | six decks that test the ngspice step and the characteriser's failure on a flat output, the om_inv_1 threshold sweep and its operating-point check, the bare MCML pair, the om_maj3_1 delay bench at the typical corner and the two second simulations (counted by a logging wrapper around ngspice in one pytest run) |
+| characterisation (`make lib`) | 52 | 6 for each of om_inv_1 and om_maj3_1 and 14 for om_dfrbp_1, at each of the two corners (doc/char.md) |
+| pytest | 14 | six decks that test the ngspice step and the characteriser's failure on a flat output, the om_inv_1 threshold sweep and its operating-point check, the bare MCML pair, the om_maj3_1 delay bench at the typical corner, and the second simulations of om_maj3_1, om_inv_1 and the flip-flop (two) (counted by a logging wrapper around ngspice in one pytest run of commit 217a7c2) |
 | signoff logic and arcs | set by signoff | not counted here |
+
+The flip-flop's share of the characterisation in the CI run of commit
+217a7c2 on 2 cores is listed below. Its timing and leakage decks run among
+those of the other cells, and the eight search steps of each corner run one
+after another beside those of the other corner, so the ngspice time is the
+sum of the cell's own runs.
+
+| corner | ngspice runs | ngspice time (s) |
+|---|---|---|
+| typ_3p30V_25C | 14 | 956.0 |
+| slow_3p00V_125C | 14 | 979.2 |
 
 In the CI run of commit 3fdac45 on 2 cores the characterisation took 103 s
 of the 268 s, pytest 79 s and signoff's run about 45 s. In the CI run of
