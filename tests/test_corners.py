@@ -31,16 +31,12 @@ def test_garbled_limits_fail(tmp_path):
         corners.read(path)
 
 
-def test_a_corner_without_a_supply_fails(tmp_path):
+@pytest.mark.parametrize("entry", ['name = "typ"\nprocess = "tt"\ntemp = 25\n',
+                                   'name = "odd"\nprocess = "xx"\nvdd = 3.3\ntemp = 25\n'],
+                         ids=["without a supply", "with a process the model file lacks"])
+def test_a_corner_that_cannot_be_simulated_fails(tmp_path, entry):
     path = tmp_path / "limits.toml"
-    path.write_text('[[corner]]\nname = "typ"\nprocess = "tt"\ntemp = 25\n')
-    with pytest.raises(corners.CornerError, match="lacks"):
-        corners.read(path)
-
-
-def test_a_process_the_model_file_lacks_fails(tmp_path):
-    path = tmp_path / "limits.toml"
-    path.write_text('[[corner]]\nname = "odd"\nprocess = "xx"\nvdd = 3.3\ntemp = 25\n')
+    path.write_text("[[corner]]\n" + entry)
     with pytest.raises(corners.CornerError, match="lacks"):
         corners.read(path)
 

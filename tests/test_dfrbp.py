@@ -10,7 +10,6 @@ import pytest
 from omvote import sizing
 
 ROOT    = pathlib.Path(__file__).resolve().parent.parent
-NETLIST = ROOT / "build" / "netlist" / "om_dfrbp_1.spice"
 
 
 def table():
@@ -22,36 +21,24 @@ def table():
     return rows
 
 
-def schematic():
-    devices = {}
-    for line in NETLIST.read_text().splitlines():
-        words = line.split()
-        if words and words[0].startswith("MM"):
-            values = dict(word.split("=") for word in words[6:])
-            devices[words[0][1:]] = {"drain": words[1], "gate": words[2], "source": words[3], "bulk": words[4],
-                                     "model": words[5], "w": float(values["w"].rstrip("u")),
-                                     "l": float(values["l"].rstrip("u")), "ng": values["ng"], "m": values["m"]}
-    return devices
-
-
-def test_table_lists_every_device_once():
-    assert sorted(table()) == sorted(schematic())
+def test_table_lists_every_device_once(lvs_devices):
+    assert sorted(table()) == sorted(lvs_devices("om_dfrbp_1"))
     assert len(table()) == 34
 
 
-def test_table_matches_schematic_nets_and_sizes():
-    devices = schematic()
+def test_table_matches_schematic_nets_and_sizes(lvs_devices):
+    devices = lvs_devices("om_dfrbp_1")
     for name, row in table().items():
         device = devices[name]
         assert (device["model"], device["gate"], device["drain"], device["source"]) == \
                (row["model"], row["gate"], row["drain"], row["source"]), name
         assert device["w"] == pytest.approx(float(row["w"]), abs=1e-9), name
         assert device["l"] == pytest.approx(float(row["l"]), abs=1e-9), name
-        assert (device["ng"], device["m"]) == ("1", "1"), name
+        assert (device["ng"], device["m"]) == (1, 1), name
 
 
-def test_every_device_is_a_reference_inverter_device():
-    for name, device in schematic().items():
+def test_every_device_is_a_reference_inverter_device(lvs_devices):
+    for name, device in lvs_devices("om_dfrbp_1").items():
         reference = sizing.INV_WP if device["model"].endswith("pmos") else sizing.INV_WN
         assert device["w"] == pytest.approx(reference, abs=1e-9), name
         assert device["l"] == pytest.approx(sizing.INV_L, abs=1e-9), name

@@ -30,25 +30,12 @@ def hand_table():
     return rows
 
 
-def schematic_devices():
-    devices = {}
-    for line in NETLIST.read_text().splitlines():
-        words = line.split()
-        if words and words[0].startswith("MM"):
-            values = dict(word.split("=") for word in words[6:])
-            devices[words[0][1:]] = {"drain": words[1], "gate": words[2], "source": words[3],
-                                     "bulk": words[4], "model": words[5],
-                                     "w": float(values["w"].rstrip("u")), "l": float(values["l"].rstrip("u")),
-                                     "ng": int(values["ng"]), "m": int(values["m"])}
-    return devices
+def test_hand_table_lists_every_schematic_device(lvs_devices):
+    assert sorted(row["device"] for row in hand_table()) == sorted(lvs_devices("om_maj3_1"))
 
 
-def test_hand_table_lists_every_schematic_device():
-    assert sorted(row["device"] for row in hand_table()) == sorted(schematic_devices())
-
-
-def test_hand_table_matches_schematic_widths_and_nets():
-    devices = schematic_devices()
+def test_hand_table_matches_schematic_widths_and_nets(lvs_devices):
+    devices = lvs_devices("om_maj3_1")
     for row in hand_table():
         device = devices[row["device"]]
         assert device["model"] == row["model"], row["device"]

@@ -96,7 +96,9 @@ def flop_value(pin, related, kind, name):
     if len(tables) != 1:
         raise VerilogError(f"pin {pin.args[0]}: no single {name} in its {kind} group")
     values = tables[0].get_array("values")
-    return float(values[tuple(size // 2 for size in values.shape)] if values.shape[0] > 1 else values[0][values.shape[1] // 2])
+    if values.shape[0] == 1:
+        values = values[0]              # a pulse width table has one row
+    return float(values[tuple(size // 2 for size in values.shape)])
 
 
 def flip_flop_model(library, cell, source):

@@ -1,0 +1,28 @@
+# ============================================================================
+# conftest.py : shared helpers of the omvote tests
+# ============================================================================
+
+import pathlib
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+
+def read_lvs_devices(cell):
+    """{device: nets, model and sizes} of the xschem LVS netlist of a cell."""
+    devices = {}
+    for line in (ROOT / "build" / "netlist" / f"{cell}.spice").read_text().splitlines():
+        words = line.split()
+        if words and words[0].startswith("MM"):
+            values = dict(word.split("=") for word in words[6:])
+            devices[words[0][1:]] = {"drain": words[1], "gate": words[2], "source": words[3],
+                                     "bulk": words[4], "model": words[5],
+                                     "w": float(values["w"].rstrip("u")), "l": float(values["l"].rstrip("u")),
+                                     "ng": int(values["ng"]), "m": int(values["m"])}
+    return devices
+
+
+@pytest.fixture
+def lvs_devices():
+    return read_lvs_devices
