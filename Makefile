@@ -20,7 +20,7 @@ ROW_CELLS   := om_tap om_fill_1 om_inv_1 om_maj3_1 om_dfrbp_1
 CHAR_CELLS  := om_inv_1 om_maj3_1 om_dfrbp_1
 CORNERS     := typ_3p30V_25C slow_3p00V_125C
 VIEW_SRC    := omvote/template.py omvote/draw.py omvote/sizing.py
-CHAR_SRC    := $(wildcard omvote/char/*.py) omvote/corners.py omvote/ngspice.py omvote/lef.py
+CHAR_SRC    := $(filter-out omvote/char/sta.py,$(wildcard omvote/char/*.py)) omvote/corners.py omvote/ngspice.py omvote/lef.py
 
 GDS       := $(ROW_CELLS:%=build/gds/%.gds)
 NETLIST   := $(ROW_CELLS:%=build/netlist/%.spice)
@@ -29,7 +29,7 @@ EXTRACTED := $(CHAR_CELLS:%=build/extracted/%.spice)
 LIB       := $(CORNERS:%=build/lib/omvote_row_%.lib)
 VERILOG   := $(ROW_CELLS:%=build/verilog/%.v)
 
-.PHONY: all gds netlist lef extract lib verilog views platform block block-picture vm maj3-delay tap-pitch \
+.PHONY: all gds netlist lef extract lib lib-arcs verilog views platform block block-picture vm maj3-delay tap-pitch \
         review-pair test pytest signoff \
         pending lvs-klayout release clean
 
@@ -79,6 +79,10 @@ $(EXTRACTED) &: $(CHAR_CELLS:%=build/gds/%.gds) $(CHAR_CELLS:%=build/netlist/%.s
 $(LIB) &: $(EXTRACTED) $(LEF) $(CHAR_SRC) signoff/omvote_row.limits.toml
 	$(PYTHON) -m omvote.char --out build/lib --record build/reports/char.md
 
+# every arc that the Liberty writes must be one that OpenSTA builds
+lib-arcs: $(LIB)
+	$(PYTHON) -m omvote.char.sta $(LIB)
+
 $(VERILOG) &: build/lib/omvote_row_typ_3p30V_25C.lib omvote/char/verilog.py omvote/char/cells.py
 	$(PYTHON) -m omvote.char.verilog $< --out build/verilog
 
@@ -94,7 +98,8 @@ views: lef lib verilog
 # ----------------------------------------------------------------------------
 
 BLOCK_RESULTS := build/block/results/omvote/om_tmr_reg4/base
-BLOCK_SRC     := rtl/om_tmr_reg4.v block/config.mk block/om_tmr_reg4.sdc block/no_buffer.tcl
+BLOCK_SRC     := rtl/om_tmr_reg4.v block/config.mk block/om_tmr_reg4.sdc block/no_buffer.tcl \
+                 block/reset_path.tcl
 FLOW          := $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk \
                  WORK_HOME=$(CURDIR)/build/block OMVOTE_ROOT=$(CURDIR) NUM_CORES=$(shell nproc)
 

@@ -21,6 +21,9 @@ export SKIP_REPAIR_TIE_FANOUT  = 1
 export DONT_BUFFER_PORTS       = 1
 export GPL_TIMING_DRIVEN       = 0
 
+# the reset path through a copy's Q_N and the voter, after the final report
+export POST_FINAL_REPORT_TCL   = $(OMVOTE_ROOT)/block/reset_path.tcl
+
 # floorplan and placement
 export CORE_UTILIZATION     = 45
 export CORE_ASPECT_RATIO    = 1

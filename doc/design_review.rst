@@ -74,11 +74,12 @@ A finding stays open until that test or run exists in the repository.
        exceed the CI budget.
      - 5 x 5 delay tables, 3 x 3 constraint tables, 8 search steps, many
        instances a deck, and a run count per release.
-     - Run counts and CI time per issue. The characteriser runs 6 decks a
-       combinational cell and corner, and 14 for om_dfrbp_1 (5 timing
-       decks, its leakage and 8 search steps, each step one deck of all 63
-       constraint searches of a corner), 52 in all for release 1 so far
-       (doc/char.md). The CI time on 2 cores is in doc/budget.md.
+     - Run counts and CI time per issue. The characteriser runs 26 decks a
+       combinational cell and corner (one a slew and load, and the
+       leakage), and 530 for om_dfrbp_1 (25 timing decks, its leakage and 8
+       steps of each of its 63 constraint searches, a deck of one search a
+       step), 1164 in all for release 1 so far (doc/char.md, L4). The CI
+       time on 2 cores is in doc/budget.md.
      - closed for this landing
    * - R7
      - medium
@@ -310,8 +311,11 @@ short ngspice runs at ss, 3.0 V and 125 C that were not repeated here.
 4. Findings of the project's own runs
 =====================================
 
-The case below was found by signoff in this project's own run, not by a
-reading of the plan.
+The cases below come from this project's own runs, not from a reading of
+the plan. L1 was found by signoff's abutment check. L2 and L3 were found
+when OpenSTA read the committed Liberty files (``report_lib_cell`` of
+om_dfrbp_1) and the Verilog model was read against them, and L4 by the CI
+times of doc/budget.md.
 
 .. list-table::
    :header-rows: 1
@@ -334,4 +338,55 @@ reading of the plan.
        on across every tap.
      - signoff's abutment check of every row cell in every flip, in each
        ``make test``.
+     - closed
+   * - L2
+     - high
+     - The Liberty wrote the RESET_B to Q_N arc of om_dfrbp_1 as a clear arc
+       with only a rise table. A clear arc drives its output to 0, so
+       OpenSTA builds it from the fall table and drops it without a
+       message. The voters of om_tmr_reg4 read Q_N, so the path from
+       reset_b through a copy and its voter to q was untimed, at both
+       corners, and signoff's checks passed the files.
+     - The arc is written as a preset arc (negative_unate, cell_rise and
+       rise_transition). The Liberty writer refuses a clear arc with a rise
+       table and a preset arc with a fall table. ``make lib-arcs`` compares
+       the arcs that each Liberty file writes with those that OpenSTA
+       builds, in both directions. The block's report times the path from
+       reset_b through reg0_a/Q_N and vote0 to q[0] at slow_3p00V_125C.
+     - tests/test_sta.py passes both committed files and finds the dropped
+       arc in the Liberty of commit 7ece9ac (tests/cases/dfrbp_q_n_clear.lib)
+       and in a copy whose clear arc of Q is made a preset arc.
+       tests/test_char.py refuses both wrong directions.
+       tests/test_block.py requires the reset path through a rising Q_N and
+       a voter output in build/reports/block.md, and compares the Q_N
+       increment with a hand interpolation of the preset table. With the
+       Liberty of commit 7ece9ac the same report finds no path
+       (doc/block.md).
+     - closed
+   * - L3
+     - medium
+     - The Verilog model of om_dfrbp_1 wrote ``(negedge RESET_B => (Q_N :
+       1'b0))``, while Q_N goes to 1 on reset.
+     - The model writes ``(Q_N : 1'b1)`` with the delay of the preset arc.
+     - tests/test_char.py checks both reset paths of the built and the
+       committed model against the Liberty, and runs the model in Icarus
+       (tests/cases/dfrbp_reset_tb.v), where Q_N rises one preset delay
+       after RESET_B falls.
+     - closed
+   * - L4
+     - medium
+     - The eight search steps of om_dfrbp_1, each one deck of all 63
+       searches of a corner, took about 17 of the 23 minutes of the CI run
+       of commit 7ece9ac on 2 cores. The sequential cells of the next
+       release could not fit the specification's 60 minutes at that cost.
+     - Every search runs on its own, a deck of one instance a step, and
+       every timing deck holds one slew and one load. The bisection keeps
+       its range, its 8 steps and its pass rule.
+     - doc/char.md, section 3, gives the ngspice runs and time before and
+       after at each corner (flip-flop 972.3 s to 373.3 s at the typical
+       corner, 937.3 s to 380.6 s at the slow one, characterisation wall
+       time 1096.8 s to 464.2 s on 2 cores). doc/budget.md records the CI
+       time. tests/test_flop_char.py checks that each search step is a
+       deck of one instance and that timing decks of one slew that lack or
+       repeat a load fail.
      - closed

@@ -117,9 +117,9 @@ library (omvote_row_slow_3p00V_125C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00471605;
+      capacitance : 0.00471603;
       rise_capacitance : 0.00471463;
-      fall_capacitance : 0.00471747;
+      fall_capacitance : 0.00471743;
       max_transition : 0.8;
     }
     pin (Y) {
@@ -140,8 +140,8 @@ library (omvote_row_slow_3p00V_125C) {
             "0.002, 0.005, 0.01, 0.02, 0.05" \
           );
           values ( \
-            "0.049799, 0.069396, 0.101222, 0.163919, 0.350578", \
-            "0.0621694, 0.0856006, 0.117149, 0.17979, 0.366514", \
+            "0.0497988, 0.069396, 0.101223, 0.16392, 0.350578", \
+            "0.0621696, 0.0856005, 0.117149, 0.17979, 0.366514", \
             "0.0769699, 0.108103, 0.148662, 0.212641, 0.398934", \
             "0.0961818, 0.137225, 0.190662, 0.274136, 0.465322", \
             "0.118986, 0.174047, 0.245185, 0.355475, 0.596349" \
@@ -155,9 +155,9 @@ library (omvote_row_slow_3p00V_125C) {
             "0.002, 0.005, 0.01, 0.02, 0.05" \
           );
           values ( \
-            "0.0382643, 0.0624145, 0.107053, 0.195933, 0.463142", \
-            "0.0509318, 0.070336, 0.10901, 0.196029, 0.463169", \
-            "0.0692248, 0.0941989, 0.127342, 0.202984, 0.463161", \
+            "0.0382641, 0.0624145, 0.107053, 0.195933, 0.463142", \
+            "0.0509317, 0.0703358, 0.10901, 0.196029, 0.463169", \
+            "0.0692248, 0.0941988, 0.127342, 0.202984, 0.463161", \
             "0.0988324, 0.129551, 0.171656, 0.241525, 0.471978", \
             "0.148609, 0.189022, 0.241529, 0.327684, 0.539722" \
           );
@@ -170,8 +170,8 @@ library (omvote_row_slow_3p00V_125C) {
             "0.002, 0.005, 0.01, 0.02, 0.05" \
           );
           values ( \
-            "0.0579904, 0.0825851, 0.122394, 0.200221, 0.430361", \
-            "0.0723295, 0.0971738, 0.136396, 0.214071, 0.444462", \
+            "0.0579904, 0.0825866, 0.122394, 0.200223, 0.430362", \
+            "0.0723295, 0.0971745, 0.136397, 0.214071, 0.444462", \
             "0.0919905, 0.124726, 0.168157, 0.244495, 0.473959", \
             "0.119598, 0.162388, 0.219174, 0.309351, 0.536575", \
             "0.159423, 0.215848, 0.289976, 0.407344, 0.669375" \
@@ -185,9 +185,9 @@ library (omvote_row_slow_3p00V_125C) {
             "0.002, 0.005, 0.01, 0.02, 0.05" \
           );
           values ( \
-            "0.0387757, 0.0695616, 0.121121, 0.224577, 0.535164", \
-            "0.0472043, 0.0727993, 0.121191, 0.224532, 0.53515", \
-            "0.0672123, 0.0933583, 0.133813, 0.226982, 0.535174", \
+            "0.0387757, 0.0695617, 0.121121, 0.224577, 0.535164", \
+            "0.0472043, 0.072799, 0.121191, 0.224532, 0.53515", \
+            "0.0672123, 0.0933581, 0.133813, 0.226982, 0.535174", \
             "0.0967942, 0.131013, 0.177148, 0.257378, 0.537758", \
             "0.145118, 0.190165, 0.24902, 0.344326, 0.590205" \
           );
@@ -203,10 +203,10 @@ library (omvote_row_slow_3p00V_125C) {
             "0.002, 0.005, 0.01, 0.02, 0.05" \
           );
           values ( \
-            "0.0350764, 0.0357986, 0.0364223, 0.0369455, 0.0373556", \
-            "0.0359897, 0.0360737, 0.0364055, 0.0368273, 0.0372676", \
-            "0.0394268, 0.0386393, 0.0380774, 0.037799, 0.0377059", \
-            "0.0480533, 0.0460808, 0.0441554, 0.0422018, 0.0401739", \
+            "0.0350764, 0.0357983, 0.0364223, 0.0369455, 0.0373556", \
+            "0.0359897, 0.0360734, 0.0364055, 0.0368273, 0.0372676", \
+            "0.0394265, 0.0386393, 0.0380774, 0.037799, 0.0377059", \
+            "0.048053, 0.0460808, 0.0441551, 0.0422015, 0.0401739", \
             "0.0672578, 0.0639173, 0.0600662, 0.0553664, 0.0490178" \
           );
         }
@@ -218,11 +218,11 @@ library (omvote_row_slow_3p00V_125C) {
             "0.002, 0.005, 0.01, 0.02, 0.05" \
           );
           values ( \
-            "-0.0128837, -0.0117946, -0.0107335, -0.00975144, -0.00887612", \
-            "-0.0121821, -0.0117722, -0.0111064, -0.0102304, -0.00919268", \
-            "-0.00883063, -0.00935422, -0.00961633, -0.00954796, -0.00905877", \
-            "7.10554e-06, -0.00154033, -0.00317234, -0.00487592, -0.00654011", \
-            "0.0195583, 0.0169716, 0.0137764, 0.00953552, 0.00336751" \
+            "-0.0128837, -0.0117945, -0.0107334, -0.00975051, -0.00887546", \
+            "-0.0121821, -0.011772, -0.0111063, -0.0102304, -0.00919256", \
+            "-0.00883057, -0.00935419, -0.0096163, -0.00954796, -0.00905874", \
+            "7.15078e-06, -0.00154029, -0.00317234, -0.00487589, -0.00654005", \
+            "0.0195586, 0.0169719, 0.0137764, 0.00953552, 0.00336751" \
           );
         }
       }
@@ -285,7 +285,7 @@ library (omvote_row_slow_3p00V_125C) {
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       capacitance : 0.0203097;
-      rise_capacitance : 0.0203216;
+      rise_capacitance : 0.0203217;
       fall_capacitance : 0.0202977;
       max_transition : 0.8;
     }
@@ -295,7 +295,7 @@ library (omvote_row_slow_3p00V_125C) {
       related_ground_pin : "VSS";
       capacitance : 0.0118018;
       rise_capacitance : 0.0118013;
-      fall_capacitance : 0.0118023;
+      fall_capacitance : 0.0118022;
       max_transition : 0.8;
     }
     pin (Y) {
@@ -317,8 +317,8 @@ library (omvote_row_slow_3p00V_125C) {
           );
           values ( \
             "0.131954, 0.1525, 0.18548, 0.249221, 0.434957", \
-            "0.142232, 0.162582, 0.195572, 0.259651, 0.446337", \
-            "0.169451, 0.18903, 0.221247, 0.284713, 0.471295", \
+            "0.142232, 0.162582, 0.195573, 0.259651, 0.446337", \
+            "0.169451, 0.18903, 0.221247, 0.284713, 0.471296", \
             "0.209157, 0.234776, 0.273907, 0.342666, 0.526632", \
             "0.270489, 0.302037, 0.349849, 0.434697, 0.646412" \
           );
@@ -331,10 +331,10 @@ library (omvote_row_slow_3p00V_125C) {
             "0.002, 0.005, 0.01, 0.02, 0.05" \
           );
           values ( \
-            "0.130457, 0.156637, 0.20013, 0.286757, 0.544488", \
-            "0.131844, 0.15684, 0.199868, 0.286337, 0.54431", \
-            "0.149226, 0.170472, 0.208769, 0.289278, 0.543562", \
-            "0.180658, 0.208167, 0.246183, 0.314334, 0.551382", \
+            "0.130451, 0.156635, 0.200128, 0.286757, 0.544488", \
+            "0.131843, 0.15684, 0.19986, 0.286337, 0.54431", \
+            "0.149225, 0.170472, 0.208769, 0.289278, 0.543562", \
+            "0.180658, 0.208168, 0.246183, 0.314334, 0.551382", \
             "0.231611, 0.256651, 0.297147, 0.376978, 0.598673" \
           );
         }
@@ -346,10 +346,10 @@ library (omvote_row_slow_3p00V_125C) {
             "0.002, 0.005, 0.01, 0.02, 0.05" \
           );
           values ( \
-            "0.185378, 0.207817, 0.243757, 0.312588, 0.51", \
-            "0.193363, 0.215724, 0.251709, 0.320935, 0.519651", \
-            "0.216036, 0.237786, 0.273121, 0.34177, 0.540721", \
-            "0.268202, 0.291744, 0.327994, 0.394437, 0.590598", \
+            "0.185379, 0.207821, 0.243758, 0.312589, 0.51", \
+            "0.193363, 0.215725, 0.251719, 0.320945, 0.519661", \
+            "0.216038, 0.237788, 0.273122, 0.341773, 0.540725", \
+            "0.268203, 0.291744, 0.327994, 0.394438, 0.590598", \
             "0.347787, 0.37675, 0.421389, 0.501894, 0.706574" \
           );
         }
@@ -363,8 +363,8 @@ library (omvote_row_slow_3p00V_125C) {
           values ( \
             "0.127114, 0.153876, 0.198002, 0.286023, 0.54989", \
             "0.1268, 0.153439, 0.197633, 0.28566, 0.549673", \
-            "0.126251, 0.15207, 0.196379, 0.284864, 0.549183", \
-            "0.154303, 0.176383, 0.214521, 0.294134, 0.548809", \
+            "0.126251, 0.15207, 0.19638, 0.284864, 0.549184", \
+            "0.154303, 0.176384, 0.214521, 0.294134, 0.548809", \
             "0.208293, 0.236796, 0.280465, 0.360348, 0.585329" \
           );
         }
@@ -379,11 +379,11 @@ library (omvote_row_slow_3p00V_125C) {
             "0.002, 0.005, 0.01, 0.02, 0.05" \
           );
           values ( \
-            "0.17191, 0.173114, 0.174425, 0.175845, 0.176904", \
-            "0.169761, 0.170757, 0.172063, 0.173754, 0.17552", \
-            "0.171013, 0.171342, 0.171991, 0.173141, 0.174852", \
-            "0.179875, 0.17913, 0.178358, 0.177667, 0.177198", \
-            "0.206534, 0.204271, 0.201272, 0.197079, 0.190671" \
+            "0.171909, 0.173113, 0.174424, 0.175843, 0.176904", \
+            "0.16976, 0.170757, 0.172061, 0.173751, 0.175518", \
+            "0.171013, 0.171342, 0.171991, 0.173141, 0.174851", \
+            "0.179875, 0.179129, 0.178358, 0.177664, 0.177195", \
+            "0.206534, 0.204271, 0.201271, 0.197079, 0.19067" \
           );
         }
         fall_power (energy_5x5) {
@@ -394,11 +394,11 @@ library (omvote_row_slow_3p00V_125C) {
             "0.002, 0.005, 0.01, 0.02, 0.05" \
           );
           values ( \
-            "-0.0332523, -0.0315491, -0.0294219, -0.0267988, -0.0236023", \
-            "-0.0361122, -0.0346726, -0.0326736, -0.0298028, -0.0255328", \
-            "-0.0369263, -0.0360814, -0.0347236, -0.0323977, -0.0280194", \
-            "-0.0298072, -0.0299278, -0.0298943, -0.0293896, -0.0272784", \
-            "-0.00459593, -0.00603712, -0.00797226, -0.0106793, -0.0144814" \
+            "-0.0332523, -0.0315471, -0.0294212, -0.0267986, -0.0236023", \
+            "-0.0361121, -0.0346728, -0.0326739, -0.0298031, -0.0255329", \
+            "-0.0369266, -0.0360813, -0.0347235, -0.0323981, -0.0280201", \
+            "-0.0298071, -0.0299277, -0.0298943, -0.0293897, -0.0272786", \
+            "-0.00459591, -0.00603711, -0.00797224, -0.0106793, -0.0144815" \
           );
         }
       }
@@ -414,10 +414,10 @@ library (omvote_row_slow_3p00V_125C) {
             "0.002, 0.005, 0.01, 0.02, 0.05" \
           );
           values ( \
-            "0.135588, 0.155148, 0.186947, 0.249309, 0.43347", \
-            "0.142257, 0.161919, 0.193949, 0.256631, 0.441312", \
-            "0.154788, 0.175836, 0.207684, 0.270056, 0.454659", \
-            "0.171613, 0.194978, 0.231444, 0.299422, 0.48415", \
+            "0.135588, 0.155147, 0.186947, 0.249309, 0.43347", \
+            "0.142257, 0.161919, 0.193948, 0.25663, 0.441307", \
+            "0.154788, 0.175836, 0.207684, 0.270055, 0.454659", \
+            "0.171613, 0.194976, 0.231442, 0.29942, 0.484147", \
             "0.199597, 0.227407, 0.269871, 0.346141, 0.547469" \
           );
         }
@@ -429,10 +429,10 @@ library (omvote_row_slow_3p00V_125C) {
             "0.002, 0.005, 0.01, 0.02, 0.05" \
           );
           values ( \
-            "0.116671, 0.142181, 0.184994, 0.270393, 0.526381", \
-            "0.116947, 0.142337, 0.184861, 0.270258, 0.526259", \
-            "0.131447, 0.153859, 0.192652, 0.273028, 0.526183", \
-            "0.166512, 0.188205, 0.224458, 0.296484, 0.534366", \
+            "0.11667, 0.142181, 0.184994, 0.270393, 0.526381", \
+            "0.116947, 0.142337, 0.18486, 0.270258, 0.526259", \
+            "0.131447, 0.153859, 0.192652, 0.273029, 0.526183", \
+            "0.166512, 0.188206, 0.224459, 0.296485, 0.534367", \
             "0.234149, 0.255524, 0.290675, 0.361925, 0.57939" \
           );
         }
@@ -445,9 +445,9 @@ library (omvote_row_slow_3p00V_125C) {
           );
           values ( \
             "0.163584, 0.184348, 0.21806, 0.283848, 0.47711", \
-            "0.169646, 0.190561, 0.224556, 0.290824, 0.484857", \
-            "0.1863, 0.206738, 0.240342, 0.3063, 0.500313", \
-            "0.219602, 0.242336, 0.278134, 0.345232, 0.536448", \
+            "0.169646, 0.190562, 0.22456, 0.290827, 0.484859", \
+            "0.1863, 0.206739, 0.240343, 0.306303, 0.500317", \
+            "0.219602, 0.242336, 0.278135, 0.345232, 0.536448", \
             "0.273288, 0.300057, 0.341533, 0.417417, 0.620082" \
           );
         }
@@ -460,10 +460,10 @@ library (omvote_row_slow_3p00V_125C) {
           );
           values ( \
             "0.126635, 0.153246, 0.197574, 0.285794, 0.549887", \
-            "0.125756, 0.152567, 0.19689, 0.285241, 0.549476", \
-            "0.132445, 0.157355, 0.199377, 0.285035, 0.549065", \
+            "0.125756, 0.152568, 0.196892, 0.285242, 0.549477", \
+            "0.132445, 0.157355, 0.199378, 0.285035, 0.549066", \
             "0.16409, 0.187291, 0.224375, 0.302196, 0.552465", \
-            "0.225155, 0.24975, 0.289258, 0.365033, 0.59121" \
+            "0.225156, 0.24975, 0.289258, 0.365033, 0.59121" \
           );
         }
       }
@@ -477,11 +477,11 @@ library (omvote_row_slow_3p00V_125C) {
             "0.002, 0.005, 0.01, 0.02, 0.05" \
           );
           values ( \
-            "0.186135, 0.18655, 0.186991, 0.187448, 0.187697", \
-            "0.183885, 0.184394, 0.185012, 0.185756, 0.186451", \
-            "0.184606, 0.18477, 0.185059, 0.18555, 0.186208", \
-            "0.193901, 0.193027, 0.192009, 0.190823, 0.189349", \
-            "0.224149, 0.221606, 0.218167, 0.213221, 0.205303" \
+            "0.186135, 0.18655, 0.18699, 0.187446, 0.187697", \
+            "0.183885, 0.184394, 0.185011, 0.185754, 0.186448", \
+            "0.184606, 0.18477, 0.185059, 0.18555, 0.186205", \
+            "0.193901, 0.193027, 0.192008, 0.190823, 0.189347", \
+            "0.224149, 0.221606, 0.218167, 0.213218, 0.205303" \
           );
         }
         fall_power (energy_5x5) {
@@ -492,11 +492,11 @@ library (omvote_row_slow_3p00V_125C) {
             "0.002, 0.005, 0.01, 0.02, 0.05" \
           );
           values ( \
-            "-0.034823, -0.0344268, -0.0339584, -0.0333848, -0.0325853", \
-            "-0.0378311, -0.0373381, -0.0366975, -0.035826, -0.0345179", \
-            "-0.0380097, -0.0378528, -0.0375531, -0.036975, -0.0358015", \
-            "-0.0285905, -0.0293048, -0.0301794, -0.0312319, -0.0323795", \
-            "0.00122499, -0.000783589, -0.0036032, -0.00785122, -0.0150373" \
+            "-0.0348231, -0.0344269, -0.0339584, -0.0333848, -0.0325853", \
+            "-0.037831, -0.0373382, -0.036696, -0.0358244, -0.0345167", \
+            "-0.0380098, -0.0378527, -0.0375532, -0.0369748, -0.0358021", \
+            "-0.0285905, -0.0293048, -0.0301795, -0.0312319, -0.0323796", \
+            "0.00122505, -0.000783557, -0.00360319, -0.00785116, -0.0150374" \
           );
         }
       }
@@ -527,11 +527,11 @@ library (omvote_row_slow_3p00V_125C) {
             "0.002, 0.005, 0.01, 0.02, 0.05" \
           );
           values ( \
-            "0.136715, 0.162729, 0.205633, 0.291247, 0.547234", \
-            "0.139838, 0.163074, 0.20545, 0.291222, 0.54725", \
-            "0.162533, 0.181835, 0.217132, 0.294091, 0.547279", \
+            "0.136694, 0.162726, 0.205625, 0.291247, 0.547233", \
+            "0.139822, 0.163073, 0.205444, 0.291222, 0.54725", \
+            "0.16253, 0.181834, 0.217132, 0.294091, 0.547279", \
             "0.210154, 0.232679, 0.261286, 0.327313, 0.554184", \
-            "0.279807, 0.302535, 0.340668, 0.415261, 0.617434" \
+            "0.279807, 0.302535, 0.340668, 0.41526, 0.617434" \
           );
         }
         cell_fall (delay_5x5) {
@@ -543,8 +543,8 @@ library (omvote_row_slow_3p00V_125C) {
           );
           values ( \
             "0.158294, 0.179717, 0.214401, 0.281597, 0.476893", \
-            "0.169026, 0.190304, 0.224909, 0.292247, 0.48826", \
-            "0.194789, 0.215587, 0.249632, 0.316349, 0.512034", \
+            "0.169026, 0.190305, 0.224909, 0.292247, 0.48826", \
+            "0.194789, 0.215587, 0.249633, 0.31635, 0.512035", \
             "0.244415, 0.268484, 0.305583, 0.371849, 0.564852", \
             "0.313352, 0.3437, 0.390249, 0.473419, 0.68212" \
           );
@@ -558,10 +558,10 @@ library (omvote_row_slow_3p00V_125C) {
           );
           values ( \
             "0.125111, 0.151665, 0.195891, 0.284077, 0.548293", \
-            "0.125052, 0.1517, 0.195912, 0.284067, 0.548294", \
+            "0.125053, 0.1517, 0.195912, 0.284067, 0.548294", \
             "0.129312, 0.154053, 0.196418, 0.284019, 0.548293", \
-            "0.163182, 0.186189, 0.222707, 0.299714, 0.549173", \
-            "0.223092, 0.250555, 0.294343, 0.374129, 0.594312" \
+            "0.163183, 0.186189, 0.222707, 0.299714, 0.549173", \
+            "0.223091, 0.250555, 0.294343, 0.374129, 0.594312" \
           );
         }
       }
@@ -575,11 +575,11 @@ library (omvote_row_slow_3p00V_125C) {
             "0.002, 0.005, 0.01, 0.02, 0.05" \
           );
           values ( \
-            "0.113427, 0.114692, 0.115988, 0.117411, 0.118523", \
-            "0.112784, 0.11366, 0.114754, 0.116215, 0.11776", \
-            "0.115458, 0.11557, 0.115873, 0.116594, 0.1177", \
-            "0.125553, 0.124506, 0.123359, 0.122118, 0.120765", \
-            "0.151084, 0.148726, 0.145593, 0.141183, 0.134237" \
+            "0.113423, 0.114691, 0.115986, 0.11741, 0.118523", \
+            "0.112781, 0.11366, 0.114753, 0.116213, 0.11776", \
+            "0.115457, 0.11557, 0.115872, 0.116594, 0.117698", \
+            "0.125553, 0.124506, 0.123358, 0.122116, 0.120763", \
+            "0.151084, 0.148726, 0.145592, 0.141182, 0.134237" \
           );
         }
         fall_power (energy_5x5) {
@@ -590,11 +590,11 @@ library (omvote_row_slow_3p00V_125C) {
             "0.002, 0.005, 0.01, 0.02, 0.05" \
           );
           values ( \
-            "0.00523162, 0.00655739, 0.00826198, 0.0103594, 0.0128865", \
-            "0.00425537, 0.00530607, 0.0067601, 0.00886091, 0.0119569", \
-            "0.00567194, 0.00614153, 0.00692001, 0.00832597, 0.0110575", \
+            "0.00523163, 0.00655719, 0.00826187, 0.0103594, 0.0128865", \
+            "0.00425535, 0.00530607, 0.00675983, 0.00886064, 0.0119564", \
+            "0.00567163, 0.00614125, 0.00692001, 0.00832571, 0.0110569", \
             "0.0141212, 0.0137222, 0.0133209, 0.0130194, 0.0133758", \
-            "0.0382059, 0.0368029, 0.0348245, 0.0318424, 0.0269265" \
+            "0.0382059, 0.036803, 0.0348245, 0.0318424, 0.0269264" \
           );
         }
       }
@@ -683,9 +683,9 @@ library (omvote_row_slow_3p00V_125C) {
             "0.05, 0.2, 0.8" \
           );
           values ( \
-            "0.210938, 0.164063, -0.0234375", \
-            "0.257813, 0.203125, 0.015625", \
-            "0.34375, 0.296875, 0.109375" \
+            "0.21875, 0.171875, -0.015625", \
+            "0.257813, 0.210938, 0.0234375", \
+            "0.351563, 0.304688, 0.117188" \
           );
         }
         fall_constraint (constraint_3x3) {
@@ -696,9 +696,9 @@ library (omvote_row_slow_3p00V_125C) {
             "0.05, 0.2, 0.8" \
           );
           values ( \
-            "0.21875, 0.179688, 0.09375", \
+            "0.21875, 0.1875, 0.09375", \
             "0.257813, 0.21875, 0.132812", \
-            "0.328125, 0.296875, 0.203125" \
+            "0.335938, 0.296875, 0.203125" \
           );
         }
       }
@@ -713,8 +713,8 @@ library (omvote_row_slow_3p00V_125C) {
             "0.05, 0.2, 0.8" \
           );
           values ( \
-            "0.015625, 0.0625, 0.226562", \
-            "-0.0234375, 0.0234375, 0.1875", \
+            "0.015625, 0.0625, 0.21875", \
+            "-0.0234375, 0.0234375, 0.179688", \
             "-0.117188, -0.0703125, 0.09375" \
           );
         }
@@ -726,9 +726,9 @@ library (omvote_row_slow_3p00V_125C) {
             "0.05, 0.2, 0.8" \
           );
           values ( \
-            "-0.1875, -0.15625, -0.0703125", \
+            "-0.195313, -0.15625, -0.0703125", \
             "-0.226562, -0.195313, -0.109375", \
-            "-0.304688, -0.265625, -0.179688" \
+            "-0.304688, -0.273438, -0.179688" \
           );
         }
       }
@@ -783,8 +783,8 @@ library (omvote_row_slow_3p00V_125C) {
           );
           values ( \
             "-0.0546875, -0.101562, -0.289062", \
-            "-0.0234375, -0.0703125, -0.257813", \
-            "0.132812, 0.078125, -0.101562" \
+            "-0.0234375, -0.0703125, -0.25", \
+            "0.132812, 0.0859375, -0.101562" \
           );
         }
       }
@@ -800,8 +800,8 @@ library (omvote_row_slow_3p00V_125C) {
           );
           values ( \
             "0.335938, 0.382812, 0.554688", \
-            "0.304688, 0.351563, 0.523438", \
-            "0.1875, 0.226562, 0.398438" \
+            "0.3125, 0.351563, 0.523438", \
+            "0.1875, 0.234375, 0.398438" \
           );
         }
       }
@@ -838,8 +838,8 @@ library (omvote_row_slow_3p00V_125C) {
           values ( \
             "0.785387, 0.817202, 0.861688, 0.937397, 1.13461", \
             "0.798998, 0.830782, 0.875277, 0.950991, 1.14819", \
-            "0.829417, 0.861243, 0.905733, 0.981437, 1.17865", \
-            "0.893203, 0.925019, 0.969528, 1.04523, 1.24243", \
+            "0.829417, 0.861241, 0.905732, 0.981436, 1.17865", \
+            "0.893202, 0.925019, 0.969527, 1.04523, 1.24243", \
             "1.00631, 1.0381, 1.0826, 1.15828, 1.35544" \
           );
         }
@@ -853,8 +853,8 @@ library (omvote_row_slow_3p00V_125C) {
           values ( \
             "0.0800654, 0.107639, 0.149738, 0.231459, 0.482454", \
             "0.0798813, 0.107651, 0.149862, 0.231491, 0.48243", \
-            "0.0801004, 0.10759, 0.149685, 0.231428, 0.482459", \
-            "0.0799614, 0.107472, 0.149881, 0.231418, 0.482453", \
+            "0.0801004, 0.107589, 0.149685, 0.231427, 0.482459", \
+            "0.0799613, 0.107472, 0.149881, 0.231418, 0.482453", \
             "0.079978, 0.107517, 0.149935, 0.231469, 0.48247" \
           );
         }
@@ -866,7 +866,7 @@ library (omvote_row_slow_3p00V_125C) {
             "0.002, 0.005, 0.01, 0.02, 0.05" \
           );
           values ( \
-            "0.909991, 0.9374, 0.978681, 1.05753, 1.28827", \
+            "0.909993, 0.9374, 0.978681, 1.05753, 1.28827", \
             "0.923553, 0.950968, 0.992256, 1.07111, 1.30185", \
             "0.954154, 0.981552, 1.02283, 1.10167, 1.33242", \
             "1.01831, 1.04567, 1.08696, 1.16581, 1.39655", \
@@ -881,11 +881,11 @@ library (omvote_row_slow_3p00V_125C) {
             "0.002, 0.005, 0.01, 0.02, 0.05" \
           );
           values ( \
-            "0.063362, 0.0919834, 0.138131, 0.235029, 0.540037", \
-            "0.0635303, 0.0919212, 0.138131, 0.235005, 0.540017", \
-            "0.0634002, 0.0919774, 0.138108, 0.23503, 0.540043", \
-            "0.0633332, 0.0918445, 0.13798, 0.235032, 0.540047", \
-            "0.0634836, 0.0919552, 0.138138, 0.235017, 0.540026" \
+            "0.0633614, 0.0919834, 0.138131, 0.235029, 0.540037", \
+            "0.0635301, 0.0919212, 0.138131, 0.235005, 0.540017", \
+            "0.0634003, 0.0919774, 0.138108, 0.23503, 0.540043", \
+            "0.0633329, 0.0918445, 0.13798, 0.235032, 0.540047", \
+            "0.0634828, 0.0919552, 0.138138, 0.235017, 0.540026" \
           );
         }
       }
@@ -901,9 +901,9 @@ library (omvote_row_slow_3p00V_125C) {
             "0.002, 0.005, 0.01, 0.02, 0.05" \
           );
           values ( \
-            "0.184381, 0.214981, 0.259362, 0.341265, 0.576992", \
+            "0.184381, 0.214984, 0.259363, 0.341267, 0.576992", \
             "0.200003, 0.230479, 0.274772, 0.356676, 0.592521", \
-            "0.231365, 0.2614, 0.305328, 0.387027, 0.62293", \
+            "0.231365, 0.2614, 0.305329, 0.387027, 0.62293", \
             "0.278771, 0.31009, 0.354773, 0.436333, 0.671648", \
             "0.336376, 0.370101, 0.416363, 0.498765, 0.733867" \
           );
@@ -916,11 +916,11 @@ library (omvote_row_slow_3p00V_125C) {
             "0.002, 0.005, 0.01, 0.02, 0.05" \
           );
           values ( \
-            "0.056704, 0.0857501, 0.134401, 0.235363, 0.544299", \
+            "0.0567043, 0.0857498, 0.134401, 0.235363, 0.544299", \
             "0.0565817, 0.0857753, 0.13447, 0.235389, 0.544271", \
-            "0.0572293, 0.0864563, 0.134867, 0.235565, 0.544294", \
-            "0.0640325, 0.0926107, 0.13948, 0.237686, 0.544428", \
-            "0.0745641, 0.103168, 0.148657, 0.243567, 0.546664" \
+            "0.0572295, 0.0864562, 0.134867, 0.235565, 0.544294", \
+            "0.0640327, 0.0926107, 0.13948, 0.237686, 0.544428", \
+            "0.0745643, 0.103168, 0.148657, 0.243567, 0.546664" \
           );
         }
       }
@@ -936,9 +936,9 @@ library (omvote_row_slow_3p00V_125C) {
           values ( \
             "0.324597, 0.321882, 0.320025, 0.318897, 0.318417", \
             "0.323733, 0.321018, 0.319161, 0.318033, 0.317559", \
-            "0.324402, 0.321687, 0.31983, 0.318699, 0.318234", \
-            "0.330399, 0.327675, 0.325803, 0.324651, 0.324177", \
-            "0.350706, 0.347907, 0.345933, 0.34464, 0.34404" \
+            "0.324402, 0.321684, 0.319827, 0.318699, 0.318234", \
+            "0.330399, 0.327675, 0.325803, 0.324648, 0.324177", \
+            "0.350706, 0.347907, 0.345933, 0.344637, 0.34404" \
           );
         }
         fall_power (energy_5x5) {
@@ -949,7 +949,7 @@ library (omvote_row_slow_3p00V_125C) {
             "0.002, 0.005, 0.01, 0.02, 0.05" \
           );
           values ( \
-            "0.34398, 0.341679, 0.340275, 0.339711, 0.339852", \
+            "0.343983, 0.341679, 0.340275, 0.339711, 0.339852", \
             "0.343398, 0.341094, 0.33969, 0.339126, 0.33927", \
             "0.344226, 0.341925, 0.340524, 0.33996, 0.340104", \
             "0.349893, 0.347595, 0.346191, 0.345624, 0.345795", \
@@ -967,7 +967,7 @@ library (omvote_row_slow_3p00V_125C) {
             "0.002, 0.005, 0.01, 0.02, 0.05" \
           );
           values ( \
-            "0.332883, 0.331677, 0.331226, 0.331388, 0.33187", \
+            "0.332883, 0.331678, 0.331226, 0.331389, 0.33187", \
             "0.331695, 0.330406, 0.329933, 0.330098, 0.330637", \
             "0.332679, 0.331128, 0.330402, 0.330405, 0.331005", \
             "0.342313, 0.340221, 0.33891, 0.338371, 0.338688", \
@@ -1013,7 +1013,7 @@ library (omvote_row_slow_3p00V_125C) {
             "0.0836611, 0.113058, 0.158213, 0.246344, 0.498361", \
             "0.0837761, 0.113036, 0.158294, 0.246363, 0.498344", \
             "0.0837997, 0.113189, 0.158234, 0.246387, 0.498322", \
-            "0.0835632, 0.113044, 0.158231, 0.246332, 0.498355" \
+            "0.0835633, 0.113044, 0.158231, 0.246332, 0.498355" \
           );
         }
         cell_fall (delay_5x5) {
@@ -1050,7 +1050,7 @@ library (omvote_row_slow_3p00V_125C) {
       timing () {
         related_pin : "RESET_B";
         timing_sense : negative_unate;
-        timing_type : clear;
+        timing_type : preset;
         cell_rise (delay_5x5) {
           index_1 ( \
             "0.05, 0.1, 0.2, 0.4, 0.8" \
@@ -1059,9 +1059,9 @@ library (omvote_row_slow_3p00V_125C) {
             "0.002, 0.005, 0.01, 0.02, 0.05" \
           );
           values ( \
-            "0.505326, 0.541554, 0.589922, 0.6698, 0.871644", \
+            "0.505326, 0.541553, 0.589922, 0.6698, 0.87165", \
             "0.520558, 0.556798, 0.60515, 0.685028, 0.886868", \
-            "0.550637, 0.586852, 0.635211, 0.715077, 0.916916", \
+            "0.550637, 0.586852, 0.63521, 0.715077, 0.916916", \
             "0.598791, 0.634949, 0.683262, 0.76308, 0.964876", \
             "0.660085, 0.696192, 0.744528, 0.824344, 1.02613" \
           );
@@ -1076,8 +1076,8 @@ library (omvote_row_slow_3p00V_125C) {
           values ( \
             "0.0844892, 0.11277, 0.155248, 0.236463, 0.484855", \
             "0.084368, 0.112655, 0.155326, 0.236443, 0.484856", \
-            "0.0844904, 0.112757, 0.155269, 0.236468, 0.484855", \
-            "0.084409, 0.112638, 0.155323, 0.236479, 0.48485", \
+            "0.0844905, 0.112757, 0.155269, 0.236468, 0.484855", \
+            "0.084409, 0.112638, 0.155323, 0.23648, 0.48485", \
             "0.084447, 0.112743, 0.155324, 0.236662, 0.484906" \
           );
         }

@@ -11,6 +11,7 @@ import sys
 DESIGN     = "om_tmr_reg4"
 RESULTS    = "build/block/results/omvote/om_tmr_reg4/base"
 LOGS       = "build/block/logs/omvote/om_tmr_reg4/base"
+REPORTS    = "build/block/reports/omvote/om_tmr_reg4/base"
 ROW_CELLS  = ("om_tap", "om_fill_1", "om_inv_1", "om_maj3_1", "om_dfrbp_1")
 REQUIRED   = {"om_dfrbp_1": 12, "om_maj3_1": 4}
 COMPONENT  = re.compile(r"^\s*-\s+(\S+)\s+(\S+)")
@@ -50,10 +51,53 @@ def metric(metrics, key):
     return metrics[key]
 
 
+def reset_path(text):
+    """Points, arrival and slack of the reset path report, checked to pass a copy's Q_N and a voter."""
+    if "No paths found" in text:
+        raise BlockError("OpenSTA found no path from reset_b to q[0]")
+    points, arrival, slack = [], None, None
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) >= 5 and words[-3] in ("^", "v") and words[-1].startswith("(") and words[-1].endswith(")"):
+            try:
+                delay, time = float(words[-5]), float(words[-4])
+            except ValueError:
+                raise BlockError(f"unparsed point of the reset path: {line.strip()!r}") from None
+            points.append({"pin": words[-2], "cell": words[-1][1:-1], "edge": "rise" if words[-3] == "^" else "fall",
+                           "delay": delay, "time": time})
+        elif line.strip().endswith("data arrival time") and arrival is None:
+            arrival = float(words[0])
+        elif "slack (" in line:
+            slack = (float(words[0]), words[-1].strip("()"))
+    if arrival is None or slack is None or not points:
+        raise BlockError("the reset path report lacks its points, arrival or slack")
+    if (points[0]["pin"], points[0]["cell"]) != ("reset_b", "in") or (points[-1]["pin"], points[-1]["cell"]) != ("q[0]", "out"):
+        raise BlockError(f"the reset path runs from {points[0]['pin']} to {points[-1]['pin']}, not reset_b to q[0]")
+    if not any(point["cell"] == "om_dfrbp_1" and point["pin"].endswith("/Q_N") and point["edge"] == "rise"
+               for point in points):
+        raise BlockError("the reset path does not pass a rising Q_N of om_dfrbp_1")
+    if not any(point["cell"] == "om_maj3_1" and point["pin"].endswith("/Y") for point in points):
+        raise BlockError("the reset path does not pass a voter output")
+    return {"points": points, "arrival": arrival, "slack": slack}
+
+
+def reset_table(found, corner):
+    rows = ["| pin | cell | edge | increment (ns) | time (ns) |", "|---|---|---|---|---|"]
+    rows += [f"| {point['pin']} | {point['cell']} | {point['edge']} | {point['delay']:.3f} | {point['time']:.3f} |"
+             for point in found["points"]]
+    value, verdict = found["slack"]
+    return "\n".join([f"## Reset path at {corner}", "",
+                      "OpenSTA's path from reset_b through a copy's Q_N and its voter to q[0], with paths through "
+                      "set and clear arcs enabled for this report only (block/reset_path.tcl). The flow's worst "
+                      "slacks above keep OpenSTA's default, which ends paths at set and clear pins.", ""]
+                     + rows + ["", f"Data arrival time {found['arrival']:.3f} ns, slack {value:.3f} ns ({verdict})."])
+
+
 def figures(root="."):
     root = pathlib.Path(root)
     paths = {"def": root / RESULTS / "6_final.def", "report": root / LOGS / "6_report.json",
-             "route": root / LOGS / "5_2_route.json", "time": root / "build" / "block" / "flow_seconds.txt"}
+             "route": root / LOGS / "5_2_route.json", "time": root / "build" / "block" / "flow_seconds.txt",
+             "reset path": root / REPORTS / "reset_path.rpt"}
     for name, path in paths.items():
         if not path.is_file():
             raise BlockError(f"no {name} file {path}; run make block")
@@ -71,6 +115,7 @@ def figures(root="."):
         "setup_slack": metric(report, "finish__timing__setup__ws"),
         "hold_slack": metric(report, "finish__timing__hold__ws"),
         "seconds": float(paths["time"].read_text().split()[0]),
+        "reset": reset_path(paths["reset path"].read_text()),
     }
 
 
@@ -122,6 +167,8 @@ def main(argv=None):
     print(f"# {DESIGN}, routed\n")
     print("Written by omvote.block from the OpenROAD flow's final DEF and metrics.\n")
     print(table(found, args.period, args.corner))
+    print()
+    print(reset_table(found["reset"], args.corner))
     for fault in faults:
         print(f"omvote.block: {fault}", file=sys.stderr)
     return 1 if faults else 0

@@ -3,6 +3,7 @@
 # ============================================================================
 
 import pathlib
+import re
 import shutil
 
 import pytest
@@ -92,3 +93,66 @@ def test_a_def_whose_components_disagree_with_their_count_fails():
         block.components(text)
     with pytest.raises(block.BlockError, match="no COMPONENTS"):
         block.components("DESIGN x ;\n")
+
+
+# ----------------------------------------------------------------------------
+# Reset path through a copy's Q_N and the voter
+# ----------------------------------------------------------------------------
+
+RESET_REPORT = ROOT / block.REPORTS / "reset_path.rpt"
+
+
+def interpolate(indices_1, indices_2, values, x, y):
+    """Bilinear interpolation of a Liberty table, as STA reads it."""
+    i = max(k for k in range(len(indices_1) - 1) if indices_1[k] <= x)
+    j = max(k for k in range(len(indices_2) - 1) if indices_2[k] <= y)
+    u = (x - indices_1[i]) / (indices_1[i + 1] - indices_1[i])
+    v = (y - indices_2[j]) / (indices_2[j + 1] - indices_2[j])
+    return ((1 - u) * (1 - v) * values[i][j] + u * (1 - v) * values[i + 1][j]
+            + (1 - u) * v * values[i][j + 1] + u * v * values[i + 1][j + 1])
+
+
+def reset_table(pin, kind, name):
+    from liberty.parser import parse_liberty
+
+    library = parse_liberty((ROOT / "build" / "lib" / "omvote_row_slow_3p00V_125C.lib").read_text())
+    cell = [group for group in library.get_groups("cell") if str(group.args[0]) == "om_dfrbp_1"][0]
+    output = [group for group in cell.get_groups("pin") if str(group.args[0]) == pin][0]
+    timing = [group for group in output.get_groups("timing")
+              if str(group.get("related_pin").value) == "RESET_B" and str(group.get("timing_type")) == kind][0]
+    table = timing.get_groups(name)[0]
+    return ([float(x) for x in str(table.get("index_1")[0]).strip('"').split(",")],
+            [float(x) for x in str(table.get("index_2")[0]).strip('"').split(",")],
+            table.get_array("values"))
+
+
+def test_block_reset_path_runs_through_q_n_and_the_voter():
+    found = block.reset_path(RESET_REPORT.read_text())
+    pins = [point["pin"] for point in found["points"]]
+    assert pins[0] == "reset_b" and pins[-1] == "q[0]"
+    assert found["slack"][1] == "MET"
+    assert found["arrival"] == pytest.approx(found["points"][-1]["time"], abs=0.002)
+
+
+def test_block_reset_path_q_n_delay_against_a_hand_interpolation_of_the_preset_table():
+    text = RESET_REPORT.read_text()
+    slew = float(re.search(r"^\s+(\S+)\s+\S+\s+\S+ v \S+/RESET_B \(om_dfrbp_1\)", text, re.M).group(1))
+    cap, delay = (float(value) for value in
+                  re.search(r"^\s+(\S+)\s+\S+\s+(\S+)\s+\S+ \^ \S+/Q_N \(om_dfrbp_1\)", text, re.M).groups())
+    preset = interpolate(*reset_table("Q_N", "preset", "cell_rise"), slew, cap)
+    clear = interpolate(*reset_table("Q", "clear", "cell_fall"), slew, cap)
+    assert delay == pytest.approx(preset, rel=0.01, abs=0.002)
+    assert abs(clear - preset) > 0.1 * preset
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: "No paths found.\n", "no path"),
+    (lambda text: text.replace("/Q_N (om_dfrbp_1)", "/Q (om_dfrbp_1)"), "rising Q_N"),
+    (lambda text: text.replace("(om_maj3_1)", "(om_inv_1)"), "voter output"),
+    (lambda text: re.sub(r".*slack \(.*\n", "", text), "lacks"),
+    (lambda text: text.replace("q[0] (out)", "q[1] (out)"), "not reset_b to q"),
+    (lambda text: re.sub(r"(\S+)(\s+\S+ \^ \S+/Q_N)", r"x.yz\2", text, count=1), "unparsed point"),
+])
+def test_block_reset_path_report_that_misses_a_part_fails(change, message):
+    with pytest.raises(block.BlockError, match=message):
+        block.reset_path(change(RESET_REPORT.read_text()))

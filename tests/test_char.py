@@ -13,6 +13,7 @@ from liberty.parser import parse_liberty
 
 from omvote import lef, ngspice
 from omvote.char import cells, deck, measure
+from omvote.char import liberty
 from omvote.char import verilog as model
 
 ROOT  = pathlib.Path(__file__).resolve().parent.parent
@@ -174,6 +175,23 @@ def test_energy_against_a_hand_calculation():
     assert result["capacitance"]["rise"] == pytest.approx(1.6e-14 / 3.3)
 
 
+def test_assembly_of_a_deck_a_load_refuses_a_load_measured_twice():
+    from omvote.char import __main__ as char
+
+    outputs = {}
+    for i, slew in enumerate(deck.SLEWS_NS):
+        for j, load in enumerate(deck.LOADS_PF):
+            _, placed = deck.transition_deck("om_inv_1", "", slew, (load,))
+            outputs[(i, j)] = (placed, parsed(placed, slew), 1.0)
+    outputs["leakage"] = ([{"A": 0}, {"A": 1}], {"s0_i": (-1e-12, None), "s1_i": (-1e-12, None)}, 1.0)
+    result = char.assemble("om_inv_1", 3.3, outputs)
+    assert result["runs"] == 26 and result["seconds"] == pytest.approx(26.0)
+    assert result["arcs"]["A"]["rise"]["delay"][4][4] == pytest.approx(100e-12)
+    outputs[(2, 3)] = outputs[(2, 2)]
+    with pytest.raises(measure.MeasureError, match="two instances"):
+        char.assemble("om_inv_1", 3.3, outputs)
+
+
 def states_with(delays, transitions):
     """Two side states of a voter arc at one table point."""
     found = {}
@@ -260,6 +278,43 @@ def test_verilog_delay_is_the_middle_table_point():
     assert f"(A => Y) = ({rise:.4f}, {fall:.4f});" in text
 
 
+@pytest.mark.parametrize("kind, edges, passes", [
+    ("clear", {"fall": "rq_f"}, True), ("clear", {"rise": "rqn_r"}, False),
+    ("preset", {"rise": "rqn_r"}, True), ("preset", {"fall": "rq_f"}, False),
+    ("clear", {"rise": "x", "fall": "y"}, False), ("rising_edge", {"rise": "x", "fall": "y"}, True)])
+def test_liberty_refuses_an_asynchronous_arc_that_moves_its_output_the_other_way(kind, edges, passes):
+    if passes:
+        liberty.check_direction("om_dfrbp_1", "Q", "RESET_B", kind, edges)
+    else:
+        with pytest.raises(liberty.LibertyError, match=f"the {kind} arc"):
+            liberty.check_direction("om_dfrbp_1", "Q", "RESET_B", kind, edges)
+
+
+def test_flip_flop_model_resets_q_to_0_and_q_n_to_1_with_the_reset_arcs_delays():
+    library = parse_liberty(LIBS["typ_3p30V_25C"].read_text())
+    pins = {str(pin.args[0]): pin for pin in cell_group(library, "om_dfrbp_1").get_groups("pin")}
+    clear = model.flop_value(pins["Q"], "RESET_B", "clear", "cell_fall")
+    preset = model.flop_value(pins["Q_N"], "RESET_B", "preset", "cell_rise")
+    assert clear != pytest.approx(preset, rel=0.05)
+    for path in (ROOT / "build" / "verilog" / "om_dfrbp_1.v", ROOT / "verilog" / "om_dfrbp_1.v"):
+        text = path.read_text()
+        assert f"(negedge RESET_B => (Q : 1'b0)) = ({clear:.4f}, {clear:.4f});" in text
+        assert f"(negedge RESET_B => (Q_N : 1'b1)) = ({preset:.4f}, {preset:.4f});" in text
+
+
+def test_flip_flop_model_raises_q_n_on_reset_after_the_preset_delay(tmp_path):
+    model_path = ROOT / "verilog" / "om_dfrbp_1.v"
+    preset = float(re.search(r"\(Q_N : 1'b1\)\) = \(([0-9.]+),", model_path.read_text()).group(1))
+    binary = tmp_path / "reset.vvp"
+    subprocess.run(["iverilog", "-gspecify", "-o", str(binary), str(CASES / "dfrbp_reset_tb.v"), str(model_path)],
+                   check=True, capture_output=True, text=True)
+    result = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, timeout=60)
+    lines = dict(line.split("=", 1) for line in result.stdout.split() if "=" in line)
+    assert lines["before"] == "10", result.stdout
+    assert lines["during"] == "01", result.stdout
+    assert float(lines["qn_rise"]) == pytest.approx(10.0 + preset, abs=0.002)
+
+
 # ----------------------------------------------------------------------------
 # One inverter point against a second simulation
 # ----------------------------------------------------------------------------
@@ -305,6 +360,8 @@ def test_char_job_without_its_extracted_netlist_fails(tmp_path):
     (tmp_path / "signoff").mkdir()
     shutil.copyfile(ROOT / "signoff" / "omvote_row.limits.toml", tmp_path / "signoff" / "omvote_row.limits.toml")
     with pytest.raises(char.CharError, match="no extracted netlist"):
-        char.job("om_inv_1", "typ_3p30V_25C", 0, tmp_path)
+        char.job("om_inv_1", "typ_3p30V_25C", (0, 0), tmp_path)
+    with pytest.raises(char.CharError, match="no extracted netlist"):
+        char.job("om_dfrbp_1", "typ_3p30V_25C", (0, 0), tmp_path)
     with pytest.raises(char.CharError, match="no extracted netlist"):
         char.job("om_dfrbp_1", "typ_3p30V_25C", "leakage", tmp_path)

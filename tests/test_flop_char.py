@@ -4,7 +4,7 @@
 
 import pytest
 
-from omvote.char import flop
+from omvote.char import deck, flop
 from omvote.char.measure import MeasureError
 
 # ----------------------------------------------------------------------------
@@ -252,3 +252,49 @@ def test_search_output_with_a_missing_or_garbled_measure_fails():
         measure.parse(text.replace("k1_end = 3.3\n", ""), names)
     with pytest.raises(MeasureError, match="unparsed value"):
         measure.parse(text.replace("k1_due = 3.3", "k1_due = failed"), names)
+
+
+# ----------------------------------------------------------------------------
+# Deck layout of the characteriser
+# ----------------------------------------------------------------------------
+
+def test_each_search_step_is_a_deck_of_one_instance_and_the_search_finds_its_boundary(monkeypatch, tmp_path):
+    from omvote.char import __main__ as char
+
+    decks = []
+
+    def fake_run(cell, folder, text, root):
+        """Q rises in time wherever D rose 0.3141 ns or more before the clock edge."""
+        decks.append(text)
+        start = float(re.search(r"^vd0 d0 0 pwl\(0n \{vsupply \* 0\} ([0-9.]+)n", text, re.M).group(1))
+        ramp = deck.ramp(0.2)
+        value = flop.TEST_NS - (start + ramp / 2)
+        level = 3.3 if value >= 0.3141 else 0.0
+        return f"k0_due = {level}\nk0_end = {level}\n", 0.5
+
+    monkeypatch.setattr(char, "run", fake_run)
+    test = flop.Test("setup_rise", (0.2, 0.2), 1.5, -0.5)
+    value, steps, seconds = char.flop_search("om_dfrbp_1", "typ_3p30V_25C", test, 0.7, ROOT)
+    assert steps == flop.SEARCH_STEPS and len(decks) == flop.SEARCH_STEPS
+    assert seconds == pytest.approx(0.5 * flop.SEARCH_STEPS)
+    assert all(text.count(" om_dfrbp_1\n") == 1 for text in decks)
+    assert 0.3141 <= value <= 0.3141 + 2.0 / 2 ** flop.SEARCH_STEPS
+
+
+def test_timing_decks_of_one_slew_that_lack_a_load_or_repeat_one_fail():
+    def parts(slew):
+        found = []
+        for load in deck.LOADS_PF:
+            _, placed = flop.timing_deck("om_dfrbp_1", "", slew, (load,))
+            values = timing_found(placed, slew)
+            values.update({key.replace("f0_", "f1_"): value for key, value in values.items()})
+            found.append((placed, values, 1.0))
+        return found
+
+    outputs = {i: parts(slew) for i, slew in enumerate(deck.SLEWS_NS)}
+    arcs, _, _ = flop.assemble_timing(outputs, 3.3)
+    assert arcs[("Q", "CLK")]["rise"]["delay"][0][0] == pytest.approx(500e-12)
+    with pytest.raises(MeasureError, match="lack some loads"):
+        flop.assemble_timing({i: found[:-1] for i, found in outputs.items()}, 3.3)
+    with pytest.raises(MeasureError, match="two instances"):
+        flop.assemble_timing({i: found + found[:1] for i, found in outputs.items()}, 3.3)

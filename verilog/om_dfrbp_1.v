@@ -25,12 +25,12 @@ module om_dfrbp_1 (D, CLK, RESET_B, Q, Q_N);
     (posedge CLK => (Q : D)) = (0.6155, 0.6959);
     (posedge CLK => (Q_N : D)) = (0.5719, 0.4774);
     (negedge RESET_B => (Q : 1'b0)) = (0.2218, 0.2218);
-    (negedge RESET_B => (Q_N : 1'b0)) = (0.4350, 0.4350);
-    $setuphold(posedge CLK, posedge D, 0.1250, 0.0234);
-    $setuphold(posedge CLK, negedge D, 0.1406, -0.1250);
-    $recrem(posedge RESET_B, posedge CLK, -0.0547, 0.2422);
+    (negedge RESET_B => (Q_N : 1'b1)) = (0.4350, 0.4350);
+    $setuphold(posedge CLK, posedge D, 0.1328, 0.0234);
+    $setuphold(posedge CLK, negedge D, 0.1484, -0.1250);
+    $recrem(posedge RESET_B, posedge CLK, -0.0469, 0.2422);
     $width(posedge CLK, 0.3658);
-    $width(negedge CLK, 0.3275);
+    $width(negedge CLK, 0.3371);
     $width(negedge RESET_B, 0.2127);
   endspecify
 endmodule

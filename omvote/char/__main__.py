@@ -40,7 +40,7 @@ def run(cell, folder, text, root):
 
 
 def job(cell, corner, point, root):
-    """One deck of a cell; point is a slew index or 'leakage'."""
+    """One deck of a cell; point is (slew index, load index) or 'leakage'."""
     root = pathlib.Path(root)
     header = corners.header(corner, root / corners.LIMITS)
     sequential = cell in cells.SEQUENTIAL
@@ -48,34 +48,52 @@ def job(cell, corner, point, root):
         text, placed = (flop if sequential else deck).leakage_deck(cell, header)
         kinds = ("i", "q") if sequential else ("i",)
         wanted = [f"s{s}_{kind}" for s in range(len(placed)) for kind in kinds]
+        name = "leakage"
     elif sequential:
-        text, placed = flop.timing_deck(cell, header, deck.SLEWS_NS[point])
+        text, placed = flop.timing_deck(cell, header, deck.SLEWS_NS[point[0]], (deck.LOADS_PF[point[1]],))
         wanted = [name for instance in placed for name in flop.timing_names(instance.index)]
+        name = f"slew{point[0]}_load{point[1]}"
     else:
-        text, placed = deck.transition_deck(cell, header, deck.SLEWS_NS[point])
+        text, placed = deck.transition_deck(cell, header, deck.SLEWS_NS[point[0]], (deck.LOADS_PF[point[1]],))
         wanted = [name for instance in placed for name in deck.names(instance)]
-    folder = root / RUNS / cell / corner / (point if point == "leakage" else f"slew{point}")
-    output, seconds = run(cell, folder, text, root)
+        name = f"slew{point[0]}_load{point[1]}"
+    output, seconds = run(cell, root / RUNS / cell / corner / name, text, root)
     return placed, measure.parse(output, wanted), seconds
 
 
-def flop_search(cell, corner, root, references):
-    """Every constraint search of the flip-flop, one deck a step."""
+def points(cell):
+    """Decks of one cell at one corner, a slew and a load each, the longest first.
+
+    A deck's time grows faster than its instance count, because every
+    instance steps at the edges of all the others.
+    """
+    timed = [(i, j) for i in reversed(range(len(deck.SLEWS_NS))) for j in reversed(range(len(deck.LOADS_PF)))]
+    return timed + ["leakage"]
+
+
+def by_slew(outputs):
+    """{slew index: [(placed, found, seconds) of each load]} of one cell's timing decks."""
+    return {i: [outputs[(i, j)] for j in range(len(deck.LOADS_PF))] for i in range(len(deck.SLEWS_NS))}
+
+
+def flop_search(cell, corner, test, due, root):
+    """One constraint search of the flip-flop, a deck of one instance a step.
+
+    A deck of many searches steps at the union of their edges, and its time
+    grows faster than the count, so each search runs on its own.
+    """
     root = pathlib.Path(root)
     header = corners.header(corner, root / corners.LIMITS)
     vdd = corners.read(root / corners.LIMITS)[corner]["vdd"]
-    searches = {test: flop.Search(test.good, test.bad) for test in flop.tests()}
-    deadlines = {test: flop.deadline(test, references) for test in searches}
+    search = flop.Search(test.good, test.bad)
     seconds = 0.0
-    for step in range(flop.SEARCH_STEPS):
-        probes = {test: search.probe() for test, search in searches.items()}
-        text, order = flop.search_deck(cell, header, probes, deadlines)
-        output, taken = run(cell, root / RUNS / cell / corner / f"search{step}", text, root)
+    for _ in range(flop.SEARCH_STEPS):
+        text, order = flop.search_deck(cell, header, {test: search.probe()}, {test: due})
+        output, taken = run(cell, root / RUNS / cell / corner / "search" / test.name, text, root)
         seconds += taken
         found = measure.parse(output, flop.search_names(order))
-        for k, test in enumerate(order):
-            searches[test].record(flop.passes(found, k, test, vdd))
-    return {test: search.result() for test, search in searches.items()}, flop.SEARCH_STEPS, seconds
+        search.record(flop.passes(found, 0, test, vdd))
+    return search.result(), flop.SEARCH_STEPS, seconds
 
 
 # ----------------------------------------------------------------------------
@@ -83,7 +101,7 @@ def flop_search(cell, corner, root, references):
 # ----------------------------------------------------------------------------
 
 def assemble(cell, vdd, outputs):
-    """Characterisation result from the parsed runs, keyed by slew index and 'leakage'."""
+    """Characterisation result from the parsed runs, keyed by (slew, load) index and 'leakage'."""
     inputs, _, _ = cells.LOGIC[cell]
     arcs = {pin: {edge: {kind: [[None] * len(deck.LOADS_PF) for _ in deck.SLEWS_NS]
                          for kind in ("delay", "transition", "energy")}
@@ -91,14 +109,18 @@ def assemble(cell, vdd, outputs):
     charges = {pin: [] for pin in inputs}
 
     for i, slew in enumerate(deck.SLEWS_NS):
-        placed, found, _ = outputs[i]
         points = {}
-        for instance in placed:
-            result = measure.instance(found, instance, slew, vdd)
-            j = deck.LOADS_PF.index(instance.load)
-            points.setdefault((instance.pin, j), {})[instance.side] = result
-            if i == len(deck.SLEWS_NS) // 2 and j == len(deck.LOADS_PF) // 2:
-                charges[instance.pin].append(result["capacitance"])
+        for placed, found, _ in by_slew(outputs)[i]:
+            for instance in placed:
+                result = measure.instance(found, instance, slew, vdd)
+                j = deck.LOADS_PF.index(instance.load)
+                by_state = points.setdefault((instance.pin, j), {})
+                if instance.side in by_state:
+                    raise measure.MeasureError(f"{cell}: two instances of pin {instance.pin} at {instance.load} pF "
+                                               f"and slew {slew} ns")
+                by_state[instance.side] = result
+                if i == len(deck.SLEWS_NS) // 2 and j == len(deck.LOADS_PF) // 2:
+                    charges[instance.pin].append(result["capacitance"])
         for (pin, j), by_state in points.items():
             for edge in ("rise", "fall"):
                 chosen = measure.slowest(by_state, edge)
@@ -144,22 +166,26 @@ def main(argv=None):
         if unknown:
             raise CharError(f"no locked corner {' '.join(unknown)}")
         sizes = areas(root)
-        points = list(range(len(deck.SLEWS_NS))) + ["leakage"]
-        work = [(cell, corner, point) for corner in names for cell in list(cells.LOGIC) + list(cells.SEQUENTIAL)
-                for point in points]
-        with concurrent.futures.ThreadPoolExecutor(max(1, args.workers)) as pool:
+        every = list(cells.SEQUENTIAL) + list(cells.LOGIC)
+        work = [(cell, corner, point) for cell in every for corner in names for point in points(cell)]
+        pool = concurrent.futures.ThreadPoolExecutor(max(1, args.workers))
+        try:
             futures = {key: pool.submit(job, *key, root) for key in work}
-            outputs = {key: future.result() for key, future in futures.items()}
 
             # the searches need the CLK to Q delays of their own corner
-            timing = {}
+            timing, searches = {}, {}
             for corner in names:
                 for cell in cells.SEQUENTIAL:
-                    mine = {i: outputs[(cell, corner, i)] for i in range(len(deck.SLEWS_NS))}
-                    timing[(cell, corner)] = flop.assemble_timing(mine, locked[corner]["vdd"])
-            searches = {key: pool.submit(flop_search, *key, root, flop.references(value[0]))
-                        for key, value in timing.items()}
+                    mine = {point: futures[(cell, corner, point)].result() for point in points(cell)[:-1]}
+                    timing[(cell, corner)] = flop.assemble_timing(by_slew(mine), locked[corner]["vdd"])
+                    references = flop.references(timing[(cell, corner)][0])
+                    for test in flop.tests():
+                        searches[(cell, corner, test)] = pool.submit(flop_search, cell, corner, test,
+                                                                     flop.deadline(test, references), root)
+            outputs = {key: future.result() for key, future in futures.items()}
             constraints = {key: future.result() for key, future in searches.items()}
+        finally:
+            pool.shutdown(wait=True, cancel_futures=True)
 
         record = ["| cell | corner | ngspice runs | ngspice time (s) |", "|---|---|---|---|"]
         out = pathlib.Path(args.out)
@@ -168,25 +194,27 @@ def main(argv=None):
             vdd = locked[corner]["vdd"]
             results, flops = {}, {}
             for cell in cells.LOGIC:
-                mine = {point: outputs[(cell, corner, point)] for point in points}
+                mine = {point: outputs[(cell, corner, point)] for point in points(cell)}
                 results[cell] = assemble(cell, vdd, mine)
                 record.append(f"| {cell} | {corner} | {results[cell]['runs']} | {results[cell]['seconds']:.1f} |")
             for cell in cells.SEQUENTIAL:
                 arcs, energy, capacitance = timing[(cell, corner)]
-                values, steps, search_seconds = constraints[(cell, corner)]
-                placed, found, leak_seconds = outputs[(cell, corner, "leakage")]
+                mine = {test: constraints[(cell, corner, test)] for test in flop.tests()}
+                placed, found, _ = outputs[(cell, corner, "leakage")]
                 flops[cell] = {"arcs": arcs, "energy": energy, "capacitance": capacitance,
-                               "constraints": flop.constraint_tables(values),
+                               "constraints": flop.constraint_tables({test: value for test, (value, _, _)
+                                                                      in mine.items()}),
                                "leakage": flop.leakage_check(found, placed, vdd)}
-                runs = len(points) + steps
-                seconds = sum(outputs[(cell, corner, point)][2] for point in points) + search_seconds
+                runs = len(points(cell)) + sum(steps for _, steps, _ in mine.values())
+                seconds = (sum(outputs[(cell, corner, point)][2] for point in points(cell))
+                           + sum(taken for _, _, taken in mine.values()))
                 record.append(f"| {cell} | {corner} | {runs} | {seconds:.1f} |")
             name = f"omvote_row_{corner}"
             text = liberty.library(name, locked[corner], results, sizes, f"{EXTRACTED}/*.spice", flops)
             (out / f"{name}.lib").write_text(text)
             print(out / f"{name}.lib")
     except (CharError, corners.CornerError, measure.MeasureError, cells.CellError, lef.LefError,
-            flop.SearchError, ngspice.SimulationError, OSError) as error:
+            flop.SearchError, liberty.LibertyError, ngspice.SimulationError, OSError) as error:
         print(f"omvote.char: {error}", file=sys.stderr)
         return 1
 

@@ -386,11 +386,13 @@ def deadline(test, tables):
 # ----------------------------------------------------------------------------
 
 # Liberty arc: (output, related pin, timing type, {edge: measure})
+# A clear arc drives its output to 0 and a preset arc to 1, so RESET_B is a
+# preset of Q_N. A clear arc with a rising table is dropped by STA.
 ARCS = [
     ("Q", "CLK", "rising_edge", {"rise": "cq_r", "fall": "cq_f"}),
     ("Q_N", "CLK", "rising_edge", {"rise": "cqn_r", "fall": "cqn_f"}),
     ("Q", "RESET_B", "clear", {"fall": "rq_f"}),
-    ("Q_N", "RESET_B", "clear", {"rise": "rqn_r"}),
+    ("Q_N", "RESET_B", "preset", {"rise": "rqn_r"}),
 ]
 
 
@@ -401,20 +403,26 @@ def blank():
 def assemble_timing(outputs, vdd):
     """Arc tables, event energies and pin capacitances from the timing decks.
 
-    outputs maps each slew index to (placed, found, seconds). An arc takes
-    at each point the slowest of the CLK levels that its instances hold
-    while RESET_B falls; CLK to Q arcs see the same stimulus at both levels.
+    outputs maps each slew index to a list of (placed, found, seconds), a
+    deck of one or more loads each. An arc takes at each point the slowest
+    of the CLK levels that its instances hold while RESET_B falls; CLK to Q
+    arcs see the same stimulus at both levels.
     """
     arcs = {(out, related): {edge: {"delay": blank(), "transition": blank()} for edge in edges}
             for out, related, _, edges in ARCS}
     energy = {name: blank() for name in ("clock_rise", "clock_fall", "clear")}
     capacitance = {}
     for i, slew in enumerate(deck.SLEWS_NS):
-        placed, found, _ = outputs[i]
         points = {}
-        for instance in placed:
-            result = timing_result(found, instance, slew, vdd)
-            points.setdefault(deck.LOADS_PF.index(instance.load), {})[instance.clock] = result
+        for placed, found, _ in outputs[i]:
+            for instance in placed:
+                result = timing_result(found, instance, slew, vdd)
+                by_clock = points.setdefault(deck.LOADS_PF.index(instance.load), {})
+                if instance.clock in by_clock:
+                    raise MeasureError(f"two instances at {instance.load} pF and CLK {instance.clock}, slew {slew} ns")
+                by_clock[instance.clock] = result
+        if sorted(points) != list(range(len(deck.LOADS_PF))):
+            raise MeasureError(f"the timing decks at slew {slew} ns lack some loads")
         for j, by_clock in points.items():
             for out, related, _, edges in ARCS:
                 for edge, name in edges.items():

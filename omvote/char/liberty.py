@@ -10,6 +10,11 @@ DELAY_TEMPLATE      = "delay_5x5"
 ENERGY_TEMPLATE     = "energy_5x5"
 CONSTRAINT_TEMPLATE = "constraint_3x3"
 WIDTH_TEMPLATE      = "width_3"
+DRIVEN              = {"clear": "fall", "preset": "rise"}     # output edge of an asynchronous arc
+
+
+class LibertyError(Exception):
+    pass
 
 
 def row(values, scale):
@@ -132,6 +137,18 @@ def check(related, kind, tables):
                                 Attribute("timing_type", kind)], tables)
 
 
+def check_direction(cell, out, related, kind, edges):
+    """Refuse an asynchronous arc whose tables move its output the other way.
+
+    STA builds a clear arc from its fall table and a preset arc from its
+    rise table, and drops the arc silently where that table is missing.
+    """
+    driven = DRIVEN.get(kind)
+    if driven is not None and set(edges) != {driven}:
+        raise LibertyError(f"{cell}: the {kind} arc from {related} to {out} has {' and '.join(sorted(edges))} "
+                           f"tables, but a {kind} arc drives its output to {'0' if driven == 'fall' else '1'}")
+
+
 def flop_cell(cell, area, result):
     """Cell group of the flip-flop from omvote.char.flop results."""
     data, clock, clear, (q, q_n) = cells.SEQUENTIAL[cell]
@@ -178,6 +195,7 @@ def flop_cell(cell, area, result):
         for arc_out, related, kind, edges in flop.ARCS:
             if names[arc_out] != out:
                 continue
+            check_direction(cell, arc_out, related, kind, edges)
             tables = result["arcs"][(arc_out, related)]
             sense = senses.get((arc_out, related), "non_unate")
             groups_of_arc = []

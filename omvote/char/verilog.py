@@ -124,8 +124,8 @@ def flip_flop_model(library, cell, source):
         f"{arc(q_n, clock, 'rising_edge', 'fall'):.4f});",
         f"    (negedge {clear} => ({q} : 1'b0)) = ({arc(q, clear, 'clear', 'fall'):.4f}, "
         f"{arc(q, clear, 'clear', 'fall'):.4f});",
-        f"    (negedge {clear} => ({q_n} : 1'b0)) = ({arc(q_n, clear, 'clear', 'rise'):.4f}, "
-        f"{arc(q_n, clear, 'clear', 'rise'):.4f});",
+        f"    (negedge {clear} => ({q_n} : 1'b1)) = ({arc(q_n, clear, 'preset', 'rise'):.4f}, "
+        f"{arc(q_n, clear, 'preset', 'rise'):.4f});",
         f"    $setuphold(posedge {clock}, posedge {data}, {limit(data, clock, 'setup_rising', 'rise'):.4f}, "
         f"{limit(data, clock, 'hold_rising', 'rise'):.4f});",
         f"    $setuphold(posedge {clock}, negedge {data}, {limit(data, clock, 'setup_rising', 'fall'):.4f}, "

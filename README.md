@@ -31,7 +31,9 @@ package with `pip install -e .`) and then calls `make test`.
 
 The project needs these tools on PATH, as the `chip` machine provides them:
 KLayout with the kit's SG13_dev PCells, xschem, ngspice, OpenROAD with the
-OpenROAD flow scripts in $FLOW_HOME, GNU Make, Python 3.11, and `signoff`. The kit is found through `$PDK_ROOT/ihp-sg13g2`. This machine
+OpenROAD flow scripts in $FLOW_HOME, OpenSTA (`sta`), Icarus Verilog, GNU
+Make, Python 3.11, and `signoff`. `.ci/run` installs Icarus Verilog from
+Debian's iverilog package where the machine lacks it. The kit is found through `$PDK_ROOT/ihp-sg13g2`. This machine
 sets PDK to another kit, so the Makefile and every own script export
 PDK=ihp-sg13g2 for each tool step.
 
@@ -66,10 +68,11 @@ outside build/.
 | `lef` | build/lef/CELL.lef and build/lef/omvote_site.lef |
 | `extract` | build/extracted/CELL.spice of the logic cells, by `signoff extract` |
 | `lib` | build/lib/omvote_row_CORNER.lib at typ_3p30V_25C and slow_3p00V_125C, by `python -m omvote.char` |
+| `lib-arcs` | reads both Liberty files with OpenSTA and fails unless it builds exactly the arcs that each file writes |
 | `verilog` | build/verilog/CELL.v, models whose specify delays come from the typical Liberty |
 | `views` | copies the built LEF, Liberty and Verilog views into lef/, lib/ and verilog/ for commit |
 | `platform` | build/platform/omvote, the flow platform of the row cells |
-| `block` | the TMR register block om_tmr_reg4 through the OpenROAD flow in build/block, and build/reports/block.md |
+| `block` | the TMR register block om_tmr_reg4 through the OpenROAD flow in build/block, and build/reports/block.md with the reset path through a copy's Q_N and its voter |
 | `block-picture` | doc/block.png, the routed block drawn by KLayout, renewed only on request |
 | `vm` | build/reports/inv_vm.md, the om_inv_1 threshold against PMOS width |
 | `maj3-delay` | build/reports/maj3_delay.md, om_maj3_1 delay of every switching input against om_inv_1 at both corners |

@@ -77,7 +77,38 @@ The cells of the block are counted below from its final DEF.
 | om_maj3_1 | 4 |
 | om_tap | 26 |
 
-In the same run signoff's routed check passed. It found every row cell used
+The path from reset_b through a copy's Q_N and its voter to q[0] is
+given below from build/reports/block.md of `make block` on 2026-12-20 on the
+commit that adds the RESET_B to Q_N preset arc, at slow_3p00V_125C with the
+flow's parasitics (block/reset_path.tcl, which the flow runs after its final
+report). OpenSTA ends paths at set and clear pins unless its variable
+sta_preset_clear_arcs_enabled is set, so the script sets it for this report
+alone, and the worst slacks above keep the default. Apart from the flow
+wall time (57 s in this run), the figures of the two tables above did not
+change with the new Liberty.
+
+| pin | cell | edge | increment (ns) | time (ns) |
+|---|---|---|---|---|
+| reset_b | in | fall | 0.000 | 2.000 |
+| reg0_a/RESET_B | om_dfrbp_1 | fall | 0.003 | 2.003 |
+| reg0_a/Q_N | om_dfrbp_1 | rise | 0.746 | 2.750 |
+| vote0/A | om_maj3_1 | rise | 0.001 | 2.751 |
+| vote0/Y | om_maj3_1 | fall | 0.367 | 3.118 |
+| q[0] | out | fall | 0.001 | 3.119 |
+
+The data arrival time is 3.119 ns after 2.0 ns of input delay, so the path
+through the block takes 1.119 ns, and the slack against the 2.0 ns output
+delay of a 10 ns clock is 4.881 ns. The Q_N increment of 0.746 ns agrees
+within 1 % with a bilinear interpolation of the preset table at the report's
+slew (0.206 ns) and load (0.025 pF), 0.750 ns, while the clear table of Q
+gives 0.428 ns there (tests/test_block.py). A separate OpenROAD run of the
+same report on the same routed block, with global-route parasitics and the
+slow Liberty that commit 7ece9ac writes, found no path, because that
+Liberty's RESET_B to Q_N arc is dropped.
+
+In the first run of this page signoff's routed check passed, and it
+passed again in `signoff run signoff/omvote_row.toml` on the commit that adds
+the preset arc. It found every row cell used
 as now drawn, no violation of the kit's KLayout DRC deck in the block's GDS,
 and 472 devices matched by its LVS. The picture below (doc/block.png) is the
 final GDS drawn by KLayout with the kit's layer colours, written by `make

@@ -21,12 +21,12 @@ table's input slew, so the ramp lasts the slew divided by 0.6.
 | input slew, 20 to 80 % (ns) | 0.05, 0.1, 0.2, 0.4, 0.8 |
 | output load (pF) | 0.002, 0.005, 0.01, 0.02, 0.05 |
 
-One deck holds every arc, side state and load of a cell at one input slew,
-each instance with its own supply, driver and load. The input rises 1 ns
+One deck holds every arc and side state of a cell at one input slew and one
+load, each instance with its own supply and driver. The input rises 1 ns
 into the run and falls after its ramp and 3 ns more, so every instance gives
 both output edges. A delay or transition whose output crossing falls outside
 the window of its edge is refused, and a measure that never crosses makes
-the run fail. A sixth deck holds the cell in every input state and reads the
+the run fail. One more deck holds the cell in every input state and reads the
 supply current, which gives the leakage power of each state.
 
 The other figures are defined as follows.
@@ -45,17 +45,21 @@ The other figures are defined as follows.
 ## 2. Flip-flop
 
 om_dfrbp_1 is characterised on the same grid by decks of its own
-(omvote/char/flop.py). Each timing deck holds one input slew and every load,
-each instance loading Q and Q_N alike, and runs the cell through a release
-of RESET_B, three rising clock edges (storing 1, 0 and 1) and a fall of
-RESET_B. It gives the CLK to Q and Q_N tables (rising_edge), the RESET_B to
-Q and Q_N tables (clear), the energy of each event and the capacitance of
-D, CLK and RESET_B. The clear arcs are taken at the slower of CLK low and
-CLK high while RESET_B falls. The energy of an event is the supply charge
-over its window times the supply, less C_L x VDD^2 for the output that
-rises. No leakage is taken off, because the supply current at the end of a
-window still carries the slow discharge of floating stack nodes, while the
-leakage of a held state is below a thousandth of an event's energy.
+(omvote/char/flop.py). Each timing deck holds one input slew and one load,
+on Q and Q_N alike, in two instances that hold CLK low and high while
+RESET_B falls. It runs the cell through a release of RESET_B, three rising
+clock edges (storing 1, 0 and 1) and a fall of RESET_B. It gives the CLK to
+Q and Q_N tables (rising_edge), the RESET_B to Q table (clear, Q falls), the
+RESET_B to Q_N table (preset, Q_N rises), the energy of each event and the
+capacitance of D, CLK and RESET_B. A clear arc drives its output to 0 and a
+preset arc to 1, so the Liberty writer refuses a clear arc with a rise table
+or a preset arc with a fall table, which STA would drop. The reset arcs are
+taken at the slower of CLK low and CLK high while RESET_B falls. The energy
+of an event is the supply charge over its window times the supply, less
+C_L x VDD^2 for the output that rises. No leakage is taken off, because the
+supply current at the end of a window still carries the slow discharge of
+floating stack nodes, while the leakage of a held state is below a
+thousandth of an event's energy.
 
 Leakage is read from a DC solution of each of the twelve held states (D,
 CLK and RESET_B at each level, with Q at 0 or 1 where RESET_B is high), in
@@ -66,45 +70,70 @@ than 300 ns.
 The constraints have 3 x 3 tables (0.05, 0.2 and 0.8 ns of constrained by
 related slew), and the pulse widths 3 points of the related slew. Each is
 found by bisection over -0.5 to 1.5 ns (pulse widths 0.05 to 2.5 ns) in
-exactly 8 steps, a deck a step holding all 63 searches of a corner with
-0.01 pF on Q and Q_N. A step passes where Q reaches its new level no later
-than 1.10 times the table delay at the same clock slew and load and ends
-within 10 % of its rail (removal: where Q stays within 10 % of VSS). The
-search keeps the last passing value, and fails unless it has seen both a
-pass and a fail, since otherwise the boundary may lie outside its range.
-Pulses narrower than one ramp are drawn as the two ramps meeting, short of
-the rail.
+exactly 8 steps, with 0.01 pF on Q and Q_N. A step passes where Q reaches
+its new level no later than 1.10 times the table delay at the same clock
+slew and load and ends within 10 % of its rail (removal: where Q stays
+within 10 % of VSS). The search keeps the last passing value, and fails
+unless it has seen both a pass and a fail, since otherwise the boundary may
+lie outside its range. Pulses narrower than one ramp are drawn as the two
+ramps meeting, short of the rail.
+
+Every search runs on its own. A step is a deck of one instance, and the
+eight steps of a search run one after another in one worker, while the
+other workers run the other searches and decks. A deck of many searches
+steps at the edges of all of them, so its ngspice time grows faster than
+its instance count, and the same holds more weakly for the timing decks.
+The searches of a corner start once its timing decks are done.
+
+OpenSTA must build every arc that the Liberty writes. `make lib-arcs` (python
+-m omvote.char.sta) reads each Liberty file with OpenSTA, lists the arcs of
+every cell with `report_lib_cell`, and fails where the two lists differ in
+either direction, or where OpenSTA prints a warning or a line that the
+check cannot read. tests/test_sta.py runs it on both committed files, and on
+the typical Liberty of commit 7ece9ac (tests/cases/dfrbp_q_n_clear.lib), in
+which OpenSTA drops the RESET_B to Q_N arc that was written as a clear arc
+with a rise table.
 
 ## 3. Runs
 
-A combinational cell takes six ngspice runs at each corner, one for each
-input slew and one for the leakage states. The flip-flop takes fourteen,
-five timing decks, the leakage deck and the eight search steps, and its
-searches start once its timing decks of that corner are done. The table
-below is build/reports/char.md of `make test` on 8 workers on 2026-12-19,
-on the commit that adds the routed block. The ngspice time is the sum of
-the cell's own runs.
+A combinational cell takes 26 ngspice runs at each corner, one for each
+input slew and load and one for the leakage states. The flip-flop takes
+530, 25 timing decks, the leakage deck and 8 steps of each of its 63
+searches. The tables below are build/reports/char.md of two runs of `make
+lib` on this machine on 2026-12-20, each limited to two cores by `taskset`,
+so each used two workers. The ngspice time is the sum of the cell's own
+runs. The first run is commit 7ece9ac, whose timing decks held every load of
+a slew and whose search steps were one deck of all 63 searches of a corner.
+The second is the commit that splits the decks.
 
-| cell | corner | ngspice runs | ngspice time (s) |
-|---|---|---|---|
-| om_inv_1 | typ_3p30V_25C | 6 | 2.5 |
-| om_maj3_1 | typ_3p30V_25C | 6 | 135.8 |
-| om_dfrbp_1 | typ_3p30V_25C | 14 | 1076.4 |
-| om_inv_1 | slow_3p00V_125C | 6 | 1.9 |
-| om_maj3_1 | slow_3p00V_125C | 6 | 138.0 |
-| om_dfrbp_1 | slow_3p00V_125C | 14 | 1058.6 |
+| cell | corner | runs before | ngspice time before (s) | runs after | ngspice time after (s) |
+|---|---|---|---|---|---|
+| om_inv_1 | typ_3p30V_25C | 6 | 2.4 | 26 | 4.1 |
+| om_maj3_1 | typ_3p30V_25C | 6 | 122.2 | 26 | 80.9 |
+| om_dfrbp_1 | typ_3p30V_25C | 14 | 972.3 | 530 | 373.3 |
+| om_inv_1 | slow_3p00V_125C | 6 | 2.3 | 26 | 4.1 |
+| om_maj3_1 | slow_3p00V_125C | 6 | 117.1 | 26 | 79.3 |
+| om_dfrbp_1 | slow_3p00V_125C | 14 | 937.3 | 530 | 380.6 |
 
-The 52 runs took 949.8 s of wall time, of which the eight search steps of
-each corner, run one after another beside those of the other corner, take
-about 12 minutes. The voter's decks hold 30 instances each (3 pins, 2 side
-states, 5 loads), the inverter's 5, the flip-flop's timing decks 10 and its
-search decks 63. The figures of the 2-core CI run are in doc/budget.md.
+The wall time of the characterisation fell from 1096.8 s (52 runs) to
+464.2 s (1164 runs). The flip-flop's ngspice time fell by 61 % at the
+typical corner and by 59 % at the slow one.
+
+The two runs were compared table by table. The delay and transition tables
+of every cell moved by less than 0.04 %, and the energy tables by less than
+0.04 % except those of om_inv_1 at the slow corner (0.64 %, on energies of a
+few fJ). Of the 63 constraint values of each corner, 21 moved at the
+typical corner and 18 at the slow one, each by one or two steps of its
+bisection (7.8 ps a step, 9.6 ps for pulse widths), because a deck of one
+search takes its time steps at its own edges only. The CI time on two cores
+is recorded in doc/budget.md.
 
 ## 4. Reference inverter
 
 The delay of om_inv_1 at an input slew of 0.2 ns and a load of 0.01 pF is
 given below, read from the Liberty files that `make lib` wrote at commit
-3fdac45. The flip-flop's arcs did not change them.
+3fdac45. The flip-flop's arcs did not change them, and the Liberty files
+of the split decks (section 3) give the same values to 0.1 ps.
 
 | corner | cell_rise (ps) | cell_fall (ps) | rise_transition (ps) | fall_transition (ps) |
 |---|---|---|---|---|

@@ -165,22 +165,27 @@ Liberty function, where 13 of 55 steps of Q differ.
 The flip-flop is characterised at both corners with the other row cells
 (doc/char.md). The table below gives its main figures at a slew of 0.2 ns on
 every input and a load of 0.01 pF on Q and on Q_N. They are the middle
-points of the Liberty tables that `make test` wrote on 2026-12-19 on the
-commit that adds the routed block (lib/omvote_row_CORNER.lib), after the
-RESET_B line of the cell was moved for the block's power straps.
+points of the Liberty tables that `make lib` wrote on 2026-12-20 on the
+commit that runs each constraint search in decks of its own
+(lib/omvote_row_CORNER.lib). The searches of that commit moved some
+constraints by one or two bisection steps against the run of 2026-12-19
+(doc/char.md, section 3). RESET_B low drives Q to 0 through a clear arc and
+Q_N to 1 through a preset arc.
 
 | figure (ps) | typ_3p30V_25C | slow_3p00V_125C |
 |---|---|---|
 | CLK to Q, Q rising | 615.5 | 905.7 |
 | CLK to Q, Q falling | 695.9 | 1022.8 |
-| setup of D, D rising | 125.0 | 203.1 |
-| setup of D, D falling | 140.6 | 218.8 |
+| RESET_B falling to Q falling (clear) | 221.8 | 305.3 |
+| RESET_B falling to Q_N rising (preset) | 435.0 | 635.2 |
+| setup of D, D rising | 132.8 | 210.9 |
+| setup of D, D falling | 148.4 | 218.8 |
 | hold of D, D rising | 23.4 | 23.4 |
 | hold of D, D falling | -125.0 | -195.3 |
-| recovery of RESET_B | -54.7 | -70.3 |
+| recovery of RESET_B | -46.9 | -70.3 |
 | removal of RESET_B | 242.2 | 351.6 |
 | minimum width, CLK high | 365.8 | 509.4 |
-| minimum width, CLK low | 327.5 | 499.8 |
+| minimum width, CLK low | 337.1 | 499.8 |
 | minimum width, RESET_B low | 212.7 | 279.7 |
 
 A constraint is the least value at which Q still reaches its new level no
@@ -188,10 +193,11 @@ later than 1.10 times the CLK to Q delay of the Liberty table at the same
 clock slew and load (for RESET_B low, the RESET_B to Q delay), and ends
 within 10 % of its rail. Removal is the least value at which Q stays within
 10 % of VSS. A negative hold or recovery means that D or RESET_B may change
-that long before the clock edge. In the same run signoff's arcs check found
-the cell working at each constraint and disturbed 30 % short of it, and the
-delays, slews, energy, pin capacitances and leakage of the flip-flop within
-its bounds at both corners.
+that long before the clock edge. In `signoff run signoff/omvote_row.toml`
+on the same commit, signoff's arcs check found the cell working at each
+constraint and disturbed 30 % short of it, and the delays (the RESET_B to
+Q_N preset arc among them), slews, energy, pin capacitances and leakage of
+the flip-flop within its bounds at both corners.
 
 The CLK to Q delay is about five times that of om_inv_1 at the same load.
 The clock passes two inverters and a clocked inverter of half strength
