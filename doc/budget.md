@@ -20,6 +20,7 @@ main, with CI=true, HOME set to an empty folder and no standard input. The
 | 2026-12-19 | om_dfrbp_1 and its fault (commit 158839d) | 2 | 444 s | 52 MB | SIGNOFF OPEN, 150 tests passed |
 | 2026-12-19 | om_dfrbp_1 arcs and constraints (commit e7d43fa) | 2 | 1532 s | not read | SIGNOFF OPEN, 169 tests passed |
 | 2026-12-19 | routed block om_tmr_reg4 (commit 217a7c2) | 2 | 1528 s | 55 MB | SIGNOFF PASS, 183 tests passed |
+| 2026-12-20 | preset arc of Q_N, OpenSTA arc check, one search a deck (commit c911642) | 2 | 884 s | 58 MB | SIGNOFF PASS, 216 tests passed |
 
 In the first two runs pytest took about 15 s, most of it in the layout
 generator tests, and signoff's drc and abutment checks took about 20 s. In
@@ -37,8 +38,17 @@ for part of its time, so its figure is high. In the run of commit 217a7c2
 the characterisation took 1112 s of the 1528 s (25.5 minutes), pytest
 143 s, the OpenROAD flow of the block 62 s and signoff's run about
 3 minutes, of which its routed check took 66 s and its faults check 29 s,
-beside the other checks. The CI run stays within the specification's limit
-of 60 minutes and the project's aim of 45.
+beside the other checks.
+
+In the run of commit c911642, which runs every constraint search of the
+flip-flop in decks of one instance and every timing deck at one slew and
+one load (doc/char.md), the characterisation took 502.3 s of the 884 s,
+45 % of the 1112 s before. The times below were read from the run's own
+output and from the times at which it wrote its files: the views up to
+the LEF and extracted netlists 40 s, the characterisation 502 s, the
+OpenROAD flow of the block 63 s, pytest 142 s and signoff's run about
+135 s, of which its arcs check took 113 s and its faults check 19 s,
+beside the other checks.
 
 ## 2. Run counts
 
@@ -47,29 +57,28 @@ mode, measures with .meas and writes no rawfile.
 
 | step | runs | note |
 |---|---|---|
-| characterisation (`make lib`) | 52 | 6 for each of om_inv_1 and om_maj3_1 and 14 for om_dfrbp_1, at each of the two corners (doc/char.md) |
-| pytest | 14 | six decks that test the ngspice step and the characteriser's failure on a flat output, the om_inv_1 threshold sweep and its operating-point check, the bare MCML pair, the om_maj3_1 delay bench at the typical corner, and the second simulations of om_maj3_1, om_inv_1 and the flip-flop (two) (counted by a logging wrapper around ngspice in one pytest run of commit 217a7c2) |
+| characterisation (`make lib`) | 1164 | 26 for each of om_inv_1 and om_maj3_1 and 530 for om_dfrbp_1, at each of the two corners (doc/char.md) |
+| pytest | 14 | six decks that test the ngspice step and the characteriser's failure on a flat output, the om_inv_1 threshold sweep and its operating-point check, the bare MCML pair, the om_maj3_1 delay bench at the typical corner, and the second simulations of om_maj3_1, om_inv_1 and the flip-flop (two) (counted by a logging wrapper around ngspice in one pytest run of commit 217a7c2; the tests added since then start no ngspice run) |
 | signoff logic and arcs | set by signoff | not counted here |
 
-The flip-flop's share of the characterisation in the CI run of commit
-217a7c2 on 2 cores is listed below. Its timing and leakage decks run among
-those of the other cells, and the eight search steps of each corner run one
-after another beside those of the other corner, so the ngspice time is the
-sum of the cell's own runs.
+The flip-flop's share of the characterisation in two CI runs on 2 cores is
+listed below. In the run of commit 217a7c2 its timing and leakage decks ran
+among those of the other cells, and the eight search steps of each corner,
+a deck of 63 searches each, ran one after another beside those of the other
+corner. In the run of commit c911642 each search runs its eight steps, a
+deck of one instance each, in one worker, beside the other searches and
+decks. The ngspice time is the sum of the cell's own runs.
 
-| corner | ngspice runs | ngspice time (s) |
-|---|---|---|
-| typ_3p30V_25C | 14 | 956.0 |
-| slow_3p00V_125C | 14 | 979.2 |
+| corner | runs, 217a7c2 | ngspice time, 217a7c2 (s) | runs, c911642 | ngspice time, c911642 (s) |
+|---|---|---|---|---|
+| typ_3p30V_25C | 14 | 956.0 | 530 | 428.0 |
+| slow_3p00V_125C | 14 | 979.2 | 530 | 406.3 |
 
-In the CI run of commit 3fdac45 on 2 cores the characterisation took 103 s
-of the 268 s, pytest 79 s and signoff's run about 45 s. In the CI run of
-commit 158839d the characterisation took 141 s and pytest 115 s of the
-444 s, with the same decks as before, so about 40 s of the rise is the
-spread between runs on two cores. The fault dfrbp_d_reset_swapped, whose
-build remakes the netlist and GDS of om_dfrbp_1 in signoff's copy of the
-project and whose check runs logic on it, took 45 s of signoff's faults
-check, which runs beside the other checks. The main job `make`
-also runs the om_maj3_1 delay bench at both corners (two runs), which CI
-does not run. This leaves the CI run at 268 s against the specification's
-limit of 60 minutes and the project's aim of 45 minutes.
+The characterisation of the same decks on this machine outside CI, also
+on two cores, took 464.2 s (doc/char.md), so two runs of the same decks on
+two cores differ by about 40 s. The main job `make` also runs the om_maj3_1
+delay bench at both corners (two runs), which CI does not run. The fault
+dfrbp_d_reset_swapped, whose build remakes the netlist and GDS of om_dfrbp_1
+in signoff's copy of the project and whose check runs logic on it, runs
+beside signoff's other checks. This leaves the CI run at 884 s, against the
+specification's limit of 60 minutes and the project's aim of 45 minutes.

@@ -104,7 +104,8 @@ lib` on this machine on 2026-12-20, each limited to two cores by `taskset`,
 so each used two workers. The ngspice time is the sum of the cell's own
 runs. The first run is commit 7ece9ac, whose timing decks held every load of
 a slew and whose search steps were one deck of all 63 searches of a corner.
-The second is the commit that splits the decks.
+The second is the code of commit c911642, which splits the decks, run
+before it was committed.
 
 | cell | corner | runs before | ngspice time before (s) | runs after | ngspice time after (s) |
 |---|---|---|---|---|---|
