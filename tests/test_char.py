@@ -190,6 +190,9 @@ def test_assembly_of_a_deck_a_load_refuses_a_load_measured_twice():
     outputs[(2, 3)] = outputs[(2, 2)]
     with pytest.raises(measure.MeasureError, match="two instances"):
         char.assemble("om_inv_1", 3.3, outputs)
+    del outputs[(4, 1)]
+    with pytest.raises(measure.MeasureError, match=r"no timing deck at slew and load index \(4, 1\)"):
+        char.assemble("om_inv_1", 3.3, outputs)
 
 
 def states_with(delays, transitions):
@@ -300,6 +303,19 @@ def test_flip_flop_model_resets_q_to_0_and_q_n_to_1_with_the_reset_arcs_delays()
         text = path.read_text()
         assert f"(negedge RESET_B => (Q : 1'b0)) = ({clear:.4f}, {clear:.4f});" in text
         assert f"(negedge RESET_B => (Q_N : 1'b1)) = ({preset:.4f}, {preset:.4f});" in text
+
+
+def test_flip_flop_model_refuses_a_reset_arc_it_cannot_read():
+    # the Liberty of commit 7ece9ac has a clear arc on Q_N with only a rise table
+    old = parse_liberty((CASES / "dfrbp_q_n_clear.lib").read_text())
+    with pytest.raises(model.VerilogError, match="cell_fall"):
+        model.flip_flop_model(old, "om_dfrbp_1", "x.lib")
+    library = parse_liberty(LIBS["typ_3p30V_25C"].read_text())
+    output = [pin for pin in cell_group(library, "om_dfrbp_1").get_groups("pin") if str(pin.args[0]) == "Q_N"][0]
+    output.groups = [group for group in output.groups
+                     if not (group.group_name == "timing" and str(group.get("related_pin").value) == "RESET_B")]
+    with pytest.raises(model.VerilogError, match="one clear or preset arc"):
+        model.flip_flop_model(library, "om_dfrbp_1", "x.lib")
 
 
 def test_flip_flop_model_raises_q_n_on_reset_after_the_preset_delay(tmp_path):

@@ -73,6 +73,9 @@ def points(cell):
 
 def by_slew(outputs):
     """{slew index: [(placed, found, seconds) of each load]} of one cell's timing decks."""
+    missing = [(i, j) for i in range(len(deck.SLEWS_NS)) for j in range(len(deck.LOADS_PF)) if (i, j) not in outputs]
+    if missing:
+        raise measure.MeasureError(f"no timing deck at slew and load index {missing[0]}")
     return {i: [outputs[(i, j)] for j in range(len(deck.LOADS_PF))] for i in range(len(deck.SLEWS_NS))}
 
 
@@ -108,9 +111,10 @@ def assemble(cell, vdd, outputs):
                   for edge in ("rise", "fall")} for pin in inputs}
     charges = {pin: [] for pin in inputs}
 
+    decks = by_slew(outputs)
     for i, slew in enumerate(deck.SLEWS_NS):
         points = {}
-        for placed, found, _ in by_slew(outputs)[i]:
+        for placed, found, _ in decks[i]:
             for instance in placed:
                 result = measure.instance(found, instance, slew, vdd)
                 j = deck.LOADS_PF.index(instance.load)
@@ -176,7 +180,8 @@ def main(argv=None):
             timing, searches = {}, {}
             for corner in names:
                 for cell in cells.SEQUENTIAL:
-                    mine = {point: futures[(cell, corner, point)].result() for point in points(cell)[:-1]}
+                    mine = {point: futures[(cell, corner, point)].result()
+                            for point in points(cell) if point != "leakage"}
                     timing[(cell, corner)] = flop.assemble_timing(by_slew(mine), locked[corner]["vdd"])
                     references = flop.references(timing[(cell, corner)][0])
                     for test in flop.tests():

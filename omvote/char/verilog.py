@@ -117,15 +117,23 @@ def flip_flop_model(library, cell, source):
     def limit(pin, related, kind, edge):
         return flop_value(pins[pin], related, kind, f"{edge}_constraint")
 
+    def reset(out):
+        """Level and delay of one output on reset, from the type of its Liberty arc."""
+        kinds = {str(group.get("timing_type")) for group in pins[out].get_groups("timing")
+                 if str(group.get("related_pin").value) == clear} & {"clear", "preset"}
+        if len(kinds) != 1:
+            raise VerilogError(f"{cell}/{out}: expected one clear or preset arc from {clear}, found {len(kinds)}")
+        kind = kinds.pop()
+        delay = arc(out, clear, kind, "fall" if kind == "clear" else "rise")
+        return f"    (negedge {clear} => ({out} : 1'b{0 if kind == 'clear' else 1})) = ({delay:.4f}, {delay:.4f});"
+
     specify = [
         f"    (posedge {clock} => ({q} : {data})) = ({arc(q, clock, 'rising_edge', 'rise'):.4f}, "
         f"{arc(q, clock, 'rising_edge', 'fall'):.4f});",
         f"    (posedge {clock} => ({q_n} : {data})) = ({arc(q_n, clock, 'rising_edge', 'rise'):.4f}, "
         f"{arc(q_n, clock, 'rising_edge', 'fall'):.4f});",
-        f"    (negedge {clear} => ({q} : 1'b0)) = ({arc(q, clear, 'clear', 'fall'):.4f}, "
-        f"{arc(q, clear, 'clear', 'fall'):.4f});",
-        f"    (negedge {clear} => ({q_n} : 1'b1)) = ({arc(q_n, clear, 'preset', 'rise'):.4f}, "
-        f"{arc(q_n, clear, 'preset', 'rise'):.4f});",
+        reset(q),
+        reset(q_n),
         f"    $setuphold(posedge {clock}, posedge {data}, {limit(data, clock, 'setup_rising', 'rise'):.4f}, "
         f"{limit(data, clock, 'hold_rising', 'rise'):.4f});",
         f"    $setuphold(posedge {clock}, negedge {data}, {limit(data, clock, 'setup_rising', 'fall'):.4f}, "
