@@ -17,6 +17,7 @@ export PYTHONPATH         := $(CURDIR)
 # ----------------------------------------------------------------------------
 
 ROW_CELLS   := om_tap om_fill_1 om_inv_1 om_maj3_1 om_dfrbp_1
+CML_CELLS   := om_cmos2cml om_cmlmaj3_eds
 CHAR_CELLS  := om_inv_1 om_maj3_1 om_dfrbp_1
 CORNERS     := typ_3p30V_25C slow_3p00V_125C
 VIEW_SRC    := omvote/template.py omvote/draw.py omvote/sizing.py
@@ -24,19 +25,22 @@ CHAR_SRC    := $(filter-out omvote/char/sta.py,$(wildcard omvote/char/*.py)) omv
 
 GDS       := $(ROW_CELLS:%=build/gds/%.gds)
 NETLIST   := $(ROW_CELLS:%=build/netlist/%.spice)
+CML_NET   := $(CML_CELLS:%=build/netlist/%.spice)
+CML_BENCH := bench/dc_eds.sp bench/tran_eds.sp bench/op_eds.sp bench/load_eds.sp
 LEF       := $(ROW_CELLS:%=build/lef/%.lef) build/lef/omvote_site.lef
 EXTRACTED := $(CHAR_CELLS:%=build/extracted/%.spice)
 LIB       := $(CORNERS:%=build/lib/omvote_row_%.lib)
 VERILOG   := $(ROW_CELLS:%=build/verilog/%.v)
 
 .PHONY: all gds netlist lef extract lib lib-arcs verilog views platform block block-picture vm maj3-delay tap-pitch \
-        review-pair test pytest signoff \
+        review-pair cml-report test pytest signoff signoff-row signoff-cml \
         pending lvs-klayout release clean
 
-all: lef lib verilog block build/reports/inv_vm.md build/reports/maj3_delay.md build/reports/tap_pitch.txt review-pair
+all: lef lib verilog block build/reports/inv_vm.md build/reports/maj3_delay.md build/reports/tap_pitch.txt review-pair \
+     build/reports/cml_eds.md
 
 gds: $(GDS)
-netlist: $(NETLIST)
+netlist: $(NETLIST) $(CML_NET)
 lef: $(LEF)
 
 # ----------------------------------------------------------------------------
@@ -148,17 +152,29 @@ build/reports/maj3_delay.md: bench/maj3_delay.sp signoff/omvote_row.limits.toml 
 review-pair:
 	$(PYTHON) -m omvote.ngspice bench/review_cml_pair.sp build/run/review/pair/typ_3p30V_25C
 
+# om_cmlmaj3_eds levels, DC figures over the nominal range and the swing by hand
+cml-report: build/reports/cml_eds.md
+build/reports/cml_eds.md: $(CML_NET) $(CML_BENCH) omvote/cml.py omvote/corners.py omvote/ngspice.py \
+        signoff/omvote_cml.limits.toml
+	@mkdir -p $(@D)
+	$(PYTHON) -m omvote.cml report > $@.tmp && mv $@.tmp $@ && cat $@
+
 # ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
 test: pytest signoff pending
 
-pytest: lef lib verilog block
+pytest: lef lib verilog block $(CML_NET)
 	$(PYTHON) -m pytest -q tests
 
-signoff: gds netlist lef lib verilog block
+signoff: signoff-row signoff-cml
+
+signoff-row: gds netlist lef lib verilog block
 	signoff run signoff/omvote_row.toml
+
+signoff-cml: $(CML_NET)
+	signoff run signoff/omvote_cml.toml -v
 
 pending:
 	@echo "signoff/pending (what is not met):"
@@ -168,6 +184,7 @@ release:
 	@if grep -v '^\s*#' signoff/pending | grep -q '[^[:space:]]'; then \
 	    echo "release refused: signoff/pending holds rows"; exit 1; fi
 	signoff run signoff/omvote_row.toml --release
+	signoff run signoff/omvote_cml.toml --release
 
 # The kit's own LVS runner, for designers; its verdict is printed as it is.
 lvs-klayout: gds netlist

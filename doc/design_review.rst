@@ -180,9 +180,12 @@ R14 was seen in a CI run of the first landing on a clean clone.
        (om_cmos2cml), counted in the study. A bench holds each copy's two
        lines both low, then both high, while the other two agree.
      - The bare pair with both gates at 0 V carried 0.46 pA of its 51.3 uA
-       tail, and both outputs stood at 3.300 V. The voter bench waits for
-       om_cmlmaj3_eds (pending row brief:cml_voter_upset).
-     - open, not built yet
+       tail, and both outputs stood at 3.300 V. bench/dc_eds.sp holds the
+       twelve upsets of om_cmlmaj3_eds through om_cmos2cml, and
+       upset_eds/schematic passes at both corners (doc/cml.md). The
+       extracted row and the BDD voter's bench are not built yet (pending
+       rows omvote_cml:spec:upset_eds, brief:cml_voter_upset).
+     - open, EDS met on the schematic
    * - S2
      - high
      - A differential amplifier into an inverter cannot drive the inverter
@@ -212,10 +215,13 @@ R14 was seen in a CI run of the first landing on a clean clone.
        driving cell's stated swing at that corner, for all three cells and
        every point of the I_SS sweep.
      - The bare pair read 100.00 % with CMOS levels and 98.76 % with a
-       0.4 V MCML swing, so CMOS levels hide the off-branch current. The
-       VSR rows wait for their cells (pending rows brief:om_cmlmaj3_eds,
-       brief:om_cmlmaj3_bdd, brief:om_cml2cmos).
-     - open, not built yet
+       0.4 V MCML swing, so CMOS levels hide the off-branch current.
+       omvote/cml.py refuses a dc_eds or tran_eds deck whose voter inputs
+       are not om_cmos2cml outputs, and tests/test_cml.py requires a deck at
+       CMOS levels (tests/cases/dc_eds_cmos_levels.sp) to be refused. The
+       VSR rows of the BDD voter and the converter wait for their cells
+       (pending rows brief:om_cmlmaj3_bdd, brief:om_cml2cmos).
+     - open, EDS met on the schematic
    * - R14
      - high
      - Two klayout processes that load the kit's PCell library at once race
@@ -278,8 +284,10 @@ short ngspice runs at ss, 3.0 V and 125 C that were not repeated here.
        stage at the same I_SS and corner, and points under 95 % are
        printed misses.
      - The sweep benches, with a test that refuses a deck with a fixed-swing
-       source. Not built yet (pending row brief:cml_sweeps).
-     - open, not built yet
+       source. tests/test_cml.py requires tests/cases/dc_eds_fixed_swing.sp
+       to be refused. The sweep itself is not built yet (pending row
+       brief:cml_sweeps).
+     - open, sweep not built yet
    * - V3
      - none
      - The current-mode configuration would judge om_cmlmaj3_eds together
@@ -390,3 +398,83 @@ times of doc/budget.md.
        deck of one instance and that timing decks of one slew that lack or
        repeat a load fail.
      - closed
+
+5. Cases of the reading of the current-mode stack
+=================================================
+
+A reading of sections 2 and 9 of the plan before om_cmlmaj3_eds was drawn
+gave the four cases M1 to M4, from DC and operating-point runs on bare
+devices at the sizes of bench/review_cml_pair.sp (pairs 2/0.45 um, loads
+0.5/0.45 um, tail 2/1 um). Those runs were the reviewer's and were not
+repeated here. Each case binds the design of doc/cml.md, whose figures come
+from ``make cml-report`` and ``signoff run signoff/omvote_cml.toml`` of
+2026-12-20 on the xschem netlists. The extracted rows wait for the layouts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 27 27 24 10
+
+   * - id
+     - severity
+     - failing case
+     - fix, or reason for none
+     - test or run
+     - status
+   * - M1
+     - high
+     - The middle and bottom on devices sit in triode, so with inputs at VDD
+       and VDD less the swing the least VSR at ss and 50 uA was 59.9 % at a
+       0.4 V swing with 2 um pairs, and 90.6 % at tt through a real input
+       stage.
+     - I_SS of 30 uA, pairs of 20/0.45 um at every level, loads of
+       0.55/0.45 um and a 4/4 um tail, sized from a three-level DC run
+       through three om_cmos2cml stages at both corners. A hand table gives
+       each level's source voltage, on Vds, off margin below threshold and
+       the tail's saturation margin (doc/cml.md, section 3). The least off
+       margin is 0.097 V (bottom level, tt), and no level needs a shifted
+       input.
+     - ``make cml-report`` (bench/op_eds.sp and bench/dc_eds.sp at both
+       corners). vsr_eds/schematic passes at both corners, least 99.45 %
+       at tt.
+     - closed on the schematic
+   * - M2
+     - high
+     - A copy whose lines are both high puts VDD on both gates of the idle
+       top pairs, which join Y_N to Y once the low output is a threshold
+       below VDD. With 8 um pairs and 0.5/0.45 loads at ss and 50 uA, copy
+       C both low read 92.15 %, and C both high read 93.2 %.
+     - The low output stays below VDD by less than the zero-bias threshold
+       of a pair device at ss over 27 to 33 uA (0.538 V against 0.649 V at
+       33 uA). The upset row upset_eds holds each copy with both lines low,
+       then both high, the other two agreeing at 0 and at 1, to 95 % at
+       both corners.
+     - ``make cml-report`` (doc/cml.md, section 4). upset_eds/schematic
+       passes at both corners, least 97.88 % at tt (copy C both high).
+       tests/test_cml.py picks the least upset in either order.
+     - closed on the schematic
+   * - M3
+     - high
+     - The 0.5/0.45 load saturates near 63 uA at ss, so set currents of 70
+       to 100 uA give 59 to 64 uA of tail current, yet VSR against the
+       measured tail reads 100.00 %.
+     - omvote/cml.py divides by the set I_SS printed by the deck, and a
+       case is a miss where the supply current is more than 5 % off the
+       set value. The own row tail_eds bounds the worst departure to 5 %.
+     - tests/test_cml.py counts a case with the tail 10 % low as a miss
+       (VSR 90 %) and checks the 5 % bound just past it on both sides.
+       tail_eds/schematic passes, worst 0.61 % at tt. The I_SS sweep of
+       reports/cml.md is not built yet (pending row brief:cml_sweeps).
+     - closed on the schematic, sweep open
+   * - M4
+     - medium
+     - The swing is about (2 VSR - 1) I_SS R_D, so a toggle at tt moved Y
+       8.3 % short of I_SS R_D, and the triode R_D moved from 15.9 to
+       23.6 kOhm between 10.5 and 49.5 uA at ss.
+     - The stated swing is the least high less low output of dc_eds over
+       the eight patterns at 30 uA, per corner (0.2601 V at tt and 0.4783 V
+       at ss), held in omvote/cml.py.
+     - tests/test_cml.py requires the stated swings to equal the DC run's
+       least swing within 0.2 %, and compares the swing with I_on times
+       the load's large-signal R_D at I_on (1.06 % at tt).
+       swing_eds/schematic passes at both corners, worst 0.41 % at ss.
+     - closed on the schematic

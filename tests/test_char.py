@@ -7,6 +7,7 @@ import pathlib
 import re
 import shutil
 import subprocess
+import tomllib
 
 import pytest
 from liberty.parser import parse_liberty
@@ -247,8 +248,10 @@ def test_liberty_has_every_cell_with_the_lef_area(corner):
 def test_committed_liberty_and_verilog_name_their_generator():
     for path in (ROOT / "lib").glob("*.lib"):
         assert "written by omvote.char" in path.read_text().splitlines()[0]
-    for path in (ROOT / "verilog").glob("*.v"):
-        assert "Written by omvote.char.verilog" in path.read_text()
+    # the current-mode models are sources, not built from a Liberty file
+    row = tomllib.loads((ROOT / "signoff" / "omvote_row.toml").read_text())["library"]["cells"]
+    for cell in row:
+        assert "Written by omvote.char.verilog" in (ROOT / "verilog" / f"{cell}.v").read_text()
 
 
 def test_verilog_refuses_a_function_it_cannot_write(tmp_path):

@@ -9,11 +9,12 @@ what triple modular redundancy costs.
 
 This release holds the row template and its first cells: om_tap, om_fill_1,
 the reference inverter om_inv_1, the static voter om_maj3_1 and the
-flip-flop om_dfrbp_1. doc/template.md describes the row, doc/maj3.md the
-voter, doc/dfrbp.md the flip-flop, doc/char.md the characterisation and
-doc/block.md the routed TMR register block, and
-signoff/pending lists every cell, report, check and missed figure that is
-not met yet.
+flip-flop om_dfrbp_1. The current-mode voter om_cmlmaj3_eds and its input
+stage om_cmos2cml are designed to schematic level. doc/template.md
+describes the row, doc/maj3.md the voter, doc/dfrbp.md the flip-flop,
+doc/char.md the characterisation, doc/block.md the routed TMR register
+block and doc/cml.md the current-mode cells, and signoff/pending lists
+every cell, report, check and missed figure that is not met yet.
 
 ## 1. Set-up
 
@@ -21,8 +22,8 @@ Two commands do all the set-up and work, from the repository root:
 
 | command | what it does |
 |---|---|
-| `make` | the main job: layouts, netlists, LEF abstracts, extraction, characterisation with Liberty and Verilog at both corners, the routed block, the inverter threshold bench, the voter delay bench and the tap pitch |
-| `make test` | the views and the routed block, pytest, then `signoff run signoff/omvote_row.toml`, then prints signoff/pending |
+| `make` | the main job: layouts, netlists, LEF abstracts, extraction, characterisation with Liberty and Verilog at both corners, the routed block, the inverter threshold bench, the voter delay bench, the tap pitch and the sizing report of om_cmlmaj3_eds |
+| `make test` | the views and the routed block, pytest, then `signoff run` on signoff/omvote_row.toml and on signoff/omvote_cml.toml, then prints signoff/pending |
 
 `bash .ci/run` installs what both need (Debian and PyPI packages, and this
 package with `pip install -e .`) and then calls `make test`.
@@ -41,7 +42,12 @@ PDK=ihp-sg13g2 for each tool step.
 DRC decks, the xschem netlists (its lvs), the LEF abstracts and, once they
 exist, the Verilog and Liberty views. The last line of its output decides:
 only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is
-listed in signoff/pending with its reason.
+listed in signoff/pending with its reason. Two configurations are run:
+signoff/omvote_row.toml holds the row cells and the routed block, and
+signoff/omvote_cml.toml the current-mode blocks, whose benches call
+`python3 -m omvote.cml` after each run (`post`). While the current-mode
+blocks have no layout, the second ends SIGNOFF OPEN with its rows judged on
+the xschem netlists.
 
 The kit's own KLayout LVS runner can be run with `make lvs-klayout`. Its
 output is shown as the kit prints it and is not judged by the project. Note
@@ -77,6 +83,9 @@ outside build/.
 | `vm` | build/reports/inv_vm.md, the om_inv_1 threshold against PMOS width |
 | `maj3-delay` | build/reports/maj3_delay.md, om_maj3_1 delay of every switching input against om_inv_1 at both corners |
 | `tap-pitch` | build/reports/tap_pitch.txt, the tap pitch from LU.a and LU.b |
-| `signoff` | `signoff run signoff/omvote_row.toml` |
+| `cml-report` | build/reports/cml_eds.md, the levels, DC figures over 27 to 33 uA and hand swing of om_cmlmaj3_eds on the xschem netlists |
+| `signoff` | `signoff-row` and `signoff-cml` |
+| `signoff-row` | `signoff run signoff/omvote_row.toml`, the row cells and the routed block |
+| `signoff-cml` | `signoff run signoff/omvote_cml.toml`, the current-mode blocks |
 | `release` | refuses while signoff/pending holds a row |
 | `lvs-klayout` | the kit's KLayout LVS runner on each cell |

@@ -1,0 +1,239 @@
+# om_cmlmaj3_eds and om_cmos2cml
+
+## 1. Design
+
+om_cmlmaj3_eds is a MOS current-mode logic (MCML) majority voter built by
+the differential-symmetric method of "Current-Mode Digital Circuits"
+(M.Sc. dissertation, Universidade de Aveiro, 2010, in translation),
+section 3.1.2. Its pull-down network has three levels of differential
+pairs: one pair on A at the bottom, two pairs on B in the middle and four
+pairs on C at the top. Each top pair ends in Y_N, Y or both, so that the
+tail current pulls Y_N low when MAJ(A,B,C) is 1 and Y low when it is 0.
+Two triode PMOS loads with their gates on VSS set the output levels, and
+one tail device on VBN sets the current I_SS.
+
+om_cmos2cml is the input stage of one register copy. It takes Q on A and
+Q_N on A_N at CMOS levels and gives Y and Y_N at MCML levels, with the same
+loads and tail as the voter. Each output is pulled low only by the pair
+device on the opposite line, so a copy whose two lines are both low gives
+both outputs high, which the voter's tree masks at every level. Three
+stages and one voter make the voting path up to the converter.
+
+Both cells are at schematic level. Their layouts, LEF abstracts and
+extracted figures are not built yet, and signoff/pending holds a row for
+each.
+
+The pins are listed below.
+
+| cell | pin | direction | function |
+|---|---|---|---|
+| om_cmos2cml | A, A_N | input | one register copy at CMOS levels (Q, Q_N) |
+| om_cmos2cml | Y, Y_N | output | Y = !A_N, Y_N = !A at MCML levels |
+| om_cmlmaj3_eds | A, A_N, B, B_N, C, C_N | input | three copies at MCML levels |
+| om_cmlmaj3_eds | Y, Y_N | output | Y = MAJ(A,B,C), Y_N its complement |
+| both | VBN | input | tail bias from om_cmlbias |
+| both | VDD, VSS | supply | 3.3 V and ground |
+
+The Verilog models are verilog/om_cmos2cml.v and verilog/om_cmlmaj3_eds.v.
+Until om_cmlbias exists, VBN comes from a fixture, a reference current
+IREF into a diode-connected sg13_hv_nmos of 4/4 um, the size of the tail
+devices. The mirror ratio is 1, so I_SS equals IREF.
+
+## 2. Devices
+
+The nominal I_SS is 30 uA. Every transistor is a thick-oxide device of the
+kit. Pair devices of the voter are drawn as four fingers of 5 um.
+
+| cell | devices | model | W/L (um) | role |
+|---|---|---|---|---|
+| both | MPL1, MPL2 | sg13_hv_pmos | 0.55/0.45 | triode loads of Y and Y_N, gates on VSS |
+| both | MNT | sg13_hv_nmos | 4/4 | tail, gate on VBN |
+| om_cmos2cml | MN1, MN2 | sg13_hv_nmos | 4/0.45 | input pair on A and A_N |
+| om_cmlmaj3_eds | MC1 to MC8 | sg13_hv_nmos | 20/0.45 | top pairs on C |
+| om_cmlmaj3_eds | MB1 to MB4 | sg13_hv_nmos | 20/0.45 | middle pairs on B |
+| om_cmlmaj3_eds | MA1, MA2 | sg13_hv_nmos | 20/0.45 | bottom pair on A |
+
+The sizes were chosen as follows. The load sets the swing, and the swing is
+bounded from both sides. At ss it must stay below one NMOS threshold
+(section 4), and at tt, where the same load is about half as resistive, it
+must still turn the off device of every level off (section 3). A 0.55/0.45
+load gives 0.478 V at ss and 0.260 V at tt. The pairs are 20 um wide so that
+the top pair's overdrive stays small and the triode drop of the lower on
+devices stays below 0.07 V. The tail is 4 um long because the review's
+2/1 um tail carried 2.6 to 5.7 % more than its reference at these
+currents, close to the 5 % limit of section 5, and the 4/4 um tail carries
+0.6 % more.
+
+An exploratory sweep during this design, with decks that are not
+committed, tried pair widths of 8 to 40 um, load widths of 0.4 to 1.5 um
+and I_SS of 20 to 50 uA. At 50 uA with a 0.9 um load, which keeps the ss
+swing at 0.50 V, the least upset VSR at tt was about 95.5 %. At 30 uA it is
+97.9 %, so 30 uA was taken. Wider lower pairs with narrower top pairs did
+worse than uniform pairs, because the top level's overdrive adds to the
+source voltage of every level below it. No level needs a shifted input, so
+om_cmos2cml has one output level for all three levels of the tree.
+
+## 3. Levels of the tree
+
+Every level was checked at its operating point with A=1, B=0 and C=1, a
+pattern where every level decides. The table below gives the source
+voltage of each level's pair, the drain-source voltage of its on device,
+and the gate-source voltage, threshold and margin below threshold of its
+off device. The threshold is the model's own at that device's bias, so it
+holds the body effect. The figures come from bench/op_eds.sp in the run of
+`make cml-report` of 2026-12-20 on the xschem netlists (build/reports/cml_eds.md).
+
+| corner | level | source (V) | on Vds (V) | off Vgs (V) | off Vth (V) | off margin (V) |
+|---|---|---|---|---|---|---|
+| typ_3p30V_25C | top (C) | 2.251 | 0.786 | 0.783 | 0.952 | 0.169 |
+| typ_3p30V_25C | middle (B) | 2.197 | 0.053 | 0.837 | 0.971 | 0.134 |
+| typ_3p30V_25C | bottom (A) | 2.163 | 0.034 | 0.871 | 0.968 | 0.097 |
+| slow_3p00V_125C | top (C) | 1.936 | 0.586 | 0.585 | 0.946 | 0.360 |
+| slow_3p00V_125C | middle (B) | 1.875 | 0.061 | 0.646 | 0.958 | 0.311 |
+| slow_3p00V_125C | bottom (A) | 1.835 | 0.040 | 0.687 | 0.953 | 0.267 |
+
+The middle and bottom on devices sit in triode, and each adds its drop to
+the off margin that the level below loses, so the bottom level has the
+least margin. The tail device stays in saturation, as the next table
+shows from the same run.
+
+| corner | tail Vds (V) | tail Vdsat (V) | saturation margin (V) | tail current (uA) |
+|---|---|---|---|---|
+| typ_3p30V_25C | 2.163 | 0.568 | 1.595 | 30.17 |
+| slow_3p00V_125C | 1.835 | 0.689 | 1.146 | 30.07 |
+
+## 4. Low output and the idle top pairs
+
+A copy whose lines are both high puts equal levels on both gates of the
+idle top pairs, and an idle pair whose drains sit on Y and Y_N joins the two
+outputs once the low output is a threshold below its gates. The low output
+must therefore stay less than one NMOS threshold below VDD at ss. The
+threshold used here is the zero-bias threshold of a 20/0.45 um pair device,
+without the body effect that the idle pair's source would add, so the bound
+is on the safe side. The nominal range of I_SS is taken as 27 to 33 uA
+(plus or minus 10 %). The figures come from the same run.
+
+| corner | I_SS (uA) | low output (V) | VDD less low output (V) | zero-bias Vth (V) | margin (V) |
+|---|---|---|---|---|---|
+| typ_3p30V_25C | 27 | 3.067 | 0.233 | 0.636 | 0.403 |
+| typ_3p30V_25C | 30 | 3.037 | 0.263 | 0.636 | 0.373 |
+| typ_3p30V_25C | 33 | 3.006 | 0.294 | 0.636 | 0.343 |
+| slow_3p00V_125C | 27 | 2.578 | 0.422 | 0.649 | 0.226 |
+| slow_3p00V_125C | 30 | 2.521 | 0.479 | 0.649 | 0.170 |
+| slow_3p00V_125C | 33 | 2.462 | 0.538 | 0.649 | 0.111 |
+
+## 5. DC figures
+
+bench/dc_eds.sp drives the voter through three instances of om_cmos2cml
+at the same I_SS and corner, from CMOS copies on every one of the eight
+patterns and on twelve upsets. In an upset one copy has both lines low,
+then both high, while the other two agree at 0 or at 1.
+
+The extracted netlist renumbers devices, so the bench names no device of
+the cell. The voter's supply current is read at its own VDD pin. A replica
+of the load (0.55/0.45 um, gate on VSS) is held at each output's voltage,
+and the replica at the output that should be high gives the off-branch
+current. The on-branch current is the supply current less that current,
+and the branch that should be on follows from MAJ, so a wrong function
+reads a VSR near zero. omvote/cml.py, run by signoff after each run of the
+deck, refuses a run whose two replicas carry more than 20 % of I_SS more or
+less than the supply current, which a replica of half or twice the load's
+width exceeds (47 % and 94 % at ss).
+
+The figures of the bench are defined below. Each is judged at both corners.
+
+| figure | definition | row | bound |
+|---|---|---|---|
+| dc_eds.vsr_pct | least I_on / I_SS over the eight patterns (four with the branch of Y on, four with that of Y_N), I_SS being the set value | vsr_eds (locked) | 95 % or more |
+| dc_eds.vsr_upset_pct | least I_on / I_SS over the twelve upsets | upset_eds (own) | 95 % or more |
+| dc_eds.tail_error_pct | largest departure of the supply current from the set I_SS, over all twenty cases | tail_eds (own) | 5 % or less |
+| dc_eds.swing_v | least high less low output over the eight patterns | stated swing | none |
+| dc_eds.misses | cases under 95 % or with the tail more than 5 % off | printed | none |
+
+Because VSR divides by the set I_SS, a stack whose tail current collapses
+reads low even though it steers all of its current, and a case whose tail
+current is 10 % low is a miss. omvote/cml.py also refuses a deck in which
+any input of the voter is held by a source or a rail instead of an
+om_cmos2cml output on the voter's own VBN, because CMOS levels read 100 %
+for any sizing and a fixed swing is right at one I_SS only.
+
+The table below gives the figures over the nominal range from the run of
+`make cml-report` of 2026-12-20.
+
+| corner | I_SS (uA) | VSR (%) | upset VSR (%) | tail error (%) | least swing (V) | misses |
+|---|---|---|---|---|---|---|
+| typ_3p30V_25C | 27 | 98.48 | 96.83 | 0.66 | 0.2275 | 0 |
+| typ_3p30V_25C | 30 | 99.45 | 97.88 | 0.61 | 0.2601 | 0 |
+| typ_3p30V_25C | 33 | 99.96 | 98.66 | 0.55 | 0.2917 | 0 |
+| slow_3p00V_125C | 27 | 100.10 | 99.32 | 0.31 | 0.4215 | 0 |
+| slow_3p00V_125C | 30 | 100.17 | 99.70 | 0.26 | 0.4783 | 0 |
+| slow_3p00V_125C | 33 | 100.16 | 99.89 | 0.22 | 0.5377 | 0 |
+
+A VSR above 100 % means that the tail carries slightly more than the set
+current, 0.6 % at tt, because the tail's drain sits near 2 V and the
+reference's at its own gate. The least upset VSR is that of copy C with
+both lines high (97.88 % at tt), where both C lines sit at mid-swing and
+lift the off-device leakage of the middle level.
+
+## 6. Stated swing
+
+The stated swing of each corner is the least high less low output of
+dc_eds over the eight patterns at 30 uA. It is not I_SS times R_D, because
+the triode load's resistance moves with its current and the off branch
+takes its share from the high side.
+
+| corner | stated swing (V) | transient swing of Y (V) | transient swing of Y_N (V) |
+|---|---|---|---|
+| typ_3p30V_25C | 0.2601 | 0.2607 | 0.2603 |
+| slow_3p00V_125C | 0.4783 | 0.4766 | 0.4763 |
+
+bench/tran_eds.sp toggles copy A at CMOS levels with B at 1 and C at 0, so
+that Y follows A, with 10 fF on each output, and reads each output's settled
+high and low levels. The row swing_eds holds the worse of the two outputs
+within 5 % of the stated swing. The transient figures above are from a run
+on the xschem netlists of 2026-12-20 with omvote.cml's own runner.
+omvote/cml.py holds the stated values, and a test requires them to equal
+the DC run's least swing within 0.2 %.
+
+## 7. Swing against a hand product
+
+The swing at the nominal point was compared with the on current times the
+load's large-signal resistance at that current. bench/load_eds.sp sweeps
+one load device of the voter's size alone and reads its drain voltage where
+it carries I_on, which gives R_D = Vsd / I_on. The figures come from the
+run of `make cml-report` of 2026-12-20, at the pattern with the least swing.
+
+| corner | I_on (uA) | R_D (kOhm) | I_on x R_D (V) | DC swing (V) | difference (%) |
+|---|---|---|---|---|---|
+| typ_3p30V_25C | 29.83 | 8.81 | 0.2629 | 0.2601 | -1.06 |
+| slow_3p00V_125C | 30.05 | 15.92 | 0.4785 | 0.4783 | -0.05 |
+
+The DC swing is smaller by the off branch's drop on the high side, which
+is about 1 % of the swing at tt. A test holds the typical corner within
+5 %.
+
+## 8. Sign-off
+
+signoff/omvote_cml.toml lists both cells as blocks (`row = false`) with
+`layout = ""`, so signoff judges the rows on the xschem netlists as items
+ROW/schematic, and the drawn checks, logic and the extracted rows stand in
+signoff/pending. The table below gives the run of `signoff run
+signoff/omvote_cml.toml` in `make test` of 2026-12-20, which ended SIGNOFF
+OPEN.
+
+| item | typ_3p30V_25C | slow_3p00V_125C | bound |
+|---|---|---|---|
+| vsr_eds/schematic | 99.449 % | 100.17 % | 95 % or more |
+| swing_eds/schematic | 0.229 % | 0.414 % | 5 % or less |
+| upset_eds/schematic | 97.883 % | 99.703 % | 95 % or more |
+| tail_eds/schematic | 0.606 % | 0.259 % | 5 % or less |
+| vsr_eds_mismatch (stretch, 30 samples) | 97.616 % least | not run | 95 % or more |
+
+The mismatch row runs at the typical corner only, as signoff runs samples.
+
+The logic check will drive the voter's inputs at VDD and at the low output
+level of om_cmos2cml at each corner (3.034 V at tt and 2.521 V at ss). The
+corners are locked and take no parameter of the project's, so that level
+is written as the line 1.71 vdd - 2.609, which passes through both. A copy with both lines high is
+no legal input of om_cmos2cml, because its outputs then stand at
+mid-swing.
