@@ -10,14 +10,13 @@ import sys
 import tomllib
 from dataclasses import dataclass
 
-from omvote import corners
+from omvote import corners, delay
 
 LIMITS   = "signoff/omvote_cml.limits.toml"
 VOTER    = "om_cmlmaj3_eds"
 STAGE    = "om_cmos2cml"
 CELLS    = (STAGE, VOTER)
 FIGURE   = re.compile(r"^\s*(\w+)\s+=\s+(\S+)\s*$")
-DEVICE   = re.compile(r"^M(\S+\s.*\ssg13_hv_[np]mos\s.*)$")
 
 # tail current off its set value, as a share of it
 TAIL_LIMIT_PCT = 5.0
@@ -243,14 +242,6 @@ def check_deck(text):
 # Own runs on the xschem netlists
 # ----------------------------------------------------------------------------
 
-def simulation_netlist(text):
-    """LVS netlist with its kit transistors called as the subcircuits they are."""
-    lines = [("X" + line) if DEVICE.match(line) else line for line in text.splitlines()]
-    if lines == text.splitlines():
-        raise BenchError("the netlist holds no sg13_hv transistor")
-    return "\n".join(lines) + "\n"
-
-
 def prepare(deck, corner, run_dir, root=".", params=None):
     """Run folder with the deck under the corner's models and the cells' netlists."""
     root, deck = pathlib.Path(root), pathlib.Path(deck)
@@ -281,7 +272,10 @@ def prepare(deck, corner, run_dir, root=".", params=None):
         netlist = root / "build" / "netlist" / f"{cell}.spice"
         if not netlist.is_file():
             raise BenchError(f"no netlist {netlist}; run make netlist")
-        header.append(simulation_netlist(netlist.read_text()))
+        try:
+            header.append(delay.simulation_netlist(netlist.read_text()))
+        except delay.DelayError as error:
+            raise BenchError(f"{netlist}: {error}") from None
     shutil.rmtree(run_dir, ignore_errors=True)
     run_dir.mkdir(parents=True)
     target = run_dir / deck.name

@@ -21,6 +21,7 @@ main, with CI=true, HOME set to an empty folder and no standard input. The
 | 2026-12-19 | om_dfrbp_1 arcs and constraints (commit e7d43fa) | 2 | 1532 s | not read | SIGNOFF OPEN, 169 tests passed |
 | 2026-12-19 | routed block om_tmr_reg4 (commit 217a7c2) | 2 | 1528 s | 55 MB | SIGNOFF PASS, 183 tests passed |
 | 2026-12-20 | preset arc of Q_N, OpenSTA arc check, one search a deck (commit c911642) | 2 | 884 s | 58 MB | SIGNOFF PASS, 216 tests passed |
+| 2026-12-20 | om_cmlmaj3_eds and om_cmos2cml at schematic level, second configuration (commit eb7975e) | 2 | 967 s | 60 MB | omvote_row SIGNOFF PASS, omvote_cml SIGNOFF OPEN, 263 tests passed |
 
 In the first two runs pytest took about 15 s, most of it in the layout
 generator tests, and signoff's drc and abutment checks took about 20 s. In
@@ -50,6 +51,15 @@ OpenROAD flow of the block 63 s, pytest 142 s and signoff's run about
 135 s, of which its arcs check took 113 s and its faults check 19 s,
 beside the other checks.
 
+The run of commit eb7975e is the first with both configurations. The
+characterisation took 471.9 s, the OpenROAD flow of the block 59 s and
+pytest 160 s, of which the tests of omvote/cml.py with their four ngspice
+runs took about 20 s. signoff's run of omvote_row took about 2 minutes as
+before, and its run of omvote_cml 104 s, nearly all of it in the spec
+check (dc_eds and tran_eds at both corners on the xschem netlists and 30
+mismatch samples of dc_eds). The drawn checks of the current-mode blocks
+do not run yet, because the blocks have no layout.
+
 ## 2. Run counts
 
 A CI run starts the ngspice runs listed below. Every deck runs in batch
@@ -58,7 +68,8 @@ mode, measures with .meas and writes no rawfile.
 | step | runs | note |
 |---|---|---|
 | characterisation (`make lib`) | 1164 | 26 for each of om_inv_1 and om_maj3_1 and 530 for om_dfrbp_1, at each of the two corners (doc/char.md) |
-| pytest | 14 | six decks that test the ngspice step and the characteriser's failure on a flat output, the om_inv_1 threshold sweep and its operating-point check, the bare MCML pair, the om_maj3_1 delay bench at the typical corner, and the second simulations of om_maj3_1, om_inv_1 and the flip-flop (two) (counted by a logging wrapper around ngspice in one pytest run of commit 217a7c2; the tests added since then start no ngspice run) |
+| pytest | 18 | four runs of tests/test_cml.py (dc_eds at both corners, dc_eds and load_eds at the typical corner), read from the tests, and 14 counted by a logging wrapper around ngspice in one pytest run of commit 217a7c2: six decks that test the ngspice step and the characteriser's failure on a flat output, the om_inv_1 threshold sweep and its operating-point check, the bare MCML pair, the om_maj3_1 delay bench at the typical corner, and the second simulations of om_maj3_1, om_inv_1 and the flip-flop (two). The tests added between that commit and tests/test_cml.py start no ngspice run |
+| signoff spec of omvote_cml | 34 | dc_eds and tran_eds at both corners, and 30 mismatch samples of dc_eds at the typical corner |
 | signoff logic and arcs | set by signoff | not counted here |
 
 The flip-flop's share of the characterisation in two CI runs on 2 cores is
@@ -80,5 +91,5 @@ two cores differ by about 40 s. The main job `make` also runs the om_maj3_1
 delay bench at both corners (two runs), which CI does not run. The fault
 dfrbp_d_reset_swapped, whose build remakes the netlist and GDS of om_dfrbp_1
 in signoff's copy of the project and whose check runs logic on it, runs
-beside signoff's other checks. This leaves the CI run at 884 s, against the
+beside signoff's other checks. This leaves the CI run at 967 s, against the
 specification's limit of 60 minutes and the project's aim of 45 minutes.
