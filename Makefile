@@ -154,7 +154,7 @@ review-pair:
 
 # om_cmlmaj3_eds levels, DC figures over the nominal range and the swing by hand
 cml-report: build/reports/cml_eds.md
-build/reports/cml_eds.md: $(CML_NET) $(CML_BENCH) omvote/cml.py omvote/corners.py omvote/ngspice.py \
+build/reports/cml_eds.md: $(CML_NET) $(CML_BENCH) omvote/cml.py omvote/corners.py omvote/delay.py omvote/ngspice.py \
         signoff/omvote_cml.limits.toml
 	@mkdir -p $(@D)
 	$(PYTHON) -m omvote.cml report > $@.tmp && mv $@.tmp $@ && cat $@

@@ -2,6 +2,7 @@
 # cml.py : MCML voter bench figures, deck checks and runs
 # ============================================================================
 
+import math
 import os
 import pathlib
 import re
@@ -17,6 +18,9 @@ VOTER    = "om_cmlmaj3_eds"
 STAGE    = "om_cmos2cml"
 CELLS    = (STAGE, VOTER)
 FIGURE   = re.compile(r"^\s*(\w+)\s+=\s+(\S+)\s*$")
+
+# nets and source values at a rail
+RAILS = ("0", "vdd", "{vdd}", "dc 0", "dc {vdd}")
 
 # tail current off its set value, as a share of it
 TAIL_LIMIT_PCT = 5.0
@@ -99,6 +103,8 @@ def parse(text):
             figures[name] = float(value)
         except ValueError:
             raise BenchError(f"figure {name} is not a number: {value}") from None
+        if not math.isfinite(figures[name]):
+            raise BenchError(f"figure {name} is not finite: {value}")
     return figures
 
 
@@ -226,11 +232,16 @@ def check_deck(text):
                 raise DeckError(f"{VOTER} instance with {len(ports)} ports, not 11")
             vbn = ports[6]
             for pin, net in zip(("A", "A_N", "B", "B_N", "C", "C_N"), ports[:6]):
-                if net in sources or net in ("0", "vdd") or net not in outputs:
-                    held = " ".join(sources.get(net, [net]))
-                    raise DeckError(f"{pin} of {VOTER} is on '{held}', not an output of "
-                                    f"{STAGE}: a bench at CMOS levels reads full VSR for any "
-                                    "sizing (S4), and a fixed swing holds at one I_SS only (V2)")
+                source = sources.get(net)
+                if net in RAILS or (source and " ".join(source[3:]) in RAILS):
+                    held = " ".join(source) if source else net
+                    raise DeckError(f"{pin} of {VOTER} is held at CMOS levels by '{held}', "
+                                    "which reads full VSR for any sizing")
+                if source:
+                    raise DeckError(f"{pin} of {VOTER} is held at a fixed swing by "
+                                    f"'{' '.join(source)}', which is right at one I_SS only")
+                if net not in outputs:
+                    raise DeckError(f"{pin} of {VOTER} on net {net} is no output of {STAGE}")
                 if outputs[net] != vbn:
                     raise DeckError(f"{pin} of {VOTER} comes from a stage biased on "
                                     f"{outputs[net]}, not on the voter's {vbn}")
@@ -313,9 +324,9 @@ def dc_figures(corner, root=".", iss=None, point="nominal", runs=None):
 
 def hand_swing(corner, root=".", runs=None):
     """Least DC swing against I_on times the load's large-signal R at I_on."""
-    found = points(dc_figures(corner, root, runs=runs))
-    point = min((p for p in found if p.kind == "pattern"), key=lambda p: p.swing_v)
-    iss   = NOMINAL_ISS["nominal"]
+    figures = dc_figures(corner, root, runs=runs)
+    point = min((p for p in points(figures) if p.kind == "pattern"), key=lambda p: p.swing_v)
+    iss   = need(figures, "iss_set")
     ion   = point.vsr_pct / 100 * iss
     load  = parse(simulate("bench/load_eds.sp", corner, root, {"ion": f"{ion:.6g}"}, runs=runs))
     hand  = need(load, "ion_rd")

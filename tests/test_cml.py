@@ -127,6 +127,13 @@ def test_garbled_value_fails():
         cml.parse(text)
 
 
+@pytest.mark.parametrize("value", ["nan", "inf"])
+def test_value_that_is_no_finite_number_fails(value):
+    text = re.sub(r"(p5_isup\s+=\s+)\S+", rf"\g<1>{value}", log_text())
+    with pytest.raises(cml.BenchError, match="not finite"):
+        cml.parse(text)
+
+
 def test_replica_off_the_load_fails():
     text = re.sub(r"(p4_iy\s+=\s+)\S+", r"\g<1>9.000000e-06", log_text())
     with pytest.raises(cml.BenchError, match="replica"):
@@ -172,12 +179,24 @@ def test_committed_benches_drive_through_stages(deck):
 
 
 def test_cmos_levels_refused():
-    with pytest.raises(cml.DeckError, match="S4"):
+    with pytest.raises(cml.DeckError, match="A of om_cmlmaj3_eds is held at CMOS levels by 'vdd vdd 0 {vdd}'"):
         cml.check_deck((CASES / "dc_eds_cmos_levels.sp").read_text())
 
 
+def test_source_at_a_rail_refused():
+    deck = (CASES / "dc_eds_fixed_swing.sp").read_text().replace("vlow low 0 {vdd - swing}", "vlow low 0 {vdd}")
+    with pytest.raises(cml.DeckError, match="CMOS levels by 'vlow low 0 {vdd}'"):
+        cml.check_deck(deck)
+
+
+def test_undriven_input_refused():
+    deck = (ROOT / "bench" / "tran_eds.sp").read_text().replace("vbn b b_n vdd 0 om_cmos2cml", "vbn bx b_n vdd 0 om_cmos2cml")
+    with pytest.raises(cml.DeckError, match="B of om_cmlmaj3_eds on net b is no output"):
+        cml.check_deck(deck)
+
+
 def test_fixed_swing_refused():
-    with pytest.raises(cml.DeckError, match=r"vlow low 0 \{vdd - swing\}.*V2"):
+    with pytest.raises(cml.DeckError, match=r"B of om_cmlmaj3_eds is held at a fixed swing by 'vlow low 0 \{vdd - swing\}'"):
         cml.check_deck((CASES / "dc_eds_fixed_swing.sp").read_text())
 
 
