@@ -152,7 +152,7 @@ build/reports/maj3_delay.md: bench/maj3_delay.sp signoff/omvote_row.limits.toml 
 review-pair:
 	$(PYTHON) -m omvote.ngspice bench/review_cml_pair.sp build/run/review/pair/typ_3p30V_25C
 
-# om_cmlmaj3_eds levels, DC figures over the nominal range and the swing by hand
+# om_cmlmaj3_eds levels, DC figures over the nominal range and swing against I_on x R_D
 cml-report: build/reports/cml_eds.md
 build/reports/cml_eds.md: $(CML_NET) $(CML_BENCH) omvote/cml.py omvote/corners.py omvote/delay.py omvote/ngspice.py \
         signoff/omvote_cml.limits.toml

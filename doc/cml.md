@@ -42,7 +42,7 @@ devices. The mirror ratio is 1, so I_SS equals IREF.
 ## 2. Devices
 
 The nominal I_SS is 30 uA. Every transistor is a thick-oxide device of the
-kit. Pair devices of the voter are drawn as four fingers of 5 um.
+kit. Each pair device of the voter has four fingers of 5 um (ng = 4).
 
 | cell | devices | model | W/L (um) | role |
 |---|---|---|---|---|
@@ -59,10 +59,10 @@ bounded from both sides. At ss it must stay below one NMOS threshold
 must still turn the off device of every level off (section 3). A 0.55/0.45
 load gives 0.478 V at ss and 0.260 V at tt. The pairs are 20 um wide so that
 the top pair's overdrive stays small and the triode drop of the lower on
-devices stays below 0.07 V. The tail is 4 um long because the review's
-2/1 um tail carried 2.6 to 5.7 % more than its reference at these
-currents, close to the 5 % limit of section 5, and the 4/4 um tail carries
-0.6 % more.
+devices stays below 0.07 V. The tail is 4 um long because a 2/1 um tail,
+the size of the review's bare-pair bench, carried 2.6 to 5.7 % more than
+its reference in the exploratory sweep below, close to the 5 % limit of
+section 5, while the 4/4 um tail carries 0.6 % more.
 
 An exploratory sweep during this design, with decks that are not
 committed, tried pair widths of 8 to 40 um, load widths of 0.4 to 1.5 um
@@ -81,7 +81,8 @@ voltage of each level's pair, the drain-source voltage of its on device,
 and the gate-source voltage, threshold and margin below threshold of its
 off device. The threshold is the model's own at that device's bias, so it
 holds the body effect. The figures come from bench/op_eds.sp in the run of
-`make cml-report` of 2026-12-20 on the xschem netlists (build/reports/cml_eds.md).
+`make cml-report` of 2026-12-20 on the xschem netlists
+(build/reports/cml_eds.md).
 
 | corner | level | source (V) | on Vds (V) | off Vgs (V) | off Vth (V) | off margin (V) |
 |---|---|---|---|---|---|---|
@@ -92,10 +93,11 @@ holds the body effect. The figures come from bench/op_eds.sp in the run of
 | slow_3p00V_125C | middle (B) | 1.875 | 0.061 | 0.646 | 0.958 | 0.311 |
 | slow_3p00V_125C | bottom (A) | 1.835 | 0.040 | 0.687 | 0.953 | 0.267 |
 
-The middle and bottom on devices sit in triode, and each adds its drop to
-the off margin that the level below loses, so the bottom level has the
-least margin. The tail device stays in saturation, as the next table
-shows from the same run.
+The middle and bottom on devices sit in triode. Each level's source lies
+below the one above by that level's on-device drop, while every off gate
+sits at the same low input level, so each lower level loses about that
+drop from its off margin and the bottom level has the least. The tail
+device stays in saturation, as the next table shows from the same run.
 
 | corner | tail Vds (V) | tail Vdsat (V) | saturation margin (V) | tail current (uA) |
 |---|---|---|---|---|
@@ -170,10 +172,10 @@ The table below gives the figures over the nominal range from the run of
 | slow_3p00V_125C | 33 | 100.16 | 99.89 | 0.22 | 0.5377 | 0 |
 
 A VSR above 100 % means that the tail carries slightly more than the set
-current, 0.6 % at tt, because the tail's drain sits near 2 V and the
-reference's at its own gate. The least upset VSR is that of copy C with
-both lines high (97.88 % at tt), where both C lines sit at mid-swing and
-lift the off-device leakage of the middle level.
+current, 0.6 % at tt, because the tail's drain sits near 2 V while the
+reference's drain is at its gate voltage. The least upset VSR is that of
+copy C with both lines high (97.88 % at tt), where both C lines of the
+voter sit at mid-swing.
 
 ## 6. Stated swing
 
@@ -234,6 +236,6 @@ The mismatch row runs at the typical corner only, as signoff runs samples.
 The logic check will drive the voter's inputs at VDD and at the low output
 level of om_cmos2cml at each corner (3.034 V at tt and 2.521 V at ss). The
 corners are locked and take no parameter of the project's, so that level
-is written as the line 1.71 vdd - 2.609, which passes through both. A copy with both lines high is
-no legal input of om_cmos2cml, because its outputs then stand at
-mid-swing.
+is written as the line 1.71 vdd - 2.609, which passes through both. A copy
+with both lines high is no legal input of om_cmos2cml, because its outputs
+then stand at mid-swing.
