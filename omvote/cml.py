@@ -219,6 +219,9 @@ def check_deck(text):
     voters = 0
     for elements in scopes(text).values():
         stages = instances(elements, STAGE)
+        for ports in stages:
+            if len(ports) != 7:
+                raise DeckError(f"{STAGE} instance with {len(ports)} ports, not 7")
         outputs = {net: ports[2] for ports in stages for net in ports[3:5]}
         sources = {}
         for words in elements:

@@ -205,6 +205,12 @@ def test_stage_on_other_bias_refused():
         cml.check_deck((CASES / "dc_eds_other_bias.sp").read_text())
 
 
+def test_stage_with_missing_port_refused():
+    deck = (ROOT / "bench" / "tran_eds.sp").read_text().replace("vbn b b_n vdd 0 om_cmos2cml", "vbn b b_n vdd om_cmos2cml")
+    with pytest.raises(cml.DeckError, match="om_cmos2cml instance with 6 ports"):
+        cml.check_deck(deck)
+
+
 def test_deck_without_voter_refused():
     with pytest.raises(cml.DeckError, match="no om_cmlmaj3_eds"):
         cml.check_deck("* empty\nvdd vdd 0 3.3\n.end\n")
