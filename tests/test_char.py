@@ -236,6 +236,15 @@ def cell_group(library, name):
     return [group for group in library.get_groups("cell") if str(group.args[0]) == name][0]
 
 
+def typical_without_arc(cell, pin, related):
+    """Typical Liberty with the timing group of pin from related removed."""
+    library = parse_liberty(LIBS["typ_3p30V_25C"].read_text())
+    output = [group for group in cell_group(library, cell).get_groups("pin") if str(group.args[0]) == pin][0]
+    output.groups = [group for group in output.groups
+                     if not (group.group_name == "timing" and str(group.get("related_pin").value) == related)]
+    return library
+
+
 @pytest.mark.parametrize("corner", sorted(LIBS))
 def test_liberty_has_every_cell_with_the_lef_area(corner):
     library = parse_liberty(LIBS[corner].read_text())
@@ -262,10 +271,7 @@ def test_verilog_refuses_a_function_it_cannot_write(tmp_path):
 
 
 def test_verilog_refuses_a_missing_arc():
-    library = parse_liberty(LIBS["typ_3p30V_25C"].read_text())
-    output = [pin for pin in cell_group(library, "om_maj3_1").get_groups("pin") if str(pin.args[0]) == "Y"][0]
-    output.groups = [group for group in output.groups
-                     if not (group.group_name == "timing" and str(group.get("related_pin").value) == "C")]
+    library = typical_without_arc("om_maj3_1", "Y", "C")
     with pytest.raises(model.VerilogError, match="lacks an arc"):
         model.logic_model(library, "om_maj3_1", "x.lib")
 
@@ -313,10 +319,7 @@ def test_flip_flop_model_refuses_a_reset_arc_it_cannot_read():
     old = parse_liberty((CASES / "dfrbp_q_n_clear.lib").read_text())
     with pytest.raises(model.VerilogError, match="cell_fall"):
         model.flip_flop_model(old, "om_dfrbp_1", "x.lib")
-    library = parse_liberty(LIBS["typ_3p30V_25C"].read_text())
-    output = [pin for pin in cell_group(library, "om_dfrbp_1").get_groups("pin") if str(pin.args[0]) == "Q_N"][0]
-    output.groups = [group for group in output.groups
-                     if not (group.group_name == "timing" and str(group.get("related_pin").value) == "RESET_B")]
+    library = typical_without_arc("om_dfrbp_1", "Q_N", "RESET_B")
     with pytest.raises(model.VerilogError, match="one clear or preset arc"):
         model.flip_flop_model(library, "om_dfrbp_1", "x.lib")
 
