@@ -152,10 +152,11 @@ build/reports/maj3_delay.md: bench/maj3_delay.sp signoff/omvote_row.limits.toml 
 review-pair:
 	$(PYTHON) -m omvote.ngspice bench/review_cml_pair.sp build/run/review/pair/typ_3p30V_25C
 
-# om_cmlmaj3_eds levels, DC figures over the nominal range and swing against I_on x R_D
+# om_cmlmaj3_eds levels, stage low output, DC figures over the nominal range, wrong
+# replicas, transient swing and swing against I_on x R_D
 cml-report: build/reports/cml_eds.md
 build/reports/cml_eds.md: $(CML_NET) $(CML_BENCH) omvote/cml.py omvote/corners.py omvote/delay.py omvote/ngspice.py \
-        signoff/omvote_cml.limits.toml
+        signoff/omvote_cml.limits.toml signoff/omvote_cml.toml
 	@mkdir -p $(@D)
 	$(PYTHON) -m omvote.cml report > $@.tmp && mv $@.tmp $@ && cat $@
 

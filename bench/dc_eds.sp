@@ -1,6 +1,7 @@
 * dc_eds.sp : om_cmlmaj3_eds DC levels through three om_cmos2cml stages
 
-.param iss = 30u
+.param iss  = 30u
+.param wrep = 0.55u
 
 * fixture bias, the mirror reference of om_cmlbias
 vdd  vdd 0 {vdd}
@@ -19,8 +20,8 @@ ey   ry  0 y   0 1
 eyn  ryn 0 y_n 0 1
 vry  vdd sy  0
 vryn vdd syn 0
-xry  ry  0 sy  vdd sg13_hv_pmos w=0.55u l=0.45u ng=1 m=1
-xryn ryn 0 syn vdd sg13_hv_pmos w=0.55u l=0.45u ng=1 m=1
+xry  ry  0 sy  vdd sg13_hv_pmos w={wrep} l=0.45u ng=1 m=1
+xryn ryn 0 syn vdd sg13_hv_pmos w={wrep} l=0.45u ng=1 m=1
 .ends
 
 * the eight patterns, copies A B C as bits 2 1 0 of the name

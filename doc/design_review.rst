@@ -478,3 +478,114 @@ from ``make cml-report`` and ``signoff run signoff/omvote_cml.toml`` of
        the load's large-signal R_D at I_on (1.06 % at tt).
        swing_eds/schematic passes at both corners, worst 0.41 % at ss.
      - closed on the schematic
+
+6. Cases of the reading of the current-mode checks
+==================================================
+
+A reading of omvote/cml.py and tests/test_cml.py at commit c24bfee, with
+changed copies of the checks run against the tests, found the five cases
+C1 to C5. The reading found the figures themselves right: a second run of
+the DC bench gave the same values, and a DC deck of the voter with
+ammeters in its two loads gave the same least VSR over the patterns and
+the upsets at both corners. Each case below is closed by a test of
+tests/test_cml.py or tests/test_cml_mutants.py, or by the run of ``make
+cml-report`` of 2026-12-20. tests/test_cml_mutants.py applies each named
+change to a copy of omvote/cml.py, runs the copy's tests/test_cml.py from
+a folder outside the copy without its simulations, and requires a failure;
+the unchanged copy must pass the same run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 27 27 24 10
+
+   * - id
+     - severity
+     - failing case
+     - fix, or reason for none
+     - test or run
+     - status
+   * - C1
+     - medium
+     - The replica limit of 20 % of I_SS had one test, a replica 69 % off,
+       so the limit set to 60 % or to 2 % passed every test. The figures of
+       47 % and 94 % for a replica of half or twice the load's width came
+       from no committed run.
+     - The replica's width is the deck's parameter wrep of bench/dc_eds.sp,
+       held equal to the schematic's load by a test. ``make cml-report``
+       runs dc_eds with replicas of half and twice the width at both
+       corners and prints the worst replica error of the twenty cases
+       (-44.2 % and 89.0 % at tt, -47.3 % and 94.0 % at ss), which
+       doc/cml.md, section 5, quotes from that run.
+     - Replicas 19.99 % and 20.01 % of I_SS off, both high and low, with
+       the limit written out in the test. A half-width replica run at ss
+       must read between -57.5 % and -42.5 % and be refused. The mutants
+       replica_limit_60 and replica_limit_2 fail a test.
+     - closed
+   * - C2
+     - high
+     - The deck check looked only at sources on a voter input, so
+       ``lhold b vdd 1n``, ``rhold b_n 0 1m`` or a subcircuit instance on
+       the net, each added to bench/tran_eds.sp, was accepted, while
+       ``vh b 0 3.0`` was refused.
+     - Every input net of the voter must be driven by exactly one
+       om_cmos2cml output on the voter's VBN and carry nothing else but
+       voter inputs. The nets of every element are found by its kind,
+       and an element of unknown kind is taken to touch every net it
+       names. A rail, a global net, a port of the enclosing subcircuit, a
+       second stage output and a deck that reads another file are refused
+       too, each with its own message.
+     - tests/cases/tran_eds_inductor.sp, tran_eds_resistor.sp,
+       tran_eds_subckt.sp, tran_eds_source.sp and tran_eds_capacitor.sp
+       are each refused with their own message and accepted without their
+       probe lines. Further cases add a second stage output, a stage or
+       voter pin other than a voter input, a current source, a sensing
+       controlled source, an unknown element, a global net, a subcircuit
+       port and an include; a second voter on the same inputs is
+       accepted.
+     - closed
+   * - C3
+     - medium
+     - The least swing of summary() and hand_swing() was tested with the
+       least value on the first pattern only, so a picker that took the
+       first pattern passed every synthetic test. The other pickers were
+       not tested with the extreme value on the first and last case.
+     - The pattern of the least swing is picked by one function,
+       least_swing_point(), for both the summary and the hand product.
+       The worst tail error and worst replica error are picked by
+       greatest_magnitude().
+     - Each picker (VSR over the patterns, VSR over the upsets, tail error,
+       swing, the hand product's pattern and the replica error) is tested
+       with unequal values with the extreme on the first and on the last
+       case, and the tail and replica errors with the extreme both low and
+       high. The mutants least_takes_first and _last, worst_takes_first
+       and _last, swing_takes_first and _last and tail_without_abs each
+       fail a test.
+     - closed
+   * - C4
+     - medium
+     - test_post_refuses_cmos_level_deck and
+       test_post_of_unknown_corner_fails asserted the exit code only. Run
+       from outside the repository, the relative path of the limits file
+       failed first, so with the deck check removed from post() the
+       refusal test still passed.
+     - Every test of tests/test_cml.py runs with the repository root as
+       its working directory, as signoff starts every post there, and
+       every refusal test asserts the message that names its reason.
+     - The mutant post_without_deck_check fails
+       test_post_refuses_a_deck_that_holds_an_input, run from a folder
+       outside the copy.
+     - closed
+   * - C5
+     - low
+     - The transient swings of doc/cml.md, section 6, and the stage low
+       levels of section 8 (3.034 V and 2.521 V), which set the logic
+       level line 1.71 vdd - 2.609, were printed by no make target.
+     - ``make cml-report`` prints the transient swings of Y and Y_N and
+       the stage's low output against the configured low level at both
+       corners, and doc/cml.md names that run.
+     - tests/test_cml.py simulates the stage's low output at both corners
+       and requires every voter input's low level in
+       signoff/omvote_cml.toml within 10 mV of it (0.1 mV at tt and
+       -0.3 mV at ss in the report), and compares it at tt with VDD less
+       the drop of one bare load at 30 uA.
+     - closed

@@ -8,27 +8,47 @@ import subprocess
 
 import pytest
 
-from omvote import cml
+from omvote import cml, corners
 
-ROOT  = pathlib.Path(__file__).resolve().parent.parent
-CASES = ROOT / "tests" / "cases"
-ISS   = 30e-6
+ROOT    = pathlib.Path(__file__).resolve().parent.parent
+CASES   = ROOT / "tests" / "cases"
+ISS     = 30e-6
+CORNERS = ["typ_3p30V_25C", "slow_3p00V_125C"]
+
+# The replica limit, 20 % of I_SS, is written out, so that a changed limit
+# in omvote/cml.py fails the cases beside it.
+LIMIT = 0.20 * ISS
+
+# first and last case of each kind, where a picker that takes one end is caught
+FIRST_PATTERN, LAST_PATTERN = "p0", "p7"
+FIRST_UPSET,   LAST_UPSET   = "ua_lo0", "uc_hi1"
+
+
+@pytest.fixture(autouse=True)
+def at_root(monkeypatch):
+    # signoff starts every post in the project's root, so every test does too
+    monkeypatch.chdir(ROOT)
 
 
 # ----------------------------------------------------------------------------
 # Synthetic bench output
 # ----------------------------------------------------------------------------
 
-def log_text(vsr=None, supply=None, iss=ISS, drop=()):
-    """ngspice-like output of dc_eds; vsr and supply map cases to their own values."""
-    vsr, supply = vsr or {}, supply or {}
+def log_text(vsr=None, supply=None, iss=ISS, drop=(), replica=None, swing=None):
+    """ngspice-like output of dc_eds; the maps give cases their own values.
+
+    replica adds amperes to the Y replica, swing sets the high less low output.
+    """
+    vsr, supply, replica, swing = vsr or {}, supply or {}, replica or {}, swing or {}
     lines = ["Doing analysis at TEMP = 25.000000", f"iss_set             =  {iss:e}"]
     for name, (_kind, high) in cml.cases().items():
         current = supply.get(name, iss)
         off     = current - vsr.get(name, 99.0) / 100 * iss
         on      = current - off
         load_y, load_n = (off, on) if high else (on, off)
-        volt_y, volt_n = (3.3, 3.04) if high else (3.04, 3.3)
+        load_y += replica.get(name, 0.0)
+        low = 3.3 - swing.get(name, 0.26)
+        volt_y, volt_n = (3.3, low) if high else (low, 3.3)
         for key, value in (("isup", current), ("iy", load_y), ("iyn", load_n),
                            ("vy", volt_y), ("vyn", volt_n)):
             if f"{name}_{key}" not in drop:
@@ -65,13 +85,6 @@ def test_least_pattern_in_either_order(values):
     assert summary_of(log_text(vsr=values))["vsr_pct"] == pytest.approx(96.0)
 
 
-@pytest.mark.parametrize("values", [{"ua_lo0": 95.5, "uc_hi1": 96.5}, {"ua_lo0": 96.5, "uc_hi1": 95.5}])
-def test_least_upset_in_either_order(values):
-    figures = summary_of(log_text(vsr=values))
-    assert figures["vsr_upset_pct"] == pytest.approx(95.5)
-    assert figures["vsr_pct"] == pytest.approx(99.0)
-
-
 def test_collapsed_tail_is_a_miss():
     # the whole tail current of 27 uA still steers one way
     low = 0.9 * ISS
@@ -85,12 +98,6 @@ def test_collapsed_tail_is_a_miss():
 def test_tail_just_past_5_percent(share, misses):
     figures = summary_of(log_text(vsr={"p4": 99.0}, supply={"p4": share * ISS}))
     assert figures["misses"] == misses
-
-
-@pytest.mark.parametrize("supplies", [{"p1": 1.02 * ISS, "p6": 0.97 * ISS},
-                                      {"p1": 0.97 * ISS, "p6": 1.02 * ISS}])
-def test_worst_tail_in_either_order(supplies):
-    assert summary_of(log_text(supply=supplies))["tail_error_pct"] == pytest.approx(3.0)
 
 
 def test_wrong_function_reads_low():
@@ -107,6 +114,58 @@ def test_least_swing_of_the_patterns():
 
 
 # ----------------------------------------------------------------------------
+# Pickers, with the extreme value first and last
+# ----------------------------------------------------------------------------
+
+PATTERN_ENDS = [(FIRST_PATTERN, LAST_PATTERN), (LAST_PATTERN, FIRST_PATTERN)]
+ALL_ENDS     = [(FIRST_PATTERN, LAST_UPSET), (LAST_UPSET, FIRST_PATTERN)]
+
+# worst and other share of I_SS, the worst one low, then high
+SHARES = [(0.97, 1.02), (1.03, 0.98)]
+
+
+@pytest.mark.parametrize("least, other", PATTERN_ENDS)
+def test_least_pattern_vsr_at_either_end(least, other):
+    assert summary_of(log_text(vsr={least: 96.0, other: 97.5}))["vsr_pct"] == pytest.approx(96.0)
+
+
+@pytest.mark.parametrize("least, other", [(FIRST_UPSET, LAST_UPSET), (LAST_UPSET, FIRST_UPSET)])
+def test_least_upset_vsr_at_either_end(least, other):
+    figures = summary_of(log_text(vsr={least: 95.5, other: 96.5}))
+    assert figures["vsr_upset_pct"] == pytest.approx(95.5)
+    assert figures["vsr_pct"] == pytest.approx(99.0)
+
+
+@pytest.mark.parametrize("worst, other", ALL_ENDS)
+@pytest.mark.parametrize("worst_share, other_share", SHARES)
+def test_worst_tail_at_either_end(worst, other, worst_share, other_share):
+    text = log_text(supply={worst: worst_share * ISS, other: other_share * ISS})
+    assert summary_of(text)["tail_error_pct"] == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("least, other", PATTERN_ENDS)
+def test_least_swing_at_either_end(least, other):
+    text = log_text(swing={least: 0.20, other: 0.23})
+    assert summary_of(text)["swing_v"] == pytest.approx(0.20)
+
+    # the pattern that the hand product takes
+    assert cml.least_swing_point(cml.points(cml.parse(text))).name == least
+
+
+@pytest.mark.parametrize("worst, other", ALL_ENDS)
+@pytest.mark.parametrize("worst_share, other_share", [(-0.12, 0.05), (0.12, -0.05)])
+def test_worst_replica_at_either_end(worst, other, worst_share, other_share):
+    text = log_text(replica={worst: worst_share * ISS, other: other_share * ISS})
+    assert cml.worst_replica_pct(cml.parse(text)) == pytest.approx(100 * worst_share, abs=1e-3)
+
+
+def test_pickers_of_nothing_fail():
+    for picker in (cml.least, cml.greatest_magnitude, cml.least_swing_point):
+        with pytest.raises(cml.BenchError, match="no (point|pattern) to pick from"):
+            picker([])
+
+
+# ----------------------------------------------------------------------------
 # Garbled and missing input
 # ----------------------------------------------------------------------------
 
@@ -117,36 +176,94 @@ def test_missing_measure_fails():
 
 def test_missing_set_current_fails():
     text = "\n".join(line for line in log_text().splitlines() if not line.startswith("iss_set"))
-    with pytest.raises(cml.BenchError, match="iss_set"):
+    with pytest.raises(cml.BenchError, match="measure iss_set is missing"):
         summary_of(text)
+
+
+@pytest.mark.parametrize("reader", [summary_of, lambda text: cml.worst_replica_pct(cml.parse(text))],
+                         ids=["summary", "replica"])
+def test_set_current_that_is_not_positive_fails(reader):
+    text = re.sub(r"(iss_set\s+=\s+)\S+", r"\g<1>0.000000e+00", log_text())
+    with pytest.raises(cml.BenchError, match="set current 0.0 is not positive"):
+        reader(text)
 
 
 def test_garbled_value_fails():
     text = re.sub(r"(p2_vy\s+=\s+)\S+", r"\g<1>3.3OOe+00", log_text())
-    with pytest.raises(cml.BenchError, match="not a number"):
+    with pytest.raises(cml.BenchError, match="figure p2_vy is not a number: 3.3OOe"):
         cml.parse(text)
 
 
 @pytest.mark.parametrize("value", ["nan", "inf"])
 def test_value_that_is_no_finite_number_fails(value):
     text = re.sub(r"(p5_isup\s+=\s+)\S+", rf"\g<1>{value}", log_text())
-    with pytest.raises(cml.BenchError, match="not finite"):
+    with pytest.raises(cml.BenchError, match=f"figure p5_isup is not finite: {value}"):
         cml.parse(text)
 
 
 def test_replica_off_the_load_fails():
     text = re.sub(r"(p4_iy\s+=\s+)\S+", r"\g<1>9.000000e-06", log_text())
-    with pytest.raises(cml.BenchError, match="replica"):
+    with pytest.raises(cml.BenchError, match="p4: replica loads carry"):
+        summary_of(text)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_replica_just_inside_the_limit_passes(sign):
+    text = log_text(replica={"p4": sign * 0.9995 * LIMIT})
+    assert summary_of(text)["misses"] == 0
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_replica_just_past_the_limit_fails(sign):
+    text = log_text(replica={"p4": sign * 1.0005 * LIMIT})
+    with pytest.raises(cml.BenchError, match="p4: replica loads carry"):
         summary_of(text)
 
 
 def test_missing_limits_file_fails(tmp_path):
-    with pytest.raises(cml.BenchError, match="no limits file"):
+    with pytest.raises(cml.BenchError, match="no limits file .*none.toml"):
         cml.vsr_min(tmp_path / "none.toml")
 
 
 def test_locked_vsr_limit_is_read():
     assert cml.vsr_min(ROOT / cml.LIMITS) == 95.0
+
+
+# ----------------------------------------------------------------------------
+# Levels of the sign-off configuration
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("line, vdd, value", [("1.71 * vdd - 2.609", 3.3, 3.034),
+                                              ("1.71 * vdd - 2.609", 3.0, 2.521),
+                                              ("vdd", 3.0, 3.0), ("-0.15 + vdd / 1", 3.3, 3.15)])
+def test_level_value(line, vdd, value):
+    assert cml.level_value(line, vdd) == pytest.approx(value, abs=1e-9)
+
+
+@pytest.mark.parametrize("line, message", [("1.71 * vdd -", "is no expression"),
+                                           ("vss - 0.1", "holds 'vss'"),
+                                           ("2 ** vdd", "holds '2 \\*\\* vdd'"),
+                                           ("'3.0'", "holds ''3.0''")])
+def test_garbled_level_refused(line, message):
+    with pytest.raises(cml.BenchError, match=message):
+        cml.level_value(line, 3.3)
+
+
+def test_committed_low_levels_are_one_line():
+    assert set(cml.input_low_levels(ROOT / cml.CONFIG).values()) == {"1.71 * vdd - 2.609"}
+
+
+def test_missing_configuration_refused(tmp_path):
+    with pytest.raises(cml.BenchError, match="no configuration .*none.toml"):
+        cml.input_low_levels(tmp_path / "none.toml")
+
+
+def test_configuration_without_a_pin_level_refused(tmp_path):
+    text = (ROOT / cml.CONFIG).read_text()
+    assert 'C_N = ["1.71 * vdd - 2.609", "vdd"]\n' in text
+    (tmp_path / "cml.toml").write_text(text.replace('C_N = ["1.71 * vdd - 2.609", "vdd"]\n', ""))
+    with pytest.raises(cml.BenchError, match="gives no low and high level of om_cmlmaj3_eds pin C_N"):
+        cml.input_low_levels(tmp_path / "cml.toml")
 
 
 # ----------------------------------------------------------------------------
@@ -160,12 +277,12 @@ def test_worse_output_swing_in_either_order(swings):
 
 
 def test_swing_of_unknown_corner_fails():
-    with pytest.raises(cml.BenchError, match="nokit"):
+    with pytest.raises(cml.BenchError, match="no stated swing at corner nokit"):
         cml.swing_error({"swing_y": 0.3, "swing_yn": 0.3}, "nokit")
 
 
 def test_missing_transient_swing_fails():
-    with pytest.raises(cml.BenchError, match="swing_yn"):
+    with pytest.raises(cml.BenchError, match="measure swing_yn is missing"):
         cml.swing_error({"swing_y": 0.26}, "typ_3p30V_25C")
 
 
@@ -179,13 +296,13 @@ def test_committed_benches_drive_through_stages(deck):
 
 
 def test_cmos_levels_refused():
-    with pytest.raises(cml.DeckError, match="A of om_cmlmaj3_eds is held at CMOS levels by 'vdd vdd 0 {vdd}'"):
+    with pytest.raises(cml.DeckError, match="A of om_cmlmaj3_eds is held at CMOS levels on the rail vdd"):
         cml.check_deck((CASES / "dc_eds_cmos_levels.sp").read_text())
 
 
 def test_source_at_a_rail_refused():
     deck = (CASES / "dc_eds_fixed_swing.sp").read_text().replace("vlow low 0 {vdd - swing}", "vlow low 0 {vdd}")
-    with pytest.raises(cml.DeckError, match="CMOS levels by 'vlow low 0 {vdd}'"):
+    with pytest.raises(cml.DeckError, match="B of om_cmlmaj3_eds is held at CMOS levels by 'vlow low 0 {vdd}'"):
         cml.check_deck(deck)
 
 
@@ -201,7 +318,7 @@ def test_fixed_swing_refused():
 
 
 def test_stage_on_other_bias_refused():
-    with pytest.raises(cml.DeckError, match="vbn2"):
+    with pytest.raises(cml.DeckError, match="A of om_cmlmaj3_eds comes from a stage biased on vbn2, not on the voter's vbn"):
         cml.check_deck((CASES / "dc_eds_other_bias.sp").read_text())
 
 
@@ -212,7 +329,7 @@ def test_stage_with_missing_port_refused():
 
 
 def test_deck_without_voter_refused():
-    with pytest.raises(cml.DeckError, match="no om_cmlmaj3_eds"):
+    with pytest.raises(cml.DeckError, match="the deck holds no om_cmlmaj3_eds"):
         cml.check_deck("* empty\nvdd vdd 0 3.3\n.end\n")
 
 
@@ -222,9 +339,99 @@ def test_replica_is_the_schematic_load():
     loads = {(w, l) for d, g, s, w, l in
              re.findall(r"^M\S+ (Y|Y_N) (\S+) (\S+) VDD sg13_hv_pmos w=(\S+) l=(\S+)", netlist, re.M)
              if g == "VSS" and s == "VDD"}
-    replicas = set(re.findall(r"^xry\S* \S+ 0 \S+ vdd sg13_hv_pmos w=(\S+) l=(\S+)",
-                              (ROOT / "bench" / "dc_eds.sp").read_text(), re.M))
-    assert len(loads) == 1 and replicas == loads
+    deck = (ROOT / "bench" / "dc_eds.sp").read_text()
+    replicas = set(re.findall(r"^xry\S* \S+ 0 \S+ vdd sg13_hv_pmos w=(\S+) l=(\S+)", deck, re.M))
+    assert replicas == {("{wrep}", "0.45u")}
+    assert len(loads) == 1 and {(f"{cml.replica_width(ROOT):g}u", "0.45u")} == loads
+
+
+def test_replica_width_must_be_given_once_in_um(tmp_path):
+    (tmp_path / "bench").mkdir()
+    deck = (ROOT / "bench" / "dc_eds.sp").read_text()
+    for garbled in (deck.replace(".param wrep = 0.55u", ".param wrep = 550n"),
+                    deck.replace(".param wrep = 0.55u\n", "")):
+        (tmp_path / "bench" / "dc_eds.sp").write_text(garbled)
+        with pytest.raises(cml.BenchError, match="has no single '.param wrep' in um"):
+            cml.replica_width(tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# Deck checks: what may stand on a voter input
+# ----------------------------------------------------------------------------
+
+# probe decks of the reading of the checks, each tran_eds with its probe lines
+PROBES = {
+    "tran_eds_inductor.sp":  (["lhold b vdd 1n"],
+                              "B of om_cmlmaj3_eds on net b carries the inductor 'lhold b vdd 1n' "
+                              "beside its om_cmos2cml output"),
+    "tran_eds_resistor.sp":  (["rhold b_n 0 1m"],
+                              "B_N of om_cmlmaj3_eds on net b_n carries the resistor 'rhold b_n 0 1m' "
+                              "beside its om_cmos2cml output"),
+    "tran_eds_subckt.sp":    ([".subckt hold n", "rhold n 0 1k", ".ends", "xhold b hold"],
+                              "B of om_cmlmaj3_eds on net b carries the instance of hold 'xhold b hold' "
+                              "beside its om_cmos2cml output"),
+    "tran_eds_source.sp":    (["vh b 0 3.0"],
+                              "B of om_cmlmaj3_eds is held at a fixed swing by 'vh b 0 3.0'"),
+    "tran_eds_capacitor.sp": (["chold c 0 1p"],
+                              "C of om_cmlmaj3_eds on net c carries the capacitor 'chold c 0 1p' "
+                              "beside its om_cmos2cml output"),
+}
+
+
+def tran_with(*lines):
+    """bench/tran_eds.sp with lines added before its analysis."""
+    deck = (ROOT / "bench" / "tran_eds.sp").read_text()
+    assert ".tran " in deck
+    return deck.replace(".tran ", "\n".join(lines) + "\n.tran ", 1)
+
+
+@pytest.mark.parametrize("case", sorted(PROBES))
+def test_probe_deck_refused(case):
+    with pytest.raises(cml.DeckError, match=re.escape(PROBES[case][1])):
+        cml.check_deck((CASES / case).read_text())
+
+
+@pytest.mark.parametrize("case", sorted(PROBES))
+def test_probe_deck_without_its_probe_is_accepted(case):
+    lines = (CASES / case).read_text().splitlines()
+    kept = [line for line in lines if line not in PROBES[case][0]]
+    assert len(lines) - len(kept) == len(PROBES[case][0])
+    cml.check_deck("\n".join(kept))
+
+
+@pytest.mark.parametrize("lines, message", [
+    (["xd vdd 0 vbn b d_n vdd 0 om_cmos2cml"],
+     "B of om_cmlmaj3_eds on net b is driven by 2 outputs of om_cmos2cml, not one"),
+    (["xd b 0 vbn d d_n vdd 0 om_cmos2cml"],
+     "B of om_cmlmaj3_eds on net b carries the instance of om_cmos2cml 'xd b 0 vbn d d_n vdd 0 om_cmos2cml'"),
+    (["xdut2 a a_n b b_n c c_n vbn a_n y2_n vdd 0 om_cmlmaj3_eds"],
+     "A_N of om_cmlmaj3_eds on net a_n carries the instance of om_cmlmaj3_eds"),
+    (["ihold c_n 0 1u"],
+     "C_N of om_cmlmaj3_eds on net c_n carries the current source 'ihold c_n 0 1u'"),
+    (["eprobe p 0 a 0 1"],
+     "A of om_cmlmaj3_eds on net a carries the controlled source 'eprobe p 0 a 0 1'"),
+    (["a1 [b] p adc"],
+     "B of om_cmlmaj3_eds on net b carries the element 'a1 [b] p adc'"),
+    ([".global b"],
+     "B of om_cmlmaj3_eds is on the global net b, which any subcircuit can hold"),
+    ([".include hold.sp"],
+     "the deck reads another file ('.include hold.sp'), whose elements this check can't see"),
+])
+def test_other_element_on_an_input_refused(lines, message):
+    with pytest.raises(cml.DeckError, match=re.escape(message)):
+        cml.check_deck(tran_with(*lines))
+
+
+def test_input_on_a_port_of_its_subcircuit_refused():
+    deck = (ROOT / "bench" / "dc_eds.sp").read_text()
+    header = ".subckt path qa qa_n qb qb_n qc qc_n vbn vdd"
+    assert header in deck
+    with pytest.raises(cml.DeckError, match="C of om_cmlmaj3_eds is on c, a port of subcircuit path"):
+        cml.check_deck(deck.replace(header, header + " c"))
+
+
+def test_second_voter_on_the_same_inputs_is_accepted():
+    cml.check_deck(tran_with("xdut2 a a_n b b_n c c_n vbn y2 y2_n vdd 0 om_cmlmaj3_eds"))
 
 
 # ----------------------------------------------------------------------------
@@ -234,7 +441,6 @@ def test_replica_is_the_schematic_load():
 def test_post_prints_figures(tmp_path, monkeypatch, capsys):
     (tmp_path / "run.log").write_text(log_text(vsr={"p1": 97.0}))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.chdir(ROOT)
     assert cml.main(["post", "dc", "bench/dc_eds.sp"]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["vsr_pct"]) == pytest.approx(97.0)
@@ -243,27 +449,45 @@ def test_post_prints_figures(tmp_path, monkeypatch, capsys):
 
 def test_post_without_run_folder_fails(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
-    monkeypatch.chdir(ROOT)
     assert cml.main(["post", "dc", "bench/dc_eds.sp"]) == 1
     assert "SIGNOFF_DIR" in capsys.readouterr().err
 
 
-def test_post_refuses_cmos_level_deck(tmp_path, monkeypatch):
+@pytest.mark.parametrize("case, message", [
+    ("dc_eds_cmos_levels.sp", "A of om_cmlmaj3_eds is held at CMOS levels on the rail vdd"),
+    ("tran_eds_inductor.sp", "B of om_cmlmaj3_eds on net b carries the inductor"),
+])
+def test_post_refuses_a_deck_that_holds_an_input(case, message, tmp_path, monkeypatch, capsys):
     (tmp_path / "run.log").write_text(log_text())
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert cml.main(["post", "dc", str(CASES / "dc_eds_cmos_levels.sp")]) == 1
+    assert cml.main(["post", "dc", str(CASES / case)]) == 1
+    assert f"cml: FAIL {message}" in capsys.readouterr().err
 
 
-def test_post_of_unknown_corner_fails(tmp_path, monkeypatch):
+def test_post_without_run_log_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert cml.main(["post", "dc", "bench/dc_eds.sp"]) == 1
+    assert f"no run log {tmp_path / 'run.log'}" in capsys.readouterr().err
+
+
+def test_post_of_unknown_corner_fails(tmp_path, monkeypatch, capsys):
     (tmp_path / "run.log").write_text("swing_y = 0.26\nswing_yn = 0.26\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_CORNER", "nokit")
-    monkeypatch.chdir(ROOT)
     assert cml.main(["post", "tran", "bench/tran_eds.sp"]) == 1
+    assert "no stated swing at corner nokit" in capsys.readouterr().err
 
 
-def test_wrong_arguments():
+def test_post_of_unknown_kind_fails(tmp_path, monkeypatch, capsys):
+    (tmp_path / "run.log").write_text(log_text())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert cml.main(["post", "ac", "bench/dc_eds.sp"]) == 1
+    assert "unknown bench kind ac" in capsys.readouterr().err
+
+
+def test_wrong_arguments(capsys):
     assert cml.main(["post", "dc"]) == 2
+    assert "usage: python3 -m omvote.cml" in capsys.readouterr().err
 
 
 # ----------------------------------------------------------------------------
@@ -274,6 +498,34 @@ def test_wrong_arguments():
 def test_stated_swing_is_the_dc_least(corner, tmp_path):
     figures = cml.summary(cml.points(cml.dc_figures(corner, ROOT, runs=tmp_path)), 95.0)
     assert figures["swing_v"] == pytest.approx(cml.STATED_SWING_V[corner], rel=0.002)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_configured_low_level_is_the_stage_low_output(corner, tmp_path):
+    # the logic check drives the voter at the level line of signoff/omvote_cml.toml
+    low = cml.need(cml.operating_point(corner, ROOT, runs=tmp_path), "stage_low")
+    vdd = corners.read(ROOT / cml.LIMITS)[corner]["vdd"]
+    levels = cml.input_low_levels(ROOT / cml.CONFIG)
+    assert sorted(levels) == sorted(cml.INPUTS)
+    for pin, line in levels.items():
+        assert abs(cml.level_value(line, vdd) - low) < 0.010, pin
+
+
+def test_stage_low_output_against_the_load_sweep(tmp_path):
+    # a second simulation: one bare load at the set current, VDD less its drop
+    corner = "typ_3p30V_25C"
+    low = cml.need(cml.operating_point(corner, ROOT, runs=tmp_path), "stage_low")
+    load = cml.parse(cml.simulate("bench/load_eds.sp", corner, ROOT, {"ion": f"{ISS:g}"}, runs=tmp_path))
+    assert low == pytest.approx(3.3 - cml.need(load, "ion_rd"), abs=0.010)
+
+
+def test_half_width_replica_is_refused(tmp_path):
+    # a replica of half the load's width carries about half of what the cell draws
+    width = cml.replica_width(ROOT)
+    figures = cml.dc_figures("slow_3p00V_125C", ROOT, runs=tmp_path, replica=f"{width / 2:g}u")
+    assert -57.5 < cml.worst_replica_pct(figures) < -42.5
+    with pytest.raises(cml.BenchError, match="replica loads carry"):
+        cml.points(figures)
 
 
 def test_swing_against_hand_product(tmp_path):
@@ -328,4 +580,4 @@ def test_models_catch_a_swapped_output(tmp_path):
 def test_control_commands_are_no_elements():
     deck = (ROOT / "bench" / "op_eds.sp").read_text().replace(".control\n", ".control\necho a b c\n")
     cml.check_deck(deck)
-    assert all(words[0] != "echo" for words in cml.scopes(deck)[""])
+    assert all(words[0] != "echo" for words in cml.scopes(deck)[""].elements)

@@ -1,0 +1,71 @@
+# ============================================================================
+# test_cml_mutants.py : the MCML checks' tests against changed checks
+# ============================================================================
+
+import pathlib
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+ROOT   = pathlib.Path(__file__).resolve().parent.parent
+MODULE = "omvote/cml.py"
+
+# tests of tests/test_cml.py that start no simulation
+SYNTHETIC = ("not dc_least and not configured_low and not stage_low and not half_width "
+             "and not hand_product and not models")
+
+# Deliberate test bugs, each applied to a copy of omvote/cml.py only:
+# (name, text of the module, its replacement).
+MUTANTS = [
+    ("replica_limit_60",     "REPLICA_LIMIT_PCT = 20.0", "REPLICA_LIMIT_PCT = 60.0"),
+    ("replica_limit_2",      "REPLICA_LIMIT_PCT = 20.0", "REPLICA_LIMIT_PCT = 2.0"),
+    ("least_takes_first",    "    return min(values)\n", "    return values[0]\n"),
+    ("least_takes_last",     "    return min(values)\n", "    return values[-1]\n"),
+    ("worst_takes_first",    "    return max(values, key=abs)\n", "    return values[0]\n"),
+    ("worst_takes_last",     "    return max(values, key=abs)\n", "    return values[-1]\n"),
+    ("swing_takes_first",    "    return min(pattern, key=lambda p: p.swing_v)\n", "    return pattern[0]\n"),
+    ("swing_takes_last",     "    return min(pattern, key=lambda p: p.swing_v)\n", "    return pattern[-1]\n"),
+    ("tail_without_abs",     "abs(greatest_magnitude(p.tail_error_pct for p in found))",
+                             "max(p.tail_error_pct for p in found)"),
+    ("post_without_deck_check", "    check_deck(pathlib.Path(deck).read_text())\n", ""),
+]
+
+
+def copy_project(target):
+    """The files that tests/test_cml.py reads, in a folder of its own."""
+    for folder in ("omvote", "bench", "signoff", "tests/cases", "build/netlist"):
+        shutil.copytree(ROOT / folder, target / folder, ignore=shutil.ignore_patterns("__pycache__"))
+    for name in ("pyproject.toml", "tests/test_cml.py"):
+        shutil.copy(ROOT / name, target / name)
+
+
+def run_tests(project, elsewhere):
+    """pytest of the copy's tests/test_cml.py, started from another folder."""
+    return subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider",
+                           str(project / "tests" / "test_cml.py"), "-k", SYNTHETIC],
+                          cwd=elsewhere, capture_output=True, text=True, timeout=300)
+
+
+@pytest.fixture
+def project(tmp_path):
+    copy_project(tmp_path / "project")
+    (tmp_path / "elsewhere").mkdir()
+    return tmp_path / "project"
+
+
+def test_unchanged_copy_passes_from_elsewhere(project):
+    result = run_tests(project, project.parent / "elsewhere")
+    assert result.returncode == 0, result.stdout[-2000:]
+
+
+@pytest.mark.parametrize("name, old, new", MUTANTS, ids=[m[0] for m in MUTANTS])
+def test_mutant_fails_a_test_from_elsewhere(name, old, new, project):
+    module = project / MODULE
+    text = module.read_text()
+    assert text.count(old) == 1, f"{name}: the changed text is not in {MODULE} once"
+    module.write_text(text.replace(old, new))
+    result = run_tests(project, project.parent / "elsewhere")
+    assert result.returncode == 1, result.stdout[-2000:]
+    assert " failed" in result.stdout.splitlines()[-1]

@@ -83,7 +83,7 @@ outside build/.
 | `vm` | build/reports/inv_vm.md, the om_inv_1 threshold against PMOS width |
 | `maj3-delay` | build/reports/maj3_delay.md, om_maj3_1 delay of every switching input against om_inv_1 at both corners |
 | `tap-pitch` | build/reports/tap_pitch.txt, the tap pitch from LU.a and LU.b |
-| `cml-report` | build/reports/cml_eds.md, the levels, the DC figures over 27 to 33 uA and the swing against I_on x R_D of om_cmlmaj3_eds on the xschem netlists |
+| `cml-report` | build/reports/cml_eds.md, on the xschem netlists at both corners: the levels of om_cmlmaj3_eds, the low output of om_cmos2cml against the voter's configured low input level, the DC figures over 27 to 33 uA, the replica check against replicas of half and twice the load's width, the transient swings of Y and Y_N and the swing against I_on x R_D |
 | `signoff` | `signoff-row` and `signoff-cml` |
 | `signoff-row` | `signoff run signoff/omvote_row.toml`, the row cells and the routed block |
 | `signoff-cml` | `signoff run signoff/omvote_cml.toml`, the current-mode blocks |

@@ -138,9 +138,21 @@ and the replica at the output that should be high gives the off-branch
 current. The on-branch current is the supply current less that current,
 and the branch that should be on follows from MAJ, so a wrong function
 reads a VSR near zero. omvote/cml.py, run by signoff after each run of the
-deck, refuses a run whose two replicas carry more than 20 % of I_SS more or
-less than the supply current, which a replica of half or twice the load's
-width exceeds (47 % and 94 % at ss).
+deck, refuses a run in which, for any case, the two replicas together carry
+more than 20 % of I_SS more or less than the supply current. The replica's
+width is the deck's parameter wrep, which a test holds equal to the load's
+width in the schematic. A replica of the wrong size lies far past the
+limit, as the table below shows from the run of `make cml-report` of
+2026-12-20 (the worst case of the twenty, in % of I_SS).
+
+| corner | replica of half the width (%) | replica of twice the width (%) |
+|---|---|---|
+| typ_3p30V_25C | -44.2 | 89.0 |
+| slow_3p00V_125C | -47.3 | 94.0 |
+
+A replica of half the width carries about half the current at the same
+voltage, so the figure lies near -50 %, and a test requires it between
+-57.5 % and -42.5 % at ss and the run to be refused.
 
 The figures of the bench are defined below. Each is judged at both corners.
 
@@ -154,10 +166,20 @@ The figures of the bench are defined below. Each is judged at both corners.
 
 Because VSR divides by the set I_SS, a stack whose tail current collapses
 reads low even though it steers all of its current, and a case whose tail
-current is 10 % low is a miss. omvote/cml.py also refuses a deck in which
-any input of the voter is held by a source or a rail instead of an
-om_cmos2cml output on the voter's own VBN, because CMOS levels read 100 %
-for any sizing and a fixed swing is right at one I_SS only.
+current is 10 % low is a miss.
+
+omvote/cml.py also checks the deck before it reads any figure. Every input
+net of the voter must be driven by exactly one om_cmos2cml output biased on
+the voter's own VBN, and may carry nothing else but inputs of voters. CMOS
+levels read 100 % for any sizing, a fixed swing is right at one I_SS only,
+and a resistor, inductor, capacitor or subcircuit on the net changes the
+level that the stage would give, so each is refused with a message that
+names the element. A net that is a rail, a global net or a port of the
+subcircuit that holds the voter is refused too, because something outside
+the voter's scope can hold it, and so is a deck that reads another file.
+tests/cases holds one deck for each element of the reading of these checks
+(doc/design_review.rst, section 6), each bench/tran_eds.sp with one probe
+added.
 
 The table below gives the figures over the nominal range from the run of
 `make cml-report` of 2026-12-20.
@@ -192,10 +214,11 @@ takes its share from the high side.
 bench/tran_eds.sp toggles copy A at CMOS levels with B at 1 and C at 0, so
 that Y follows A, with 10 fF on each output, and reads each output's settled
 high and low levels. The row swing_eds holds the worse of the two outputs
-within 5 % of the stated swing. The transient figures above are from a run
-on the xschem netlists of 2026-12-20 with omvote.cml's own runner.
-omvote/cml.py holds the stated values, and a test requires them to equal
-the DC run's least swing within 0.2 %.
+within 5 % of the stated swing. The transient figures above are from the
+run of `make cml-report` of 2026-12-20 on the xschem netlists, whose
+section "Transient swing" prints them with the worse error (0.23 % at tt,
+0.41 % at ss). omvote/cml.py holds the stated values, and a test requires
+them to equal the DC run's least swing within 0.2 %.
 
 ## 7. Swing against a hand product
 
@@ -234,8 +257,21 @@ OPEN.
 The mismatch row runs at the typical corner only, as signoff runs samples.
 
 The logic check will drive the voter's inputs at VDD and at the low output
-level of om_cmos2cml at each corner (3.034 V at tt and 2.521 V at ss). The
-corners are locked and take no parameter of the project's, so that level
-is written as the line 1.71 vdd - 2.609, which passes through both. A copy
-with both lines high is no legal input of om_cmos2cml, because its outputs
-then stand at mid-swing.
+level of om_cmos2cml at each corner. The corners are locked and take no
+parameter of the project's, so that level is written as the line
+1.71 vdd - 2.609 through the stage's low output at both corners. The table
+below compares the two, from the run of `make cml-report` of 2026-12-20
+(bench/op_eds.sp at 30 uA).
+
+| corner | stage low output (V) | 1.71 vdd - 2.609 (V) | difference (mV) |
+|---|---|---|---|
+| typ_3p30V_25C | 3.0339 | 3.0340 | 0.1 |
+| slow_3p00V_125C | 2.5213 | 2.5210 | -0.3 |
+
+tests/test_cml.py simulates the stage's low output at both corners and
+requires the level of every voter input in signoff/omvote_cml.toml within
+10 mV of it, so a change of sizing that moves the stage's output fails
+until the line is written again. A second test compares the stage's low
+output at tt with VDD less the drop of one bare load at 30 uA from
+bench/load_eds.sp. A copy with both lines high is no legal input of
+om_cmos2cml, because its outputs then stand at mid-swing.
