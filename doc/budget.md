@@ -22,6 +22,7 @@ main, with CI=true, HOME set to an empty folder and no standard input. The
 | 2026-12-19 | routed block om_tmr_reg4 (commit 217a7c2) | 2 | 1528 s | 55 MB | SIGNOFF PASS, 183 tests passed |
 | 2026-12-20 | preset arc of Q_N, OpenSTA arc check, one search a deck (commit c911642) | 2 | 884 s | 58 MB | SIGNOFF PASS, 216 tests passed |
 | 2026-12-20 | om_cmlmaj3_eds and om_cmos2cml at schematic level, second configuration (commit eb7975e) | 2 | 967 s | 60 MB | omvote_row SIGNOFF PASS, omvote_cml SIGNOFF OPEN, 263 tests passed |
+| 2026-12-20 | checks of the current-mode benches and their tests (commit 5459c68) | 2 | 593 s | 60 MB | omvote_row SIGNOFF PASS, omvote_cml SIGNOFF OPEN, 335 tests passed |
 
 In the first two runs pytest took about 15 s, most of it in the layout
 generator tests, and signoff's drc and abutment checks took about 20 s. In
@@ -59,6 +60,14 @@ before, and its run of omvote_cml 104 s, nearly all of it in the spec
 check (dc_eds and tran_eds at both corners on the xschem netlists and 30
 mismatch samples of dc_eds). The drawn checks of the current-mode blocks
 do not run yet, because the blocks have no layout.
+
+In the run of commit 5459c68 the characterisation took 255.7 s and the
+OpenROAD flow of the block 43 s, as the run printed them, and pytest 106 s.
+That pytest holds the five new ngspice runs of tests/test_cml.py and the
+eleven pytest runs of tests/test_cml_mutants.py on a copy of the project,
+which start no simulation. The characterisation ran the same 1164 decks as
+in the run of commit eb7975e (471.9 s), and its code has not changed since,
+so the difference lies in the machine that ran it.
 
 ## 2. Run counts
 
