@@ -165,17 +165,20 @@ def worst_replica_pct(figures):
     return greatest_magnitude(replica_error_pct(figures, name) for name in cases())
 
 
-def least(values):
+def candidates(values):
     values = list(values)
     if not values:
         raise BenchError("no point to pick from")
+    return values
+
+
+def least(values):
+    values = candidates(values)
     return min(values)
 
 
 def greatest_magnitude(values):
-    values = list(values)
-    if not values:
-        raise BenchError("no point to pick from")
+    values = candidates(values)
     return max(values, key=abs)
 
 
@@ -507,7 +510,7 @@ def hand_swing(corner, root=".", runs=None):
     """Least DC swing against I_on times the load's large-signal R at I_on."""
     figures = dc_figures(corner, root, runs=runs)
     point = least_swing_point(points(figures))
-    iss   = need(figures, "iss_set")
+    iss   = set_current(figures)
     ion   = point.vsr_pct / 100 * iss
     load  = parse(simulate("bench/load_eds.sp", corner, root, {"ion": f"{ion:.6g}"}, runs=runs))
     hand  = need(load, "ion_rd")
