@@ -25,21 +25,23 @@ CHAR_SRC    := $(filter-out omvote/char/sta.py,$(wildcard omvote/char/*.py)) omv
 
 GDS       := $(ROW_CELLS:%=build/gds/%.gds)
 NETLIST   := $(ROW_CELLS:%=build/netlist/%.spice)
+CML_GDS   := $(CML_CELLS:%=build/gds/%.gds)
 CML_NET   := $(CML_CELLS:%=build/netlist/%.spice)
+CML_EXT   := $(CML_CELLS:%=build/extracted/%.spice)
 CML_BENCH := bench/dc_eds.sp bench/tran_eds.sp bench/op_eds.sp bench/load_eds.sp
-LEF       := $(ROW_CELLS:%=build/lef/%.lef) build/lef/omvote_site.lef
+LEF       := $(ROW_CELLS:%=build/lef/%.lef) build/lef/omvote_site.lef $(CML_CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CHAR_CELLS:%=build/extracted/%.spice)
 LIB       := $(CORNERS:%=build/lib/omvote_row_%.lib)
 VERILOG   := $(ROW_CELLS:%=build/verilog/%.v)
 
-.PHONY: all gds netlist lef extract lib lib-arcs verilog views platform block block-picture vm maj3-delay tap-pitch \
+.PHONY: all gds netlist lef extract extract-cml cml-wiring cml-abut lib lib-arcs verilog views platform block block-picture vm maj3-delay tap-pitch \
         review-pair cml-report test pytest signoff signoff-row signoff-cml \
         pending lvs-klayout release clean
 
 all: lef lib verilog block build/reports/inv_vm.md build/reports/maj3_delay.md build/reports/tap_pitch.txt review-pair \
-     build/reports/cml_eds.md
+     build/reports/cml_eds.md build/reports/cml_wiring.md build/reports/cml_abut.txt
 
-gds: $(GDS)
+gds: $(GDS) $(CML_GDS)
 netlist: $(NETLIST) $(CML_NET)
 lef: $(LEF)
 
@@ -56,6 +58,8 @@ build/gds/%.gds: layout/%.py $(VIEW_SRC)
 	    || { cat build/gds/$*.out; exit 1; }
 	@test -s $@ || { echo "no layout written for $*"; exit 1; }
 
+$(CML_GDS): omvote/cmldraw.py
+
 build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc omvote/netlist.py
 	$(PYTHON) -m omvote.netlist $*
 
@@ -63,7 +67,7 @@ build/lef/%.lef: build/gds/%.gds build/netlist/%.spice omvote/lef.py
 	$(PYTHON) -m omvote.lef --out build/lef $*
 
 # antenna areas of the signal pins come from the extracted layout
-$(CHAR_CELLS:%=build/lef/%.lef): build/lef/%.lef: build/extracted/%.spice
+$(CHAR_CELLS:%=build/lef/%.lef) $(CML_CELLS:%=build/lef/%.lef): build/lef/%.lef: build/extracted/%.spice
 
 build/lef/omvote_site.lef: omvote/template.py omvote/lef.py
 	$(PYTHON) -m omvote.lef --out build/lef --site
@@ -73,12 +77,16 @@ build/lef/omvote_site.lef: omvote/template.py omvote/lef.py
 # ----------------------------------------------------------------------------
 
 extract: $(EXTRACTED)
+extract-cml: $(CML_EXT)
 lib: $(LIB)
 verilog: $(VERILOG)
 
 # signoff's extraction, the netlist that its arcs check simulates again
 $(EXTRACTED) &: $(CHAR_CELLS:%=build/gds/%.gds) $(CHAR_CELLS:%=build/netlist/%.spice)
 	signoff extract signoff/omvote_row.toml $(CHAR_CELLS)
+
+$(CML_EXT) &: $(CML_GDS) $(CML_NET)
+	signoff extract signoff/omvote_cml.toml $(CML_CELLS)
 
 $(LIB) &: $(EXTRACTED) $(LEF) $(CHAR_SRC) signoff/omvote_row.limits.toml
 	$(PYTHON) -m omvote.char --out build/lib --record build/reports/char.md
@@ -153,12 +161,25 @@ review-pair:
 	$(PYTHON) -m omvote.ngspice bench/review_cml_pair.sp build/run/review/pair/typ_3p30V_25C
 
 # om_cmlmaj3_eds levels, stage low output, DC figures over the nominal range, wrong
-# replicas, transient swing and swing against I_on x R_D
+# replicas, transient swing, extracted against schematic and swing against I_on x R_D
 cml-report: build/reports/cml_eds.md
-build/reports/cml_eds.md: $(CML_NET) $(CML_BENCH) omvote/cml.py omvote/corners.py omvote/delay.py omvote/ngspice.py \
+build/reports/cml_eds.md: $(CML_NET) $(CML_EXT) $(CML_BENCH) omvote/cml.py omvote/corners.py omvote/delay.py omvote/ngspice.py \
         signoff/omvote_cml.limits.toml signoff/omvote_cml.toml
 	@mkdir -p $(@D)
 	$(PYTHON) -m omvote.cml report > $@.tmp && mv $@.tmp $@ && cat $@
+
+# Y and Y_N wiring capacitance of both current-mode blocks
+cml-wiring: build/reports/cml_wiring.md
+build/reports/cml_wiring.md: $(CML_EXT) omvote/wiring.py omvote/lef.py
+	@mkdir -p $(@D)
+	$(PYTHON) -m omvote.wiring > $@.tmp && mv $@.tmp $@ && cat $@
+
+# both blocks beside and above each other in every flip, the kit's DRC
+cml-abut: build/reports/cml_abut.txt
+build/reports/cml_abut.txt: $(CML_GDS) omvote/abut.py
+	@mkdir -p $(@D)
+	rm -rf build/run/abut
+	$(PYTHON) -m omvote.abut --run build/run/abut > $@.tmp && mv $@.tmp $@ && cat $@
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
@@ -174,7 +195,7 @@ signoff: signoff-row signoff-cml
 signoff-row: gds netlist lef lib verilog block
 	signoff run signoff/omvote_row.toml
 
-signoff-cml: $(CML_NET)
+signoff-cml: $(CML_GDS) $(CML_NET) lef
 	signoff run signoff/omvote_cml.toml -v
 
 pending:

@@ -50,9 +50,11 @@ A finding stays open until that test or run exists in the repository.
        fail ``logic``.
      - ``signoff run`` with each [[fault]] caught and its build time
        recorded. dfrbp_d_reset_swapped is planted and caught by logic
-       (doc/dfrbp.md, doc/budget.md). eds_tail_cut and
-       bdd_outputs_exchanged wait for their cells.
-     - open (two faults not planted)
+       (doc/dfrbp.md, doc/budget.md). eds_tail_cut is planted in the
+       schematic and the layout generator of om_cmlmaj3_eds and caught by
+       logic in the run of omvote_cml of 2026-12-20 (doc/cml.md, section
+       10). bdd_outputs_exchanged waits for its cell.
+     - open (one fault not planted)
    * - R4
      - high
      - The Icarus test forces Q while om_maj3_1 reads Q_N, so it passes with
@@ -182,10 +184,10 @@ R14 was seen in a CI run of the first landing on a clean clone.
      - The bare pair with both gates at 0 V carried 0.46 pA of its 51.3 uA
        tail, and both outputs stood at 3.300 V. bench/dc_eds.sp holds the
        twelve upsets of om_cmlmaj3_eds through om_cmos2cml, and
-       upset_eds/schematic passes at both corners (doc/cml.md). The
-       extracted row and the BDD voter's bench are not built yet (pending
-       rows omvote_cml:spec:upset_eds, brief:cml_voter_upset).
-     - open, EDS met on the schematic
+       upset_eds passes at both corners on the extracted netlist of the
+       drawn cell (doc/cml.md, section 10). The BDD voter's bench is not
+       built yet (pending row brief:cml_voter_upset).
+     - open, EDS met after extraction
    * - S2
      - high
      - A differential amplifier into an inverter cannot drive the inverter
@@ -270,9 +272,10 @@ short ngspice runs at ss, 3.0 V and 125 C that were not repeated here.
      - om_cmos2cml is a cell with every view, and each study row prices the
        whole path from the register outputs to a full-swing CMOS output.
      - The study rows of each path, with path power compared with VDD times
-       the sum of its tail currents. Neither the cell nor the study is
-       built yet (pending rows brief:study_report, brief:om_cmlmaj3_eds).
-     - open, not built yet
+       the sum of its tail currents. om_cmos2cml is drawn and signed off
+       with its LEF abstract and Verilog model (doc/cml.md, section 8).
+       The study is not written yet (pending row brief:study_report).
+     - open, study not written
    * - V2
      - medium
      - Triode loads of fixed size give a real driver a swing that scales
@@ -588,4 +591,63 @@ the unchanged copy must pass the same run.
        signoff/omvote_cml.toml within 10 mV of it (0.1 mV at tt and
        -0.3 mV at ss in the report), and compares it at tt with VDD less
        the drop of one bare load at 30 uA.
+     - closed
+
+
+7. Findings of the drawn current-mode cells
+===========================================
+
+These cases were found while om_cmos2cml and om_cmlmaj3_eds were drawn,
+extracted and signed off, by the runs of 2026-12-20 named in doc/cml.md,
+sections 8 to 10.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 27 27 24 10
+
+   * - id
+     - severity
+     - failing case
+     - fix, or reason for none
+     - test or run
+     - status
+   * - L1
+     - medium
+     - The legal inputs of om_cmos2cml were written as ``A | A_N``, which
+       admits both lines high and excludes both low, the reverse of its
+       comment, of doc/cml.md and of the Verilog model. Logic had never
+       run on the stage, and its first run, on the extracted netlist,
+       failed at tt after A=1 A_N=1 with both outputs at 3.172 V against
+       a low bound of 3.15 V.
+     - ``legal = "!(A & A_N)"``. Both lines high (mid-swing) is no legal
+       input, and both lines low, which the model gives as both outputs
+       high, is driven.
+     - The run of ``signoff run signoff/omvote_cml.toml`` of 2026-12-20
+       passes logic at both corners, 9 of 9 items. tests/test_cml.py
+       requires the configured expression.
+     - closed
+   * - L2
+     - low
+     - The first drawing of om_cmos2cml had 0.843 fF of wiring
+       capacitance on Y_N and 0.792 fF on Y (6.4 %), because the tail row
+       crossed the Y_N strap and stopped short of the Y strap.
+     - The tail row runs on across the Y strap. Of the remaining 0.030 fF
+       (3.75 %), 0.022 fF is coupling to VDD (0.106 against 0.084 fF).
+       The tail device's drain strap beside Y_N moves about 0.1 fF of Y_N
+       from VSS to tail (0.319 against 0.212 fF to tail, 0.291 against
+       0.394 fF to VSS) with little change to its total. The cell is
+       within 5 %, so nothing was moved further.
+     - tests/test_wiring.py requires less than 5 % on both drawn cells,
+       and ``make cml-wiring`` prints 0.813 and 0.843 fF.
+     - closed
+   * - L3
+     - low
+     - The first row order of om_cmlmaj3_eds put the Y_N and Y rows
+       between the n10 and n01 rows, which run beside them over different
+       lengths, and the outputs differed by 3.8 % (12.494 and 12.980 fF).
+     - The output rows lie between the n1 and n0 rows, which end before
+       the C strips, so that each output row has only the other beside it
+       over the C strips.
+     - ``make cml-wiring`` prints 10.400 and 10.716 fF (3.04 %), and
+       tests/test_wiring.py holds it under 5 %.
      - closed

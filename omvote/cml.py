@@ -419,12 +419,33 @@ def input_low_levels(path=CONFIG):
 
 
 # ----------------------------------------------------------------------------
-# Own runs on the xschem netlists
+# Own runs on the xschem or the extracted netlists
 # ----------------------------------------------------------------------------
 
-def prepare(deck, corner, run_dir, root=".", params=None):
+# build folders of each kind of netlist, and the target that writes them
+NETLISTS = {"schematic": ("netlist", "netlist"), "extracted": ("extracted", "extract-cml")}
+EXTRACTED_DEVICE = re.compile(r"^X\S*\s.*\bsg13_hv_[np]mos\b", re.M | re.I)
+
+
+def cell_netlist(text, kind):
+    """A cell's netlist as ngspice runs it.
+
+    The xschem netlist names the kit's transistors as M devices, which are
+    subcircuits in the kit's models. Magic's extraction already calls them.
+    """
+    if kind == "schematic":
+        return delay.simulation_netlist(text)
+    if not EXTRACTED_DEVICE.search(text):
+        raise BenchError("the extracted netlist holds no sg13_hv transistor")
+    return text
+
+
+def prepare(deck, corner, run_dir, root=".", params=None, netlist="schematic"):
     """Run folder with the deck under the corner's models and the cells' netlists."""
     root, deck = pathlib.Path(root), pathlib.Path(deck)
+    if netlist not in NETLISTS:
+        raise BenchError(f"no netlist kind {netlist}; the kinds are {' '.join(NETLISTS)}")
+    folder, target_name = NETLISTS[netlist]
     try:
         table = corners.read(root / LIMITS)
     except corners.CornerError as error:
@@ -449,13 +470,13 @@ def prepare(deck, corner, run_dir, root=".", params=None):
               f".temp {entry['temp']:g}",
               f".param vdd = {entry['vdd']:g}"]
     for cell in CELLS:
-        netlist = root / "build" / "netlist" / f"{cell}.spice"
-        if not netlist.is_file():
-            raise BenchError(f"no netlist {netlist}; run make netlist")
+        path = root / "build" / folder / f"{cell}.spice"
+        if not path.is_file():
+            raise BenchError(f"no netlist {path}; run make {target_name}")
         try:
-            header.append(delay.simulation_netlist(netlist.read_text()))
-        except delay.DelayError as error:
-            raise BenchError(f"{netlist}: {error}") from None
+            header.append(cell_netlist(path.read_text(), netlist))
+        except (delay.DelayError, BenchError) as error:
+            raise BenchError(f"{path}: {error}") from None
     shutil.rmtree(run_dir, ignore_errors=True)
     run_dir.mkdir(parents=True)
     target = run_dir / deck.name
@@ -463,13 +484,14 @@ def prepare(deck, corner, run_dir, root=".", params=None):
     return target
 
 
-def simulate(deck, corner, root=".", params=None, point="nominal", runs=None):
+def simulate(deck, corner, root=".", params=None, point="nominal", runs=None, netlist="schematic"):
     from omvote import ngspice
 
     root    = pathlib.Path(root)
     runs    = pathlib.Path(runs) if runs else root / "build" / "run" / "cml"
-    run_dir = runs / VOTER / corner / point / pathlib.Path(deck).stem
-    return ngspice.run(prepare(root / deck, corner, run_dir, root, params), run_dir)
+    folder  = point if netlist == "schematic" else f"{point}_{netlist}"
+    run_dir = runs / VOTER / corner / folder / pathlib.Path(deck).stem
+    return ngspice.run(prepare(root / deck, corner, run_dir, root, params, netlist), run_dir)
 
 
 # ----------------------------------------------------------------------------
@@ -486,11 +508,17 @@ LEVEL_ROWS = (
 NOMINAL_ISS = {"low": 27e-6, "nominal": 30e-6, "high": 33e-6}
 
 
-def dc_figures(corner, root=".", iss=None, point="nominal", runs=None, replica=None):
+def dc_figures(corner, root=".", iss=None, point="nominal", runs=None, replica=None, netlist="schematic"):
     params = {"iss": f"{iss:g}"} if iss else {}
     if replica:
         params["wrep"] = replica
-    return parse(simulate("bench/dc_eds.sp", corner, root, params or None, point, runs))
+    return parse(simulate("bench/dc_eds.sp", corner, root, params or None, point, runs, netlist))
+
+
+def worst_supply_current(figures):
+    """Supply current of the case farthest off the set I_SS, in A."""
+    error = greatest_magnitude(p.tail_error_pct for p in points(figures))
+    return set_current(figures) * (1 + error / 100)
 
 
 def operating_point(corner, root=".", iss=NOMINAL_ISS["nominal"], point="nominal", runs=None):
@@ -520,13 +548,17 @@ def hand_swing(corner, root=".", runs=None):
 
 
 def report(root=".", corner_names=None):
-    """Markdown of the sizing figures at both corners, from the xschem netlists."""
+    """Markdown of the sizing figures at both corners, from the xschem netlists.
+
+    One section sets the xschem netlists against the extracted ones.
+    """
     names = corner_names or list(corners.read(pathlib.Path(root) / LIMITS))
     least_vsr = vsr_min(pathlib.Path(root) / LIMITS)
     levels    = input_low_levels(pathlib.Path(root) / CONFIG)
     lines = ["# om_cmlmaj3_eds sizing figures", "",
              "Written by omvote.cml (make cml-report) from bench/dc_eds.sp, bench/op_eds.sp, "
-             "bench/tran_eds.sp and bench/load_eds.sp on the xschem netlists.", ""]
+             "bench/tran_eds.sp and bench/load_eds.sp on the xschem netlists, and "
+             "bench/dc_eds.sp and bench/tran_eds.sp on the extracted ones.", ""]
 
     # levels of the tree
     lines += ["## Levels at A=1 B=0 C=1, 30 uA", "",
@@ -601,6 +633,24 @@ def report(root=".", corner_names=None):
         figures = parse(simulate("bench/tran_eds.sp", corner, root))
         lines.append(f"| {corner} | {STATED_SWING_V[corner]:.4f} | {need(figures, 'swing_y'):.4f} | "
                      f"{need(figures, 'swing_yn'):.4f} | {swing_error(figures, corner):.2f} |")
+
+    # extracted against schematic
+    lines += ["", "## Extracted against schematic netlists at 30 uA", "",
+              "The extracted netlists are those of signoff extract in build/extracted, with "
+              "Magic's wiring capacitance. The tail current is the supply current of the case "
+              "farthest off the set I_SS.", "",
+              "| corner | netlist | VSR % | upset VSR % | tail current uA | least DC swing V | "
+              "swing of Y V | swing of Y_N V | swing error % |",
+              "|---|---|---|---|---|---|---|---|---|"]
+    for corner in names:
+        for netlist in NETLISTS:
+            dc = dc_figures(corner, root, point="compare", netlist=netlist)
+            figures = summary(points(dc), least_vsr)
+            tran = parse(simulate("bench/tran_eds.sp", corner, root, point="compare", netlist=netlist))
+            lines.append(f"| {corner} | {netlist} | {figures['vsr_pct']:.3f} | {figures['vsr_upset_pct']:.3f} | "
+                         f"{worst_supply_current(dc) * 1e6:.3f} | {figures['swing_v']:.4f} | "
+                         f"{need(tran, 'swing_y'):.4f} | {need(tran, 'swing_yn'):.4f} | "
+                         f"{swing_error(tran, corner):.3f} |")
 
     # hand calculation
     lines += ["", "## Swing against I_on x R_D", "",

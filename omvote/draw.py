@@ -1,5 +1,5 @@
 # ============================================================================
-# draw.py : row cell drawing on klayout.db with SG13_dev PCells
+# draw.py : cell drawing on klayout.db with SG13_dev PCells
 # ============================================================================
 
 import os
@@ -44,14 +44,12 @@ def box(x0, y0, x1, y1):
     return db.Box(um(x0), um(y0), um(x1), um(y1))
 
 
-class RowCell:
-    """One row cell of the template: rails, bands, boundary, devices, pins."""
+class Drawing:
+    """One top cell of shapes and flattened PCells on the kit's layers."""
 
-    def __init__(self, name, sites):
+    def __init__(self, name):
         own_temp_folder(name)
         self.name   = name
-        self.sites  = sites
-        self.width  = tp.cell_width(sites)
         self.layout = db.Layout()
         self.layout.dbu = DBU
         self.layout.technology_name = "sg13g2"
@@ -107,6 +105,34 @@ class RowCell:
         """nmosHV or pmosHV; width and length in um."""
         return self.pcell(kind, x, y, w=f"{w}u", l=f"{l}u", ng=ng)
 
+    def cont(self, x, y):
+        """One contact centred at (x, y)."""
+        half = tp.CONT / 2
+        self.rect("Cont", x - half, y - half, x + half, y + half)
+
+    def write(self, path):
+        """Drop the PCell variants, merge each layer and write the GDS."""
+        for index in [c.cell_index() for c in self.layout.each_cell() if c.cell_index() != self.cell.cell_index()]:
+            self.layout.delete_cell(index)
+        for index in self.layout.layer_indexes():
+            if self.layout.get_info(index).datatype == 0:
+                merged = db.Region(self.cell.shapes(index)).merged()
+                self.cell.shapes(index).clear()
+                self.cell.shapes(index).insert(merged)
+        folder = os.path.dirname(path)
+        if folder:
+            os.makedirs(folder, exist_ok=True)
+        self.layout.write(path)
+
+
+class RowCell(Drawing):
+    """One row cell of the template: rails, bands, boundary, devices, pins."""
+
+    def __init__(self, name, sites):
+        super().__init__(name)
+        self.sites = sites
+        self.width = tp.cell_width(sites)
+
     def gate_strip(self, x0, y0, y1, gates, length=tp.GATE_L):
         """Activ strip of shared-diffusion gates, contacted pitch throughout.
 
@@ -121,11 +147,6 @@ class RowCell:
         gate_x = [tp.snap(first + k * pitch) for k in range(gates)]
         diff_x = [tp.snap(x0 + tp.CONT_IN_ACTIV + tp.CONT / 2 + k * pitch) for k in range(gates + 1)]
         return gate_x, diff_x
-
-    def cont(self, x, y):
-        """One contact centred at (x, y)."""
-        half = tp.CONT / 2
-        self.rect("Cont", x - half, y - half, x + half, y + half)
 
     # ------------------------------------------------------------------------
     # Template
@@ -143,17 +164,3 @@ class RowCell:
             self.rect("pSD", -tp.PSD_PAST, tp.PSD_Y, width + tp.PSD_PAST, height + tp.PSD_PAST)
         self.rect("ThickGateOx", -tp.TGO_PAST, -tp.TGO_PAST, width + tp.TGO_PAST, height + tp.TGO_PAST)
         self.rect("prBoundary", 0, 0, width, height)
-
-    def write(self, path):
-        """Drop the PCell variants, merge each layer and write the GDS."""
-        for index in [c.cell_index() for c in self.layout.each_cell() if c.cell_index() != self.cell.cell_index()]:
-            self.layout.delete_cell(index)
-        for index in self.layout.layer_indexes():
-            if self.layout.get_info(index).datatype == 0:
-                merged = db.Region(self.cell.shapes(index)).merged()
-                self.cell.shapes(index).clear()
-                self.cell.shapes(index).insert(merged)
-        folder = os.path.dirname(path)
-        if folder:
-            os.makedirs(folder, exist_ok=True)
-        self.layout.write(path)

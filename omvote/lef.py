@@ -11,7 +11,8 @@ import klayout.db as db
 
 from omvote import template as tp
 
-CLASSES   = {"om_tap": "CORE WELLTAP", "om_fill_1": "CORE SPACER"}
+CLASSES   = {"om_tap": "CORE WELLTAP", "om_fill_1": "CORE SPACER",
+             "om_cmos2cml": "BLOCK", "om_cmlmaj3_eds": "BLOCK"}
 DIRECTION = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
 SUPPLIES  = {"VDD": "POWER", "VSS": "GROUND"}
 
@@ -144,7 +145,10 @@ def rects(polygons, dbu):
 
 def lef_text(cell, ports, boundary, dbu, nets, loose, source, upper=(), antennas=None):
     width, height = round(boundary.width() * dbu, 3), round(boundary.height() * dbu, 3)
-    if abs(height - tp.HEIGHT) > 1e-6:
+    block = CLASSES.get(cell) == "BLOCK"
+    if block and abs(height / tp.TRACK_Y - round(height / tp.TRACK_Y)) > 1e-6:
+        raise LefError(f"{cell} is {height} um high, not a whole number of Metal1 tracks")
+    if not block and abs(height - tp.HEIGHT) > 1e-6:
         raise LefError(f"{cell} is {height} um high, the row is {tp.HEIGHT}")
     if abs(width / tp.SITE_WIDTH - round(width / tp.SITE_WIDTH)) > 1e-6:
         raise LefError(f"{cell} is {width} um wide, not a whole number of sites")
@@ -169,15 +173,16 @@ def lef_text(cell, ports, boundary, dbu, nets, loose, source, upper=(), antennas
         f"  FOREIGN {cell} 0 0 ;",
         f"  SIZE {width:.3f} BY {height:.3f} ;",
         "  SYMMETRY X Y ;",
-        f"  SITE {tp.SITE_NAME} ;",
     ]
+    if not block:
+        lines.append(f"  SITE {tp.SITE_NAME} ;")
     for port, direction in ports:
         lines += [f"  PIN {port}", f"    DIRECTION {DIRECTION[direction]} ;",
                   f"    USE {SUPPLIES.get(port, 'SIGNAL')} ;"]
         if antennas and port in antennas:
             keyword, area = antennas[port]
             lines.append(f"    {keyword} {area:.4f} ;")
-        if port in SUPPLIES:
+        if port in SUPPLIES and not block:
             lines.append("    SHAPE ABUTMENT ;")
         lines += ["    PORT", "      LAYER Metal1 ;"]
         lines += [f"        RECT {x0:.3f} {y0:.3f} {x1:.3f} {y1:.3f} ;" for x0, y0, x1, y1 in rects(nets[port], dbu)]
@@ -263,8 +268,8 @@ def off_track(text):
     if not macros:
         raise LefError("no MACRO in the LEF")
     missed = []
-    for macro, (width, _, pins) in macros.items():
-        crossings = [(x, y) for x in tp.x_tracks(width) for y in tp.y_tracks()]
+    for macro, (width, height, pins) in macros.items():
+        crossings = [(x, y) for x in tp.x_tracks(width) for y in tp.y_tracks(height)]
         for pin, boxes in pins.items():
             if not any(x0 < x < x1 and y0 < y < y1 for x0, y0, x1, y1 in boxes for x, y in crossings):
                 missed.append(f"{macro}/{pin}")

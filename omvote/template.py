@@ -125,6 +125,7 @@ def x_tracks(width):
     return [round(k * SITE_WIDTH, 3) for k in range(1, count) if k * SITE_WIDTH < width - 1e-9]
 
 
-def y_tracks():
-    """Metal1 track positions strictly inside the cell height."""
-    return [round(k * TRACK_Y, 3) for k in range(1, TRACKS)]
+def y_tracks(height=HEIGHT):
+    """Metal1 track positions strictly inside a cell or block of this height."""
+    count = int(round(height / TRACK_Y))
+    return [round(k * TRACK_Y, 3) for k in range(1, count) if k * TRACK_Y < height - 1e-9]

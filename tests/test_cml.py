@@ -4,7 +4,9 @@
 
 import pathlib
 import re
+import shutil
 import subprocess
+import tomllib
 
 import pytest
 
@@ -581,3 +583,51 @@ def test_control_commands_are_no_elements():
     deck = (ROOT / "bench" / "op_eds.sp").read_text().replace(".control\n", ".control\necho a b c\n")
     cml.check_deck(deck)
     assert all(words[0] != "echo" for words in cml.scopes(deck)[""].elements)
+
+
+# ----------------------------------------------------------------------------
+# Own runs on the extracted netlists
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("worst, other", ALL_ENDS)
+@pytest.mark.parametrize("worst_share, other_share", SHARES)
+def test_worst_supply_current_at_either_end(worst, other, worst_share, other_share):
+    # the case 3 % off, high or low, in the first or the last place
+    figures = cml.parse(log_text(supply={worst: worst_share * ISS, other: other_share * ISS}))
+    assert cml.worst_supply_current(figures) == pytest.approx(worst_share * ISS)
+
+
+def test_extracted_run_takes_the_netlists_of_signoff_extract(tmp_path):
+    deck = cml.prepare(ROOT / "bench" / "dc_eds.sp", "typ_3p30V_25C", tmp_path / "run", ROOT, netlist="extracted")
+    text = deck.read_text()
+    for cell in cml.CELLS:
+        assert (ROOT / "build" / "extracted" / f"{cell}.spice").read_text() in text
+    assert "\nXM" not in text
+
+
+def test_schematic_run_calls_the_kit_transistors(tmp_path):
+    deck = cml.prepare(ROOT / "bench" / "dc_eds.sp", "typ_3p30V_25C", tmp_path / "run", ROOT)
+    assert "\nXMMNT " in deck.read_text()
+
+
+def test_unknown_netlist_kind_refused(tmp_path):
+    with pytest.raises(cml.BenchError, match="no netlist kind layout; the kinds are schematic extracted"):
+        cml.prepare(ROOT / "bench" / "dc_eds.sp", "typ_3p30V_25C", tmp_path / "run", ROOT, netlist="layout")
+
+
+def test_missing_extracted_netlist_refused(tmp_path):
+    shutil.copytree(ROOT / "signoff", tmp_path / "signoff")
+    with pytest.raises(cml.BenchError, match="run make extract-cml"):
+        cml.prepare(ROOT / "bench" / "dc_eds.sp", "typ_3p30V_25C", tmp_path / "run", tmp_path, netlist="extracted")
+
+
+def test_extracted_netlist_without_transistors_refused():
+    with pytest.raises(cml.BenchError, match="holds no sg13_hv transistor"):
+        cml.cell_netlist(".subckt om_cmos2cml A A_N VBN Y Y_N VDD VSS\nCw0 A VSS 1e-16\n.ends\n", "extracted")
+
+
+def test_stage_legal_inputs_exclude_both_lines_high():
+    # both high leaves both outputs at mid-swing, both low gives both high
+    config = tomllib.loads((ROOT / cml.CONFIG).read_text())
+    stage = [cell for cell in config["cell"] if cell["name"] == cml.STAGE]
+    assert [cell["legal"] for cell in stage] == ["!(A & A_N)"]

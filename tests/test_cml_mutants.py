@@ -35,7 +35,7 @@ MUTANTS = [
 
 def copy_project(target):
     """The files that tests/test_cml.py reads, in a folder of its own."""
-    for folder in ("omvote", "bench", "signoff", "tests/cases", "build/netlist"):
+    for folder in ("omvote", "bench", "signoff", "tests/cases", "build/netlist", "build/extracted"):
         shutil.copytree(ROOT / folder, target / folder, ignore=shutil.ignore_patterns("__pycache__"))
     for name in ("pyproject.toml", "tests/test_cml.py"):
         shutil.copy(ROOT / name, target / name)

@@ -10,7 +10,8 @@ import subprocess
 import pytest
 
 ROOT    = pathlib.Path(__file__).resolve().parent.parent
-PATCHES = {"dfrbp_d_reset_swapped.patch": {"xschem/om_dfrbp_1.sch", "layout/om_dfrbp_1.py"}}
+PATCHES = {"dfrbp_d_reset_swapped.patch": {"xschem/om_dfrbp_1.sch", "layout/om_dfrbp_1.py"},
+           "eds_tail_cut.patch":          {"xschem/om_cmlmaj3_eds.sch", "layout/om_cmlmaj3_eds.py"}}
 
 
 def changed(before, after):
@@ -50,3 +51,15 @@ def test_swap_patch_exchanges_the_two_pins_in_both_views(tmp_path):
     assert 'ff.pin("D", gb[0]' in layout and 'ff.pin("RESET_B", db[6]' in layout
     schematic = (tmp_path / "xschem" / "om_dfrbp_1.sch").read_text()
     assert schematic.count("lab=D}") == (ROOT / "xschem" / "om_dfrbp_1.sch").read_text().count("lab=RESET_B}")
+
+
+def test_tail_cut_patch_parts_the_tail_source_in_both_views(tmp_path):
+    shutil.copytree(ROOT / "xschem", tmp_path / "xschem")
+    shutil.copytree(ROOT / "layout", tmp_path / "layout")
+    subprocess.run(["patch", "-p1", "--batch", "-i", str(ROOT / "tests" / "faults" / "eds_tail_cut.patch")],
+                   cwd=tmp_path, check=True, capture_output=True)
+    layout = (tmp_path / "layout" / "om_cmlmaj3_eds.py").read_text()
+    assert 'vias["tail"].append(drain_x)' not in layout
+    schematic = (tmp_path / "xschem" / "om_cmlmaj3_eds.sch").read_text()
+    assert schematic.count("lab=tail_cut}") == 2
+    assert schematic.count("lab=tail}") == (ROOT / "xschem" / "om_cmlmaj3_eds.sch").read_text().count("lab=tail}") - 2

@@ -10,7 +10,7 @@ import tempfile
 import klayout.db as db
 import pytest
 
-from omvote import lef
+from omvote import cmldraw, lef
 from omvote import template as tp
 from omvote.draw import RowCell, own_temp_folder
 
@@ -181,3 +181,63 @@ def test_antenna_refuses_a_pin_with_no_area(tmp_path):
                        "X0 Y A VSS VSS sg13_hv_nmos ad=0.2p pd=1u as=0.2p ps=1u w=0.6u l=0.45u\n.ends\n")
     with pytest.raises(lef.LefError, match="no gate area on pin B"):
         lef.antenna(netlist, "om_probe", [("A", "I"), ("B", "I"), ("Y", "O")])
+
+
+# ----------------------------------------------------------------------------
+# Current-mode blocks
+# ----------------------------------------------------------------------------
+
+BLOCK_PINS = {"om_cmos2cml": {"A", "A_N", "VBN", "Y", "Y_N", "VDD", "VSS"},
+              "om_cmlmaj3_eds": {"A", "A_N", "B", "B_N", "C", "C_N", "VBN", "Y", "Y_N", "VDD", "VSS"}}
+
+
+@pytest.mark.parametrize("cell", sorted(BLOCK_PINS))
+def test_block_generator_draws_its_pins_and_boundary(cell, tmp_path):
+    gds = tmp_path / f"{cell}.gds"
+    code, output = generate(cell, tmp_path, gds)
+    assert code == 0, output
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    texts = layout.find_layer(*tp.LAYERS["Metal1.text"])
+    assert {s.text_string for s in top.shapes(texts).each() if s.is_text()} == BLOCK_PINS[cell]
+    boundary = db.Region(top.shapes(layout.find_layer(*tp.LAYERS["prBoundary"]))).bbox()
+    assert boundary.height() * layout.dbu == pytest.approx(cmldraw.HEIGHT)
+
+
+@pytest.mark.parametrize("cell", sorted(BLOCK_PINS))
+def test_committed_block_lef_is_a_block_of_whole_tracks(cell):
+    text = (ROOT / "lef" / f"{cell}.lef").read_text()
+    width, height, _ = lef.read_macros(text)[cell]
+    assert "CLASS BLOCK ;" in text
+    assert "SITE" not in text and "SHAPE ABUTMENT" not in text
+    assert height == pytest.approx(cmldraw.HEIGHT)
+    assert width == pytest.approx(round(width / tp.SITE_WIDTH) * tp.SITE_WIDTH)
+
+
+def test_block_height_off_the_tracks_is_refused():
+    boundary = db.Box(0, 0, 9120, 12605)
+    with pytest.raises(lef.LefError, match="12.605 um high, not a whole number of Metal1 tracks"):
+        lef.lef_text("om_cmos2cml", [("VDD", "B")], boundary, 0.001, {"VDD": []}, [], "probe")
+
+
+def test_block_height_on_the_tracks_is_accepted():
+    boundary = db.Box(0, 0, 9120, 12600)
+    text = lef.lef_text("om_cmos2cml", [("VDD", "B")], boundary, 0.001, {"VDD": []}, [], "probe")
+    assert "SIZE 9.120 BY 12.600 ;" in text
+
+
+def test_stage_antenna_areas_against_a_hand_calculation():
+    text = (ROOT / "lef" / "om_cmos2cml.lef").read_text()
+    gate = 4.0 * 0.45                               # MN1, W x L
+    tail = 4.0 * 4.0                                # MNT
+    drain = 4.0 * tp.END_DIFF + 0.55 * tp.END_DIFF  # pair and load drains at the strip ends
+    assert text.count(f"ANTENNAGATEAREA {gate:.4f} ;") == 2
+    assert f"ANTENNAGATEAREA {tail:.4f} ;" in text
+    assert text.count(f"ANTENNADIFFAREA {drain:.4f} ;") == 2
+
+
+def test_vss_line_right_of_the_loads_is_refused(own_tmp):
+    block = cmldraw.Block("om_probe", 10.0)
+    with pytest.raises(ValueError, match="VSS strap must stand left of the loads"):
+        block.vss_line(6.0, 5.5)

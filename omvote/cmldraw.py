@@ -1,0 +1,215 @@
+# ============================================================================
+# cmldraw.py : block drawing of the current-mode cells
+# ============================================================================
+"""Floor plan shared by om_cmos2cml and om_cmlmaj3_eds.
+
+Both blocks have the same height and rails, so that they abut in a row of
+blocks. From the bottom up they hold the VSS rail over a ptap1 strip, two
+Metal1 gate tracks, the NMOS strips with their Metal2 net rows, a Metal2
+VSS line for the load gates, the two loads in an NWell, and the VDD rail
+over an ntap1 strip. The NWell runs to the sides and the top edge, so that
+it merges with a neighbour's, and the ties keep their rule distances from
+any block that abuts on a side or on the top or bottom edge, flipped or
+not. doc/cml.md, section 8, gives the plan.
+"""
+
+from omvote import template as tp
+from omvote.draw import Drawing
+
+# ----------------------------------------------------------------------------
+# Heights (y of the block, um)
+# ----------------------------------------------------------------------------
+
+HEIGHT      = 13.02         # 31 Metal1 tracks
+VSS_RAIL    = (0.55, 1.35)  # Metal1 over the ptap1 strip
+PTAP        = (0.65, 1.25)  # ptap1 Activ, NW.e1 from a block's NWell below
+TRACK_TRUE  = 2.10          # A, B, C and VBN, track 5
+TRACK_COMP  = 1.68          # A_N, B_N and C_N, track 4
+STRIP_Y     = 3.00          # bottom of every NMOS strip
+ROW_Y0      = 3.50          # lowest Metal2 net row
+ROW_PITCH   = 0.48
+VSS_LINE    = 8.50          # Metal2 to the load gates
+LOAD_BAR    = (8.80, 9.10)  # GatPoly joining the two load gates
+PIN_Y       = 8.82          # Y and Y_N pin tabs, track 21
+NWELL_Y     = 8.70
+LOAD_Y      = (9.40, 9.95)  # load Activ, 0.55 um
+NTAP        = (10.75, 11.75)
+VDD_RAIL    = (10.85, 11.65)
+
+# ----------------------------------------------------------------------------
+# Devices and wiring (um)
+# ----------------------------------------------------------------------------
+
+L           = tp.GATE_L
+PITCH       = round(L + tp.INNER_DIFF, 3)       # 0.83, diffusion to diffusion
+EDGE        = 0.50          # Activ and ptap1 from the block's sides
+NTAP_EDGE   = 1.00          # ntap1 from the sides, NBL.b to a neighbour's
+BAR         = (0.60, 0.30)  # finger bar below a strip, from its bottom
+POLY_PAD    = 0.30          # GatPoly around a gate contact
+DROP        = 0.30          # GatPoly from a bar down to its track
+VIA         = 0.19          # V1.a
+VIA_PAD     = 0.29          # Metal1 and Metal2 around a Via1 (V1.c1, Mn.c1)
+M2_WIDTH    = 0.24
+TAB         = 0.78          # pin tab length, holds a Metal2 track
+PSD_PAST    = 0.45          # pSD past the load Activ, pSD.i1 0.40 from the gates
+HALF        = tp.M1_WIDTH / 2
+
+
+class Block(Drawing):
+    """A current-mode block of the shared floor plan."""
+
+    def __init__(self, name, width):
+        super().__init__(name)
+        self.width = tp.snap(width)
+
+    # ------------------------------------------------------------------------
+    # Wiring
+    # ------------------------------------------------------------------------
+
+    def via1(self, x, y):
+        """Via1 with Metal1 and Metal2 pads centred at (x, y)."""
+        half, pad = VIA / 2, VIA_PAD / 2
+        self.rect("Via1", x - half, y - half, x + half, y + half)
+        self.rect("Metal1", x - pad, y - pad, x + pad, y + pad)
+        self.rect("Metal2", x - pad, y - pad, x + pad, y + pad)
+
+    def row(self, y, xs):
+        """Metal2 net row at y with a Via1 down to each strap at xs."""
+        for x in xs:
+            self.via1(x, y)
+        self.rect("Metal2", min(xs) - VIA_PAD / 2, y - M2_WIDTH / 2, max(xs) + VIA_PAD / 2, y + M2_WIDTH / 2)
+
+    def track(self, net, y, x0, x1):
+        """Metal1 gate track segment, labelled as the net's pin."""
+        self.pin(net, x0, y - HALF, x1, y + HALF)
+
+    def poly_contact(self, x, y):
+        half = POLY_PAD / 2
+        self.rect("GatPoly", x - half, y - half, x + half, y + half)
+        self.cont(x, y)
+
+    def strap(self, x, y0, y1):
+        """Contact column on a diffusion from y0 to y1, under a Metal1 strap."""
+        room = y1 - y0 - 2 * tp.CONT_IN_ACTIV
+        count = int((room + tp.CONT_SPACE) / (tp.CONT + tp.CONT_SPACE) + 1e-9)
+        if count < 1:
+            raise ValueError(f"{self.name}: no contact fits a diffusion {y1 - y0:.3f} um long")
+        span = count * tp.CONT + (count - 1) * tp.CONT_SPACE
+        first = tp.snap((y0 + y1 - span) / 2 + tp.CONT / 2)
+        ys = [tp.snap(first + k * (tp.CONT + tp.CONT_SPACE)) for k in range(count)]
+        for y in ys:
+            self.cont(x, y)
+        self.rect("Metal1", x - HALF, ys[0] - tp.CONT / 2 - tp.M1_ENDCAP, x + HALF, ys[-1] + tp.CONT / 2 + tp.M1_ENDCAP)
+        return ys[0] - tp.CONT / 2 - tp.M1_ENDCAP, ys[-1] + tp.CONT / 2 + tp.M1_ENDCAP
+
+    def line(self, x, y0, y1):
+        """Vertical Metal1 line, 0.16 um wide."""
+        self.rect("Metal1", x - HALF, min(y0, y1), x + HALF, max(y0, y1))
+
+    # ------------------------------------------------------------------------
+    # Devices
+    # ------------------------------------------------------------------------
+
+    def strip(self, x0, y0, width, fingers, length=L):
+        """Activ of shared-diffusion fingers, strapped on every diffusion.
+
+        Returns the x centres of the fingers and of the diffusions. Gate
+        poly below and above the Activ is the caller's.
+        """
+        total = 2 * tp.END_DIFF + fingers * length + (fingers - 1) * tp.INNER_DIFF
+        self.rect("Activ", x0, y0, x0 + total, y0 + width)
+        pitch = length + tp.INNER_DIFF
+        gate_x = [tp.snap(x0 + tp.END_DIFF + length / 2 + k * pitch) for k in range(fingers)]
+        diff_x = [tp.snap(x0 + tp.CONT_IN_ACTIV + tp.CONT / 2 + k * pitch) for k in range(fingers + 1)]
+        for x in diff_x:
+            self.strap(x, y0, y0 + width)
+        return gate_x, diff_x
+
+    def fingers(self, gate_x, y_low, y_high, length=L):
+        for x in gate_x:
+            self.rect("GatPoly", x - length / 2, y_low, x + length / 2, y_high)
+
+    def gate_group(self, gate_x, strip_y, track_y, length=L):
+        """Fingers joined by a bar below the strip, dropped to one track."""
+        bar_low, bar_high = strip_y - BAR[0], strip_y - BAR[1]
+        self.rect("GatPoly", min(gate_x) - length / 2, bar_low, max(gate_x) + length / 2, bar_high)
+        middle = tp.snap(sum(gate_x) / len(gate_x))
+        self.rect("GatPoly", middle - DROP / 2, track_y, middle + DROP / 2, bar_low)
+        self.poly_contact(middle, track_y)
+        return middle
+
+    def nmos_strip(self, x0, width, groups, tracks):
+        """NMOS strip of finger groups, each joined below and dropped to its track.
+
+        groups holds one gate net for each finger; consecutive fingers of
+        one net form a group. tracks maps each gate net to its track y.
+        Returns the diffusion x centres.
+        """
+        gate_x, diff_x = self.strip(x0, STRIP_Y, width, len(groups))
+        self.fingers(gate_x, STRIP_Y - BAR[1], STRIP_Y + width + tp.GATE_ENDCAP)
+        start = 0
+        for k in range(1, len(groups) + 1):
+            if k == len(groups) or groups[k] != groups[start]:
+                self.gate_group(gate_x[start:k], STRIP_Y, tracks[groups[start]])
+                start = k
+        return diff_x
+
+    def tail(self, x0, width, length):
+        """Tail source MNT, one long finger; returns (source x, drain x, gate x)."""
+        gate_x, diff_x = self.strip(x0, STRIP_Y, width, 1, length)
+        self.fingers(gate_x, TRACK_TRUE, STRIP_Y + width + tp.GATE_ENDCAP, length)
+        self.poly_contact(gate_x[0], TRACK_TRUE)
+        return diff_x[0], diff_x[1], gate_x[0]
+
+    # ------------------------------------------------------------------------
+    # Loads, ties and rails
+    # ------------------------------------------------------------------------
+
+    def loads(self, centre):
+        """The two loads, Y_N left and Y right of a shared VDD source.
+
+        Their gates are joined by a bar below the Activ and tied to the
+        Metal2 VSS line. Returns the drain x centres (Y_N, Y).
+        """
+        x0 = tp.snap(centre - tp.END_DIFF - L - tp.INNER_DIFF / 2)
+        gate_x, diff_x = self.strip(x0, LOAD_Y[0], LOAD_Y[1] - LOAD_Y[0], 2)
+        self.fingers(gate_x, LOAD_BAR[1] - 0.05, LOAD_Y[1] + tp.GATE_ENDCAP)
+        self.rect("GatPoly", gate_x[0] - L / 2, LOAD_BAR[0], gate_x[1] + L / 2, LOAD_BAR[1])
+        contact_y = tp.snap((LOAD_BAR[0] + LOAD_BAR[1]) / 2)
+        self.cont(diff_x[1], contact_y)
+        self.line(diff_x[1], VSS_LINE, contact_y + tp.CONT / 2 + tp.M1_ENDCAP)
+        self.via1(diff_x[1], VSS_LINE)
+        self.line(diff_x[1], LOAD_Y[0] + 0.2, VDD_RAIL[0] + 0.1)
+        self.rect("pSD", x0 - PSD_PAST, LOAD_Y[0] - PSD_PAST,
+                  x0 + 2 * tp.END_DIFF + 2 * L + tp.INNER_DIFF + PSD_PAST, LOAD_Y[1] + PSD_PAST)
+        return diff_x[0], diff_x[2]
+
+    def vss_line(self, x_from, centre):
+        """Metal2 from a VSS strap left of the loads to their gates at centre.
+
+        The line runs on past the Y output line as far as it runs past the
+        Y_N one, so that it crosses both alike.
+        """
+        if x_from >= centre - PITCH:
+            raise ValueError(f"{self.name}: the VSS strap must stand left of the loads")
+        self.via1(x_from, VSS_LINE)
+        self.rect("Metal2", x_from - VIA_PAD / 2, VSS_LINE - M2_WIDTH / 2,
+                  centre + PITCH + VIA_PAD, VSS_LINE + M2_WIDTH / 2)
+
+    def tab(self, net, x, side):
+        """Pin tab of an output line at x, reaching away from the loads."""
+        if side < 0:
+            self.pin(net, x - HALF - TAB, PIN_Y - HALF, x + HALF, PIN_Y + HALF)
+        else:
+            self.pin(net, x - HALF, PIN_Y - HALF, x + HALF + TAB, PIN_Y + HALF)
+
+    def finish(self):
+        """Ties, rails, NWell, ThickGateOx and the boundary."""
+        width = self.width
+        self.pcell("ptap1", EDGE, PTAP[0], w=f"{width - 2 * EDGE:.3f}u", l=f"{PTAP[1] - PTAP[0]:.3f}u")
+        self.pcell("ntap1", NTAP_EDGE, NTAP[0], w=f"{width - 2 * NTAP_EDGE:.3f}u", l=f"{NTAP[1] - NTAP[0]:.3f}u")
+        self.pin("VSS", 0, VSS_RAIL[0], width, VSS_RAIL[1])
+        self.pin("VDD", 0, VDD_RAIL[0], width, VDD_RAIL[1])
+        self.rect("NWell", 0, NWELL_Y, width, HEIGHT)
+        self.rect("ThickGateOx", 0, 0, width, HEIGHT)
+        self.rect("prBoundary", 0, 0, width, HEIGHT)

@@ -9,8 +9,8 @@ what triple modular redundancy costs.
 
 This release holds the row template and its first cells: om_tap, om_fill_1,
 the reference inverter om_inv_1, the static voter om_maj3_1 and the
-flip-flop om_dfrbp_1. The current-mode voter om_cmlmaj3_eds and its input
-stage om_cmos2cml are designed to schematic level. doc/template.md
+flip-flop om_dfrbp_1, and the current-mode voter om_cmlmaj3_eds and its
+input stage om_cmos2cml, drawn as blocks with LEF abstracts. doc/template.md
 describes the row, doc/maj3.md the voter, doc/dfrbp.md the flip-flop,
 doc/char.md the characterisation, doc/block.md the routed TMR register
 block and doc/cml.md the current-mode cells, and signoff/pending lists
@@ -45,9 +45,9 @@ only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is
 listed in signoff/pending with its reason. Two configurations are run:
 signoff/omvote_row.toml holds the row cells and the routed block, and
 signoff/omvote_cml.toml the current-mode blocks, whose benches call
-`python3 -m omvote.cml` after each run (`post`). While the current-mode
-blocks have no layout, the second ends SIGNOFF OPEN with its rows judged on
-the xschem netlists.
+`python3 -m omvote.cml` after each run (`post`). The second ends SIGNOFF
+OPEN while the current-mode cells still to be designed (om_cmlmaj3_bdd,
+om_cml2cmos) hold rows in signoff/pending.
 
 The kit's own KLayout LVS runner can be run with `make lvs-klayout`. Its
 output is shown as the kit prints it and is not judged by the project. Note
@@ -71,8 +71,9 @@ outside build/.
 |---|---|
 | `gds` | build/gds/CELL.gds from layout/CELL.py (`klayout -zz -r`, with TMPDIR build/run/gds/CELL/tmp) |
 | `netlist` | build/netlist/CELL.spice from xschem/CELL.sch (LVS netlist) |
-| `lef` | build/lef/CELL.lef and build/lef/omvote_site.lef |
+| `lef` | build/lef/CELL.lef and build/lef/omvote_site.lef, the current-mode blocks as CLASS BLOCK |
 | `extract` | build/extracted/CELL.spice of the logic cells, by `signoff extract` |
+| `extract-cml` | build/extracted/CELL.spice of om_cmos2cml and om_cmlmaj3_eds, by `signoff extract` |
 | `lib` | build/lib/omvote_row_CORNER.lib at typ_3p30V_25C and slow_3p00V_125C, by `python -m omvote.char` |
 | `lib-arcs` | reads both Liberty files with OpenSTA and fails unless it builds exactly the arcs that each file writes |
 | `verilog` | build/verilog/CELL.v, models whose specify delays come from the typical Liberty |
@@ -83,7 +84,9 @@ outside build/.
 | `vm` | build/reports/inv_vm.md, the om_inv_1 threshold against PMOS width |
 | `maj3-delay` | build/reports/maj3_delay.md, om_maj3_1 delay of every switching input against om_inv_1 at both corners |
 | `tap-pitch` | build/reports/tap_pitch.txt, the tap pitch from LU.a and LU.b |
-| `cml-report` | build/reports/cml_eds.md, on the xschem netlists at both corners: the levels of om_cmlmaj3_eds, the low output of om_cmos2cml against the voter's configured low input level, the DC figures over 27 to 33 uA, the replica check against replicas of half and twice the load's width, the transient swings of Y and Y_N and the swing against I_on x R_D |
+| `cml-report` | build/reports/cml_eds.md, on the xschem netlists at both corners: the levels of om_cmlmaj3_eds, the low output of om_cmos2cml against the voter's configured low input level, the DC figures over 27 to 33 uA, the replica check against replicas of half and twice the load's width, the transient swings of Y and Y_N, the DC and transient figures on the extracted netlists beside the xschem ones, and the swing against I_on x R_D |
+| `cml-abut` | build/reports/cml_abut.txt, the kit's KLayout DRC on om_cmos2cml and om_cmlmaj3_eds placed in pairs beside each other (flips R0 and MY) and above each other (R0 and MX) |
+| `cml-wiring` | build/reports/cml_wiring.md, the wiring capacitance of Y and Y_N of both current-mode blocks from their extracted netlists, failing at 5 % apart or more |
 | `signoff` | `signoff-row` and `signoff-cml` |
 | `signoff-row` | `signoff run signoff/omvote_row.toml`, the row cells and the routed block |
 | `signoff-cml` | `signoff run signoff/omvote_cml.toml`, the current-mode blocks |

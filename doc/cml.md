@@ -19,9 +19,8 @@ device on the opposite line, so a copy whose two lines are both low gives
 both outputs high, which the voter's tree masks at every level. Three
 stages and one voter make the voting path up to the converter.
 
-Both cells are at schematic level. Their layouts, LEF abstracts and
-extracted figures are not built yet, and signoff/pending holds a row for
-each.
+Both cells are drawn as blocks of one height (section 8), and signoff
+judges them on their extracted netlists (sections 9 and 10).
 
 The pins are listed below.
 
@@ -237,26 +236,163 @@ The DC swing is smaller by the off branch's drop on the high side, which
 is about 1 % of the swing at tt. A test holds the typical corner within
 5 %.
 
-## 8. Sign-off
+## 8. Layout
+
+Both cells are drawn by KLayout Python generators, layout/om_cmos2cml.py
+and layout/om_cmlmaj3_eds.py, on the floor plan of omvote/cmldraw.py. They
+are blocks (LEF CLASS BLOCK) 13.02 um high, 31 Metal1 tracks, with their
+VDD and VSS rails at the same heights, so that a stage and a voter abut
+side by side. One ThickGateOx region covers each block, and every device
+is a thick-oxide device drawn on Activ and GatPoly with the kit's contact
+and metal rules. The wells and the substrate are tied inside the block by
+a ptap1 strip under the VSS rail along the bottom edge and an ntap1 strip
+under the VDD rail along the top edge, in the NWell of the loads. The
+NWell runs to both sides and the top edge, so that it merges with a
+neighbour's. The floor plan is given below from the bottom edge up.
+
+| height (um) | content |
+|---|---|
+| 0.55 to 1.35 | VSS rail (Metal1) over the ptap1 strip |
+| 1.68 | lower gate track (Metal1): A_N, B_N, C_N |
+| 2.10 | upper gate track (Metal1): A, B, C, VBN |
+| 3.00 to 8.00 | NMOS strips, with Metal2 net rows at 0.48 um pitch from 3.50 |
+| 8.50 | Metal2 line from VSS to the load gates |
+| 8.82 | Y and Y_N pin tabs (Metal1) |
+| 9.40 to 9.95 | the two loads, in the NWell from 8.70 to the top edge |
+| 10.85 to 11.65 | VDD rail (Metal1) over the ntap1 strip |
+
+Each NMOS strip has a Metal1 strap with a column of contacts on every
+diffusion, and the fingers of one gate net are joined by a GatPoly bar
+below the strip and dropped to their gate track. The nets between strips
+run on the Metal2 rows. The tail device MNT stands at the left edge, and
+its source strap rises from the VSS rail to the Metal2 line of the load
+gates.
+
+In om_cmlmaj3_eds each differential pair is one strip of eight 5 um
+fingers around five shared source diffusions. The outer device takes
+fingers 1, 2, 7 and 8 and the inner device fingers 3 to 6, so the two
+devices share one centroid and a linear gradient along the strip cancels
+in their difference. Each device has two drain diffusions of the same
+size. The strips stand in the order A, B1 (on n1), B0 (on n0), C11, C10,
+C01 and C00. No dummy fingers were drawn. Dummies would even out the ends
+of each strip, where only the outer device has fingers, at about 1.7 um
+of width for each of the seven strips. The mismatch row vsr_eds_mismatch
+was taken as the measure of the pairs' matching instead, and it is met on
+the extracted netlist (section 10).
+
+In om_cmos2cml the pair is one strip of two 4 um fingers, A on the left
+and A_N on the right of the shared tail diffusion, and the loads stand
+straight above their drains. The two halves are mirror images about the
+middle. A common centroid would need two fingers for each device, and is
+of less use here, because the stage's pair is switched hard by CMOS
+levels and its output levels are set by the loads.
+
+Y and Y_N are routed alike. The four top strips of the voter are mirror
+images in their output nets about the gap between C10 and C01. C11 has
+both drains on Y_N and C00 both on Y, and C10 has Y_N on its outer device
+while C01 has Y on its outer device. The Y_N and Y rows lie side by side
+between the n1 and n0 rows, which end before the C strips, and the two
+output lines rise in the middle gap to the loads, which stand over it.
+The Metal2 line of the load gates crosses both output lines. The wiring
+capacitance of each output, summed over Magic's capacitors on that net,
+is given below from the run of `make cml-wiring` of 2026-12-20
+(omvote/wiring.py, on the netlists of `signoff extract`).
+
+| cell | Y (fF) | Y_N (fF) | larger over smaller (%) | all wiring (fF) |
+|---|---|---|---|---|
+| om_cmos2cml | 0.813 | 0.843 | 3.75 | 7.637 |
+| om_cmlmaj3_eds | 10.400 | 10.716 | 3.04 | 103.809 |
+
+tests/test_wiring.py holds both cells under 5 %. The sum over all
+capacitors equals signoff's pex figure wiring_fF of the same run to the
+printed digits.
+
+The LEF abstracts (lef/om_cmos2cml.lef and lef/om_cmlmaj3_eds.lef, written
+by omvote/lef.py) have their pins on Metal1 and every other Metal1 and
+Metal2 shape under OBS. They carry no SITE, because the cells are blocks.
+Each signal pin holds a crossing of a Metal2 track (0.48 um pitch) and a
+Metal1 track (0.42 um pitch) of the row configuration, which a test
+checks on every committed LEF. The inputs and VBN lie on tracks 4 and 5
+near the bottom edge, with no Metal2 of the block between them and that
+edge. Y and Y_N are tabs on track 21 above the Metal2 line of the load
+gates, with no Metal2 between them and the top edge.
+
+The blocks abut on every side. `make cml-abut` (omvote/abut.py) places
+each ordered pair of the two cells side by side in the flips R0 and MY
+and one above the other in the flips R0 and MX, 32 pairs in all, and runs
+the kit's KLayout DRC deck without density rules on them. Its run of
+2026-12-20 found no violation. The ties are placed for it: the ptap1
+strip lies 0.65 um above the bottom edge (NW.e1 from an NWell below), and
+the ntap1 strip 1.00 um from the sides, so that the nBuLay rings of two
+neighbours stand 1.52 um apart (NBL.b). A test moves a stage 0.3 um above
+another and requires the same deck to report TGO.e.
+
+The areas are signoff's figure area_um2 from the run of `signoff run
+signoff/omvote_cml.toml` of 2026-12-20. One voting path holds three input
+stages and one voter, and is compared below with the static voter
+om_maj3_1.
+
+| cell or path | width (um) | area (um2) | against om_maj3_1 |
+|---|---|---|---|
+| om_cmos2cml | 9.12 | 118.74 | 2.8 |
+| om_cmlmaj3_eds | 62.88 | 818.70 | 19.4 |
+| voting path, 3 om_cmos2cml and 1 om_cmlmaj3_eds | | 1174.92 | 27.9 |
+| om_maj3_1 | 9.12 | 42.134 | 1 |
+
+The fourteen pair devices of the voter, 280 um of gate width, take
+48.6 um of its 62.88 um, and the 4/4 um tail device takes 4.68 um of the
+stage's 9.12 um.
+
+## 9. Extracted against schematic
+
+`make cml-report` runs bench/dc_eds.sp and bench/tran_eds.sp on the
+xschem netlists and on the extracted netlists of `signoff extract` at
+30 uA. The table below gives its run of 2026-12-20. The tail current is
+the supply current of the case farthest off the set I_SS.
+
+| corner | netlist | VSR (%) | upset VSR (%) | tail current (uA) | least DC swing (V) | swing of Y (V) | swing of Y_N (V) | swing error (%) |
+|---|---|---|---|---|---|---|---|---|
+| typ_3p30V_25C | schematic | 99.449 | 97.883 | 30.182 | 0.2601 | 0.2607 | 0.2603 | 0.229 |
+| typ_3p30V_25C | extracted | 99.449 | 97.883 | 30.182 | 0.2601 | 0.2609 | 0.2605 | 0.298 |
+| slow_3p00V_125C | schematic | 100.166 | 99.703 | 30.078 | 0.4783 | 0.4766 | 0.4763 | 0.414 |
+| slow_3p00V_125C | extracted | 100.166 | 99.703 | 30.078 | 0.4783 | 0.4760 | 0.4760 | 0.490 |
+
+The DC figures agree to the printed digits, because the extraction adds
+only wiring capacitance (parasitics = "c") and the drawn devices have the
+schematic's sizes. The transient swings differ by up to 0.6 mV. The
+extracted figures of this own run equal those of signoff's spec rows
+in section 10, which simulate the same netlists in their own runs.
+
+## 10. Sign-off
 
 signoff/omvote_cml.toml lists both cells as blocks (`row = false`) with
-`layout = ""`, so signoff judges the rows on the xschem netlists as items
-ROW/schematic, and the drawn checks, logic and the extracted rows stand in
-signoff/pending. The table below gives the run of `signoff run
-signoff/omvote_cml.toml` in `make test` of 2026-12-20, which ended SIGNOFF
-OPEN.
+their GDS, xschem netlists, LEF abstracts and Verilog models. The run of
+`signoff run signoff/omvote_cml.toml` of 2026-12-20 passed drc, lvs, pex,
+lef, original, rebuilt and logic for both cells, and caught the fault
+eds_tail_cut. It ended SIGNOFF OPEN, with only the rows of om_cmlmaj3_bdd
+and om_cml2cmos open, which are not designed yet. The rows of the voter
+on the extracted netlists are given below from the same run.
 
-| item | typ_3p30V_25C | slow_3p00V_125C | bound |
+| row | typ_3p30V_25C | slow_3p00V_125C | bound |
 |---|---|---|---|
-| vsr_eds/schematic | 99.449 % | 100.17 % | 95 % or more |
-| swing_eds/schematic | 0.229 % | 0.414 % | 5 % or less |
-| upset_eds/schematic | 97.883 % | 99.703 % | 95 % or more |
-| tail_eds/schematic | 0.606 % | 0.259 % | 5 % or less |
-| vsr_eds_mismatch (stretch, 30 samples) | 97.616 % least | not run | 95 % or more |
+| vsr_eds | 99.449 % | 100.166 % | 95 % or more |
+| swing_eds | 0.298 % | 0.490 % | 5 % or less |
+| upset_eds | 97.883 % | 99.703 % | 95 % or more |
+| tail_eds | 0.606 % | 0.259 % | 5 % or less |
+| vsr_eds_mismatch (stretch, 30 samples) | 97.905 % least | not run | 95 % or more |
 
-The mismatch row runs at the typical corner only, as signoff runs samples.
+The mismatch row runs at the typical corner only, as signoff runs
+samples. The fault eds_tail_cut (tests/faults/eds_tail_cut.patch) parts
+the drain of MNT from the tail node in the schematic and in the layout
+generator of a copy. Logic fails on the copy at tt with Y at 3.300 V
+where the model gives 0, because no current reaches the pairs.
 
-The logic check will drive the voter's inputs at VDD and at the low output
+The stage's legal inputs are `!(A & A_N)`. A copy with both lines high
+is no legal input, because both outputs then stand at mid-swing, and a
+copy with both lines low gives both outputs high, as the Verilog model
+says.
+
+The logic check drives the voter's inputs at VDD and at the low output
 level of om_cmos2cml at each corner. The corners are locked and take no
 parameter of the project's, so that level is written as the line
 1.71 vdd - 2.609 through the stage's low output at both corners. The table
@@ -273,5 +409,4 @@ requires the level of every voter input in signoff/omvote_cml.toml within
 10 mV of it, so a change of sizing that moves the stage's output fails
 until the line is written again. A second test compares the stage's low
 output at tt with VDD less the drop of one bare load at 30 uA from
-bench/load_eds.sp. A copy with both lines high is no legal input of
-om_cmos2cml, because its outputs then stand at mid-swing.
+bench/load_eds.sp.
