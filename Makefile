@@ -34,7 +34,7 @@ EXTRACTED := $(CHAR_CELLS:%=build/extracted/%.spice)
 LIB       := $(CORNERS:%=build/lib/omvote_row_%.lib)
 VERILOG   := $(ROW_CELLS:%=build/verilog/%.v)
 
-.PHONY: all gds netlist lef extract extract-cml cml-wiring cml-abut lib lib-arcs verilog views platform block block-picture vm maj3-delay tap-pitch \
+.PHONY: all gds netlist lef extract extract-cml cml-wiring cml-abut cml-picture lib lib-arcs verilog views platform block block-picture vm maj3-delay tap-pitch \
         review-pair cml-report test pytest signoff signoff-row signoff-cml \
         pending lvs-klayout release clean
 
@@ -180,6 +180,10 @@ build/reports/cml_abut.txt: $(CML_GDS) omvote/abut.py
 	@mkdir -p $(@D)
 	rm -rf build/run/abut
 	$(PYTHON) -m omvote.abut --run build/run/abut > $@.tmp && mv $@.tmp $@ && cat $@
+
+# committed picture of a stage beside a voter, renewed only on request
+cml-picture: $(CML_GDS) omvote/abut.py omvote/block.py
+	$(PYTHON) -m omvote.abut --run build/run/picture --picture doc/cml_blocks.png
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

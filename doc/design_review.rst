@@ -581,7 +581,8 @@ the unchanged copy must pass the same run.
    * - C5
      - low
      - The transient swings of doc/cml.md, section 6, and the stage low
-       levels of section 8 (3.034 V and 2.521 V), which set the logic
+       levels of its sign-off section, section 10 since the cells were
+       drawn (3.034 V and 2.521 V), which set the logic
        level line 1.71 vdd - 2.609, were printed by no make target.
      - ``make cml-report`` prints the transient swings of Y and Y_N and
        the stage's low output against the configured low level at both

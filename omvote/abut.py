@@ -143,7 +143,19 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="omvote.abut", description="kit DRC of the abutted blocks")
     parser.add_argument("--gds", default="build/gds")
     parser.add_argument("--run", default="build/run/abut")
+    parser.add_argument("--picture", metavar="PNG", help="only write a picture of a stage beside a voter")
     args = parser.parse_args(argv)
+    if args.picture:
+        from omvote import block
+
+        try:
+            gds = compose(args.gds, pathlib.Path(args.run) / "om_cml_picture.gds",
+                          [("side", "om_cmos2cml", "R0", "om_cmlmaj3_eds", "R0")])
+        except AbutError as error:
+            print(f"omvote.abut: {error}", file=sys.stderr)
+            return 1
+        block.picture(gds, args.picture, 1600, 320)
+        return 0
     try:
         gds = compose(args.gds, pathlib.Path(args.run) / f"{TOP}.gds")
         found = violations(run_drc(gds, args.run))

@@ -133,8 +133,8 @@ def table(found, period, corner):
     return "\n".join(rows)
 
 
-def picture(gds, png, size=600):
-    """PNG of the routed block from KLayout, in the kit's layer colours."""
+def picture(gds, png, size=600, height=None):
+    """PNG of a GDS from KLayout, in the kit's layer colours; square unless height is given."""
     import os
 
     import klayout.lay as lay
@@ -147,7 +147,7 @@ def picture(gds, png, size=600):
         view.load_layer_props(str(layers))
     view.max_hier()
     view.zoom_fit()
-    view.save_image(str(png), size, size)
+    view.save_image(str(png), size, height or size)
 
 
 def main(argv=None):

@@ -42,11 +42,17 @@ def test_patch_applies_to_a_clean_copy_and_changes_only_its_files(name, tmp_path
     assert changed(clean, copy) == PATCHES[name]
 
 
-def test_swap_patch_exchanges_the_two_pins_in_both_views(tmp_path):
+def patched_views(tmp_path, name):
+    """Copies of the schematics and layout generators with one fault patch applied."""
     shutil.copytree(ROOT / "xschem", tmp_path / "xschem")
     shutil.copytree(ROOT / "layout", tmp_path / "layout")
-    subprocess.run(["patch", "-p1", "--batch", "-i", str(ROOT / "tests" / "faults" / "dfrbp_d_reset_swapped.patch")],
+    subprocess.run(["patch", "-p1", "--batch", "-i", str(ROOT / "tests" / "faults" / name)],
                    cwd=tmp_path, check=True, capture_output=True)
+    return tmp_path
+
+
+def test_swap_patch_exchanges_the_two_pins_in_both_views(tmp_path):
+    patched_views(tmp_path, "dfrbp_d_reset_swapped.patch")
     layout = (tmp_path / "layout" / "om_dfrbp_1.py").read_text()
     assert 'ff.pin("D", gb[0]' in layout and 'ff.pin("RESET_B", db[6]' in layout
     schematic = (tmp_path / "xschem" / "om_dfrbp_1.sch").read_text()
@@ -54,10 +60,7 @@ def test_swap_patch_exchanges_the_two_pins_in_both_views(tmp_path):
 
 
 def test_tail_cut_patch_parts_the_tail_source_in_both_views(tmp_path):
-    shutil.copytree(ROOT / "xschem", tmp_path / "xschem")
-    shutil.copytree(ROOT / "layout", tmp_path / "layout")
-    subprocess.run(["patch", "-p1", "--batch", "-i", str(ROOT / "tests" / "faults" / "eds_tail_cut.patch")],
-                   cwd=tmp_path, check=True, capture_output=True)
+    patched_views(tmp_path, "eds_tail_cut.patch")
     layout = (tmp_path / "layout" / "om_cmlmaj3_eds.py").read_text()
     assert 'vias["tail"].append(drain_x)' not in layout
     schematic = (tmp_path / "xschem" / "om_cmlmaj3_eds.sch").read_text()

@@ -50,8 +50,8 @@ def generate(cell, run_dir, out=None):
     return process.returncode, output
 
 
-@pytest.mark.parametrize("cell", sorted(PINS))
-def test_generator_draws_cell_with_its_pins(cell, tmp_path):
+def drawn(cell, tmp_path):
+    """The generator's layout of one cell and the Metal1 labels of its top cell."""
     gds = tmp_path / f"{cell}.gds"
     code, output = generate(cell, tmp_path, gds)
     assert code == 0, output
@@ -59,7 +59,12 @@ def test_generator_draws_cell_with_its_pins(cell, tmp_path):
     layout.read(str(gds))
     assert [c.name for c in layout.top_cells()] == [cell]
     texts = layout.find_layer(*tp.LAYERS["Metal1.text"])
-    labels = {s.text_string for s in layout.top_cell().shapes(texts).each() if s.is_text()}
+    return layout, {s.text_string for s in layout.top_cell().shapes(texts).each() if s.is_text()}
+
+
+@pytest.mark.parametrize("cell", sorted(PINS))
+def test_generator_draws_cell_with_its_pins(cell, tmp_path):
+    _, labels = drawn(cell, tmp_path)
     assert labels == PINS[cell]
 
 
@@ -193,14 +198,9 @@ BLOCK_PINS = {"om_cmos2cml": {"A", "A_N", "VBN", "Y", "Y_N", "VDD", "VSS"},
 
 @pytest.mark.parametrize("cell", sorted(BLOCK_PINS))
 def test_block_generator_draws_its_pins_and_boundary(cell, tmp_path):
-    gds = tmp_path / f"{cell}.gds"
-    code, output = generate(cell, tmp_path, gds)
-    assert code == 0, output
-    layout = db.Layout()
-    layout.read(str(gds))
+    layout, labels = drawn(cell, tmp_path)
     top = layout.top_cell()
-    texts = layout.find_layer(*tp.LAYERS["Metal1.text"])
-    assert {s.text_string for s in top.shapes(texts).each() if s.is_text()} == BLOCK_PINS[cell]
+    assert labels == BLOCK_PINS[cell]
     boundary = db.Region(top.shapes(layout.find_layer(*tp.LAYERS["prBoundary"]))).bbox()
     assert boundary.height() * layout.dbu == pytest.approx(cmldraw.HEIGHT)
 

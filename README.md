@@ -86,6 +86,7 @@ outside build/.
 | `tap-pitch` | build/reports/tap_pitch.txt, the tap pitch from LU.a and LU.b |
 | `cml-report` | build/reports/cml_eds.md, on the xschem netlists at both corners: the levels of om_cmlmaj3_eds, the low output of om_cmos2cml against the voter's configured low input level, the DC figures over 27 to 33 uA, the replica check against replicas of half and twice the load's width, the transient swings of Y and Y_N, the DC and transient figures on the extracted netlists beside the xschem ones, and the swing against I_on x R_D |
 | `cml-abut` | build/reports/cml_abut.txt, the kit's KLayout DRC on om_cmos2cml and om_cmlmaj3_eds placed in pairs beside each other (flips R0 and MY) and above each other (R0 and MX) |
+| `cml-picture` | doc/cml_blocks.png, om_cmos2cml beside om_cmlmaj3_eds drawn by KLayout, renewed only on request |
 | `cml-wiring` | build/reports/cml_wiring.md, the wiring capacitance of Y and Y_N of both current-mode blocks from their extracted netlists, failing at 5 % apart or more |
 | `signoff` | `signoff-row` and `signoff-cml` |
 | `signoff-row` | `signoff run signoff/omvote_row.toml`, the row cells and the routed block |

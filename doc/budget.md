@@ -23,6 +23,7 @@ main, with CI=true, HOME set to an empty folder and no standard input. The
 | 2026-12-20 | preset arc of Q_N, OpenSTA arc check, one search a deck (commit c911642) | 2 | 884 s | 58 MB | SIGNOFF PASS, 216 tests passed |
 | 2026-12-20 | om_cmlmaj3_eds and om_cmos2cml at schematic level, second configuration (commit eb7975e) | 2 | 967 s | 60 MB | omvote_row SIGNOFF PASS, omvote_cml SIGNOFF OPEN, 263 tests passed |
 | 2026-12-20 | checks of the current-mode benches and their tests (commit 5459c68) | 2 | 593 s | 60 MB | omvote_row SIGNOFF PASS, omvote_cml SIGNOFF OPEN, 335 tests passed |
+| 2026-12-20 | om_cmos2cml and om_cmlmaj3_eds drawn, fault eds_tail_cut (commit 15fd112) | 2 | 836 s | 72 MB | omvote_row SIGNOFF PASS, omvote_cml SIGNOFF OPEN, 388 tests passed |
 
 In the first two runs pytest took about 15 s, most of it in the layout
 generator tests, and signoff's drc and abutment checks took about 20 s. In
@@ -69,6 +70,15 @@ which start no simulation. The characterisation ran the same 1164 decks as
 in the run of commit eb7975e (471.9 s), and its code has not changed since,
 so the difference lies in the machine that ran it.
 
+The run of commit 15fd112 is the first with the current-mode blocks drawn.
+The characterisation took 302.5 s, the OpenROAD flow of the block 39 s and
+pytest 151 s, as the run printed them. That pytest adds two kit DRC runs
+of tests/test_abut.py (the abutted blocks and a planted stack) and two
+layout generator runs of the blocks. signoff's run of omvote_cml now holds
+the drawn checks and logic on the extracted netlists, and its check times
+as printed were drc 15 s, logic 40 s, spec 216 s and faults 12 s. The spec
+check runs the same 34 decks as before, now on the extracted netlists.
+
 ## 2. Run counts
 
 A CI run starts the ngspice runs listed below. Every deck runs in batch
@@ -78,7 +88,7 @@ mode, measures with .meas and writes no rawfile.
 |---|---|---|
 | characterisation (`make lib`) | 1164 | 26 for each of om_inv_1 and om_maj3_1 and 530 for om_dfrbp_1, at each of the two corners (doc/char.md) |
 | pytest | 23 | nine runs of tests/test_cml.py, read from the tests: dc_eds at both corners, dc_eds and load_eds at the typical corner, op_eds at both corners, op_eds and load_eds at the typical corner, and dc_eds with a half-width replica at the slow corner; tests/test_cml_mutants.py starts none. The other 14 were counted by a logging wrapper around ngspice in one pytest run of commit 217a7c2: six decks that test the ngspice step and the characteriser's failure on a flat output, the om_inv_1 threshold sweep and its operating-point check, the bare MCML pair, the om_maj3_1 delay bench at the typical corner, and the second simulations of om_maj3_1, om_inv_1 and the flip-flop (two). The tests added between that commit and tests/test_cml.py start no ngspice run |
-| signoff spec of omvote_cml | 34 | dc_eds and tran_eds at both corners, and 30 mismatch samples of dc_eds at the typical corner |
+| signoff spec of omvote_cml | 34 | dc_eds and tran_eds at both corners, and 30 mismatch samples of dc_eds at the typical corner, on the extracted netlists |
 | signoff logic and arcs | set by signoff | not counted here |
 
 The flip-flop's share of the characterisation in two CI runs on 2 cores is

@@ -261,6 +261,11 @@ neighbour's. The floor plan is given below from the bottom edge up.
 | 9.40 to 9.95 | the two loads, in the NWell from 8.70 to the top edge |
 | 10.85 to 11.65 | VDD rail (Metal1) over the ntap1 strip |
 
+The picture below shows om_cmos2cml on the left beside om_cmlmaj3_eds, as
+drawn by KLayout in the kit's layer colours (`make cml-picture`).
+
+![om_cmos2cml beside om_cmlmaj3_eds](cml_blocks.png)
+
 Each NMOS strip has a Metal1 strap with a column of contacts on every
 diffusion, and the fingers of one gate net are joined by a GatPoly bar
 below the strip and dropped to their gate track. The nets between strips
