@@ -101,7 +101,7 @@ def compose(gds_folder, out, chosen=None, gap_um=0.0):
 # ----------------------------------------------------------------------------
 
 def run_drc(gds, run_dir, pdk_root=None):
-    """The kit's KLayout DRC runner on the composition; returns its report."""
+    """The kit's KLayout DRC runner on the composition; returns its report and exit code."""
     pdk_root = pdk_root or os.environ.get("PDK_ROOT", "")
     runner = pathlib.Path(pdk_root, *RUNNER)
     if not runner.is_file():
@@ -118,7 +118,7 @@ def run_drc(gds, run_dir, pdk_root=None):
         raise AbutError(f"the kit DRC runner failed (exit {result.returncode}); see {run_dir / 'runner.log'}")
     if len(reports) != 1:
         raise AbutError(f"{len(reports)} full DRC reports in {run_dir}, not one")
-    return reports[0]
+    return reports[0], result.returncode
 
 
 def violations(report):
@@ -136,6 +136,18 @@ def violations(report):
         count = category.num_items()
         if count:
             found[category.name()] = count
+    return found
+
+
+def judged(report, returncode):
+    """Violations of one run.
+
+    The runner exits with 1 when it finds one, so a failed exit with a clean
+    report is a run that broke off.
+    """
+    found = violations(report)
+    if returncode != 0 and not found:
+        raise AbutError(f"the kit DRC runner exited with {returncode}, and its report {report} holds no violation")
     return found
 
 
@@ -158,7 +170,7 @@ def main(argv=None):
         return 0
     try:
         gds = compose(args.gds, pathlib.Path(args.run) / f"{TOP}.gds")
-        found = violations(run_drc(gds, args.run))
+        found = judged(*run_drc(gds, args.run))
     except AbutError as error:
         print(f"omvote.abut: {error}", file=sys.stderr)
         return 1

@@ -96,6 +96,17 @@ def test_garbled_report_refused(tmp_path):
         abut.violations(garbled)
 
 
+def test_failed_runner_with_a_clean_report_refused(tmp_path):
+    report = report_with(tmp_path / "none.lyrdb", {"NW.b": 0})
+    with pytest.raises(abut.AbutError, match="exited with 1, and its report .* holds no violation"):
+        abut.judged(report, 1)
+
+
+def test_runner_exit_follows_its_report(tmp_path):
+    assert abut.judged(report_with(tmp_path / "one.lyrdb", {"NW.b": 1}), 1) == {"NW.b": 1}
+    assert abut.judged(report_with(tmp_path / "none.lyrdb", {}), 0) == {}
+
+
 def test_missing_runner_refused(tmp_path):
     with pytest.raises(abut.AbutError, match="no kit DRC runner"):
         abut.run_drc(tmp_path / "abut.gds", tmp_path / "run", pdk_root=tmp_path)
@@ -109,7 +120,7 @@ def test_stage_stacked_too_close_is_caught(tmp_path):
     # 0.3 um between the two ThickGateOx regions, TGO.e asks 0.86
     chosen = [("stack", "om_cmos2cml", "R0", "om_cmos2cml", "R0")]
     gds = abut.compose(GDS, tmp_path / "abut.gds", chosen, gap_um=0.3)
-    found = abut.violations(abut.run_drc(gds, tmp_path / "run"))
+    found = abut.judged(*abut.run_drc(gds, tmp_path / "run"))
     assert found == {"TGO.e": 1}
 
 
