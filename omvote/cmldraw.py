@@ -187,8 +187,8 @@ class Block(Drawing):
     def vss_line(self, x_from, centre):
         """Metal2 from a VSS strap left of the loads to their gates at centre.
 
-        The line runs on past the Y output line as far as it runs past the
-        Y_N one, so that it crosses both alike.
+        The line runs on across the Y output line, so that it crosses both
+        output lines alike.
         """
         if x_from >= centre - PITCH:
             raise ValueError(f"{self.name}: the VSS strap must stand left of the loads")
