@@ -13,8 +13,8 @@ import klayout.db as db
 import klayout.rdb as rdb
 
 from omvote import template as tp
+from omvote.cml import CELLS, STAGE, VOTER
 
-CELLS  = ("om_cmos2cml", "om_cmlmaj3_eds")
 TOP    = "om_cml_abut"
 GAP    = 20.0           # um between two pairs
 RUNNER = ("ihp-sg13g2", "libs.tech", "klayout", "tech", "drc", "run_drc.py")
@@ -157,18 +157,14 @@ def main(argv=None):
     parser.add_argument("--run", default="build/run/abut")
     parser.add_argument("--picture", metavar="PNG", help="only write a picture of a stage beside a voter")
     args = parser.parse_args(argv)
-    if args.picture:
-        from omvote import block
-
-        try:
-            gds = compose(args.gds, pathlib.Path(args.run) / "om_cml_picture.gds",
-                          [("side", "om_cmos2cml", "R0", "om_cmlmaj3_eds", "R0")])
-        except AbutError as error:
-            print(f"omvote.abut: {error}", file=sys.stderr)
-            return 1
-        block.picture(gds, args.picture, 1600, 320)
-        return 0
     try:
+        if args.picture:
+            from omvote import block
+
+            gds = compose(args.gds, pathlib.Path(args.run) / "om_cml_picture.gds",
+                          [("side", STAGE, "R0", VOTER, "R0")])
+            block.picture(gds, args.picture, 1600, 320)
+            return 0
         gds = compose(args.gds, pathlib.Path(args.run) / f"{TOP}.gds")
         found = judged(*run_drc(gds, args.run))
     except AbutError as error:

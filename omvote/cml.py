@@ -603,9 +603,13 @@ def report(root=".", corner_names=None):
     lines += ["", "## DC figures through three om_cmos2cml stages", "",
               "| corner | I_SS uA | VSR % | upset VSR % | tail error % | least swing V | misses |",
               "|---|---|---|---|---|---|---|"]
+    runs = {}
     for corner in names:
         for point, iss in NOMINAL_ISS.items():
-            figures = summary(points(dc_figures(corner, root, iss, point)), least_vsr)
+            dc = dc_figures(corner, root, iss, point)
+            if point == "nominal":
+                runs[corner, "schematic"] = [dc]
+            figures = summary(points(dc), least_vsr)
             lines.append(f"| {corner} | {iss * 1e6:.0f} | {figures['vsr_pct']:.2f} | "
                          f"{figures['vsr_upset_pct']:.2f} | {figures['tail_error_pct']:.2f} | "
                          f"{figures['swing_v']:.4f} | {figures['misses']} |")
@@ -631,6 +635,7 @@ def report(root=".", corner_names=None):
               "|---|---|---|---|---|"]
     for corner in names:
         figures = parse(simulate("bench/tran_eds.sp", corner, root))
+        runs[corner, "schematic"].append(figures)
         lines.append(f"| {corner} | {STATED_SWING_V[corner]:.4f} | {need(figures, 'swing_y'):.4f} | "
                      f"{need(figures, 'swing_yn'):.4f} | {swing_error(figures, corner):.2f} |")
 
@@ -643,10 +648,11 @@ def report(root=".", corner_names=None):
               "swing of Y V | swing of Y_N V | swing error % |",
               "|---|---|---|---|---|---|---|---|---|"]
     for corner in names:
+        runs[corner, "extracted"] = [dc_figures(corner, root, netlist="extracted"),
+                                     parse(simulate("bench/tran_eds.sp", corner, root, netlist="extracted"))]
         for netlist in NETLISTS:
-            dc = dc_figures(corner, root, point="compare", netlist=netlist)
+            dc, tran = runs[corner, netlist]
             figures = summary(points(dc), least_vsr)
-            tran = parse(simulate("bench/tran_eds.sp", corner, root, point="compare", netlist=netlist))
             lines.append(f"| {corner} | {netlist} | {figures['vsr_pct']:.3f} | {figures['vsr_upset_pct']:.3f} | "
                          f"{worst_supply_current(dc) * 1e6:.3f} | {figures['swing_v']:.4f} | "
                          f"{need(tran, 'swing_y'):.4f} | {need(tran, 'swing_yn'):.4f} | "

@@ -7,8 +7,8 @@ import pathlib
 import sys
 
 from omvote import lef
+from omvote.cml import CELLS
 
-CELLS   = ("om_cmos2cml", "om_cmlmaj3_eds")
 OUTPUTS = ("Y", "Y_N")
 FOLDER  = "build/extracted"
 
