@@ -16,9 +16,9 @@ export PYTHONPATH         := $(CURDIR)
 # Cells
 # ----------------------------------------------------------------------------
 
-ROW_CELLS   := om_tap om_fill_1 om_inv_1 om_maj3_1 om_dfrbp_1
+ROW_CELLS   := om_tap om_fill_1 om_tiehi om_tielo om_inv_1 om_buf_2 om_maj3_1 om_dfrbp_1
 CML_CELLS   := om_cmos2cml om_cmlmaj3_eds
-CHAR_CELLS  := om_inv_1 om_maj3_1 om_dfrbp_1
+CHAR_CELLS  := om_tiehi om_tielo om_inv_1 om_buf_2 om_maj3_1 om_dfrbp_1
 CORNERS     := typ_3p30V_25C slow_3p00V_125C
 VIEW_SRC    := omvote/template.py omvote/draw.py omvote/sizing.py
 CHAR_SRC    := $(filter-out omvote/char/sta.py,$(wildcard omvote/char/*.py)) omvote/corners.py omvote/ngspice.py omvote/lef.py
@@ -34,11 +34,11 @@ EXTRACTED := $(CHAR_CELLS:%=build/extracted/%.spice)
 LIB       := $(CORNERS:%=build/lib/omvote_row_%.lib)
 VERILOG   := $(ROW_CELLS:%=build/verilog/%.v)
 
-.PHONY: all gds netlist lef extract extract-cml cml-wiring cml-abut cml-picture lib lib-arcs verilog views platform block block-picture vm maj3-delay tap-pitch \
+.PHONY: all gds netlist lef extract extract-cml cml-wiring cml-abut cml-picture lib lib-arcs verilog views platform block block-picture vm maj3-delay buf-size tap-pitch \
         review-pair cml-report test pytest signoff signoff-row signoff-cml \
         pending lvs-klayout release clean
 
-all: lef lib verilog block build/reports/inv_vm.md build/reports/maj3_delay.md build/reports/tap_pitch.txt review-pair \
+all: lef lib verilog block build/reports/inv_vm.md build/reports/maj3_delay.md build/reports/buf_size.md build/reports/tap_pitch.txt review-pair \
      build/reports/cml_eds.md build/reports/cml_wiring.md build/reports/cml_abut.txt
 
 gds: $(GDS) $(CML_GDS)
@@ -109,9 +109,8 @@ views: lef lib verilog
 # Routed block
 # ----------------------------------------------------------------------------
 
-BLOCK_RESULTS := build/block/results/omvote/om_tmr_reg4/base
-BLOCK_SRC     := rtl/om_tmr_reg4.v block/config.mk block/om_tmr_reg4.sdc block/no_buffer.tcl \
-                 block/reset_path.tcl
+BLOCK_RESULTS := build/block/results/omvote/om_tmr_cnt4/base
+BLOCK_SRC     := rtl/om_tmr_cnt4.v block/config.mk block/om_tmr_cnt4.sdc block/final_reports.tcl
 FLOW          := $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk \
                  WORK_HOME=$(CURDIR)/build/block OMVOTE_ROOT=$(CURDIR) NUM_CORES=$(shell nproc)
 
@@ -155,6 +154,12 @@ build/reports/maj3_delay.md: bench/maj3_delay.sp signoff/omvote_row.limits.toml 
         omvote/delay.py omvote/corners.py omvote/ngspice.py signoff/pending
 	@mkdir -p $(@D)
 	$(PYTHON) -m omvote.delay > $@.tmp && mv $@.tmp $@ && cat $@
+
+buf-size: build/reports/buf_size.md
+build/reports/buf_size.md: bench/buf_size.sp build/netlist/om_inv_1.spice omvote/bufsize.py omvote/delay.py \
+        omvote/sizing.py omvote/corners.py omvote/ngspice.py
+	@mkdir -p $(@D)
+	$(PYTHON) -m omvote.bufsize > $@.tmp && mv $@.tmp $@ && cat $@
 
 # one MCML pair under CMOS and MCML input levels and a both-low upset
 review-pair:

@@ -1,28 +1,21 @@
 # ============================================================================
-# config.mk : OpenROAD flow settings of the TMR register block
+# config.mk : OpenROAD flow settings of the TMR counter block
 # ============================================================================
 
-export DESIGN_NAME          = om_tmr_reg4
-export DESIGN_NICKNAME      = om_tmr_reg4
+export DESIGN_NAME          = om_tmr_cnt4
+export DESIGN_NICKNAME      = om_tmr_cnt4
 export PLATFORM             = omvote
 export PLATFORM_DIR         = $(OMVOTE_ROOT)/build/platform/omvote
 
-# The register is written as cells, so synthesis is skipped and no copy can
-# be merged; the library has no buffer, so the clock stays one routed net.
-export SYNTH_NETLIST_FILES  = $(OMVOTE_ROOT)/rtl/om_tmr_reg4.v
+# The counter is written as cells, so synthesis is skipped and no copy can
+# be merged. Gate cloning is left out so that the voters stay as written.
+export SYNTH_NETLIST_FILES  = $(OMVOTE_ROOT)/rtl/om_tmr_cnt4.v
 export VERILOG_FILES        = $(SYNTH_NETLIST_FILES)
-export SDC_FILE             = $(OMVOTE_ROOT)/block/om_tmr_reg4.sdc
-export PRE_RESIZE_TCL       = $(OMVOTE_ROOT)/block/no_buffer.tcl
-export PRE_CTS_TCL          = $(OMVOTE_ROOT)/block/no_buffer.tcl
-export REMOVE_ABC_BUFFERS   = 1
-export SKIP_CTS_REPAIR_TIMING  = 1
-export SKIP_INCREMENTAL_REPAIR = 1
-export SKIP_REPAIR_TIE_FANOUT  = 1
-export DONT_BUFFER_PORTS       = 1
-export GPL_TIMING_DRIVEN       = 0
+export SDC_FILE             = $(OMVOTE_ROOT)/block/om_tmr_cnt4.sdc
+export SKIP_GATE_CLONING    = 1
 
-# the reset path through a copy's Q_N and the voter, after the final report
-export POST_FINAL_REPORT_TCL   = $(OMVOTE_ROOT)/block/reset_path.tcl
+# clock tree, reset path and repairs, after the final report
+export POST_FINAL_REPORT_TCL   = $(OMVOTE_ROOT)/block/final_reports.tcl
 
 # floorplan and placement
 export CORE_UTILIZATION     = 45

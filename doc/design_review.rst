@@ -652,3 +652,77 @@ sections 8 to 10.
      - ``make cml-wiring`` prints 10.400 and 10.716 fF (3.04 %), and
        tests/test_wiring.py holds it under 5 %.
      - closed
+
+8. Findings of the buffer, the tie cells and the clock tree
+===========================================================
+
+These cases were found while om_buf_2, om_tiehi and om_tielo were drawn and
+characterised and the block became a counter with a clock tree, by the runs
+of 2026-12-20 named in doc/buf.md and doc/block.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 27 27 24 10
+
+   * - id
+     - severity
+     - failing case
+     - fix, or reason for none
+     - test or run
+     - status
+   * - T1
+     - medium
+     - The first characterisation with the tie cells stopped with
+       ``s0_i is 1.33222e-17 A: the supply sinks current in state 0``.
+       Every device terminal of a tie cell sits at its bulk potential, so
+       the models give no leakage, and ngspice returns noise of either sign
+       near 1e-17 A, four decades under om_inv_1's 7e-14 A.
+     - The characteriser takes a supply current under 1 fA
+       (``RESOLUTION_A``) as no leakage, and still refuses a current at
+       or above it that flows into the supply. Both tie cells carry a
+       cell_leakage_power of 0. signoff simulates no leakage of a cell
+       without arcs, so the figure is the characteriser's alone.
+     - tests/test_char.py: 0.99 fA of either sign is no leakage, 1.01 fA
+       into the supply fails, 1.01 fA out of it is kept, and both tie
+       cells have a leakage of 0 in each Liberty file.
+     - closed
+   * - T2
+     - low
+     - ``python3 -m omvote.ngspice`` printed only measures of the form
+       ``name = value`` and failed with "printed no measure" on a deck
+       whose measures are all trig-targ delays, whose lines end in their
+       targ and trig times. Seen while the buffer's delay was checked
+       by hand.
+     - The command also prints a measure line that ends in its targ and
+       trig times. A deck with no measure still fails.
+     - tests/test_review_pair.py runs an RC deck with one trig-targ
+       measure and compares it with a hand value.
+     - closed
+   * - T3
+     - low
+     - The path delay of bench/buf_size.sp is flat near its least. At
+       typ_3p30V_25C the drawn first stage (0.65/2.21 um) is 0.1 ps ahead
+       of the next candidates, and at slow_3p00V_125C the least is a first
+       stage of 0.75/2.55 um, 1.2 ps (0.4 %) faster than the drawn one.
+       A small change of the models can move the least to a neighbour.
+     - None. The choice is by the typical corner, as doc/buf.md states,
+       and every candidate from 0.60 to 0.80 um lies within 1 ps of the
+       least there. ``make buf-size`` fails when the drawn stage stops
+       being the least, so a change of the models will be seen.
+     - ``make buf-size`` (build/reports/buf_size.md) and
+       tests/test_bufsize.py, which also compares the drawn stage's path
+       delay with the two Liberty arcs within 10 %.
+     - open, accepted
+   * - T4
+     - low
+     - The block's flow had port buffering, repair_design, clock tree
+       synthesis and every timing repair switched off, because the row had
+       no buffer, and the clock was one routed net.
+     - block/no_buffer.tcl and its switches are gone. The flow builds a
+       clock tree of three om_buf_2 with 12 ps of skew, and its repairs add
+       26 om_buf_2. Gate cloning alone stays off, so that the voters stay
+       as written.
+     - ``make block`` (build/reports/block.md); tests/test_block.py
+       requires om_buf_2 in the clock tree and every copy of every
+       register in the final DEF.
+     - closed

@@ -600,6 +600,176 @@ library (omvote_row_slow_3p00V_125C) {
       }
     }
   }
+  cell (om_buf_2) {
+    area : 19.9584;
+    cell_leakage_power : 201.403;
+    leakage_power () {
+      when : "!A";
+      value : 243.113;
+    }
+    leakage_power () {
+      when : "A";
+      value : 159.693;
+    }
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      capacitance : 0.00592915;
+      rise_capacitance : 0.00592767;
+      fall_capacitance : 0.00593063;
+      max_transition : 0.8;
+    }
+    pin (X) {
+      direction : output;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      function : "A";
+      max_capacitance : 0.05;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          index_1 ( \
+            "0.05, 0.1, 0.2, 0.4, 0.8" \
+          );
+          index_2 ( \
+            "0.002, 0.005, 0.01, 0.02, 0.05" \
+          );
+          values ( \
+            "0.138007, 0.153335, 0.174401, 0.210206, 0.306457", \
+            "0.152273, 0.167539, 0.188521, 0.224276, 0.320564", \
+            "0.183093, 0.198297, 0.219161, 0.254753, 0.350914", \
+            "0.228695, 0.245466, 0.26794, 0.305024, 0.401973", \
+            "0.291954, 0.310693, 0.335535, 0.375545, 0.474715" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ( \
+            "0.05, 0.1, 0.2, 0.4, 0.8" \
+          );
+          index_2 ( \
+            "0.002, 0.005, 0.01, 0.02, 0.05" \
+          );
+          values ( \
+            "0.0379913, 0.0510815, 0.071316, 0.111991, 0.240644", \
+            "0.0385308, 0.0512685, 0.0712653, 0.112014, 0.240603", \
+            "0.0398395, 0.0524079, 0.0724896, 0.112701, 0.240826", \
+            "0.0465299, 0.0599148, 0.079529, 0.118021, 0.242755", \
+            "0.0561569, 0.0703661, 0.0903757, 0.128306, 0.248261" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ( \
+            "0.05, 0.1, 0.2, 0.4, 0.8" \
+          );
+          index_2 ( \
+            "0.002, 0.005, 0.01, 0.02, 0.05" \
+          );
+          values ( \
+            "0.143105, 0.159767, 0.183489, 0.225849, 0.343709", \
+            "0.159133, 0.175608, 0.19921, 0.241455, 0.359302", \
+            "0.190578, 0.206914, 0.230166, 0.271973, 0.389512", \
+            "0.234529, 0.252067, 0.276258, 0.318767, 0.436446", \
+            "0.294311, 0.313373, 0.339255, 0.382645, 0.500197" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ( \
+            "0.05, 0.1, 0.2, 0.4, 0.8" \
+          );
+          index_2 ( \
+            "0.002, 0.005, 0.01, 0.02, 0.05" \
+          );
+          values ( \
+            "0.0362948, 0.0505998, 0.0742952, 0.122688, 0.274173", \
+            "0.0360504, 0.0507877, 0.074297, 0.122695, 0.274167", \
+            "0.0374741, 0.0517646, 0.0753251, 0.123319, 0.2743", \
+            "0.0429983, 0.0577682, 0.0810699, 0.127717, 0.275947", \
+            "0.0510324, 0.066774, 0.089601, 0.13407, 0.27982" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_5x5) {
+          index_1 ( \
+            "0.05, 0.1, 0.2, 0.4, 0.8" \
+          );
+          index_2 ( \
+            "0.002, 0.005, 0.01, 0.02, 0.05" \
+          );
+          values ( \
+            "0.0486911, 0.0486039, 0.0490996, 0.0500596, 0.0512921", \
+            "0.0488455, 0.0486877, 0.049058, 0.0498959, 0.0511613", \
+            "0.053044, 0.0523982, 0.0522573, 0.052607, 0.0536167", \
+            "0.0659367, 0.0643485, 0.0633204, 0.0626692, 0.0627654", \
+            "0.0938075, 0.0909956, 0.0887501, 0.0868319, 0.0852923" \
+          );
+        }
+        fall_power (energy_5x5) {
+          index_1 ( \
+            "0.05, 0.1, 0.2, 0.4, 0.8" \
+          );
+          index_2 ( \
+            "0.002, 0.005, 0.01, 0.02, 0.05" \
+          );
+          values ( \
+            "0.0952221, 0.0955337, 0.0965082, 0.0982466, 0.100779", \
+            "0.0950571, 0.0952774, 0.0961118, 0.0977134, 0.100244", \
+            "0.0987824, 0.0985801, 0.0987981, 0.0997119, 0.101874", \
+            "0.109772, 0.108878, 0.108301, 0.108204, 0.109303", \
+            "0.134984, 0.13324, 0.131678, 0.130262, 0.129509" \
+          );
+        }
+      }
+    }
+  }
+  cell (om_tiehi) {
+    area : 6.6528;
+    cell_leakage_power : 0;
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    pin (L_HI) {
+      direction : output;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      function : "1";
+    }
+  }
+  cell (om_tielo) {
+    area : 6.6528;
+    cell_leakage_power : 0;
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    pin (L_LO) {
+      direction : output;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      function : "0";
+    }
+  }
   cell (om_dfrbp_1) {
     area : 75.3984;
     cell_leakage_power : 780.022;

@@ -600,6 +600,176 @@ library (omvote_row_typ_3p30V_25C) {
       }
     }
   }
+  cell (om_buf_2) {
+    area : 19.9584;
+    cell_leakage_power : 1.54737;
+    leakage_power () {
+      when : "!A";
+      value : 1.75544;
+    }
+    leakage_power () {
+      when : "A";
+      value : 1.33929;
+    }
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      capacitance : 0.0061435;
+      rise_capacitance : 0.00614252;
+      fall_capacitance : 0.00614448;
+      max_transition : 0.8;
+    }
+    pin (X) {
+      direction : output;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      function : "A";
+      max_capacitance : 0.05;
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (delay_5x5) {
+          index_1 ( \
+            "0.05, 0.1, 0.2, 0.4, 0.8" \
+          );
+          index_2 ( \
+            "0.002, 0.005, 0.01, 0.02, 0.05" \
+          );
+          values ( \
+            "0.0992775, 0.109227, 0.122896, 0.146046, 0.208053", \
+            "0.113221, 0.123084, 0.136611, 0.159679, 0.221606", \
+            "0.137535, 0.147977, 0.162064, 0.185512, 0.247364", \
+            "0.170487, 0.18203, 0.197246, 0.222071, 0.284882", \
+            "0.215174, 0.228359, 0.245381, 0.272667, 0.338007" \
+          );
+        }
+        rise_transition (delay_5x5) {
+          index_1 ( \
+            "0.05, 0.1, 0.2, 0.4, 0.8" \
+          );
+          index_2 ( \
+            "0.002, 0.005, 0.01, 0.02, 0.05" \
+          );
+          values ( \
+            "0.0263845, 0.0342967, 0.0470443, 0.0725437, 0.153911", \
+            "0.0264807, 0.0347578, 0.0475008, 0.0726348, 0.153912", \
+            "0.0305166, 0.0374161, 0.0502639, 0.074883, 0.154533", \
+            "0.035251, 0.0435526, 0.0563821, 0.0800512, 0.157378", \
+            "0.0436101, 0.0526072, 0.0656465, 0.0894515, 0.163376" \
+          );
+        }
+        cell_fall (delay_5x5) {
+          index_1 ( \
+            "0.05, 0.1, 0.2, 0.4, 0.8" \
+          );
+          index_2 ( \
+            "0.002, 0.005, 0.01, 0.02, 0.05" \
+          );
+          values ( \
+            "0.099124, 0.110329, 0.126412, 0.15551, 0.237565", \
+            "0.115759, 0.126844, 0.14271, 0.171524, 0.253398", \
+            "0.142885, 0.154497, 0.170733, 0.199481, 0.280801", \
+            "0.180892, 0.193281, 0.210248, 0.239413, 0.320783", \
+            "0.233878, 0.24769, 0.266335, 0.297245, 0.378907" \
+          );
+        }
+        fall_transition (delay_5x5) {
+          index_1 ( \
+            "0.05, 0.1, 0.2, 0.4, 0.8" \
+          );
+          index_2 ( \
+            "0.002, 0.005, 0.01, 0.02, 0.05" \
+          );
+          values ( \
+            "0.0244753, 0.0338413, 0.0499508, 0.0826701, 0.186603", \
+            "0.0246135, 0.0343185, 0.0496372, 0.0829113, 0.186655", \
+            "0.0274661, 0.0372816, 0.0529728, 0.0843992, 0.186867", \
+            "0.0324599, 0.0422272, 0.0576397, 0.0883862, 0.189043", \
+            "0.0400272, 0.050737, 0.0665867, 0.0964349, 0.192985" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_5x5) {
+          index_1 ( \
+            "0.05, 0.1, 0.2, 0.4, 0.8" \
+          );
+          index_2 ( \
+            "0.002, 0.005, 0.01, 0.02, 0.05" \
+          );
+          values ( \
+            "0.0624079, 0.0613435, 0.0615395, 0.0623272, 0.0638351", \
+            "0.0654754, 0.0644436, 0.0642002, 0.0645562, 0.0658464", \
+            "0.07883, 0.0764079, 0.0748525, 0.0742766, 0.0744943", \
+            "0.108281, 0.104591, 0.101893, 0.0996181, 0.0978219", \
+            "0.169072, 0.16387, 0.158919, 0.154371, 0.149454" \
+          );
+        }
+        fall_power (energy_5x5) {
+          index_1 ( \
+            "0.05, 0.1, 0.2, 0.4, 0.8" \
+          );
+          index_2 ( \
+            "0.002, 0.005, 0.01, 0.02, 0.05" \
+          );
+          values ( \
+            "0.119602, 0.119821, 0.120608, 0.122381, 0.125376", \
+            "0.121786, 0.121792, 0.122181, 0.123541, 0.12639", \
+            "0.133762, 0.132683, 0.132207, 0.132305, 0.133846", \
+            "0.160649, 0.158498, 0.156636, 0.155087, 0.154494", \
+            "0.218356, 0.215003, 0.21168, 0.207954, 0.20379" \
+          );
+        }
+      }
+    }
+  }
+  cell (om_tiehi) {
+    area : 6.6528;
+    cell_leakage_power : 0;
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    pin (L_HI) {
+      direction : output;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      function : "1";
+    }
+  }
+  cell (om_tielo) {
+    area : 6.6528;
+    cell_leakage_power : 0;
+    pg_pin (VDD) {
+      voltage_name : VDD;
+      pg_type : primary_power;
+    }
+    pg_pin (VSS) {
+      voltage_name : VSS;
+      pg_type : primary_ground;
+    }
+    pin (L_LO) {
+      direction : output;
+      related_power_pin : "VDD";
+      related_ground_pin : "VSS";
+      function : "0";
+    }
+  }
   cell (om_dfrbp_1) {
     area : 75.3984;
     cell_leakage_power : 4.88631;

@@ -1,5 +1,5 @@
 # ============================================================================
-# block.py : figures and picture of the routed TMR register block
+# block.py : figures and picture of the routed TMR counter block
 # ============================================================================
 
 import argparse
@@ -8,41 +8,103 @@ import pathlib
 import re
 import sys
 
-DESIGN     = "om_tmr_reg4"
-RESULTS    = "build/block/results/omvote/om_tmr_reg4/base"
-LOGS       = "build/block/logs/omvote/om_tmr_reg4/base"
-REPORTS    = "build/block/reports/omvote/om_tmr_reg4/base"
-ROW_CELLS  = ("om_tap", "om_fill_1", "om_inv_1", "om_maj3_1", "om_dfrbp_1")
-REQUIRED   = {"om_dfrbp_1": 12, "om_maj3_1": 4}
+from omvote.platform import BUFFER, ROW_CELLS
+
+DESIGN     = "om_tmr_cnt4"
+RESULTS    = "build/block/results/omvote/om_tmr_cnt4/base"
+LOGS       = "build/block/logs/omvote/om_tmr_cnt4/base"
+REPORTS    = "build/block/reports/omvote/om_tmr_cnt4/base"
+BITS       = 4
+COPIES     = tuple(f"reg{bit}_{copy}" for bit in range(BITS) for copy in "abc")
+REQUIRED   = {"om_dfrbp_1": len(COPIES), "om_maj3_1": 4 * BITS}
 COMPONENT  = re.compile(r"^\s*-\s+(\S+)\s+(\S+)")
+
+# who added a buffer, by the instance names that OpenROAD gives
+ADDED_BY   = (("port buffering", "input"), ("port buffering", "output"),
+              ("repair_design in global placement", "place"), ("clock tree synthesis", "clkbuf_"),
+              ("hold repair", "hold"))
+OTHER      = "other repair"
 
 
 class BlockError(Exception):
     pass
 
 
-def components(def_text):
-    """{cell: count} of the COMPONENTS section of a DEF."""
+def instances(def_text):
+    """{instance: cell} of the COMPONENTS section of a DEF."""
     match = re.search(r"^COMPONENTS\s+(\d+)\s*;(.*?)^END COMPONENTS", def_text, re.S | re.M)
     if not match:
         raise BlockError("the DEF has no COMPONENTS section")
-    counts, total = {}, 0
+    found, total = {}, 0
     for line in match.group(2).splitlines():
-        found = COMPONENT.match(line)
-        if found:
-            counts[found.group(2)] = counts.get(found.group(2), 0) + 1
+        component = COMPONENT.match(line)
+        if component:
+            if component.group(1) in found:
+                raise BlockError(f"the DEF lists {component.group(1)} twice")
+            found[component.group(1)] = component.group(2)
             total += 1
     if total != int(match.group(1)):
         raise BlockError(f"the DEF declares {match.group(1)} components and lists {total}")
+    return found
+
+
+def components(def_text):
+    """{cell: count} of the COMPONENTS section of a DEF."""
+    counts = {}
+    for cell in instances(def_text).values():
+        counts[cell] = counts.get(cell, 0) + 1
     return counts
 
 
 def check_cells(counts):
-    """Faults of a block that should use every row cell, 12 flip-flops and 4 voters."""
+    """Faults of a block that should use every row cell, 12 flip-flops and 16 voters."""
     faults = [f"no {cell} in the block" for cell in ROW_CELLS if counts.get(cell, 0) < 1]
     faults += [f"{counts.get(cell, 0)} of {cell}, not {number}" for cell, number in REQUIRED.items()
                if counts.get(cell, 0) != number]
     return faults
+
+
+def check_copies(placed):
+    """Faults of a block that lost a copy of a register or gave it another cell."""
+    return [f"copy {name} is {'missing' if name not in placed else placed[name]}, not om_dfrbp_1"
+            for name in COPIES if placed.get(name) != "om_dfrbp_1"]
+
+
+def added_buffers(placed):
+    """{step: [instance]} of every buffer in the block, by the step that added it."""
+    found = {}
+    for name, cell in sorted(placed.items()):
+        if cell != BUFFER[0]:
+            continue
+        step = next((step for step, prefix in ADDED_BY if name.startswith(prefix)), OTHER)
+        found.setdefault(step, []).append(name)
+    return found
+
+
+def clock_latency(text):
+    """(min, max) insertion delay in ns of the rise to rise section of report_clock_latency."""
+    match = re.search(r"^rise -> rise\n(.*?)(?:\n\n|\Z)", text, re.S | re.M)
+    if not match:
+        raise BlockError("the clock latency report has no rise -> rise section")
+    for line in match.group(1).splitlines():
+        words = line.split()
+        if words[-1:] == ["latency"] and len(words) == 3:
+            try:
+                return float(words[0]), float(words[1])
+            except ValueError:
+                raise BlockError(f"unparsed latency line: {line.strip()!r}") from None
+    raise BlockError("the rise -> rise section of the clock latency report has no latency line")
+
+
+def clock_skew(text, check):
+    """Clock skew in ns of a report_clock_skew report for setup or hold."""
+    values = [line.split()[0] for line in text.splitlines() if line.strip().endswith(f"{check} skew")]
+    if len(values) != 1:
+        raise BlockError(f"the {check} skew report holds {len(values)} skew lines, not one")
+    try:
+        return float(values[0])
+    except ValueError:
+        raise BlockError(f"unparsed {check} skew {values[0]!r}") from None
 
 
 def metric(metrics, key):
@@ -88,7 +150,7 @@ def reset_table(found, corner):
     value, verdict = found["slack"]
     return "\n".join([f"## Reset path at {corner}", "",
                       "OpenSTA's path from reset_b through a copy's Q_N and its voter to q[0], with paths through "
-                      "set and clear arcs enabled for this report only (block/reset_path.tcl). The flow's worst "
+                      "set and clear arcs enabled for this report only (block/final_reports.tcl). The flow's worst "
                       "slacks above keep OpenSTA's default, which ends paths at set and clear pins.", ""]
                      + rows + ["", f"Data arrival time {found['arrival']:.3f} ns, slack {value:.3f} ns ({verdict})."])
 
@@ -97,10 +159,12 @@ def figures(root="."):
     root = pathlib.Path(root)
     paths = {"def": root / RESULTS / "6_final.def", "report": root / LOGS / "6_report.json",
              "route": root / LOGS / "5_2_route.json", "time": root / "build" / "block" / "flow_seconds.txt",
-             "reset path": root / REPORTS / "reset_path.rpt"}
+             "reset path": root / REPORTS / "reset_path.rpt", "latency": root / REPORTS / "clock_latency.rpt",
+             "setup skew": root / REPORTS / "clock_skew_setup.rpt", "hold skew": root / REPORTS / "clock_skew_hold.rpt"}
     for name, path in paths.items():
         if not path.is_file():
             raise BlockError(f"no {name} file {path}; run make block")
+    placed_cells = instances(paths["def"].read_text())
     counts = components(paths["def"].read_text())
     report = json.loads(paths["report"].read_text())
     route = json.loads(paths["route"].read_text())
@@ -108,6 +172,11 @@ def figures(root="."):
     placed = metric(report, "finish__design__instance__area")
     return {
         "counts": counts,
+        "copies": check_copies(placed_cells),
+        "buffers": added_buffers(placed_cells),
+        "latency": clock_latency(paths["latency"].read_text()),
+        "setup_skew": clock_skew(paths["setup skew"].read_text(), "setup"),
+        "hold_skew": clock_skew(paths["hold skew"].read_text(), "hold"),
         "core_area": core,
         "die_area": metric(report, "finish__design__die__area"),
         "utilisation": placed / core,
@@ -127,9 +196,15 @@ def table(found, period, corner):
             f"| wire length after detailed routing | {found['wirelength']} um |",
             f"| worst setup slack at {corner}, clock {period} ns | {found['setup_slack']:.3f} ns |",
             f"| worst hold slack at {corner} | {found['hold_slack']:.3f} ns |",
+            f"| clock insertion delay at {corner}, least and greatest | {found['latency'][0]:.3f} / "
+            f"{found['latency'][1]:.3f} ns |",
+            f"| clock skew at {corner}, setup and hold | {found['setup_skew']:.3f} / {found['hold_skew']:.3f} ns |",
             f"| flow wall time | {found['seconds']:.0f} s |"]
     rows += ["", "| cell | instances |", "|---|---|"]
     rows += [f"| {cell} | {count} |" for cell, count in sorted(found["counts"].items())]
+    rows += ["", f"| step that added {BUFFER[0]} | instances |", "|---|---|"]
+    steps = list(dict.fromkeys([step for step, _ in ADDED_BY] + [OTHER]))
+    rows += [f"| {step} | {len(found['buffers'].get(step, []))} |" for step in steps]
     return "\n".join(rows)
 
 
@@ -158,7 +233,9 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         found = figures()
-        faults = check_cells(found["counts"])
+        faults = check_cells(found["counts"]) + found["copies"]
+        if not found["buffers"].get("clock tree synthesis"):
+            faults.append(f"the clock tree holds no {BUFFER[0]}")
         if args.picture:
             picture(pathlib.Path(RESULTS) / "6_final.gds", args.picture)
     except (BlockError, OSError, ValueError) as error:

@@ -12,6 +12,7 @@ import klayout.db as db
 from omvote import template as tp
 
 CLASSES   = {"om_tap": "CORE WELLTAP", "om_fill_1": "CORE SPACER",
+             "om_tiehi": "CORE TIEHIGH", "om_tielo": "CORE TIELOW",
              "om_cmos2cml": "BLOCK", "om_cmlmaj3_eds": "BLOCK"}
 DIRECTION = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
 SUPPLIES  = {"VDD": "POWER", "VSS": "GROUND"}

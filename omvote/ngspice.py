@@ -11,6 +11,7 @@ from pathlib import Path
 
 KIT       = "ihp-sg13g2"
 TIMEOUT_S = 600
+MEASURE   = re.compile(r"^\s*\w+\s+=\s+\S+(\s+targ=\s*\S+\s+trig=\s*\S+)?\s*$")   # trig-targ adds its times
 
 
 class SimulationError(RuntimeError):
@@ -65,7 +66,7 @@ def main(argv):
     except (SimulationError, OSError, subprocess.SubprocessError) as fault:
         print(f"ngspice: FAIL {fault}", file=sys.stderr)
         return 1
-    measures = [line.strip() for line in text.splitlines() if re.match(r"^\s*\w+\s+=\s+\S+\s*$", line)]
+    measures = [line.strip() for line in text.splitlines() if MEASURE.match(line)]
     if not measures:
         print(f"ngspice: FAIL {argv[0]} printed no measure", file=sys.stderr)
         return 1

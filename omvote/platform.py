@@ -11,7 +11,10 @@ import sys
 from omvote import lef
 from omvote import template as tp
 
-ROW_CELLS  = ("om_tap", "om_fill_1", "om_inv_1", "om_maj3_1", "om_dfrbp_1")
+ROW_CELLS  = ("om_tap", "om_fill_1", "om_tiehi", "om_tielo", "om_inv_1", "om_buf_2", "om_maj3_1", "om_dfrbp_1")
+BUFFER     = ("om_buf_2", "A", "X")
+TIE_HIGH   = ("om_tiehi", "L_HI")
+TIE_LOW    = ("om_tielo", "L_LO")
 CORNERS    = ("typ_3p30V_25C", "slow_3p00V_125C")
 TIMED      = "slow_3p00V_125C"
 TECH_LEF   = ("ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "lef", "sg13g2_tech.lef")
@@ -77,6 +80,11 @@ def config(corner):
         "export GDS_FILES           = $(sort $(wildcard $(PLATFORM_DIR)/gds/*.gds))",
         "export DONT_USE_CELLS      = om_tap om_fill_1",
         "export FILL_CELLS          = om_fill_1",
+        f"export MIN_BUF_CELL_AND_PORTS = {' '.join(BUFFER)}",
+        f"export ABC_DRIVER_CELL     = {BUFFER[0]}",
+        f"export CTS_BUF_LIST        = {BUFFER[0]}",
+        f"export TIEHI_CELL_AND_PORT = {' '.join(TIE_HIGH)}",
+        f"export TIELO_CELL_AND_PORT = {' '.join(TIE_LOW)}",
         "export PLACE_SITE          = " + tp.SITE_NAME,
         "export TAPCELL_TCL         = $(PLATFORM_DIR)/tapcell.tcl",
         "export PDN_TCL             = $(PLATFORM_DIR)/pdn.tcl",

@@ -1,5 +1,5 @@
 # ============================================================================
-# test_block.py : platform writer and the routed TMR register block
+# test_block.py : platform writer and the routed TMR counter block
 # ============================================================================
 
 import pathlib
@@ -73,18 +73,103 @@ def test_a_missing_liberty_fails(root, tmp_path):
 # Routed block
 # ----------------------------------------------------------------------------
 
-def test_final_netlist_uses_every_row_cell_twelve_flip_flops_and_four_voters():
+def test_final_netlist_uses_every_row_cell_twelve_flip_flops_and_sixteen_voters():
     counts = block.components((ROOT / block.RESULTS / "6_final.def").read_text())
     assert block.check_cells(counts) == []
-    assert counts["om_dfrbp_1"] == 12 and counts["om_maj3_1"] == 4
+    assert counts["om_dfrbp_1"] == 12 and counts["om_maj3_1"] == 16
     assert all(counts.get(cell, 0) >= 1 for cell in block.ROW_CELLS)
 
 
+def test_every_copy_of_every_register_survives_to_the_routed_def():
+    placed = block.instances((ROOT / block.RESULTS / "6_final.def").read_text())
+    assert block.check_copies(placed) == []
+    assert sorted(name for name, cell in placed.items() if cell == "om_dfrbp_1") == sorted(block.COPIES)
+
+
+def test_clock_tree_is_built_of_om_buf_2():
+    buffers = block.added_buffers(block.instances((ROOT / block.RESULTS / "6_final.def").read_text()))
+    assert len(buffers.get("clock tree synthesis", [])) >= 1
+
+
 def test_cell_check_names_a_missing_cell_and_a_wrong_count():
-    counts = {"om_tap": 2, "om_fill_1": 5, "om_inv_1": 4, "om_maj3_1": 3, "om_dfrbp_1": 12}
-    assert block.check_cells(counts) == ["3 of om_maj3_1, not 4"]
+    counts = {"om_tap": 2, "om_fill_1": 5, "om_tiehi": 8, "om_tielo": 4, "om_inv_1": 8, "om_buf_2": 9,
+              "om_maj3_1": 15, "om_dfrbp_1": 12}
+    assert block.check_cells(counts) == ["15 of om_maj3_1, not 16"]
     del counts["om_fill_1"]
     assert "no om_fill_1 in the block" in block.check_cells(counts)
+
+
+def test_copy_check_names_a_lost_and_a_changed_copy():
+    placed = {name: "om_dfrbp_1" for name in block.COPIES}
+    assert block.check_copies(placed) == []
+    del placed["reg2_b"]
+    placed["reg0_c"] = "om_inv_1"
+    assert block.check_copies(placed) == ["copy reg0_c is om_inv_1, not om_dfrbp_1",
+                                          "copy reg2_b is missing, not om_dfrbp_1"]
+
+
+def test_buffers_are_grouped_by_the_step_that_added_them():
+    placed = {"clkbuf_0_clk": "om_buf_2", "input1": "om_buf_2", "output7": "om_buf_2", "hold3": "om_buf_2",
+              "rebuffer2": "om_buf_2", "place4": "om_buf_2", "vote0": "om_maj3_1"}
+    assert block.added_buffers(placed) == {"clock tree synthesis": ["clkbuf_0_clk"], "hold repair": ["hold3"],
+                                           "other repair": ["rebuffer2"], "port buffering": ["input1", "output7"],
+                                           "repair_design in global placement": ["place4"]}
+
+
+LATENCY = """Clock clk
+rise -> rise
+    min     max
+  0.000   0.000 source latency
+  0.412         network latency reg0_a/CLK
+          0.458 network latency reg3_c/CLK
+---------------
+  0.412   0.458 latency
+          0.046 skew
+
+fall -> fall
+    min     max
+  0.000   0.000 source latency
+  0.398         network latency reg0_a/CLK
+          0.440 network latency reg3_c/CLK
+---------------
+  0.398   0.440 latency
+          0.042 skew
+"""
+
+SKEW = """Clock clk
+  0.458 source latency reg3_c/CLK ^
+ -0.412 target latency reg0_a/CLK ^
+  0.000 CRPR
+--------------
+  0.046 setup skew
+"""
+
+
+def test_clock_latency_is_read_from_the_rise_section():
+    assert block.clock_latency(LATENCY) == (0.412, 0.458)
+    assert block.clock_latency(LATENCY.replace("0.412   0.458 latency", "0.458   0.412 latency")) == (0.458, 0.412)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("rise -> rise", "rise -> fall"), "no rise -> rise section"),
+    (lambda text: text.replace("  0.412   0.458 latency\n", ""), "no latency line"),
+    (lambda text: text.replace("0.412   0.458 latency", "0.4x2   0.458 latency"), "unparsed latency"),
+    (lambda text: "", "no rise -> rise section"),
+])
+def test_a_clock_latency_report_that_misses_a_part_fails(change, message):
+    with pytest.raises(block.BlockError, match=message):
+        block.clock_latency(change(LATENCY))
+
+
+def test_clock_skew_is_read_and_a_missing_or_garbled_line_fails():
+    assert block.clock_skew(SKEW, "setup") == 0.046
+    assert block.clock_skew(SKEW.replace("0.046 setup", "-0.046 setup"), "setup") == -0.046
+    with pytest.raises(block.BlockError, match="0 skew lines"):
+        block.clock_skew(SKEW, "hold")
+    with pytest.raises(block.BlockError, match="unparsed setup skew"):
+        block.clock_skew(SKEW.replace("0.046 setup", "O.046 setup"), "setup")
+    with pytest.raises(block.BlockError, match="2 skew lines"):
+        block.clock_skew(SKEW + SKEW, "setup")
 
 
 def test_a_def_whose_components_disagree_with_their_count_fails():
@@ -93,6 +178,9 @@ def test_a_def_whose_components_disagree_with_their_count_fails():
         block.components(text)
     with pytest.raises(block.BlockError, match="no COMPONENTS"):
         block.components("DESIGN x ;\n")
+    with pytest.raises(block.BlockError, match="lists a twice"):
+        block.instances("COMPONENTS 2 ;\n - a om_tap + PLACED ( 0 0 ) N ;\n - a om_inv_1 + PLACED ( 0 0 ) N ;\n"
+                        "END COMPONENTS\n")
 
 
 # ----------------------------------------------------------------------------

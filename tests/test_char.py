@@ -53,6 +53,20 @@ def test_a_garbled_function_fails():
 def test_unknown_cell_fails():
     with pytest.raises(cells.CellError, match="no logic"):
         cells.arcs("om_nocell")
+    with pytest.raises(cells.CellError, match="no logic"):
+        cells.pins("om_nocell")
+
+
+def test_buffer_arc_is_positive_and_tie_cells_have_no_input():
+    assert cells.arcs("om_buf_2") == [("A", "positive_unate", [{}])]
+    assert cells.pins("om_tiehi") == ((), "L_HI", "1")
+    assert cells.pins("om_tielo") == ((), "L_LO", "0")
+
+
+def test_tie_cell_leakage_deck_has_one_state_and_no_input():
+    text, every = deck.leakage_deck("om_tielo", "* corner")
+    assert every == [{}]
+    assert "x0 out0 vdd0 0 om_tielo" in " ".join(text.split())
 
 
 # ----------------------------------------------------------------------------
@@ -228,6 +242,16 @@ def test_leakage_that_sinks_current_fails():
         measure.leakage({"s0_i": (1e-12, None)}, 1, 3.3)
 
 
+@pytest.mark.parametrize("current, power", [(0.99e-15, 0.0), (-0.99e-15, 0.0), (-1.01e-15, 3.333e-15)])
+def test_leakage_under_the_solver_floor_is_none(current, power):
+    assert measure.leakage({"s0_i": (current, None)}, 1, 3.3) == [pytest.approx(power, rel=1e-3, abs=1e-30)]
+
+
+def test_leakage_just_past_the_solver_floor_that_sinks_current_fails():
+    with pytest.raises(measure.MeasureError, match="sinks"):
+        measure.leakage({"s0_i": (1.01e-15, None)}, 1, 3.3)
+
+
 # ----------------------------------------------------------------------------
 # Liberty and Verilog
 # ----------------------------------------------------------------------------
@@ -249,7 +273,7 @@ def typical_without_arc(cell, pin, related):
 def test_liberty_has_every_cell_with_the_lef_area(corner):
     library = parse_liberty(LIBS[corner].read_text())
     assert LIBS[corner].read_text().startswith(f"/* omvote_row_{corner}.lib : written by omvote.char")
-    for cell in list(cells.PHYSICAL) + list(cells.LOGIC):
+    for cell in list(cells.PHYSICAL) + list(cells.LOGIC) + list(cells.CONSTANT):
         width, height, _ = lef.read_macros((ROOT / "lef" / f"{cell}.lef").read_text())[cell]
         assert float(cell_group(library, cell).get("area")) == pytest.approx(width * height, abs=1e-4)
 
@@ -268,6 +292,26 @@ def test_verilog_refuses_a_function_it_cannot_write(tmp_path):
     library = parse_liberty(text)
     with pytest.raises(model.VerilogError, match="operators"):
         model.logic_model(library, "om_inv_1", "x.lib")
+
+
+@pytest.mark.parametrize("corner", sorted(LIBS))
+def test_tie_cells_have_their_constant_and_no_arc(corner):
+    library = parse_liberty(LIBS[corner].read_text())
+    for cell, (output, level) in cells.CONSTANT.items():
+        pins = cell_group(library, cell).get_groups("pin")
+        assert [str(pin.args[0]) for pin in pins] == [output]
+        assert str(pins[0].get("function")).strip('"') == level
+        assert pins[0].get_groups("timing") == []
+        assert float(cell_group(library, cell).get("cell_leakage_power")) == 0
+
+
+def test_tie_model_drives_its_constant_and_refuses_another_level():
+    library = parse_liberty(LIBS["typ_3p30V_25C"].read_text())
+    assert "assign L_HI = 1'b1;" in model.constant_model(library, "om_tiehi", "x.lib")
+    assert "assign L_LO = 1'b0;" in model.constant_model(library, "om_tielo", "x.lib")
+    swapped = LIBS["typ_3p30V_25C"].read_text().replace('function : "1";', 'function : "0";')
+    with pytest.raises(model.VerilogError, match="not the constant 1"):
+        model.constant_model(parse_liberty(swapped), "om_tiehi", "x.lib")
 
 
 def test_verilog_refuses_a_missing_arc():

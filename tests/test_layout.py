@@ -17,7 +17,9 @@ from omvote.draw import RowCell, own_temp_folder
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 PINS = {"om_tap": {"VDD", "VSS"}, "om_fill_1": {"VDD", "VSS"}, "om_inv_1": {"A", "Y", "VDD", "VSS"},
         "om_maj3_1": {"A", "B", "C", "Y", "VDD", "VSS"},
-        "om_dfrbp_1": {"D", "CLK", "RESET_B", "Q", "Q_N", "VDD", "VSS"}}
+        "om_dfrbp_1": {"D", "CLK", "RESET_B", "Q", "Q_N", "VDD", "VSS"},
+        "om_buf_2": {"A", "X", "VDD", "VSS"}, "om_tiehi": {"L_HI", "VDD", "VSS"},
+        "om_tielo": {"L_LO", "VDD", "VSS"}}
 
 
 @pytest.fixture

@@ -47,3 +47,14 @@ def test_main_refuses_deck_without_measures(tmp_path, capsys):
 
 def test_main_refuses_wrong_arguments():
     assert ngspice.main(["only-one"]) == 2
+
+
+def test_main_prints_a_trig_targ_measure_with_its_times(tmp_path, capsys):
+    deck = tmp_path / "ramp.sp"
+    deck.write_text("* ramp.sp : one trig-targ measure\nv1 a 0 pwl(0 0 1n 1)\nr1 a b 1k\nc1 b 0 1p\n"
+                    ".tran 10p 5n\n.meas tran delay trig v(a) val=0.5 rise=1 targ v(b) val=0.5 rise=1\n.end\n")
+    assert ngspice.main([str(deck), str(tmp_path / "run")]) == 0
+    line = capsys.readouterr().out.strip()
+    assert line.startswith("delay") and "targ=" in line and "trig=" in line
+    # hand value: 0.5 ns to the input's mid point, then RC ln 2 behind a ramp settles near RC = 1 ns
+    assert 0.5e-9 < float(line.split()[2]) < 1.2e-9

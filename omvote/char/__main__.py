@@ -65,8 +65,11 @@ def points(cell):
     """Decks of one cell at one corner, a slew and a load each, the longest first.
 
     A deck's time grows faster than its instance count, because every
-    instance steps at the edges of all the others.
+    instance steps at the edges of all the others. A constant cell has its
+    leakage deck alone.
     """
+    if cell in cells.CONSTANT:
+        return ["leakage"]
     timed = [(i, j) for i in reversed(range(len(deck.SLEWS_NS))) for j in reversed(range(len(deck.LOADS_PF)))]
     return timed + ["leakage"]
 
@@ -145,7 +148,7 @@ def assemble(cell, vdd, outputs):
 
 def areas(root):
     found = {}
-    for cell in list(cells.PHYSICAL) + list(cells.LOGIC) + list(cells.SEQUENTIAL):
+    for cell in list(cells.PHYSICAL) + list(cells.LOGIC) + list(cells.CONSTANT) + list(cells.SEQUENTIAL):
         path = pathlib.Path(root) / "build" / "lef" / f"{cell}.lef"
         if not path.is_file():
             raise CharError(f"no LEF {path}; run make lef")
@@ -170,7 +173,7 @@ def main(argv=None):
         if unknown:
             raise CharError(f"no locked corner {' '.join(unknown)}")
         sizes = areas(root)
-        every = list(cells.SEQUENTIAL) + list(cells.LOGIC)
+        every = list(cells.SEQUENTIAL) + list(cells.LOGIC) + list(cells.CONSTANT)
         work = [(cell, corner, point) for cell in every for corner in names for point in points(cell)]
         pool = concurrent.futures.ThreadPoolExecutor(max(1, args.workers))
         try:
@@ -197,11 +200,15 @@ def main(argv=None):
         out.mkdir(parents=True, exist_ok=True)
         for corner in names:
             vdd = locked[corner]["vdd"]
-            results, flops = {}, {}
+            results, flops, constants = {}, {}, {}
             for cell in cells.LOGIC:
                 mine = {point: outputs[(cell, corner, point)] for point in points(cell)}
                 results[cell] = assemble(cell, vdd, mine)
                 record.append(f"| {cell} | {corner} | {results[cell]['runs']} | {results[cell]['seconds']:.1f} |")
+            for cell in cells.CONSTANT:
+                placed, found, seconds = outputs[(cell, corner, "leakage")]
+                constants[cell] = measure.leakage(found, len(placed), vdd)
+                record.append(f"| {cell} | {corner} | 1 | {seconds:.1f} |")
             for cell in cells.SEQUENTIAL:
                 arcs, energy, capacitance = timing[(cell, corner)]
                 mine = {test: constraints[(cell, corner, test)] for test in flop.tests()}
@@ -215,7 +222,7 @@ def main(argv=None):
                            + sum(taken for _, _, taken in mine.values()))
                 record.append(f"| {cell} | {corner} | {runs} | {seconds:.1f} |")
             name = f"omvote_row_{corner}"
-            text = liberty.library(name, locked[corner], results, sizes, f"{EXTRACTED}/*.spice", flops)
+            text = liberty.library(name, locked[corner], results, sizes, f"{EXTRACTED}/*.spice", flops, constants)
             (out / f"{name}.lib").write_text(text)
             print(out / f"{name}.lib")
     except (CharError, corners.CornerError, measure.MeasureError, cells.CellError, lef.LefError,

@@ -9,8 +9,15 @@ import re
 LOGIC = {
     "om_inv_1":  (("A",), "Y", "!A"),
     "om_maj3_1": (("A", "B", "C"), "Y", "!((A&B)|(A&C)|(B&C))"),
+    "om_buf_2":  (("A",), "X", "A"),
 }
 PHYSICAL = ("om_tap", "om_fill_1")
+
+# output and its constant level
+CONSTANT = {
+    "om_tiehi": ("L_HI", "1"),
+    "om_tielo": ("L_LO", "0"),
+}
 
 # data, clock, active-low clear, outputs
 SEQUENTIAL = {
@@ -21,6 +28,16 @@ TOKEN    = re.compile(r"\s*([A-Za-z_]\w*|[!&|()])")
 
 class CellError(Exception):
     pass
+
+
+def pins(cell):
+    """(inputs, output, function) of a logic or constant cell."""
+    if cell in LOGIC:
+        return LOGIC[cell]
+    if cell in CONSTANT:
+        output, level = CONSTANT[cell]
+        return (), output, level
+    raise CellError(f"no logic for cell {cell}")
 
 
 def evaluate(function, values):

@@ -119,7 +119,7 @@ def transition_deck(cell, header, slew_ns, loads=LOADS_PF):
 
 def leakage_deck(cell, header):
     """Deck of the supply current in every input state."""
-    inputs, _, _ = cells.LOGIC[cell]
+    inputs, _, _ = cells.pins(cell)
     every = cells.states(inputs)
     lines = [f"* {cell} supply current in every input state", header, f".include {cell}.spice", ""]
     for s, state in enumerate(every):

@@ -219,6 +219,18 @@ def flop_cell(cell, area, result):
     return cell_group(cell, area, result["leakage"], groups)
 
 
+def constant_cell(cell, area, leakage):
+    """Tie cell: its output's constant function and its leakage, no arc."""
+    output, level = cells.CONSTANT[cell]
+    pin = Group("pin", [output], [
+        Attribute("direction", "output"),
+        Attribute("related_power_pin", EscapedString("VDD")),
+        Attribute("related_ground_pin", EscapedString("VSS")),
+        Attribute("function", EscapedString(level)),
+    ])
+    return cell_group(cell, area, leakage, supply_pins() + [pin])
+
+
 def physical_cell(cell, area):
     return Group("cell", [cell], [Attribute("area", f"{area:.6g}"), Attribute("dont_use", "true")], supply_pins())
 
@@ -227,8 +239,8 @@ def physical_cell(cell, area):
 # Library
 # ----------------------------------------------------------------------------
 
-def library(name, corner, logic, areas, source, flops=None):
-    """Liberty text of one corner; logic and flops map each cell to its result."""
+def library(name, corner, logic, areas, source, flops=None, constants=None):
+    """Liberty text of one corner; logic, flops and constants map each cell to its result."""
     vdd, temp = corner["vdd"], corner["temp"]
     attributes = [
         Attribute("delay_model", "table_lookup"),
@@ -279,6 +291,7 @@ def library(name, corner, logic, areas, source, flops=None):
     ]
     groups += [physical_cell(cell, areas[cell]) for cell in cells.PHYSICAL]
     groups += [logic_cell(cell, areas[cell], logic[cell]) for cell in logic]
+    groups += [constant_cell(cell, areas[cell], leakage) for cell, leakage in (constants or {}).items()]
     groups += [flop_cell(cell, areas[cell], result) for cell, result in (flops or {}).items()]
     text = str(Group("library", [name], attributes, groups))
     return f"/* {name}.lib : written by omvote.char from {source} */\n{text}\n"

@@ -10,6 +10,11 @@ from omvote.char import deck
 LINE  = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)(.*)$", re.I)
 TARG  = re.compile(r"\btarg\s*=\s*(\S+)", re.I)
 
+# A tie cell has no biased junction in either state, and ngspice gives its
+# supply current as noise of either sign near 1e-17 A, 4 decades under
+# om_inv_1's. Currents under this floor are taken as no leakage at all.
+RESOLUTION_A = 1e-15
+
 
 class MeasureError(Exception):
     pass
@@ -113,6 +118,8 @@ def leakage(found, count, vdd):
     powers = []
     for s in range(count):
         current = found[f"s{s}_i"][0]
+        if abs(current) < RESOLUTION_A:
+            current = 0.0
         if current > 0:
             raise MeasureError(f"s{s}_i is {current:g} A: the supply sinks current in state {s}")
         powers.append(-current * vdd)

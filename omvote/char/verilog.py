@@ -15,7 +15,9 @@ PICK     = (len(deck.SLEWS_NS) // 2, len(deck.LOADS_PF) // 2)     # table point 
 FUNCTION = re.compile(r"^[A-Za-z0-9_!&|() ]+$")
 TITLES   = {"om_inv_1": "reference inverter model", "om_maj3_1": "static majority voter model",
             "om_tap": "well and substrate tie, no logic", "om_fill_1": "one-site filler, no logic",
-            "om_dfrbp_1": "D flip-flop with asynchronous reset model"}
+            "om_dfrbp_1": "D flip-flop with asynchronous reset model",
+            "om_buf_2": "buffer of drive 2 model", "om_tiehi": "constant 1 tie cell model",
+            "om_tielo": "constant 0 tie cell model"}
 
 
 class VerilogError(Exception):
@@ -170,6 +172,31 @@ def flip_flop_model(library, cell, source):
     ])
 
 
+def constant_model(library, cell, source):
+    """Model of a tie cell, its level read from the Liberty function."""
+    groups = [group for group in library.get_groups("cell") if group.args and str(group.args[0]) == cell]
+    if len(groups) != 1:
+        raise VerilogError(f"no single cell {cell} in the Liberty")
+    output, level = cells.CONSTANT[cell]
+    pins = {str(pin.args[0]): pin for pin in groups[0].get_groups("pin")}
+    if output not in pins:
+        raise VerilogError(f"{cell} has no pin {output}")
+    function = pins[output].get("function")
+    text = str(function.value if hasattr(function, "value") else function or "").strip()
+    if text != level:
+        raise VerilogError(f"{cell}/{output}: function '{text}', not the constant {level}")
+    return "\n".join(banner(cell, source, timed=False) + [
+        "`celldefine",
+        f"module {cell} ({output});",
+        f"  output {output};",
+        "",
+        f"  assign {output} = 1'b{level};",
+        "endmodule",
+        "`endcelldefine",
+        "",
+    ])
+
+
 def physical_model(cell, source):
     return "\n".join(banner(cell, source, timed=False) + ["`celldefine", f"module {cell} ();", "endmodule", "`endcelldefine", ""])
 
@@ -189,6 +216,8 @@ def main(argv=None):
         name = f"lib/{source.name}"
         for cell in cells.LOGIC:
             (out / f"{cell}.v").write_text(logic_model(library, cell, name))
+        for cell in cells.CONSTANT:
+            (out / f"{cell}.v").write_text(constant_model(library, cell, name))
         for cell in cells.PHYSICAL:
             (out / f"{cell}.v").write_text(physical_model(cell, name))
         for cell in cells.SEQUENTIAL:

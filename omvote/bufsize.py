@@ -1,0 +1,176 @@
+# ============================================================================
+# bufsize.py : om_buf_2 first stage against its path delay
+# ============================================================================
+
+import argparse
+import concurrent.futures
+import os
+import pathlib
+import re
+import shutil
+import sys
+
+from omvote import corners, sizing
+from omvote.char import measure
+from omvote.delay import simulation_netlist
+
+DECK       = "bench/buf_size.sp"
+CORNERS    = ("typ_3p30V_25C", "slow_3p00V_125C")
+CHOSEN_AT  = "typ_3p30V_25C"
+EDGES      = ("fall", "rise")
+CANDIDATE  = re.compile(r"^n(\d{3})$")
+
+
+class SizeError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Candidates
+# ----------------------------------------------------------------------------
+
+def candidates(deck_text):
+    """First-stage NMOS finger widths in um, named as the deck's chains."""
+    names = sorted(set(re.findall(r"^xs_(\S+)\s", deck_text, re.M)))
+    found = {}
+    for name in names:
+        match = CANDIDATE.match(name)
+        if not match:
+            raise SizeError(f"chain {name} of the deck names no finger width")
+        found[name] = int(match.group(1)) / 1000
+    if len(found) < 2:
+        raise SizeError("the deck holds fewer than two candidates")
+    return found
+
+
+def drawn():
+    """Name of the drawn first stage, or a fault if its ratio is not the deck's."""
+    finger = round(sizing.BUF_WN1 / sizing.BUF_FINGERS, 3)
+    if abs(sizing.BUF_WP1 / sizing.BUF_WN1 - sizing.INV_WP / sizing.INV_WN) > 1e-6:
+        raise SizeError(f"the drawn first stage {sizing.BUF_WN1}/{sizing.BUF_WP1} um has another P to N ratio "
+                        f"than om_inv_1")
+    return f"n{round(finger * 1000):03d}"
+
+
+# ----------------------------------------------------------------------------
+# Output and judgement
+# ----------------------------------------------------------------------------
+
+def parse(text, names):
+    """{candidate: {edge: delay in s}} from ngspice output."""
+    wanted = [f"{name}_{edge}" for name in names for edge in EDGES]
+    try:
+        found = measure.parse(text, wanted)
+    except measure.MeasureError as error:
+        raise SizeError(str(error)) from None
+    delays = {}
+    for name in names:
+        for edge in EDGES:
+            value = found[f"{name}_{edge}"][0]
+            if value <= 0:
+                raise SizeError(f"{name}_{edge} is {value}, not a delay")
+            delays.setdefault(name, {})[edge] = value
+    return delays
+
+
+def mean(delays):
+    return (delays["fall"] + delays["rise"]) / 2
+
+
+def least(delays):
+    """The candidate of least mean delay; a tie is refused."""
+    if not delays:
+        raise SizeError("no candidate to judge")
+    ranked = sorted(delays, key=lambda name: mean(delays[name]))
+    if len(ranked) > 1 and mean(delays[ranked[0]]) == mean(delays[ranked[1]]):
+        raise SizeError(f"{ranked[0]} and {ranked[1]} tie for the least delay")
+    return ranked[0]
+
+
+def faults(results, chosen):
+    """The drawn first stage must be the least at the corner that chose it."""
+    if CHOSEN_AT not in results:
+        raise SizeError(f"no run at {CHOSEN_AT}")
+    if chosen not in results[CHOSEN_AT]:
+        return [f"the drawn first stage {chosen} is not a candidate of {DECK}"]
+    best = least(results[CHOSEN_AT])
+    if best != chosen:
+        return [f"the drawn first stage {chosen} is not the least at {CHOSEN_AT}; {best} is"]
+    return []
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+def prepare(corner, run_dir, root="."):
+    """Run folder with the deck, its corner and om_inv_1's netlist."""
+    root = pathlib.Path(root)
+    try:
+        lines = corners.header(corner, root / corners.LIMITS)
+    except corners.CornerError as error:
+        raise SizeError(str(error)) from None
+    netlist = root / "build" / "netlist" / "om_inv_1.spice"
+    if not netlist.is_file():
+        raise SizeError(f"no netlist {netlist}; run make netlist")
+    shutil.rmtree(run_dir, ignore_errors=True)
+    run_dir.mkdir(parents=True)
+    (run_dir / "corner.inc").write_text(lines)
+    shutil.copyfile(root / DECK, run_dir / pathlib.Path(DECK).name)
+    (run_dir / "om_inv_1.spice").write_text(simulation_netlist(netlist.read_text()))
+    return run_dir / pathlib.Path(DECK).name
+
+
+def run_corner(corner, root="."):
+    from omvote import ngspice
+
+    run_dir = pathlib.Path(root) / "build" / "run" / "bufsize" / corner
+    deck = prepare(corner, run_dir, root)
+    names = candidates(deck.read_text())
+    return parse(ngspice.run(deck, run_dir), names)
+
+
+def table(results, chosen):
+    first = next(iter(results.values()))
+    rows = ["| first stage NMOS / PMOS (um) | " + " | ".join(f"{corner} fall / rise / mean (ps)" for corner in results)
+            + " |", "|---|" + "---|" * len(results)]
+    for name in sorted(first):
+        finger = int(name[1:]) / 1000
+        label = f"{2 * finger:.2f} / {2 * finger * sizing.INV_WP / sizing.INV_WN:.2f}"
+        label += " (drawn)" if name == chosen else ""
+        cells = [f"{delays[name]['fall'] * 1e12:.1f} / {delays[name]['rise'] * 1e12:.1f} / "
+                 f"{mean(delays[name]) * 1e12:.1f}" for delays in results.values()]
+        rows.append(f"| {label} | " + " | ".join(cells) + " |")
+    return "\n".join(rows)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="omvote.bufsize", description="om_buf_2 first stage against its delay")
+    parser.parse_args(argv)
+    try:
+        chosen = drawn()
+        workers = max(1, min(len(CORNERS), len(os.sched_getaffinity(0))))
+        with concurrent.futures.ThreadPoolExecutor(workers) as pool:
+            results = dict(zip(CORNERS, pool.map(run_corner, CORNERS)))
+        found = faults(results, chosen)
+    except (SizeError, RuntimeError, OSError) as error:
+        print(f"omvote.bufsize: {error}", file=sys.stderr)
+        return 1
+
+    print("# om_buf_2 first stage, pre-layout\n")
+    print(f"Written by omvote.bufsize from {DECK} on om_inv_1's xschem netlist. An om_inv_1 driver takes a straight "
+          "ramp of 200 ps from 20 to 80 % and drives the first stage, and the output stage (1.20 / 4.08 um) drives "
+          "10 fF. Each delay runs from the driver's input to X at half the supply.\n")
+    print(table(results, chosen))
+    print()
+    for corner, delays in results.items():
+        best = least(delays)
+        print(f"- {corner}: least mean delay {mean(delays[best]) * 1e12:.1f} ps with an NMOS finger of "
+              f"{int(best[1:]) / 1000} um")
+    for fault in found:
+        print(f"omvote.bufsize: {fault}", file=sys.stderr)
+    return 1 if found else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

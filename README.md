@@ -7,14 +7,15 @@ differential-symmetric and the BDD method) and compares them after
 extraction, so that a designer of SEU-tolerant 3.3 V control logic can see
 what triple modular redundancy costs.
 
-This release holds the row template and its first cells: om_tap, om_fill_1,
-the reference inverter om_inv_1, the static voter om_maj3_1 and the
-flip-flop om_dfrbp_1, and the current-mode voter om_cmlmaj3_eds and its
-input stage om_cmos2cml, drawn as blocks with LEF abstracts. doc/template.md
-describes the row, doc/maj3.md the voter, doc/dfrbp.md the flip-flop,
-doc/char.md the characterisation, doc/block.md the routed TMR register
-block and doc/cml.md the current-mode cells, and signoff/pending lists
-every cell, report, check and missed figure that is not met yet.
+This release holds the row template and its cells: om_tap, om_fill_1, the
+tie cells om_tiehi and om_tielo, the reference inverter om_inv_1, the buffer
+om_buf_2, the static voter om_maj3_1 and the flip-flop om_dfrbp_1, and the
+current-mode voter om_cmlmaj3_eds and its input stage om_cmos2cml, drawn as
+blocks with LEF abstracts. doc/template.md describes the row, doc/maj3.md
+the voter, doc/dfrbp.md the flip-flop, doc/buf.md the buffer and the tie
+cells, doc/char.md the characterisation, doc/block.md the routed TMR counter
+block and doc/cml.md the current-mode cells, and signoff/pending lists every
+cell, report, check and missed figure that is not met yet.
 
 ## 1. Set-up
 
@@ -22,7 +23,7 @@ Two commands do all the set-up and work, from the repository root:
 
 | command | what it does |
 |---|---|
-| `make` | the main job: layouts, netlists, LEF abstracts, extraction, characterisation with Liberty and Verilog at both corners, the routed block, the inverter threshold bench, the voter delay bench, the tap pitch and the sizing report of om_cmlmaj3_eds |
+| `make` | the main job: layouts, netlists, LEF abstracts, extraction, characterisation with Liberty and Verilog at both corners, the routed block, the inverter threshold bench, the voter delay bench, the buffer sizing bench, the tap pitch and the sizing report of om_cmlmaj3_eds |
 | `make test` | the views and the routed block, pytest, then `signoff run` on signoff/omvote_row.toml and on signoff/omvote_cml.toml, then prints signoff/pending |
 
 `bash .ci/run` installs what both need (Debian and PyPI packages, and this
@@ -79,10 +80,11 @@ outside build/.
 | `verilog` | build/verilog/CELL.v, models whose specify delays come from the typical Liberty |
 | `views` | copies the built LEF, Liberty and Verilog views into lef/, lib/ and verilog/ for commit |
 | `platform` | build/platform/omvote, the flow platform of the row cells |
-| `block` | the TMR register block om_tmr_reg4 through the OpenROAD flow in build/block, and build/reports/block.md with the reset path through a copy's Q_N and its voter |
+| `block` | the TMR counter block om_tmr_cnt4 through the OpenROAD flow in build/block, and build/reports/block.md with the clock tree, the buffers that each step added and the reset path through a copy's Q_N and its voter |
 | `block-picture` | doc/block.png, the routed block drawn by KLayout, renewed only on request |
 | `vm` | build/reports/inv_vm.md, the om_inv_1 threshold against PMOS width |
 | `maj3-delay` | build/reports/maj3_delay.md, om_maj3_1 delay of every switching input against om_inv_1 at both corners |
+| `buf-size` | build/reports/buf_size.md, the delay from an om_inv_1 driver through om_buf_2 into 10 fF for eight first stages at both corners, failing unless the drawn one is the least at typ_3p30V_25C |
 | `tap-pitch` | build/reports/tap_pitch.txt, the tap pitch from LU.a and LU.b |
 | `cml-report` | build/reports/cml_eds.md, on the xschem netlists at both corners: the levels of om_cmlmaj3_eds, the low output of om_cmos2cml against the voter's configured low input level, the DC figures over 27 to 33 uA, the replica check against replicas of half and twice the load's width, the transient swings of Y and Y_N, the DC and transient figures on the extracted netlists beside the xschem ones, and the swing against I_on x R_D |
 | `cml-abut` | build/reports/cml_abut.txt, the kit's KLayout DRC on om_cmos2cml and om_cmlmaj3_eds placed in pairs beside each other (flips R0 and MY) and above each other (R0 and MX) |

@@ -1,15 +1,31 @@
-# om_tmr_reg4 routed TMR register block
+# om_tmr_cnt4 routed TMR counter block
 
 ## 1. Design
 
-om_tmr_reg4 is a four-bit register with triple modular redundancy, built
-from the row cells and placed and routed by the installed OpenROAD flow. Each
-bit has three om_dfrbp_1 copies on the same D, CLK and RESET_B, one
-om_maj3_1 that reads the three Q_N outputs and drives the voted q, and one
-om_inv_1 that drives q_n. Majority is self-dual, so !MAJ of the three Q_N is
-MAJ of the three Q. rtl/om_tmr_reg4.v is the structural netlist, and the
-flow takes it as its synthesis result, so no synthesis or resizing step can
-merge or remove a copy. om_tap and om_fill_1 are placed by the flow.
+om_tmr_cnt4 is a four-bit counter with triple modular redundancy, built
+from the row cells and placed and routed by the installed OpenROAD flow. It
+uses every row cell with a purpose. Each bit has three om_dfrbp_1 copies on
+the same D, CLK and RESET_B, one om_maj3_1 that reads the three Q_N outputs
+and drives the voted q, and one om_inv_1 that drives q_n. Majority is
+self-dual, so !MAJ of the three Q_N is MAJ of the three Q. The incrementer
+is built of om_maj3_1 too. With one input tied to om_tielo the inverting
+voter is a NAND, and with one tied to om_tiehi it is a NOR. For the voted
+bit q and the carry c into it, each bit forms the following.
+
+| net | cell | function |
+|---|---|---|
+| nand_n | om_maj3_1 (q, c, om_tielo) | !(q & c) |
+| nor_n | om_maj3_1 (q, c, om_tiehi) | !(q \| c) |
+| carry out | om_inv_1 (nand_n) | q & c, a majority of q, c and 0 |
+| sum | om_maj3_1 (carry out, nor_n, om_tiehi) | !(carry out \| nor_n), which is q ^ c |
+
+The carry into bit 0 is en, and the carry out of bit 3 is co. The next
+count goes to the D of all three copies of its bit. rtl/om_tmr_cnt4.v is
+the structural netlist, and the flow takes it as its synthesis result, so
+no synthesis step can merge or remove a copy. Gate cloning is left out of
+the flow's timing repair (block/config.mk), so the voters stay as written.
+om_buf_2 comes from the flow's buffering and clock tree, one tie cell a load
+from its tie repair, and om_tap and om_fill_1 from its placement.
 
 The ports are listed below.
 
@@ -17,9 +33,19 @@ The ports are listed below.
 |---|---|---|
 | clk | input | clock of all twelve flip-flops |
 | reset_b | input | asynchronous clear, active low |
-| d[3:0] | input | data |
-| q[3:0] | output | voted data |
+| en | input | count enable, the carry into bit 0 |
+| q[3:0] | output | voted count |
 | q_n[3:0] | output | inverse of q |
+| co | output | carry out, high when q is 15 and en is high |
+
+tests/test_counter.py runs tests/cases/om_tmr_cnt4_tb.v on this RTL with
+the committed Verilog models of the cells in Icarus Verilog (with their
+specify delays). The testbench holds reset for two cycles and en low for
+two more, counts 33 times with en high (every value twice over, through two
+wraps), holds for four cycles with en low, counts on, and asserts reset in
+the middle of a count. At each of 49 points it compares q, q_n and co with
+the expected count. The same test fails on a copy of the RTL whose bit 2
+sum reads the NAND instead of the NOR.
 
 ## 2. Flow
 
@@ -34,84 +60,106 @@ track crossing. It sets the following.
   and the site OmSite.
 - om_tap at both row ends and at 40.8 um (85 sites), the pitch of
   doc/template.md, and om_fill_1 as the only filler.
+- om_buf_2 as the buffer of port buffering, repair_design, clock tree
+  synthesis (CTS_BUF_LIST) and timing repair, and om_tiehi and om_tielo
+  as the tie cells of the tie repair.
 - Power on the Metal1 rails of the rows, with Metal4 straps (1.84 um at a
   pitch of 20.16 um) and Metal5 straps (1.68 um at 18.48 um) above them.
 - Timing with the Liberty of slow_3p00V_125C.
 
-The row has no buffer cell yet (om_buf_2 is not built), so the flow's port
-buffering, timing-driven placement, repair_design, clock tree synthesis and
-its timing repair, and the repair after global routing are switched off, and
-block/no_buffer.tcl replaces repair_design and clock_tree_synthesis with a
-note. Every net keeps its driver, and the clock is one routed net from the
-clk port to the twelve flip-flops. The LEF abstracts carry ANTENNAGATEAREA
-on inputs and ANTENNADIFFAREA on outputs, taken from the extracted layout,
-and the flow found no antenna violation. The Metal2 line of RESET_B inside om_dfrbp_1
-runs from y = 3.89 to 4.09 um, clear of the Metal2 pads of the vias that the
-straps drop onto the VDD rail, so a strap may cross a flip-flop.
+The flow runs every step with its defaults apart from gate cloning: tie
+repair, port buffering, timing-driven placement with repair_design, clock
+tree synthesis with its timing repair, and the repair after global routing.
+block/final_reports.tcl runs after the final report and writes the clock
+latency, the clock skew, the worst hold path and the reset path. The LEF
+abstracts carry ANTENNAGATEAREA on inputs and ANTENNADIFFAREA on outputs,
+taken from the extracted layout, and the flow found no antenna violation.
 
 ## 3. Results
 
-The figures below are build/reports/block.md of `make test` on 2026-12-19
-on the commit that adds this page, on 8 cores. The clock period is 10 ns
-(block/om_tmr_reg4.sdc), and slack is reported by OpenROAD with the
-slow_3p00V_125C Liberty. Utilisation is the placed cell area, taps included
-and fill left out, over the core area.
+The figures below are build/reports/block.md of the `make block` run of
+2026-12-20 on 8 cores, on the commit that adds this page. The clock period
+is 10 ns (block/om_tmr_cnt4.sdc), and slack, insertion delay and skew are
+reported by OpenROAD with the slow_3p00V_125C Liberty and the parasitics of
+the routed block. Utilisation is the placed cell area, taps and buffers
+included and fill left out, over the core area.
 
 | figure | value |
 |---|---|
-| die area | 3443.3 um2 |
-| core area | 2261.9 um2 |
-| utilisation of the core, taps included | 63.9 % |
-| wire length after detailed routing | 516 um |
-| worst setup slack at slow_3p00V_125C, clock 10.0 ns | 6.478 ns |
-| worst hold slack at slow_3p00V_125C | 1.649 ns |
-| flow wall time | 69 s |
+| die area | 4859.5 um2 |
+| core area | 3603.6 um2 |
+| utilisation of the core, taps included | 75.8 % |
+| wire length after detailed routing | 1183 um |
+| worst setup slack at slow_3p00V_125C, clock 10.0 ns | 1.635 ns |
+| worst hold slack at slow_3p00V_125C | 1.414 ns |
+| clock insertion delay at slow_3p00V_125C, least and greatest | 0.554 / 0.566 ns |
+| clock skew at slow_3p00V_125C, setup and hold | 0.012 / 0.012 ns |
+| flow wall time | 50 s |
 
-The cells of the block are counted below from its final DEF.
+The cells of the block are counted below from its final DEF. tests/test_block.py
+checks that all twelve copies reg0_a to reg3_c are there as om_dfrbp_1.
 
 | cell | instances |
 |---|---|
+| om_buf_2 | 29 |
 | om_dfrbp_1 | 12 |
-| om_fill_1 | 368 |
-| om_inv_1 | 4 |
-| om_maj3_1 | 4 |
-| om_tap | 26 |
+| om_fill_1 | 394 |
+| om_inv_1 | 8 |
+| om_maj3_1 | 16 |
+| om_tap | 33 |
+| om_tiehi | 8 |
+| om_tielo | 4 |
 
-The path from reset_b through a copy's Q_N and its voter to q[0] is
-given below from build/reports/block.md of `make block` on 2026-12-20 on the
-commit that adds the RESET_B to Q_N preset arc, at slow_3p00V_125C with the
-flow's parasitics (block/reset_path.tcl, which the flow runs after its final
-report). OpenSTA ends paths at set and clear pins unless its variable
-sta_preset_clear_arcs_enabled is set, so the script sets it for this report
-alone, and the worst slacks above keep the default. Apart from the flow
-wall time (57 s in this run), the figures of the two tables above did not
-change with the new Liberty.
+The om_buf_2 instances are sorted below by the step that added them, which
+OpenROAD names in their instance names. The tie repair added no buffer and
+turned the one om_tiehi and one om_tielo of the RTL into one tie cell a
+load (8 and 4).
+
+| step that added om_buf_2 | instances |
+|---|---|
+| port buffering | 11 |
+| repair_design in global placement | 15 |
+| clock tree synthesis | 3 |
+| hold repair | 0 |
+| other repair | 0 |
+
+The clock tree is an H-tree of one level with a root buffer (clkbuf_0_clk)
+and two leaf buffers of six flip-flops each, so every flip-flop sees two
+om_buf_2 between clk and its CLK pin. Its 12 ps of skew is 1 % of the
+0.56 ns insertion delay. The timing repair after clock tree synthesis and
+after global routing found no setup or hold violation. The worst hold slack
+is the removal check of reset_b at reg2_c, and the worst hold slack between
+two flip-flops is 2.120 ns, from reg3_c through vote3, a repair buffer, nor3
+and sum3 to reg3_b.
+
+The path from reset_b through a copy's Q_N and its voter to q[0] is given
+below from the same run. OpenSTA ends paths at set and clear pins unless its
+variable sta_preset_clear_arcs_enabled is set, so block/final_reports.tcl
+sets it for this report alone, and the worst slacks above keep the default.
 
 | pin | cell | edge | increment (ns) | time (ns) |
 |---|---|---|---|---|
 | reset_b | in | fall | 0.000 | 2.000 |
-| reg0_a/RESET_B | om_dfrbp_1 | fall | 0.003 | 2.003 |
-| reg0_a/Q_N | om_dfrbp_1 | rise | 0.746 | 2.750 |
-| vote0/A | om_maj3_1 | rise | 0.001 | 2.751 |
-| vote0/Y | om_maj3_1 | fall | 0.367 | 3.118 |
-| q[0] | out | fall | 0.001 | 3.119 |
+| input14/X | om_buf_2 | fall | 0.365 | 2.365 |
+| place59/X | om_buf_2 | fall | 0.361 | 2.727 |
+| reg0_a/RESET_B | om_dfrbp_1 | fall | 0.002 | 2.728 |
+| reg0_a/Q_N | om_dfrbp_1 | rise | 0.729 | 3.457 |
+| vote0/Y | om_maj3_1 | fall | 0.456 | 3.913 |
+| place58/X | om_buf_2 | fall | 0.397 | 4.312 |
+| output16/X | om_buf_2 | fall | 0.241 | 4.553 |
+| q[0] | out | fall | 0.000 | 4.554 |
 
-The data arrival time is 3.119 ns after 2.0 ns of input delay, so the path
-through the block takes 1.119 ns, and the slack against the 2.0 ns output
-delay of a 10 ns clock is 4.881 ns. The Q_N increment of 0.746 ns agrees
-within 1 % with a bilinear interpolation of the preset table at the report's
-slew (0.206 ns) and load (0.025 pF), 0.750 ns, while the clear table of Q
-gives 0.428 ns there (tests/test_block.py). A separate OpenROAD run of the
-same report on the same routed block, with global-route parasitics and the
-slow Liberty that commit 7ece9ac writes, found no path, because that
-Liberty's RESET_B to Q_N arc is dropped.
+The data arrival time is 4.554 ns after 2.0 ns of input delay, and the
+slack against the 2.0 ns output delay of a 10 ns clock is 3.446 ns. The
+path now holds the input buffer, a repair buffer on the reset tree, a repair
+buffer after the voter and the output buffer. tests/test_block.py compares
+the Q_N increment with a bilinear interpolation of the preset table at the
+report's slew and load.
 
-In the first run of this page signoff's routed check passed, and it
-passed again in `signoff run signoff/omvote_row.toml` on the commit that adds
-the preset arc. It found every row cell used
-as now drawn, no violation of the kit's KLayout DRC deck in the block's GDS,
-and 472 devices matched by its LVS. The picture below (doc/block.png) is the
-final GDS drawn by KLayout with the kit's layer colours, written by `make
-block-picture`.
+`signoff run signoff/omvote_row.toml` on the same views ended SIGNOFF PASS.
+Its routed check found every row cell used as now drawn, no violation of
+the kit's KLayout DRC deck in the block's GDS, and 788 devices matched by
+its LVS. The picture below (doc/block.png) is the final GDS drawn by
+KLayout with the kit's layer colours, written by `make block-picture`.
 
-![om_tmr_reg4 after routing](block.png)
+![om_tmr_cnt4 after routing](block.png)

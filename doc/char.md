@@ -27,7 +27,11 @@ into the run and falls after its ramp and 3 ns more, so every instance gives
 both output edges. A delay or transition whose output crossing falls outside
 the window of its edge is refused, and a measure that never crosses makes
 the run fail. One more deck holds the cell in every input state and reads the
-supply current, which gives the leakage power of each state.
+supply current, which gives the leakage power of each state. The tie cells
+om_tiehi and om_tielo have no input and no arc, so this deck is their only
+run, and their Liberty output pins carry the functions "1" and "0". A
+supply current under 1 fA is taken as no leakage, and a larger one that
+flows into the supply is refused (doc/buf.md, section 3).
 
 The other figures are defined as follows.
 
