@@ -7,12 +7,10 @@ import concurrent.futures
 import os
 import pathlib
 import re
-import shutil
 import sys
 
-from omvote import corners, sizing
+from omvote import delay, sizing
 from omvote.char import measure
-from omvote.delay import simulation_netlist
 
 DECK       = "bench/buf_size.sp"
 CORNERS    = ("typ_3p30V_25C", "slow_3p00V_125C")
@@ -103,29 +101,14 @@ def faults(results, chosen):
 # Runs
 # ----------------------------------------------------------------------------
 
-def prepare(corner, run_dir, root="."):
-    """Run folder with the deck, its corner and om_inv_1's netlist."""
-    root = pathlib.Path(root)
-    try:
-        lines = corners.header(corner, root / corners.LIMITS)
-    except corners.CornerError as error:
-        raise SizeError(str(error)) from None
-    netlist = root / "build" / "netlist" / "om_inv_1.spice"
-    if not netlist.is_file():
-        raise SizeError(f"no netlist {netlist}; run make netlist")
-    shutil.rmtree(run_dir, ignore_errors=True)
-    run_dir.mkdir(parents=True)
-    (run_dir / "corner.inc").write_text(lines)
-    shutil.copyfile(root / DECK, run_dir / pathlib.Path(DECK).name)
-    (run_dir / "om_inv_1.spice").write_text(simulation_netlist(netlist.read_text()))
-    return run_dir / pathlib.Path(DECK).name
-
-
 def run_corner(corner, root="."):
     from omvote import ngspice
 
     run_dir = pathlib.Path(root) / "build" / "run" / "bufsize" / corner
-    deck = prepare(corner, run_dir, root)
+    try:
+        deck = delay.prepare(corner, run_dir, root, DECK, ("om_inv_1",))
+    except delay.DelayError as error:
+        raise SizeError(str(error)) from None
     names = candidates(deck.read_text())
     return parse(ngspice.run(deck, run_dir), names)
 

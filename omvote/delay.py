@@ -113,23 +113,24 @@ def reconcile(results, keys):
 # Runs
 # ----------------------------------------------------------------------------
 
-def prepare(corner, run_dir, root="."):
-    """Run folder with the deck, its corner and the cells' netlists."""
+def prepare(corner, run_dir, root=".", deck=DECK, cells=CELLS):
+    """Run folder with a deck, its corner and the cells' netlists."""
     root = pathlib.Path(root)
     try:
         lines = corners.header(corner, root / corners.LIMITS)
     except corners.CornerError as error:
         raise DelayError(str(error)) from None
+    netlists = {cell: root / "build" / "netlist" / f"{cell}.spice" for cell in cells}
+    for netlist in netlists.values():
+        if not netlist.is_file():
+            raise DelayError(f"no netlist {netlist}; run make netlist")
     shutil.rmtree(run_dir, ignore_errors=True)
     run_dir.mkdir(parents=True)
     (run_dir / "corner.inc").write_text(lines)
-    shutil.copyfile(root / DECK, run_dir / pathlib.Path(DECK).name)
-    for cell in CELLS:
-        netlist = root / "build" / "netlist" / f"{cell}.spice"
-        if not netlist.is_file():
-            raise DelayError(f"no netlist {netlist}; run make netlist")
+    shutil.copyfile(root / deck, run_dir / pathlib.Path(deck).name)
+    for cell, netlist in netlists.items():
         (run_dir / f"{cell}.spice").write_text(simulation_netlist(netlist.read_text()))
-    return run_dir / pathlib.Path(DECK).name
+    return run_dir / pathlib.Path(deck).name
 
 
 def run_corner(corner, root="."):

@@ -7,10 +7,18 @@ import tempfile
 
 import klayout.db as db
 
+from omvote import sizing
 from omvote import template as tp
 
 DBU         = 0.001
 SHARED_TEMP = ("/tmp", "/var/tmp", "/usr/tmp")
+
+# one-finger pair of om_inv_1's devices on one gate column
+PAIR_ACTIV_X  = tp.ACTIV_SIDE     # both devices, Activ left edge
+PAIR_SOURCE_X = (0.225, 0.385)   # PCell source strip, Metal1
+PAIR_DRAIN_X  = (1.055, 1.215)   # PCell drain strip, Metal1
+PAIR_GATE_X   = (0.495, 0.945)   # PCell gate, GatPoly
+PAIR_POLY_EXT = 0.18             # PCell gate end past Activ
 
 
 def own_temp_folder(cell):
@@ -147,6 +155,22 @@ class RowCell(Drawing):
         gate_x = [tp.snap(first + k * pitch) for k in range(gates)]
         diff_x = [tp.snap(x0 + tp.CONT_IN_ACTIV + tp.CONT / 2 + k * pitch) for k in range(gates + 1)]
         return gate_x, diff_x
+
+    def inverter_pair(self):
+        """om_inv_1's nmosHV and pmosHV on one gate column, sources to the rails.
+
+        Returns the y spans of the NMOS and the PMOS Activ. The drains and
+        the gate contact are the caller's.
+        """
+        nmos = (tp.NMOS_ZONE[0], tp.NMOS_ZONE[0] + sizing.INV_WN)
+        pmos = (tp.PMOS_ZONE[1] - sizing.INV_WP, tp.PMOS_ZONE[1])
+        self.mos("nmosHV", PAIR_ACTIV_X, nmos[0], sizing.INV_WN)
+        self.mos("pmosHV", PAIR_ACTIV_X, pmos[0], sizing.INV_WP)
+        self.rect("GatPoly", PAIR_GATE_X[0], nmos[1] + PAIR_POLY_EXT - 0.01,
+                  PAIR_GATE_X[1], pmos[0] - PAIR_POLY_EXT + 0.01)
+        self.rect("Metal1", PAIR_SOURCE_X[0], 0, PAIR_SOURCE_X[1], nmos[0] + 0.1)
+        self.rect("Metal1", PAIR_SOURCE_X[0], pmos[1] - 0.1, PAIR_SOURCE_X[1], tp.HEIGHT)
+        return nmos, pmos
 
     # ------------------------------------------------------------------------
     # Template

@@ -26,3 +26,18 @@ def read_lvs_devices(cell):
 @pytest.fixture
 def lvs_devices():
     return read_lvs_devices
+
+
+def bilinear(indices_1, indices_2, values, x, y):
+    """Bilinear interpolation of a Liberty table, as STA reads it."""
+    i = max(k for k in range(len(indices_1) - 1) if indices_1[k] <= x)
+    j = max(k for k in range(len(indices_2) - 1) if indices_2[k] <= y)
+    u = (x - indices_1[i]) / (indices_1[i + 1] - indices_1[i])
+    v = (y - indices_2[j]) / (indices_2[j + 1] - indices_2[j])
+    return ((1 - u) * (1 - v) * values[i][j] + u * (1 - v) * values[i + 1][j]
+            + (1 - u) * v * values[i][j + 1] + u * v * values[i + 1][j + 1])
+
+
+@pytest.fixture
+def interpolate():
+    return bilinear

@@ -190,16 +190,6 @@ def test_a_def_whose_components_disagree_with_their_count_fails():
 RESET_REPORT = ROOT / block.REPORTS / "reset_path.rpt"
 
 
-def interpolate(indices_1, indices_2, values, x, y):
-    """Bilinear interpolation of a Liberty table, as STA reads it."""
-    i = max(k for k in range(len(indices_1) - 1) if indices_1[k] <= x)
-    j = max(k for k in range(len(indices_2) - 1) if indices_2[k] <= y)
-    u = (x - indices_1[i]) / (indices_1[i + 1] - indices_1[i])
-    v = (y - indices_2[j]) / (indices_2[j + 1] - indices_2[j])
-    return ((1 - u) * (1 - v) * values[i][j] + u * (1 - v) * values[i + 1][j]
-            + (1 - u) * v * values[i][j + 1] + u * v * values[i + 1][j + 1])
-
-
 def reset_table(pin, kind, name):
     from liberty.parser import parse_liberty
 
@@ -222,7 +212,7 @@ def test_block_reset_path_runs_through_q_n_and_the_voter():
     assert found["arrival"] == pytest.approx(found["points"][-1]["time"], abs=0.002)
 
 
-def test_block_reset_path_q_n_delay_against_a_hand_interpolation_of_the_preset_table():
+def test_block_reset_path_q_n_delay_against_a_hand_interpolation_of_the_preset_table(interpolate):
     text = RESET_REPORT.read_text()
     slew = float(re.search(r"^\s+(\S+)\s+\S+\s+\S+ v \S+/RESET_B \(om_dfrbp_1\)", text, re.M).group(1))
     cap, delay = (float(value) for value in

@@ -85,17 +85,11 @@ def test_output_is_read_and_a_missing_or_garbled_measure_fails():
 # Bench against the Liberty tables
 # ----------------------------------------------------------------------------
 
-def lookup(table, slew, load):
-    """Bilinear interpolation of a Liberty 5 x 5 table, slew by load, in ns and pF."""
+def lookup(interpolate, table, slew, load):
+    """A Liberty 5 x 5 table, slew by load, at one point in ns and pF."""
     first = [float(x) for x in str(table.get("index_1")[0]).strip('"').split(",")]
     second = [float(x) for x in str(table.get("index_2")[0]).strip('"').split(",")]
-    values = table.get_array("values")
-    i = max(k for k in range(len(first) - 1) if first[k] <= slew)
-    j = max(k for k in range(len(second) - 1) if second[k] <= load)
-    u = (slew - first[i]) / (first[i + 1] - first[i])
-    v = (load - second[j]) / (second[j + 1] - second[j])
-    return ((1 - u) * (1 - v) * values[i][j] + u * (1 - v) * values[i + 1][j]
-            + (1 - u) * v * values[i][j + 1] + u * v * values[i + 1][j + 1])
+    return interpolate(first, second, table.get_array("values"), slew, load)
 
 
 def arc(library, cell, pin):
@@ -104,7 +98,7 @@ def arc(library, cell, pin):
     return output.get_groups("timing")[0]
 
 
-def test_drawn_stage_delay_agrees_with_the_two_liberty_arcs_edge_by_edge():
+def test_drawn_stage_delay_agrees_with_the_two_liberty_arcs_edge_by_edge(interpolate):
     from liberty.parser import parse_liberty
 
     corner = bufsize.CHOSEN_AT
@@ -119,7 +113,7 @@ def test_drawn_stage_delay_agrees_with_the_two_liberty_arcs_edge_by_edge():
     bench = bufsize.run_corner(corner, ROOT)[bufsize.drawn()]
     for edge in ("fall", "rise"):
         load = float(pin_a.get(f"{edge}_capacitance"))
-        driver = lookup(inverter.get_groups(f"cell_{edge}")[0], 0.2, load)
-        ramp = lookup(inverter.get_groups(f"{edge}_transition")[0], 0.2, load)
-        stage = lookup(buf.get_groups(f"cell_{edge}")[0], ramp, 0.01)
+        driver = lookup(interpolate, inverter.get_groups(f"cell_{edge}")[0], 0.2, load)
+        ramp = lookup(interpolate, inverter.get_groups(f"{edge}_transition")[0], 0.2, load)
+        stage = lookup(interpolate, buf.get_groups(f"cell_{edge}")[0], ramp, 0.01)
         assert bench[edge] * 1e9 == pytest.approx(driver + stage, rel=0.10)
