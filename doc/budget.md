@@ -24,6 +24,7 @@ main, with CI=true, HOME set to an empty folder and no standard input. The
 | 2026-12-20 | om_cmlmaj3_eds and om_cmos2cml at schematic level, second configuration (commit eb7975e) | 2 | 967 s | 60 MB | omvote_row SIGNOFF PASS, omvote_cml SIGNOFF OPEN, 263 tests passed |
 | 2026-12-20 | checks of the current-mode benches and their tests (commit 5459c68) | 2 | 593 s | 60 MB | omvote_row SIGNOFF PASS, omvote_cml SIGNOFF OPEN, 335 tests passed |
 | 2026-12-20 | om_cmos2cml and om_cmlmaj3_eds drawn, fault eds_tail_cut (commit 15fd112) | 2 | 836 s | 72 MB | omvote_row SIGNOFF PASS, omvote_cml SIGNOFF OPEN, 388 tests passed |
+| 2026-12-20 | om_buf_2, om_tiehi, om_tielo and the counter block om_tmr_cnt4 with a clock tree (commit d21eb4f) | 2 | 799 s | 77 MB | omvote_row SIGNOFF PASS, omvote_cml SIGNOFF OPEN, 432 tests passed |
 
 In the first two runs pytest took about 15 s, most of it in the layout
 generator tests, and signoff's drc and abutment checks took about 20 s. In
@@ -78,6 +79,13 @@ layout generator runs of the blocks. signoff's run of omvote_cml now holds
 the drawn checks and logic on the extracted netlists, and its check times
 as printed were drc 15 s, logic 40 s, spec 216 s and faults 12 s. The spec
 check runs the same 34 decks as before, now on the extracted netlists.
+
+The run of commit d21eb4f is the first with om_buf_2, the tie cells and the
+counter block. The characterisation ran 1220 decks in 276.2 s, the OpenROAD
+flow of the block, now with port buffering, repair_design, clock tree
+synthesis and the timing repairs, took 46 s, and pytest 168 s, as the run
+printed them. pytest adds the Icarus runs of the counter, one buffer bench
+at the typical corner and one trig-targ deck.
 
 ## 2. Run counts
 
