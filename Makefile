@@ -111,7 +111,7 @@ views: lef lib verilog
 
 BLOCK_RESULTS := build/block/results/omvote/om_tmr_cnt4/base
 BLOCK_SRC     := rtl/om_tmr_cnt4.v block/config.mk block/om_tmr_cnt4.sdc block/final_reports.tcl
-FLOW          := $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk \
+FLOW          := $(MAKE) -j1 -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk \
                  WORK_HOME=$(CURDIR)/build/block OMVOTE_ROOT=$(CURDIR) NUM_CORES=$(shell nproc)
 
 platform: build/platform/omvote/config.mk
@@ -119,6 +119,8 @@ build/platform/omvote/config.mk: $(LEF) $(GDS) $(LIB) omvote/platform.py omvote/
 	$(PYTHON) -m omvote.platform --out build/platform/omvote
 
 # The flow's klayout loads the kit's PCell library, so it gets a TMPDIR too.
+# The flow's own make runs one step at a time (-j1): under make -j it asks for
+# 2_1_floorplan.sdc, which only the floorplan step writes, before that step has run.
 block: build/reports/block.md
 $(BLOCK_RESULTS)/6_final.gds: build/platform/omvote/config.mk $(BLOCK_SRC)
 	rm -rf build/block && mkdir -p build/block/tmp

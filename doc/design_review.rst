@@ -726,3 +726,174 @@ of 2026-12-20 named in doc/buf.md and doc/block.md.
        requires om_buf_2 in the clock tree and every copy of every
        register in the final DEF.
      - closed
+
+9. Cases of the audit of the block, buffer, counter and LEF checks
+===================================================================
+
+A mutation audit of the checks added with the drawn blocks, om_buf_2 and
+the counter block changed 51 lines of a copy one at a time and ran the
+matching tests, and 21 changes passed every test. The cases below are the
+ones it named, with two lesser points of the same audit (A11, A12) and one
+fault seen while this repair was built (A13). tests/test_block_mutants.py
+applies each named change to a copy of the repository as a deliberate test
+bug, runs the matching test file of the copy from another folder and
+requires it to fail. It also requires each unchanged copy to pass. All 21
+changes failed a test in the run of 2026-12-20.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 27 27 24 10
+
+   * - id
+     - severity
+     - failing case
+     - fix, or reason for none
+     - test or run
+     - status
+   * - A1
+     - medium
+     - omvote/bufsize.py ranks the candidates by the mean of fall and
+       rise, but the test data moved both edges alike, so ranking by fall
+       only, rise only, the larger edge or the sum passed. The printed mean
+       was never compared with anything.
+     - Tests with one candidate at 240/230 ps (and 230/240 ps) beside one
+       at 236/236 ps, in both orders of the set. The mean of one known
+       pair is asserted, and so are the means that main prints.
+     - tests/test_bufsize.py; mutants rank_by_fall, rank_by_rise,
+       rank_by_larger_edge, mean_is_the_sum.
+     - closed
+   * - A2
+     - medium
+     - ``candidates()`` took the widths from the instance names alone, so a
+       deck whose xs_n325 simulated 0.9/3.06 um passed every test, the
+       Liberty comparison too.
+     - The bench reads wn and wp of each chain's first and output stage. A
+       first stage off its name's width or off om_inv_1's P to N ratio by
+       more than half the 5 nm grid is refused with the chain named, and
+       so is an output stage other than the drawn one.
+     - tests/test_bufsize.py (each refusal, a chain just inside the grid);
+       mutants first_stage_widths_unread, deck_n325_simulates_n450.
+     - closed
+   * - A3
+     - medium
+     - ``main`` of omvote/bufsize.py was never run to its verdict.
+     - Tests replace the simulation by fixed figures. main returns 0 when
+       the drawn stage is least, 1 with the stage named when it is not,
+       and 1 when a run fails.
+     - tests/test_bufsize.py; mutant bufsize_main_passes_all.
+     - closed
+   * - A4
+     - low
+     - The comparison of the bench with the Liberty arcs caught exchanged
+       edges only narrowly. The rising edge lands at 1.100 of the Liberty
+       with a tolerance of 0.10.
+     - None to the comparison. doc/buf.md section 5 says what it catches
+       (a factor of 2, a lost stage, a wrong table index) and what it
+       can't (exchanged edges, a neighbour's width). An exchange leaves
+       every mean and so the bench's verdict unchanged. The parse test
+       holds each measure to its edge.
+     - tests/test_bufsize.py
+     - open, accepted
+   * - A5
+     - high
+     - Dropping the fault "the clock tree holds no om_buf_2", or the fault
+       for a missing copy, passed every test. No test ran ``main`` of
+       omvote/block.py.
+     - main takes ``--root``. Tests run it on a copy of the flow's result
+       files: as built (exit 0), with the clock tree's instances renamed
+       (exit 1, "the clock tree holds no om_buf_2"), without reg1_b
+       (exit 1, "copy reg1_b is missing"), and without the hold skew
+       report (exit 1).
+     - tests/test_block.py; mutants no_clock_tree_fault, no_copy_fault.
+     - closed
+   * - A6
+     - medium
+     - Reading the setup skew from the hold report and the reverse passed,
+       because the flow's two reports hold the same 0.012 ns.
+     - A test writes unequal skews (0.046 and 0.031 ns) in both orders
+       and checks the figures and main's printed table.
+     - tests/test_block.py; mutant skew_reports_exchanged.
+     - closed
+   * - A7
+     - medium
+     - The insertion delay could be doubled unnoticed. It was compared
+       with nothing outside the latency report.
+     - A hand sum of the om_buf_2 rise arcs of the slow Liberty along each
+       clock path of the hold path report, at each buffer's input slew
+       and load (0.261 + 0.306 = 0.568 ns to reg2_c), is held within 3 %
+       of the path's arrival. Each arrival must lie between the least and
+       greatest insertion delay of the latency report, and main must
+       print the report's figures.
+     - tests/test_block.py; mutants latency_doubled_when_read,
+       latency_doubled_when_printed.
+     - closed
+   * - A8
+     - medium
+     - In tests/test_counter.py the voter of bit 1 reading copy a twice,
+       reg2_c taking D from sum[1] and reg0_b with RESET_B tied high all
+       passed. They count right while the copies agree, and the test named
+       for three copies checked names and counts only.
+     - A structural test of rtl/om_tmr_cnt4.v requires vote k to read
+       copy_a[k], copy_b[k] and copy_c[k] once each, and every reg k x to
+       take D from sum[k], CLK from clk, RESET_B from reset_b, and to
+       drive copy_x[k] from Q_N. Forcing a copy in Icarus is the study's
+       demonstration and stays in signoff/pending (brief:voting_icarus).
+     - tests/test_counter.py (five changed connections, each named);
+       mutants vote1_reads_copy_a_twice, reg2_c_takes_sum_1,
+       reg0_b_reset_tied_high.
+     - closed
+   * - A9
+     - medium
+     - Writing om_cmlmaj3_eds as CORE, or giving the blocks a SITE or
+       SHAPE ABUTMENT, passed every test, because the tests read the
+       committed lef/ only.
+     - A test writes both blocks' LEF with omvote.lef from the built GDS
+       and netlists into a temporary folder, asserts CLASS BLOCK, no SITE
+       and no SHAPE ABUTMENT, and requires the text to equal lef/.
+     - tests/test_layout.py; mutants voter_block_written_as_core,
+       blocks_given_a_site, blocks_given_abutment.
+     - closed
+   * - A10
+     - medium
+     - Adding ``--no_beol`` to the DRC runner's arguments, or
+       ``return 0`` in main of omvote/abut.py, passed every test.
+     - A test runs main on a voter beside a stage drawn 0.1 um apart. It
+       requires exit 1 and the whole rule set of the kit's deck, M1.b 4,
+       NW.b 1 and TGO.e 1, the metal rule included. Which flips must abut
+       is left to the repair of the current-mode floor plan.
+     - tests/test_abut.py; mutants abut_drc_without_metal,
+       abut_main_passes_all.
+     - closed
+   * - A11
+     - low
+     - The wiring parser was said to count capacitors of a second
+       subcircuit. A test found a second subcircuit of another name kept
+       out. A second definition of the same cell was counted twice,
+       though, and a subcircuit opened inside the cell ended it early, so
+       that its later capacitors were lost.
+     - Both are refused with their line named.
+     - tests/test_wiring.py; mutant wiring_counts_a_second_definition.
+     - closed
+   * - A12
+     - low
+     - The buffer ranking decides on under 0.1 ps with a 1 ps time step
+       and a tie rule of exact equality. The drawn stage leads at
+       typ_3p30V_25C by 0.06 ps.
+     - None to the rule. A run at a time step of 0.1 ps with reltol 1e-5
+       gave every mean within 0.01 ps of the 1 ps run at both corners and
+       the same least, so the order is not an artefact of the step. The
+       gap has no weight in a cell, as T3 says.
+     - tests/test_bufsize.py repeats both runs at typ_3p30V_25C and
+       requires the same least and every mean within 0.02 ps.
+     - open, accepted
+   * - A13
+     - low
+     - ``make -j8`` on a new clone stopped in the block flow with "No rule
+       to make target 2_1_floorplan.sdc". The flow's make, started under
+       make -j, asks for that file before the floorplan step has written
+       it. CI runs ``make test`` without -j and never saw it.
+     - The flow's make runs with -j1. OpenROAD still uses every core
+       within a step.
+     - ``make -j8 block`` after build/block was removed, run of
+       2026-12-20, routed the block. No test runs the flow under -j.
+     - closed

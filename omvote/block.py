@@ -230,14 +230,15 @@ def main(argv=None):
     parser.add_argument("--picture", metavar="PNG", help="also write a picture of the routed GDS")
     parser.add_argument("--period", default="10.0")
     parser.add_argument("--corner", default="slow_3p00V_125C")
+    parser.add_argument("--root", default=".", help="project folder that holds build/block")
     args = parser.parse_args(argv)
     try:
-        found = figures()
+        found = figures(args.root)
         faults = check_cells(found["counts"]) + found["copies"]
         if not found["buffers"].get("clock tree synthesis"):
             faults.append(f"the clock tree holds no {BUFFER[0]}")
         if args.picture:
-            picture(pathlib.Path(RESULTS) / "6_final.gds", args.picture)
+            picture(pathlib.Path(args.root) / RESULTS / "6_final.gds", args.picture)
     except (BlockError, OSError, ValueError) as error:
         print(f"omvote.block: {error}", file=sys.stderr)
         return 1

@@ -17,6 +17,7 @@ CORNERS    = ("typ_3p30V_25C", "slow_3p00V_125C")
 CHOSEN_AT  = "typ_3p30V_25C"
 EDGES      = ("fall", "rise")
 CANDIDATE  = re.compile(r"^n(\d{3})$")
+WIDTH_TOL  = 0.0025                  # um, half the 5 nm grid
 
 
 class SizeError(Exception):
@@ -27,15 +28,44 @@ class SizeError(Exception):
 # Candidates
 # ----------------------------------------------------------------------------
 
+def stage_widths(line):
+    """(wn, wp) in um of one stage instance line of the deck."""
+    values = dict(word.split("=", 1) for word in line.split()[1:] if "=" in word)
+    try:
+        return float(values["wn"]), float(values["wp"])
+    except (KeyError, ValueError):
+        raise SizeError(f"the stage line names no wn and wp in um: {line.strip()}") from None
+
+
 def candidates(deck_text):
-    """First-stage NMOS finger widths in um, named as the deck's chains."""
-    names = sorted(set(re.findall(r"^xs_(\S+)\s", deck_text, re.M)))
+    """First-stage NMOS finger widths in um, named as the deck's chains.
+
+    Each chain's first stage must simulate the widths its name gives, at
+    om_inv_1's P to N ratio, and its output stage the drawn output stage.
+    """
+    lines = {}
+    for line in deck_text.splitlines():
+        match = re.match(r"^x([so])_(\S+)\s", line)
+        if match:
+            lines.setdefault(match.group(2), {})[match.group(1)] = line
     found = {}
-    for name in names:
+    for name in sorted(lines):
         match = CANDIDATE.match(name)
         if not match:
             raise SizeError(f"chain {name} of the deck names no finger width")
-        found[name] = int(match.group(1)) / 1000
+        finger = int(match.group(1)) / 1000
+        if set(lines[name]) != {"s", "o"}:
+            raise SizeError(f"chain {name} of the deck lacks its first or its output stage")
+        wn, wp = stage_widths(lines[name]["s"])
+        want = (sizing.BUF_FINGERS * finger, sizing.BUF_FINGERS * finger * sizing.INV_WP / sizing.INV_WN)
+        if abs(wn - want[0]) > WIDTH_TOL or abs(wp - want[1]) > WIDTH_TOL:
+            raise SizeError(f"chain {name} simulates a first stage of {wn}/{wp} um, its name gives "
+                            f"{want[0]:.2f}/{want[1]:.2f} um")
+        wn, wp = stage_widths(lines[name]["o"])
+        if abs(wn - sizing.BUF_WN2) > WIDTH_TOL or abs(wp - sizing.BUF_WP2) > WIDTH_TOL:
+            raise SizeError(f"chain {name} simulates an output stage of {wn}/{wp} um, the drawn one is "
+                            f"{sizing.BUF_WN2}/{sizing.BUF_WP2} um")
+        found[name] = finger
     if len(found) < 2:
         raise SizeError("the deck holds fewer than two candidates")
     return found

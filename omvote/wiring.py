@@ -25,7 +25,11 @@ class WiringError(RuntimeError):
 # ----------------------------------------------------------------------------
 
 def capacitors(text, cell):
-    """[(net, net, fF)] of every capacitor in .subckt CELL."""
+    """[(net, net, fF)] of every capacitor in .subckt CELL.
+
+    A second definition of CELL, or a subcircuit opened inside it, is
+    refused, so that no capacitor of another subcircuit is counted.
+    """
     found, inside, seen = [], False, False
     for number, line in enumerate(text.splitlines(), 1):
         words = line.split()
@@ -33,7 +37,11 @@ def capacitors(text, cell):
             continue
         head = words[0].lower()
         if head == ".subckt":
+            if inside:
+                raise WiringError(f"{cell}: line {number} opens a subcircuit inside .subckt {cell}")
             inside = len(words) > 1 and words[1] == cell
+            if inside and seen:
+                raise WiringError(f"{cell}: line {number} defines .subckt {cell} a second time")
             seen = seen or inside
             continue
         if head == ".ends":

@@ -124,5 +124,17 @@ def test_stage_stacked_too_close_is_caught(tmp_path):
     assert found == {"TGO.e": 1}
 
 
+def test_voter_beside_a_stage_too_close_fails_main_with_every_rule_named(tmp_path, monkeypatch, capsys):
+    # 0.1 um between a voter and a stage: the wells (NW.b), the ThickGateOx
+    # regions (TGO.e) and the Metal1 of the two edges (M1.b) come too close
+    compose = abut.compose
+    monkeypatch.setattr(abut, "compose", lambda gds, out: compose(
+        gds, out, [("side", abut.VOTER, "R0", abut.STAGE, "R0")], gap_um=0.1))
+    assert abut.main(["--gds", str(GDS), "--run", str(tmp_path / "run")]) == 1
+    out = capsys.readouterr().out
+    assert "6 violations" in out
+    assert [line.strip() for line in out.splitlines()[1:]] == ["M1.b: 4", "NW.b: 1", "TGO.e: 1"]
+
+
 def test_drawn_blocks_abut_clean(tmp_path):
     assert abut.main(["--gds", str(GDS), "--run", str(tmp_path / "run")]) == 0

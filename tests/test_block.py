@@ -234,3 +234,134 @@ def test_block_reset_path_q_n_delay_against_a_hand_interpolation_of_the_preset_t
 def test_block_reset_path_report_that_misses_a_part_fails(change, message):
     with pytest.raises(block.BlockError, match=message):
         block.reset_path(change(RESET_REPORT.read_text()))
+
+
+# ----------------------------------------------------------------------------
+# Verdict of main on a copy of the flow's results
+# ----------------------------------------------------------------------------
+
+RESULT_FILES = (f"{block.RESULTS}/6_final.def", f"{block.LOGS}/6_report.json", f"{block.LOGS}/5_2_route.json",
+                "build/block/flow_seconds.txt", f"{block.REPORTS}/reset_path.rpt",
+                f"{block.REPORTS}/clock_latency.rpt", f"{block.REPORTS}/clock_skew_setup.rpt",
+                f"{block.REPORTS}/clock_skew_hold.rpt")
+
+
+@pytest.fixture
+def results(tmp_path):
+    """A project folder holding copies of the files that omvote.block reads."""
+    for name in RESULT_FILES:
+        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(ROOT / name, tmp_path / name)
+    return tmp_path
+
+
+def change(results, name, old, new, count=-1):
+    path = results / name
+    text = path.read_text()
+    assert old in text, f"{old!r} is not in {name}"
+    path.write_text(text.replace(old, new, count))
+
+
+def test_main_passes_on_the_results_as_built_and_prints_the_reported_latency(results, capsys):
+    text = (results / block.REPORTS / "clock_latency.rpt").read_text()
+    least, greatest = re.search(r"^rise -> rise\n(?:.*\n)*?\s+(\S+)\s+(\S+) latency$", text, re.M).groups()
+    assert block.main(["--root", str(results)]) == 0
+    out, err = capsys.readouterr()
+    assert "omvote.block:" not in err
+    assert f"| clock insertion delay at slow_3p00V_125C, least and greatest | {least} / {greatest} ns |" in out
+
+
+def test_main_fails_when_the_clock_tree_holds_no_buffer(results, capsys):
+    # the clock tree's buffers keep their cell and lose their step's name
+    change(results, f"{block.RESULTS}/6_final.def", "clkbuf_", "ctsbuf_")
+    assert block.main(["--root", str(results)]) == 1
+    assert "omvote.block: the clock tree holds no om_buf_2" in capsys.readouterr().err
+
+
+def test_main_fails_when_a_copy_is_lost(results, capsys):
+    name = f"{block.RESULTS}/6_final.def"
+    text = (results / name).read_text()
+    line = re.search(r"^\s*- reg1_b om_dfrbp_1 .*\n", text, re.M).group(0)
+    declared = int(re.search(r"^COMPONENTS (\d+) ;", text, re.M).group(1))
+    change(results, name, line, "")
+    change(results, name, f"COMPONENTS {declared} ;", f"COMPONENTS {declared - 1} ;")
+    assert block.main(["--root", str(results)]) == 1
+    assert "omvote.block: copy reg1_b is missing, not om_dfrbp_1" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("setup, hold", [(0.046, 0.031), (0.031, 0.046)])
+def test_setup_and_hold_skew_are_read_from_their_own_reports(results, capsys, setup, hold):
+    for check, value in (("setup", setup), ("hold", hold)):
+        (results / block.REPORTS / f"clock_skew_{check}.rpt").write_text(
+            SKEW.replace("0.046 setup skew", f"{value:.3f} {check} skew"))
+    found = block.figures(results)
+    assert (found["setup_skew"], found["hold_skew"]) == (setup, hold)
+    assert block.main(["--root", str(results)]) == 0
+    assert f"| clock skew at slow_3p00V_125C, setup and hold | {setup:.3f} / {hold:.3f} ns |" in capsys.readouterr().out
+
+
+def test_a_missing_report_fails_main(results, capsys):
+    (results / block.REPORTS / "clock_skew_hold.rpt").unlink()
+    assert block.main(["--root", str(results)]) == 1
+    assert "no hold skew file" in capsys.readouterr().err
+
+
+# ----------------------------------------------------------------------------
+# Clock insertion delay against a hand sum of the buffer arcs
+# ----------------------------------------------------------------------------
+
+POINT = re.compile(r"^\s+(?:(\S+)\s+)?(\S+)\s+(\S+)\s+(\S+)\s+([\^v])\s+(\S+)\s+\((\S+)\)$")
+
+
+def clock_paths(text):
+    """[[point]] of each clock path of a full_clock_expanded report, from clk (in) to a CLK pin."""
+    paths, current = [], None
+    for line in text.splitlines():
+        match = POINT.match(line)
+        if not match:
+            continue
+        cap, slew, delay, time, edge, pin, cell = match.groups()
+        point = {"cap": float(cap) if cap else None, "slew": float(slew), "delay": float(delay),
+                 "time": float(time), "edge": edge, "pin": pin, "cell": cell}
+        if (pin, cell) == ("clk", "in"):
+            current = [point]
+        elif current is not None:
+            current.append(point)
+            if pin.endswith("/CLK"):
+                paths.append(current)
+                current = None
+    return paths
+
+
+def buffer_rise(interpolate):
+    from liberty.parser import parse_liberty
+
+    library = parse_liberty((ROOT / "build" / "lib" / "omvote_row_slow_3p00V_125C.lib").read_text())
+    cell = [group for group in library.get_groups("cell") if str(group.args[0]) == "om_buf_2"][0]
+    output = [group for group in cell.get_groups("pin") if str(group.args[0]) == "X"][0]
+    table = output.get_groups("timing")[0].get_groups("cell_rise")[0]
+    first = [float(x) for x in str(table.get("index_1")[0]).strip('"').split(",")]
+    second = [float(x) for x in str(table.get("index_2")[0]).strip('"').split(",")]
+    return lambda slew, cap: interpolate(first, second, table.get_array("values"), slew, cap)
+
+
+def test_clock_insertion_delay_agrees_with_a_hand_sum_of_the_buffer_arcs(interpolate):
+    # Each om_buf_2 on the rising clock path is looked up in the slow
+    # Liberty at the slew on its A pin and the load on its X pin. The wires
+    # add a few ps, so the sum must lie within 3 % of the path's arrival at
+    # the register, and that arrival between the least and greatest
+    # insertion delay that the latency report gives.
+    least, greatest = block.clock_latency((ROOT / block.REPORTS / "clock_latency.rpt").read_text())
+    arc = buffer_rise(interpolate)
+    paths = clock_paths((ROOT / block.REPORTS / "hold_path.rpt").read_text())
+    assert paths, "the hold path report holds no expanded clock path"
+    for path in paths:
+        assert all(point["edge"] == "^" for point in path)
+        hand = 0.0
+        for before, point in zip(path, path[1:]):
+            if point["cell"] == "om_buf_2" and point["pin"].endswith("/X"):
+                assert before["pin"] == point["pin"][:-1] + "A"
+                hand += arc(before["slew"], point["cap"])
+        arrival = path[-1]["time"]
+        assert hand == pytest.approx(arrival, rel=0.03)
+        assert least - 0.001 <= arrival <= greatest + 0.001

@@ -217,6 +217,19 @@ def test_committed_block_lef_is_a_block_of_whole_tracks(cell):
     assert width == pytest.approx(round(width / tp.SITE_WIDTH) * tp.SITE_WIDTH)
 
 
+@pytest.mark.parametrize("cell", sorted(BLOCK_PINS))
+def test_block_lef_written_now_is_a_block_and_equals_the_committed_one(cell, tmp_path):
+    # the writer, run now on the built layout and netlists, not the committed file alone
+    build = ROOT / "build"
+    path = lef.write(cell, build / "gds" / f"{cell}.gds", build / "netlist" / f"{cell}.spice",
+                     tmp_path / f"{cell}.lef", build / "extracted" / f"{cell}.spice")
+    text = path.read_text()
+    assert "  CLASS BLOCK ;" in text and "CLASS CORE" not in text
+    assert "SITE" not in text and "SHAPE ABUTMENT" not in text
+    assert set(lef.read_macros(text)) == {cell}
+    assert text == (ROOT / "lef" / f"{cell}.lef").read_text()
+
+
 def test_block_height_off_the_tracks_is_refused():
     boundary = db.Box(0, 0, 9120, 12605)
     with pytest.raises(lef.LefError, match="12.605 um high, not a whole number of Metal1 tracks"):

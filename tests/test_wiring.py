@@ -62,6 +62,20 @@ def test_garbled_capacitor_is_refused(line, message):
         wiring.capacitors(text, "om_probe")
 
 
+def test_capacitors_of_a_second_subcircuit_are_not_counted():
+    text = PROBE + PROBE.replace("om_probe", "om_other").replace("1e-15", "9e-15")
+    assert wiring.outputs(text, "om_probe")[:2] == pytest.approx((1.5, 1.7))
+    assert wiring.outputs(text, "om_other")[:2] == pytest.approx((9.5, 1.7))
+
+
+def test_a_second_definition_or_a_nested_subcircuit_is_refused():
+    with pytest.raises(wiring.WiringError, match="defines .subckt om_probe a second time"):
+        wiring.capacitors(PROBE + PROBE, "om_probe")
+    nested = PROBE.replace("C2 Y_N", ".subckt inner a b\nC9 a b 1f\n.ends inner\nC2 Y_N")
+    with pytest.raises(wiring.WiringError, match="line 6 opens a subcircuit inside .subckt om_probe"):
+        wiring.capacitors(nested, "om_probe")
+
+
 def test_netlist_without_the_cell_is_refused():
     with pytest.raises(wiring.WiringError, match="no .subckt om_other"):
         wiring.capacitors(PROBE, "om_other")

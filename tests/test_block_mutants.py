@@ -1,0 +1,142 @@
+# ============================================================================
+# test_block_mutants.py : block, buffer, counter and LEF tests against changed code
+# ============================================================================
+
+import pathlib
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+from omvote import block
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+# test files of the copy, each with the tests that one run takes
+SUITES = {
+    "bufsize": ("tests/test_bufsize.py", "not liberty and not tenth"),
+    "block":   ("tests/test_block.py", ""),
+    "counter": ("tests/test_counter.py", ""),
+    "lef":     ("tests/test_layout.py", "lef_written"),
+    "abut":    ("tests/test_abut.py", "too_close_fails_main"),
+    "wiring":  ("tests/test_wiring.py", ""),
+}
+
+# Deliberate test bugs, each applied to a copy of the repository only:
+# (name, file, its text, the replacement, suite that must fail).
+MUTANTS = [
+    ("rank_by_fall", "omvote/bufsize.py",
+     "key=lambda name: mean(delays[name]))", 'key=lambda name: delays[name]["fall"])', "bufsize"),
+    ("rank_by_rise", "omvote/bufsize.py",
+     "key=lambda name: mean(delays[name]))", 'key=lambda name: delays[name]["rise"])', "bufsize"),
+    ("rank_by_larger_edge", "omvote/bufsize.py",
+     "key=lambda name: mean(delays[name]))", "key=lambda name: max(delays[name].values()))", "bufsize"),
+    ("mean_is_the_sum", "omvote/bufsize.py",
+     '    return (delays["fall"] + delays["rise"]) / 2\n', '    return delays["fall"] + delays["rise"]\n', "bufsize"),
+    ("first_stage_widths_unread", "omvote/bufsize.py",
+     "        if abs(wn - want[0]) > WIDTH_TOL or abs(wp - want[1]) > WIDTH_TOL:\n", "        if False:\n",
+     "bufsize"),
+    ("deck_n325_simulates_n450", "bench/buf_size.sp",
+     "xs_n325 a_n325 m_n325 vdd 0 stage wn=0.65 wp=2.21", "xs_n325 a_n325 m_n325 vdd 0 stage wn=0.9 wp=3.06",
+     "bufsize"),
+    ("bufsize_main_passes_all", "omvote/bufsize.py", "    return 1 if found else 0\n", "    return 0\n", "bufsize"),
+    ("no_clock_tree_fault", "omvote/block.py",
+     '        if not found["buffers"].get("clock tree synthesis"):\n'
+     '            faults.append(f"the clock tree holds no {BUFFER[0]}")\n', "", "block"),
+    ("no_copy_fault", "omvote/block.py",
+     '        faults = check_cells(found["counts"]) + found["copies"]\n',
+     '        faults = check_cells(found["counts"])\n', "block"),
+    ("skew_reports_exchanged", "omvote/block.py",
+     '"setup_skew": clock_skew(paths["setup skew"].read_text(), "setup"),\n'
+     '        "hold_skew": clock_skew(paths["hold skew"].read_text(), "hold"),',
+     '"setup_skew": clock_skew(paths["hold skew"].read_text(), "hold"),\n'
+     '        "hold_skew": clock_skew(paths["setup skew"].read_text(), "setup"),', "block"),
+    ("latency_doubled_when_read", "omvote/block.py",
+     "                return float(words[0]), float(words[1])\n",
+     "                return 2 * float(words[0]), 2 * float(words[1])\n", "block"),
+    ("latency_doubled_when_printed", "omvote/block.py",
+     "{found['latency'][1]:.3f} ns |", "{2 * found['latency'][1]:.3f} ns |", "block"),
+    ("vote1_reads_copy_a_twice", "rtl/om_tmr_cnt4.v",
+     ".B(copy_b[1]), .C(copy_c[1]), .Y(q[1])", ".B(copy_a[1]), .C(copy_c[1]), .Y(q[1])", "counter"),
+    ("reg2_c_takes_sum_1", "rtl/om_tmr_cnt4.v", "reg2_c (.D(sum[2])", "reg2_c (.D(sum[1])", "counter"),
+    ("reg0_b_reset_tied_high", "rtl/om_tmr_cnt4.v",
+     "reg0_b (.D(sum[0]), .CLK(clk), .RESET_B(reset_b)", "reg0_b (.D(sum[0]), .CLK(clk), .RESET_B(1'b1)",
+     "counter"),
+    ("voter_block_written_as_core", "omvote/lef.py",
+     '"om_cmlmaj3_eds": "BLOCK"', '"om_cmlmaj3_eds": "CORE"', "lef"),
+    ("blocks_given_a_site", "omvote/lef.py",
+     "    if not block:\n        lines.append(f\"  SITE", "    if True:\n        lines.append(f\"  SITE", "lef"),
+    ("blocks_given_abutment", "omvote/lef.py",
+     "if port in SUPPLIES and not block:", "if port in SUPPLIES:", "lef"),
+    ("abut_drc_without_metal", "omvote/abut.py", '"--no_density"]', '"--no_density", "--no_beol"]', "abut"),
+    ("abut_main_passes_all", "omvote/abut.py", "    return 1 if found else 0\n", "    return 0\n", "abut"),
+    ("wiring_counts_a_second_definition", "omvote/wiring.py",
+     "            if inside and seen:\n", "            if False:\n", "wiring"),
+]
+
+# the built files that the suites read, and those of the routed block
+BUILT = ("gds", "lef", "lib", "netlist", "extracted")
+BLOCK_FILES = (f"{block.RESULTS}/6_final.def", f"{block.LOGS}/6_report.json", f"{block.LOGS}/5_2_route.json",
+               "build/block/flow_seconds.txt", f"{block.REPORTS}/reset_path.rpt", f"{block.REPORTS}/hold_path.rpt",
+               f"{block.REPORTS}/clock_latency.rpt", f"{block.REPORTS}/clock_skew_setup.rpt",
+               f"{block.REPORTS}/clock_skew_hold.rpt")
+
+
+def copy_project(target):
+    """The sources, committed views and built files that the suites read."""
+    for folder in ("omvote", "bench", "rtl", "lef", "lib", "verilog", "tests", "signoff", "layout", "xschem"):
+        shutil.copytree(ROOT / folder, target / folder, ignore=shutil.ignore_patterns("__pycache__"))
+    for folder in BUILT:
+        shutil.copytree(ROOT / "build" / folder, target / "build" / folder)
+    for name in BLOCK_FILES:
+        (target / name).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(ROOT / name, target / name)
+    shutil.copy(ROOT / "pyproject.toml", target / "pyproject.toml")
+
+
+def run_suite(project, elsewhere, suite):
+    """pytest of one suite of the copy, started from another folder."""
+    path, selection = SUITES[suite]
+    command = [sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", str(project / path)]
+    if selection:
+        command += ["-k", selection]
+    return subprocess.run(command, cwd=elsewhere, capture_output=True, text=True, timeout=900)
+
+
+@pytest.fixture(scope="module")
+def original(tmp_path_factory):
+    """One unchanged copy of the repository, which no test changes."""
+    folder = tmp_path_factory.mktemp("original")
+    copy_project(folder / "project")
+    (folder / "elsewhere").mkdir()
+    return folder / "project"
+
+
+@pytest.fixture
+def project(original, tmp_path):
+    shutil.copytree(original, tmp_path / "project", symlinks=True)
+    (tmp_path / "elsewhere").mkdir()
+    return tmp_path / "project"
+
+
+@pytest.mark.parametrize("suite", sorted(SUITES))
+def test_unchanged_copy_passes_from_elsewhere(suite, original):
+    result = run_suite(original, original.parent / "elsewhere", suite)
+    assert result.returncode == 0, result.stdout[-2000:]
+
+
+def test_every_mutant_names_a_suite_and_every_suite_is_mutated():
+    assert {mutant[4] for mutant in MUTANTS} == set(SUITES)
+    assert len({mutant[0] for mutant in MUTANTS}) == len(MUTANTS)
+
+
+@pytest.mark.parametrize("name, path, old, new, suite", MUTANTS, ids=[m[0] for m in MUTANTS])
+def test_mutant_fails_a_test_from_elsewhere(name, path, old, new, suite, project):
+    target = project / path
+    text = target.read_text()
+    assert text.count(old) == 1, f"{name}: the changed text is not in {path} once"
+    target.write_text(text.replace(old, new))
+    result = run_suite(project, project.parent / "elsewhere", suite)
+    assert result.returncode == 1, result.stdout[-2000:]
+    assert " failed" in result.stdout.splitlines()[-1]

@@ -47,6 +47,15 @@ the middle of a count. At each of 49 points it compares q, q_n and co with
 the expected count. The same test fails on a copy of the RTL whose bit 2
 sum reads the NAND instead of the NOR.
 
+A voter that reads one copy twice, or a copy with its D, CLK or RESET_B
+on another net, still counts right while the copies agree, so the
+simulation can't see it. A structural test in tests/test_counter.py
+therefore reads the RTL and requires that vote k reads copy_a[k],
+copy_b[k] and copy_c[k] once each, and that every reg k x takes D from
+sum[k], CLK from clk, RESET_B from reset_b and drives copy_x[k] from Q_N.
+Forcing one copy to a wrong value in Icarus is the study's demonstration
+of the voting, and it stays a row of signoff/pending until then.
+
 ## 2. Flow
 
 `make block` writes the platform to build/platform/omvote with
@@ -125,12 +134,18 @@ load (8 and 4).
 
 The clock tree is an H-tree of one level with a root buffer (clkbuf_0_clk)
 and two leaf buffers of six flip-flops each, so every flip-flop sees two
-om_buf_2 between clk and its CLK pin. Its 12 ps of skew is 1 % of the
-0.56 ns insertion delay. The timing repair after clock tree synthesis and
-after global routing found no setup or hold violation. The worst hold slack
-is the removal check of reset_b at reg2_c, and the worst hold slack between
-two flip-flops is 2.120 ns, from reg3_c through vote3, a repair buffer, nor3
-and sum3 to reg3_b.
+om_buf_2 between clk and its CLK pin. Its 12 ps of skew is 1 % of the 0.56
+ns insertion delay. tests/test_block.py compares the insertion delay with a
+sum of Liberty arcs. For each clock path of the hold path report, the
+om_buf_2 rise arcs of the slow Liberty are looked up at the slew on each
+buffer's A pin and the load on its X pin. For the path to reg2_c that is
+0.261 + 0.306 = 0.568 ns against an arrival of 0.566 ns. The test holds the
+sum within 3 % of each path's arrival, and each arrival between the least
+and greatest delay of the latency report. The timing repair after clock
+tree synthesis and after global routing found no setup or hold violation.
+The worst hold slack is the removal check of reset_b at reg2_c, and the
+worst hold slack between two flip-flops is 2.120 ns, from reg3_c through
+vote3, a repair buffer, nor3 and sum3 to reg3_b.
 
 The path from reset_b through a copy's Q_N and its voter to q[0] is given
 below from the same run. OpenSTA ends paths at set and clear pins unless its

@@ -58,7 +58,21 @@ estimate does, at 1.08 at typ_3p30V_25C and 1.25 at slow_3p00V_125C. The
 first stage is drawn at the typical least, nmosHV 0.65 um and pmosHV
 2.21 um in two fingers each, and the slow corner's least is 1.2 ps (0.4 %)
 faster. `make buf-size` fails if the drawn first stage is not the least of
-the bench at typ_3p30V_25C. A first stage of two fingers was taken over one
+the bench at typ_3p30V_25C.
+
+The candidates are ranked by the mean of the fall and rise delays. The
+drawn stage leads at typ_3p30V_25C by 0.06 ps, 239.51 ps against 239.57 ps
+for 0.70 / 2.38 and 239.63 ps for 0.60 / 2.04, which is well under the
+deck's time step of 1 ps. A second run of the deck at a time step of
+0.1 ps with reltol 1e-5 gave every mean within 0.01 ps of the first at
+both corners and the same least (run of 2026-12-20). The order is
+therefore the simulator's own and not an artefact of the step, but a gap
+of 0.06 ps has no weight in a real cell (design review, T3).
+tests/test_bufsize.py repeats the two runs at typ_3p30V_25C. Two means
+that are equal to the printed digit are refused as a tie. The bench reads
+the widths of each chain from its instance lines and refuses a chain whose
+first stage is not the size its name gives, at om_inv_1's P to N ratio, or
+whose output stage is not the drawn one. A first stage of two fingers was taken over one
 of om_inv_1's size because both stages then share their drains, which
 gives the smallest output node.
 
@@ -131,7 +145,23 @@ The buffer is slower than the inverter at 10 fF and faster at 50 fF, and
 its output edges are half as long, which is what the clock
 tree and the repairs ask of it. tests/test_bufsize.py compares the bench's
 path delay of the drawn first stage with the sum of the om_inv_1 and
-om_buf_2 arcs of the typical Liberty, edge by edge within 10 %.
+om_buf_2 arcs of the typical Liberty, edge by edge within 10 %. The bench
+lies 2.9 % above the Liberty on the falling edge and 6.1 % above on the
+rising edge in the run of 2026-12-20. The two differ in more than one way
+(the bench has a schematic driver and no wiring, the Liberty's arcs are
+extracted and joined at an interpolated slew), and no one cause was
+isolated.
+
+This comparison catches a factor of 2 in either figure, a lost stage and
+a load or slew taken at the wrong index of a table. It can't catch two
+exchanged edges with any margin. With the bench's edges exchanged, the
+falling edge lies 0.7 % under the Liberty and the rising edge 10.0 % over
+it, so the exchange fails by under 0.1 %. The two edges of the bench lie
+only 4 % apart. Nor can it catch a first stage of another candidate's
+size, since the candidates lie within 1 % of each other. Those faults are
+held by other tests. The ranking test uses candidates whose two edges
+order them differently, and the deck's widths are read and checked as
+described in section 2.
 
 ## 6. Area beside other libraries
 
