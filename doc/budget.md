@@ -25,6 +25,7 @@ main, with CI=true, HOME set to an empty folder and no standard input. The
 | 2026-12-20 | checks of the current-mode benches and their tests (commit 5459c68) | 2 | 593 s | 60 MB | omvote_row SIGNOFF PASS, omvote_cml SIGNOFF OPEN, 335 tests passed |
 | 2026-12-20 | om_cmos2cml and om_cmlmaj3_eds drawn, fault eds_tail_cut (commit 15fd112) | 2 | 836 s | 72 MB | omvote_row SIGNOFF PASS, omvote_cml SIGNOFF OPEN, 388 tests passed |
 | 2026-12-20 | om_buf_2, om_tiehi, om_tielo and the counter block om_tmr_cnt4 with a clock tree (commit d21eb4f) | 2 | 799 s | 77 MB | omvote_row SIGNOFF PASS, omvote_cml SIGNOFF OPEN, 432 tests passed |
+| 2026-12-20 | tests that the block, buffer, counter, LEF and abutment checks can fail (commit 662d671) | 2 | 1098 s | 77 MB | omvote_row SIGNOFF PASS, omvote_cml SIGNOFF OPEN, 495 tests passed |
 
 In the first two runs pytest took about 15 s, most of it in the layout
 generator tests, and signoff's drc and abutment checks took about 20 s. In
@@ -86,6 +87,14 @@ flow of the block, now with port buffering, repair_design, clock tree
 synthesis and the timing repairs, took 46 s, and pytest 168 s, as the run
 printed them. pytest adds the Icarus runs of the counter, one buffer bench
 at the typical corner and one trig-targ deck.
+
+In the run of commit 662d671 the characterisation ran the same 1220 decks
+in 347.2 s, the OpenROAD flow of the block took 45 s and pytest 344 s, as
+the run printed them. Of the 176 s that pytest added, two sources are
+known: tests/test_block_mutants.py, which took 78 s on 8 cores outside CI
+with its 28 pytest runs of copies and three kit DRC runs, and the buffer
+bench at a time step of 0.1 ps, which took 69 s outside CI. Their times
+within the CI run were not read apart.
 
 ## 2. Run counts
 
