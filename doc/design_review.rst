@@ -733,8 +733,8 @@ of 2026-12-20 named in doc/buf.md and doc/block.md.
 A mutation audit of the checks added with the drawn blocks, om_buf_2 and
 the counter block changed 51 lines of a copy one at a time and ran the
 matching tests, and 21 changes passed every test. The cases below are the
-ones it named, with two lesser points of the same audit (A11, A12) and one
-fault seen while this repair was built (A13). tests/test_block_mutants.py
+ones it named, with two lesser points of the same audit (A11, A12) and two
+faults seen while this repair was built (A13, A14). tests/test_block_mutants.py
 applies each named change to a copy of the repository as a deliberate test
 bug, runs the matching test file of the copy from another folder and
 requires it to fail. It also requires each unchanged copy to pass. All 21
@@ -897,3 +897,24 @@ changes failed a test in the run of 2026-12-20.
      - ``make -j8 block`` after build/block was removed, run of
        2026-12-20, routed the block. No test runs the flow under -j.
      - closed
+   * - A14
+     - medium
+     - In one local pytest run of 2026-12-20 the kit's DRC of the voter
+       beside a stage 0.1 um apart (the unchanged copy's abutment suite)
+       did not end. Its main table finished in 9 s. The sg13g2_maximal
+       table logged its start and nothing more, and klayout.bin ran at
+       200 % CPU for over 30 minutes. A debugger showed two of its threads
+       in KLayout's polygon comparisons and the rest waiting. The copy's
+       run hit its 900 s limit, but klayout kept running, because the
+       limit killed only the runner and not the klayout it had started,
+       and a SIGTERM did not stop it. The same composition passed in 14 to
+       19 s in every other run of the session, and 15 runs of the runner
+       in a row on it did not hang.
+     - The cause lies in KLayout or the kit's deck and was not found. The
+       abutment check and the mutation test now start the runner in a
+       process group of its own and kill the whole group with SIGKILL
+       past the limit. The run then fails with "did not finish within N s
+       and was killed", and no klayout is left on the cores.
+     - tests/test_abut.py: a stand-in runner that starts a child and never
+       ends must fail after 3 s, with its child gone.
+     - open (the hang itself)

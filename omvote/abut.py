@@ -6,6 +6,7 @@ import argparse
 import itertools
 import os
 import pathlib
+import signal
 import subprocess
 import sys
 
@@ -18,6 +19,7 @@ from omvote.cml import CELLS, STAGE, VOTER
 TOP    = "om_cml_abut"
 GAP    = 20.0           # um between two pairs
 RUNNER = ("ihp-sg13g2", "libs.tech", "klayout", "tech", "drc", "run_drc.py")
+LIMIT  = 1800           # s a runner may take, where a run takes under a minute
 
 # flips of a block beside another, and of one above another
 SIDE  = ("R0", "MY")
@@ -100,8 +102,12 @@ def compose(gds_folder, out, chosen=None, gap_um=0.0):
 # Kit DRC
 # ----------------------------------------------------------------------------
 
-def run_drc(gds, run_dir, pdk_root=None):
-    """The kit's KLayout DRC runner on the composition; returns its report and exit code."""
+def run_drc(gds, run_dir, pdk_root=None, timeout=LIMIT):
+    """The kit's KLayout DRC runner on the composition; returns its report and exit code.
+
+    The runner starts klayout as a child, so it runs in a process group of
+    its own, and a run past the time-out is killed whole and fails.
+    """
     pdk_root = pdk_root or os.environ.get("PDK_ROOT", "")
     runner = pathlib.Path(pdk_root, *RUNNER)
     if not runner.is_file():
@@ -109,10 +115,20 @@ def run_drc(gds, run_dir, pdk_root=None):
     run_dir = pathlib.Path(run_dir)
     (run_dir / "tmp").mkdir(parents=True, exist_ok=True)
     env = dict(os.environ, PDK="ihp-sg13g2", TMPDIR=str((run_dir / "tmp").resolve()))
-    result = subprocess.run([sys.executable, str(runner), f"--path={gds}", f"--topcell={TOP}",
-                             f"--run_dir={run_dir}", "--no_density"],
-                            env=env, capture_output=True, text=True, timeout=1800)
-    (run_dir / "runner.log").write_text(result.stdout + result.stderr)
+    process = subprocess.Popen([sys.executable, str(runner), f"--path={gds}", f"--topcell={TOP}",
+                                f"--run_dir={run_dir}", "--no_density"],
+                               env=env, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                               start_new_session=True)
+    try:
+        output, _ = process.communicate(timeout=timeout)
+    except subprocess.TimeoutExpired:
+        os.killpg(process.pid, signal.SIGKILL)
+        output, _ = process.communicate()
+        (run_dir / "runner.log").write_text(output)
+        raise AbutError(f"the kit DRC runner did not finish within {timeout} s and was killed; "
+                        f"see {run_dir / 'runner.log'}") from None
+    result = subprocess.CompletedProcess(process.args, process.returncode, output, "")
+    (run_dir / "runner.log").write_text(result.stdout)
     reports = sorted(run_dir.glob(f"*{TOP}*_full.lyrdb"))
     if result.returncode != 0 and not reports:
         raise AbutError(f"the kit DRC runner failed (exit {result.returncode}); see {run_dir / 'runner.log'}")

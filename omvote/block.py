@@ -155,12 +155,17 @@ def reset_table(found, corner):
                      + rows + ["", f"Data arrival time {found['arrival']:.3f} ns, slack {value:.3f} ns ({verdict})."])
 
 
-def figures(root="."):
+def flow_files(root="."):
+    """{name: path} of every flow file that figures() reads."""
     root = pathlib.Path(root)
-    paths = {"def": root / RESULTS / "6_final.def", "report": root / LOGS / "6_report.json",
-             "route": root / LOGS / "5_2_route.json", "time": root / "build" / "block" / "flow_seconds.txt",
-             "reset path": root / REPORTS / "reset_path.rpt", "latency": root / REPORTS / "clock_latency.rpt",
-             "setup skew": root / REPORTS / "clock_skew_setup.rpt", "hold skew": root / REPORTS / "clock_skew_hold.rpt"}
+    return {"def": root / RESULTS / "6_final.def", "report": root / LOGS / "6_report.json",
+            "route": root / LOGS / "5_2_route.json", "time": root / "build" / "block" / "flow_seconds.txt",
+            "reset path": root / REPORTS / "reset_path.rpt", "latency": root / REPORTS / "clock_latency.rpt",
+            "setup skew": root / REPORTS / "clock_skew_setup.rpt", "hold skew": root / REPORTS / "clock_skew_hold.rpt"}
+
+
+def figures(root="."):
+    paths = flow_files(root)
     for name, path in paths.items():
         if not path.is_file():
             raise BlockError(f"no {name} file {path}; run make block")

@@ -38,6 +38,12 @@ def bilinear(indices_1, indices_2, values, x, y):
             + (1 - u) * v * values[i][j + 1] + u * v * values[i + 1][j + 1])
 
 
+def table_at(table, x, y):
+    """A liberty-parser table group read at one point of its two indices."""
+    axes = [[float(v) for v in str(table.get(index)[0]).strip('"').split(",")] for index in ("index_1", "index_2")]
+    return bilinear(*axes, table.get_array("values"), x, y)
+
+
 @pytest.fixture
-def interpolate():
-    return bilinear
+def lookup():
+    return table_at

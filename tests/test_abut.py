@@ -112,6 +112,21 @@ def test_missing_runner_refused(tmp_path):
         abut.run_drc(tmp_path / "abut.gds", tmp_path / "run", pdk_root=tmp_path)
 
 
+def test_runner_past_its_time_out_is_killed_whole_and_fails(tmp_path):
+    # a stand-in runner that starts a child, as the kit's starts klayout, and never ends
+    runner = tmp_path.joinpath(*abut.RUNNER)
+    runner.parent.mkdir(parents=True)
+    runner.write_text("import pathlib, subprocess, sys, time\n"
+                      "child = subprocess.Popen(['sleep', '600'])\n"
+                      f"pathlib.Path({str(tmp_path / 'child.pid')!r}).write_text(str(child.pid))\n"
+                      "time.sleep(600)\n")
+    with pytest.raises(abut.AbutError, match="did not finish within 3 s and was killed"):
+        abut.run_drc(tmp_path / "abut.gds", tmp_path / "run", pdk_root=tmp_path, timeout=3)
+    pid = int((tmp_path / "child.pid").read_text())
+    status = pathlib.Path(f"/proc/{pid}/status")
+    assert not status.exists() or "State:\tZ" in status.read_text()
+
+
 # ----------------------------------------------------------------------------
 # Kit DRC runs
 # ----------------------------------------------------------------------------

@@ -198,10 +198,7 @@ def reset_table(pin, kind, name):
     output = [group for group in cell.get_groups("pin") if str(group.args[0]) == pin][0]
     timing = [group for group in output.get_groups("timing")
               if str(group.get("related_pin").value) == "RESET_B" and str(group.get("timing_type")) == kind][0]
-    table = timing.get_groups(name)[0]
-    return ([float(x) for x in str(table.get("index_1")[0]).strip('"').split(",")],
-            [float(x) for x in str(table.get("index_2")[0]).strip('"').split(",")],
-            table.get_array("values"))
+    return timing.get_groups(name)[0]
 
 
 def test_block_reset_path_runs_through_q_n_and_the_voter():
@@ -212,13 +209,13 @@ def test_block_reset_path_runs_through_q_n_and_the_voter():
     assert found["arrival"] == pytest.approx(found["points"][-1]["time"], abs=0.002)
 
 
-def test_block_reset_path_q_n_delay_against_a_hand_interpolation_of_the_preset_table(interpolate):
+def test_block_reset_path_q_n_delay_against_a_hand_interpolation_of_the_preset_table(lookup):
     text = RESET_REPORT.read_text()
     slew = float(re.search(r"^\s+(\S+)\s+\S+\s+\S+ v \S+/RESET_B \(om_dfrbp_1\)", text, re.M).group(1))
     cap, delay = (float(value) for value in
                   re.search(r"^\s+(\S+)\s+\S+\s+(\S+)\s+\S+ \^ \S+/Q_N \(om_dfrbp_1\)", text, re.M).groups())
-    preset = interpolate(*reset_table("Q_N", "preset", "cell_rise"), slew, cap)
-    clear = interpolate(*reset_table("Q", "clear", "cell_fall"), slew, cap)
+    preset = lookup(reset_table("Q_N", "preset", "cell_rise"), slew, cap)
+    clear = lookup(reset_table("Q", "clear", "cell_fall"), slew, cap)
     assert delay == pytest.approx(preset, rel=0.01, abs=0.002)
     assert abs(clear - preset) > 0.1 * preset
 
@@ -240,10 +237,8 @@ def test_block_reset_path_report_that_misses_a_part_fails(change, message):
 # Verdict of main on a copy of the flow's results
 # ----------------------------------------------------------------------------
 
-RESULT_FILES = (f"{block.RESULTS}/6_final.def", f"{block.LOGS}/6_report.json", f"{block.LOGS}/5_2_route.json",
-                "build/block/flow_seconds.txt", f"{block.REPORTS}/reset_path.rpt",
-                f"{block.REPORTS}/clock_latency.rpt", f"{block.REPORTS}/clock_skew_setup.rpt",
-                f"{block.REPORTS}/clock_skew_hold.rpt")
+# the flow's files that omvote.block reads, relative to the project
+RESULT_FILES = tuple(str(path) for path in block.flow_files("").values())
 
 
 @pytest.fixture
@@ -333,26 +328,24 @@ def clock_paths(text):
     return paths
 
 
-def buffer_rise(interpolate):
+def buffer_rise(lookup):
     from liberty.parser import parse_liberty
 
     library = parse_liberty((ROOT / "build" / "lib" / "omvote_row_slow_3p00V_125C.lib").read_text())
     cell = [group for group in library.get_groups("cell") if str(group.args[0]) == "om_buf_2"][0]
     output = [group for group in cell.get_groups("pin") if str(group.args[0]) == "X"][0]
     table = output.get_groups("timing")[0].get_groups("cell_rise")[0]
-    first = [float(x) for x in str(table.get("index_1")[0]).strip('"').split(",")]
-    second = [float(x) for x in str(table.get("index_2")[0]).strip('"').split(",")]
-    return lambda slew, cap: interpolate(first, second, table.get_array("values"), slew, cap)
+    return lambda slew, cap: lookup(table, slew, cap)
 
 
-def test_clock_insertion_delay_agrees_with_a_hand_sum_of_the_buffer_arcs(interpolate):
+def test_clock_insertion_delay_agrees_with_a_hand_sum_of_the_buffer_arcs(lookup):
     # Each om_buf_2 on the rising clock path is looked up in the slow
     # Liberty at the slew on its A pin and the load on its X pin. The wires
     # add a few ps, so the sum must lie within 3 % of the path's arrival at
     # the register, and that arrival between the least and greatest
     # insertion delay that the latency report gives.
     least, greatest = block.clock_latency((ROOT / block.REPORTS / "clock_latency.rpt").read_text())
-    arc = buffer_rise(interpolate)
+    arc = buffer_rise(lookup)
     paths = clock_paths((ROOT / block.REPORTS / "hold_path.rpt").read_text())
     assert paths, "the hold path report holds no expanded clock path"
     for path in paths:

@@ -2,8 +2,10 @@
 # test_block_mutants.py : block, buffer, counter and LEF tests against changed code
 # ============================================================================
 
+import os
 import pathlib
 import shutil
+import signal
 import subprocess
 import sys
 
@@ -77,10 +79,7 @@ MUTANTS = [
 
 # the built files that the suites read, and those of the routed block
 BUILT = ("gds", "lef", "lib", "netlist", "extracted")
-BLOCK_FILES = (f"{block.RESULTS}/6_final.def", f"{block.LOGS}/6_report.json", f"{block.LOGS}/5_2_route.json",
-               "build/block/flow_seconds.txt", f"{block.REPORTS}/reset_path.rpt", f"{block.REPORTS}/hold_path.rpt",
-               f"{block.REPORTS}/clock_latency.rpt", f"{block.REPORTS}/clock_skew_setup.rpt",
-               f"{block.REPORTS}/clock_skew_hold.rpt")
+BLOCK_FILES = tuple(str(path) for path in block.flow_files("").values()) + (f"{block.REPORTS}/hold_path.rpt",)
 
 
 def copy_project(target):
@@ -101,7 +100,17 @@ def run_suite(project, elsewhere, suite):
     command = [sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", str(project / path)]
     if selection:
         command += ["-k", selection]
-    return subprocess.run(command, cwd=elsewhere, capture_output=True, text=True, timeout=900)
+    # the abutment suite starts the kit's DRC, which starts klayout, so the
+    # run has a process group of its own and is killed whole past its limit
+    process = subprocess.Popen(command, cwd=elsewhere, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
+                               start_new_session=True)
+    try:
+        stdout, stderr = process.communicate(timeout=900)
+    except subprocess.TimeoutExpired:
+        os.killpg(process.pid, signal.SIGKILL)
+        process.communicate()
+        pytest.fail(f"the {suite} suite of the copy did not finish within 900 s")
+    return subprocess.CompletedProcess(command, process.returncode, stdout, stderr)
 
 
 @pytest.fixture(scope="module")

@@ -164,20 +164,13 @@ def test_main_fails_when_a_run_fails(monkeypatch, capsys):
 # Bench against the Liberty tables
 # ----------------------------------------------------------------------------
 
-def lookup(interpolate, table, slew, load):
-    """A Liberty 5 x 5 table, slew by load, at one point in ns and pF."""
-    first = [float(x) for x in str(table.get("index_1")[0]).strip('"').split(",")]
-    second = [float(x) for x in str(table.get("index_2")[0]).strip('"').split(",")]
-    return interpolate(first, second, table.get_array("values"), slew, load)
-
-
 def arc(library, cell, pin):
     group = [group for group in library.get_groups("cell") if str(group.args[0]) == cell][0]
     output = [group for group in group.get_groups("pin") if str(group.args[0]) == pin][0]
     return output.get_groups("timing")[0]
 
 
-def test_drawn_stage_delay_agrees_with_the_two_liberty_arcs_edge_by_edge(interpolate):
+def test_drawn_stage_delay_agrees_with_the_two_liberty_arcs_edge_by_edge(lookup):
     from liberty.parser import parse_liberty
 
     corner = bufsize.CHOSEN_AT
@@ -192,9 +185,9 @@ def test_drawn_stage_delay_agrees_with_the_two_liberty_arcs_edge_by_edge(interpo
     bench = bufsize.run_corner(corner, ROOT)[bufsize.drawn()]
     for edge in ("fall", "rise"):
         load = float(pin_a.get(f"{edge}_capacitance"))
-        driver = lookup(interpolate, inverter.get_groups(f"cell_{edge}")[0], 0.2, load)
-        ramp = lookup(interpolate, inverter.get_groups(f"{edge}_transition")[0], 0.2, load)
-        stage = lookup(interpolate, buf.get_groups(f"cell_{edge}")[0], ramp, 0.01)
+        driver = lookup(inverter.get_groups(f"cell_{edge}")[0], 0.2, load)
+        ramp = lookup(inverter.get_groups(f"{edge}_transition")[0], 0.2, load)
+        stage = lookup(buf.get_groups(f"cell_{edge}")[0], ramp, 0.01)
         assert bench[edge] * 1e9 == pytest.approx(driver + stage, rel=0.10)
 
 
