@@ -26,6 +26,7 @@ main, with CI=true, HOME set to an empty folder and no standard input. The
 | 2026-12-20 | om_cmos2cml and om_cmlmaj3_eds drawn, fault eds_tail_cut (commit 15fd112) | 2 | 836 s | 72 MB | omvote_row SIGNOFF PASS, omvote_cml SIGNOFF OPEN, 388 tests passed |
 | 2026-12-20 | om_buf_2, om_tiehi, om_tielo and the counter block om_tmr_cnt4 with a clock tree (commit d21eb4f) | 2 | 799 s | 77 MB | omvote_row SIGNOFF PASS, omvote_cml SIGNOFF OPEN, 432 tests passed |
 | 2026-12-20 | tests that the block, buffer, counter, LEF and abutment checks can fail (commit 662d671) | 2 | 1098 s | 77 MB | omvote_row SIGNOFF PASS, omvote_cml SIGNOFF OPEN, 495 tests passed |
+| 2026-12-20 | one Liberty table reader for the tests, the kit DRC runner killed whole past its limit (commit 547e6a6) | 2 | 1037 s | 77 MB | omvote_row SIGNOFF PASS, omvote_cml SIGNOFF OPEN, 496 tests passed |
 
 In the first two runs pytest took about 15 s, most of it in the layout
 generator tests, and signoff's drc and abutment checks took about 20 s. In
