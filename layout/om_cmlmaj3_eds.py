@@ -46,13 +46,13 @@ GROUPS = {"A": ("A", "A_N"), "B": ("B", "B_N"), "C": ("C", "C_N")}
 
 strip_length = 2 * tp.END_DIFF + 8 * cd.L + 7 * tp.INNER_DIFF
 tail_length  = 2 * tp.END_DIFF + TAIL_L
-x = cd.EDGE + tail_length + GAP
+x = cd.SIDE + tail_length + GAP
 strip_x = {}
 for name, *_ in STRIPS:
     strip_x[name] = tp.snap(x)
     x += strip_length + (MIDDLE_GAP if name == "C10" else GAP)
 centre = tp.snap(strip_x["C10"] + strip_length + MIDDLE_GAP / 2)
-right  = strip_x["C00"] + strip_length + cd.EDGE
+right  = strip_x["C00"] + strip_length + cd.SIDE
 width  = tp.snap(tp.SITE_WIDTH * -(-right // tp.SITE_WIDTH))
 
 voter = cd.Block("om_cmlmaj3_eds", width)
@@ -62,7 +62,7 @@ vias  = {net: [] for net in ROWS}
 # Tail source
 # ----------------------------------------------------------------------------
 
-source_x, drain_x, gate_x = voter.tail(cd.EDGE, TAIL_W, TAIL_L)
+source_x, drain_x, gate_x = voter.tail(cd.SIDE, TAIL_W, TAIL_L)
 voter.track("VBN", cd.TRACK_TRUE, gate_x - TAIL_L / 2 + 0.3, gate_x + TAIL_L / 2)
 voter.line(source_x, cd.VSS_RAIL[0], cd.VSS_LINE)
 vias["tail"].append(drain_x)

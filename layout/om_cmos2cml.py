@@ -7,19 +7,26 @@
 from omvote import cmldraw as cd
 from omvote import template as tp
 
-WIDTH       = 9.12          # 19 Metal2 tracks
 PAIR_W      = 4.0           # MN1 and MN2, one finger each
 TAIL_W      = 4.0           # MNT
 TAIL_L      = 4.0
-PAIR_X      = 6.18          # Activ of the pair
+GAP         = 1.0           # Activ to Activ, tail to pair
 
-stage = cd.Block("om_cmos2cml", WIDTH)
+# ----------------------------------------------------------------------------
+# Floor plan
+# ----------------------------------------------------------------------------
+
+pair_x = tp.snap(cd.SIDE + 2 * tp.END_DIFF + TAIL_L + GAP)
+right  = pair_x + 2 * tp.END_DIFF + 2 * cd.L + tp.INNER_DIFF + cd.SIDE
+width  = tp.snap(tp.SITE_WIDTH * -(-right // tp.SITE_WIDTH))
+
+stage = cd.Block("om_cmos2cml", width)
 
 # ----------------------------------------------------------------------------
 # Tail source
 # ----------------------------------------------------------------------------
 
-source_x, drain_x, gate_x = stage.tail(cd.EDGE, TAIL_W, TAIL_L)
+source_x, drain_x, gate_x = stage.tail(cd.SIDE, TAIL_W, TAIL_L)
 stage.track("VBN", cd.TRACK_TRUE, gate_x - TAIL_L / 2 + 0.3, gate_x + TAIL_L / 2)
 stage.line(source_x, cd.VSS_RAIL[0], cd.VSS_LINE)
 
@@ -30,7 +37,7 @@ stage.line(source_x, cd.VSS_RAIL[0], cd.VSS_LINE)
 # One finger each on either side of the shared tail diffusion, so that the
 # pair and both outputs are mirror images about the middle.
 tracks = {"A": cd.TRACK_TRUE, "A_N": cd.TRACK_COMP}
-y_n_x, tail_x, y_x = stage.nmos_strip(PAIR_X, PAIR_W, ["A", "A_N"], tracks)
+y_n_x, tail_x, y_x = stage.nmos_strip(pair_x, PAIR_W, ["A", "A_N"], tracks)
 stage.row(cd.ROW_Y0, [drain_x, tail_x])
 
 # The tail row crosses the Y_N strap on its way, so it crosses Y alike.

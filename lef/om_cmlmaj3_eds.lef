@@ -7,7 +7,7 @@ MACRO om_cmlmaj3_eds
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN om_cmlmaj3_eds 0 0 ;
-  SIZE 62.880 BY 13.020 ;
+  SIZE 64.320 BY 13.860 ;
   SYMMETRY X Y ;
   PIN A
     DIRECTION INPUT ;
@@ -15,7 +15,7 @@ MACRO om_cmlmaj3_eds
     ANTENNAGATEAREA 9.0000 ;
     PORT
       LAYER Metal1 ;
-        RECT 5.880 2.020 13.420 2.180 ;
+        RECT 6.620 2.020 14.160 2.180 ;
     END
   END A
   PIN A_N
@@ -24,7 +24,7 @@ MACRO om_cmlmaj3_eds
     ANTENNAGATEAREA 9.0000 ;
     PORT
       LAYER Metal1 ;
-        RECT 5.880 1.600 13.420 1.760 ;
+        RECT 6.620 1.600 14.160 1.760 ;
     END
   END A_N
   PIN B
@@ -33,7 +33,7 @@ MACRO om_cmlmaj3_eds
     ANTENNAGATEAREA 18.0000 ;
     PORT
       LAYER Metal1 ;
-        RECT 13.820 2.020 29.300 2.180 ;
+        RECT 14.560 2.020 30.040 2.180 ;
     END
   END B
   PIN B_N
@@ -42,7 +42,7 @@ MACRO om_cmlmaj3_eds
     ANTENNAGATEAREA 18.0000 ;
     PORT
       LAYER Metal1 ;
-        RECT 13.820 1.600 29.300 1.760 ;
+        RECT 14.560 1.600 30.040 1.760 ;
     END
   END B_N
   PIN C
@@ -51,7 +51,7 @@ MACRO om_cmlmaj3_eds
     ANTENNAGATEAREA 36.0000 ;
     PORT
       LAYER Metal1 ;
-        RECT 29.700 2.020 62.260 2.180 ;
+        RECT 30.440 2.020 63.000 2.180 ;
     END
   END C
   PIN C_N
@@ -60,7 +60,7 @@ MACRO om_cmlmaj3_eds
     ANTENNAGATEAREA 36.0000 ;
     PORT
       LAYER Metal1 ;
-        RECT 29.700 1.600 62.260 1.760 ;
+        RECT 30.440 1.600 63.000 1.760 ;
     END
   END C_N
   PIN VBN
@@ -69,7 +69,7 @@ MACRO om_cmlmaj3_eds
     ANTENNAGATEAREA 16.0000 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.140 2.020 4.840 2.180 ;
+        RECT 1.880 2.020 5.580 2.180 ;
     END
   END VBN
   PIN Y
@@ -78,9 +78,9 @@ MACRO om_cmlmaj3_eds
     ANTENNADIFFAREA 15.3870 ;
     PORT
       LAYER Metal1 ;
-        RECT 46.890 8.740 47.670 8.900 ;
-        RECT 46.730 5.085 46.890 9.805 ;
-        RECT 46.665 4.795 46.955 5.085 ;
+        RECT 47.630 9.160 48.410 9.320 ;
+        RECT 47.470 5.085 47.630 11.865 ;
+        RECT 47.405 4.795 47.695 5.085 ;
     END
   END Y
   PIN Y_N
@@ -89,9 +89,9 @@ MACRO om_cmlmaj3_eds
     ANTENNADIFFAREA 15.3870 ;
     PORT
       LAYER Metal1 ;
-        RECT 44.290 8.740 45.070 8.900 ;
-        RECT 45.070 4.605 45.230 9.805 ;
-        RECT 45.005 4.315 45.295 4.605 ;
+        RECT 45.030 9.160 45.810 9.320 ;
+        RECT 45.810 4.605 45.970 11.865 ;
+        RECT 45.745 4.315 46.035 4.605 ;
     END
   END Y_N
   PIN VDD
@@ -99,10 +99,12 @@ MACRO om_cmlmaj3_eds
     USE POWER ;
     PORT
       LAYER Metal1 ;
-        RECT 1.100 11.650 61.780 11.720 ;
-        RECT 0.000 10.850 62.880 11.650 ;
-        RECT 1.100 10.780 61.780 10.850 ;
-        RECT 45.900 9.545 46.060 10.780 ;
+        RECT 1.000 12.165 45.260 13.700 ;
+        RECT 1.090 11.495 45.170 12.165 ;
+        RECT 46.640 11.605 46.800 13.700 ;
+        RECT 0.000 13.700 64.320 14.020 ;
+        RECT 48.180 12.165 63.320 13.700 ;
+        RECT 48.290 11.495 63.210 12.165 ;
     END
   END VDD
   PIN VSS
@@ -110,345 +112,347 @@ MACRO om_cmlmaj3_eds
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-        RECT 0.505 8.355 0.795 8.645 ;
-        RECT 0.570 1.350 0.730 8.355 ;
-        RECT 0.000 0.550 62.880 1.350 ;
+        RECT 1.245 10.355 1.535 10.645 ;
+        RECT 1.310 0.770 1.470 10.355 ;
+        RECT 0.630 0.640 63.690 0.770 ;
+        RECT 0.500 0.160 63.820 0.640 ;
+        RECT 0.000 -0.160 64.320 0.160 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 4.950 3.645 5.110 6.830 ;
-      RECT 4.885 3.355 5.175 3.645 ;
-      RECT 4.950 3.170 5.110 3.355 ;
-      RECT 6.250 3.645 6.410 7.840 ;
-      RECT 6.185 3.355 6.475 3.645 ;
-      RECT 6.250 3.160 6.410 3.355 ;
-      RECT 7.080 4.125 7.240 7.840 ;
-      RECT 7.015 3.835 7.305 4.125 ;
-      RECT 7.080 3.160 7.240 3.835 ;
-      RECT 7.910 3.645 8.070 7.840 ;
-      RECT 7.845 3.355 8.135 3.645 ;
-      RECT 7.910 3.160 8.070 3.355 ;
-      RECT 8.740 5.565 8.900 7.840 ;
-      RECT 8.675 5.275 8.965 5.565 ;
-      RECT 8.740 3.160 8.900 5.275 ;
-      RECT 9.570 3.645 9.730 7.840 ;
-      RECT 9.505 3.355 9.795 3.645 ;
-      RECT 9.570 3.160 9.730 3.355 ;
-      RECT 10.400 5.565 10.560 7.840 ;
-      RECT 10.335 5.275 10.625 5.565 ;
-      RECT 10.400 3.160 10.560 5.275 ;
-      RECT 11.230 3.645 11.390 7.840 ;
-      RECT 11.165 3.355 11.455 3.645 ;
-      RECT 11.230 3.160 11.390 3.355 ;
-      RECT 12.060 4.125 12.220 7.840 ;
-      RECT 11.995 3.835 12.285 4.125 ;
-      RECT 12.060 3.160 12.220 3.835 ;
-      RECT 12.890 3.645 13.050 7.840 ;
-      RECT 12.825 3.355 13.115 3.645 ;
-      RECT 12.890 3.160 13.050 3.355 ;
-      RECT 14.190 4.125 14.350 7.840 ;
-      RECT 14.125 3.835 14.415 4.125 ;
-      RECT 14.190 3.160 14.350 3.835 ;
-      RECT 15.020 6.045 15.180 7.840 ;
-      RECT 14.955 5.755 15.245 6.045 ;
-      RECT 15.020 3.160 15.180 5.755 ;
-      RECT 15.850 4.125 16.010 7.840 ;
-      RECT 15.785 3.835 16.075 4.125 ;
-      RECT 15.850 3.160 16.010 3.835 ;
-      RECT 16.680 6.525 16.840 7.840 ;
-      RECT 16.615 6.235 16.905 6.525 ;
-      RECT 16.680 3.160 16.840 6.235 ;
-      RECT 17.510 4.125 17.670 7.840 ;
-      RECT 17.445 3.835 17.735 4.125 ;
-      RECT 17.510 3.160 17.670 3.835 ;
-      RECT 18.340 6.525 18.500 7.840 ;
-      RECT 18.275 6.235 18.565 6.525 ;
-      RECT 18.340 3.160 18.500 6.235 ;
-      RECT 19.170 4.125 19.330 7.840 ;
-      RECT 19.105 3.835 19.395 4.125 ;
-      RECT 19.170 3.160 19.330 3.835 ;
-      RECT 20.000 6.045 20.160 7.840 ;
-      RECT 19.935 5.755 20.225 6.045 ;
-      RECT 20.000 3.160 20.160 5.755 ;
-      RECT 20.830 4.125 20.990 7.840 ;
-      RECT 20.765 3.835 21.055 4.125 ;
-      RECT 20.830 3.160 20.990 3.835 ;
-      RECT 22.130 5.565 22.290 7.840 ;
-      RECT 22.065 5.275 22.355 5.565 ;
-      RECT 22.130 3.160 22.290 5.275 ;
-      RECT 22.960 7.005 23.120 7.840 ;
-      RECT 22.895 6.715 23.185 7.005 ;
-      RECT 22.960 3.160 23.120 6.715 ;
-      RECT 23.790 5.565 23.950 7.840 ;
-      RECT 23.725 5.275 24.015 5.565 ;
-      RECT 23.790 3.160 23.950 5.275 ;
-      RECT 24.620 7.485 24.780 7.840 ;
-      RECT 24.555 7.195 24.845 7.485 ;
-      RECT 24.620 3.160 24.780 7.195 ;
-      RECT 25.450 5.565 25.610 7.840 ;
-      RECT 25.385 5.275 25.675 5.565 ;
-      RECT 25.450 3.160 25.610 5.275 ;
-      RECT 26.280 7.485 26.440 7.840 ;
-      RECT 26.215 7.195 26.505 7.485 ;
-      RECT 26.280 3.160 26.440 7.195 ;
-      RECT 27.110 5.565 27.270 7.840 ;
-      RECT 27.045 5.275 27.335 5.565 ;
-      RECT 27.110 3.160 27.270 5.275 ;
-      RECT 27.940 7.005 28.100 7.840 ;
-      RECT 27.875 6.715 28.165 7.005 ;
-      RECT 27.940 3.160 28.100 6.715 ;
-      RECT 28.770 5.565 28.930 7.840 ;
-      RECT 28.705 5.275 28.995 5.565 ;
-      RECT 28.770 3.160 28.930 5.275 ;
-      RECT 30.070 6.045 30.230 7.840 ;
-      RECT 30.005 5.755 30.295 6.045 ;
-      RECT 30.070 3.160 30.230 5.755 ;
-      RECT 30.900 4.605 31.060 7.840 ;
-      RECT 30.835 4.315 31.125 4.605 ;
-      RECT 30.900 3.160 31.060 4.315 ;
-      RECT 31.730 6.045 31.890 7.840 ;
-      RECT 31.665 5.755 31.955 6.045 ;
-      RECT 31.730 3.160 31.890 5.755 ;
-      RECT 32.560 4.605 32.720 7.840 ;
-      RECT 32.495 4.315 32.785 4.605 ;
-      RECT 32.560 3.160 32.720 4.315 ;
-      RECT 33.390 6.045 33.550 7.840 ;
-      RECT 33.325 5.755 33.615 6.045 ;
-      RECT 33.390 3.160 33.550 5.755 ;
-      RECT 34.220 4.605 34.380 7.840 ;
-      RECT 34.155 4.315 34.445 4.605 ;
-      RECT 34.220 3.160 34.380 4.315 ;
-      RECT 35.050 6.045 35.210 7.840 ;
-      RECT 34.985 5.755 35.275 6.045 ;
-      RECT 35.050 3.160 35.210 5.755 ;
-      RECT 35.880 4.605 36.040 7.840 ;
-      RECT 35.815 4.315 36.105 4.605 ;
-      RECT 35.880 3.160 36.040 4.315 ;
-      RECT 36.710 6.045 36.870 7.840 ;
-      RECT 36.645 5.755 36.935 6.045 ;
-      RECT 36.710 3.160 36.870 5.755 ;
-      RECT 38.010 6.525 38.170 7.840 ;
-      RECT 37.945 6.235 38.235 6.525 ;
-      RECT 38.010 3.160 38.170 6.235 ;
-      RECT 38.840 4.605 39.000 7.840 ;
-      RECT 38.775 4.315 39.065 4.605 ;
-      RECT 38.840 3.160 39.000 4.315 ;
-      RECT 39.670 6.525 39.830 7.840 ;
-      RECT 39.605 6.235 39.895 6.525 ;
-      RECT 39.670 3.160 39.830 6.235 ;
-      RECT 40.500 5.085 40.660 7.840 ;
-      RECT 40.435 4.795 40.725 5.085 ;
-      RECT 40.500 3.160 40.660 4.795 ;
-      RECT 41.330 6.525 41.490 7.840 ;
-      RECT 41.265 6.235 41.555 6.525 ;
-      RECT 41.330 3.160 41.490 6.235 ;
-      RECT 42.160 5.085 42.320 7.840 ;
-      RECT 42.095 4.795 42.385 5.085 ;
-      RECT 42.160 3.160 42.320 4.795 ;
-      RECT 42.990 6.525 43.150 7.840 ;
-      RECT 42.925 6.235 43.215 6.525 ;
-      RECT 42.990 3.160 43.150 6.235 ;
-      RECT 43.820 4.605 43.980 7.840 ;
-      RECT 43.755 4.315 44.045 4.605 ;
-      RECT 43.820 3.160 43.980 4.315 ;
-      RECT 44.650 6.525 44.810 7.840 ;
-      RECT 44.585 6.235 44.875 6.525 ;
-      RECT 44.650 3.160 44.810 6.235 ;
-      RECT 47.150 7.005 47.310 7.840 ;
-      RECT 47.085 6.715 47.375 7.005 ;
-      RECT 47.150 3.160 47.310 6.715 ;
-      RECT 47.980 5.085 48.140 7.840 ;
-      RECT 47.915 4.795 48.205 5.085 ;
-      RECT 47.980 3.160 48.140 4.795 ;
-      RECT 48.810 7.005 48.970 7.840 ;
-      RECT 48.745 6.715 49.035 7.005 ;
-      RECT 48.810 3.160 48.970 6.715 ;
-      RECT 49.640 4.605 49.800 7.840 ;
-      RECT 49.575 4.315 49.865 4.605 ;
-      RECT 49.640 3.160 49.800 4.315 ;
-      RECT 50.470 7.005 50.630 7.840 ;
-      RECT 50.405 6.715 50.695 7.005 ;
-      RECT 50.470 3.160 50.630 6.715 ;
-      RECT 51.300 4.605 51.460 7.840 ;
-      RECT 51.235 4.315 51.525 4.605 ;
-      RECT 51.300 3.160 51.460 4.315 ;
-      RECT 52.130 7.005 52.290 7.840 ;
-      RECT 52.065 6.715 52.355 7.005 ;
-      RECT 52.130 3.160 52.290 6.715 ;
-      RECT 52.960 5.085 53.120 7.840 ;
-      RECT 52.895 4.795 53.185 5.085 ;
-      RECT 52.960 3.160 53.120 4.795 ;
-      RECT 53.790 7.005 53.950 7.840 ;
-      RECT 53.725 6.715 54.015 7.005 ;
-      RECT 53.790 3.160 53.950 6.715 ;
-      RECT 55.090 7.485 55.250 7.840 ;
-      RECT 55.025 7.195 55.315 7.485 ;
-      RECT 55.090 3.160 55.250 7.195 ;
-      RECT 55.920 5.085 56.080 7.840 ;
-      RECT 55.855 4.795 56.145 5.085 ;
-      RECT 55.920 3.160 56.080 4.795 ;
-      RECT 56.750 7.485 56.910 7.840 ;
-      RECT 56.685 7.195 56.975 7.485 ;
-      RECT 56.750 3.160 56.910 7.195 ;
-      RECT 57.580 5.085 57.740 7.840 ;
-      RECT 57.515 4.795 57.805 5.085 ;
-      RECT 57.580 3.160 57.740 4.795 ;
-      RECT 58.410 7.485 58.570 7.840 ;
-      RECT 58.345 7.195 58.635 7.485 ;
-      RECT 58.410 3.160 58.570 7.195 ;
-      RECT 59.240 5.085 59.400 7.840 ;
-      RECT 59.175 4.795 59.465 5.085 ;
-      RECT 59.240 3.160 59.400 4.795 ;
-      RECT 60.070 7.485 60.230 7.840 ;
-      RECT 60.005 7.195 60.295 7.485 ;
-      RECT 60.070 3.160 60.230 7.195 ;
-      RECT 60.900 5.085 61.060 7.840 ;
-      RECT 60.835 4.795 61.125 5.085 ;
-      RECT 60.900 3.160 61.060 4.795 ;
-      RECT 61.730 7.485 61.890 7.840 ;
-      RECT 61.665 7.195 61.955 7.485 ;
-      RECT 61.730 3.160 61.890 7.195 ;
-      RECT 45.900 8.645 46.060 9.080 ;
-      RECT 45.835 8.355 46.125 8.645 ;
+      RECT 5.690 3.645 5.850 6.830 ;
+      RECT 5.625 3.355 5.915 3.645 ;
+      RECT 5.690 3.170 5.850 3.355 ;
+      RECT 6.990 3.645 7.150 7.840 ;
+      RECT 6.925 3.355 7.215 3.645 ;
+      RECT 6.990 3.160 7.150 3.355 ;
+      RECT 7.820 4.125 7.980 7.840 ;
+      RECT 7.755 3.835 8.045 4.125 ;
+      RECT 7.820 3.160 7.980 3.835 ;
+      RECT 8.650 3.645 8.810 7.840 ;
+      RECT 8.585 3.355 8.875 3.645 ;
+      RECT 8.650 3.160 8.810 3.355 ;
+      RECT 9.480 5.565 9.640 7.840 ;
+      RECT 9.415 5.275 9.705 5.565 ;
+      RECT 9.480 3.160 9.640 5.275 ;
+      RECT 10.310 3.645 10.470 7.840 ;
+      RECT 10.245 3.355 10.535 3.645 ;
+      RECT 10.310 3.160 10.470 3.355 ;
+      RECT 11.140 5.565 11.300 7.840 ;
+      RECT 11.075 5.275 11.365 5.565 ;
+      RECT 11.140 3.160 11.300 5.275 ;
+      RECT 11.970 3.645 12.130 7.840 ;
+      RECT 11.905 3.355 12.195 3.645 ;
+      RECT 11.970 3.160 12.130 3.355 ;
+      RECT 12.800 4.125 12.960 7.840 ;
+      RECT 12.735 3.835 13.025 4.125 ;
+      RECT 12.800 3.160 12.960 3.835 ;
+      RECT 13.630 3.645 13.790 7.840 ;
+      RECT 13.565 3.355 13.855 3.645 ;
+      RECT 13.630 3.160 13.790 3.355 ;
+      RECT 14.930 4.125 15.090 7.840 ;
+      RECT 14.865 3.835 15.155 4.125 ;
+      RECT 14.930 3.160 15.090 3.835 ;
+      RECT 15.760 6.045 15.920 7.840 ;
+      RECT 15.695 5.755 15.985 6.045 ;
+      RECT 15.760 3.160 15.920 5.755 ;
+      RECT 16.590 4.125 16.750 7.840 ;
+      RECT 16.525 3.835 16.815 4.125 ;
+      RECT 16.590 3.160 16.750 3.835 ;
+      RECT 17.420 6.525 17.580 7.840 ;
+      RECT 17.355 6.235 17.645 6.525 ;
+      RECT 17.420 3.160 17.580 6.235 ;
+      RECT 18.250 4.125 18.410 7.840 ;
+      RECT 18.185 3.835 18.475 4.125 ;
+      RECT 18.250 3.160 18.410 3.835 ;
+      RECT 19.080 6.525 19.240 7.840 ;
+      RECT 19.015 6.235 19.305 6.525 ;
+      RECT 19.080 3.160 19.240 6.235 ;
+      RECT 19.910 4.125 20.070 7.840 ;
+      RECT 19.845 3.835 20.135 4.125 ;
+      RECT 19.910 3.160 20.070 3.835 ;
+      RECT 20.740 6.045 20.900 7.840 ;
+      RECT 20.675 5.755 20.965 6.045 ;
+      RECT 20.740 3.160 20.900 5.755 ;
+      RECT 21.570 4.125 21.730 7.840 ;
+      RECT 21.505 3.835 21.795 4.125 ;
+      RECT 21.570 3.160 21.730 3.835 ;
+      RECT 22.870 5.565 23.030 7.840 ;
+      RECT 22.805 5.275 23.095 5.565 ;
+      RECT 22.870 3.160 23.030 5.275 ;
+      RECT 23.700 7.005 23.860 7.840 ;
+      RECT 23.635 6.715 23.925 7.005 ;
+      RECT 23.700 3.160 23.860 6.715 ;
+      RECT 24.530 5.565 24.690 7.840 ;
+      RECT 24.465 5.275 24.755 5.565 ;
+      RECT 24.530 3.160 24.690 5.275 ;
+      RECT 25.360 7.485 25.520 7.840 ;
+      RECT 25.295 7.195 25.585 7.485 ;
+      RECT 25.360 3.160 25.520 7.195 ;
+      RECT 26.190 5.565 26.350 7.840 ;
+      RECT 26.125 5.275 26.415 5.565 ;
+      RECT 26.190 3.160 26.350 5.275 ;
+      RECT 27.020 7.485 27.180 7.840 ;
+      RECT 26.955 7.195 27.245 7.485 ;
+      RECT 27.020 3.160 27.180 7.195 ;
+      RECT 27.850 5.565 28.010 7.840 ;
+      RECT 27.785 5.275 28.075 5.565 ;
+      RECT 27.850 3.160 28.010 5.275 ;
+      RECT 28.680 7.005 28.840 7.840 ;
+      RECT 28.615 6.715 28.905 7.005 ;
+      RECT 28.680 3.160 28.840 6.715 ;
+      RECT 29.510 5.565 29.670 7.840 ;
+      RECT 29.445 5.275 29.735 5.565 ;
+      RECT 29.510 3.160 29.670 5.275 ;
+      RECT 30.810 6.045 30.970 7.840 ;
+      RECT 30.745 5.755 31.035 6.045 ;
+      RECT 30.810 3.160 30.970 5.755 ;
+      RECT 31.640 4.605 31.800 7.840 ;
+      RECT 31.575 4.315 31.865 4.605 ;
+      RECT 31.640 3.160 31.800 4.315 ;
+      RECT 32.470 6.045 32.630 7.840 ;
+      RECT 32.405 5.755 32.695 6.045 ;
+      RECT 32.470 3.160 32.630 5.755 ;
+      RECT 33.300 4.605 33.460 7.840 ;
+      RECT 33.235 4.315 33.525 4.605 ;
+      RECT 33.300 3.160 33.460 4.315 ;
+      RECT 34.130 6.045 34.290 7.840 ;
+      RECT 34.065 5.755 34.355 6.045 ;
+      RECT 34.130 3.160 34.290 5.755 ;
+      RECT 34.960 4.605 35.120 7.840 ;
+      RECT 34.895 4.315 35.185 4.605 ;
+      RECT 34.960 3.160 35.120 4.315 ;
+      RECT 35.790 6.045 35.950 7.840 ;
+      RECT 35.725 5.755 36.015 6.045 ;
+      RECT 35.790 3.160 35.950 5.755 ;
+      RECT 36.620 4.605 36.780 7.840 ;
+      RECT 36.555 4.315 36.845 4.605 ;
+      RECT 36.620 3.160 36.780 4.315 ;
+      RECT 37.450 6.045 37.610 7.840 ;
+      RECT 37.385 5.755 37.675 6.045 ;
+      RECT 37.450 3.160 37.610 5.755 ;
+      RECT 38.750 6.525 38.910 7.840 ;
+      RECT 38.685 6.235 38.975 6.525 ;
+      RECT 38.750 3.160 38.910 6.235 ;
+      RECT 39.580 4.605 39.740 7.840 ;
+      RECT 39.515 4.315 39.805 4.605 ;
+      RECT 39.580 3.160 39.740 4.315 ;
+      RECT 40.410 6.525 40.570 7.840 ;
+      RECT 40.345 6.235 40.635 6.525 ;
+      RECT 40.410 3.160 40.570 6.235 ;
+      RECT 41.240 5.085 41.400 7.840 ;
+      RECT 41.175 4.795 41.465 5.085 ;
+      RECT 41.240 3.160 41.400 4.795 ;
+      RECT 42.070 6.525 42.230 7.840 ;
+      RECT 42.005 6.235 42.295 6.525 ;
+      RECT 42.070 3.160 42.230 6.235 ;
+      RECT 42.900 5.085 43.060 7.840 ;
+      RECT 42.835 4.795 43.125 5.085 ;
+      RECT 42.900 3.160 43.060 4.795 ;
+      RECT 43.730 6.525 43.890 7.840 ;
+      RECT 43.665 6.235 43.955 6.525 ;
+      RECT 43.730 3.160 43.890 6.235 ;
+      RECT 44.560 4.605 44.720 7.840 ;
+      RECT 44.495 4.315 44.785 4.605 ;
+      RECT 44.560 3.160 44.720 4.315 ;
+      RECT 45.390 6.525 45.550 7.840 ;
+      RECT 45.325 6.235 45.615 6.525 ;
+      RECT 45.390 3.160 45.550 6.235 ;
+      RECT 47.890 7.005 48.050 7.840 ;
+      RECT 47.825 6.715 48.115 7.005 ;
+      RECT 47.890 3.160 48.050 6.715 ;
+      RECT 48.720 5.085 48.880 7.840 ;
+      RECT 48.655 4.795 48.945 5.085 ;
+      RECT 48.720 3.160 48.880 4.795 ;
+      RECT 49.550 7.005 49.710 7.840 ;
+      RECT 49.485 6.715 49.775 7.005 ;
+      RECT 49.550 3.160 49.710 6.715 ;
+      RECT 50.380 4.605 50.540 7.840 ;
+      RECT 50.315 4.315 50.605 4.605 ;
+      RECT 50.380 3.160 50.540 4.315 ;
+      RECT 51.210 7.005 51.370 7.840 ;
+      RECT 51.145 6.715 51.435 7.005 ;
+      RECT 51.210 3.160 51.370 6.715 ;
+      RECT 52.040 4.605 52.200 7.840 ;
+      RECT 51.975 4.315 52.265 4.605 ;
+      RECT 52.040 3.160 52.200 4.315 ;
+      RECT 52.870 7.005 53.030 7.840 ;
+      RECT 52.805 6.715 53.095 7.005 ;
+      RECT 52.870 3.160 53.030 6.715 ;
+      RECT 53.700 5.085 53.860 7.840 ;
+      RECT 53.635 4.795 53.925 5.085 ;
+      RECT 53.700 3.160 53.860 4.795 ;
+      RECT 54.530 7.005 54.690 7.840 ;
+      RECT 54.465 6.715 54.755 7.005 ;
+      RECT 54.530 3.160 54.690 6.715 ;
+      RECT 55.830 7.485 55.990 7.840 ;
+      RECT 55.765 7.195 56.055 7.485 ;
+      RECT 55.830 3.160 55.990 7.195 ;
+      RECT 56.660 5.085 56.820 7.840 ;
+      RECT 56.595 4.795 56.885 5.085 ;
+      RECT 56.660 3.160 56.820 4.795 ;
+      RECT 57.490 7.485 57.650 7.840 ;
+      RECT 57.425 7.195 57.715 7.485 ;
+      RECT 57.490 3.160 57.650 7.195 ;
+      RECT 58.320 5.085 58.480 7.840 ;
+      RECT 58.255 4.795 58.545 5.085 ;
+      RECT 58.320 3.160 58.480 4.795 ;
+      RECT 59.150 7.485 59.310 7.840 ;
+      RECT 59.085 7.195 59.375 7.485 ;
+      RECT 59.150 3.160 59.310 7.195 ;
+      RECT 59.980 5.085 60.140 7.840 ;
+      RECT 59.915 4.795 60.205 5.085 ;
+      RECT 59.980 3.160 60.140 4.795 ;
+      RECT 60.810 7.485 60.970 7.840 ;
+      RECT 60.745 7.195 61.035 7.485 ;
+      RECT 60.810 3.160 60.970 7.195 ;
+      RECT 61.640 5.085 61.800 7.840 ;
+      RECT 61.575 4.795 61.865 5.085 ;
+      RECT 61.640 3.160 61.800 4.795 ;
+      RECT 62.470 7.485 62.630 7.840 ;
+      RECT 62.405 7.195 62.695 7.485 ;
+      RECT 62.470 3.160 62.630 7.195 ;
+      RECT 46.640 10.645 46.800 11.140 ;
+      RECT 46.575 10.355 46.865 10.645 ;
     LAYER Metal2 ;
-      RECT 4.885 3.355 5.175 3.380 ;
-      RECT 6.185 3.355 6.475 3.380 ;
-      RECT 7.845 3.355 8.135 3.380 ;
-      RECT 9.505 3.355 9.795 3.380 ;
-      RECT 11.165 3.355 11.455 3.380 ;
-      RECT 4.885 3.620 5.175 3.645 ;
-      RECT 6.185 3.620 6.475 3.645 ;
-      RECT 7.845 3.620 8.135 3.645 ;
-      RECT 9.505 3.620 9.795 3.645 ;
-      RECT 11.165 3.620 11.455 3.645 ;
-      RECT 4.885 3.380 12.825 3.620 ;
-      RECT 12.825 3.355 13.115 3.645 ;
-      RECT 7.015 3.835 7.305 3.860 ;
-      RECT 11.995 3.835 12.285 3.860 ;
-      RECT 14.125 3.835 14.415 3.860 ;
-      RECT 15.785 3.835 16.075 3.860 ;
-      RECT 17.445 3.835 17.735 3.860 ;
-      RECT 19.105 3.835 19.395 3.860 ;
-      RECT 7.015 4.100 7.305 4.125 ;
-      RECT 11.995 4.100 12.285 4.125 ;
-      RECT 14.125 4.100 14.415 4.125 ;
-      RECT 15.785 4.100 16.075 4.125 ;
-      RECT 17.445 4.100 17.735 4.125 ;
-      RECT 19.105 4.100 19.395 4.125 ;
-      RECT 7.015 3.860 20.765 4.100 ;
-      RECT 20.765 3.835 21.055 4.125 ;
-      RECT 30.835 4.315 31.125 4.340 ;
-      RECT 32.495 4.315 32.785 4.340 ;
-      RECT 34.155 4.315 34.445 4.340 ;
-      RECT 35.815 4.315 36.105 4.340 ;
-      RECT 38.775 4.315 39.065 4.340 ;
-      RECT 43.755 4.315 44.045 4.340 ;
-      RECT 45.005 4.315 45.295 4.340 ;
-      RECT 49.575 4.315 49.865 4.340 ;
-      RECT 30.835 4.580 31.125 4.605 ;
-      RECT 32.495 4.580 32.785 4.605 ;
-      RECT 34.155 4.580 34.445 4.605 ;
-      RECT 35.815 4.580 36.105 4.605 ;
-      RECT 38.775 4.580 39.065 4.605 ;
-      RECT 43.755 4.580 44.045 4.605 ;
-      RECT 45.005 4.580 45.295 4.605 ;
-      RECT 49.575 4.580 49.865 4.605 ;
-      RECT 30.835 4.340 51.235 4.580 ;
-      RECT 51.235 4.315 51.525 4.605 ;
-      RECT 40.435 4.795 40.725 4.820 ;
-      RECT 42.095 4.795 42.385 4.820 ;
-      RECT 46.665 4.795 46.955 4.820 ;
-      RECT 47.915 4.795 48.205 4.820 ;
-      RECT 52.895 4.795 53.185 4.820 ;
-      RECT 55.855 4.795 56.145 4.820 ;
-      RECT 57.515 4.795 57.805 4.820 ;
-      RECT 59.175 4.795 59.465 4.820 ;
-      RECT 40.435 5.060 40.725 5.085 ;
-      RECT 42.095 5.060 42.385 5.085 ;
-      RECT 46.665 5.060 46.955 5.085 ;
-      RECT 47.915 5.060 48.205 5.085 ;
-      RECT 52.895 5.060 53.185 5.085 ;
-      RECT 55.855 5.060 56.145 5.085 ;
-      RECT 57.515 5.060 57.805 5.085 ;
-      RECT 59.175 5.060 59.465 5.085 ;
-      RECT 40.435 4.820 60.835 5.060 ;
-      RECT 60.835 4.795 61.125 5.085 ;
-      RECT 8.675 5.275 8.965 5.300 ;
-      RECT 10.335 5.275 10.625 5.300 ;
-      RECT 22.065 5.275 22.355 5.300 ;
-      RECT 23.725 5.275 24.015 5.300 ;
-      RECT 25.385 5.275 25.675 5.300 ;
-      RECT 27.045 5.275 27.335 5.300 ;
-      RECT 8.675 5.540 8.965 5.565 ;
-      RECT 10.335 5.540 10.625 5.565 ;
-      RECT 22.065 5.540 22.355 5.565 ;
-      RECT 23.725 5.540 24.015 5.565 ;
-      RECT 25.385 5.540 25.675 5.565 ;
-      RECT 27.045 5.540 27.335 5.565 ;
-      RECT 8.675 5.300 28.705 5.540 ;
-      RECT 28.705 5.275 28.995 5.565 ;
-      RECT 14.955 5.755 15.245 5.780 ;
-      RECT 19.935 5.755 20.225 5.780 ;
-      RECT 30.005 5.755 30.295 5.780 ;
-      RECT 31.665 5.755 31.955 5.780 ;
-      RECT 33.325 5.755 33.615 5.780 ;
-      RECT 34.985 5.755 35.275 5.780 ;
-      RECT 14.955 6.020 15.245 6.045 ;
-      RECT 19.935 6.020 20.225 6.045 ;
-      RECT 30.005 6.020 30.295 6.045 ;
-      RECT 31.665 6.020 31.955 6.045 ;
-      RECT 33.325 6.020 33.615 6.045 ;
-      RECT 34.985 6.020 35.275 6.045 ;
-      RECT 14.955 5.780 36.645 6.020 ;
-      RECT 36.645 5.755 36.935 6.045 ;
-      RECT 16.615 6.235 16.905 6.260 ;
-      RECT 18.275 6.235 18.565 6.260 ;
-      RECT 37.945 6.235 38.235 6.260 ;
-      RECT 39.605 6.235 39.895 6.260 ;
-      RECT 41.265 6.235 41.555 6.260 ;
-      RECT 42.925 6.235 43.215 6.260 ;
-      RECT 16.615 6.500 16.905 6.525 ;
-      RECT 18.275 6.500 18.565 6.525 ;
-      RECT 37.945 6.500 38.235 6.525 ;
-      RECT 39.605 6.500 39.895 6.525 ;
-      RECT 41.265 6.500 41.555 6.525 ;
-      RECT 42.925 6.500 43.215 6.525 ;
-      RECT 16.615 6.260 44.585 6.500 ;
-      RECT 44.585 6.235 44.875 6.525 ;
-      RECT 22.895 6.715 23.185 6.740 ;
-      RECT 27.875 6.715 28.165 6.740 ;
-      RECT 47.085 6.715 47.375 6.740 ;
-      RECT 48.745 6.715 49.035 6.740 ;
-      RECT 50.405 6.715 50.695 6.740 ;
-      RECT 52.065 6.715 52.355 6.740 ;
-      RECT 22.895 6.980 23.185 7.005 ;
-      RECT 27.875 6.980 28.165 7.005 ;
-      RECT 47.085 6.980 47.375 7.005 ;
-      RECT 48.745 6.980 49.035 7.005 ;
-      RECT 50.405 6.980 50.695 7.005 ;
-      RECT 52.065 6.980 52.355 7.005 ;
-      RECT 22.895 6.740 53.725 6.980 ;
-      RECT 53.725 6.715 54.015 7.005 ;
-      RECT 24.555 7.195 24.845 7.220 ;
-      RECT 26.215 7.195 26.505 7.220 ;
-      RECT 55.025 7.195 55.315 7.220 ;
-      RECT 56.685 7.195 56.975 7.220 ;
-      RECT 58.345 7.195 58.635 7.220 ;
-      RECT 60.005 7.195 60.295 7.220 ;
-      RECT 24.555 7.460 24.845 7.485 ;
-      RECT 26.215 7.460 26.505 7.485 ;
-      RECT 55.025 7.460 55.315 7.485 ;
-      RECT 56.685 7.460 56.975 7.485 ;
-      RECT 58.345 7.460 58.635 7.485 ;
-      RECT 60.005 7.460 60.295 7.485 ;
-      RECT 24.555 7.220 61.665 7.460 ;
-      RECT 61.665 7.195 61.955 7.485 ;
-      RECT 0.505 8.355 0.795 8.380 ;
-      RECT 0.505 8.620 0.795 8.645 ;
-      RECT 0.505 8.380 45.835 8.620 ;
-      RECT 46.125 8.380 47.100 8.620 ;
-      RECT 45.835 8.355 46.125 8.645 ;
+      RECT 5.625 3.355 5.915 3.380 ;
+      RECT 6.925 3.355 7.215 3.380 ;
+      RECT 8.585 3.355 8.875 3.380 ;
+      RECT 10.245 3.355 10.535 3.380 ;
+      RECT 11.905 3.355 12.195 3.380 ;
+      RECT 5.625 3.620 5.915 3.645 ;
+      RECT 6.925 3.620 7.215 3.645 ;
+      RECT 8.585 3.620 8.875 3.645 ;
+      RECT 10.245 3.620 10.535 3.645 ;
+      RECT 11.905 3.620 12.195 3.645 ;
+      RECT 5.625 3.380 13.565 3.620 ;
+      RECT 13.565 3.355 13.855 3.645 ;
+      RECT 7.755 3.835 8.045 3.860 ;
+      RECT 12.735 3.835 13.025 3.860 ;
+      RECT 14.865 3.835 15.155 3.860 ;
+      RECT 16.525 3.835 16.815 3.860 ;
+      RECT 18.185 3.835 18.475 3.860 ;
+      RECT 19.845 3.835 20.135 3.860 ;
+      RECT 7.755 4.100 8.045 4.125 ;
+      RECT 12.735 4.100 13.025 4.125 ;
+      RECT 14.865 4.100 15.155 4.125 ;
+      RECT 16.525 4.100 16.815 4.125 ;
+      RECT 18.185 4.100 18.475 4.125 ;
+      RECT 19.845 4.100 20.135 4.125 ;
+      RECT 7.755 3.860 21.505 4.100 ;
+      RECT 21.505 3.835 21.795 4.125 ;
+      RECT 31.575 4.315 31.865 4.340 ;
+      RECT 33.235 4.315 33.525 4.340 ;
+      RECT 34.895 4.315 35.185 4.340 ;
+      RECT 36.555 4.315 36.845 4.340 ;
+      RECT 39.515 4.315 39.805 4.340 ;
+      RECT 44.495 4.315 44.785 4.340 ;
+      RECT 45.745 4.315 46.035 4.340 ;
+      RECT 50.315 4.315 50.605 4.340 ;
+      RECT 31.575 4.580 31.865 4.605 ;
+      RECT 33.235 4.580 33.525 4.605 ;
+      RECT 34.895 4.580 35.185 4.605 ;
+      RECT 36.555 4.580 36.845 4.605 ;
+      RECT 39.515 4.580 39.805 4.605 ;
+      RECT 44.495 4.580 44.785 4.605 ;
+      RECT 45.745 4.580 46.035 4.605 ;
+      RECT 50.315 4.580 50.605 4.605 ;
+      RECT 31.575 4.340 51.975 4.580 ;
+      RECT 51.975 4.315 52.265 4.605 ;
+      RECT 41.175 4.795 41.465 4.820 ;
+      RECT 42.835 4.795 43.125 4.820 ;
+      RECT 47.405 4.795 47.695 4.820 ;
+      RECT 48.655 4.795 48.945 4.820 ;
+      RECT 53.635 4.795 53.925 4.820 ;
+      RECT 56.595 4.795 56.885 4.820 ;
+      RECT 58.255 4.795 58.545 4.820 ;
+      RECT 59.915 4.795 60.205 4.820 ;
+      RECT 41.175 5.060 41.465 5.085 ;
+      RECT 42.835 5.060 43.125 5.085 ;
+      RECT 47.405 5.060 47.695 5.085 ;
+      RECT 48.655 5.060 48.945 5.085 ;
+      RECT 53.635 5.060 53.925 5.085 ;
+      RECT 56.595 5.060 56.885 5.085 ;
+      RECT 58.255 5.060 58.545 5.085 ;
+      RECT 59.915 5.060 60.205 5.085 ;
+      RECT 41.175 4.820 61.575 5.060 ;
+      RECT 61.575 4.795 61.865 5.085 ;
+      RECT 9.415 5.275 9.705 5.300 ;
+      RECT 11.075 5.275 11.365 5.300 ;
+      RECT 22.805 5.275 23.095 5.300 ;
+      RECT 24.465 5.275 24.755 5.300 ;
+      RECT 26.125 5.275 26.415 5.300 ;
+      RECT 27.785 5.275 28.075 5.300 ;
+      RECT 9.415 5.540 9.705 5.565 ;
+      RECT 11.075 5.540 11.365 5.565 ;
+      RECT 22.805 5.540 23.095 5.565 ;
+      RECT 24.465 5.540 24.755 5.565 ;
+      RECT 26.125 5.540 26.415 5.565 ;
+      RECT 27.785 5.540 28.075 5.565 ;
+      RECT 9.415 5.300 29.445 5.540 ;
+      RECT 29.445 5.275 29.735 5.565 ;
+      RECT 15.695 5.755 15.985 5.780 ;
+      RECT 20.675 5.755 20.965 5.780 ;
+      RECT 30.745 5.755 31.035 5.780 ;
+      RECT 32.405 5.755 32.695 5.780 ;
+      RECT 34.065 5.755 34.355 5.780 ;
+      RECT 35.725 5.755 36.015 5.780 ;
+      RECT 15.695 6.020 15.985 6.045 ;
+      RECT 20.675 6.020 20.965 6.045 ;
+      RECT 30.745 6.020 31.035 6.045 ;
+      RECT 32.405 6.020 32.695 6.045 ;
+      RECT 34.065 6.020 34.355 6.045 ;
+      RECT 35.725 6.020 36.015 6.045 ;
+      RECT 15.695 5.780 37.385 6.020 ;
+      RECT 37.385 5.755 37.675 6.045 ;
+      RECT 17.355 6.235 17.645 6.260 ;
+      RECT 19.015 6.235 19.305 6.260 ;
+      RECT 38.685 6.235 38.975 6.260 ;
+      RECT 40.345 6.235 40.635 6.260 ;
+      RECT 42.005 6.235 42.295 6.260 ;
+      RECT 43.665 6.235 43.955 6.260 ;
+      RECT 17.355 6.500 17.645 6.525 ;
+      RECT 19.015 6.500 19.305 6.525 ;
+      RECT 38.685 6.500 38.975 6.525 ;
+      RECT 40.345 6.500 40.635 6.525 ;
+      RECT 42.005 6.500 42.295 6.525 ;
+      RECT 43.665 6.500 43.955 6.525 ;
+      RECT 17.355 6.260 45.325 6.500 ;
+      RECT 45.325 6.235 45.615 6.525 ;
+      RECT 23.635 6.715 23.925 6.740 ;
+      RECT 28.615 6.715 28.905 6.740 ;
+      RECT 47.825 6.715 48.115 6.740 ;
+      RECT 49.485 6.715 49.775 6.740 ;
+      RECT 51.145 6.715 51.435 6.740 ;
+      RECT 52.805 6.715 53.095 6.740 ;
+      RECT 23.635 6.980 23.925 7.005 ;
+      RECT 28.615 6.980 28.905 7.005 ;
+      RECT 47.825 6.980 48.115 7.005 ;
+      RECT 49.485 6.980 49.775 7.005 ;
+      RECT 51.145 6.980 51.435 7.005 ;
+      RECT 52.805 6.980 53.095 7.005 ;
+      RECT 23.635 6.740 54.465 6.980 ;
+      RECT 54.465 6.715 54.755 7.005 ;
+      RECT 25.295 7.195 25.585 7.220 ;
+      RECT 26.955 7.195 27.245 7.220 ;
+      RECT 55.765 7.195 56.055 7.220 ;
+      RECT 57.425 7.195 57.715 7.220 ;
+      RECT 59.085 7.195 59.375 7.220 ;
+      RECT 60.745 7.195 61.035 7.220 ;
+      RECT 25.295 7.460 25.585 7.485 ;
+      RECT 26.955 7.460 27.245 7.485 ;
+      RECT 55.765 7.460 56.055 7.485 ;
+      RECT 57.425 7.460 57.715 7.485 ;
+      RECT 59.085 7.460 59.375 7.485 ;
+      RECT 60.745 7.460 61.035 7.485 ;
+      RECT 25.295 7.220 62.405 7.460 ;
+      RECT 62.405 7.195 62.695 7.485 ;
+      RECT 1.245 10.355 1.535 10.380 ;
+      RECT 1.245 10.620 1.535 10.645 ;
+      RECT 1.245 10.380 46.575 10.620 ;
+      RECT 46.865 10.380 47.840 10.620 ;
+      RECT 46.575 10.355 46.865 10.645 ;
   END
 END om_cmlmaj3_eds
 

@@ -3,14 +3,15 @@
 # ============================================================================
 """Floor plan shared by om_cmos2cml and om_cmlmaj3_eds.
 
-Both blocks have the same height and rails, so that they abut in a row of
-blocks. From the bottom up they hold the VSS rail over a ptap1 strip, two
-Metal1 gate tracks, the NMOS strips with their Metal2 net rows, a Metal2
-VSS line for the load gates, the two loads in an NWell, and the VDD rail
-over an ntap1 strip. The NWell runs to the sides and the top edge, so that
-it merges with a neighbour's, and the ties keep their rule distances from
-any block that abuts on a side or on the top or bottom edge, flipped or
-not. doc/cml.md, section 8, gives the plan.
+Every block is three rows high, with its VSS rail on the bottom edge and
+its VDD rail on the top edge at the row rails' width, so that a block in R0
+on an even row or in MX on an odd row has its rails on the row rails. From
+the bottom up a block holds the VSS rail over a ptap1 strip, two Metal1
+gate tracks, the NMOS strips with their Metal2 net rows, the output pin
+tabs, a Metal2 VSS line for the load gates, the two loads in an NWell, and
+an ntap1 strip under the VDD rail. The NWell band and the load zone sit
+where the third row's are, so that the rows beside a block meet it as
+they meet a row cell. doc/cml.md, section 8, gives the plan.
 """
 
 from omvote import template as tp
@@ -20,21 +21,23 @@ from omvote.draw import Drawing
 # Heights (y of the block, um)
 # ----------------------------------------------------------------------------
 
-HEIGHT      = 13.02         # 31 Metal1 tracks
-VSS_RAIL    = (0.55, 1.35)  # Metal1 over the ptap1 strip
-PTAP        = (0.65, 1.25)  # ptap1 Activ, NW.e1 from a block's NWell below
-TRACK_TRUE  = 2.10          # A, B, C and VBN, track 5
+ROWS        = 3
+HEIGHT      = round(ROWS * tp.HEIGHT, 3)                    # 13.86, 33 Metal1 tracks
+THIRD_ROW   = round(2 * tp.HEIGHT, 3)                       # 9.24
+VSS_RAIL    = (-tp.RAIL_HALF, tp.RAIL_HALF)                 # Metal1, centred on the edge
+VDD_RAIL    = (round(HEIGHT - tp.RAIL_HALF, 3), round(HEIGHT + tp.RAIL_HALF, 3))
+PTAP        = (tp.PTAP_BOX[1], tp.PTAP_BOX[3])              # 0.34 .. 0.94, as om_tap's
 TRACK_COMP  = 1.68          # A_N, B_N and C_N, track 4
+TRACK_TRUE  = 2.10          # A, B, C and VBN, track 5
 STRIP_Y     = 3.00          # bottom of every NMOS strip
 ROW_Y0      = 3.50          # lowest Metal2 net row
 ROW_PITCH   = 0.48
-VSS_LINE    = 8.50          # Metal2 to the load gates
-LOAD_BAR    = (8.80, 9.10)  # GatPoly joining the two load gates
-PIN_Y       = 8.82          # Y and Y_N pin tabs, track 21
-NWELL_Y     = 8.70
-LOAD_Y      = (9.40, 9.95)  # load Activ, 0.55 um
-NTAP        = (10.75, 11.75)
-VDD_RAIL    = (10.85, 11.65)
+PIN_Y       = 9.24          # Y and Y_N pin tabs, track 22
+VSS_LINE    = 10.50         # Metal2 to the load gates
+NWELL_Y     = round(THIRD_ROW + tp.NWELL_Y, 3)              # 10.84, the third row's band
+LOAD_Y      = (round(THIRD_ROW + tp.PMOS_ZONE[0], 3), 12.01)  # load Activ, 0.55 um
+LOAD_BAR    = (round(LOAD_Y[0] - 0.60, 3), round(LOAD_Y[0] - 0.30, 3))  # GatPoly joining the load gates
+NTAP        = (round(THIRD_ROW + tp.NTAP_BOX[1], 3), round(THIRD_ROW + tp.NTAP_BOX[3], 3))  # om_tap's, 11.46 .. 12.87
 
 # ----------------------------------------------------------------------------
 # Devices and wiring (um)
@@ -42,8 +45,10 @@ VDD_RAIL    = (10.85, 11.65)
 
 L           = tp.GATE_L
 PITCH       = round(L + tp.INNER_DIFF, 3)       # 0.83, diffusion to diffusion
-EDGE        = 0.50          # Activ and ptap1 from the block's sides
+EDGE        = 0.50          # ptap1 from the block's sides
+SIDE        = round(tp.NWELL_PAST + tp.NW_D1, 3)            # 1.24, NMOS Activ from the sides
 NTAP_EDGE   = 1.00          # ntap1 from the sides, NBL.b to a neighbour's
+NTAP_LEAST  = 1.00          # shortest ntap1 strip beside the loads
 BAR         = (0.60, 0.30)  # finger bar below a strip, from its bottom
 POLY_PAD    = 0.30          # GatPoly around a gate contact
 DROP        = 0.30          # GatPoly from a bar down to its track
@@ -61,6 +66,7 @@ class Block(Drawing):
     def __init__(self, name, width):
         super().__init__(name)
         self.width = tp.snap(width)
+        self.load_psd = None
 
     # ------------------------------------------------------------------------
     # Wiring
@@ -180,8 +186,8 @@ class Block(Drawing):
         self.line(diff_x[1], VSS_LINE, contact_y + tp.CONT / 2 + tp.M1_ENDCAP)
         self.via1(diff_x[1], VSS_LINE)
         self.line(diff_x[1], LOAD_Y[0] + 0.2, VDD_RAIL[0] + 0.1)
-        self.rect("pSD", x0 - PSD_PAST, LOAD_Y[0] - PSD_PAST,
-                  x0 + 2 * tp.END_DIFF + 2 * L + tp.INNER_DIFF + PSD_PAST, LOAD_Y[1] + PSD_PAST)
+        self.load_psd = (x0 - PSD_PAST, x0 + 2 * tp.END_DIFF + 2 * L + tp.INNER_DIFF + PSD_PAST)
+        self.rect("pSD", self.load_psd[0], LOAD_Y[0] - PSD_PAST, self.load_psd[1], LOAD_Y[1] + PSD_PAST)
         return diff_x[0], diff_x[2]
 
     def vss_line(self, x_from, centre):
@@ -204,10 +210,27 @@ class Block(Drawing):
             self.pin(net, x - HALF, PIN_Y - HALF, x + HALF + TAB, PIN_Y + HALF)
 
     def finish(self):
-        """Ties, rails, NWell, ThickGateOx and the boundary."""
+        """Ties, rails, NWell, ThickGateOx and the boundary.
+
+        The ntap1 strips stand beside the loads at om_tap's height in the
+        third row, one on each side where it is at least NTAP_LEAST long.
+        Each tie is joined to its rail by a Metal1 plate that stays EDGE or
+        NTAP_EDGE inside the sides, so that a row cell's Metal1 beside the
+        block keeps M1.b from it.
+        """
         width = self.width
+        if self.load_psd is None:
+            raise ValueError(f"{self.name}: the loads are drawn before the ties")
         self.pcell("ptap1", EDGE, PTAP[0], w=f"{width - 2 * EDGE:.3f}u", l=f"{PTAP[1] - PTAP[0]:.3f}u")
-        self.pcell("ntap1", NTAP_EDGE, NTAP[0], w=f"{width - 2 * NTAP_EDGE:.3f}u", l=f"{NTAP[1] - NTAP[0]:.3f}u")
+        self.rect("Metal1", EDGE, VSS_RAIL[1] - HALF, width - EDGE, tp.snap(sum(PTAP) / 2))
+        spans = [(NTAP_EDGE, tp.snap(self.load_psd[0] - tp.PSD_TO_NTAP)),
+                 (tp.snap(self.load_psd[1] + tp.PSD_TO_NTAP), width - NTAP_EDGE)]
+        spans = [(x0, x1) for x0, x1 in spans if x1 - x0 >= NTAP_LEAST - 1e-9]
+        if not spans:
+            raise ValueError(f"{self.name}: no room for an ntap1 beside the loads")
+        for x0, x1 in spans:
+            self.pcell("ntap1", x0, NTAP[0], w=f"{x1 - x0:.3f}u", l=f"{NTAP[1] - NTAP[0]:.3f}u")
+            self.rect("Metal1", x0, tp.snap(sum(NTAP) / 2), x1, VDD_RAIL[0] + HALF)
         self.pin("VSS", 0, VSS_RAIL[0], width, VSS_RAIL[1])
         self.pin("VDD", 0, VDD_RAIL[0], width, VDD_RAIL[1])
         self.rect("NWell", 0, NWELL_Y, width, HEIGHT)
