@@ -47,7 +47,7 @@ L           = tp.GATE_L
 PITCH       = round(L + tp.INNER_DIFF, 3)       # 0.83, diffusion to diffusion
 EDGE        = 0.50          # ptap1 from the block's sides
 SIDE        = round(tp.NWELL_PAST + tp.NW_D1, 3)            # 1.24, NMOS Activ from the sides
-NTAP_EDGE   = 1.00          # ntap1 from the sides, NBL.b to a neighbour's
+NTAP_EDGE   = 1.24          # ntap1 from the sides, its nBuLay inside the generated one
 NTAP_LEAST  = 1.00          # shortest ntap1 strip beside the loads
 BAR         = (0.60, 0.30)  # finger bar below a strip, from its bottom
 POLY_PAD    = 0.30          # GatPoly around a gate contact
@@ -212,7 +212,9 @@ class Block(Drawing):
     def finish(self):
         """Ties, rails, NWell, ThickGateOx and the boundary.
 
-        The ntap1 strips stand beside the loads at om_tap's height in the
+        The NWell is the third row's band, past the sides and the top edge
+        as a row cell's, so that the nBuLay that the kit's deck grows inside
+        a wide NWell also covers the ntap1's own. The ntap1 strips stand beside the loads at om_tap's height in the
         third row, one on each side where it is at least NTAP_LEAST long.
         Each tie is joined to its rail by a Metal1 plate that stays EDGE or
         NTAP_EDGE inside the sides, so that a row cell's Metal1 beside the
@@ -221,18 +223,18 @@ class Block(Drawing):
         width = self.width
         if self.load_psd is None:
             raise ValueError(f"{self.name}: the loads are drawn before the ties")
-        self.pcell("ptap1", EDGE, PTAP[0], w=f"{width - 2 * EDGE:.3f}u", l=f"{PTAP[1] - PTAP[0]:.3f}u")
-        self.rect("Metal1", EDGE, VSS_RAIL[1] - HALF, width - EDGE, tp.snap(sum(PTAP) / 2))
         spans = [(NTAP_EDGE, tp.snap(self.load_psd[0] - tp.PSD_TO_NTAP)),
                  (tp.snap(self.load_psd[1] + tp.PSD_TO_NTAP), width - NTAP_EDGE)]
         spans = [(x0, x1) for x0, x1 in spans if x1 - x0 >= NTAP_LEAST - 1e-9]
         if not spans:
             raise ValueError(f"{self.name}: no room for an ntap1 beside the loads")
+        self.pcell("ptap1", EDGE, PTAP[0], w=f"{width - 2 * EDGE:.3f}u", l=f"{PTAP[1] - PTAP[0]:.3f}u")
+        self.rect("Metal1", EDGE, VSS_RAIL[1] - HALF, width - EDGE, tp.snap(sum(PTAP) / 2))
         for x0, x1 in spans:
             self.pcell("ntap1", x0, NTAP[0], w=f"{x1 - x0:.3f}u", l=f"{NTAP[1] - NTAP[0]:.3f}u")
             self.rect("Metal1", x0, tp.snap(sum(NTAP) / 2), x1, VDD_RAIL[0] + HALF)
         self.pin("VSS", 0, VSS_RAIL[0], width, VSS_RAIL[1])
         self.pin("VDD", 0, VDD_RAIL[0], width, VDD_RAIL[1])
-        self.rect("NWell", 0, NWELL_Y, width, HEIGHT)
+        self.rect("NWell", -tp.NWELL_PAST, NWELL_Y, width + tp.NWELL_PAST, HEIGHT + tp.NWELL_PAST)
         self.rect("ThickGateOx", 0, 0, width, HEIGHT)
         self.rect("prBoundary", 0, 0, width, HEIGHT)

@@ -256,3 +256,25 @@ def test_vss_line_right_of_the_loads_is_refused(own_tmp):
     block = cmldraw.Block("om_probe", 10.0)
     with pytest.raises(ValueError, match="VSS strap must stand left of the loads"):
         block.vss_line(6.0, 5.5)
+
+
+def test_ties_before_the_loads_are_refused(own_tmp):
+    block = cmldraw.Block("om_probe", 10.0)
+    with pytest.raises(ValueError, match="loads are drawn before the ties"):
+        block.finish()
+
+
+def test_block_with_no_room_for_an_ntap_beside_the_loads_is_refused(own_tmp):
+    block = cmldraw.Block("om_probe", 4.32)
+    block.loads(2.16)
+    with pytest.raises(ValueError, match="no room for an ntap1 beside the loads"):
+        block.finish()
+
+
+def test_block_floor_plan_sits_on_three_rows():
+    assert cmldraw.HEIGHT == pytest.approx(3 * tp.HEIGHT)
+    assert cmldraw.VSS_RAIL == pytest.approx((-tp.RAIL_HALF, tp.RAIL_HALF))
+    assert cmldraw.VDD_RAIL == pytest.approx((cmldraw.HEIGHT - tp.RAIL_HALF, cmldraw.HEIGHT + tp.RAIL_HALF))
+    # the third row's NWell band and om_tap's ntap1 height in that row
+    assert cmldraw.NWELL_Y == pytest.approx(2 * tp.HEIGHT + tp.NWELL_Y)
+    assert cmldraw.NTAP == pytest.approx((2 * tp.HEIGHT + tp.NTAP_BOX[1], 2 * tp.HEIGHT + tp.NTAP_BOX[3]))
