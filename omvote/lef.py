@@ -1,8 +1,10 @@
 # ============================================================================
-# lef.py : LEF abstract writer for omvote row cells
+# lef.py : LEF abstracts of omvote cells and their pin check
 # ============================================================================
 
 import argparse
+import dataclasses
+import math
 import pathlib
 import re
 import sys
@@ -16,6 +18,7 @@ CLASSES   = {"om_tap": "CORE WELLTAP", "om_fill_1": "CORE SPACER",
              "om_cmos2cml": "BLOCK", "om_cmlmaj3_eds": "BLOCK"}
 DIRECTION = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
 SUPPLIES  = {"VDD": "POWER", "VSS": "GROUND"}
+EDGES     = {"VDD": "top", "VSS": "bottom"}
 
 
 class LefError(Exception):
@@ -144,6 +147,51 @@ def rects(polygons, dbu):
     return found
 
 
+def merged(polygons):
+    region = db.Region()
+    for polygon in polygons:
+        region.insert(polygon)
+    return region.merged()
+
+
+def edge_rail(polygons, boundary, edge):
+    """The full-width box of this Metal1 that holds the edge line, or None."""
+    region = merged(polygons)
+    extent = region.bbox()
+    if extent.empty() or not extent.bottom <= edge <= extent.top:
+        return None
+
+    # full-width rows lie between the y spans of the uncovered pieces
+    span = db.Box(boundary.left, extent.bottom, boundary.right, extent.top)
+    low, high = extent.bottom, extent.top
+    for piece in (db.Region(span) - region).each():
+        bottom, top = piece.bbox().bottom, piece.bbox().top
+        if top <= edge:
+            low = max(low, top)
+        elif bottom >= edge:
+            high = min(high, bottom)
+        else:
+            return None
+    return db.Box(boundary.left, low, boundary.right, high) if high > low else None
+
+
+def block_rails(cell, ports, boundary, nets, loose, upper):
+    """Supply ports of a block cut down to their edge rails, the rest of their Metal1 as OBS."""
+    nets, loose, covered = dict(nets), list(loose), merged(upper)
+    for port, _ in ports:
+        if port not in SUPPLIES:
+            continue
+        side = EDGES[port]
+        rail = edge_rail(nets[port], boundary, boundary.top if side == "top" else boundary.bottom)
+        if rail is None:
+            raise LefError(f"{cell}: pin {port} has no Metal1 rail across the full width on the {side} edge")
+        if not (db.Region(rail) & covered).is_empty():
+            raise LefError(f"{cell}: the rail of pin {port} lies under Metal2, so its port is covered")
+        loose += list((merged(nets[port]) - db.Region(rail)).each())
+        nets[port] = [db.Polygon(rail)]
+    return nets, loose
+
+
 def lef_text(cell, ports, boundary, dbu, nets, loose, source, upper=(), antennas=None):
     width, height = round(boundary.width() * dbu, 3), round(boundary.height() * dbu, 3)
     block = CLASSES.get(cell) == "BLOCK"
@@ -161,6 +209,8 @@ def lef_text(cell, ports, boundary, dbu, nets, loose, source, upper=(), antennas
     extra = sorted(set(nets) - {port for port, _ in ports})
     if extra:
         raise LefError(f"{cell}: labels {' '.join(extra)} are not ports")
+    if block:
+        nets, loose = block_rails(cell, ports, boundary, nets, loose, upper)
 
     lines = [
         f"# {cell}.lef : written by omvote.lef from {source}",
@@ -228,69 +278,236 @@ def write(cell, gds, netlist, out, extracted=None):
 
 
 # ----------------------------------------------------------------------------
-# Track check
+# Reader
 # ----------------------------------------------------------------------------
+
+@dataclasses.dataclass
+class Pin:
+    use:    str = "SIGNAL"
+    shapes: dict = dataclasses.field(default_factory=dict)     # layer: [rects]
+
+
+@dataclasses.dataclass
+class Macro:
+    name:    str
+    kind:    str = ""
+    width:   float = None
+    height:  float = None
+    pins:    dict = dataclasses.field(default_factory=dict)    # name: Pin
+    blocked: dict = dataclasses.field(default_factory=dict)    # OBS layer: [rects]
+
+
+def read_abstracts(text):
+    """{macro: Macro} from LEF text, with the rects of every pin and OBS layer."""
+    macros, macro, pin, section, layer = {}, None, None, None, None
+    for number, line in enumerate(text.splitlines(), 1):
+        garbled = LefError(f"line {number} is not LEF: {line.strip()}")
+        for statement in line.split("#", 1)[0].split(";"):
+            words = statement.split()
+            if not words:
+                continue
+            keyword = words[0]
+
+            # macro frame
+            if keyword == "MACRO":
+                if macro is not None or len(words) != 2:
+                    raise garbled
+                if words[1] in macros:
+                    raise LefError(f"line {number}: macro {words[1]} is defined twice")
+                macro = macros[words[1]] = Macro(words[1])
+                continue
+            if macro is None:
+                continue
+            try:
+                if keyword == "CLASS" and len(words) > 1:
+                    macro.kind = " ".join(words[1:])
+                elif keyword == "SIZE":
+                    if len(words) != 4 or words[2] != "BY":
+                        raise garbled
+                    macro.width, macro.height = float(words[1]), float(words[3])
+                    if not (macro.width > 0 and macro.height > 0):
+                        raise garbled
+                elif keyword == "ORIGIN":
+                    if (float(words[1]), float(words[2])) != (0.0, 0.0):
+                        raise LefError(f"line {number}: macro {macro.name} has ORIGIN {words[1]} {words[2]}, "
+                                       "and only ORIGIN 0 0 is read")
+
+                # pins and obstructions
+                elif keyword == "PIN" and pin is None and section is None:
+                    if len(words) != 2:
+                        raise garbled
+                    pin = words[1]
+                    macro.pins[pin] = Pin()
+                elif keyword == "USE" and pin is not None and section is None:
+                    macro.pins[pin].use = words[1]
+                elif keyword == "PORT" and pin is not None and section is None:
+                    section, layer = macro.pins[pin].shapes, None
+                elif keyword == "OBS" and pin is None and section is None:
+                    section, layer = macro.blocked, None
+                elif keyword == "LAYER" and section is not None:
+                    layer = words[1]
+                elif keyword == "RECT":
+                    if section is None or layer is None or len(words) != 5:
+                        raise garbled
+                    x0, y0, x1, y1 = (float(word) for word in words[1:])
+                    section.setdefault(layer, []).append((min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+                elif keyword in ("POLYGON", "VIA") and section is not None:
+                    raise LefError(f"line {number}: {keyword} shapes are not read, only RECT")
+
+                # ends
+                elif keyword == "END":
+                    if len(words) == 1 and section is not None:
+                        section, layer = None, None
+                    elif len(words) == 2 and section is None and pin is not None and words[1] == pin:
+                        pin = None
+                    elif len(words) == 2 and section is None and pin is None and words[1] == macro.name:
+                        macro = None
+                    else:
+                        raise garbled
+                elif keyword in ("PIN", "USE", "PORT", "OBS", "LAYER", "CLASS"):
+                    raise garbled
+            except (IndexError, ValueError):
+                raise garbled from None
+    if macro is not None:
+        raise LefError(f"macro {macro.name} has no END")
+    if not macros:
+        raise LefError("no MACRO in the LEF")
+    for name, found in macros.items():
+        if found.width is None:
+            raise LefError(f"macro {name} has no SIZE")
+    return macros
+
 
 def read_macros(text):
     """{macro: (width, height, {signal pin: [rects]})} from LEF text."""
-    macros, macro, pin, use = {}, None, None, None
-    for number, line in enumerate(text.splitlines(), 1):
-        words = line.replace(";", " ").split()
-        if not words or words[0].startswith("#"):
-            continue
-        try:
-            if words[0] == "MACRO":
-                macro = words[1]
-                macros[macro] = [None, None, {}]
-            elif words[0] == "SIZE" and macro:
-                macros[macro][0], macros[macro][1] = float(words[1]), float(words[3])
-            elif words[0] == "PIN" and macro:
-                pin, use = words[1], "SIGNAL"
-            elif words[0] == "USE" and pin:
-                use = words[1]
-            elif words[0] == "RECT" and pin:
-                if use == "SIGNAL":
-                    macros[macro][2].setdefault(pin, []).append(tuple(float(v) for v in words[1:5]))
-            elif words[0] == "END" and len(words) > 1 and words[1] == pin:
-                pin = None
-            elif words[0] == "END" and len(words) > 1 and words[1] == macro:
-                macro = None
-        except (IndexError, ValueError):
-            raise LefError(f"line {number} is not LEF: {line.strip()}") from None
-    for name, (width, height, _) in macros.items():
-        if width is None:
-            raise LefError(f"macro {name} has no SIZE")
-    return {name: tuple(values) for name, values in macros.items()}
+    found = {}
+    for macro in read_abstracts(text).values():
+        pins = {name: [rect for rects in pin.shapes.values() for rect in rects]
+                for name, pin in macro.pins.items() if pin.use not in SUPPLIES.values()}
+        found[macro.name] = (macro.width, macro.height, pins)
+    return found
 
 
-def off_track(text):
-    """Signal pins with no rect around a Metal2 and Metal1 track crossing."""
-    macros = read_macros(text)
-    if not macros:
-        raise LefError("no MACRO in the LEF")
-    missed = []
-    for macro, (width, height, pins) in macros.items():
-        crossings = [(x, y) for x in tp.x_tracks(width) for y in tp.y_tracks(height)]
-        for pin, boxes in pins.items():
-            if not any(x0 < x < x1 and y0 < y < y1 for x0, y0, x1, y1 in boxes for x, y in crossings):
-                missed.append(f"{macro}/{pin}")
-    return missed
+# ----------------------------------------------------------------------------
+# Pin landing check
+# ----------------------------------------------------------------------------
 
+VIA1_M2_HALF   = 0.145          # Via1_XX and Via1_YY Metal2, either way round
+PATCH_HALF_X   = 0.10           # Metal2 patch of Via1_XY_s, 0.20 wide
+PATCH_HALF_Y   = 0.36           # 0.72 long, the least for Metal2 AREA 0.144
+M2_SPACE       = 0.21           # M2.b
+TOLERANCE      = 1e-9
+
+
+def landing(x, y):
+    """Metal2 that a Via1 at a track crossing leaves, as two rects."""
+    return [(x - VIA1_M2_HALF, y - VIA1_M2_HALF, x + VIA1_M2_HALF, y + VIA1_M2_HALF),
+            (x - PATCH_HALF_X, y - PATCH_HALF_Y, x + PATCH_HALF_X, y + PATCH_HALF_Y)]
+
+
+def distance(first, second):
+    """Euclidean distance between two rects, as the kit's KLayout deck measures M2.b."""
+    dx = max(0.0, second[0] - first[2], first[0] - second[2])
+    dy = max(0.0, second[1] - first[3], first[1] - second[3])
+    return math.hypot(dx, dy)
+
+
+def inside(rect, width, height):
+    x0, y0, x1, y1 = rect
+    return x0 >= -TOLERANCE and y0 >= -TOLERANCE and x1 <= width + TOLERANCE and y1 <= height + TOLERANCE
+
+
+def rail_tracks(macro, classes):
+    """{track number: y} of the Metal1 tracks beside the rails, for the classes that keep them free."""
+    tracks = tp.y_tracks(macro.height)
+    if not tracks or (macro.kind.split() or [""])[0] not in classes:
+        return {}
+    return {1: tracks[0], len(tracks): tracks[-1]}
+
+
+def landing_fault(macro, metal1, metal2, rails):
+    """None when a track crossing of this Metal1 has a clean landing, else the reason."""
+    crossings = sorted({(x, y) for x in tp.x_tracks(macro.width) for y in tp.y_tracks(macro.height)
+                        for x0, y0, x1, y1 in metal1
+                        if x0 + TOLERANCE < x < x1 - TOLERANCE and y0 + TOLERANCE < y < y1 - TOLERANCE})
+    if not crossings:
+        return "no Metal2 and Metal1 track crossing inside its Metal1"
+
+    # A landing that reaches past the cell edge does not count, because it
+    # lies over a neighbour whose Metal2 is not in this abstract.
+    on_rail, past_edge, blocked = 0, 0, []
+    for x, y in crossings:
+        window = landing(x, y)
+        if any(abs(y - track) < TOLERANCE for track in rails.values()):
+            on_rail += 1
+        elif not all(inside(rect, macro.width, macro.height) for rect in window):
+            past_edge += 1
+        else:
+            near = min(((distance(part, rect), label, rect) for part in window for label, rect in metal2),
+                       default=(math.inf, None, None))
+            if near[0] >= M2_SPACE - TOLERANCE:
+                return None
+            blocked.append((near[0], x, y) + near[1:])
+
+    # the reason, from the least blocked crossing
+    parts = []
+    if blocked:
+        gap, x, y, label, rect = max(blocked, key=lambda item: item[0])
+        where = " ".join(f"{value:.3f}" for value in rect)
+        parts.append(f"at the clearest of {len(blocked)} crossings, ({x:.3f}, {y:.3f}), {label} {where} "
+                     f"lies {gap:.3f} um from the Via1 and its Metal2 patch, M2.b needs {M2_SPACE:.2f} um")
+    if on_rail:
+        parts.append(f"{on_rail} crossings on the tracks beside the rails")
+    if past_edge:
+        parts.append(f"{past_edge} crossings whose landing reaches past the cell edge")
+    return "no clean Via1 landing: " + ", ".join(parts)
+
+
+def unreachable(text, rail_classes=("BLOCK",)):
+    """[(macro/pin, reason)] of the signal pins that a router cannot land on cleanly."""
+    found = []
+    for macro in read_abstracts(text).values():
+        rails = rail_tracks(macro, rail_classes)
+        for name, pin in macro.pins.items():
+            if pin.use in SUPPLIES.values():
+                continue
+            metal1 = pin.shapes.get("Metal1", [])
+
+            # the macro's own Metal2 apart from this pin's
+            metal2 = [("Metal2 OBS", rect) for rect in macro.blocked.get("Metal2", [])]
+            metal2 += [(f"Metal2 of pin {other}", rect) for other, shape in macro.pins.items() if other != name
+                       for rect in shape.shapes.get("Metal2", [])]
+
+            reason = landing_fault(macro, metal1, metal2, rails)
+            if reason:
+                found.append((f"{macro.name}/{name}", reason))
+            for number, y in rails.items():
+                if any(y0 - TOLERANCE <= y <= y1 + TOLERANCE for _, y0, _, y1 in metal1):
+                    found.append((f"{macro.name}/{name}", f"Metal1 reaches onto track {number} (y {y:.3f}) "
+                                  "beside the rail, where a Via1 breaks M1.b to the rail"))
+    return found
+
+
+# ----------------------------------------------------------------------------
+# Command
+# ----------------------------------------------------------------------------
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="omvote.lef", description="write LEF abstracts")
     parser.add_argument("cells", nargs="*")
     parser.add_argument("--site", action="store_true", help="write the site LEF")
     parser.add_argument("--out", default="build/lef")
-    parser.add_argument("--tracks", nargs="*", metavar="LEF", help="check that signal pins reach tracks")
+    parser.add_argument("--tracks", nargs="*", metavar="LEF",
+                        help="check that every signal pin has a clean Via1 landing on a track crossing")
     args = parser.parse_args(argv)
     try:
         for path in args.tracks or []:
             if not pathlib.Path(path).is_file():
                 raise LefError(f"no LEF {path}")
-            missed = off_track(pathlib.Path(path).read_text())
+            missed = unreachable(pathlib.Path(path).read_text())
             if missed:
-                raise LefError(f"{path}: pins off every track crossing: {' '.join(missed)}")
+                raise LefError(f"{path}: pins with no clean landing: "
+                               + "; ".join(f"{name} ({reason})" for name, reason in missed))
         if args.site:
             path = pathlib.Path(args.out) / "omvote_site.lef"
             path.parent.mkdir(parents=True, exist_ok=True)

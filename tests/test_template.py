@@ -1,5 +1,5 @@
 # ============================================================================
-# test_template.py : row template, tap pitch and LEF track tests
+# test_template.py : row template, tap pitch and LEF landing tests
 # ============================================================================
 
 import math
@@ -83,7 +83,7 @@ def test_tap_reach_refuses_empty_tie():
 
 
 # ----------------------------------------------------------------------------
-# LEF pins on tracks
+# LEF pins on clean landings
 # ----------------------------------------------------------------------------
 
 
@@ -94,26 +94,29 @@ def committed_lefs():
 
 
 @pytest.mark.parametrize("path", committed_lefs(), ids=lambda p: p.name)
-def test_every_pin_crosses_a_track(path):
-    assert lef.off_track(path.read_text()) == []
+def test_every_pin_has_a_clean_landing(path):
+    assert lef.unreachable(path.read_text()) == []
 
 
 def test_pin_five_nm_off_fails():
-    assert lef.off_track((CASES / "pin_off_track.lef").read_text()) == ["om_inv_1/A"]
+    found = lef.unreachable((CASES / "pin_off_track.lef").read_text())
+    assert [name for name, _ in found] == ["om_inv_1/A"]
+    assert "no Metal2 and Metal1 track crossing" in found[0][1]
 
 
 def test_pin_edge_on_track_fails():
-    assert lef.off_track((CASES / "pin_on_track_edge.lef").read_text()) == ["om_inv_1/A"]
+    found = lef.unreachable((CASES / "pin_on_track_edge.lef").read_text())
+    assert [name for name, _ in found] == ["om_inv_1/A"]
 
 
 def test_garbled_lef_fails():
-    with pytest.raises(lef.LefError):
-        lef.off_track((CASES / "garbled.lef").read_text())
+    with pytest.raises(lef.LefError, match="line 3 is not LEF"):
+        lef.unreachable((CASES / "garbled.lef").read_text())
 
 
 def test_lef_without_macro_fails():
     with pytest.raises(lef.LefError, match="no MACRO"):
-        lef.off_track("VERSION 5.8 ;\n")
+        lef.unreachable("VERSION 5.8 ;\n")
 
 
 def test_lef_writer_refuses_missing_inputs(tmp_path):
