@@ -99,12 +99,7 @@ MACRO om_cmlmaj3_eds
     USE POWER ;
     PORT
       LAYER Metal1 ;
-        RECT 1.000 12.165 45.260 13.700 ;
-        RECT 1.090 11.495 45.170 12.165 ;
-        RECT 46.640 11.605 46.800 13.700 ;
         RECT 0.000 13.700 64.320 14.020 ;
-        RECT 48.180 12.165 63.320 13.700 ;
-        RECT 48.290 11.495 63.210 12.165 ;
     END
   END VDD
   PIN VSS
@@ -112,10 +107,6 @@ MACRO om_cmlmaj3_eds
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-        RECT 1.245 10.355 1.535 10.645 ;
-        RECT 1.310 0.770 1.470 10.355 ;
-        RECT 0.630 0.640 63.690 0.770 ;
-        RECT 0.500 0.160 63.820 0.640 ;
         RECT 0.000 -0.160 64.320 0.160 ;
     END
   END VSS
@@ -315,6 +306,15 @@ MACRO om_cmlmaj3_eds
       RECT 62.470 3.160 62.630 7.195 ;
       RECT 46.640 10.645 46.800 11.140 ;
       RECT 46.575 10.355 46.865 10.645 ;
+      RECT 1.240 12.165 45.260 13.700 ;
+      RECT 1.390 11.495 45.110 12.165 ;
+      RECT 46.640 11.605 46.800 13.700 ;
+      RECT 48.180 12.165 63.080 13.700 ;
+      RECT 48.350 11.495 62.910 12.165 ;
+      RECT 1.245 10.355 1.535 10.645 ;
+      RECT 1.310 0.770 1.470 10.355 ;
+      RECT 0.630 0.640 63.690 0.770 ;
+      RECT 0.500 0.160 63.820 0.640 ;
     LAYER Metal2 ;
       RECT 5.625 3.355 5.915 3.380 ;
       RECT 6.925 3.355 7.215 3.380 ;

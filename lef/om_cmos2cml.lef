@@ -61,10 +61,7 @@ MACRO om_cmos2cml
     USE POWER ;
     PORT
       LAYER Metal1 ;
-        RECT 1.000 12.165 6.440 13.700 ;
-        RECT 1.120 11.495 6.320 12.165 ;
         RECT 0.000 13.700 10.560 14.020 ;
-        RECT 7.820 11.605 7.980 13.700 ;
     END
   END VDD
   PIN VSS
@@ -72,11 +69,7 @@ MACRO om_cmos2cml
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-        RECT 0.610 0.640 9.950 0.770 ;
-        RECT 0.500 0.160 10.060 0.640 ;
         RECT 0.000 -0.160 10.560 0.160 ;
-        RECT 1.310 0.770 1.470 10.355 ;
-        RECT 1.245 10.355 1.535 10.645 ;
     END
   END VSS
   OBS
@@ -89,6 +82,13 @@ MACRO om_cmos2cml
       RECT 7.820 3.170 7.980 3.355 ;
       RECT 7.820 10.645 7.980 11.140 ;
       RECT 7.755 10.355 8.045 10.645 ;
+      RECT 1.240 12.165 6.440 13.700 ;
+      RECT 1.420 11.495 6.260 12.165 ;
+      RECT 7.820 11.605 7.980 13.700 ;
+      RECT 0.610 0.640 9.950 0.770 ;
+      RECT 0.500 0.160 10.060 0.640 ;
+      RECT 1.310 0.770 1.470 10.355 ;
+      RECT 1.245 10.355 1.535 10.645 ;
     LAYER Metal2 ;
       RECT 5.625 3.355 5.915 3.380 ;
       RECT 5.625 3.620 5.915 3.645 ;

@@ -195,8 +195,8 @@ def block_rails(cell, ports, boundary, nets, loose, upper):
 def lef_text(cell, ports, boundary, dbu, nets, loose, source, upper=(), antennas=None):
     width, height = round(boundary.width() * dbu, 3), round(boundary.height() * dbu, 3)
     block = CLASSES.get(cell) == "BLOCK"
-    if block and abs(height / tp.TRACK_Y - round(height / tp.TRACK_Y)) > 1e-6:
-        raise LefError(f"{cell} is {height} um high, not a whole number of Metal1 tracks")
+    if block and abs(height / tp.HEIGHT - round(height / tp.HEIGHT)) > 1e-6:
+        raise LefError(f"{cell} is {height} um high, not a whole number of {tp.HEIGHT} um rows")
     if not block and abs(height - tp.HEIGHT) > 1e-6:
         raise LefError(f"{cell} is {height} um high, the row is {tp.HEIGHT}")
     if abs(width / tp.SITE_WIDTH - round(width / tp.SITE_WIDTH)) > 1e-6:
@@ -392,17 +392,24 @@ def read_macros(text):
 # Pin landing check
 # ----------------------------------------------------------------------------
 
-VIA1_M2_HALF   = 0.145          # Via1_XX and Via1_YY Metal2, either way round
+VIA1_M2_LONG   = 0.145          # Via1_XX Metal2, half its long side
+VIA1_M2_SHORT  = 0.10           # and half its short side
 PATCH_HALF_X   = 0.10           # Metal2 patch of Via1_XY_s, 0.20 wide
 PATCH_HALF_Y   = 0.36           # 0.72 long, the least for Metal2 AREA 0.144
 M2_SPACE       = 0.21           # M2.b
 TOLERANCE      = 1e-9
 
 
-def landing(x, y):
-    """Metal2 that a Via1 at a track crossing leaves, as two rects."""
-    return [(x - VIA1_M2_HALF, y - VIA1_M2_HALF, x + VIA1_M2_HALF, y + VIA1_M2_HALF),
-            (x - PATCH_HALF_X, y - PATCH_HALF_Y, x + PATCH_HALF_X, y + PATCH_HALF_Y)]
+def landings(x, y):
+    """Metal2 that a Via1 at a track crossing leaves, one pair of rects for each way round.
+
+    The router picks the way round of the kit's Via1 that is clean, so a
+    crossing needs one of the two.
+    """
+    patch = (x - PATCH_HALF_X, y - PATCH_HALF_Y, x + PATCH_HALF_X, y + PATCH_HALF_Y)
+    across = (x - VIA1_M2_LONG, y - VIA1_M2_SHORT, x + VIA1_M2_LONG, y + VIA1_M2_SHORT)
+    along = (x - VIA1_M2_SHORT, y - VIA1_M2_LONG, x + VIA1_M2_SHORT, y + VIA1_M2_LONG)
+    return [[across, patch], [along, patch]]
 
 
 def distance(first, second):
@@ -437,14 +444,16 @@ def landing_fault(macro, metal1, metal2, rails):
     # lies over a neighbour whose Metal2 is not in this abstract.
     on_rail, past_edge, blocked = 0, 0, []
     for x, y in crossings:
-        window = landing(x, y)
+        windows = [window for window in landings(x, y)
+                   if all(inside(rect, macro.width, macro.height) for rect in window)]
         if any(abs(y - track) < TOLERANCE for track in rails.values()):
             on_rail += 1
-        elif not all(inside(rect, macro.width, macro.height) for rect in window):
+        elif not windows:
             past_edge += 1
         else:
-            near = min(((distance(part, rect), label, rect) for part in window for label, rect in metal2),
-                       default=(math.inf, None, None))
+            nearest = [min(((distance(part, rect), label, rect) for part in window for label, rect in metal2),
+                           default=(math.inf, None, None), key=lambda item: item[0]) for window in windows]
+            near = max(nearest, key=lambda item: item[0])
             if near[0] >= M2_SPACE - TOLERANCE:
                 return None
             blocked.append((near[0], x, y) + near[1:])

@@ -230,16 +230,18 @@ def test_block_lef_written_now_is_a_block_and_equals_the_committed_one(cell, tmp
     assert text == (ROOT / "lef" / f"{cell}.lef").read_text()
 
 
-def test_block_height_off_the_tracks_is_refused():
-    boundary = db.Box(0, 0, 9120, 12605)
-    with pytest.raises(lef.LefError, match="12.605 um high, not a whole number of Metal1 tracks"):
+def test_block_height_off_the_rows_is_refused():
+    # 30 Metal1 tracks, a whole number of tracks but not of rows
+    boundary = db.Box(0, 0, 9120, 12600)
+    with pytest.raises(lef.LefError, match="12.6 um high, not a whole number of 4.62 um rows"):
         lef.lef_text("om_cmos2cml", [("VDD", "B")], boundary, 0.001, {"VDD": []}, [], "probe")
 
 
-def test_block_height_on_the_tracks_is_accepted():
-    boundary = db.Box(0, 0, 9120, 12600)
-    text = lef.lef_text("om_cmos2cml", [("VDD", "B")], boundary, 0.001, {"VDD": []}, [], "probe")
-    assert "SIZE 9.120 BY 12.600 ;" in text
+def test_block_height_on_the_rows_is_accepted():
+    boundary = db.Box(0, 0, 9120, 13860)
+    rail = db.Polygon(db.Box(0, 13700, 9120, 14020))
+    text = lef.lef_text("om_cmos2cml", [("VDD", "B")], boundary, 0.001, {"VDD": [rail]}, [], "probe")
+    assert "SIZE 9.120 BY 13.860 ;" in text
 
 
 def test_stage_antenna_areas_against_a_hand_calculation():

@@ -37,8 +37,9 @@ def names(found):
     return [name for name, _ in found]
 
 
-# tab of pin A around the crossing (0.48, 2.10); its landing spans x 0.335 to
-# 0.625 and y 1.955 to 2.245, and its Metal2 patch x 0.38 to 0.58, y 1.74 to 2.46
+# tab of pin A around the crossing (0.48, 2.10); a Via1 across the track
+# leaves Metal2 from x 0.335 to 0.625, one along it from y 1.955 to 2.245, and
+# either leaves the patch x 0.38 to 0.58, y 1.74 to 2.46
 TAB = {"A": ("SIGNAL", {"Metal1": [(0.30, 2.02, 0.66, 2.18)]})}
 
 # ----------------------------------------------------------------------------
@@ -73,8 +74,8 @@ def test_tab_one_hundredth_nearer_the_strap_fails():
 @pytest.mark.parametrize("rect, clean", [
     ((0.38, 2.67, 0.58, 3.50), True),       # above the patch, 0.21
     ((0.38, 2.66, 0.58, 3.50), False),      # 0.20
-    ((0.835, 1.00, 1.035, 3.00), True),     # right of the landing, 0.21
-    ((0.825, 1.00, 1.025, 3.00), False),    # 0.20
+    ((0.79, 1.00, 0.99, 3.00), True),       # right of the patch, 0.21, a Via1 along the track
+    ((0.78, 1.00, 0.98, 3.00), False),      # 0.20
     ((0.73, 2.61, 0.93, 3.50), True),       # diagonal from the patch corner, 0.15 and 0.15
     ((0.72, 2.60, 0.92, 3.50), False),      # 0.14 and 0.14
 ], ids=["above_clear", "above_short", "right_clear", "right_short", "diagonal_clear", "diagonal_short"])
