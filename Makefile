@@ -181,9 +181,9 @@ build/reports/cml_wiring.md: $(CML_EXT) omvote/wiring.py omvote/lef.py
 	@mkdir -p $(@D)
 	$(PYTHON) -m omvote.wiring > $@.tmp && mv $@.tmp $@ && cat $@
 
-# both blocks beside and above each other in every flip, the kit's DRC
+# blocks on the row grid among row cells and staggered beside each other, the kit's DRC
 cml-abut: build/reports/cml_abut.txt
-build/reports/cml_abut.txt: $(CML_GDS) omvote/abut.py
+build/reports/cml_abut.txt: $(CML_GDS) $(foreach cell,om_tap om_inv_1 om_dfrbp_1 om_fill_1,build/gds/$(cell).gds) omvote/abut.py
 	@mkdir -p $(@D)
 	rm -rf build/run/abut
 	$(PYTHON) -m omvote.abut --run build/run/abut > $@.tmp && mv $@.tmp $@ && cat $@

@@ -1,20 +1,80 @@
 # ============================================================================
-# test_abut.py : current-mode blocks abutted, kit DRC
+# test_abut.py : current-mode blocks on the row grid, kit DRC
 # ============================================================================
 
+import itertools
 import pathlib
 
 import klayout.db as db
 import klayout.rdb as rdb
 import pytest
 
-from omvote import abut, cmldraw
+from omvote import abut
+from omvote import template as tp
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 GDS  = ROOT / "build" / "gds"
+ROW  = round(tp.HEIGHT / abut.DBU)
+
+# widths in sites of the drawn cells, for the synthetic ones
+SITES = {"om_cmos2cml": 19, "om_cmlmaj3_eds": 131, "om_tap": 6, "om_inv_1": 3, "om_dfrbp_1": 34, "om_fill_1": 1}
+
+# probe layers of the synthetic rails
+VSS = (200, 0)
+VDD = (201, 0)
 
 
-def report_with(path, rules):
+def sizes(block_rows=3):
+    width = round(tp.SITE_WIDTH / abut.DBU)
+    return {cell: (sites * width, (block_rows if cell in abut.CELLS else 1) * ROW) for cell, sites in SITES.items()}
+
+
+def synthetic(folder, heights=None):
+    """Boxes of the drawn sizes with a VSS rail at the foot and a VDD rail at the head."""
+    folder.mkdir(parents=True, exist_ok=True)
+    for cell, (width, height) in sizes().items():
+        height = (heights or {}).get(cell, height)
+        layout = db.Layout()
+        layout.dbu = abut.DBU
+        top = layout.create_cell(cell)
+        top.shapes(layout.layer(*tp.LAYERS["prBoundary"])).insert(db.Box(0, 0, width, height))
+        top.shapes(layout.layer(*VSS)).insert(db.Box(0, -160, width, 160))
+        top.shapes(layout.layer(*VDD)).insert(db.Box(0, height - 160, width, height + 160))
+        layout.write(str(folder / f"{cell}.gds"))
+    return folder
+
+
+def stand_ins(folder):
+    """Blocks drawn as three rows of row cells, with the drawn row cells beside them."""
+    folder.mkdir(parents=True, exist_ok=True)
+    for cell in abut.ROW_CELLS:
+        (folder / f"{cell}.gds").write_bytes((GDS / f"{cell}.gds").read_bytes())
+    for name, cells in ((abut.STAGE, ("om_tap", "om_inv_1", "om_tap")),
+                        (abut.VOTER, ("om_tap", "om_dfrbp_1", "om_tap"))):
+        layout = db.Layout()
+        layout.dbu = abut.DBU
+        block = layout.create_cell(name)
+        boundary = layout.layer(*tp.LAYERS["prBoundary"])
+        x = 0
+        for cell in cells:
+            child = layout.cell(cell)
+            if child is None:
+                source = db.Layout()
+                source.read(str(GDS / f"{cell}.gds"))
+                child = layout.create_cell(cell)
+                child.copy_tree(source.cell(cell))
+            width = db.Region(child.begin_shapes_rec(boundary)).bbox().width()
+            for row in range(3):
+                trans = abut.placement(abut.ROW_FLIP[row % 2], width, ROW, x, row * ROW)
+                block.insert(db.CellInstArray(child.cell_index(), trans))
+            x += width
+        block.flatten(True)
+        block.shapes(boundary).insert(db.Box(0, 0, x, 3 * ROW))
+        layout.write(str(folder / f"{name}.gds"))
+    return folder
+
+
+def report_with(path, rules, where=db.DBox(0, 0, 1, 1)):
     """KLayout report database with the given count of markers for each rule."""
     database = rdb.ReportDatabase("probe")
     cell = database.create_cell(abut.TOP)
@@ -22,53 +82,237 @@ def report_with(path, rules):
         category = database.create_category(rule)
         for _ in range(count):
             item = database.create_item(cell.rdb_id(), category.rdb_id())
-            item.add_value(db.DBox(0, 0, 1, 1))
+            item.add_value(where)
     database.save(str(path))
     return path
 
 
-def instance_boxes(gds):
-    layout = db.Layout()
-    layout.read(str(gds))
-    top = layout.cell(abut.TOP)
-    return [inst.bbox() for inst in top.each_inst()], layout.dbu
+def rule_lines(out):
+    """The rule counts that main prints after its DRC result."""
+    lines = out.splitlines()
+    start = next(i for i, line in enumerate(lines) if line.endswith("violations"))
+    return [line.strip() for line in lines[start + 1:] if line.startswith("  ") and not line.startswith("   ")]
+
+
+def clean_runner(monkeypatch, tmp_path, rules=None, where=db.DBox(0, 0, 1, 1)):
+    report = report_with(tmp_path / "runner.lyrdb", rules or {}, where)
+    monkeypatch.setattr(abut, "run_drc", lambda gds, run: (report, 1 if rules else 0))
+
+
+def by_key(found):
+    return {composition.key: composition for composition in found}
 
 
 # ----------------------------------------------------------------------------
 # Composition
 # ----------------------------------------------------------------------------
 
-def test_every_pair_in_every_flip_once():
-    found = abut.pairs()
-    assert len(found) == len(set(found)) == 32
-    assert sum(1 for pair in found if pair[0] == "side") == 16
-    assert {pair[2] for pair in found if pair[0] == "stack"} == {"R0", "MX"}
+def test_count_of_compositions():
+    found = abut.compositions(sizes())
+    surround = [c for c in found if c.key[0] == "surround"]
+    staggered = [c for c in found if c.key[0] == "stagger"]
+    assert len(surround) == 2 * 4 * 3
+    assert len(staggered) == 2 * 4 * 2 * 5 * 2
+    assert len(found) == len(by_key(found)) == 184
 
 
-@pytest.mark.parametrize("flip", ["R0", "MY", "MX"])
+def test_flips_composed_per_row_parity():
+    assert abut.FLIPS == (("R0", "MY"), ("MX", "R180"))
+    for composition in abut.compositions(sizes()):
+        for part in composition.parts:
+            if part.cell in abut.CELLS:
+                assert part.flip in abut.FLIPS[part.row % 2]
+            else:
+                assert part.flip == abut.ROW_FLIP[part.row % 2]
+    blocks = {(c.parts[0].flip, c.parts[0].row) for c in abut.compositions(sizes()) if c.key[0] == "surround"}
+    assert blocks == {("R0", 0), ("MY", 0), ("MX", 1), ("R180", 1)}
+
+
+@pytest.mark.parametrize("flip", ["R0", "MY", "MX", "R180"])
 def test_flip_keeps_the_block_in_its_place(flip):
-    box = db.Box(0, 0, 9120, 13020)
-    placed = box.transformed(abut.placement(flip, 9120, 13020, 500, 700))
-    assert placed == db.Box(500, 700, 9620, 13720)
+    box = db.Box(0, 0, 9120, 13860)
+    placed = box.transformed(abut.placement(flip, 9120, 13860, 500, 700))
+    assert placed == db.Box(500, 700, 9620, 14560)
 
 
-def test_unknown_flip_refused():
+def test_block_rails_on_row_rails_in_every_flip(tmp_path):
+    gds, frames = abut.compose(synthetic(tmp_path / "gds"), tmp_path / "abut.gds")
+    layout = db.Layout()
+    layout.read(str(gds))
+    rails = {"block": {"VSS": set(), "VDD": set()}, "row": {"VSS": set(), "VDD": set()}}
+    flips = set()
+    for instance in layout.cell(abut.TOP).each_inst():
+        kind = "block" if instance.cell.name in abut.CELLS else "row"
+        for name, probe in (("VSS", VSS), ("VDD", VDD)):
+            for shape in instance.cell.shapes(layout.layer(*probe)).each():
+                rails[kind][name].add(shape.box.transformed(instance.trans).center().y)
+        if kind == "block":
+            flips.add(instance.trans.rot)
+    # VSS lines of the row grid lie at even multiples of the row height, VDD lines at odd ones
+    assert len(flips) == 4
+    for kind in ("block", "row"):
+        assert rails[kind]["VSS"] and {y % (2 * ROW) for y in rails[kind]["VSS"]} == {0}
+        assert rails[kind]["VDD"] and {y % (2 * ROW) for y in rails[kind]["VDD"]} == {ROW}
+
+
+def test_each_row_cell_beside_each_block_row_on_each_side():
+    found = [c for c in abut.compositions(sizes()) if c.key[0] == "surround"]
+    for block, flip in itertools.product(abut.CELLS, [f for flips in abut.FLIPS for f in flips]):
+        variants = [c for c in found if c.key[1:3] == (block, flip)]
+        assert len(variants) == 3
+        row = variants[0].parts[0].row
+        width = sizes()[block][0]
+        for side in ("left", "right"):
+            for line in range(row - 1, row + 4):
+                beside = [part for c in variants for part in c.parts if part.role == side and part.row == line]
+                assert sorted(part.cell for part in beside) == sorted(abut.BESIDE)
+                for part in beside:
+                    edge = part.x + sizes()[part.cell][0] if side == "left" else part.x
+                    assert edge == (0 if side == "left" else width)
+
+
+def test_rows_over_and_under_fill_the_block_width_exactly():
+    for composition in abut.compositions(sizes()):
+        if composition.key[0] != "surround":
+            continue
+        block = composition.parts[0]
+        for role, line in (("below", block.row - 1), ("above", block.row + 3)):
+            parts = sorted((p for p in composition.parts if p.role == role), key=lambda p: p.x)
+            assert {p.row for p in parts} == {line}
+            assert parts[0].x == 0
+            for first, second in zip(parts, parts[1:]):
+                assert first.x + sizes()[first.cell][0] == second.x
+            assert parts[-1].x + sizes()[parts[-1].cell][0] == sizes()[block.cell][0]
+            assert abut.FILLER in {p.cell for p in parts}
+
+
+def test_staggered_offsets_in_both_orders():
+    found = [c for c in abut.compositions(sizes()) if c.key[0] == "stagger"]
+    for first, second in itertools.product(abut.CELLS, abut.CELLS):
+        for flip in (f for flips in abut.FLIPS for f in flips):
+            pairs = [c for c in found if c.key[1:4] == (first, flip, second)]
+            assert sorted(c.key[5] for c in pairs) == [-2, -2, -1, -1, 0, 0, 1, 1, 2, 2]
+            for composition in pairs:
+                left, right = composition.parts
+                assert right.x == sizes()[first][0]
+                assert right.row - left.row == composition.key[5]
+    orders = {(c.key[1], c.key[3]) for c in found}
+    assert {(abut.STAGE, abut.VOTER), (abut.VOTER, abut.STAGE)} <= orders
+
+
+def test_compositions_abut_and_stand_apart(tmp_path):
+    _, frames = abut.compose(synthetic(tmp_path / "gds"), tmp_path / "abut.gds")
+    assert len(frames) == 184
+    gap = round(abut.GAP / abut.DBU)
+    boxes = [frame for _, frame in frames]
+    for i, first in enumerate(boxes):
+        for second in boxes[i + 1:]:
+            assert not first.enlarged(gap - 1, gap - 1).overlaps(second)
+    layout = db.Layout()
+    layout.read(str(tmp_path / "abut.gds"))
+    boundary = layout.layer(*tp.LAYERS["prBoundary"])
+    placed = [instance.cell.bbox(boundary).transformed(instance.trans)
+              for instance in layout.cell(abut.TOP).each_inst()]
+    assert all(not a.overlaps(b) for i, a in enumerate(placed) for b in placed[i + 1:])
+
+
+def test_block_three_rows_high_accepted_and_just_past_refused():
+    assert abut.block_rows(abut.STAGE, 3 * ROW) == 3
+    with pytest.raises(abut.AbutError, match=r"om_cmos2cml is 13.865 um high, not a whole number of 4.62 um rows"):
+        abut.block_rows(abut.STAGE, 3 * ROW + 5)
+
+
+def test_block_of_todays_height_refused(tmp_path):
+    gds = synthetic(tmp_path / "gds", {abut.VOTER: 13020})
+    with pytest.raises(abut.AbutError, match=r"om_cmlmaj3_eds is 13.02 um high, not a whole number"):
+        abut.compose(gds, tmp_path / "abut.gds")
+
+
+def test_block_of_an_even_row_count_refused():
+    with pytest.raises(abut.AbutError, match=r"om_cmlmaj3_eds is 2 rows high, .* VDD head on a VSS rail"):
+        abut.block_rows(abut.VOTER, 2 * ROW)
+
+
+def test_row_cell_not_one_row_high_refused(tmp_path):
+    gds = synthetic(tmp_path / "gds", {"om_inv_1": ROW + 5})
+    with pytest.raises(abut.AbutError, match=r"om_inv_1 is 4.625 um high, not one 4.62 um row"):
+        abut.compose(gds, tmp_path / "abut.gds")
+
+
+def test_width_not_of_whole_fillers_refused():
+    widths = {cell: size[0] for cell, size in sizes().items()}
+    assert abut.filling(9120, widths)[-1] == abut.FILLER
+    with pytest.raises(abut.AbutError, match="a width of 9.125 um is not filled by whole om_fill_1"):
+        abut.filling(9125, widths)
+
+
+@pytest.mark.parametrize("call", [lambda: abut.placement("R90", 1, 1, 0, 0),
+                                  lambda: abut.home_row("R90"),
+                                  lambda: abut.surround(abut.STAGE, "R90", 0, sizes())])
+def test_unknown_flip_refused(call):
     with pytest.raises(abut.AbutError, match="unknown flip R90"):
-        abut.placement("R90", 1, 1, 0, 0)
+        call()
 
 
-def test_composition_abuts_each_pair_and_parts_the_pairs(tmp_path):
-    boxes, dbu = instance_boxes(abut.compose(GDS, tmp_path / "abut.gds"))
-    assert len(boxes) == 64
-    touching = [(a, b) for i, a in enumerate(boxes) for b in boxes[i + 1:] if a.touches(b)]
-    assert len(touching) == 32
-    assert all(not a.overlaps(b) for a, b in touching)
-    assert all(box.height() * dbu == pytest.approx(cmldraw.HEIGHT) for box in boxes)
+def test_flip_of_the_other_row_refused():
+    with pytest.raises(abut.AbutError, match="R0 is not a flip of row 1"):
+        abut.stagger(abut.STAGE, "R0", abut.VOTER, "R0", 1, sizes())
 
 
-def test_missing_layout_refused(tmp_path):
-    with pytest.raises(abut.AbutError, match="no layout"):
-        abut.compose(tmp_path, tmp_path / "abut.gds")
+@pytest.mark.parametrize("cell", ["om_cmlmaj3_eds", "om_fill_1"])
+def test_missing_layout_refused(cell, tmp_path):
+    gds = synthetic(tmp_path / "gds")
+    (gds / f"{cell}.gds").unlink()
+    with pytest.raises(abut.AbutError, match=f"no layout .*{cell}.gds"):
+        abut.compose(gds, tmp_path / "abut.gds")
+
+
+def test_unknown_composition_refused(tmp_path):
+    with pytest.raises(abut.AbutError, match="no composition"):
+        abut.compose(synthetic(tmp_path / "gds"), tmp_path / "abut.gds",
+                     [("stagger", abut.STAGE, "R0", abut.VOTER, "R0", 3)])
+
+
+def test_main_prints_every_placement(tmp_path, monkeypatch, capsys):
+    clean_runner(monkeypatch, tmp_path)
+    assert abut.main(["--gds", str(synthetic(tmp_path / "gds")), "--run", str(tmp_path / "run")]) == 0
+    lines = [line.strip() for line in capsys.readouterr().out.splitlines()]
+    assert lines[0].startswith("184 compositions")
+    assert "om_cmos2cml MX row 1 | both sides, rows 0 to 4: om_tap R0, om_inv_1 MX, om_dfrbp_1 R0, " \
+           "om_tap MX, om_inv_1 R0 | rows 0 and 4 over its width: 1 om_tap, 1 om_inv_1, 10 om_fill_1" in lines[1:]
+    assert "om_cmlmaj3_eds R180 row 1 | right om_cmos2cml MX row -1 (-2)" in lines[1:]
+    assert lines[-1] == "the kit's KLayout DRC without density: 0 violations"
+
+
+def test_marker_named_by_its_composition(tmp_path, monkeypatch, capsys):
+    gds = synthetic(tmp_path / "gds")
+    _, frames = abut.compose(gds, tmp_path / "probe.gds")
+    composition, frame = frames[100]
+    clean_runner(monkeypatch, tmp_path, {"M1.b": 2}, frame.to_dtype(abut.DBU))
+    assert abut.main(["--gds", str(gds), "--run", str(tmp_path / "run")]) == 1
+    out = capsys.readouterr().out
+    assert rule_lines(out) == ["M1.b: 2"]
+    assert out.splitlines()[-1] == f"      2 in {abut.describe(composition)}"
+
+
+def test_marker_outside_every_composition_named_so(tmp_path):
+    _, frames = abut.compose(synthetic(tmp_path / "gds"), tmp_path / "probe.gds")
+    report = report_with(tmp_path / "far.lyrdb", {"NW.b": 1}, db.DBox(-900, -900, -899, -899))
+    assert abut.landings(report, frames) == {"NW.b": {"outside every composition": 1}}
+
+
+def test_marker_of_a_cell_named_by_its_place_or_by_its_cell(tmp_path):
+    _, frames = abut.compose(synthetic(tmp_path / "gds"), tmp_path / "probe.gds")
+    for count, place in ((1, abut.describe(frames[7][0])), (4, "inside om_cmlmaj3_eds, which 4 compositions hold")):
+        database = rdb.ReportDatabase("probe")
+        top = database.create_cell(abut.TOP)
+        cell = database.create_cell(abut.VOTER)
+        for _, frame in frames[7:7 + count]:
+            cell.add_reference(rdb.RdbReference(db.DCplxTrans(frame.to_dtype(abut.DBU).p1 - db.DPoint()), top.rdb_id()))
+        category = database.create_category("NW.b")
+        database.create_item(cell.rdb_id(), category.rdb_id()).add_value(db.DBox(1, 1, 2, 2))
+        database.save(str(tmp_path / f"cell_{count}.lyrdb"))
+        assert abut.landings(tmp_path / f"cell_{count}.lyrdb", frames) == {"NW.b": {place: 1}}
 
 
 # ----------------------------------------------------------------------------
@@ -131,12 +375,19 @@ def test_runner_past_its_time_out_is_killed_whole_and_fails(tmp_path):
 # Kit DRC runs
 # ----------------------------------------------------------------------------
 
-def test_stage_stacked_too_close_is_caught(tmp_path):
-    # 0.3 um between the two ThickGateOx regions, TGO.e asks 0.86
-    chosen = [("stack", "om_cmos2cml", "R0", "om_cmos2cml", "R0")]
-    gds = abut.compose(GDS, tmp_path / "abut.gds", chosen, gap_um=0.3)
-    found = abut.judged(*abut.run_drc(gds, tmp_path / "run"))
-    assert found == {"TGO.e": 1}
+def test_row_cell_blocks_compose_clean(tmp_path, capsys):
+    # blocks built of the row cells themselves, so that any marker comes
+    # from the composition and not from a block
+    gds = stand_ins(tmp_path / "gds")
+    assert abut.main(["--gds", str(gds), "--run", str(tmp_path / "run")]) == 0
+    assert capsys.readouterr().out.splitlines()[-1] == "the kit's KLayout DRC without density: 0 violations"
+
+
+def test_row_cell_blocks_too_close_are_caught(tmp_path):
+    # 0.1 um between the two blocks, so the four rails at their edges break M1.b
+    chosen = [("stagger", abut.VOTER, "R0", abut.STAGE, "R0", 0)]
+    gds, _ = abut.compose(stand_ins(tmp_path / "gds"), tmp_path / "abut.gds", chosen, gap_um=0.1)
+    assert abut.judged(*abut.run_drc(gds, tmp_path / "run")) == {"M1.b": 8}
 
 
 def test_voter_beside_a_stage_too_close_fails_main_with_every_rule_named(tmp_path, monkeypatch, capsys):
@@ -144,11 +395,11 @@ def test_voter_beside_a_stage_too_close_fails_main_with_every_rule_named(tmp_pat
     # regions (TGO.e) and the Metal1 of the two edges (M1.b) come too close
     compose = abut.compose
     monkeypatch.setattr(abut, "compose", lambda gds, out: compose(
-        gds, out, [("side", abut.VOTER, "R0", abut.STAGE, "R0")], gap_um=0.1))
+        gds, out, [("stagger", abut.VOTER, "R0", abut.STAGE, "R0", 0)], gap_um=0.1))
     assert abut.main(["--gds", str(GDS), "--run", str(tmp_path / "run")]) == 1
     out = capsys.readouterr().out
     assert "6 violations" in out
-    assert [line.strip() for line in out.splitlines()[1:]] == ["M1.b: 4", "NW.b: 1", "TGO.e: 1"]
+    assert rule_lines(out) == ["M1.b: 4", "NW.b: 1", "TGO.e: 1"]
 
 
 def test_drawn_blocks_abut_clean(tmp_path):
