@@ -918,3 +918,146 @@ changes failed a test in the run of 2026-12-20.
      - tests/test_abut.py: a stand-in runner that starts a child and never
        ends must fail after 3 s, with its child gone.
      - open (the hang itself)
+
+10. Cases of the blocks on the row grid
+=======================================
+
+A routing probe placed three om_cmos2cml and om_cmlmaj3_eds with three
+om_dfrbp_1 in an OpenROAD flow-scripts block on the project's platform, and
+a mutation audit found that the abutment check never composed R0 beside
+MX. The reading "Reading of the blocks on the row grid" of the design
+review holds its cases P1 to P4 and B1 to B4. The table below gives P1, P2,
+P3 and B1, which this repair answers, and the faults found while it was
+built (G1 to G4). P4 and B2 to B4 belong to the routed probe block and its
+platform, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 27 27 24 10
+
+   * - id
+     - severity
+     - failing case
+     - fix, or reason for none
+     - test or run
+     - status
+   * - P1
+     - high
+     - The Y_N tab of each block held its only track crossing at y 8.82,
+       0.12 um above the Metal2 VSS line (y 8.38 to 8.62, under OBS). A
+       Via1 there left its Metal2 0.055 um from the line, which gave 4
+       detail-route errors and 4 M2.b in the probe. The pin check asked
+       only for a crossing with no Metal2 toward the edge.
+     - The tabs lie on track 22 (y 9.24) and the VSS line at y 10.50, so
+       every landing ends 0.78 um below that line. The pin check of
+       omvote/lef.py now asks for a crossing inside the pin where the
+       Metal2 of a Via1, either way round, and the 0.20 by 0.72 um patch
+       along the track keep M2.b (0.21 um, Euclidean) from the block's own
+       Metal2, inside the block and off the tracks next to the rails.
+     - tests/test_lef_pins.py: the abstract of the first drawing
+       (tests/cases/cmos2cml_strap.lef) fails on Y_N with the line named,
+       a tab 0.21 um clear passes, one 0.20 um clear fails, limits above,
+       beside and diagonal, a garbled and a missing LEF fail.
+       tests/test_template.py runs the check on every committed LEF.
+     - closed
+   * - P2
+     - high
+     - The VSS pin listed a Metal1 landing square that the Metal2 OBS
+       covered, so pdngen stops with PDN-0006 once a macro grid reaches
+       the block.
+     - A block's supply pin holds only its rail, the full-width Metal1 on
+       its edge, and every other supply Metal1 is written under OBS. The
+       writer refuses a block whose rail is missing or lies under Metal2.
+     - tests/test_lef_pins.py: a landing square under Metal2 goes to OBS,
+       a block without a rail and a rail under Metal2 are refused, and the
+       row cells' LEF is unchanged. The macro grid itself is not built yet
+       (P4).
+     - closed
+   * - P3
+     - high
+     - 13.02 um is not a whole number of 4.62 um rows, so the block rails
+       never met the row rails. Each stage took 4 rows and the voter 5
+       with a halo, and automatic macro placement put the stages off the
+       grid (DRT-0419 at every stage pin).
+     - The floor plan of omvote/cmldraw.py is three rows high (13.86 um)
+       with the VSS rail centred on the bottom edge and the VDD rail on
+       the top edge, 0.32 um wide. Both blocks were redrawn on it, with
+       the pair sizes, the matching and the output balance kept. The LEF
+       writer refuses a block that is not a whole number of rows. The
+       macro placement file that puts the blocks on the grid comes with
+       the routed probe block.
+     - signoff run signoff/omvote_cml.toml of 2026-12-20 on the redrawn
+       blocks: drc, lvs, pex, lef, original, rebuilt and logic pass, and
+       eds_tail_cut is caught. tests/test_layout.py: the floor plan on
+       three rows, a height off the rows refused.
+     - closed (placement with the routed probe)
+   * - B1
+     - high
+     - The abutment check composed block pairs at one height. On the grid
+       the rows beside a block bring their NWell and ptap1 against its
+       sides, and R0 beside MX at one height is a pair the grid never
+       makes.
+     - omvote/abut.py composes on the grid: each block in R0 and MY on
+       row 0 and in MX and R180 on row 1, with columns of om_tap, om_inv_1
+       and om_dfrbp_1 in their rows' flips against each side, filled rows
+       above and below, each pair staggered by -2 to +2 rows, and each pair
+       stacked. The NMOS devices keep 1.24 um from the sides (NW.d1 from
+       the rows' NWell beside), and the upper third copies the third row
+       (NWell band, loads in its PMOS zone, ntap1 at om_tap's height). The
+       LEF declares SYMMETRY X Y, the four flips composed.
+     - ``make cml-abut`` of 2026-12-20: 216 compositions named, 0
+       violations of the kit's deck without density. tests/test_abut.py:
+       the compositions, rails on the row rails in every flip, each row
+       cell beside each block row, refusals, and the drawn blocks clean.
+     - closed
+   * - G1
+     - medium
+     - A probe composition of the first three-row drawing (NWell ending at
+       the block's edges, ntap1 1.00 um from the sides, rows beside left
+       partly empty) gave 42 NBL.b. The kit's deck grows nBuLay 1.0 um
+       inside every NWell wider than 3.0 um, and the ntap1 PCell's own ring
+       stood out of that grown region beside a step of the neighbours'
+       NWell, leaving notches under 1.50 um.
+     - The block's NWell runs 0.62 um past the sides and the top edge, as
+       a row cell's does, and the ntap1 strips stand 1.24 um from the
+       sides, so that their rings end where the grown nBuLay ends. The
+       same probe then left 4 NBL.b, all at the stairs of rows it had left
+       empty above and below a staggered block, which ``make cml-abut``
+       fills as a placed row is filled.
+     - ``make cml-abut`` of 2026-12-20, 0 violations. The probe was a
+       script outside the project and is not kept.
+     - closed
+   * - G2
+     - medium
+     - The new pin check, with the Metal2 of a Via1 taken as the square of
+       both ways round, failed om_dfrbp_1/RESET_B: its crossing at (3.36,
+       1.26) lies 0.19 um from an OBS Metal2 across the track, and 0.235 um
+       along it.
+     - The kit's technology LEF defines Via1 both ways round, and the
+       router lands with the one that is clean, so a crossing needs one of
+       the two. The check takes each way round with the patch and passes a
+       crossing when either is clean.
+     - tests/test_lef_pins.py: an obstruction 0.21 um right of the patch
+       passes, where the Via1 across the track would leave 0.165 um; one
+       0.20 um right fails.
+     - closed
+   * - G3
+     - low
+     - The pin check works on the abstract alone. It does not measure the
+       Metal1 of the Via1 against other Metal1 (a 0.19 um Via1 is wider
+       than a 0.16 um output line, so its Metal1 reaches past the pin), it
+       models landings on track crossings only, and it cannot see a
+       neighbour's Metal2.
+     - None yet. The routed probe block of the next repair judges the
+       landings that a router makes, with the kit's DRC on the routed GDS.
+     - none
+     - open
+   * - G4
+     - low
+     - signoff's figure area_um2 of a block is the box of every drawn
+       shape. With the NWell past the sides and the top edge it reads
+       172.75 um2 for om_cmos2cml, whose LEF size is 146.36 um2.
+     - None to signoff. doc/cml.md section 8 gives both areas, and the
+       path's area is taken from the LEF size.
+     - signoff run of 2026-12-20.
+     - open, accepted

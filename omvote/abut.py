@@ -131,8 +131,18 @@ def stagger(left, flip, right, right_flip, offset, sizes, apart=0):
     return Composition(("stagger", left, flip, right, right_flip, offset), parts)
 
 
+def stack(lower, flip, upper, upper_flip, sizes):
+    """Two blocks one above the other, the upper one on the row above the lower's head."""
+    row = home_row(flip)
+    above = row + block_rows(lower, sizes[lower][1])
+    if upper_flip not in FLIPS[above % 2]:
+        raise AbutError(f"{upper_flip} is not a flip of row {above}")
+    parts = (Part(lower, flip, row, 0, "block"), Part(upper, upper_flip, above, 0, "stacked"))
+    return Composition(("stack", lower, flip, upper, upper_flip), parts)
+
+
 def compositions(sizes, apart=0):
-    """Every composition: each block surrounded, and each pair staggered.
+    """Every composition: each block surrounded, each pair staggered and each pair stacked.
 
     apart parts the two blocks of a staggered pair, which only a test sets.
     """
@@ -143,6 +153,9 @@ def compositions(sizes, apart=0):
     for left, flip, right, offset in itertools.product(CELLS, every_flip, CELLS, STAGGER):
         for right_flip in FLIPS[(home_row(flip) + offset) % 2]:
             found.append(stagger(left, flip, right, right_flip, offset, sizes, apart))
+    for lower, flip, upper in itertools.product(CELLS, every_flip, CELLS):
+        above = home_row(flip) + block_rows(lower, sizes[lower][1])
+        found += [stack(lower, flip, upper, upper_flip, sizes) for upper_flip in FLIPS[above % 2]]
     return found
 
 
@@ -154,6 +167,9 @@ def describe(composition):
     if composition.key[0] == "stagger":
         other = parts[1]
         return f"{head} | right {other.cell} {other.flip} row {other.row} ({other.row - block.row:+d})"
+    if composition.key[0] == "stack":
+        other = parts[1]
+        return f"{head} | above {other.cell} {other.flip} row {other.row}"
     beside = [part for part in parts if part.role == "left"]
     column = ", ".join(f"{part.cell} {part.flip}" for part in beside)
     over = collections.Counter(part.cell for part in parts if part.role == "above")

@@ -111,9 +111,11 @@ def test_count_of_compositions():
     found = abut.compositions(sizes())
     surround = [c for c in found if c.key[0] == "surround"]
     staggered = [c for c in found if c.key[0] == "stagger"]
+    stacked = [c for c in found if c.key[0] == "stack"]
     assert len(surround) == 2 * 4 * 3
     assert len(staggered) == 2 * 4 * 2 * 5 * 2
-    assert len(found) == len(by_key(found)) == 184
+    assert len(stacked) == 2 * 4 * 2 * 2
+    assert len(found) == len(by_key(found)) == 216
 
 
 def test_flips_composed_per_row_parity():
@@ -200,9 +202,28 @@ def test_staggered_offsets_in_both_orders():
     assert {(abut.STAGE, abut.VOTER), (abut.VOTER, abut.STAGE)} <= orders
 
 
+def test_stacked_blocks_meet_head_to_head_and_foot_to_foot():
+    found = [c for c in abut.compositions(sizes()) if c.key[0] == "stack"]
+    meetings = set()
+    for composition in found:
+        lower, upper = composition.parts
+        assert upper.row == lower.row + 3 and upper.x == lower.x == 0
+        assert upper.flip in abut.FLIPS[upper.row % 2]
+        # an even row's block has its VDD head on top, an odd row's its VSS foot
+        meetings.add("VDD" if lower.row % 2 == 0 else "VSS")
+    assert meetings == {"VDD", "VSS"}
+    orders = {(c.key[1], c.key[3]) for c in found}
+    assert {(abut.STAGE, abut.VOTER), (abut.VOTER, abut.STAGE)} <= orders
+
+
+def test_stacked_flip_of_the_wrong_row_refused():
+    with pytest.raises(abut.AbutError, match="R0 is not a flip of row 3"):
+        abut.stack(abut.STAGE, "R0", abut.VOTER, "R0", sizes())
+
+
 def test_compositions_abut_and_stand_apart(tmp_path):
     _, frames = abut.compose(synthetic(tmp_path / "gds"), tmp_path / "abut.gds")
-    assert len(frames) == 184
+    assert len(frames) == 216
     gap = round(abut.GAP / abut.DBU)
     boxes = [frame for _, frame in frames]
     for i, first in enumerate(boxes):
@@ -277,7 +298,7 @@ def test_main_prints_every_placement(tmp_path, monkeypatch, capsys):
     clean_runner(monkeypatch, tmp_path)
     assert abut.main(["--gds", str(synthetic(tmp_path / "gds")), "--run", str(tmp_path / "run")]) == 0
     lines = [line.strip() for line in capsys.readouterr().out.splitlines()]
-    assert lines[0].startswith("184 compositions")
+    assert lines[0].startswith("216 compositions")
     assert "om_cmos2cml MX row 1 | both sides, rows 0 to 4: om_tap R0, om_inv_1 MX, om_dfrbp_1 R0, " \
            "om_tap MX, om_inv_1 R0 | rows 0 and 4 over its width: 1 om_tap, 1 om_inv_1, 10 om_fill_1" in lines[1:]
     assert "om_cmlmaj3_eds R180 row 1 | right om_cmos2cml MX row -1 (-2)" in lines[1:]

@@ -280,3 +280,16 @@ def test_block_floor_plan_sits_on_three_rows():
     # the third row's NWell band and om_tap's ntap1 height in that row
     assert cmldraw.NWELL_Y == pytest.approx(2 * tp.HEIGHT + tp.NWELL_Y)
     assert cmldraw.NTAP == pytest.approx((2 * tp.HEIGHT + tp.NTAP_BOX[1], 2 * tp.HEIGHT + tp.NTAP_BOX[3]))
+
+
+@pytest.mark.parametrize("cell", sorted(BLOCK_PINS))
+def test_block_lef_symmetry_names_the_flips_composed_on_the_grid(cell):
+    from omvote import abut
+
+    # SYMMETRY X allows MX, Y allows MY, and both allow R180 as well
+    line = next(line for line in (ROOT / "lef" / f"{cell}.lef").read_text().splitlines() if "SYMMETRY" in line)
+    axes = set(line.replace(";", " ").split()[1:])
+    allowed = {"R0"} | {"MX" for _ in axes & {"X"}} | {"MY" for _ in axes & {"Y"}}
+    if {"X", "Y"} <= axes:
+        allowed.add("R180")
+    assert allowed == {flip for flips in abut.FLIPS for flip in flips}

@@ -87,7 +87,7 @@ outside build/.
 | `buf-size` | build/reports/buf_size.md, the delay from an om_inv_1 driver through om_buf_2 into 10 fF for eight first stages at both corners, failing unless the drawn one is the least at typ_3p30V_25C |
 | `tap-pitch` | build/reports/tap_pitch.txt, the tap pitch from LU.a and LU.b |
 | `cml-report` | build/reports/cml_eds.md, on the xschem netlists at both corners: the levels of om_cmlmaj3_eds, the low output of om_cmos2cml against the voter's configured low input level, the DC figures over 27 to 33 uA, the replica check against replicas of half and twice the load's width, the transient swings of Y and Y_N, the DC and transient figures on the extracted netlists beside the xschem ones, and the swing against I_on x R_D |
-| `cml-abut` | build/reports/cml_abut.txt, the kit's KLayout DRC on om_cmos2cml and om_cmlmaj3_eds placed in pairs beside each other (flips R0 and MY) and above each other (R0 and MX) |
+| `cml-abut` | build/reports/cml_abut.txt, the kit's KLayout DRC without density on om_cmos2cml and om_cmlmaj3_eds placed on the row grid: each block in R0 and MY on row 0 and in MX and R180 on row 1 with columns of om_tap, om_inv_1 and om_dfrbp_1 beside it and filled rows above and below, each pair staggered by -2 to +2 rows and each pair stacked, with every composition named |
 | `cml-picture` | doc/cml_blocks.png, om_cmos2cml beside om_cmlmaj3_eds drawn by KLayout, renewed only on request |
 | `cml-wiring` | build/reports/cml_wiring.md, the wiring capacitance of Y and Y_N of both current-mode blocks from their extracted netlists, failing at 5 % apart or more |
 | `signoff` | `signoff-row` and `signoff-cml` |

@@ -240,127 +240,183 @@ is about 1 % of the swing at tt. A test holds the typical corner within
 
 Both cells are drawn by KLayout Python generators, layout/om_cmos2cml.py
 and layout/om_cmlmaj3_eds.py, on the floor plan of omvote/cmldraw.py. They
-are blocks (LEF CLASS BLOCK) 13.02 um high, 31 Metal1 tracks, with their
-VDD and VSS rails at the same heights, so that a stage and a voter abut
-side by side. One ThickGateOx region covers each block, and every device
-is a thick-oxide device drawn on Activ and GatPoly with the kit's contact
-and metal rules. The wells and the substrate are tied inside the block by
-a ptap1 strip under the VSS rail along the bottom edge and an ntap1 strip
-under the VDD rail along the top edge, in the NWell of the loads. The
-NWell runs to both sides and the top edge, so that it merges with a
-neighbour's. The floor plan is given below from the bottom edge up.
+are blocks (LEF CLASS BLOCK) placed among the row cells, so the floor plan
+follows the row. Each block is three rows high (13.86 um, 33 Metal1
+tracks), with its VSS rail centred on the bottom edge and its VDD rail
+centred on the top edge, both 0.32 um wide as the row rails. A block in R0
+or MY on an even row, or in MX or R180 on an odd row, therefore has its
+rails on the row rails. One ThickGateOx region covers each block, and every
+device is a thick-oxide device drawn on Activ and GatPoly with the kit's
+contact and metal rules. The floor plan is given below from the bottom edge
+up, in um from the block's origin.
 
 | height (um) | content |
 |---|---|
-| 0.55 to 1.35 | VSS rail (Metal1) over the ptap1 strip |
-| 1.68 | lower gate track (Metal1): A_N, B_N, C_N |
-| 2.10 | upper gate track (Metal1): A, B, C, VBN |
+| -0.16 to 0.16 | VSS rail (Metal1) |
+| 0.34 to 0.94 | ptap1 strip, 0.50 um from the sides, joined to the rail by Metal1 |
+| 1.68 | lower gate track 4 (Metal1): A_N, B_N, C_N |
+| 2.10 | upper gate track 5 (Metal1): A, B, C, VBN |
 | 3.00 to 8.00 | NMOS strips, with Metal2 net rows at 0.48 um pitch from 3.50 |
-| 8.50 | Metal2 line from VSS to the load gates |
-| 8.82 | Y and Y_N pin tabs (Metal1) |
-| 9.40 to 9.95 | the two loads, in the NWell from 8.70 to the top edge |
-| 10.85 to 11.65 | VDD rail (Metal1) over the ntap1 strip |
+| 9.24 | Y and Y_N pin tabs (Metal1, track 22) |
+| 10.50 | Metal2 line from VSS to the load gates |
+| 10.84 to 14.48 | NWell, 0.62 um past both sides and the top edge |
+| 11.46 to 12.01 | the two loads |
+| 11.46 to 12.87 | ntap1 strips beside the loads, 1.24 um from the sides |
+| 13.70 to 14.02 | VDD rail (Metal1) |
 
-The picture below shows om_cmos2cml on the left beside om_cmlmaj3_eds, as
-drawn by KLayout in the kit's layer colours (`make cml-picture`).
+The upper third of a block copies the third row of row cells. Its NWell is
+that row's band (1.60 um above the row's foot, and 0.62 um past the sides
+and the top edge), its loads lie in that row's PMOS zone, and its ntap1
+strips lie at om_tap's height in that row. The rows beside a block
+therefore meet it there as they meet a row cell. The lower two thirds hold
+the NMOS devices. The rows beside them bring their NWell 0.62 um into the
+block, so every NMOS Activ stands 1.24 um from the sides (NW.d1, 0.62 um,
+from that NWell).
+
+Two rules set the ntap1 strips. The kit's deck grows nBuLay 1.0 um inside
+every NWell that is more than 3.0 um wide, and the ntap1 PCell rings its
+tie with nBuLay of its own 0.24 um wide. A ring that stands out of the
+grown region beside a step of the neighbours' NWell leaves a notch under
+NBL.b (1.50 um), which a probe composition of the first three-row drawing
+showed. The strips therefore stand 1.24 um from the sides, so that their
+rings end where the grown nBuLay ends. The strips end 0.99 um below the top
+edge. Their rings then stand 1.50 um from the ring of an om_tap above in MX
+(NBL.b), and the strips stay clear of the pSD band of a row above in MX,
+which reaches 0.40 um below the edge (pSD.d1 asks for 0.43 um). A strip is
+drawn on each side of the loads where it is at least 1.00 um long, so that
+its ring is wider than the least nBuLay width (NBL.a, 1.00 um).
+
+The picture below shows om_cmos2cml on the left beside om_cmlmaj3_eds, both
+in R0 on row 0, as drawn by KLayout in the kit's layer colours (`make
+cml-picture`).
 
 ![om_cmos2cml beside om_cmlmaj3_eds](cml_blocks.png)
 
 Each NMOS strip has a Metal1 strap with a column of contacts on every
 diffusion, and the fingers of one gate net are joined by a GatPoly bar
 below the strip and dropped to their gate track. The nets between strips
-run on the Metal2 rows. The tail device MNT stands at the left edge, and
-its source strap rises from the VSS rail to the Metal2 line of the load
+run on the Metal2 rows. The tail device MNT stands at the left side, and
+its source strap rises from the ptap1 strip to the Metal2 line of the load
 gates.
 
-In om_cmlmaj3_eds each differential pair is one strip of eight 5 um
-fingers around five shared source diffusions. The outer device takes
-fingers 1, 2, 7 and 8 and the inner device fingers 3 to 6, so the two
-devices share one centroid and a linear gradient along the strip cancels
-in their difference. Each device has two drain diffusions of the same
-size. The strips stand in the order A, B1 (on n1), B0 (on n0), C11, C10,
-C01 and C00. No dummy fingers were drawn. Dummies would even out the ends
-of each strip, where only the outer device has fingers, at about 1.7 um
-of width for each of the seven strips. The mismatch row vsr_eds_mismatch
-was taken as the measure of the pairs' matching instead, and it is met on
-the extracted netlist (section 10).
+In om_cmlmaj3_eds each differential pair is one strip of eight 5 um fingers
+around five shared source diffusions. The outer device takes fingers 1, 2,
+7 and 8 and the inner device fingers 3 to 6, so the two devices share one
+centroid and a linear gradient along the strip cancels in their difference.
+Each device has two drain diffusions of the same size. The strips stand in
+the order A, B1 (on n1), B0 (on n0), C11, C10, C01 and C00. No dummy
+fingers were drawn. Dummies would even out the ends of each strip, where
+only the outer device has fingers, at about 1.7 um of width for each of the
+seven strips. The mismatch row vsr_eds_mismatch was taken as the measure of
+the pairs' matching instead, and it is met on the extracted netlist
+(section 10).
 
-In om_cmos2cml the pair is one strip of two 4 um fingers, A on the left
-and A_N on the right of the shared tail diffusion, and the loads stand
-straight above their drains. The two halves are mirror images about the
-middle. A common centroid would need two fingers for each device, and is
-of less use here, because the stage's pair is switched hard by CMOS
-levels and its output levels are set by the loads.
+In om_cmos2cml the pair is one strip of two 4 um fingers, A on the left and
+A_N on the right of the shared tail diffusion, and the loads stand straight
+above their drains. The two halves are mirror images about the middle. A
+common centroid would need two fingers for each device, and is of less use
+here, because the stage's pair is switched hard by CMOS levels and its
+output levels are set by the loads.
 
 Y and Y_N are routed alike. The four top strips of the voter are mirror
-images in their output nets about the gap between C10 and C01. C11 has
-both drains on Y_N and C00 both on Y, and C10 has Y_N on its outer device
-while C01 has Y on its outer device. The Y_N and Y rows lie side by side
-between the n1 and n0 rows, which end before the C strips, and the two
-output lines rise in the middle gap to the loads, which stand over it.
-The Metal2 line of the load gates crosses both output lines. The wiring
-capacitance of each output, summed over Magic's capacitors on that net,
-is given below from the run of `make cml-wiring` of 2026-12-20
+images in their output nets about the gap between C10 and C01. C11 has both
+drains on Y_N and C00 both on Y, and C10 has Y_N on its outer device while
+C01 has Y on its outer device. The Y_N and Y rows lie side by side between
+the n1 and n0 rows, which end before the C strips, and the two output lines
+rise in the middle gap to the loads, which stand over it. The Metal2 line
+of the load gates crosses both output lines. The wiring capacitance of each
+output, summed over Magic's capacitors on that net, is given below from the
+run of `make cml-wiring` of 2026-12-20 on the three-row blocks
 (omvote/wiring.py, on the netlists of `signoff extract`).
 
 | cell | Y (fF) | Y_N (fF) | larger over smaller (%) | all wiring (fF) |
 |---|---|---|---|---|
-| om_cmos2cml | 0.813 | 0.843 | 3.75 | 7.637 |
-| om_cmlmaj3_eds | 10.400 | 10.716 | 3.04 | 103.809 |
+| om_cmos2cml | 0.984 | 1.015 | 3.13 | 7.728 |
+| om_cmlmaj3_eds | 10.574 | 10.875 | 2.85 | 99.379 |
 
 tests/test_wiring.py holds both cells under 5 %. The sum over all
-capacitors equals signoff's pex figure wiring_fF of the same run to the
-printed digits.
+capacitors equals signoff's pex figure wiring_fF of the same netlists.
 
 The LEF abstracts (lef/om_cmos2cml.lef and lef/om_cmlmaj3_eds.lef, written
-by omvote/lef.py) have their pins on Metal1 and every other Metal1 and
-Metal2 shape under OBS. They carry no SITE, because the cells are blocks.
-Each signal pin holds a crossing of a Metal2 track (0.48 um pitch) and a
-Metal1 track (0.42 um pitch) of the row configuration, which a test
-checks on every committed LEF. The inputs and VBN lie on tracks 4 and 5
-near the bottom edge, with no Metal2 of the block between them and that
-edge. Y and Y_N are tabs on track 21 above the Metal2 line of the load
-gates, with no Metal2 between them and the top edge.
+by omvote/lef.py) carry no SITE, because the cells are blocks, and declare
+SYMMETRY X Y, the four flips that the grid gives a block and that `make
+cml-abut` composes. The VDD and VSS pins hold only their rails. Every other
+Metal1 of the supply nets is written under OBS, so that no supply pin has a
+shape under the block's Metal2, which pdngen refuses (PDN-0006). The writer
+refuses a block whose rail is missing or lies under Metal2. The signal pins
+are on Metal1. The blocks' own Metal2 (the net rows and the VSS line) is
+written as OBS and never as a pin port, because it carries the internal
+nets of the tree and the balanced output lines, which must not take
+routing.
 
-The blocks abut on every side. `make cml-abut` (omvote/abut.py) places
-each ordered pair of the two cells side by side in the flips R0 and MY
-and one above the other in the flips R0 and MX, 32 pairs in all, and runs
-the kit's KLayout DRC deck without density rules on them. Its run of
-2026-12-20 found no violation. The ties are placed for it: the ptap1
-strip lies 0.65 um above the bottom edge (NW.e1 from an NWell below), and
-the ntap1 strip 1.00 um from the sides, so that the nBuLay rings of two
-neighbours stand 1.52 um apart (NBL.b). A test moves a stage 0.3 um above
-another and requires the same deck to report TGO.e.
+Every signal pin holds a landing that a router can use. This is a crossing
+of a Metal2 track (0.48 um pitch) and a Metal1 track (0.42 um pitch) inside
+the pin's Metal1, where the Metal2 of a Via1 and the 0.20 by 0.72 um patch
+along the track that the Metal2 area rule (0.144 um2) makes the router
+leave keep M2.b (0.21 um) from the block's own Metal2, measured Euclidean
+as the kit's deck does. The Via1 may lie either way round, as the kit's via
+definitions allow. The landing must lie inside the block. The Metal1 tracks
+next to the rails (track 1 and track 32) carry no landing, and no signal
+pin of a block reaches onto them, because a Via1 there breaks M1.b to the
+rail. omvote/lef.py holds this check, and tests/test_template.py runs it on
+every committed LEF. The inputs and VBN lie on tracks 4 and 5, whose
+landings end 0.92 um below the lowest Metal2 net row. Y and Y_N are tabs on
+track 22, whose landings end 0.78 um below the Metal2 line of the load
+gates and 1.42 um above the highest net row. The first drawing put these
+tabs 0.12 um above that line, where a Via1 left its Metal2 0.055 um from it
+(design review, P1). tests/cases/cmos2cml_strap.lef keeps that abstract,
+and the check refuses it.
 
-The areas are signoff's figure area_um2 from the run of `signoff run
-signoff/omvote_cml.toml` of 2026-12-20. One voting path holds three input
-stages and one voter, and is compared below with the static voter
-om_maj3_1.
+The blocks are composed on the row grid by `make cml-abut`
+(omvote/abut.py), and the kit's KLayout DRC deck runs on the compositions
+with the density rules left out only. Each block stands in R0 and MY on row
+0 and in MX and R180 on row 1. A column of row cells in their rows' flips
+stands against each side, over the block's three rows and one row above and
+below, in three variants that put each of om_tap, om_inv_1 and om_dfrbp_1
+beside each row, and each row beside ends in an om_tap. The rows above and
+below are filled over the block's width with om_tap, om_inv_1, om_dfrbp_1
+and om_fill_1. Each ordered pair of blocks, a block with itself included,
+stands side by side with the right block staggered by -2 to +2 rows in both
+flips of its row, and each ordered pair stands one above the other, head to
+head on a VDD rail and foot to foot on a VSS rail. The run prints every
+composition, 216 in all. Its run of 2026-12-20 on the three-row blocks
+found no violation.
 
-| cell or path | width (um) | area (um2) | against om_maj3_1 |
-|---|---|---|---|
-| om_cmos2cml | 9.12 | 118.74 | 2.8 |
-| om_cmlmaj3_eds | 62.88 | 818.70 | 19.4 |
-| voting path, 3 om_cmos2cml and 1 om_cmlmaj3_eds | | 1174.92 | 27.9 |
-| om_maj3_1 | 9.12 | 42.134 | 1 |
+The areas are given below for the LEF SIZE, the area that a placer
+reserves, from the run of `signoff run signoff/omvote_cml.toml` of
+2026-12-20 on the three-row blocks. signoff's figure area_um2 of that run
+is the box of every drawn shape, which includes the NWell past the sides
+and the top edge and the half rails past the edges, and it is given beside.
+One voting path holds three input stages and one voter, and is compared
+below with the static voter om_maj3_1.
 
-The fourteen pair devices of the voter, 280 um of gate width, take
-48.6 um of its 62.88 um, and the 4/4 um tail device takes 4.68 um of the
-stage's 9.12 um.
+| cell or path | width (um) | LEF area (um2) | signoff area_um2 | against om_maj3_1 |
+|---|---|---|---|---|
+| om_cmos2cml | 10.56 | 146.36 | 172.75 | 3.5 |
+| om_cmlmaj3_eds | 64.32 | 891.48 | 959.80 | 21.2 |
+| voting path, 3 om_cmos2cml and 1 om_cmlmaj3_eds | | 1330.56 | | 31.6 |
+| om_maj3_1 | 9.12 | 42.134 | | 1 |
+
+The fourteen pair devices of the voter, 280 um of gate width, take 48.6 um
+of its 64.32 um, and the 4/4 um tail device takes 4.68 um of the stage's
+10.56 um. The three-row floor plan made the stage 1.44 um and the voter
+1.44 um wider than the first drawing at 13.02 um, because the NMOS devices
+now keep 1.24 um from the sides, and each block 0.84 um taller.
 
 ## 9. Extracted against schematic
 
 `make cml-report` runs bench/dc_eds.sp and bench/tran_eds.sp on the
 xschem netlists and on the extracted netlists of `signoff extract` at
-30 uA. The table below gives its run of 2026-12-20. The tail current is
-the supply current of the case farthest off the set I_SS.
+30 uA. The table below gives its run of 2026-12-20 on the three-row
+blocks. The tail current is the supply current of the case farthest off
+the set I_SS.
 
 | corner | netlist | VSR (%) | upset VSR (%) | tail current (uA) | least DC swing (V) | swing of Y (V) | swing of Y_N (V) | swing error (%) |
 |---|---|---|---|---|---|---|---|---|
 | typ_3p30V_25C | schematic | 99.449 | 97.883 | 30.182 | 0.2601 | 0.2607 | 0.2603 | 0.229 |
-| typ_3p30V_25C | extracted | 99.449 | 97.883 | 30.182 | 0.2601 | 0.2609 | 0.2605 | 0.298 |
+| typ_3p30V_25C | extracted | 99.449 | 97.883 | 30.182 | 0.2601 | 0.2609 | 0.2605 | 0.300 |
 | slow_3p00V_125C | schematic | 100.166 | 99.703 | 30.078 | 0.4783 | 0.4766 | 0.4763 | 0.414 |
-| slow_3p00V_125C | extracted | 100.166 | 99.703 | 30.078 | 0.4783 | 0.4760 | 0.4760 | 0.490 |
+| slow_3p00V_125C | extracted | 100.166 | 99.703 | 30.078 | 0.4783 | 0.4760 | 0.4760 | 0.489 |
 
 The DC figures agree to the printed digits, because the extraction adds
 only wiring capacitance (parasitics = "c") and the drawn devices have the
@@ -372,19 +428,19 @@ in section 10, which simulate the same netlists in their own runs.
 
 signoff/omvote_cml.toml lists both cells as blocks (`row = false`) with
 their GDS, xschem netlists, LEF abstracts and Verilog models. The run of
-`signoff run signoff/omvote_cml.toml` of 2026-12-20 passed drc, lvs, pex,
-lef, original, rebuilt and logic for both cells, and caught the fault
-eds_tail_cut. It ended SIGNOFF OPEN, with only the rows of om_cmlmaj3_bdd
+`signoff run signoff/omvote_cml.toml` of 2026-12-20 on the three-row blocks
+passed drc, lvs, pex, lef, original, rebuilt and logic for both cells, and
+caught the fault eds_tail_cut. It ended SIGNOFF OPEN, with only the rows of om_cmlmaj3_bdd
 and om_cml2cmos open, which are not designed yet. The rows of the voter
 on the extracted netlists are given below from the same run.
 
 | row | typ_3p30V_25C | slow_3p00V_125C | bound |
 |---|---|---|---|
 | vsr_eds | 99.449 % | 100.166 % | 95 % or more |
-| swing_eds | 0.298 % | 0.490 % | 5 % or less |
+| swing_eds | 0.300 % | 0.489 % | 5 % or less |
 | upset_eds | 97.883 % | 99.703 % | 95 % or more |
 | tail_eds | 0.606 % | 0.259 % | 5 % or less |
-| vsr_eds_mismatch (stretch, 30 samples) | 97.905 % least | not run | 95 % or more |
+| vsr_eds_mismatch (stretch, 30 samples) | 97.241 % least | not run | 95 % or more |
 
 The mismatch row runs at the typical corner only, as signoff runs
 samples. The fault eds_tail_cut (tests/faults/eds_tail_cut.patch) parts
