@@ -859,8 +859,10 @@ changes failed a test in the run of 2026-12-20.
        ``return 0`` in main of omvote/abut.py, passed every test.
      - A test runs main on a voter beside a stage drawn 0.1 um apart. It
        requires exit 1 and the whole rule set of the kit's deck, M1.b 4,
-       NW.b 1 and TGO.e 1, the metal rule included. Which flips must abut
-       is left to the repair of the current-mode floor plan.
+       NW.b 1 and TGO.e 1, the metal rule included. On the three-row
+       blocks, whose NWell runs past their sides, it requires M1.b 4 and
+       TGO.e 1 (section 10). Which flips must abut is left to the repair
+       of the current-mode floor plan.
      - tests/test_abut.py; mutants abut_drc_without_metal,
        abut_main_passes_all.
      - closed

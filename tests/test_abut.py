@@ -412,15 +412,16 @@ def test_row_cell_blocks_too_close_are_caught(tmp_path):
 
 
 def test_voter_beside_a_stage_too_close_fails_main_with_every_rule_named(tmp_path, monkeypatch, capsys):
-    # 0.1 um between a voter and a stage: the wells (NW.b), the ThickGateOx
-    # regions (TGO.e) and the Metal1 of the two edges (M1.b) come too close
+    # 0.1 um between a voter and a stage: the ThickGateOx regions (TGO.e) and
+    # the rails at the two edges (M1.b) come too close; the wells overlap,
+    # because each runs 0.62 um past its block's side
     compose = abut.compose
     monkeypatch.setattr(abut, "compose", lambda gds, out: compose(
         gds, out, [("stagger", abut.VOTER, "R0", abut.STAGE, "R0", 0)], gap_um=0.1))
     assert abut.main(["--gds", str(GDS), "--run", str(tmp_path / "run")]) == 1
     out = capsys.readouterr().out
-    assert "6 violations" in out
-    assert rule_lines(out) == ["M1.b: 4", "NW.b: 1", "TGO.e: 1"]
+    assert "5 violations" in out
+    assert rule_lines(out) == ["M1.b: 4", "TGO.e: 1"]
 
 
 def test_drawn_blocks_abut_clean(tmp_path):

@@ -1,4 +1,4 @@
-# cmos2cml_strap.lef : om_cmos2cml abstract as committed, Y_N tab 0.12 um above the VSS strap
+# cmos2cml_strap.lef : om_cmos2cml abstract of the 13.02 um drawing (commit 0c13333), Y_N tab over the VSS strap
 VERSION 5.8 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;

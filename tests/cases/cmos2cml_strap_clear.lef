@@ -1,4 +1,4 @@
-# cmos2cml_strap_clear.lef : om_cmos2cml with its VSS strap 0.37 um lower, Y_N landing 0.21 um clear
+# cmos2cml_strap_clear.lef : that abstract with its VSS strap 0.37 um lower, Y_N landing 0.21 um clear
 VERSION 5.8 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;

@@ -1,4 +1,4 @@
-# cmos2cml_strap_short.lef : om_cmos2cml with its VSS strap 0.36 um lower, 0.01 um short of M2.b
+# cmos2cml_strap_short.lef : that abstract with its VSS strap 0.36 um lower, 0.01 um short of M2.b
 VERSION 5.8 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;
