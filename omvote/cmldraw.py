@@ -6,12 +6,13 @@
 Every block is three rows high, with its VSS rail on the bottom edge and
 its VDD rail on the top edge at the row rails' width, so that a block in R0
 on an even row or in MX on an odd row has its rails on the row rails. From
-the bottom up a block holds the VSS rail over a ptap1 strip, two Metal1
+the bottom up a block holds the VSS rail and a ptap1 strip, two Metal1
 gate tracks, the NMOS strips with their Metal2 net rows, the output pin
-tabs, a Metal2 VSS line for the load gates, the two loads in an NWell, and
-an ntap1 strip under the VDD rail. The NWell band and the load zone sit
-where the third row's are, so that the rows beside a block meet it as
-they meet a row cell. doc/cml.md, section 8, gives the plan.
+tabs, a Metal2 VSS line for the load gates, the two loads in an NWell with
+ntap1 strips beside them, and the VDD rail. The NWell band, the loads
+and the ties sit where the third row's are, so that the rows beside a
+block meet it as they meet a row cell. doc/cml.md, section 8, gives the
+plan.
 """
 
 from omvote import template as tp
@@ -47,7 +48,7 @@ L           = tp.GATE_L
 PITCH       = round(L + tp.INNER_DIFF, 3)       # 0.83, diffusion to diffusion
 EDGE        = 0.50          # ptap1 from the block's sides
 SIDE        = round(tp.NWELL_PAST + tp.NW_D1, 3)            # 1.24, NMOS Activ from the sides
-NTAP_EDGE   = 1.24          # ntap1 from the sides, its nBuLay inside the generated one
+NTAP_EDGE   = 1.24          # ntap1 from the sides, its ring inside the deck's grown nBuLay
 NTAP_LEAST  = 1.00          # shortest ntap1 strip beside the loads
 BAR         = (0.60, 0.30)  # finger bar below a strip, from its bottom
 POLY_PAD    = 0.30          # GatPoly around a gate contact

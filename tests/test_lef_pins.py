@@ -124,11 +124,6 @@ def test_landing_past_the_top_edge_does_not_count(height, clean):
         assert "1 crossings whose landing reaches past the cell edge" in found[0][1]
 
 
-def test_pin_without_a_crossing_is_named():
-    found = lef.unreachable((CASES / "pin_off_track.lef").read_text())
-    assert found == [("om_inv_1/A", "no Metal2 and Metal1 track crossing inside its Metal1")]
-
-
 def test_supply_pins_are_not_checked():
     supply = {"VSS": ("GROUND", {"Metal1": [(0.0, -0.16, 1.44, 0.16)]})}
     assert lef.unreachable(abstract(supply, [(0.0, 0.0, 1.44, 4.62)])) == []

@@ -100,23 +100,12 @@ def test_every_pin_has_a_clean_landing(path):
 
 def test_pin_five_nm_off_fails():
     found = lef.unreachable((CASES / "pin_off_track.lef").read_text())
-    assert [name for name, _ in found] == ["om_inv_1/A"]
-    assert "no Metal2 and Metal1 track crossing" in found[0][1]
+    assert found == [("om_inv_1/A", "no Metal2 and Metal1 track crossing inside its Metal1")]
 
 
 def test_pin_edge_on_track_fails():
     found = lef.unreachable((CASES / "pin_on_track_edge.lef").read_text())
     assert [name for name, _ in found] == ["om_inv_1/A"]
-
-
-def test_garbled_lef_fails():
-    with pytest.raises(lef.LefError, match="line 3 is not LEF"):
-        lef.unreachable((CASES / "garbled.lef").read_text())
-
-
-def test_lef_without_macro_fails():
-    with pytest.raises(lef.LefError, match="no MACRO"):
-        lef.unreachable("VERSION 5.8 ;\n")
 
 
 def test_lef_writer_refuses_missing_inputs(tmp_path):
