@@ -27,6 +27,7 @@ main, with CI=true, HOME set to an empty folder and no standard input. The
 | 2026-12-20 | om_buf_2, om_tiehi, om_tielo and the counter block om_tmr_cnt4 with a clock tree (commit d21eb4f) | 2 | 799 s | 77 MB | omvote_row SIGNOFF PASS, omvote_cml SIGNOFF OPEN, 432 tests passed |
 | 2026-12-20 | tests that the block, buffer, counter, LEF and abutment checks can fail (commit 662d671) | 2 | 1098 s | 77 MB | omvote_row SIGNOFF PASS, omvote_cml SIGNOFF OPEN, 495 tests passed |
 | 2026-12-20 | one Liberty table reader for the tests, the kit DRC runner killed whole past its limit (commit 547e6a6) | 2 | 1037 s | 77 MB | omvote_row SIGNOFF PASS, omvote_cml SIGNOFF OPEN, 496 tests passed |
+| 2026-12-20 | current-mode blocks three rows high, pin landing check, abutment on the row grid (commit 7b1dbba) | 2 | 1012 s | 78 MB | omvote_row SIGNOFF PASS, omvote_cml SIGNOFF OPEN, 580 tests passed |
 
 In the first two runs pytest took about 15 s, most of it in the layout
 generator tests, and signoff's drc and abutment checks took about 20 s. In
@@ -96,6 +97,13 @@ known: tests/test_block_mutants.py, which took 78 s on 8 cores outside CI
 with its 28 pytest runs of copies and three kit DRC runs, and the buffer
 bench at a time step of 0.1 ps, which took 69 s outside CI. Their times
 within the CI run were not read apart.
+
+In the run of commit 7b1dbba the characterisation ran the same 1220 decks
+in 282.4 s and pytest took 347 s, as the run printed them. pytest now
+starts four kit DRC runs in tests/test_abut.py, two of them on all 216
+compositions of the row grid (once with blocks built of row cells, once
+with the drawn blocks). A run of tests/test_abut.py alone on 8 cores
+outside CI, before the stacked pairs were added, took 180 s.
 
 ## 2. Run counts
 
