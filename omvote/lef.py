@@ -497,6 +497,14 @@ def unreachable(text, rail_classes=("BLOCK",)):
     return found
 
 
+def refuse_unreachable(path):
+    """Raise LefError naming every signal pin of a LEF file with no clean landing."""
+    missed = unreachable(pathlib.Path(path).read_text())
+    if missed:
+        raise LefError(f"{path}: pins with no clean landing: "
+                       + "; ".join(f"{name} ({reason})" for name, reason in missed))
+
+
 # ----------------------------------------------------------------------------
 # Command
 # ----------------------------------------------------------------------------
@@ -513,10 +521,7 @@ def main(argv=None):
         for path in args.tracks or []:
             if not pathlib.Path(path).is_file():
                 raise LefError(f"no LEF {path}")
-            missed = unreachable(pathlib.Path(path).read_text())
-            if missed:
-                raise LefError(f"{path}: pins with no clean landing: "
-                               + "; ".join(f"{name} ({reason})" for name, reason in missed))
+            refuse_unreachable(path)
         if args.site:
             path = pathlib.Path(args.out) / "omvote_site.lef"
             path.parent.mkdir(parents=True, exist_ok=True)

@@ -136,10 +136,10 @@ def write(out, root=".", pdk_root=None, flow_home=None):
     gds = [need(root / "build" / "gds" / f"{cell}.gds", f"GDS of {cell}") for cell in ROW_CELLS]
     flow = [need(pathlib.Path(flow_home, *KIT_FLOW, name), "flow file") for name in FLOW_FILES]
     for path in cells:
-        missed = lef.unreachable(path.read_text())
-        if missed:
-            raise PlatformError(f"{path}: pins with no clean landing: "
-                                + "; ".join(f"{name} ({reason})" for name, reason in missed))
+        try:
+            lef.refuse_unreachable(path)
+        except lef.LefError as error:
+            raise PlatformError(str(error)) from None
 
     out = pathlib.Path(out)
     shutil.rmtree(out, ignore_errors=True)

@@ -17,7 +17,7 @@ GDS  = ROOT / "build" / "gds"
 ROW  = round(tp.HEIGHT / abut.DBU)
 
 # widths in sites of the drawn cells, for the synthetic ones
-SITES = {"om_cmos2cml": 19, "om_cmlmaj3_eds": 131, "om_tap": 6, "om_inv_1": 3, "om_dfrbp_1": 34, "om_fill_1": 1}
+SITES = {"om_cmos2cml": 22, "om_cmlmaj3_eds": 134, "om_tap": 6, "om_inv_1": 3, "om_dfrbp_1": 34, "om_fill_1": 1}
 
 # probe layers of the synthetic rails
 VSS = (200, 0)
@@ -300,7 +300,7 @@ def test_main_prints_every_placement(tmp_path, monkeypatch, capsys):
     lines = [line.strip() for line in capsys.readouterr().out.splitlines()]
     assert lines[0].startswith("216 compositions")
     assert "om_cmos2cml MX row 1 | both sides, rows 0 to 4: om_tap R0, om_inv_1 MX, om_dfrbp_1 R0, " \
-           "om_tap MX, om_inv_1 R0 | rows 0 and 4 over its width: 1 om_tap, 1 om_inv_1, 10 om_fill_1" in lines[1:]
+           "om_tap MX, om_inv_1 R0 | rows 0 and 4 over its width: 1 om_tap, 1 om_inv_1, 13 om_fill_1" in lines[1:]
     assert "om_cmlmaj3_eds R180 row 1 | right om_cmos2cml MX row -1 (-2)" in lines[1:]
     assert lines[-1] == "the kit's KLayout DRC without density: 0 violations"
 
