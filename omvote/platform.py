@@ -1,5 +1,5 @@
 # ============================================================================
-# platform.py : OpenROAD flow platform of the omvote row cells
+# platform.py : OpenROAD flow platform of the omvote cells
 # ============================================================================
 
 import argparse
@@ -12,6 +12,7 @@ from omvote import lef
 from omvote import template as tp
 
 ROW_CELLS  = ("om_tap", "om_fill_1", "om_tiehi", "om_tielo", "om_inv_1", "om_buf_2", "om_maj3_1", "om_dfrbp_1")
+BLOCKS     = ("om_cmos2cml", "om_cmlmaj3_eds")
 BUFFER     = ("om_buf_2", "A", "X")
 TIE_HIGH   = ("om_tiehi", "L_HI")
 TIE_LOW    = ("om_tielo", "L_LO")
@@ -21,6 +22,11 @@ TECH_LEF   = ("ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "lef", "sg13g2_tech.le
 KIT_FLOW   = ("platforms", "ihp-sg13g2")
 FLOW_FILES = ("setRC.tcl", "sg13g2.lyt", "sg13g2.lyp", "sg13g2.map")
 LAYERS     = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
+
+# power straps, (width, pitch of one net, offset of the first VSS centre) in um
+CORE_M4    = (1.84, 20.16, 4.80)            # vertical, from the core's left edge
+CORE_M5    = (1.68, 2 * tp.HEIGHT, tp.HEIGHT / 2)   # horizontal, mid-row: VSS on even rows, VDD on odd
+BLOCK_M4   = (1.84, 4.80, 1.20)             # vertical, from each block's left edge
 
 
 class PlatformError(Exception):
@@ -54,20 +60,94 @@ def tapcell():
     ]) + "\n"
 
 
-def pdn():
-    return "\n".join([
-        "# pdn.tcl : Metal1 rails with Metal4 and Metal5 straps, written by omvote.platform",
+def pdn(blocks=BLOCKS):
+    """Core grid, and a macro grid of Metal4 straps on every block's own rails.
+
+    Metal5 is horizontal in the kit's technology LEF, so only Metal4 can
+    cross a block's Metal1 rails. Metal5 runs mid-row at two rows a net, so
+    each three-row block has one strap of each net across it wherever it
+    stands, for its Metal4 to reach.
+    """
+    def stripe(grid, layer, strap):
+        width, pitch, offset = strap
+        return (f"add_pdn_stripe -grid {{{grid}}} -layer {{{layer}}} -width {{{width:.2f}}} "
+                f"-pitch {{{pitch:.2f}}} -offset {{{offset:.2f}}}")
+
+    lines = [
+        "# pdn.tcl : Metal1 rails, Metal4 and Metal5 straps, block straps, written by omvote.platform",
         "add_global_connection -net {VDD} -pin_pattern {^VDD$} -power",
         "add_global_connection -net {VSS} -pin_pattern {^VSS$} -ground",
         "global_connect",
         "set_voltage_domain -name {CORE} -power {VDD} -ground {VSS}",
+        "",
+        "# core",
         "define_pdn_grid -name {grid} -voltage_domains {CORE}",
         f"add_pdn_stripe -grid {{grid}} -layer {{Metal1}} -width {{{2 * tp.RAIL_HALF:.2f}}} -followpins",
-        "add_pdn_stripe -grid {grid} -layer {Metal4} -width {1.84} -pitch {20.16} -offset {4.8}",
-        "add_pdn_stripe -grid {grid} -layer {Metal5} -width {1.68} -pitch {18.48} -offset {4.62}",
+        stripe("grid", "Metal4", CORE_M4),
+        stripe("grid", "Metal5", CORE_M5),
         "add_pdn_connect -grid {grid} -layers {Metal1 Metal4}",
         "add_pdn_connect -grid {grid} -layers {Metal4 Metal5}",
-    ]) + "\n"
+    ]
+    if blocks:
+        lines += [
+            "",
+            "# blocks, each on its own rails",
+            f"define_pdn_grid -macro -name {{blocks}} -voltage_domains {{CORE}} -cells {{{' '.join(blocks)}}} "
+            f"-halo {{0 {tp.RAIL_HALF:.2f} 0 {tp.RAIL_HALF:.2f}}} -grid_over_pg_pins",
+            stripe("blocks", "Metal4", BLOCK_M4),
+            "add_pdn_connect -grid {blocks} -layers {Metal1 Metal4}",
+            "add_pdn_connect -grid {blocks} -layers {Metal4 Metal5}",
+        ]
+    return "\n".join(lines) + "\n"
+
+
+# ----------------------------------------------------------------------------
+# Straps that reach each block
+# ----------------------------------------------------------------------------
+
+NETS = ("VSS", "VDD")           # pdngen's order: the ground net takes the offset
+
+
+def straps_inside(length, strap):
+    """{net: [(low, high)]} of the straps lying wholly inside 0..length.
+
+    pdngen centres the first ground strap at the offset, the power strap
+    half a pitch later, and repeats both at the pitch.
+    """
+    width, pitch, offset = strap
+    if not (width > 0 and pitch > 2 * width and offset >= 0 and length > 0):
+        raise PlatformError(f"strap {strap} over {length} um is not a strap pattern")
+    found = {net: [] for net in NETS}
+    for index, net in enumerate(NETS):
+        centre = offset + index * pitch / 2
+        while centre - width / 2 < length:
+            low, high = round(centre - width / 2, 4), round(centre + width / 2, 4)
+            if low >= -1e-9 and high <= length + 1e-9:
+                found[net].append((low, high))
+            centre += pitch
+    return found
+
+
+def strap_faults(blocks):
+    """Faults of blocks, {name: (width, height)}, that some strap of a net would miss.
+
+    Each block needs a Metal4 strap of each net of its own macro grid,
+    and a core Metal5 strap of each net across it wherever it stands on
+    the rows (Metal4 reaches the core only through Metal5).
+    """
+    faults = []
+    for name, (width, height) in sorted(blocks.items()):
+        for net, found in straps_inside(width, BLOCK_M4).items():
+            if not found:
+                faults.append(f"{name} is {width:.2f} um wide and gets no Metal4 strap of {net}")
+        rows = round(height / tp.HEIGHT)
+        for row in range(round(CORE_M5[1] / tp.HEIGHT)):
+            crossing = straps_inside(row * tp.HEIGHT + height, CORE_M5)
+            for net, found in crossing.items():
+                if not any(low >= row * tp.HEIGHT - 1e-9 for low, _ in found):
+                    faults.append(f"{name}, {rows} rows high, gets no Metal5 strap of {net} when it stands on "
+                                  f"row {row}")
+    return faults
 
 
 def config(corner):
@@ -78,7 +158,7 @@ def config(corner):
         "export SC_LEF              = $(PLATFORM_DIR)/omvote.lef",
         f"export LIB_FILES           = $(PLATFORM_DIR)/lib/omvote_row_{corner}.lib",
         "export GDS_FILES           = $(sort $(wildcard $(PLATFORM_DIR)/gds/*.gds))",
-        "export DONT_USE_CELLS      = om_tap om_fill_1",
+        f"export DONT_USE_CELLS      = om_tap om_fill_1 {' '.join(BLOCKS)}",
         "export FILL_CELLS          = om_fill_1",
         f"export MIN_BUF_CELL_AND_PORTS = {' '.join(BUFFER)}",
         f"export ABC_DRIVER_CELL     = {BUFFER[0]}",
@@ -113,7 +193,7 @@ def merged_lef(paths):
         if start < 0 or end < 0:
             raise PlatformError(f"{path} holds no SITE or MACRO ended by END LIBRARY")
         body.append(text[start:end].rstrip())
-    return "\n".join(["# omvote.lef : site and row cells, written by omvote.platform", "VERSION 5.8 ;",
+    return "\n".join(["# omvote.lef : site, row cells and blocks, written by omvote.platform", "VERSION 5.8 ;",
                       'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', ""] + body + ["", "END LIBRARY", ""])
 
 
@@ -131,15 +211,24 @@ def write(out, root=".", pdk_root=None, flow_home=None):
     # inputs, all of them before anything is written
     tech = need(pathlib.Path(pdk_root, *TECH_LEF), "technology LEF")
     site = need(root / "build" / "lef" / "omvote_site.lef", "site LEF")
-    cells = [need(root / "build" / "lef" / f"{cell}.lef", f"LEF of {cell}") for cell in ROW_CELLS]
+    cells = [need(root / "build" / "lef" / f"{cell}.lef", f"LEF of {cell}") for cell in ROW_CELLS + BLOCKS]
     libs = [need(root / "build" / "lib" / f"omvote_row_{corner}.lib", f"Liberty of {corner}") for corner in CORNERS]
-    gds = [need(root / "build" / "gds" / f"{cell}.gds", f"GDS of {cell}") for cell in ROW_CELLS]
+    gds = [need(root / "build" / "gds" / f"{cell}.gds", f"GDS of {cell}") for cell in ROW_CELLS + BLOCKS]
     flow = [need(pathlib.Path(flow_home, *KIT_FLOW, name), "flow file") for name in FLOW_FILES]
+    blocks = {}
     for path in cells:
         try:
             lef.refuse_unreachable(path)
+            macros = lef.read_abstracts(path.read_text())
         except lef.LefError as error:
-            raise PlatformError(str(error)) from None
+            raise PlatformError(str(error) if str(path) in str(error) else f"{path}: {error}") from None
+        blocks.update({macro.name: (macro.width, macro.height) for macro in macros.values() if macro.kind == "BLOCK"})
+    if sorted(blocks) != sorted(BLOCKS):
+        raise PlatformError(f"the LEFs hold the blocks {', '.join(sorted(blocks)) or 'none'}, "
+                            f"not {', '.join(sorted(BLOCKS))}")
+    faults = strap_faults(blocks)
+    if faults:
+        raise PlatformError("; ".join(faults))
 
     out = pathlib.Path(out)
     shutil.rmtree(out, ignore_errors=True)

@@ -38,10 +38,13 @@ def test_tap_distance_is_the_derived_pitch():
     assert "-tapcell_master om_tap -endcap_master om_tap" in platform.tapcell()
 
 
-def test_platform_holds_the_site_and_every_row_cell(root, tmp_path):
+def test_platform_holds_the_site_every_row_cell_and_every_block(root, tmp_path):
     out = platform.write(tmp_path / "out", root)
     merged = (out / "omvote.lef").read_text()
-    assert "SITE OmSite" in merged and merged.count("MACRO ") == len(platform.ROW_CELLS)
+    cells = platform.ROW_CELLS + platform.BLOCKS
+    assert "SITE OmSite" in merged and merged.count("MACRO ") == len(cells)
+    assert sorted(path.name for path in (out / "gds").iterdir()) == sorted(f"{cell}.gds" for cell in cells)
+    assert "GDS_FILES           = $(sort $(wildcard $(PLATFORM_DIR)/gds/*.gds))" in (out / "config.mk").read_text()
     assert sorted(path.name for path in (out / "lib").iterdir()) == \
         sorted(f"omvote_row_{corner}.lib" for corner in platform.CORNERS)
 
@@ -53,6 +56,19 @@ def test_a_pin_five_nanometres_off_every_track_is_refused(root, tmp_path):
     assert "RECT 0.300 1.510 0.600 1.850 ;" in text
     path.write_text(text.replace("RECT 0.300 1.510 0.600 1.850 ;", "RECT 0.485 1.510 0.600 1.850 ;"))
     with pytest.raises(platform.PlatformError, match="om_inv_1/A"):
+        platform.write(tmp_path / "out", root)
+
+
+def test_a_missing_block_gds_fails(root, tmp_path):
+    (root / "build" / "gds" / "om_cmlmaj3_eds.gds").unlink()
+    with pytest.raises(platform.PlatformError, match="no GDS of om_cmlmaj3_eds"):
+        platform.write(tmp_path / "out", root)
+
+
+def test_a_block_lef_of_another_class_fails(root, tmp_path):
+    path = root / "build" / "lef" / "om_cmos2cml.lef"
+    path.write_text(path.read_text().replace("CLASS BLOCK ;", "CLASS CORE ;"))
+    with pytest.raises(platform.PlatformError, match="the LEFs hold the blocks om_cmlmaj3_eds, not"):
         platform.write(tmp_path / "out", root)
 
 

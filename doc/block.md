@@ -73,7 +73,9 @@ track crossing. It sets the following.
   synthesis (CTS_BUF_LIST) and timing repair, and om_tiehi and om_tielo
   as the tie cells of the tie repair.
 - Power on the Metal1 rails of the rows, with Metal4 straps (1.84 um at a
-  pitch of 20.16 um) and Metal5 straps (1.68 um at 18.48 um) above them.
+  pitch of 20.16 um) and Metal5 straps (1.68 um, mid-row, at 9.24 um a net)
+  above them, and a macro grid on the current-mode blocks, which this block
+  does not use (doc/cml.md, section 11).
 - Timing with the Liberty of slow_3p00V_125C.
 
 The flow runs every step with its defaults apart from gate cloning: tie
@@ -87,7 +89,9 @@ taken from the extracted layout, and the flow found no antenna violation.
 ## 3. Results
 
 The figures below are build/reports/block.md of the `make block` run of
-2026-12-20 on 8 cores, on the commit that adds this page. The clock period
+2026-12-20 on 8 cores, on the commit that adds this page. The run of the
+same day after the Metal5 straps moved from 18.48 um a net to 9.24 um
+printed the same figures, cell counts and reset path. The clock period
 is 10 ns (block/om_tmr_cnt4.sdc), and slack, insertion delay and skew are
 reported by OpenROAD with the slow_3p00V_125C Liberty and the parasitics of
 the routed block. Utilisation is the placed cell area, taps and buffers
