@@ -34,12 +34,12 @@ EXTRACTED := $(CHAR_CELLS:%=build/extracted/%.spice)
 LIB       := $(CORNERS:%=build/lib/omvote_row_%.lib)
 VERILOG   := $(ROW_CELLS:%=build/verilog/%.v)
 
-.PHONY: all gds netlist lef extract extract-cml cml-wiring cml-abut cml-picture lib lib-arcs verilog views platform block block-picture vm maj3-delay buf-size tap-pitch \
+.PHONY: all gds netlist lef extract extract-cml cml-wiring cml-abut cml-picture cml-path lib lib-arcs verilog views platform block block-picture vm maj3-delay buf-size tap-pitch \
         review-pair cml-report test pytest signoff signoff-row signoff-cml \
         pending lvs-klayout release clean
 
 all: lef lib verilog block build/reports/inv_vm.md build/reports/maj3_delay.md build/reports/buf_size.md build/reports/tap_pitch.txt review-pair \
-     build/reports/cml_eds.md build/reports/cml_wiring.md build/reports/cml_abut.txt
+     build/reports/cml_eds.md build/reports/cml_wiring.md build/reports/cml_abut.txt build/reports/cml_path.md
 
 gds: $(GDS) $(CML_GDS)
 netlist: $(NETLIST) $(CML_NET)
@@ -115,7 +115,7 @@ FLOW          := $(MAKE) -j1 -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/bl
                  WORK_HOME=$(CURDIR)/build/block OMVOTE_ROOT=$(CURDIR) NUM_CORES=$(shell nproc)
 
 platform: build/platform/omvote/config.mk
-build/platform/omvote/config.mk: $(LEF) $(GDS) $(LIB) omvote/platform.py omvote/lef.py omvote/template.py
+build/platform/omvote/config.mk: $(LEF) $(GDS) $(CML_GDS) $(LIB) omvote/platform.py omvote/lef.py omvote/template.py
 	$(PYTHON) -m omvote.platform --out build/platform/omvote
 
 # The flow's klayout loads the kit's PCell library, so it gets a TMPDIR too.
@@ -135,6 +135,34 @@ build/reports/block.md: $(BLOCK_RESULTS)/6_final.gds omvote/block.py
 # committed picture, renewed only on request
 block-picture: build/reports/block.md
 	$(PYTHON) -m omvote.block --picture doc/block.png > /dev/null
+
+# ----------------------------------------------------------------------------
+# Routed probe of the EDS voting path
+# ----------------------------------------------------------------------------
+
+PATH_RESULTS := build/cml_path/results/omvote/om_cml_path/base
+PATH_SRC     := rtl/om_cml_path.v block/om_cml_path.mk block/om_cml_path.sdc block/om_cml_path.macros.tcl \
+                block/om_cml_path.pins.tcl
+PATH_FLOW    := $(MAKE) -j1 -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/om_cml_path.mk \
+                WORK_HOME=$(CURDIR)/build/cml_path OMVOTE_ROOT=$(CURDIR) NUM_CORES=$(shell nproc)
+
+# three copies, three om_cmos2cml and om_cmlmaj3_eds placed, routed and judged by signoff's routed check
+cml-path: build/reports/cml_path.md
+$(PATH_RESULTS)/6_final.gds: build/platform/omvote/config.mk $(PATH_SRC)
+	rm -rf build/cml_path && mkdir -p build/cml_path/tmp
+	start=$$(date +%s); TMPDIR=$(CURDIR)/build/cml_path/tmp $(PATH_FLOW) finish > build/cml_path/flow.log 2>&1 \
+	    || { tail -40 build/cml_path/flow.log; exit 1; }; \
+	    echo "$$(( $$(date +%s) - start )) s" > build/cml_path/flow_seconds.txt
+
+# signoff's routed check alone, before the whole run of signoff-cml, which empties its folder again
+build/reports/cml_path_signoff.txt: $(PATH_RESULTS)/6_final.gds $(GDS) $(NETLIST) $(CML_GDS) $(CML_NET) $(LEF) $(LIB) $(VERILOG) \
+        signoff/omvote_cml.toml
+	@mkdir -p $(@D)
+	signoff run signoff/omvote_cml.toml --only routed -v > $@.tmp 2>&1 || { cat $@.tmp; exit 1; }
+	mv $@.tmp $@
+
+build/reports/cml_path.md: build/reports/cml_path_signoff.txt omvote/cmlpath.py omvote/lef.py
+	$(PYTHON) -m omvote.cmlpath > $@.tmp && mv $@.tmp $@ && cat $@
 
 # ----------------------------------------------------------------------------
 # Benches and derivations
@@ -198,7 +226,7 @@ cml-picture: $(CML_GDS) omvote/abut.py omvote/block.py
 
 test: pytest signoff pending
 
-pytest: lef lib verilog block $(CML_NET)
+pytest: lef lib verilog block cml-path $(CML_NET)
 	$(PYTHON) -m pytest -q tests
 
 signoff: signoff-row signoff-cml
@@ -206,7 +234,7 @@ signoff: signoff-row signoff-cml
 signoff-row: gds netlist lef lib verilog block
 	signoff run signoff/omvote_row.toml
 
-signoff-cml: $(CML_GDS) $(CML_NET) lef
+signoff-cml: gds netlist lef lib verilog cml-path
 	signoff run signoff/omvote_cml.toml -v
 
 pending:

@@ -14,7 +14,8 @@ current-mode voter om_cmlmaj3_eds and its input stage om_cmos2cml, drawn as
 blocks with LEF abstracts. doc/template.md describes the row, doc/maj3.md
 the voter, doc/dfrbp.md the flip-flop, doc/buf.md the buffer and the tie
 cells, doc/char.md the characterisation, doc/block.md the routed TMR counter
-block and doc/cml.md the current-mode cells, and signoff/pending lists every
+block and doc/cml.md the current-mode cells and their routed probe
+om_cml_path, and signoff/pending lists every
 cell, report, check and missed figure that is not met yet.
 
 ## 1. Set-up
@@ -23,8 +24,8 @@ Two commands do all the set-up and work, from the repository root:
 
 | command | what it does |
 |---|---|
-| `make` | the main job: layouts, netlists, LEF abstracts, extraction, characterisation with Liberty and Verilog at both corners, the routed block, the inverter threshold bench, the voter delay bench, the buffer sizing bench, the tap pitch and the sizing report of om_cmlmaj3_eds |
-| `make test` | the views and the routed block, pytest, then `signoff run` on signoff/omvote_row.toml and on signoff/omvote_cml.toml, then prints signoff/pending |
+| `make` | the main job: layouts, netlists, LEF abstracts, extraction, characterisation with Liberty and Verilog at both corners, the routed block, the routed probe of the current-mode voting path, the inverter threshold bench, the voter delay bench, the buffer sizing bench, the tap pitch and the sizing report of om_cmlmaj3_eds |
+| `make test` | the views, the routed block and the routed probe, pytest, then `signoff run` on signoff/omvote_row.toml and on signoff/omvote_cml.toml, then prints signoff/pending |
 
 `bash .ci/run` installs what both need (Debian and PyPI packages, and this
 package with `pip install -e .`) and then calls `make test`.
@@ -46,7 +47,8 @@ only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is
 listed in signoff/pending with its reason. Two configurations are run:
 signoff/omvote_row.toml holds the row cells and the routed block, and
 signoff/omvote_cml.toml the current-mode blocks, whose benches call
-`python3 -m omvote.cml` after each run (`post`). The second ends SIGNOFF
+`python3 -m omvote.cml` after each run (`post`), with the row cells and the
+routed probe om_cml_path, whose routed check reads every cell it uses. The second ends SIGNOFF
 OPEN while the current-mode cells still to be designed (om_cmlmaj3_bdd,
 om_cml2cmos) hold rows in signoff/pending.
 
@@ -79,7 +81,7 @@ outside build/.
 | `lib-arcs` | reads both Liberty files with OpenSTA and fails unless it builds exactly the arcs that each file writes |
 | `verilog` | build/verilog/CELL.v, models whose specify delays come from the typical Liberty |
 | `views` | copies the built LEF, Liberty and Verilog views into lef/, lib/ and verilog/ for commit |
-| `platform` | build/platform/omvote, the flow platform of the row cells |
+| `platform` | build/platform/omvote, the flow platform of the row cells and the current-mode blocks, with a macro grid of Metal4 straps on every block's rails |
 | `block` | the TMR counter block om_tmr_cnt4 through the OpenROAD flow in build/block, and build/reports/block.md with the clock tree, the buffers that each step added and the reset path through a copy's Q_N and its voter |
 | `block-picture` | doc/block.png, the routed block drawn by KLayout, renewed only on request |
 | `vm` | build/reports/inv_vm.md, the om_inv_1 threshold against PMOS width |
@@ -90,8 +92,9 @@ outside build/.
 | `cml-abut` | build/reports/cml_abut.txt, the kit's KLayout DRC without density on om_cmos2cml and om_cmlmaj3_eds placed on the row grid: each block in R0 and MY on row 0 and in MX and R180 on row 1 with columns of om_tap, om_inv_1 and om_dfrbp_1 beside it and filled rows above and below, each pair staggered by -2 to +2 rows and each pair stacked, with every composition named |
 | `cml-picture` | doc/cml_blocks.png, om_cmos2cml beside om_cmlmaj3_eds drawn by KLayout, renewed only on request |
 | `cml-wiring` | build/reports/cml_wiring.md, the wiring capacitance of Y and Y_N of both current-mode blocks from their extracted netlists, failing at 5 % apart or more |
+| `cml-path` | the routed probe om_cml_path (three om_dfrbp_1, three om_cmos2cml and om_cmlmaj3_eds, with a static reference voter) through the OpenROAD flow in build/cml_path, signoff's routed check alone on it, and build/reports/cml_path.md: the blocks on the row grid, the detail-route violations, the via arrays on every block rail, the current-mode nets against rtl/om_cml_path.v and signoff's routed result, failing on any fault |
 | `signoff` | `signoff-row` and `signoff-cml` |
 | `signoff-row` | `signoff run signoff/omvote_row.toml`, the row cells and the routed block |
-| `signoff-cml` | `signoff run signoff/omvote_cml.toml`, the current-mode blocks |
+| `signoff-cml` | `signoff run signoff/omvote_cml.toml`, the current-mode blocks, the row cells and the routed probe |
 | `release` | refuses while signoff/pending holds a row |
 | `lvs-klayout` | the kit's KLayout LVS runner on each cell |
