@@ -931,7 +931,7 @@ MX. The reading "Reading of the blocks on the row grid" of the design
 review holds its cases P1 to P4 and B1 to B4. The table below gives P1, P2,
 P3 and B1, which this repair answers, and the faults found while it was
 built (G1 to G4). P4 and B2 to B4 belong to the routed probe block and its
-platform, which are not built yet.
+platform, and section 11 gives them.
 
 .. list-table::
    :header-rows: 1
@@ -991,8 +991,11 @@ platform, which are not built yet.
      - signoff run signoff/omvote_cml.toml of 2026-12-20 on the redrawn
        blocks: drc, lvs, pex, lef, original, rebuilt and logic pass, and
        eds_tail_cut is caught. tests/test_layout.py: the floor plan on
-       three rows, a height off the rows refused.
-     - closed (placement with the routed probe)
+       three rows, a height off the rows refused. The placement file
+       block/om_cml_path.macros.tcl puts the blocks of the routed probe on
+       the grid, and ``make cml-path`` fails a block off the sites, off the
+       rows, in a flip its row can't take, or not fixed (section 11).
+     - closed
    * - B1
      - high
      - The abutment check composed block pairs at one height. On the grid
@@ -1050,10 +1053,12 @@ platform, which are not built yet.
        than a 0.16 um output line, so its Metal1 reaches past the pin), it
        models landings on track crossings only, and it cannot see a
        neighbour's Metal2.
-     - None yet. The routed probe block of the next repair judges the
-       landings that a router makes, with the kit's DRC on the routed GDS.
-     - none
-     - open
+     - None to the check. The routed probe om_cml_path lands every pin of
+       both blocks, with the blocks in R0, MY and MX.
+     - ``make cml-path`` of 2026-12-20: 0 detail-route violations, and
+       signoff's routed check finds no violation in the kit's KLayout DRC
+       of the routed GDS (section 11). No block is placed in R180.
+     - closed for R0, MY and MX
    * - G4
      - low
      - signoff's figure area_um2 of a block is the box of every drawn
@@ -1063,3 +1068,143 @@ platform, which are not built yet.
        path's area is taken from the LEF size.
      - signoff run of 2026-12-20.
      - open, accepted
+
+
+11. Cases of the macro grid and the routed probe
+================================================
+
+The reading "Reading of the blocks on the row grid" of the design review
+holds P4 and B2 to B4, which the routed probe om_cml_path and the
+platform's macro grid answer (doc/cml.md, section 11). C1 to C5 are faults
+of the flow and of the configuration found while the probe was built, each
+in a run of 2026-12-20 on this machine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 27 27 24 10
+
+   * - id
+     - severity
+     - failing case
+     - fix, or reason for none
+     - test or run
+     - status
+   * - P4
+     - medium
+     - The platform's GDS list left the blocks out, so the merge wrote
+       empty cells, and its pdn.tcl had no macro grid, so no block rail got
+       a via and no error was raised.
+     - omvote/platform.py copies the blocks' LEF into the platform's LEF
+       and their GDS into its GDS list, and writes a macro grid for every
+       block. It refuses a missing block view, and a LEF folder whose
+       blocks are not the platform's.
+     - tests/test_block.py: the platform holds every row cell and block in
+       its LEF and GDS list, a missing block GDS and a block LEF of another
+       class are refused. tests/test_cml_path.py: each block of lef/ gets
+       straps of both nets. ``make cml-path``: via arrays on every block
+       rail.
+     - closed
+   * - B2
+     - high
+     - signoff's routed LVS reads the schematic of every cell in the DEF,
+       so a routed block in a configuration of blocks alone stops at
+       om_dfrbp_1.
+     - The row cells are listed in signoff/omvote_cml.toml with their
+       Liberty at both corners, beside the blocks. A third configuration
+       would need a locked limits file of its own name, which the
+       specification does not hold.
+     - ``signoff run signoff/omvote_cml.toml`` of 2026-12-20: routed passes
+       12 of 12 items (every listed cell used as now drawn, LVS of 276
+       devices, KLayout DRC clean), and the row cells pass drc, lvs, pex,
+       lef, original, abutment, liberty, arcs and logic there too.
+     - closed
+   * - B3
+     - high
+     - The flow buffers ports unless told not to, so vbn or a voter
+       output can gain an om_buf_2, and the routed LVS, which compares the
+       GDS with the DEF's own nets, passes.
+     - block/om_cml_path.mk sets DONT_BUFFER_PORTS = 1. omvote/cmlpath.py
+       compares every current-mode pin of the blocks (VBN, Y and Y_N of a
+       stage, every pin of the voter) with rtl/om_cml_path.v, each net by
+       the ports and instance pins it joins, and ``make cml-path`` fails
+       on a difference.
+     - tests/test_cml_path.py: the final netlist keeps all 18 pins' nets;
+       tests/cases/om_cml_path_vbn_buffered.v, a copy of the final netlist
+       with an om_buf_2 on vbn, fails at all four VBN pins; exchanged voter
+       outputs and a block of another cell fail; a buffered CMOS input of
+       a stage is no fault.
+     - closed
+   * - B4
+     - high
+     - Metal5 is horizontal in the kit's technology LEF and can't cross the
+       Metal1 rails, and Metal5 at four rows a net missed every block in R0
+       on rows 2, 6, 10 and so on.
+     - A macro grid of Metal4 straps on each block's own rails (1.84 um at
+       4.80 um a net), and core Metal5 mid-row at two rows a net, so that a
+       three-row block has one of each net across it on any row. The
+       platform refuses a block that some strap would miss.
+     - tests/test_cml_path.py: every block of lef/ against the written
+       pdn.tcl, a block 4.51 um wide and a block one row high refused, the
+       hand count of the via arrays of the probe (2 of each net on a stage
+       rail, 13 and 14 on the voter's). ``make cml-path`` of 2026-12-20:
+       Via1 to Via4 on every block rail.
+     - closed
+   * - C1
+     - high
+     - pdngen crashed with signal 11 (deep in a recursion of its channel
+       repair) on a floor plan where a row piece beside a block held no
+       core Metal4 strap.
+     - None in the platform. The placement file keeps every row piece
+       beside a block holding a core strap of each net, or of no width,
+       and says so. A crash stops the flow, so it cannot pass unseen.
+     - ``make cml-path`` of 2026-12-20 on that placement.
+     - open, met by the floor plan
+   * - C2
+     - high
+     - A macro grid held to the block's outline met each rail over its
+       inner half only, 0.16 um tall, and pdngen removed all 30 via stacks
+       from Metal1 to Metal4 with warnings (PDN-0195) and no error.
+     - The grid covers the supply pins and reaches 0.16 um past the top
+       and bottom edges (``-grid_over_pg_pins``, halo 0.16 um).
+       omvote/cmlpath.py fails a block rail without Via1, Via2 and Via3,
+       and a block without Via4.
+     - tests/test_cml_path.py: a rail with its Via1 removed from the DEF
+       fails, and the counts of the probe equal the hand count.
+     - closed
+   * - C3
+     - medium
+     - With the voter resting on the stages, the two blocks shared a VDD
+       rail, a voter strap of one net crossed a stage strap of the other
+       there, and pdngen dropped every VDD strap of stage_a and stage_b
+       without an error.
+     - None yet. Each block's straps stand at offsets from its own left
+       edge, so two blocks on one rail line up only by chance. The probe
+       parts the stages from the voter by two rows, and ``make cml-path``
+       fails a block rail left without vias.
+     - The probe run of 2026-12-20 with the voter on rows 3 to 5 (the
+       via counts of a standalone pdngen run, not kept).
+     - open
+   * - C4
+     - medium
+     - signoff's liberty check asks every cell of the Liberty to be
+       listed, and its routed check asks every listed row cell to be used,
+       so a probe of three flip-flops and four blocks failed routed at
+       om_maj3_1, om_tiehi and om_tielo.
+     - The probe also holds the static reference: om_maj3_1 votes the
+       same copies onto q, and err flags copies that are not unanimous,
+       with om_maj3_1 and tie cells as NAND and NOR. Every row cell is
+       used, each for a purpose of the block.
+     - ``signoff run signoff/omvote_cml.toml`` of 2026-12-20: routed 12 of
+       12, liberty 84 of 84.
+     - closed
+   * - C5
+     - low
+     - Global placement of the probe diverged (GPL-0305) at a target
+       density of 0.60, and timing-driven global placement removed the two
+       written om_buf_2 that drive q and err.
+     - block/om_cml_path.mk sets PLACE_DENSITY = 0.90 and
+       GPL_TIMING_DRIVEN = 0.
+     - ``make cml-path`` of 2026-12-20: out_q and out_err in the final
+       netlist.
+     - closed
+

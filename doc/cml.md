@@ -471,3 +471,123 @@ requires the level of every voter input in signoff/omvote_cml.toml within
 until the line is written again. A second test compares the stage's low
 output at tt with VDD less the drop of one bare load at 30 uA from
 bench/load_eds.sp.
+
+## 11. Routed probe of the voting path
+
+The block om_cml_path (rtl/om_cml_path.v) routes the EDS voting path among
+row cells on the project's platform. Three om_dfrbp_1, each with its own
+input, drive three om_cmos2cml through Q and Q_N, and the stages drive
+om_cmlmaj3_eds. The tail bias vbn and the voter's outputs y and y_n are
+pins. The same copies feed a static reference beside it: om_maj3_1 votes
+their Q_N onto q, and err is high when the copies are not unanimous,
+built of om_maj3_1 with tie cells as NAND and NOR and one om_inv_1. Both
+outputs leave through om_buf_2. `make cml-path` runs the OpenROAD flow
+with block/om_cml_path.mk, and omvote/cmlpath.py writes
+build/reports/cml_path.md from its final DEF, netlist and route log and
+from signoff's routed check.
+
+The static part is there for two reasons. The study can compare both voters
+in one block, and signoff's routed check asks the block to use every row
+cell that the configuration lists, while its liberty check asks the
+configuration to list every cell of the Liberty (section 11.3).
+
+The floor plan is 160 sites by 11 rows, the core starting at (4.80, 4.62)
+as in om_tmr_cnt4. block/om_cml_path.macros.tcl places the blocks on the
+grid and fixes them, and block/om_cml_path.pins.tcl places every pin, so
+that global placement runs once with the pins in place. The placements are
+given below.
+
+| instance | cell | lower-left corner (um) | flip | rows |
+|---|---|---|---|---|
+| stage_a | om_cmos2cml | (4.80, 4.62) | R0 | 0 to 2 |
+| stage_b | om_cmos2cml | (30.72, 4.62) | MY | 0 to 2 |
+| stage_c | om_cmos2cml | (71.04, 4.62) | R0 | 0 to 2 |
+| voter | om_cmlmaj3_eds | (4.80, 27.72) | MX | 5 to 7 |
+
+Three things of the flow set this floor plan, each seen in a run of
+2026-12-20.
+
+- pdngen crashed (signal 11, deep in a recursion of its channel repair, by
+  a gdb backtrace) when a row piece beside a block held no core Metal4
+  strap. The stages and the voter therefore stand so that every row piece
+  beside them holds a strap of each net or has no width.
+- Rows 3 and 4 part the stages from the voter. With the voter resting on
+  the stages, the straps of the two blocks met on their shared VDD rail,
+  where a voter strap of one net crossed a stage strap of the other, and
+  pdngen dropped every VDD strap of stage_a and stage_b without an error.
+  Blocks that share a rail are not supported yet (review table, case C3).
+- Global placement diverged at a target density of 0.60 and ran at 0.90.
+  Timing-driven global placement removes every buffer first, which took
+  out the two om_buf_2 that drive q and err, so it is off
+  (GPL_TIMING_DRIVEN = 0). Ports are not buffered (DONT_BUFFER_PORTS = 1).
+
+### 11.1 Macro grid
+
+Metal5 runs horizontally in the kit's technology LEF, so only Metal4 can
+cross a block's Metal1 rails. omvote/platform.py gives every block a macro
+grid of its own: Metal4 straps 1.84 um wide at 4.80 um a net, the first
+VSS strap centred 1.20 um from the block's left edge and each VDD strap
+2.40 um after a VSS one, with via stacks from Metal1 to Metal4 on both
+rails and Via4 to the core's Metal5. The rails lie half outside the block,
+so the grid covers the supply pins and reaches 0.16 um past the top and
+bottom edges (`-grid_over_pg_pins`, halo 0.16 um). With the grid held to
+the block's outline, each via area was 0.16 um tall, and pdngen removed
+all 30 via stacks with PDN-0195. The core's Metal5 straps now run mid-row
+at two rows a net (VSS on even rows, VDD on odd ones), so that a block
+three rows high has one of each across it wherever it stands. Metal5 at
+four rows a net missed every block in R0 on rows 2, 6, 10 and so on.
+
+The platform refuses a block that would miss a strap: one too narrow for a
+whole Metal4 strap of each net (4.52 um at least), or too low for a Metal5
+strap of each net on some row. tests/test_cml_path.py reads the written
+pdn.tcl and checks each block of lef/ against its pitches.
+
+### 11.2 Result
+
+The figures below are those of `make cml-path` of 2026-12-20 on this
+machine (8 cores). The flow took 48 s. Detail routing ended with 0
+violations. The table gives the via arrays that the final DEF holds on
+each block's rails (Via1 to Via3 on the rail of the net, Via4 over the
+block).
+
+| instance | net | Via1 | Via2 | Via3 | Via4 |
+|---|---|---|---|---|---|
+| stage_a, stage_b, stage_c | VDD | 2 | 2 | 2 | 2 |
+| stage_a, stage_b, stage_c | VSS | 2 | 2 | 2 | 4 |
+| voter | VDD | 13 | 13 | 13 | 26 |
+| voter | VSS | 14 | 14 | 14 | 14 |
+
+A stage takes two whole straps of each net. The third VSS strap would be
+clipped to 0.68 um by the edge, and pdngen drops it. The voter takes 13
+straps of VDD, and 13 whole ones of VSS and a fourteenth clipped to
+1.64 um, which pdngen keeps. tests/test_cml_path.py holds these counts
+against that hand count.
+
+The 18 current-mode pins of the blocks (VBN, Y and Y_N of each stage, and
+every pin of the voter) sit on nets that join the same ports and instance
+pins in the final netlist as in rtl/om_cml_path.v. The flow's repairs of
+capacitance and wire length added six om_buf_2 on the CMOS nets qn_a, qn_b
+and q_c, which feed the stages' CMOS inputs among others. The final block
+holds 11 om_buf_2 (three of the clock tree, two written, six of repairs),
+2 om_inv_1 (one written, one clock load), 6 om_maj3_1, 3 om_dfrbp_1, 3
+om_tiehi and 2 om_tielo (one for each tied input), 32 om_tap and 193
+om_fill_1 beside the four blocks.
+
+signoff's routed check of the same run (`signoff run
+signoff/omvote_cml.toml --only routed`) passed: every listed cell is used
+as now drawn, LVS matches 276 devices, and the kit's KLayout DRC finds no
+violation. Its note says that the block's timing, antennas and density are
+not checked there. The pins of both blocks are landed in R0, MY and MX
+here, and no block is placed in R180.
+
+### 11.3 Configuration
+
+The routed LVS reads the schematic of every cell in the DEF, so the
+configuration that judges om_cml_path must list the row cells too. A third
+configuration would have to include a locked limits file of its own name,
+and there is none, so the row cells are added to signoff/omvote_cml.toml
+with their Liberty at both corners. That run then judges, for the row
+cells, the same drawn, Liberty, arcs and logic checks as omvote_row does,
+and nothing less for the blocks. The liberty check asks every cell of the
+Liberty to be listed, and the routed check asks every listed row cell to
+be used, which is why the probe uses all eight.
