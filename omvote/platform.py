@@ -112,7 +112,10 @@ def straps_inside(length, strap):
     """{net: [(low, high)]} of the straps lying wholly inside 0..length.
 
     pdngen centres the first ground strap at the offset, the power strap
-    half a pitch later, and repeats both at the pitch.
+    half a pitch later, and repeats both at the pitch. It also keeps a
+    strap that the block's edge clips, where enough of it is left (the
+    probe's voter kept one clipped to 1.64 um, a stage dropped one clipped
+    to 0.68 um), so only whole straps are counted here.
     """
     width, pitch, offset = strap
     if not (width > 0 and pitch > 2 * width and offset >= 0 and length > 0):
@@ -140,13 +143,12 @@ def strap_faults(blocks):
         for net, found in straps_inside(width, BLOCK_M4).items():
             if not found:
                 faults.append(f"{name} is {width:.2f} um wide and gets no Metal4 strap of {net}")
-        rows = round(height / tp.HEIGHT)
         for row in range(round(CORE_M5[1] / tp.HEIGHT)):
             crossing = straps_inside(row * tp.HEIGHT + height, CORE_M5)
             for net, found in crossing.items():
                 if not any(low >= row * tp.HEIGHT - 1e-9 for low, _ in found):
-                    faults.append(f"{name}, {rows} rows high, gets no Metal5 strap of {net} when it stands on "
-                                  f"row {row}")
+                    faults.append(f"{name} is {height:.2f} um high and gets no Metal5 strap of {net} when it "
+                                  f"stands on row {row}")
     return faults
 
 

@@ -81,8 +81,8 @@ def test_a_block_just_too_narrow_for_a_vdd_strap_fails(width, faults):
 
 def test_a_block_one_row_high_misses_a_metal5_strap_on_some_row():
     faults = platform.strap_faults({"x": (10.56, tp.HEIGHT)})
-    assert "x, 1 rows high, gets no Metal5 strap of VDD when it stands on row 0" in faults
-    assert "x, 1 rows high, gets no Metal5 strap of VSS when it stands on row 1" in faults
+    assert "x is 4.62 um high and gets no Metal5 strap of VDD when it stands on row 0" in faults
+    assert "x is 4.62 um high and gets no Metal5 strap of VSS when it stands on row 1" in faults
     assert platform.strap_faults({"x": (10.56, 2 * tp.HEIGHT)}) == []
 
 
