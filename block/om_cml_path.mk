@@ -20,7 +20,7 @@ export DONT_BUFFER_PORTS    = 1
 export DIE_AREA             = 0 0 86.40 60.06
 export CORE_AREA            = 4.80 4.62 81.60 55.44
 
-# pins and blocks, placed by hand
+# pins and blocks, placed by the files named here
 export IO_CONSTRAINTS       = $(OMVOTE_ROOT)/block/om_cml_path.pins.tcl
 export MACRO_PLACEMENT_TCL  = $(OMVOTE_ROOT)/block/om_cml_path.macros.tcl
 export MACRO_PLACE_HALO     = 0 0

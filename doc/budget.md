@@ -28,6 +28,7 @@ main, with CI=true, HOME set to an empty folder and no standard input. The
 | 2026-12-20 | tests that the block, buffer, counter, LEF and abutment checks can fail (commit 662d671) | 2 | 1098 s | 77 MB | omvote_row SIGNOFF PASS, omvote_cml SIGNOFF OPEN, 495 tests passed |
 | 2026-12-20 | one Liberty table reader for the tests, the kit DRC runner killed whole past its limit (commit 547e6a6) | 2 | 1037 s | 77 MB | omvote_row SIGNOFF PASS, omvote_cml SIGNOFF OPEN, 496 tests passed |
 | 2026-12-20 | current-mode blocks three rows high, pin landing check, abutment on the row grid (commit 7b1dbba) | 2 | 1012 s | 78 MB | omvote_row SIGNOFF PASS, omvote_cml SIGNOFF OPEN, 580 tests passed |
+| 2026-12-20 | macro grid, routed probe om_cml_path, row cells in omvote_cml (commit 5d0d034) | 2 | 1126 s | 101 MB | omvote_row SIGNOFF PASS, omvote_cml SIGNOFF OPEN, 626 tests passed |
 
 In the first two runs pytest took about 15 s, most of it in the layout
 generator tests, and signoff's drc and abutment checks took about 20 s. In
@@ -105,6 +106,16 @@ compositions of the row grid (once with blocks built of row cells, once
 with the drawn blocks). A run of tests/test_abut.py alone on 8 cores
 outside CI, before the stacked pairs were added, took 180 s.
 
+The run of commit 5d0d034 adds the routed probe om_cml_path. Its flow took
+37 s and the counter block's 43 s, as the run wrote them, and pytest took
+368 s. signoff/omvote_cml.toml now lists the row cells beside the blocks,
+so its run also judges their drawn views, Liberty, arcs and logic: its
+arcs check took 104 s and its routed check 35 s there, beside its other
+checks, against 54 s and 24 s in the run of omvote_row. `make cml-path`
+runs signoff's routed check once more on its own (11 s). build/ grew to
+101 MB: signoff's folders take 46 MB, the venv 32 MB and the probe's flow
+folder 7.2 MB.
+
 ## 2. Run counts
 
 A CI run starts the ngspice runs listed below. Every deck runs in batch
@@ -116,7 +127,7 @@ mode, measures with .meas and writes no rawfile.
 | buffer sizing (`make buf-size`) | 2 | bench/buf_size.sp at both corners |
 | pytest | 27 | two read from the tests added with the repair of the block and buffer checks: bench/buf_size.sp at the typical corner at time steps of 1 ps and 0.1 ps (tests/test_bufsize.py); tests/test_block_mutants.py starts none. Two read from the tests added with om_buf_2: bench/buf_size.sp at the typical corner (tests/test_bufsize.py) and the trig-targ deck of tests/test_review_pair.py. Nine runs of tests/test_cml.py, read from the tests: dc_eds at both corners, dc_eds and load_eds at the typical corner, op_eds at both corners, op_eds and load_eds at the typical corner, and dc_eds with a half-width replica at the slow corner; tests/test_cml_mutants.py starts none. The other 14 were counted by a logging wrapper around ngspice in one pytest run of commit 217a7c2: six decks that test the ngspice step and the characteriser's failure on a flat output, the om_inv_1 threshold sweep and its operating-point check, the bare MCML pair, the om_maj3_1 delay bench at the typical corner, and the second simulations of om_maj3_1, om_inv_1 and the flip-flop (two). The tests added between that commit and tests/test_cml.py start no ngspice run |
 | signoff spec of omvote_cml | 34 | dc_eds and tran_eds at both corners, and 30 mismatch samples of dc_eds at the typical corner, on the extracted netlists |
-| signoff logic and arcs | set by signoff | not counted here |
+| signoff logic and arcs | set by signoff | not counted here; since commit 5d0d034 both configurations run the row cells' arcs and logic |
 
 The flip-flop's share of the characterisation in two CI runs on 2 cores is
 listed below. In the run of commit 217a7c2 its timing and leakage decks ran
