@@ -7,7 +7,7 @@ import pathlib
 import re
 import sys
 
-from omvote import lef
+from omvote import block, lef
 from omvote import template as tp
 from omvote.platform import BLOCKS
 
@@ -372,9 +372,10 @@ def figures(root="."):
     vias = rail_vias(placed, special_vias(def_text), abstracts)
     nets, compared = current_mode_faults(files["rtl"].read_text(), files["netlist"].read_text())
     routed, verdict = signoff_routed(files["signoff output"].read_text())
-    counts = {}
-    for cell, *_ in placed.values():
-        counts[cell] = counts.get(cell, 0) + 1
+    try:
+        counts = block.components(def_text)
+    except block.BlockError as error:
+        raise PathError(str(error)) from None
     seconds = files["flow time"].read_text().split()
     if len(seconds) != 2 or not seconds[0].isdigit() or seconds[1] != "s":
         raise PathError(f"unparsed flow time {' '.join(seconds)!r}")
