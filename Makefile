@@ -22,6 +22,7 @@ CHAR_CELLS  := om_tiehi om_tielo om_inv_1 om_buf_2 om_maj3_1 om_dfrbp_1
 CORNERS     := typ_3p30V_25C slow_3p00V_125C
 VIEW_SRC    := omvote/template.py omvote/draw.py omvote/sizing.py
 CHAR_SRC    := $(filter-out omvote/char/sta.py,$(wildcard omvote/char/*.py)) omvote/corners.py omvote/ngspice.py omvote/lef.py
+CML_SRC     := $(wildcard omvote/cml/*.py) omvote/corners.py omvote/ngspice.py
 
 GDS       := $(ROW_CELLS:%=build/gds/%.gds)
 NETLIST   := $(ROW_CELLS:%=build/netlist/%.spice)
@@ -198,7 +199,7 @@ review-pair:
 # om_cmlmaj3_eds levels, stage low output, DC figures over the nominal range, wrong
 # replicas, transient swing, extracted against schematic and swing against I_on x R_D
 cml-report: build/reports/cml_eds.md
-build/reports/cml_eds.md: $(CML_NET) $(CML_EXT) $(CML_BENCH) omvote/cml.py omvote/corners.py omvote/delay.py omvote/ngspice.py \
+build/reports/cml_eds.md: $(CML_NET) $(CML_EXT) $(CML_BENCH) $(CML_SRC) \
         signoff/omvote_cml.limits.toml signoff/omvote_cml.toml
 	@mkdir -p $(@D)
 	$(PYTHON) -m omvote.cml report > $@.tmp && mv $@.tmp $@ && cat $@

@@ -218,10 +218,11 @@ R14 was seen in a CI run of the first landing on a clean clone.
        every point of the I_SS sweep.
      - The bare pair read 100.00 % with CMOS levels and 98.76 % with a
        0.4 V MCML swing, so CMOS levels hide the off-branch current.
-       omvote/cml.py refuses a dc_eds or tran_eds deck whose voter inputs
-       are not om_cmos2cml outputs, and tests/test_cml.py requires a deck at
-       CMOS levels (tests/cases/dc_eds_cmos_levels.sp) to be refused. The
-       VSR rows of the BDD voter and the converter wait for their cells
+       omvote/cml/deck.py refuses a dc_eds or tran_eds deck whose voter
+       inputs are not om_cmos2cml outputs, and tests/test_cml.py requires a
+       deck at CMOS levels (tests/cases/dc_eds_cmos_levels.sp) to be
+       refused. The VSR rows of the BDD voter and the converter wait for
+       their cells
        (pending rows brief:om_cmlmaj3_bdd, brief:om_cml2cmos).
      - open, EDS met on the schematic
    * - R14
@@ -460,9 +461,10 @@ from ``make cml-report`` and ``signoff run signoff/omvote_cml.toml`` of
      - The 0.5/0.45 load saturates near 63 uA at ss, so set currents of 70
        to 100 uA give 59 to 64 uA of tail current, yet VSR against the
        measured tail reads 100.00 %.
-     - omvote/cml.py divides by the set I_SS printed by the deck, and a
-       case is a miss where the supply current is more than 5 % off the
-       set value. The own row tail_eds bounds the worst departure to 5 %.
+     - omvote/cml/figures.py divides by the set I_SS printed by the deck,
+       and a case is a miss where the supply current is more than 5 % off
+       the set value. The own row tail_eds bounds the worst departure
+       to 5 %.
      - tests/test_cml.py counts a case with the tail 10 % low as a miss
        (VSR 90 %) and checks the 5 % bound just past it on both sides.
        tail_eds/schematic passes, worst 0.61 % at tt. The I_SS sweep of
@@ -475,7 +477,7 @@ from ``make cml-report`` and ``signoff run signoff/omvote_cml.toml`` of
        23.6 kOhm between 10.5 and 49.5 uA at ss.
      - The stated swing is the least high less low output of dc_eds over
        the eight patterns at 30 uA, per corner (0.2601 V at tt and 0.4783 V
-       at ss), held in omvote/cml.py.
+       at ss), held in omvote/cml/figures.py.
      - tests/test_cml.py requires the stated swings to equal the DC run's
        least swing within 0.2 %, and compares the swing with I_on times
        the load's large-signal R_D at I_on (1.06 % at tt).
@@ -493,9 +495,10 @@ ammeters in its two loads gave the same least VSR over the patterns and
 the upsets at both corners. Each case below is closed by a test of
 tests/test_cml.py or tests/test_cml_mutants.py, or by the run of ``make
 cml-report`` of 2026-12-20. tests/test_cml_mutants.py applies each named
-change to a copy of omvote/cml.py, runs the copy's tests/test_cml.py from
-a folder outside the copy without its simulations, and requires a failure;
-the unchanged copy must pass the same run.
+change to a copy of the file of omvote/cml that holds the changed text,
+runs the copy's tests/test_cml.py from a folder outside the copy without
+its simulations, and requires a failure; the unchanged copy must pass
+the same run.
 
 .. list-table::
    :header-rows: 1

@@ -6,11 +6,10 @@ import argparse
 import concurrent.futures
 import os
 import pathlib
-import re
 import shutil
 import sys
 
-from omvote import corners
+from omvote import corners, ngspice
 from omvote.char import measure
 
 DECK     = "bench/maj3_delay.sp"
@@ -21,7 +20,6 @@ EDGES    = ("fall", "rise")
 REFERENCE = "inv"
 PENDING  = "signoff/pending"
 KEY      = "maj3_delay"
-DEVICE   = re.compile(r"^M(\S+\s.*\ssg13_hv_[np]mos\s.*)$", re.I)
 
 
 class DelayError(Exception):
@@ -34,22 +32,8 @@ def names():
 
 
 # ----------------------------------------------------------------------------
-# Netlist and output
+# Output
 # ----------------------------------------------------------------------------
-
-def simulation_netlist(text):
-    """LVS netlist with its kit transistors called as the subcircuits they are."""
-    lines, devices = [], 0
-    for line in text.splitlines():
-        match = DEVICE.match(line)
-        if match:
-            line = "XM" + match.group(1)
-            devices += 1
-        lines.append(line)
-    if not devices:
-        raise DelayError("the netlist holds no sg13_hv transistor")
-    return "\n".join(lines) + "\n"
-
 
 def parse(text):
     """{measure: delay in s} of every expected measure in ngspice output."""
@@ -129,13 +113,15 @@ def prepare(corner, run_dir, root=".", deck=DECK, cells=CELLS):
     (run_dir / "corner.inc").write_text(lines)
     shutil.copyfile(root / deck, run_dir / pathlib.Path(deck).name)
     for cell, netlist in netlists.items():
-        (run_dir / f"{cell}.spice").write_text(simulation_netlist(netlist.read_text()))
+        try:
+            text = ngspice.simulation_netlist(netlist.read_text())
+        except ngspice.SimulationError as error:
+            raise DelayError(str(error)) from None
+        (run_dir / f"{cell}.spice").write_text(text)
     return run_dir / pathlib.Path(deck).name
 
 
 def run_corner(corner, root="."):
-    from omvote import ngspice
-
     run_dir = pathlib.Path(root) / "build" / "run" / "delay" / "om_maj3_1" / corner / "tran"
     deck = prepare(corner, run_dir, root)
     return parse(ngspice.run(deck, run_dir))

@@ -12,10 +12,25 @@ from pathlib import Path
 KIT       = "ihp-sg13g2"
 TIMEOUT_S = 600
 MEASURE   = re.compile(r"^\s*\w+\s+=\s+\S+(\s+targ=\s*\S+\s+trig=\s*\S+)?\s*$")   # trig-targ adds its times
+DEVICE    = re.compile(r"^M(\S+\s.*\ssg13_hv_[np]mos\s.*)$", re.I)
 
 
 class SimulationError(RuntimeError):
     pass
+
+
+def simulation_netlist(text):
+    """LVS netlist with its kit transistors called as the subcircuits they are."""
+    lines, devices = [], 0
+    for line in text.splitlines():
+        match = DEVICE.match(line)
+        if match:
+            line = "XM" + match.group(1)
+            devices += 1
+        lines.append(line)
+    if not devices:
+        raise SimulationError("the netlist holds no sg13_hv transistor")
+    return "\n".join(lines) + "\n"
 
 
 def run(deck_path, run_dir, env=None):

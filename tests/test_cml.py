@@ -11,6 +11,8 @@ import tomllib
 import pytest
 
 from omvote import cml, corners
+from omvote.cml import deck, figures, runs
+from omvote.cml.__main__ import main
 
 ROOT    = pathlib.Path(__file__).resolve().parent.parent
 CASES   = ROOT / "tests" / "cases"
@@ -18,7 +20,7 @@ ISS     = 30e-6
 CORNERS = ["typ_3p30V_25C", "slow_3p00V_125C"]
 
 # The replica limit, 20 % of I_SS, is written out, so that a changed limit
-# in omvote/cml.py fails the cases beside it.
+# in omvote/cml/figures.py fails the cases beside it.
 LIMIT = 0.20 * ISS
 
 # first and last case of each kind, where a picker that takes one end is caught
@@ -43,7 +45,7 @@ def log_text(vsr=None, supply=None, iss=ISS, drop=(), replica=None, swing=None):
     """
     vsr, supply, replica, swing = vsr or {}, supply or {}, replica or {}, swing or {}
     lines = ["Doing analysis at TEMP = 25.000000", f"iss_set             =  {iss:e}"]
-    for name, (_kind, high) in cml.cases().items():
+    for name, (_kind, high) in figures.cases().items():
         current = supply.get(name, iss)
         off     = current - vsr.get(name, 99.0) / 100 * iss
         on      = current - off
@@ -59,7 +61,7 @@ def log_text(vsr=None, supply=None, iss=ISS, drop=(), replica=None, swing=None):
 
 
 def summary_of(text):
-    return cml.summary(cml.points(cml.parse(text)), 95.0)
+    return figures.summary(figures.points(figures.parse(text)), 95.0)
 
 
 # ----------------------------------------------------------------------------
@@ -151,19 +153,19 @@ def test_least_swing_at_either_end(least, other):
     assert summary_of(text)["swing_v"] == pytest.approx(0.20)
 
     # the pattern that the hand product takes
-    assert cml.least_swing_point(cml.points(cml.parse(text))).name == least
+    assert figures.least_swing_point(figures.points(figures.parse(text))).name == least
 
 
 @pytest.mark.parametrize("worst, other", ALL_ENDS)
 @pytest.mark.parametrize("worst_share, other_share", [(-0.12, 0.05), (0.12, -0.05)])
 def test_worst_replica_at_either_end(worst, other, worst_share, other_share):
     text = log_text(replica={worst: worst_share * ISS, other: other_share * ISS})
-    assert cml.worst_replica_pct(cml.parse(text)) == pytest.approx(100 * worst_share, abs=1e-3)
+    assert figures.worst_replica_pct(figures.parse(text)) == pytest.approx(100 * worst_share, abs=1e-3)
 
 
 def test_pickers_of_nothing_fail():
-    for picker in (cml.least, cml.greatest_magnitude, cml.least_swing_point):
-        with pytest.raises(cml.BenchError, match="no (point|pattern) to pick from"):
+    for picker in (figures.least, figures.greatest_magnitude, figures.least_swing_point):
+        with pytest.raises(figures.BenchError, match="no (point|pattern) to pick from"):
             picker([])
 
 
@@ -172,40 +174,40 @@ def test_pickers_of_nothing_fail():
 # ----------------------------------------------------------------------------
 
 def test_missing_measure_fails():
-    with pytest.raises(cml.BenchError, match="p6_iyn is missing"):
+    with pytest.raises(figures.BenchError, match="p6_iyn is missing"):
         summary_of(log_text(drop={"p6_iyn"}))
 
 
 def test_missing_set_current_fails():
     text = "\n".join(line for line in log_text().splitlines() if not line.startswith("iss_set"))
-    with pytest.raises(cml.BenchError, match="measure iss_set is missing"):
+    with pytest.raises(figures.BenchError, match="measure iss_set is missing"):
         summary_of(text)
 
 
-@pytest.mark.parametrize("reader", [summary_of, lambda text: cml.worst_replica_pct(cml.parse(text))],
+@pytest.mark.parametrize("reader", [summary_of, lambda text: figures.worst_replica_pct(figures.parse(text))],
                          ids=["summary", "replica"])
 def test_set_current_that_is_not_positive_fails(reader):
     text = re.sub(r"(iss_set\s+=\s+)\S+", r"\g<1>0.000000e+00", log_text())
-    with pytest.raises(cml.BenchError, match="set current 0.0 is not positive"):
+    with pytest.raises(figures.BenchError, match="set current 0.0 is not positive"):
         reader(text)
 
 
 def test_garbled_value_fails():
     text = re.sub(r"(p2_vy\s+=\s+)\S+", r"\g<1>3.3OOe+00", log_text())
-    with pytest.raises(cml.BenchError, match="figure p2_vy is not a number: 3.3OOe"):
-        cml.parse(text)
+    with pytest.raises(figures.BenchError, match="figure p2_vy is not a number: 3.3OOe"):
+        figures.parse(text)
 
 
 @pytest.mark.parametrize("value", ["nan", "inf"])
 def test_value_that_is_no_finite_number_fails(value):
     text = re.sub(r"(p5_isup\s+=\s+)\S+", rf"\g<1>{value}", log_text())
-    with pytest.raises(cml.BenchError, match=f"figure p5_isup is not finite: {value}"):
-        cml.parse(text)
+    with pytest.raises(figures.BenchError, match=f"figure p5_isup is not finite: {value}"):
+        figures.parse(text)
 
 
 def test_replica_off_the_load_fails():
     text = re.sub(r"(p4_iy\s+=\s+)\S+", r"\g<1>9.000000e-06", log_text())
-    with pytest.raises(cml.BenchError, match="p4: replica loads carry"):
+    with pytest.raises(figures.BenchError, match="p4: replica loads carry"):
         summary_of(text)
 
 
@@ -218,17 +220,17 @@ def test_replica_just_inside_the_limit_passes(sign):
 @pytest.mark.parametrize("sign", [1, -1])
 def test_replica_just_past_the_limit_fails(sign):
     text = log_text(replica={"p4": sign * 1.0005 * LIMIT})
-    with pytest.raises(cml.BenchError, match="p4: replica loads carry"):
+    with pytest.raises(figures.BenchError, match="p4: replica loads carry"):
         summary_of(text)
 
 
 def test_missing_limits_file_fails(tmp_path):
-    with pytest.raises(cml.BenchError, match="no limits file .*none.toml"):
-        cml.vsr_min(tmp_path / "none.toml")
+    with pytest.raises(figures.BenchError, match="no limits file .*none.toml"):
+        figures.vsr_min(tmp_path / "none.toml")
 
 
 def test_locked_vsr_limit_is_read():
-    assert cml.vsr_min(ROOT / cml.LIMITS) == 95.0
+    assert figures.vsr_min(ROOT / cml.LIMITS) == 95.0
 
 
 # ----------------------------------------------------------------------------
@@ -239,7 +241,7 @@ def test_locked_vsr_limit_is_read():
                                               ("1.71 * vdd - 2.609", 3.0, 2.521),
                                               ("vdd", 3.0, 3.0), ("-0.15 + vdd / 1", 3.3, 3.15)])
 def test_level_value(line, vdd, value):
-    assert cml.level_value(line, vdd) == pytest.approx(value, abs=1e-9)
+    assert figures.level_value(line, vdd) == pytest.approx(value, abs=1e-9)
 
 
 @pytest.mark.parametrize("line, message", [("1.71 * vdd -", "is no expression"),
@@ -247,25 +249,25 @@ def test_level_value(line, vdd, value):
                                            ("2 ** vdd", "holds '2 \\*\\* vdd'"),
                                            ("'3.0'", "holds ''3.0''")])
 def test_garbled_level_refused(line, message):
-    with pytest.raises(cml.BenchError, match=message):
-        cml.level_value(line, 3.3)
+    with pytest.raises(figures.BenchError, match=message):
+        figures.level_value(line, 3.3)
 
 
 def test_committed_low_levels_are_one_line():
-    assert set(cml.input_low_levels(ROOT / cml.CONFIG).values()) == {"1.71 * vdd - 2.609"}
+    assert set(figures.input_low_levels(ROOT / cml.CONFIG).values()) == {"1.71 * vdd - 2.609"}
 
 
 def test_missing_configuration_refused(tmp_path):
-    with pytest.raises(cml.BenchError, match="no configuration .*none.toml"):
-        cml.input_low_levels(tmp_path / "none.toml")
+    with pytest.raises(figures.BenchError, match="no configuration .*none.toml"):
+        figures.input_low_levels(tmp_path / "none.toml")
 
 
 def test_configuration_without_a_pin_level_refused(tmp_path):
     text = (ROOT / cml.CONFIG).read_text()
     assert 'C_N = ["1.71 * vdd - 2.609", "vdd"]\n' in text
     (tmp_path / "cml.toml").write_text(text.replace('C_N = ["1.71 * vdd - 2.609", "vdd"]\n', ""))
-    with pytest.raises(cml.BenchError, match="gives no low and high level of om_cmlmaj3_eds pin C_N"):
-        cml.input_low_levels(tmp_path / "cml.toml")
+    with pytest.raises(figures.BenchError, match="gives no low and high level of om_cmlmaj3_eds pin C_N"):
+        figures.input_low_levels(tmp_path / "cml.toml")
 
 
 # ----------------------------------------------------------------------------
@@ -274,65 +276,65 @@ def test_configuration_without_a_pin_level_refused(tmp_path):
 
 @pytest.mark.parametrize("swings", [(0.2601, 0.2471), (0.2471, 0.2601)])
 def test_worse_output_swing_in_either_order(swings):
-    figures = {"swing_y": swings[0], "swing_yn": swings[1]}
-    assert cml.swing_error(figures, "typ_3p30V_25C") == pytest.approx(5.0, abs=0.01)
+    found = {"swing_y": swings[0], "swing_yn": swings[1]}
+    assert figures.swing_error(found, "typ_3p30V_25C") == pytest.approx(5.0, abs=0.01)
 
 
 def test_swing_of_unknown_corner_fails():
-    with pytest.raises(cml.BenchError, match="no stated swing at corner nokit"):
-        cml.swing_error({"swing_y": 0.3, "swing_yn": 0.3}, "nokit")
+    with pytest.raises(figures.BenchError, match="no stated swing at corner nokit"):
+        figures.swing_error({"swing_y": 0.3, "swing_yn": 0.3}, "nokit")
 
 
 def test_missing_transient_swing_fails():
-    with pytest.raises(cml.BenchError, match="measure swing_yn is missing"):
-        cml.swing_error({"swing_y": 0.26}, "typ_3p30V_25C")
+    with pytest.raises(figures.BenchError, match="measure swing_yn is missing"):
+        figures.swing_error({"swing_y": 0.26}, "typ_3p30V_25C")
 
 
 # ----------------------------------------------------------------------------
 # Deck checks
 # ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("deck", ["dc_eds.sp", "tran_eds.sp", "op_eds.sp"])
-def test_committed_benches_drive_through_stages(deck):
-    cml.check_deck((ROOT / "bench" / deck).read_text())
+@pytest.mark.parametrize("bench", ["dc_eds.sp", "tran_eds.sp", "op_eds.sp"])
+def test_committed_benches_drive_through_stages(bench):
+    deck.check_deck((ROOT / "bench" / bench).read_text())
 
 
 def test_cmos_levels_refused():
-    with pytest.raises(cml.DeckError, match="A of om_cmlmaj3_eds is held at CMOS levels on the rail vdd"):
-        cml.check_deck((CASES / "dc_eds_cmos_levels.sp").read_text())
+    with pytest.raises(deck.DeckError, match="A of om_cmlmaj3_eds is held at CMOS levels on the rail vdd"):
+        deck.check_deck((CASES / "dc_eds_cmos_levels.sp").read_text())
 
 
 def test_source_at_a_rail_refused():
-    deck = (CASES / "dc_eds_fixed_swing.sp").read_text().replace("vlow low 0 {vdd - swing}", "vlow low 0 {vdd}")
-    with pytest.raises(cml.DeckError, match="B of om_cmlmaj3_eds is held at CMOS levels by 'vlow low 0 {vdd}'"):
-        cml.check_deck(deck)
+    text = (CASES / "dc_eds_fixed_swing.sp").read_text().replace("vlow low 0 {vdd - swing}", "vlow low 0 {vdd}")
+    with pytest.raises(deck.DeckError, match="B of om_cmlmaj3_eds is held at CMOS levels by 'vlow low 0 {vdd}'"):
+        deck.check_deck(text)
 
 
 def test_undriven_input_refused():
-    deck = (ROOT / "bench" / "tran_eds.sp").read_text().replace("vbn b b_n vdd 0 om_cmos2cml", "vbn bx b_n vdd 0 om_cmos2cml")
-    with pytest.raises(cml.DeckError, match="B of om_cmlmaj3_eds on net b is no output"):
-        cml.check_deck(deck)
+    text = (ROOT / "bench" / "tran_eds.sp").read_text().replace("vbn b b_n vdd 0 om_cmos2cml", "vbn bx b_n vdd 0 om_cmos2cml")
+    with pytest.raises(deck.DeckError, match="B of om_cmlmaj3_eds on net b is no output"):
+        deck.check_deck(text)
 
 
 def test_fixed_swing_refused():
-    with pytest.raises(cml.DeckError, match=r"B of om_cmlmaj3_eds is held at a fixed swing by 'vlow low 0 \{vdd - swing\}'"):
-        cml.check_deck((CASES / "dc_eds_fixed_swing.sp").read_text())
+    with pytest.raises(deck.DeckError, match=r"B of om_cmlmaj3_eds is held at a fixed swing by 'vlow low 0 \{vdd - swing\}'"):
+        deck.check_deck((CASES / "dc_eds_fixed_swing.sp").read_text())
 
 
 def test_stage_on_other_bias_refused():
-    with pytest.raises(cml.DeckError, match="A of om_cmlmaj3_eds comes from a stage biased on vbn2, not on the voter's vbn"):
-        cml.check_deck((CASES / "dc_eds_other_bias.sp").read_text())
+    with pytest.raises(deck.DeckError, match="A of om_cmlmaj3_eds comes from a stage biased on vbn2, not on the voter's vbn"):
+        deck.check_deck((CASES / "dc_eds_other_bias.sp").read_text())
 
 
 def test_stage_with_missing_port_refused():
-    deck = (ROOT / "bench" / "tran_eds.sp").read_text().replace("vbn b b_n vdd 0 om_cmos2cml", "vbn b b_n vdd om_cmos2cml")
-    with pytest.raises(cml.DeckError, match="om_cmos2cml instance with 6 ports"):
-        cml.check_deck(deck)
+    text = (ROOT / "bench" / "tran_eds.sp").read_text().replace("vbn b b_n vdd 0 om_cmos2cml", "vbn b b_n vdd om_cmos2cml")
+    with pytest.raises(deck.DeckError, match="om_cmos2cml instance with 6 ports"):
+        deck.check_deck(text)
 
 
 def test_deck_without_voter_refused():
-    with pytest.raises(cml.DeckError, match="the deck holds no om_cmlmaj3_eds"):
-        cml.check_deck("* empty\nvdd vdd 0 3.3\n.end\n")
+    with pytest.raises(deck.DeckError, match="the deck holds no om_cmlmaj3_eds"):
+        deck.check_deck("* empty\nvdd vdd 0 3.3\n.end\n")
 
 
 def test_replica_is_the_schematic_load():
@@ -344,7 +346,7 @@ def test_replica_is_the_schematic_load():
     deck = (ROOT / "bench" / "dc_eds.sp").read_text()
     replicas = set(re.findall(r"^xry\S* \S+ 0 \S+ vdd sg13_hv_pmos w=(\S+) l=(\S+)", deck, re.M))
     assert replicas == {("{wrep}", "0.45u")}
-    assert len(loads) == 1 and {(f"{cml.replica_width(ROOT):g}u", "0.45u")} == loads
+    assert len(loads) == 1 and {(f"{runs.replica_width(ROOT):g}u", "0.45u")} == loads
 
 
 def test_replica_width_must_be_given_once_in_um(tmp_path):
@@ -353,8 +355,8 @@ def test_replica_width_must_be_given_once_in_um(tmp_path):
     for garbled in (deck.replace(".param wrep = 0.55u", ".param wrep = 550n"),
                     deck.replace(".param wrep = 0.55u\n", "")):
         (tmp_path / "bench" / "dc_eds.sp").write_text(garbled)
-        with pytest.raises(cml.BenchError, match="has no single '.param wrep' in um"):
-            cml.replica_width(tmp_path)
+        with pytest.raises(figures.BenchError, match="has no single '.param wrep' in um"):
+            runs.replica_width(tmp_path)
 
 
 # ----------------------------------------------------------------------------
@@ -389,8 +391,8 @@ def tran_with(*lines):
 
 @pytest.mark.parametrize("case", sorted(PROBES))
 def test_probe_deck_refused(case):
-    with pytest.raises(cml.DeckError, match=re.escape(PROBES[case][1])):
-        cml.check_deck((CASES / case).read_text())
+    with pytest.raises(deck.DeckError, match=re.escape(PROBES[case][1])):
+        deck.check_deck((CASES / case).read_text())
 
 
 @pytest.mark.parametrize("case", sorted(PROBES))
@@ -398,7 +400,7 @@ def test_probe_deck_without_its_probe_is_accepted(case):
     lines = (CASES / case).read_text().splitlines()
     kept = [line for line in lines if line not in PROBES[case][0]]
     assert len(lines) - len(kept) == len(PROBES[case][0])
-    cml.check_deck("\n".join(kept))
+    deck.check_deck("\n".join(kept))
 
 
 @pytest.mark.parametrize("lines, message", [
@@ -420,20 +422,20 @@ def test_probe_deck_without_its_probe_is_accepted(case):
      "the deck reads another file ('.include hold.sp'), whose elements this check can't see"),
 ])
 def test_other_element_on_an_input_refused(lines, message):
-    with pytest.raises(cml.DeckError, match=re.escape(message)):
-        cml.check_deck(tran_with(*lines))
+    with pytest.raises(deck.DeckError, match=re.escape(message)):
+        deck.check_deck(tran_with(*lines))
 
 
 def test_input_on_a_port_of_its_subcircuit_refused():
-    deck = (ROOT / "bench" / "dc_eds.sp").read_text()
+    text = (ROOT / "bench" / "dc_eds.sp").read_text()
     header = ".subckt path qa qa_n qb qb_n qc qc_n vbn vdd"
-    assert header in deck
-    with pytest.raises(cml.DeckError, match="C of om_cmlmaj3_eds is on c, a port of subcircuit path"):
-        cml.check_deck(deck.replace(header, header + " c"))
+    assert header in text
+    with pytest.raises(deck.DeckError, match="C of om_cmlmaj3_eds is on c, a port of subcircuit path"):
+        deck.check_deck(text.replace(header, header + " c"))
 
 
 def test_second_voter_on_the_same_inputs_is_accepted():
-    cml.check_deck(tran_with("xdut2 a a_n b b_n c c_n vbn y2 y2_n vdd 0 om_cmlmaj3_eds"))
+    deck.check_deck(tran_with("xdut2 a a_n b b_n c c_n vbn y2 y2_n vdd 0 om_cmlmaj3_eds"))
 
 
 # ----------------------------------------------------------------------------
@@ -443,7 +445,7 @@ def test_second_voter_on_the_same_inputs_is_accepted():
 def test_post_prints_figures(tmp_path, monkeypatch, capsys):
     (tmp_path / "run.log").write_text(log_text(vsr={"p1": 97.0}))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert cml.main(["post", "dc", "bench/dc_eds.sp"]) == 0
+    assert main(["post", "dc", "bench/dc_eds.sp"]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["vsr_pct"]) == pytest.approx(97.0)
     assert printed["misses"] == "0"
@@ -451,7 +453,7 @@ def test_post_prints_figures(tmp_path, monkeypatch, capsys):
 
 def test_post_without_run_folder_fails(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
-    assert cml.main(["post", "dc", "bench/dc_eds.sp"]) == 1
+    assert main(["post", "dc", "bench/dc_eds.sp"]) == 1
     assert "SIGNOFF_DIR" in capsys.readouterr().err
 
 
@@ -462,13 +464,13 @@ def test_post_without_run_folder_fails(monkeypatch, capsys):
 def test_post_refuses_a_deck_that_holds_an_input(case, message, tmp_path, monkeypatch, capsys):
     (tmp_path / "run.log").write_text(log_text())
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert cml.main(["post", "dc", str(CASES / case)]) == 1
+    assert main(["post", "dc", str(CASES / case)]) == 1
     assert f"cml: FAIL {message}" in capsys.readouterr().err
 
 
 def test_post_without_run_log_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert cml.main(["post", "dc", "bench/dc_eds.sp"]) == 1
+    assert main(["post", "dc", "bench/dc_eds.sp"]) == 1
     assert f"no run log {tmp_path / 'run.log'}" in capsys.readouterr().err
 
 
@@ -476,19 +478,19 @@ def test_post_of_unknown_corner_fails(tmp_path, monkeypatch, capsys):
     (tmp_path / "run.log").write_text("swing_y = 0.26\nswing_yn = 0.26\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_CORNER", "nokit")
-    assert cml.main(["post", "tran", "bench/tran_eds.sp"]) == 1
+    assert main(["post", "tran", "bench/tran_eds.sp"]) == 1
     assert "no stated swing at corner nokit" in capsys.readouterr().err
 
 
 def test_post_of_unknown_kind_fails(tmp_path, monkeypatch, capsys):
     (tmp_path / "run.log").write_text(log_text())
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert cml.main(["post", "ac", "bench/dc_eds.sp"]) == 1
+    assert main(["post", "ac", "bench/dc_eds.sp"]) == 1
     assert "unknown bench kind ac" in capsys.readouterr().err
 
 
 def test_wrong_arguments(capsys):
-    assert cml.main(["post", "dc"]) == 2
+    assert main(["post", "dc"]) == 2
     assert "usage: python3 -m omvote.cml" in capsys.readouterr().err
 
 
@@ -498,54 +500,54 @@ def test_wrong_arguments(capsys):
 
 @pytest.mark.parametrize("corner", ["typ_3p30V_25C", "slow_3p00V_125C"])
 def test_stated_swing_is_the_dc_least(corner, tmp_path):
-    figures = cml.summary(cml.points(cml.dc_figures(corner, ROOT, runs=tmp_path)), 95.0)
-    assert figures["swing_v"] == pytest.approx(cml.STATED_SWING_V[corner], rel=0.002)
+    found = figures.summary(figures.points(runs.dc_figures(corner, ROOT, runs=tmp_path)), 95.0)
+    assert found["swing_v"] == pytest.approx(figures.STATED_SWING_V[corner], rel=0.002)
 
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_configured_low_level_is_the_stage_low_output(corner, tmp_path):
     # the logic check drives the voter at the level line of signoff/omvote_cml.toml
-    low = cml.need(cml.operating_point(corner, ROOT, runs=tmp_path), "stage_low")
+    low = figures.need(runs.operating_point(corner, ROOT, runs=tmp_path), "stage_low")
     vdd = corners.read(ROOT / cml.LIMITS)[corner]["vdd"]
-    levels = cml.input_low_levels(ROOT / cml.CONFIG)
+    levels = figures.input_low_levels(ROOT / cml.CONFIG)
     assert sorted(levels) == sorted(cml.INPUTS)
     for pin, line in levels.items():
-        assert abs(cml.level_value(line, vdd) - low) < 0.010, pin
+        assert abs(figures.level_value(line, vdd) - low) < 0.010, pin
 
 
 def test_stage_low_output_against_the_load_sweep(tmp_path):
     # a second simulation: one bare load at the set current, VDD less its drop
     corner = "typ_3p30V_25C"
-    low = cml.need(cml.operating_point(corner, ROOT, runs=tmp_path), "stage_low")
-    load = cml.parse(cml.simulate("bench/load_eds.sp", corner, ROOT, {"ion": f"{ISS:g}"}, runs=tmp_path))
-    assert low == pytest.approx(3.3 - cml.need(load, "ion_rd"), abs=0.010)
+    low = figures.need(runs.operating_point(corner, ROOT, runs=tmp_path), "stage_low")
+    load = figures.parse(runs.simulate("bench/load_eds.sp", corner, ROOT, {"ion": f"{ISS:g}"}, runs=tmp_path))
+    assert low == pytest.approx(3.3 - figures.need(load, "ion_rd"), abs=0.010)
 
 
 def test_half_width_replica_is_refused(tmp_path):
     # a replica of half the load's width carries about half of what the cell draws
-    width = cml.replica_width(ROOT)
-    figures = cml.dc_figures("slow_3p00V_125C", ROOT, runs=tmp_path, replica=f"{width / 2:g}u")
-    assert -57.5 < cml.worst_replica_pct(figures) < -42.5
-    with pytest.raises(cml.BenchError, match="replica loads carry"):
-        cml.points(figures)
+    width = runs.replica_width(ROOT)
+    found = runs.dc_figures("slow_3p00V_125C", ROOT, runs=tmp_path, replica=f"{width / 2:g}u")
+    assert -57.5 < figures.worst_replica_pct(found) < -42.5
+    with pytest.raises(figures.BenchError, match="replica loads carry"):
+        figures.points(found)
 
 
 def test_swing_against_hand_product(tmp_path):
     # I_on times the load's own Vsd/I at I_on, from a one-device sweep
-    hand = cml.hand_swing("typ_3p30V_25C", ROOT, tmp_path)
+    hand = runs.hand_swing("typ_3p30V_25C", ROOT, tmp_path)
     assert abs(hand["error_pct"]) < 5
     assert 0.2 < hand["hand_v"] < 0.35
 
 
 def test_override_of_missing_parameter_fails(tmp_path):
-    with pytest.raises(cml.BenchError, match="'.param nokit'"):
-        cml.prepare(ROOT / "bench" / "dc_eds.sp", "typ_3p30V_25C", tmp_path / "run", ROOT,
+    with pytest.raises(figures.BenchError, match="'.param nokit'"):
+        runs.prepare(ROOT / "bench" / "dc_eds.sp", "typ_3p30V_25C", tmp_path / "run", ROOT,
                     {"nokit": "1"})
 
 
 def test_unknown_corner_fails(tmp_path):
-    with pytest.raises(cml.BenchError, match="no corner nokit"):
-        cml.prepare(ROOT / "bench" / "dc_eds.sp", "nokit", tmp_path / "run", ROOT)
+    with pytest.raises(figures.BenchError, match="no corner nokit"):
+        runs.prepare(ROOT / "bench" / "dc_eds.sp", "nokit", tmp_path / "run", ROOT)
 
 
 # ----------------------------------------------------------------------------
@@ -580,9 +582,9 @@ def test_models_catch_a_swapped_output(tmp_path):
 
 
 def test_control_commands_are_no_elements():
-    deck = (ROOT / "bench" / "op_eds.sp").read_text().replace(".control\n", ".control\necho a b c\n")
-    cml.check_deck(deck)
-    assert all(words[0] != "echo" for words in cml.scopes(deck)[""].elements)
+    text = (ROOT / "bench" / "op_eds.sp").read_text().replace(".control\n", ".control\necho a b c\n")
+    deck.check_deck(text)
+    assert all(words[0] != "echo" for words in deck.scopes(text)[""].elements)
 
 
 # ----------------------------------------------------------------------------
@@ -593,12 +595,12 @@ def test_control_commands_are_no_elements():
 @pytest.mark.parametrize("worst_share, other_share", SHARES)
 def test_worst_supply_current_at_either_end(worst, other, worst_share, other_share):
     # the case 3 % off, high or low, in the first or the last place
-    figures = cml.parse(log_text(supply={worst: worst_share * ISS, other: other_share * ISS}))
-    assert cml.worst_supply_current(figures) == pytest.approx(worst_share * ISS)
+    found = figures.parse(log_text(supply={worst: worst_share * ISS, other: other_share * ISS}))
+    assert runs.worst_supply_current(found) == pytest.approx(worst_share * ISS)
 
 
 def test_extracted_run_takes_the_netlists_of_signoff_extract(tmp_path):
-    deck = cml.prepare(ROOT / "bench" / "dc_eds.sp", "typ_3p30V_25C", tmp_path / "run", ROOT, netlist="extracted")
+    deck = runs.prepare(ROOT / "bench" / "dc_eds.sp", "typ_3p30V_25C", tmp_path / "run", ROOT, netlist="extracted")
     text = deck.read_text()
     for cell in cml.CELLS:
         assert (ROOT / "build" / "extracted" / f"{cell}.spice").read_text() in text
@@ -606,24 +608,24 @@ def test_extracted_run_takes_the_netlists_of_signoff_extract(tmp_path):
 
 
 def test_schematic_run_calls_the_kit_transistors(tmp_path):
-    deck = cml.prepare(ROOT / "bench" / "dc_eds.sp", "typ_3p30V_25C", tmp_path / "run", ROOT)
+    deck = runs.prepare(ROOT / "bench" / "dc_eds.sp", "typ_3p30V_25C", tmp_path / "run", ROOT)
     assert "\nXMMNT " in deck.read_text()
 
 
 def test_unknown_netlist_kind_refused(tmp_path):
-    with pytest.raises(cml.BenchError, match="no netlist kind layout; the kinds are schematic extracted"):
-        cml.prepare(ROOT / "bench" / "dc_eds.sp", "typ_3p30V_25C", tmp_path / "run", ROOT, netlist="layout")
+    with pytest.raises(figures.BenchError, match="no netlist kind layout; the kinds are schematic extracted"):
+        runs.prepare(ROOT / "bench" / "dc_eds.sp", "typ_3p30V_25C", tmp_path / "run", ROOT, netlist="layout")
 
 
 def test_missing_extracted_netlist_refused(tmp_path):
     shutil.copytree(ROOT / "signoff", tmp_path / "signoff")
-    with pytest.raises(cml.BenchError, match="run make extract-cml"):
-        cml.prepare(ROOT / "bench" / "dc_eds.sp", "typ_3p30V_25C", tmp_path / "run", tmp_path, netlist="extracted")
+    with pytest.raises(figures.BenchError, match="run make extract-cml"):
+        runs.prepare(ROOT / "bench" / "dc_eds.sp", "typ_3p30V_25C", tmp_path / "run", tmp_path, netlist="extracted")
 
 
 def test_extracted_netlist_without_transistors_refused():
-    with pytest.raises(cml.BenchError, match="holds no sg13_hv transistor"):
-        cml.cell_netlist(".subckt om_cmos2cml A A_N VBN Y Y_N VDD VSS\nCw0 A VSS 1e-16\n.ends\n", "extracted")
+    with pytest.raises(figures.BenchError, match="holds no sg13_hv transistor"):
+        runs.cell_netlist(".subckt om_cmos2cml A A_N VBN Y Y_N VDD VSS\nCw0 A VSS 1e-16\n.ends\n", "extracted")
 
 
 def test_stage_legal_inputs_exclude_both_lines_high():

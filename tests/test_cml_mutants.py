@@ -9,27 +9,28 @@ import sys
 
 import pytest
 
-ROOT   = pathlib.Path(__file__).resolve().parent.parent
-MODULE = "omvote/cml.py"
+ROOT    = pathlib.Path(__file__).resolve().parent.parent
+FIGURES = "omvote/cml/figures.py"
+ENTRY   = "omvote/cml/__main__.py"
 
 # tests of tests/test_cml.py that start no simulation
 SYNTHETIC = ("not dc_least and not configured_low and not stage_low and not half_width "
              "and not hand_product and not models")
 
-# Deliberate test bugs, each applied to a copy of omvote/cml.py only:
-# (name, text of the module, its replacement).
+# Deliberate test bugs, each applied to a copy of one file of omvote/cml only:
+# (name, file, text of the file, its replacement).
 MUTANTS = [
-    ("replica_limit_60",     "REPLICA_LIMIT_PCT = 20.0", "REPLICA_LIMIT_PCT = 60.0"),
-    ("replica_limit_2",      "REPLICA_LIMIT_PCT = 20.0", "REPLICA_LIMIT_PCT = 2.0"),
-    ("least_takes_first",    "    return min(values)\n", "    return values[0]\n"),
-    ("least_takes_last",     "    return min(values)\n", "    return values[-1]\n"),
-    ("worst_takes_first",    "    return max(values, key=abs)\n", "    return values[0]\n"),
-    ("worst_takes_last",     "    return max(values, key=abs)\n", "    return values[-1]\n"),
-    ("swing_takes_first",    "    return min(pattern, key=lambda p: p.swing_v)\n", "    return pattern[0]\n"),
-    ("swing_takes_last",     "    return min(pattern, key=lambda p: p.swing_v)\n", "    return pattern[-1]\n"),
-    ("tail_without_abs",     "abs(greatest_magnitude(p.tail_error_pct for p in found))",
-                             "max(p.tail_error_pct for p in found)"),
-    ("post_without_deck_check", "    check_deck(pathlib.Path(deck).read_text())\n", ""),
+    ("replica_limit_60",     FIGURES, "REPLICA_LIMIT_PCT = 20.0", "REPLICA_LIMIT_PCT = 60.0"),
+    ("replica_limit_2",      FIGURES, "REPLICA_LIMIT_PCT = 20.0", "REPLICA_LIMIT_PCT = 2.0"),
+    ("least_takes_first",    FIGURES, "    return min(values)\n", "    return values[0]\n"),
+    ("least_takes_last",     FIGURES, "    return min(values)\n", "    return values[-1]\n"),
+    ("worst_takes_first",    FIGURES, "    return max(values, key=abs)\n", "    return values[0]\n"),
+    ("worst_takes_last",     FIGURES, "    return max(values, key=abs)\n", "    return values[-1]\n"),
+    ("swing_takes_first",    FIGURES, "    return min(pattern, key=lambda p: p.swing_v)\n", "    return pattern[0]\n"),
+    ("swing_takes_last",     FIGURES, "    return min(pattern, key=lambda p: p.swing_v)\n", "    return pattern[-1]\n"),
+    ("tail_without_abs",     FIGURES, "abs(greatest_magnitude(p.tail_error_pct for p in found))",
+                                      "max(p.tail_error_pct for p in found)"),
+    ("post_without_deck_check", ENTRY, "    check_deck(pathlib.Path(deck).read_text())\n", ""),
 ]
 
 
@@ -60,11 +61,11 @@ def test_unchanged_copy_passes_from_elsewhere(project):
     assert result.returncode == 0, result.stdout[-2000:]
 
 
-@pytest.mark.parametrize("name, old, new", MUTANTS, ids=[m[0] for m in MUTANTS])
-def test_mutant_fails_a_test_from_elsewhere(name, old, new, project):
-    module = project / MODULE
+@pytest.mark.parametrize("name, path, old, new", MUTANTS, ids=[m[0] for m in MUTANTS])
+def test_mutant_fails_a_test_from_elsewhere(name, path, old, new, project):
+    module = project / path
     text = module.read_text()
-    assert text.count(old) == 1, f"{name}: the changed text is not in {MODULE} once"
+    assert text.count(old) == 1, f"{name}: the changed text is not in {path} once"
     module.write_text(text.replace(old, new))
     result = run_tests(project, project.parent / "elsewhere")
     assert result.returncode == 1, result.stdout[-2000:]

@@ -174,16 +174,13 @@ def test_committed_pending_rows_are_well_formed():
     assert len(delay.listed(ROOT / "signoff" / "pending")) >= 1
 
 
-def test_simulation_netlist_calls_the_kit_subcircuits():
-    text = delay.simulation_netlist(NETLIST.read_text())
-    lines = text.splitlines()
-    assert "XMMN1 Y C n1 VSS sg13_hv_nmos w=1.20u l=0.45u ng=2 m=1" in lines
-    assert not any(line.startswith("M") for line in lines)
-
-
-def test_simulation_netlist_without_transistors_fails():
-    with pytest.raises(delay.DelayError, match="no sg13_hv"):
-        delay.simulation_netlist(".subckt om_probe A\n.ends\n")
+def test_prepare_fails_on_a_netlist_without_transistors(tmp_path):
+    shutil.copytree(ROOT / "signoff", tmp_path / "signoff")
+    shutil.copytree(ROOT / "bench", tmp_path / "bench")
+    (tmp_path / "build" / "netlist").mkdir(parents=True)
+    (tmp_path / "build" / "netlist" / "om_inv_1.spice").write_text(".subckt om_inv_1 A Y\n.ends\n")
+    with pytest.raises(delay.DelayError, match="the netlist holds no sg13_hv transistor"):
+        delay.prepare("typ_3p30V_25C", tmp_path / "run", tmp_path, cells=("om_inv_1",))
 
 
 def test_prepare_fails_on_an_unknown_corner(tmp_path):

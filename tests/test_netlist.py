@@ -197,3 +197,19 @@ def test_ngspice_missing_tool_raises(tmp_path):
 def test_ngspice_run_is_single_thread(tmp_path):
     ngspice.run(write_deck(tmp_path), tmp_path / "run")
     assert "set num_threads=1" in (tmp_path / "run" / ".spiceinit").read_text()
+
+
+# ----------------------------------------------------------------------------
+# Netlist as ngspice runs it
+# ----------------------------------------------------------------------------
+
+def test_simulation_netlist_calls_the_kit_subcircuits():
+    text = ngspice.simulation_netlist((REPO / "build" / "netlist" / "om_maj3_1.spice").read_text())
+    lines = text.splitlines()
+    assert "XMMN1 Y C n1 VSS sg13_hv_nmos w=1.20u l=0.45u ng=2 m=1" in lines
+    assert not any(line.startswith("M") for line in lines)
+
+
+def test_simulation_netlist_without_transistors_fails():
+    with pytest.raises(ngspice.SimulationError, match="no sg13_hv"):
+        ngspice.simulation_netlist(".subckt om_probe A\n.ends\n")

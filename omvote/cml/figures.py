@@ -1,0 +1,242 @@
+# ============================================================================
+# figures.py : MCML voter bench figures and configured levels
+# ============================================================================
+
+import ast
+import math
+import operator
+import pathlib
+import re
+import tomllib
+from dataclasses import dataclass
+
+from omvote.cml import CONFIG, INPUTS, LIMITS, VOTER
+
+FIGURE = re.compile(r"^\s*(\w+)\s+=\s+(\S+)\s*$")
+
+# tail current off its set value, as a share of it
+TAIL_LIMIT_PCT = 5.0
+
+# Replica loads against the supply current, as a share of I_SS. A mismatch
+# sample gives the replicas their own offsets (5.1 % seen). A replica of
+# half or twice the load's width lies far past the limit, as make
+# cml-report shows at both corners.
+REPLICA_LIMIT_PCT = 20.0
+
+# Stated swing: least high-minus-low of dc_eds over the eight patterns at
+# 30 uA on the xschem netlists (make cml-report)
+STATED_SWING_V = {
+    "typ_3p30V_25C":   0.2601,
+    "slow_3p00V_125C": 0.4783,
+}
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Cases of dc_eds
+# ----------------------------------------------------------------------------
+
+def cases():
+    """{case: (kind, expected Y)} of the eight patterns and twelve upsets."""
+    table = {}
+    for n in range(8):
+        bits = [(n >> 2) & 1, (n >> 1) & 1, n & 1]
+        table[f"p{n}"] = ("pattern", sum(bits) >= 2)
+    for copy in "abc":
+        for kind in ("lo", "hi"):
+            for agree in (0, 1):
+                table[f"u{copy}_{kind}{agree}"] = ("upset", bool(agree))
+    return table
+
+
+@dataclass
+class Point:
+    name:           str
+    kind:           str
+    vsr_pct:        float
+    tail_error_pct: float
+    swing_v:        float
+
+
+def vsr_min(path=LIMITS):
+    """Least VSR of the locked vsr_eds row, in %."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise BenchError(f"no limits file {path}")
+    for row in tomllib.loads(path.read_text()).get("spec", []):
+        if row.get("name") == "vsr_eds":
+            return float(row["min"])
+    raise BenchError(f"{path} has no vsr_eds row")
+
+
+def is_miss(point, least_vsr):
+    return point.vsr_pct < least_vsr or abs(point.tail_error_pct) > TAIL_LIMIT_PCT
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
+def parse(text):
+    """{name: value} of every 'name = number' line; a garbled value fails."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        name, value = match.groups()
+        try:
+            figures[name] = float(value)
+        except ValueError:
+            raise BenchError(f"figure {name} is not a number: {value}") from None
+        if not math.isfinite(figures[name]):
+            raise BenchError(f"figure {name} is not finite: {value}")
+    return figures
+
+
+def need(figures, name):
+    if name not in figures:
+        raise BenchError(f"measure {name} is missing")
+    return figures[name]
+
+
+def set_current(figures):
+    iss = need(figures, "iss_set")
+    if iss <= 0:
+        raise BenchError(f"set current {iss} is not positive")
+    return iss
+
+
+def points(figures):
+    """One Point a case of dc_eds, with VSR against the set I_SS."""
+    iss = set_current(figures)
+    found = []
+    for name, (kind, high) in cases().items():
+        supply = need(figures, f"{name}_isup")
+        load_y = need(figures, f"{name}_iy")
+        load_n = need(figures, f"{name}_iyn")
+        volt_y = need(figures, f"{name}_vy")
+        volt_n = need(figures, f"{name}_vyn")
+
+        # The replicas must carry what the cell draws, or their size is not the load's.
+        if abs(replica_error_pct(figures, name)) > REPLICA_LIMIT_PCT:
+            raise BenchError(f"{name}: replica loads carry {load_y + load_n:.4g} A "
+                             f"against a supply current of {supply:.4g} A")
+
+        # on branch by the expected output, so a wrong function reads low
+        off_current = load_y if high else load_n
+        swing       = volt_y - volt_n if high else volt_n - volt_y
+        found.append(Point(name, kind,
+                           vsr_pct=100 * (supply - off_current) / iss,
+                           tail_error_pct=100 * (supply - iss) / iss,
+                           swing_v=swing))
+    return found
+
+
+def replica_error_pct(figures, name):
+    """Sum of the two replica currents less the supply current of one case, in % of I_SS."""
+    load = need(figures, f"{name}_iy") + need(figures, f"{name}_iyn")
+    return 100 * (load - need(figures, f"{name}_isup")) / set_current(figures)
+
+
+def worst_replica_pct(figures):
+    """Replica error of the case farthest off, with its sign."""
+    return greatest_magnitude(replica_error_pct(figures, name) for name in cases())
+
+
+def candidates(values):
+    values = list(values)
+    if not values:
+        raise BenchError("no point to pick from")
+    return values
+
+
+def least(values):
+    values = candidates(values)
+    return min(values)
+
+
+def greatest_magnitude(values):
+    values = candidates(values)
+    return max(values, key=abs)
+
+
+def least_swing_point(found):
+    """Pattern with the least swing."""
+    pattern = [p for p in found if p.kind == "pattern"]
+    if not pattern:
+        raise BenchError("no pattern to pick from")
+    return min(pattern, key=lambda p: p.swing_v)
+
+
+def summary(found, least_vsr):
+    """Figures of dc_eds that the specification rows judge."""
+    pattern = [p for p in found if p.kind == "pattern"]
+    upset   = [p for p in found if p.kind == "upset"]
+    if len(pattern) != 8 or len(upset) != 12:
+        raise BenchError(f"{len(pattern)} patterns and {len(upset)} upsets, not 8 and 12")
+    return {
+        "vsr_pct":        least(p.vsr_pct for p in pattern),
+        "vsr_upset_pct":  least(p.vsr_pct for p in upset),
+        "tail_error_pct": abs(greatest_magnitude(p.tail_error_pct for p in found)),
+        "swing_v":        least_swing_point(pattern).swing_v,
+        "misses":         sum(is_miss(p, least_vsr) for p in found),
+    }
+
+
+def swing_error(figures, corner):
+    """Worse of Y and Y_N transient swing against the stated swing, in %."""
+    if corner not in STATED_SWING_V:
+        raise BenchError(f"no stated swing at corner {corner}")
+    stated = STATED_SWING_V[corner]
+    errors = [100 * abs(need(figures, name) - stated) / stated for name in ("swing_y", "swing_yn")]
+    return max(errors)
+
+
+# ----------------------------------------------------------------------------
+# Logic levels of the sign-off configuration
+# ----------------------------------------------------------------------------
+
+OPERATORS = {ast.Add: operator.add, ast.Sub: operator.sub,
+             ast.Mult: operator.mul, ast.Div: operator.truediv}
+
+
+def level_value(expression, vdd):
+    """Value of a level of the configuration, numbers and vdd under + - * / only."""
+    try:
+        tree = ast.parse(str(expression), mode="eval")
+    except SyntaxError:
+        raise BenchError(f"level '{expression}' is no expression") from None
+
+    def value(node):
+        if isinstance(node, ast.Constant) and type(node.value) in (int, float):
+            return float(node.value)
+        if isinstance(node, ast.Name) and node.id == "vdd":
+            return float(vdd)
+        if isinstance(node, ast.BinOp) and type(node.op) in OPERATORS:
+            return OPERATORS[type(node.op)](value(node.left), value(node.right))
+        if isinstance(node, ast.UnaryOp) and isinstance(node.op, ast.USub):
+            return -value(node.operand)
+        raise BenchError(f"level '{expression}' holds '{ast.unparse(node)}', "
+                         "not a number, vdd or + - * /")
+    return value(tree.body)
+
+
+def input_low_levels(path=CONFIG):
+    """{pin: low level} of the voter's six inputs in the sign-off configuration."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise BenchError(f"no configuration {path}")
+    cells = [c for c in tomllib.loads(path.read_text()).get("cell", []) if c.get("name") == VOTER]
+    if len(cells) != 1:
+        raise BenchError(f"{path} has {len(cells)} [[cell]] entries of {VOTER}, not one")
+    levels = cells[0].get("levels", {})
+    found = {}
+    for pin in INPUTS:
+        if not isinstance(levels.get(pin), list) or len(levels[pin]) != 2:
+            raise BenchError(f"{path} gives no low and high level of {VOTER} pin {pin}")
+        found[pin] = levels[pin][0]
+    return found

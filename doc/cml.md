@@ -136,9 +136,10 @@ of the load (0.55/0.45 um, gate on VSS) is held at each output's voltage,
 and the replica at the output that should be high gives the off-branch
 current. The on-branch current is the supply current less that current,
 and the branch that should be on follows from MAJ, so a wrong function
-reads a VSR near zero. omvote/cml.py, run by signoff after each run of the
-deck, refuses a run in which, for any case, the two replicas together carry
-more than 20 % of I_SS more or less than the supply current. The replica's
+reads a VSR near zero. omvote/cml/figures.py, called by signoff's post
+step after each run of the deck, refuses a run in which, for any case, the
+two replicas together carry more than 20 % of I_SS more or less than the
+supply current. The replica's
 width is the deck's parameter wrep, which a test holds equal to the load's
 width in the schematic. A replica of the wrong size lies far past the
 limit, as the table below shows from the run of `make cml-report` of
@@ -167,9 +168,10 @@ Because VSR divides by the set I_SS, a stack whose tail current collapses
 reads low even though it steers all of its current, and a case whose tail
 current is 10 % low is a miss.
 
-omvote/cml.py also checks the deck before it reads any figure. Every input
-net of the voter must be driven by exactly one om_cmos2cml output biased on
-the voter's own VBN, and may carry nothing else but inputs of voters. CMOS
+The post step also checks the deck with omvote/cml/deck.py before it
+reads any figure. Every input net of the voter must be driven by exactly
+one om_cmos2cml output biased on the voter's own VBN, and may carry
+nothing else but inputs of voters. CMOS
 levels read 100 % for any sizing, a fixed swing is right at one I_SS only,
 and a resistor, inductor, capacitor or subcircuit on the net changes the
 level that the stage would give, so each is refused with a message that
@@ -216,8 +218,8 @@ high and low levels. The row swing_eds holds the worse of the two outputs
 within 5 % of the stated swing. The transient figures above are from the
 run of `make cml-report` of 2026-12-20 on the xschem netlists, whose
 section "Transient swing" prints them with the worse error (0.23 % at tt,
-0.41 % at ss). omvote/cml.py holds the stated values, and a test requires
-them to equal the DC run's least swing within 0.2 %.
+0.41 % at ss). omvote/cml/figures.py holds the stated values, and a test
+requires them to equal the DC run's least swing within 0.2 %.
 
 ## 7. Swing against a hand product
 
