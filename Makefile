@@ -18,6 +18,7 @@ export PYTHONPATH         := $(CURDIR)
 
 ROW_CELLS   := om_tap om_fill_1 om_tiehi om_tielo om_inv_1 om_buf_2 om_maj3_1 om_dfrbp_1
 CML_CELLS   := om_cmos2cml om_cmlmaj3_eds
+SCH_CELLS   := om_cmlmaj3_bdd om_cmlmaj3_bdd_shared
 CHAR_CELLS  := om_tiehi om_tielo om_inv_1 om_buf_2 om_maj3_1 om_dfrbp_1
 CORNERS     := typ_3p30V_25C slow_3p00V_125C
 VIEW_SRC    := omvote/template.py omvote/draw.py omvote/sizing.py
@@ -29,7 +30,10 @@ NETLIST   := $(ROW_CELLS:%=build/netlist/%.spice)
 CML_GDS   := $(CML_CELLS:%=build/gds/%.gds)
 CML_NET   := $(CML_CELLS:%=build/netlist/%.spice)
 CML_EXT   := $(CML_CELLS:%=build/extracted/%.spice)
+SCH_NET   := $(SCH_CELLS:%=build/netlist/%.spice)
 CML_BENCH := bench/dc_eds.sp bench/tran_eds.sp bench/op_eds.sp bench/load_eds.sp
+BDD_BENCH := bench/dc_bdd.sp bench/tran_bdd.sp bench/op_bdd.sp bench/load_eds.sp
+BIAS_BENCH := bench/dc_bias.sp bench/tran_bias.sp
 LEF       := $(ROW_CELLS:%=build/lef/%.lef) build/lef/omvote_site.lef $(CML_CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CHAR_CELLS:%=build/extracted/%.spice)
 LIB       := $(CORNERS:%=build/lib/omvote_row_%.lib)
@@ -40,10 +44,11 @@ VERILOG   := $(ROW_CELLS:%=build/verilog/%.v)
         pending lvs-klayout release clean
 
 all: lef lib verilog block build/reports/inv_vm.md build/reports/maj3_delay.md build/reports/buf_size.md build/reports/tap_pitch.txt review-pair \
-     build/reports/cml_eds.md build/reports/cml_wiring.md build/reports/cml_abut.txt build/reports/cml_path.md
+     build/reports/cml_eds.md build/reports/cml_bdd.md build/reports/cml_bias.md build/reports/cml_wiring.md \
+     build/reports/cml_abut.txt build/reports/cml_path.md
 
 gds: $(GDS) $(CML_GDS)
-netlist: $(NETLIST) $(CML_NET)
+netlist: $(NETLIST) $(CML_NET) $(SCH_NET)
 lef: $(LEF)
 
 # ----------------------------------------------------------------------------
@@ -198,11 +203,23 @@ review-pair:
 
 # om_cmlmaj3_eds levels, stage low output, DC figures over the nominal range, wrong
 # replicas, transient swing, extracted against schematic and swing against I_on x R_D
-cml-report: build/reports/cml_eds.md
+cml-report: build/reports/cml_eds.md build/reports/cml_bdd.md build/reports/cml_bias.md
 build/reports/cml_eds.md: $(CML_NET) $(CML_EXT) $(CML_BENCH) $(CML_SRC) \
         signoff/omvote_cml.limits.toml signoff/omvote_cml.toml
 	@mkdir -p $(@D)
-	$(PYTHON) -m omvote.cml report > $@.tmp && mv $@.tmp $@ && cat $@
+	$(PYTHON) -m omvote.cml report eds > $@.tmp && mv $@.tmp $@ && cat $@
+
+# om_cmlmaj3_bdd levels, DC figures with the shared-node case beside them, transient
+# swing and delays over both backgrounds, and swing against I_on x R_D
+build/reports/cml_bdd.md: $(CML_NET) $(SCH_NET) $(BDD_BENCH) $(CML_SRC) \
+        signoff/omvote_cml.limits.toml signoff/omvote_cml.toml
+	@mkdir -p $(@D)
+	$(PYTHON) -m omvote.cml report bdd > $@.tmp && mv $@.tmp $@ && cat $@
+
+# om_cmlbias tail current over IREF and the VBN step of sixteen paths
+build/reports/cml_bias.md: $(CML_NET) $(BIAS_BENCH) $(CML_SRC) signoff/omvote_cml.limits.toml
+	@mkdir -p $(@D)
+	$(PYTHON) -m omvote.cml report bias > $@.tmp && mv $@.tmp $@ && cat $@
 
 # Y and Y_N wiring capacitance of both current-mode blocks
 cml-wiring: build/reports/cml_wiring.md
@@ -227,7 +244,7 @@ cml-picture: $(CML_GDS) omvote/abut.py omvote/block.py
 
 test: pytest signoff pending
 
-pytest: lef lib verilog block cml-path $(CML_NET)
+pytest: lef lib verilog block cml-path $(CML_NET) $(SCH_NET)
 	$(PYTHON) -m pytest -q tests
 
 signoff: signoff-row signoff-cml

@@ -2,10 +2,10 @@
 
 .param iss = 30u
 
-* fixture bias, the mirror reference of om_cmlbias
-vdd  vdd 0 {vdd}
-iref vdd vbn {iss}
-xref vbn vbn 0 0 sg13_hv_nmos w=4u l=4u ng=1 m=1
+* reference current into om_cmlbias
+vdd   vdd 0   {vdd}
+iref  vdd ref {iss}
+xbias ref vbn vdd 0 om_cmlbias
 
 * one voting path; every level decides at this pattern
 xa   vdd 0   vbn a a_n vdd 0 om_cmos2cml

@@ -4,10 +4,10 @@
 .param cload = 10f
 .param tedge = 200p
 
-* fixture bias, the mirror reference of om_cmlbias
-vdd  vdd 0 {vdd}
-iref vdd vbn {iss}
-xref vbn vbn 0 0 sg13_hv_nmos w=4u l=4u ng=1 m=1
+* reference current into om_cmlbias
+vdd   vdd 0   {vdd}
+iref  vdd ref {iss}
+xbias ref vbn vdd 0 om_cmlbias
 
 * copy A toggles at CMOS levels with B at 1 and C at 0, so Y follows A
 vqa   qa   0 pulse(0 {vdd} 20n {tedge} {tedge} 20n 40n)

@@ -1211,3 +1211,107 @@ in a run of 2026-12-20 on this machine.
        netlist.
      - closed
 
+
+12. Cases of the bias and the BDD voter
+=======================================
+
+The reading "Reading of the bias, the BDD voter and the converter" of the
+design review holds F1 to F5. F1 and F4 bind om_cmlmaj3_bdd and are
+answered here (doc/cml.md, sections 12 and 13). F2, F3 and F5 bear on
+om_cml2cmos, the delay hand check and the path power, which are not built
+yet and stand in signoff/pending. D1 to D4 are findings of the design of
+om_cmlbias and om_cmlmaj3_bdd, each from a run of 2026-12-21 on this
+machine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 27 27 24 10
+
+   * - id
+     - severity
+     - failing case
+     - fix, or reason for none
+     - test or run
+     - status
+   * - F1
+     - high
+     - The reduced BDD's shared C node joins the idle B branch to the
+       active one when a copy's B lines are both high, and Y_N leaks into
+       the tail: least upset VSR 89.46 % at ss and 91.95 % at tt at 30 uA.
+     - om_cmlmaj3_bdd gives each undecided branch its own C pair (ten pair
+       devices). The shared form is kept as the schematic case
+       xschem/om_cmlmaj3_bdd_shared.sch, which ``make cml-report`` runs
+       through bench/dc_bdd.sp beside the cell.
+     - ``make cml-report`` of 2026-12-21: least upset VSR 99.07 % (tt) and
+       99.96 % (ss) for the cell, 91.95 % and 89.46 % for the shared case,
+       whose least upset is ub_lo0 at every point of 27 to 33 uA.
+       tests/test_cml_bdd.py requires the shared case within 0.5 % of the
+       reading's 92.0 % and 89.5 % with a B upset as its least case. The
+       row upset_bdd on the schematic at both corners in ``signoff run
+       signoff/omvote_cml.toml``.
+     - closed on the schematic; the extracted row waits for the layout
+   * - F4
+     - medium
+     - The BDD of MAJ is self-dual, so a single background reports an
+       output difference that belongs to the pattern, and the C node's
+       delay moves with its idle time.
+     - bench/tran_bdd.sp toggles every copy under both complementary
+       backgrounds, each edge waking a branch idle for exactly 20 ns, and
+       omvote/cml prints each output's worst tpLH and tpHL, taken at the
+       middle of its own settled levels, with the spread over backgrounds
+       and the exchange error.
+     - tests/test_cml_bdd.py runs the bench at tt: every delay of Y on one
+       background equals the same edge of Y_N on the other within 1 %,
+       and Y falls more than 1.5 times slower than Y_N on B = 1, C = 0.
+       Synthetic cases pick the worst delay and the spread in both orders.
+       ``make cml-report`` of 2026-12-21: Y falls in 944 ps and Y_N in
+       471 ps on that background at tt, the worst of both outputs is
+       944 ps, the exchange error 2.6 ps.
+     - closed
+   * - D1
+     - medium
+     - The mirror of Figure 2.5 has one node for the reference current and
+       the bias, and xschem stops with "Net shorted: IREF - VBN" on a
+       schematic that gives that node the two pins IREF and VBN.
+     - A series device MNS (1/0.45 um, gate on VDD) joins the drain of the
+       reference device to its gate. It carries no current at DC, so VBN
+       equals the drain voltage and the mirror ratio is unchanged.
+     - ``make cml-report`` of 2026-12-21: the tail current is within
+       1.24 % of IREF over 10 to 100 uA at both corners, and VBN is back
+       within 0.4 mV 2 ns after 64 tails switch together.
+     - closed
+   * - D2
+     - high
+     - signoff measures every row of a deck on the schematic when one cell
+       of the deck has no layout. A trial run with om_cmlbias in the EDS
+       benches before it was drawn failed vsr_eds, swing_eds, upset_eds
+       and tail_eds with "om_cmlbias has no layout yet; met on the
+       schematic", rows that had passed on the extracted netlists.
+     - om_cmlbias is drawn in the same change (layout/om_cmlbias.py), so
+       the EDS rows run on the extracted netlists of all three cells.
+     - ``signoff run signoff/omvote_cml.toml`` of 2026-12-21: the EDS rows
+       pass on the extracted netlists.
+     - closed
+   * - D3
+     - low
+     - A .meas crossing level can't take another measure's value (ngspice
+       stops with "Undefined parameter"), so the delay to each output's
+       own midpoint can't be written in .meas lines alone.
+     - bench/tran_bdd.sp measures in a .control block and puts each
+       output's midpoint into its crossing with ngspice's $& substitution.
+     - tran_bdd in ``signoff run signoff/omvote_cml.toml`` at both
+       corners, and the run of tests/test_cml_bdd.py at tt.
+     - closed
+   * - D4
+     - medium
+     - An I_SS sweep through a real voter reads the voter's own collapse as
+       a mirror error: at ss the loads saturate above about 60 uA, and the
+       tail current of om_cmlmaj3_bdd is 66.6 uA at IREF = 70 uA and
+       69.0 uA at 100 uA (a scratch deck of this design, not committed).
+     - bench/dc_bias.sp reads a tail device of the voters' size at the
+       voters' tail voltage. The voters' own range over 10 to 100 uA
+       belongs to the I_SS sweep of reports/cml.md, which is not written
+       yet.
+     - dc_bias in ``make cml-report`` of 2026-12-21 and the row
+       mirror_bias in ``signoff run signoff/omvote_cml.toml``.
+     - open for the voters' sweep (signoff/pending, brief:cml_sweeps)

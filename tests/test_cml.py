@@ -333,7 +333,7 @@ def test_stage_with_missing_port_refused():
 
 
 def test_deck_without_voter_refused():
-    with pytest.raises(deck.DeckError, match="the deck holds no om_cmlmaj3_eds"):
+    with pytest.raises(deck.DeckError, match=r"the deck holds no voter \(om_cmlmaj3_eds om_cmlmaj3_bdd"):
         deck.check_deck("* empty\nvdd vdd 0 3.3\n.end\n")
 
 

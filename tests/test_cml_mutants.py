@@ -13,9 +13,11 @@ ROOT    = pathlib.Path(__file__).resolve().parent.parent
 FIGURES = "omvote/cml/figures.py"
 ENTRY   = "omvote/cml/__main__.py"
 
-# tests of tests/test_cml.py that start no simulation
+# tests of tests/test_cml.py and tests/test_cml_bdd.py that start no simulation
 SYNTHETIC = ("not dc_least and not configured_low and not stage_low and not half_width "
-             "and not hand_product and not models")
+             "and not hand_product and not models and not dc_runs and not shared_node "
+             "and not exchange_y and not mirror_against")
+TESTS     = ("tests/test_cml.py", "tests/test_cml_bdd.py")
 
 # Deliberate test bugs, each applied to a copy of one file of omvote/cml only:
 # (name, file, text of the file, its replacement).
@@ -30,22 +32,31 @@ MUTANTS = [
     ("swing_takes_last",     FIGURES, "    return min(pattern, key=lambda p: p.swing_v)\n", "    return pattern[-1]\n"),
     ("tail_without_abs",     FIGURES, "abs(greatest_magnitude(p.tail_error_pct for p in found))",
                                       "max(p.tail_error_pct for p in found)"),
-    ("post_without_deck_check", ENTRY, "    check_deck(pathlib.Path(deck).read_text())\n", ""),
+    ("post_without_deck_check", ENTRY, "        check_deck(text)\n", "        pass\n"),
+    ("post_without_kind_cell", ENTRY, "    if KINDS[kind] not in deck_cells(text.splitlines()[1:]):\n",
+                                      "    if False:\n"),
+    ("greatest_takes_first", FIGURES, "    return max(values)\n", "    return values[0]\n"),
+    ("greatest_takes_last",  FIGURES, "    return max(values)\n", "    return values[-1]\n"),
+    ("mirror_without_abs",   FIGURES, "abs(greatest_magnitude(errors.values()))", "max(errors.values())"),
+    ("stated_swing_of_y",    FIGURES, "stated = STATED_SWING_BDD_V[corner][output]",
+                                      'stated = STATED_SWING_BDD_V[corner]["y"]'),
+    ("exchange_same_output", FIGURES, 'delay(figures, f"{copy}_{other}", "yn", edge)',
+                                      'delay(figures, f"{copy}_{other}", "y", edge)'),
 ]
 
 
 def copy_project(target):
-    """The files that tests/test_cml.py reads, in a folder of its own."""
+    """The files that the MCML tests read, in a folder of its own."""
     for folder in ("omvote", "bench", "signoff", "tests/cases", "build/netlist", "build/extracted"):
         shutil.copytree(ROOT / folder, target / folder, ignore=shutil.ignore_patterns("__pycache__"))
-    for name in ("pyproject.toml", "tests/test_cml.py"):
+    for name in ("pyproject.toml",) + TESTS:
         shutil.copy(ROOT / name, target / name)
 
 
 def run_tests(project, elsewhere):
-    """pytest of the copy's tests/test_cml.py, started from another folder."""
+    """pytest of the copy's MCML tests, started from another folder."""
     return subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider",
-                           str(project / "tests" / "test_cml.py"), "-k", SYNTHETIC],
+                           *[str(project / name) for name in TESTS], "-k", SYNTHETIC],
                           cwd=elsewhere, capture_output=True, text=True, timeout=300)
 
 

@@ -5,6 +5,10 @@
 LIMITS   = "signoff/omvote_cml.limits.toml"
 CONFIG   = "signoff/omvote_cml.toml"
 VOTER    = "om_cmlmaj3_eds"
+BDD      = "om_cmlmaj3_bdd"
+SHARED   = "om_cmlmaj3_bdd_shared"       # schematic case, the reduced BDD
 STAGE    = "om_cmos2cml"
-CELLS    = (STAGE, VOTER)
+BIAS     = "om_cmlbias"
+CELLS    = (STAGE, VOTER)                # drawn blocks
+VOTERS   = (VOTER, BDD, SHARED)
 INPUTS   = ("A", "A_N", "B", "B_N", "C", "C_N")

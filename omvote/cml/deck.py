@@ -4,7 +4,7 @@
 
 from dataclasses import dataclass
 
-from omvote.cml import INPUTS, STAGE, VOTER
+from omvote.cml import INPUTS, STAGE, VOTERS
 from omvote.cml.figures import BenchError
 
 
@@ -97,9 +97,9 @@ def cell_of(words):
     return tokens[-1] if words[0].startswith("x") and tokens else None
 
 
-def check_input(pin, net, vbn, scope, scope_name, global_nets):
+def check_input(pin, net, vbn, scope, scope_name, global_nets, voter):
     """One voter input: exactly one om_cmos2cml output on the voter's VBN, and voter inputs."""
-    where = f"{pin} of {VOTER}"
+    where = f"{pin} of {voter}"
     if net in RAILS:
         raise DeckError(f"{where} is held at CMOS levels on the rail {net}, "
                         "which reads full VSR for any sizing")
@@ -117,7 +117,7 @@ def check_input(pin, net, vbn, scope, scope_name, global_nets):
         if not places:
             continue
         cell = cell_of(words)
-        if cell == VOTER.lower() and all(i < len(INPUTS) for i in places):
+        if cell in [v.lower() for v in VOTERS] and all(i < len(INPUTS) for i in places):
             continue
         if cell == STAGE.lower() and places in ([3], [4]):
             drivers.append(nets[2])
@@ -144,7 +144,10 @@ def check_input(pin, net, vbn, scope, scope_name, global_nets):
 
 
 def check_deck(text):
-    """Refuse a deck whose voter inputs are not each driven by one om_cmos2cml output alone."""
+    """Refuse a deck whose voter inputs are not each driven by one om_cmos2cml output alone.
+
+    Every instance of a voter of VOTERS is checked, and a deck with none is refused.
+    """
     lines = logical_lines(text)
     for words in lines:
         if words[0] in READS:
@@ -159,13 +162,14 @@ def check_deck(text):
             if cell_of(words) == STAGE.lower() and len(ports) != 7:
                 raise DeckError(f"{STAGE} instance with {len(ports)} ports, not 7")
         for words in scope.elements:
-            if cell_of(words) != VOTER.lower():
+            voter = next((v for v in VOTERS if cell_of(words) == v.lower()), None)
+            if voter is None:
                 continue
             voters += 1
             ports = element_nets(words)
             if len(ports) != 11:
-                raise DeckError(f"{VOTER} instance with {len(ports)} ports, not 11")
+                raise DeckError(f"{voter} instance with {len(ports)} ports, not 11")
             for pin, net in zip(INPUTS, ports):
-                check_input(pin, net, ports[6], scope, name, global_nets)
+                check_input(pin, net, ports[6], scope, name, global_nets, voter)
     if not voters:
-        raise DeckError(f"the deck holds no {VOTER}")
+        raise DeckError(f"the deck holds no voter ({' '.join(VOTERS)})")

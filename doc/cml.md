@@ -1,4 +1,4 @@
-# om_cmlmaj3_eds and om_cmos2cml
+# Current-mode cells
 
 ## 1. Design
 
@@ -34,9 +34,11 @@ The pins are listed below.
 | both | VDD, VSS | supply | 3.3 V and ground |
 
 The Verilog models are verilog/om_cmos2cml.v and verilog/om_cmlmaj3_eds.v.
-Until om_cmlbias exists, VBN comes from a fixture, a reference current
-IREF into a diode-connected sg13_hv_nmos of 4/4 um, the size of the tail
-devices. The mirror ratio is 1, so I_SS equals IREF.
+VBN comes from om_cmlbias (section 12), a simple NMOS mirror reference
+that takes a reference current IREF on a pin. Its reference device has the
+tail devices' size, 4/4 um, so the mirror ratio is 1 and I_SS equals IREF.
+The second voter, om_cmlmaj3_bdd, is built from the BDD of MAJ and has the
+same pins, loads and tail (section 13).
 
 ## 2. Devices
 
@@ -593,3 +595,245 @@ cells, the same drawn, Liberty, arcs and logic checks as omvote_row does,
 and nothing less for the blocks. The liberty check asks every cell of the
 Liberty to be listed, and the routed check asks every listed row cell to
 be used, which is why the probe uses all eight.
+
+## 12. om_cmlbias
+
+om_cmlbias is the tail bias of the current-mode cells, the simple NMOS
+mirror of "Current-Mode Digital Circuits", section 2.3.3 (Figure 2.5). A
+reference current IREF from outside the cell flows into the drain of the
+reference device MNR, whose gate is VBN. Every tail device of the voters
+and of om_cmos2cml has MNR's size, so each tail carries IREF times the
+mirror ratio, the tail's W/L over MNR's, which is 1. IREF comes on a pin
+and not from a resistor in the cell, because such a resistor moves I_SS by
+-17 % to +21 % over the resistor and MOS corners and leaves the low output
+of om_cmlmaj3_eds at ss only 0.04 V inside its bound (section 4). One
+om_cmlbias can serve many voting paths.
+
+MNR's gate reaches its drain through the series device MNS, whose gate is
+on VDD. MNS carries no current at DC, so VBN equals the drain voltage and
+the mirror is that of Figure 2.5, but IREF and VBN are two nets. xschem
+stops with "Net shorted" on a schematic that gives two pins one net.
+
+The pins and devices are listed below.
+
+| pin | direction | function |
+|---|---|---|
+| IREF | input | reference current into the drain of MNR |
+| VBN | output | gate voltage of every tail on the bias |
+| VDD, VSS | supply | 3.3 V and ground, VDD on the gate of MNS |
+
+| device | model | W/L (um) | role |
+|---|---|---|---|
+| MNR | sg13_hv_nmos | 4/4 | reference, drain on IREF, gate on VBN |
+| MNS | sg13_hv_nmos | 1/0.45 | series gate device between IREF and VBN, gate on VDD |
+
+verilog/om_cmlbias.v holds the pins alone, since VBN is an analog level.
+Every bench of the voters and the fixture of each block in
+signoff/omvote_cml.toml take VBN from an om_cmlbias fed with 30 uA.
+
+bench/dc_bias.sp sweeps IREF from 10 to 100 uA into om_cmlbias and reads
+the current of one tail device of the voters' size, whose drain is held
+1.15 V below VDD, where a voter's tail node sits at 30 uA at both corners
+(section 3). A voter itself is not used here, because at ss its loads
+saturate above about 60 uA and its tail current collapses, which is the
+voter's limit and not the mirror's. The table below gives the tail current
+and its departure from IREF times the mirror ratio, from the run of `make
+cml-report` of 2026-12-21 (build/reports/cml_bias.md).
+
+| IREF (uA) | I_SS at tt (uA) | error at tt (%) | I_SS at ss (uA) | error at ss (%) |
+|---|---|---|---|---|
+| 10 | 10.12 | 1.24 | 10.07 | 0.74 |
+| 20 | 20.16 | 0.78 | 20.08 | 0.40 |
+| 30 | 30.17 | 0.57 | 30.07 | 0.23 |
+| 40 | 40.17 | 0.43 | 40.05 | 0.12 |
+| 50 | 50.17 | 0.34 | 50.02 | 0.04 |
+| 60 | 60.16 | 0.27 | 59.98 | -0.04 |
+| 70 | 70.15 | 0.21 | 69.92 | -0.12 |
+| 80 | 80.13 | 0.17 | 79.84 | -0.21 |
+| 90 | 90.11 | 0.12 | 89.73 | -0.30 |
+| 100 | 100.09 | 0.09 | 99.60 | -0.40 |
+
+The tail carries slightly more than IREF at low current, because its drain
+sits about 1 V above that of MNR. The own row mirror_bias holds the largest
+departure over the ten points within 5 % at both corners (figure
+dc_bias.mirror_error_pct). As a hand check, IREF times the mirror ratio
+read from the xschem netlists (W/L of MNT over W/L of MNR, 1 for om_cmos2cml
+and both voters) gives 30.00 uA at 30 uA, against 30.17 uA at tt and
+30.07 uA at ss in the same run. tests/test_cml_bdd.py holds the typical
+corner within 5 %.
+
+bench/tran_bias.sp puts sixteen voting paths, each of three om_cmos2cml
+and one om_cmlmaj3_eds with 10 fF on each output, on one om_cmlbias at
+30 uA, and toggles every copy of every path at once, so that 64 tails
+switch together. The table below is from the same run.
+
+| corner | VBN at rest (V) | largest departure (mV) | departure 2 ns after the edge (mV) |
+|---|---|---|---|
+| typ_3p30V_25C | 1.3714 | -12.89 | -0.064 |
+| slow_3p00V_125C | 1.5118 | -12.42 | -0.394 |
+
+The departure is larger than the 4.9 mV that the design review's reading
+gives for sixteen paths, whose bench is not known here. In this bench the
+three stages of every path switch with the voter. VBN is back within
+0.4 mV 2 ns after the edge at both corners.
+
+## 13. om_cmlmaj3_bdd
+
+om_cmlmaj3_bdd is the MCML majority voter built from the binary decision
+diagram (BDD) of MAJ, "Current-Mode Digital Circuits", section 3.1.1. The
+A pair sits at the bottom. On each A branch a B pair follows, whose decided
+edge ends at an output: on the A branch (A = 1) the B device pulls Y_N low,
+since two copies are 1, and on the A_N branch the B_N device pulls Y low.
+The other B device of each branch leads to an undecided node (u1 after
+A = 1 and B = 0, u0 after A = 0 and B = 1), and each undecided node has a
+C pair of its own that pulls Y_N low on C and Y low on C_N. The cell has the
+pins, loads, tail and input levels of om_cmlmaj3_eds and ten pair devices
+against its fourteen.
+
+The fully reduced diagram merges u1 and u0 into one C node with one C pair.
+That shared node joins the idle B branch to the active one when a copy's B
+lines are both high (a both-low copy at the register), and Y_N leaks into
+the tail through it. xschem/om_cmlmaj3_bdd_shared.sch keeps this form as a
+schematic case of the BDD benches. It is no cell of the library.
+
+The devices are listed below. The pairs, loads and tail have the sizes of
+om_cmlmaj3_eds (section 2), so both voters meet the same stage levels and
+the same bias.
+
+| device | model | W/L (um) | role |
+|---|---|---|---|
+| MPL1, MPL2 | sg13_hv_pmos | 0.55/0.45 | triode loads of Y and Y_N, gates on VSS |
+| MNT | sg13_hv_nmos | 4/4 | tail, gate on VBN |
+| MA1, MA2 | sg13_hv_nmos | 20/0.45 (ng = 4) | bottom pair on A and A_N |
+| MB1, MB2 | sg13_hv_nmos | 20/0.45 (ng = 4) | B pair of the A branch, MB1 to Y_N |
+| MB3, MB4 | sg13_hv_nmos | 20/0.45 (ng = 4) | B pair of the A_N branch, MB4 to Y |
+| MC1, MC2 | sg13_hv_nmos | 20/0.45 (ng = 4) | C pair of u1 |
+| MC3, MC4 | sg13_hv_nmos | 20/0.45 (ng = 4) | C pair of u0 |
+
+### 13.1 Levels
+
+The levels were checked at A = 1, B = 0 and C = 1, where the tail current
+takes the three-device path through u1, with bench/op_bdd.sp in the run of
+`make cml-report` of 2026-12-21 (build/reports/cml_bdd.md). The columns are
+those of section 3.
+
+| corner | level | source (V) | on Vds (V) | off Vgs (V) | off Vth (V) | off margin (V) |
+|---|---|---|---|---|---|---|
+| typ_3p30V_25C | top (C) | 2.251 | 0.786 | 0.783 | 0.952 | 0.169 |
+| typ_3p30V_25C | middle (B) | 2.197 | 0.053 | 0.837 | 0.953 | 0.116 |
+| typ_3p30V_25C | bottom (A) | 2.163 | 0.034 | 0.871 | 0.967 | 0.096 |
+| slow_3p00V_125C | top (C) | 1.936 | 0.586 | 0.585 | 0.946 | 0.360 |
+| slow_3p00V_125C | middle (B) | 1.875 | 0.061 | 0.646 | 0.951 | 0.305 |
+| slow_3p00V_125C | bottom (A) | 1.835 | 0.040 | 0.687 | 0.952 | 0.266 |
+
+On the two-device paths the tail node sits one on-device drop higher. The
+tail device keeps 1.595 V of saturation margin at tt and 1.146 V at ss,
+and the low output stays 0.373 V (tt) and 0.170 V (ss) inside one NMOS
+threshold below VDD at 30 uA, as for om_cmlmaj3_eds.
+
+### 13.2 DC figures
+
+bench/dc_bdd.sp is bench/dc_eds.sp with om_cmlmaj3_bdd: the voter is
+driven through three om_cmos2cml at the same I_SS and corner on the eight
+patterns and on the twelve upsets, and omvote/cml checks the deck as in
+section 5. Its figures are those of dc_eds, and each output also gets its
+own swing, the least high level less the greatest low level of that output
+over the eight patterns (dc_bdd.swing_y_v and dc_bdd.swing_yn_v). The
+table below gives the figures over the nominal range from the same run.
+
+| corner | I_SS (uA) | VSR (%) | upset VSR (%) | tail error (%) | swing of Y (V) | swing of Y_N (V) | misses |
+|---|---|---|---|---|---|---|---|
+| typ_3p30V_25C | 27 | 98.78 | 98.41 | 0.67 | 0.2290 | 0.2290 | 0 |
+| typ_3p30V_25C | 30 | 99.60 | 99.07 | 0.61 | 0.2609 | 0.2609 | 0 |
+| typ_3p30V_25C | 33 | 100.03 | 99.52 | 0.56 | 0.2921 | 0.2921 | 0 |
+| slow_3p00V_125C | 27 | 100.13 | 99.79 | 0.32 | 0.4217 | 0.4217 | 0 |
+| slow_3p00V_125C | 30 | 100.17 | 99.96 | 0.27 | 0.4784 | 0.4784 | 0 |
+| slow_3p00V_125C | 33 | 100.17 | 100.02 | 0.23 | 0.5377 | 0.5377 | 0 |
+
+The stated swing of each output is its swing at 30 uA, 0.2609 V at tt and
+0.4784 V at ss for both Y and Y_N. omvote/cml/figures.py holds them, and a
+test requires them to equal the DC run's within 0.2 %.
+
+The shared-node case runs the same deck with om_cmlmaj3_bdd_shared. Its
+least upset VSR is printed beside the cell's below and is not judged.
+
+| corner | om_cmlmaj3_bdd, least upset VSR (%) | shared C node, least upset VSR (%) | shared case's least upset |
+|---|---|---|---|
+| typ_3p30V_25C | 99.07 | 91.95 | ub_lo0 |
+| slow_3p00V_125C | 99.96 | 89.46 | ub_lo0 |
+
+The shared node misses 95 % in both B upsets with both lines low, at every
+point of the nominal range (91.70 to 92.14 % at tt, 89.08 to 89.83 % at
+ss), while its eight patterns stay at 98.7 % or more. The split C nodes cost
+two pair devices and keep every upset at 98.41 % or more.
+
+### 13.3 Transient swing and delays
+
+bench/tran_bdd.sp holds six voting paths, each on its own om_cmlbias at
+30 uA with 10 fF on each output. In each path one copy toggles at CMOS
+levels every 20 ns under one of its two complementary backgrounds (A under
+B = 1, C = 0 and under B = 0, C = 1, and so on), so Y follows the toggled
+copy in every path. Levels and delays are read on the third and fourth
+edges, where the branch that an edge wakes has been idle for exactly 20 ns.
+Each delay runs from the differential crossing of the toggled voter input
+to the output's pass through the middle of its own settled levels, in a
+.control block, because a .meas crossing level can't take another
+measure's value. The figures below are from the same run.
+
+| corner | copy and background | Y tpLH (ps) | Y tpHL (ps) | Y_N tpLH (ps) | Y_N tpHL (ps) |
+|---|---|---|---|---|---|
+| typ_3p30V_25C | A, B=1 C=0 | 660 | 944 | 439 | 471 |
+| typ_3p30V_25C | A, B=0 C=1 | 439 | 471 | 660 | 944 |
+| typ_3p30V_25C | B, A=1 C=0 | 430 | 823 | 250 | 237 |
+| typ_3p30V_25C | B, A=0 C=1 | 250 | 238 | 429 | 821 |
+| typ_3p30V_25C | C, A=1 B=0 | 247 | 439 | 254 | 435 |
+| typ_3p30V_25C | C, A=0 B=1 | 254 | 435 | 247 | 439 |
+| slow_3p00V_125C | A, B=1 C=0 | 961 | 1377 | 645 | 778 |
+| slow_3p00V_125C | A, B=0 C=1 | 645 | 778 | 961 | 1376 |
+| slow_3p00V_125C | B, A=1 C=0 | 652 | 1119 | 343 | 445 |
+| slow_3p00V_125C | B, A=0 C=1 | 343 | 445 | 652 | 1119 |
+| slow_3p00V_125C | C, A=1 B=0 | 345 | 682 | 341 | 691 |
+| slow_3p00V_125C | C, A=0 B=1 | 341 | 691 | 345 | 682 |
+
+The BDD of MAJ is self-dual. With every line inverted the tree maps onto
+itself with Y and Y_N exchanged, so the delays of Y on one background are
+those of Y_N on the other. On one background alone Y falls in 944 ps and
+Y_N in 471 ps at tt, a difference that belongs to the pattern and not to
+the output. The worst delay of each output over both backgrounds, and its
+spread, the largest difference between the two backgrounds of one copy,
+are given below.
+
+| corner | Y tpLH (ps) | spread | Y tpHL (ps) | spread | Y_N tpLH (ps) | spread | Y_N tpHL (ps) | spread | exchange error (ps) |
+|---|---|---|---|---|---|---|---|---|---|
+| typ_3p30V_25C | 660 | 221 | 944 | 586 | 660 | 222 | 944 | 583 | 2.6 |
+| slow_3p00V_125C | 961 | 316 | 1377 | 674 | 961 | 316 | 1376 | 674 | 1.4 |
+
+The exchange error is the largest difference between a delay of Y on one
+background and the same edge of Y_N on the other. tests/test_cml_bdd.py
+runs the bench at tt and requires every such pair within 1 %, and the
+delay of Y falling on the background B = 1, C = 0 to be more than 1.5 times
+that of Y_N. The settled swings of Y and Y_N are 0.2616 V at tt and
+0.4768 V at ss, within 0.34 % of their stated swings. The row swing_bdd
+takes the worse of the two outputs, each against its own stated swing.
+
+### 13.4 Swing against a hand product
+
+The swing at the pattern with the least swing was compared with I_on
+times the load's large-signal resistance at I_on, with bench/load_eds.sp
+as in section 7 (the loads are the same). The figures are from the same
+run.
+
+| corner | case | I_on (uA) | R_D (kOhm) | I_on x R_D (V) | DC swing (V) | difference (%) |
+|---|---|---|---|---|---|---|
+| typ_3p30V_25C | p2 | 29.88 | 8.81 | 0.2634 | 0.2609 | -0.92 |
+| slow_3p00V_125C | p2 | 30.05 | 15.92 | 0.4786 | 0.4784 | -0.04 |
+
+A test holds the typical corner within 5 %.
+
+### 13.5 Sign-off
+
+om_cmlmaj3_bdd is listed in signoff/omvote_cml.toml with its xschem
+netlist, its Verilog model and its benches dc_bdd and tran_bdd. It has no
+layout yet, so signoff judges its rows on the schematic, as the items
+ROW/schematic, and the rows on the extracted netlist, with drc, lvs, pex,
+lef, original and logic of the cell, stand in signoff/pending.
