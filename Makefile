@@ -16,8 +16,12 @@ export PYTHONPATH         := $(CURDIR)
 # Cells
 # ----------------------------------------------------------------------------
 
+# CML_OUTPUTS holds the blocks with Y and Y_N outputs, and PROBE_CELLS the
+# blocks that the routed probe places (omvote/platform.py's BLOCKS).
 ROW_CELLS   := om_tap om_fill_1 om_tiehi om_tielo om_inv_1 om_buf_2 om_maj3_1 om_dfrbp_1
-CML_CELLS   := om_cmos2cml om_cmlmaj3_eds
+CML_CELLS   := om_cmos2cml om_cmlmaj3_eds om_cmlbias
+CML_OUTPUTS := om_cmos2cml om_cmlmaj3_eds
+PROBE_CELLS := om_cmos2cml om_cmlmaj3_eds
 SCH_CELLS   := om_cmlmaj3_bdd om_cmlmaj3_bdd_shared
 CHAR_CELLS  := om_tiehi om_tielo om_inv_1 om_buf_2 om_maj3_1 om_dfrbp_1
 CORNERS     := typ_3p30V_25C slow_3p00V_125C
@@ -34,7 +38,8 @@ SCH_NET   := $(SCH_CELLS:%=build/netlist/%.spice)
 CML_BENCH := bench/dc_eds.sp bench/tran_eds.sp bench/op_eds.sp bench/load_eds.sp
 BDD_BENCH := bench/dc_bdd.sp bench/tran_bdd.sp bench/op_bdd.sp bench/load_eds.sp
 BIAS_BENCH := bench/dc_bias.sp bench/tran_bias.sp
-LEF       := $(ROW_CELLS:%=build/lef/%.lef) build/lef/omvote_site.lef $(CML_CELLS:%=build/lef/%.lef)
+ROW_LEF   := $(ROW_CELLS:%=build/lef/%.lef)
+LEF       := $(ROW_LEF) build/lef/omvote_site.lef $(CML_CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CHAR_CELLS:%=build/extracted/%.spice)
 LIB       := $(CORNERS:%=build/lib/omvote_row_%.lib)
 VERILOG   := $(ROW_CELLS:%=build/verilog/%.v)
@@ -94,7 +99,7 @@ $(EXTRACTED) &: $(CHAR_CELLS:%=build/gds/%.gds) $(CHAR_CELLS:%=build/netlist/%.s
 $(CML_EXT) &: $(CML_GDS) $(CML_NET)
 	signoff extract signoff/omvote_cml.toml $(CML_CELLS)
 
-$(LIB) &: $(EXTRACTED) $(LEF) $(CHAR_SRC) signoff/omvote_row.limits.toml
+$(LIB) &: $(EXTRACTED) $(ROW_LEF) $(CHAR_SRC) signoff/omvote_row.limits.toml
 	$(PYTHON) -m omvote.char --out build/lib --record build/reports/char.md
 
 # every arc that the Liberty writes must be one that OpenSTA builds
@@ -121,7 +126,8 @@ FLOW          := $(MAKE) -j1 -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/bl
                  WORK_HOME=$(CURDIR)/build/block OMVOTE_ROOT=$(CURDIR) NUM_CORES=$(shell nproc)
 
 platform: build/platform/omvote/config.mk
-build/platform/omvote/config.mk: $(LEF) $(GDS) $(CML_GDS) $(LIB) omvote/platform.py omvote/lef.py omvote/template.py
+build/platform/omvote/config.mk: $(ROW_LEF) build/lef/omvote_site.lef $(PROBE_CELLS:%=build/lef/%.lef) $(GDS) \
+        $(PROBE_CELLS:%=build/gds/%.gds) $(LIB) omvote/platform.py omvote/lef.py omvote/template.py
 	$(PYTHON) -m omvote.platform --out build/platform/omvote
 
 # The flow's klayout loads the kit's PCell library, so it gets a TMPDIR too.
@@ -221,9 +227,9 @@ build/reports/cml_bias.md: $(CML_NET) $(BIAS_BENCH) $(CML_SRC) signoff/omvote_cm
 	@mkdir -p $(@D)
 	$(PYTHON) -m omvote.cml report bias > $@.tmp && mv $@.tmp $@ && cat $@
 
-# Y and Y_N wiring capacitance of both current-mode blocks
+# Y and Y_N wiring capacitance of the blocks with outputs
 cml-wiring: build/reports/cml_wiring.md
-build/reports/cml_wiring.md: $(CML_EXT) omvote/wiring.py omvote/lef.py
+build/reports/cml_wiring.md: $(CML_OUTPUTS:%=build/extracted/%.spice) omvote/wiring.py omvote/lef.py
 	@mkdir -p $(@D)
 	$(PYTHON) -m omvote.wiring > $@.tmp && mv $@.tmp $@ && cat $@
 

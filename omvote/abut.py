@@ -15,13 +15,17 @@ import klayout.db as db
 import klayout.rdb as rdb
 
 from omvote import template as tp
-from omvote.cml import CELLS, STAGE, VOTER
+from omvote.cml import STAGE, VOTER
 
 TOP       = "om_cml_abut"
 DBU       = 0.001       # um
 GAP       = 20.0        # um between two compositions
 RUNNER    = ("ihp-sg13g2", "libs.tech", "klayout", "tech", "drc", "run_drc.py")
 LIMIT     = 1800        # s a runner may take, where a run takes a few minutes
+
+# blocks composed
+BIAS      = "om_cmlbias"
+BLOCKS    = (STAGE, VOTER, BIAS)
 
 # flips of a block composed on an even and on an odd row
 FLIPS     = (("R0", "MY"), ("MX", "R180"))
@@ -148,12 +152,12 @@ def compositions(sizes, apart=0):
     """
     every_flip = [flip for flips in FLIPS for flip in flips]
     found = []
-    for block, flip in itertools.product(CELLS, every_flip):
+    for block, flip in itertools.product(BLOCKS, every_flip):
         found += [surround(block, flip, variant, sizes) for variant in range(len(BESIDE))]
-    for left, flip, right, offset in itertools.product(CELLS, every_flip, CELLS, STAGGER):
+    for left, flip, right, offset in itertools.product(BLOCKS, every_flip, BLOCKS, STAGGER):
         for right_flip in FLIPS[(home_row(flip) + offset) % 2]:
             found.append(stagger(left, flip, right, right_flip, offset, sizes, apart))
-    for lower, flip, upper in itertools.product(CELLS, every_flip, CELLS):
+    for lower, flip, upper in itertools.product(BLOCKS, every_flip, BLOCKS):
         above = home_row(flip) + block_rows(lower, sizes[lower][1])
         found += [stack(lower, flip, upper, upper_flip, sizes) for upper_flip in FLIPS[above % 2]]
     return found
@@ -185,7 +189,7 @@ def describe(composition):
 def load(gds_folder, layout):
     """Each cell's index and prBoundary size in dbu, read into layout."""
     sizes, indices = {}, {}
-    for cell in CELLS + ROW_CELLS:
+    for cell in BLOCKS + ROW_CELLS:
         path = pathlib.Path(gds_folder) / f"{cell}.gds"
         if not path.is_file():
             raise AbutError(f"no layout {path}; run make gds")
@@ -419,7 +423,7 @@ def main(argv=None):
             block.picture(gds, args.picture, 1600, 320)
             return 0
         gds, frames = compose(args.gds, pathlib.Path(args.run) / f"{TOP}.gds")
-        print(f"{len(frames)} compositions of {' '.join(CELLS)} on the row grid, blocks in "
+        print(f"{len(frames)} compositions of {' '.join(BLOCKS)} on the row grid, blocks in "
               f"{' '.join(FLIPS[0])} on an even row and {' '.join(FLIPS[1])} on an odd row")
         for composition, _ in frames:
             print(f"  {describe(composition)}")

@@ -1,7 +1,7 @@
 # ============================================================================
 # cmldraw.py : block drawing of the current-mode cells
 # ============================================================================
-"""Floor plan shared by om_cmos2cml and om_cmlmaj3_eds.
+"""Floor plan shared by om_cmos2cml, om_cmlmaj3_eds and om_cmlbias.
 
 Every block is three rows high, with its VSS rail on the bottom edge and
 its VDD rail on the top edge at the row rails' width, so that a block in R0
@@ -11,8 +11,9 @@ gate tracks, the NMOS strips with their Metal2 net rows, the output pin
 tabs, a Metal2 VSS line for the load gates, the two loads in an NWell with
 ntap1 strips beside them, and the VDD rail. The NWell band, the loads
 and the ties sit where the third row's are, so that the rows beside a
-block meet it as they meet a row cell. doc/cml.md, section 8, gives the
-plan.
+block meet it as they meet a row cell. A block with no loads, as
+om_cmlbias, has one ntap1 strip across its third row instead. doc/cml.md,
+section 8, gives the plan.
 """
 
 from omvote import template as tp
@@ -64,9 +65,10 @@ HALF        = tp.M1_WIDTH / 2
 class Block(Drawing):
     """A current-mode block of the shared floor plan."""
 
-    def __init__(self, name, width):
+    def __init__(self, name, width, loads=True):
         super().__init__(name)
         self.width = tp.snap(width)
+        self.has_loads = loads
         self.load_psd = None
 
     # ------------------------------------------------------------------------
@@ -216,19 +218,26 @@ class Block(Drawing):
         The NWell is the third row's band, past the sides and the top edge
         as a row cell's, so that the nBuLay that the kit's deck grows inside
         a wide NWell also covers the ntap1's own. The ntap1 strips stand beside the loads at om_tap's height in the
-        third row, one on each side where it is at least NTAP_LEAST long.
+        third row, one on each side where it is at least NTAP_LEAST long. A
+        block drawn with no loads gets one strip between the NTAP_EDGE lines.
         Each tie is joined to its rail by a Metal1 plate that stays EDGE or
         NTAP_EDGE inside the sides, so that a row cell's Metal1 beside the
         block keeps M1.b from it.
         """
         width = self.width
-        if self.load_psd is None:
+        if self.has_loads and self.load_psd is None:
             raise ValueError(f"{self.name}: the loads are drawn before the ties")
-        spans = [(NTAP_EDGE, tp.snap(self.load_psd[0] - tp.PSD_TO_NTAP)),
-                 (tp.snap(self.load_psd[1] + tp.PSD_TO_NTAP), width - NTAP_EDGE)]
+        if not self.has_loads and self.load_psd is not None:
+            raise ValueError(f"{self.name}: loads drawn in a block declared without loads")
+        if self.has_loads:
+            spans = [(NTAP_EDGE, tp.snap(self.load_psd[0] - tp.PSD_TO_NTAP)),
+                     (tp.snap(self.load_psd[1] + tp.PSD_TO_NTAP), width - NTAP_EDGE)]
+        else:
+            spans = [(NTAP_EDGE, tp.snap(width - NTAP_EDGE))]
         spans = [(x0, x1) for x0, x1 in spans if x1 - x0 >= NTAP_LEAST - 1e-9]
         if not spans:
-            raise ValueError(f"{self.name}: no room for an ntap1 beside the loads")
+            where = "beside the loads" if self.has_loads else "across the third row"
+            raise ValueError(f"{self.name}: no room for an ntap1 {where}")
         self.pcell("ptap1", EDGE, PTAP[0], w=f"{width - 2 * EDGE:.3f}u", l=f"{PTAP[1] - PTAP[0]:.3f}u")
         self.rect("Metal1", EDGE, VSS_RAIL[1] - HALF, width - EDGE, tp.snap(sum(PTAP) / 2))
         for x0, x1 in spans:

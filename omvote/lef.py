@@ -15,7 +15,7 @@ from omvote import template as tp
 
 CLASSES   = {"om_tap": "CORE WELLTAP", "om_fill_1": "CORE SPACER",
              "om_tiehi": "CORE TIEHIGH", "om_tielo": "CORE TIELOW",
-             "om_cmos2cml": "BLOCK", "om_cmlmaj3_eds": "BLOCK"}
+             "om_cmos2cml": "BLOCK", "om_cmlmaj3_eds": "BLOCK", "om_cmlbias": "BLOCK"}
 DIRECTION = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
 SUPPLIES  = {"VDD": "POWER", "VSS": "GROUND"}
 EDGES     = {"VDD": "top", "VSS": "bottom"}
@@ -98,7 +98,9 @@ def antenna(extracted, cell, ports):
     """{pin: (LEF keyword, area in um2)} of each signal pin, from an extracted netlist.
 
     An input gets the gate area it drives and an output the diffusion area
-    on its net, both as the layout was extracted.
+    on its net, both as the layout was extracted. An input that drives no
+    gate but reaches diffusion, as a mirror's reference input, gets that
+    diffusion area.
     """
     text = pathlib.Path(extracted).read_text() if pathlib.Path(extracted).is_file() else None
     if text is None:
@@ -125,6 +127,8 @@ def antenna(extracted, cell, ports):
         if port in SUPPLIES:
             continue
         keyword, areas = ("ANTENNAGATEAREA", gate) if direction == "I" else ("ANTENNADIFFAREA", diffusion)
+        if direction == "I" and gate.get(port, 0.0) <= 0 and diffusion.get(port, 0.0) > 0:
+            keyword, areas = "ANTENNADIFFAREA", diffusion
         if areas.get(port, 0.0) <= 0:
             raise LefError(f"{cell}: no {'gate' if direction == 'I' else 'diffusion'} area on pin {port}")
         found[port] = (keyword, areas[port])
