@@ -17,7 +17,7 @@ GDS  = ROOT / "build" / "gds"
 ROW  = round(tp.HEIGHT / abut.DBU)
 
 # widths in sites of the drawn cells, for the synthetic ones
-SITES = {"om_cmos2cml": 22, "om_cmlmaj3_eds": 134, "om_tap": 6, "om_inv_1": 3, "om_dfrbp_1": 34, "om_fill_1": 1}
+SITES = {"om_cmos2cml": 22, "om_cmlmaj3_eds": 134, "om_cmlbias": 15, "om_tap": 6, "om_inv_1": 3, "om_dfrbp_1": 34, "om_fill_1": 1}
 
 # probe layers of the synthetic rails
 VSS = (200, 0)
@@ -26,7 +26,7 @@ VDD = (201, 0)
 
 def sizes(block_rows=3):
     width = round(tp.SITE_WIDTH / abut.DBU)
-    return {cell: (sites * width, (block_rows if cell in abut.CELLS else 1) * ROW) for cell, sites in SITES.items()}
+    return {cell: (sites * width, (block_rows if cell in abut.BLOCKS else 1) * ROW) for cell, sites in SITES.items()}
 
 
 def synthetic(folder, heights=None):
@@ -50,7 +50,8 @@ def stand_ins(folder):
     for cell in abut.ROW_CELLS:
         (folder / f"{cell}.gds").write_bytes((GDS / f"{cell}.gds").read_bytes())
     for name, cells in ((abut.STAGE, ("om_tap", "om_inv_1", "om_tap")),
-                        (abut.VOTER, ("om_tap", "om_dfrbp_1", "om_tap"))):
+                        (abut.VOTER, ("om_tap", "om_dfrbp_1", "om_tap")),
+                        (abut.BIAS, ("om_tap", "om_inv_1", "om_tap"))):
         layout = db.Layout()
         layout.dbu = abut.DBU
         block = layout.create_cell(name)
@@ -112,17 +113,23 @@ def test_count_of_compositions():
     surround = [c for c in found if c.key[0] == "surround"]
     staggered = [c for c in found if c.key[0] == "stagger"]
     stacked = [c for c in found if c.key[0] == "stack"]
-    assert len(surround) == 2 * 4 * 3
-    assert len(staggered) == 2 * 4 * 2 * 5 * 2
-    assert len(stacked) == 2 * 4 * 2 * 2
-    assert len(found) == len(by_key(found)) == 216
+    assert len(surround) == 3 * 4 * 3
+    assert len(staggered) == 3 * 4 * 3 * 5 * 2
+    assert len(stacked) == 3 * 4 * 3 * 2
+    assert len(found) == len(by_key(found)) == 468
+
+
+def test_blocks_composed_hold_the_tail_bias():
+    assert abut.BLOCKS == ("om_cmos2cml", "om_cmlmaj3_eds", "om_cmlbias")
+    surrounded = {c.key[1] for c in abut.compositions(sizes()) if c.key[0] == "surround"}
+    assert surrounded == set(abut.BLOCKS)
 
 
 def test_flips_composed_per_row_parity():
     assert abut.FLIPS == (("R0", "MY"), ("MX", "R180"))
     for composition in abut.compositions(sizes()):
         for part in composition.parts:
-            if part.cell in abut.CELLS:
+            if part.cell in abut.BLOCKS:
                 assert part.flip in abut.FLIPS[part.row % 2]
             else:
                 assert part.flip == abut.ROW_FLIP[part.row % 2]
@@ -144,7 +151,7 @@ def test_block_rails_on_row_rails_in_every_flip(tmp_path):
     rails = {"block": {"VSS": set(), "VDD": set()}, "row": {"VSS": set(), "VDD": set()}}
     flips = set()
     for instance in layout.cell(abut.TOP).each_inst():
-        kind = "block" if instance.cell.name in abut.CELLS else "row"
+        kind = "block" if instance.cell.name in abut.BLOCKS else "row"
         for name, probe in (("VSS", VSS), ("VDD", VDD)):
             for shape in instance.cell.shapes(layout.layer(*probe)).each():
                 rails[kind][name].add(shape.box.transformed(instance.trans).center().y)
@@ -159,7 +166,7 @@ def test_block_rails_on_row_rails_in_every_flip(tmp_path):
 
 def test_each_row_cell_beside_each_block_row_on_each_side():
     found = [c for c in abut.compositions(sizes()) if c.key[0] == "surround"]
-    for block, flip in itertools.product(abut.CELLS, [f for flips in abut.FLIPS for f in flips]):
+    for block, flip in itertools.product(abut.BLOCKS, [f for flips in abut.FLIPS for f in flips]):
         variants = [c for c in found if c.key[1:3] == (block, flip)]
         assert len(variants) == 3
         row = variants[0].parts[0].row
@@ -190,7 +197,7 @@ def test_rows_over_and_under_fill_the_block_width_exactly():
 
 def test_staggered_offsets_in_both_orders():
     found = [c for c in abut.compositions(sizes()) if c.key[0] == "stagger"]
-    for first, second in itertools.product(abut.CELLS, abut.CELLS):
+    for first, second in itertools.product(abut.BLOCKS, abut.BLOCKS):
         for flip in (f for flips in abut.FLIPS for f in flips):
             pairs = [c for c in found if c.key[1:4] == (first, flip, second)]
             assert sorted(c.key[5] for c in pairs) == [-2, -2, -1, -1, 0, 0, 1, 1, 2, 2]
@@ -199,7 +206,7 @@ def test_staggered_offsets_in_both_orders():
                 assert right.x == sizes()[first][0]
                 assert right.row - left.row == composition.key[5]
     orders = {(c.key[1], c.key[3]) for c in found}
-    assert {(abut.STAGE, abut.VOTER), (abut.VOTER, abut.STAGE)} <= orders
+    assert orders == set(itertools.product(abut.BLOCKS, abut.BLOCKS))
 
 
 def test_stacked_blocks_meet_head_to_head_and_foot_to_foot():
@@ -213,7 +220,7 @@ def test_stacked_blocks_meet_head_to_head_and_foot_to_foot():
         meetings.add("VDD" if lower.row % 2 == 0 else "VSS")
     assert meetings == {"VDD", "VSS"}
     orders = {(c.key[1], c.key[3]) for c in found}
-    assert {(abut.STAGE, abut.VOTER), (abut.VOTER, abut.STAGE)} <= orders
+    assert orders == set(itertools.product(abut.BLOCKS, abut.BLOCKS))
 
 
 def test_stacked_flip_of_the_wrong_row_refused():
@@ -223,7 +230,7 @@ def test_stacked_flip_of_the_wrong_row_refused():
 
 def test_compositions_abut_and_stand_apart(tmp_path):
     _, frames = abut.compose(synthetic(tmp_path / "gds"), tmp_path / "abut.gds")
-    assert len(frames) == 216
+    assert len(frames) == 468
     gap = round(abut.GAP / abut.DBU)
     boxes = [frame for _, frame in frames]
     for i, first in enumerate(boxes):
@@ -298,10 +305,13 @@ def test_main_prints_every_placement(tmp_path, monkeypatch, capsys):
     clean_runner(monkeypatch, tmp_path)
     assert abut.main(["--gds", str(synthetic(tmp_path / "gds")), "--run", str(tmp_path / "run")]) == 0
     lines = [line.strip() for line in capsys.readouterr().out.splitlines()]
-    assert lines[0].startswith("216 compositions")
+    assert lines[0].startswith("468 compositions of om_cmos2cml om_cmlmaj3_eds om_cmlbias")
     assert "om_cmos2cml MX row 1 | both sides, rows 0 to 4: om_tap R0, om_inv_1 MX, om_dfrbp_1 R0, " \
            "om_tap MX, om_inv_1 R0 | rows 0 and 4 over its width: 1 om_tap, 1 om_inv_1, 13 om_fill_1" in lines[1:]
     assert "om_cmlmaj3_eds R180 row 1 | right om_cmos2cml MX row -1 (-2)" in lines[1:]
+    assert "om_cmlbias MY row 0 | both sides, rows -1 to 3: om_tap MX, om_inv_1 R0, om_dfrbp_1 MX, " \
+           "om_tap R0, om_inv_1 MX | rows -1 and 3 over its width: 1 om_tap, 1 om_inv_1, 6 om_fill_1" in lines[1:]
+    assert "om_cmlbias R0 row 0 | right om_cmlbias MX row 1 (+1)" in lines[1:]
     assert lines[-1] == "the kit's KLayout DRC without density: 0 violations"
 
 

@@ -182,6 +182,21 @@ def test_antenna_refuses_a_device_without_its_areas(tmp_path):
         lef.antenna(netlist, "om_probe", [("A", "I"), ("Y", "O")])
 
 
+@pytest.mark.parametrize("gate", [True, False], ids=["gate_and_diffusion", "diffusion_only"])
+def test_antenna_of_an_input_on_diffusion(gate, tmp_path):
+    # an input that reaches a gate keeps its gate area, one on diffusion alone gets that area
+    netlist = tmp_path / "om_probe.spice"
+    gate_net = "I" if gate else "G"
+    netlist.write_text(".subckt om_probe I G Y VDD VSS\n"
+                       f"X0 I {gate_net} Y VSS sg13_hv_nmos ad=0.3p pd=1u as=0.2p ps=1u w=0.6u l=0.45u\n.ends\n")
+    found = lef.antenna(netlist, "om_probe", [("I", "I"), ("Y", "O")])
+    if gate:
+        assert found["I"] == ("ANTENNAGATEAREA", pytest.approx(0.6 * 0.45))
+    else:
+        assert found["I"] == ("ANTENNADIFFAREA", pytest.approx(0.3))
+    assert found["Y"] == ("ANTENNADIFFAREA", pytest.approx(0.2))
+
+
 def test_antenna_refuses_a_pin_with_no_area(tmp_path):
     netlist = tmp_path / "om_probe.spice"
     netlist.write_text(".subckt om_probe A B Y VDD VSS\n"
@@ -195,7 +210,8 @@ def test_antenna_refuses_a_pin_with_no_area(tmp_path):
 # ----------------------------------------------------------------------------
 
 BLOCK_PINS = {"om_cmos2cml": {"A", "A_N", "VBN", "Y", "Y_N", "VDD", "VSS"},
-              "om_cmlmaj3_eds": {"A", "A_N", "B", "B_N", "C", "C_N", "VBN", "Y", "Y_N", "VDD", "VSS"}}
+              "om_cmlmaj3_eds": {"A", "A_N", "B", "B_N", "C", "C_N", "VBN", "Y", "Y_N", "VDD", "VSS"},
+              "om_cmlbias": {"IREF", "VBN", "VDD", "VSS"}}
 
 
 @pytest.mark.parametrize("cell", sorted(BLOCK_PINS))
@@ -254,6 +270,25 @@ def test_stage_antenna_areas_against_a_hand_calculation():
     assert text.count(f"ANTENNADIFFAREA {drain:.4f} ;") == 2
 
 
+def test_bias_antenna_areas_against_a_hand_calculation():
+    macro = lef.read_abstracts((ROOT / "lef" / "om_cmlbias.lef").read_text())["om_cmlbias"]
+    text = (ROOT / "lef" / "om_cmlbias.lef").read_text()
+    iref = 4.0 * tp.END_DIFF + 1.0 * tp.END_DIFF    # MNR and MNS drains at the strip ends
+    vbn = 1.0 * tp.END_DIFF                         # MNS source
+    assert set(macro.pins) == {"IREF", "VBN", "VDD", "VSS"}
+    assert f"  PIN IREF\n    DIRECTION INPUT ;\n    USE SIGNAL ;\n    ANTENNADIFFAREA {iref:.4f} ;" in text
+    assert f"  PIN VBN\n    DIRECTION OUTPUT ;\n    USE SIGNAL ;\n    ANTENNADIFFAREA {vbn:.4f} ;" in text
+
+
+def test_bias_is_at_least_the_strap_width_and_one_nmos_device_wide():
+    from omvote import platform
+
+    width, height, _ = lef.read_macros((ROOT / "lef" / "om_cmlbias.lef").read_text())["om_cmlbias"]
+    assert platform.strap_faults({"om_cmlbias": (width, height)}) == []
+    # MNR, 4 um long, with SIDE on both sides, rounded up to whole sites
+    assert width == pytest.approx(7.20)
+
+
 def test_vss_line_right_of_the_loads_is_refused(own_tmp):
     block = cmldraw.Block("om_probe", 10.0)
     with pytest.raises(ValueError, match="VSS strap must stand left of the loads"):
@@ -264,6 +299,27 @@ def test_ties_before_the_loads_are_refused(own_tmp):
     block = cmldraw.Block("om_probe", 10.0)
     with pytest.raises(ValueError, match="loads are drawn before the ties"):
         block.finish()
+
+
+def test_loads_in_a_block_without_loads_are_refused(own_tmp):
+    block = cmldraw.Block("om_probe", 10.0, loads=False)
+    block.loads(5.0)
+    with pytest.raises(ValueError, match="loads drawn in a block declared without loads"):
+        block.finish()
+
+
+@pytest.mark.parametrize("width, strip", [(3.48, 1.00), (3.47, None)], ids=["least_strip", "one_grid_short"])
+def test_ntap_across_a_block_without_loads(width, strip, own_tmp, monkeypatch):
+    placed = []
+    monkeypatch.setattr(cmldraw.Block, "pcell", lambda self, kind, x, y, **params: placed.append((kind, x, params)))
+    block = cmldraw.Block("om_probe", width, loads=False)
+    if strip is None:
+        with pytest.raises(ValueError, match="no room for an ntap1 across the third row"):
+            block.finish()
+        return
+    block.finish()
+    ntaps = [(x, params["w"]) for kind, x, params in placed if kind == "ntap1"]
+    assert ntaps == [(cmldraw.NTAP_EDGE, f"{strip:.3f}u")]
 
 
 def test_block_with_no_room_for_an_ntap_beside_the_loads_is_refused(own_tmp):

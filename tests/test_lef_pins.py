@@ -299,3 +299,33 @@ def test_row_cell_lef_written_now_equals_the_committed_one(cell, tmp_path):
     path = lef.write(cell, build / "gds" / f"{cell}.gds", build / "netlist" / f"{cell}.spice",
                      tmp_path / f"{cell}.lef", build / "extracted" / f"{cell}.spice")
     assert path.read_text() == (ROOT / "lef" / f"{cell}.lef").read_text()
+
+
+# ----------------------------------------------------------------------------
+# Tail bias block
+# ----------------------------------------------------------------------------
+
+def bias_track(pin):
+    """The committed om_cmlbias macro and the horizontal Metal1 track piece of one pin."""
+    macro = lef.read_abstracts((ROOT / "lef" / "om_cmlbias.lef").read_text())["om_cmlbias"]
+    tracks = [rect for rect in macro.pins[pin].shapes["Metal1"] if rect[2] - rect[0] > rect[3] - rect[1]]
+    assert len(tracks) == 1
+    return macro, tracks[0]
+
+
+@pytest.mark.parametrize("pin", ["IREF", "VBN"])
+def test_bias_pin_lands_on_its_track_alone(pin):
+    macro, track = bias_track(pin)
+    rails = lef.rail_tracks(macro, ("BLOCK",))
+    assert lef.landing_fault(macro, [track], [], rails) is None
+
+
+@pytest.mark.parametrize("right, clean", [(6.245, True), (6.24, False)], ids=["past_the_track", "ending_on_it"])
+def test_bias_iref_track_must_hold_a_metal2_track(right, clean):
+    # the IREF track ends past the Metal2 track at 6.24 um; one that ends on it holds no crossing
+    macro, (x0, y0, _, y1) = bias_track("IREF")
+    fault = lef.landing_fault(macro, [(x0, y0, right, y1)], [], lef.rail_tracks(macro, ("BLOCK",)))
+    if clean:
+        assert fault is None
+    else:
+        assert fault == "no Metal2 and Metal1 track crossing inside its Metal1"

@@ -107,3 +107,22 @@ def test_drawn_outputs_are_balanced(cell):
     y, y_n, pct = wiring.outputs(wiring.read(cell, ROOT), cell)
     assert y > 0 and y_n > 0
     assert pct < wiring.BALANCE_LIMIT_PCT
+
+
+def test_report_covers_every_committed_block_with_both_outputs():
+    # om_cmlbias is a block with no Y or Y_N, so its balance is no measure
+    from omvote import lef
+
+    with_outputs, without = set(), set()
+    for path in sorted((ROOT / "lef").glob("om_*.lef")):
+        for macro in lef.read_abstracts(path.read_text()).values():
+            if macro.kind.split()[:1] == ["BLOCK"]:
+                (with_outputs if set(wiring.OUTPUTS) <= set(macro.pins) else without).add(macro.name)
+    assert set(wiring.CELLS) == with_outputs
+    assert "om_cmlbias" in without
+
+
+def test_block_without_outputs_is_refused():
+    extracted = (ROOT / wiring.FOLDER / "om_cmlbias.spice").read_text()
+    with pytest.raises(wiring.WiringError, match="om_cmlbias: no wiring capacitance on Y Y_N"):
+        wiring.outputs(extracted, "om_cmlbias")

@@ -315,6 +315,18 @@ seven strips. The mismatch row vsr_eds_mismatch was taken as the measure of
 the pairs' matching instead, and it is met on the extracted netlist
 (section 10).
 
+om_cmlbias, the tail bias, is drawn by layout/om_cmlbias.py on the same
+floor plan. It holds no loads, so its third row carries one ntap1 strip
+from 1.24 um inside each side. The reference device MNR (4/4 um) stands at
+the left side in the place of a tail device, with its gate on track 5 as
+VBN. The series device MNS (1/0.45 um) stands above it with its drain over
+the drain of MNR, so IREF is one Metal1 line between the two drains. The
+source line of MNS runs down over the gate of MNR to track 5, and the gate
+of MNS rises on Metal1 to the VDD rail. The block draws no Metal2. It is
+7.20 um wide, the width of MNR with 1.24 um on each side rounded up to
+whole sites, which is more than the 4.52 um that a placed block needs for
+its Metal4 straps.
+
 In om_cmos2cml the pair is one strip of two 4 um fingers, A on the left and
 A_N on the right of the shared tail diffusion, and the loads stand straight
 above their drains. The two halves are mirror images about the middle. A
@@ -341,8 +353,8 @@ run of `make cml-wiring` of 2026-12-20 on the three-row blocks
 tests/test_wiring.py holds both cells under 5 %. The sum over all
 capacitors equals signoff's pex figure wiring_fF of the same netlists.
 
-The LEF abstracts (lef/om_cmos2cml.lef and lef/om_cmlmaj3_eds.lef, written
-by omvote/lef.py) carry no SITE, because the cells are blocks, and declare
+The LEF abstracts (lef/om_cmos2cml.lef, lef/om_cmlmaj3_eds.lef and
+lef/om_cmlbias.lef, written by omvote/lef.py) carry no SITE, because the cells are blocks, and declare
 SYMMETRY X Y, the four flips that the grid gives a block and that `make
 cml-abut` composes. The VDD and VSS pins hold only their rails. Every other
 Metal1 of the supply nets is written under OBS, so that no supply pin has a
@@ -364,7 +376,10 @@ next to the rails (track 1 and track 32) carry no landing, and no signal
 pin of a block reaches onto them, because a Via1 there breaks M1.b to the
 rail. omvote/lef.py holds this check, and tests/test_template.py runs it on
 every committed LEF. The inputs and VBN lie on tracks 4 and 5, whose
-landings end 0.92 um below the lowest Metal2 net row. Y and Y_N are tabs on
+landings end 0.92 um below the lowest Metal2 net row. IREF of om_cmlbias
+is also drawn as a Metal1 segment on track 18 (7.56 um) that holds the
+Metal2 track at 6.24 um. IREF drives no gate, so its LEF gives it the
+diffusion area that it reaches (ANTENNADIFFAREA). Y and Y_N are tabs on
 track 22, whose landings end 0.78 um below the Metal2 line of the load
 gates and 1.42 um above the highest net row. The first drawing put these
 tabs 0.12 um above that line, where a Via1 left its Metal2 0.055 um from it
@@ -383,8 +398,8 @@ and om_fill_1. Each ordered pair of blocks, a block with itself included,
 stands side by side with the right block staggered by -2 to +2 rows in both
 flips of its row, and each ordered pair stands one above the other, head to
 head on a VDD rail and foot to foot on a VSS rail. The run prints every
-composition, 216 in all. Its run of 2026-12-20 on the three-row blocks
-found no violation.
+composition, 468 in all with om_cmlbias among the blocks. Its run of
+2026-12-21, the first with om_cmlbias, found no violation.
 
 The areas are given below for the LEF SIZE, the area that a placer
 reserves, from the run of `signoff run signoff/omvote_cml.toml` of
@@ -400,6 +415,10 @@ below with the static voter om_maj3_1.
 | om_cmlmaj3_eds | 64.32 | 891.48 | 959.80 | 21.2 |
 | voting path, 3 om_cmos2cml and 1 om_cmlmaj3_eds | | 1330.56 | | 31.6 |
 | om_maj3_1 | 9.12 | 42.134 | | 1 |
+
+om_cmlbias is 7.20 um wide and takes 99.79 um2 of LEF area. Its signoff
+area_um2 is 123.56 um2 in the run of `signoff run signoff/omvote_cml.toml
+--only drc,lvs,pex,lef,original,abutment,rebuilt,logic` of 2026-12-21.
 
 The fourteen pair devices of the voter, 280 um of gate width, take 48.6 um
 of its 64.32 um, and the 4/4 um tail device takes 4.68 um of the stage's
