@@ -443,19 +443,28 @@ the set I_SS.
 
 The DC figures agree to the printed digits, because the extraction adds
 only wiring capacitance (parasitics = "c") and the drawn devices have the
-schematic's sizes. The transient swings differ by up to 0.6 mV. The
+schematic's sizes. The run of `make cml-report` of 2026-12-21, with VBN
+from om_cmlbias in place of the fixture, wrote build/reports/cml_eds.md
+equal line for line to the run with the fixture on the same day, so the
+figures of sections 3 to 9 stand. The transient swings differ by up to 0.6 mV. The
 extracted figures of this own run equal those of signoff's spec rows
 in section 10, which simulate the same netlists in their own runs.
 
 ## 10. Sign-off
 
-signoff/omvote_cml.toml lists both cells as blocks (`row = false`) with
-their GDS, xschem netlists, LEF abstracts and Verilog models. The run of
-`signoff run signoff/omvote_cml.toml` of 2026-12-20 on the three-row blocks
-passed drc, lvs, pex, lef, original, rebuilt and logic for both cells, and
-caught the fault eds_tail_cut. It ended SIGNOFF OPEN, with only the rows of om_cmlmaj3_bdd
-and om_cml2cmos open, which are not designed yet. The rows of the voter
-on the extracted netlists are given below from the same run.
+signoff/omvote_cml.toml lists om_cmos2cml, om_cmlmaj3_eds and om_cmlbias
+as blocks (`row = false`) with their GDS, xschem netlists, LEF abstracts and
+Verilog models, and om_cmlmaj3_bdd, which has no layout yet, with its
+schematic (section 13.5). Every bench and every block's fixture biases VBN
+through an om_cmlbias fed with 30 uA. The run of `signoff run
+signoff/omvote_cml.toml` of 2026-12-21 passed drc, lvs, pex, lef, original
+and rebuilt for the three drawn blocks, logic for om_cmos2cml and
+om_cmlmaj3_eds, and caught the fault eds_tail_cut. For om_cmlbias, which
+has no logic, the bench dc_bias and its row mirror_bias stand in for
+logic. The run ended SIGNOFF OPEN, with only the items of om_cmlmaj3_bdd on
+its missing layout and the row of om_cml2cmos open. The rows of
+om_cmlmaj3_eds and om_cmlbias on the extracted netlists are given below
+from the same run.
 
 | row | typ_3p30V_25C | slow_3p00V_125C | bound |
 |---|---|---|---|
@@ -463,7 +472,13 @@ on the extracted netlists are given below from the same run.
 | swing_eds | 0.300 % | 0.489 % | 5 % or less |
 | upset_eds | 97.883 % | 99.703 % | 95 % or more |
 | tail_eds | 0.606 % | 0.259 % | 5 % or less |
-| vsr_eds_mismatch (stretch, 30 samples) | 97.241 % least | not run | 95 % or more |
+| vsr_eds_mismatch (stretch, 30 samples) | 97.812 % least | not run | 95 % or more |
+| mirror_bias (own) | 1.236 % | 0.742 % | 5 % or less |
+
+The EDS rows equal those of the run of 2026-12-20 with the fixture,
+because MNS of om_cmlbias carries no current at DC. The least mismatch
+sample moved from 97.241 % to 97.812 %, as the samples now draw the
+mismatch of om_cmlbias's devices too.
 
 The mismatch row runs at the typical corner only, as signoff runs
 samples. The fault eds_tail_cut (tests/faults/eds_tail_cut.patch) parts
@@ -646,9 +661,12 @@ The pins and devices are listed below.
 | MNR | sg13_hv_nmos | 4/4 | reference, drain on IREF, gate on VBN |
 | MNS | sg13_hv_nmos | 1/0.45 | series gate device between IREF and VBN, gate on VDD |
 
-verilog/om_cmlbias.v holds the pins alone, since VBN is an analog level.
-Every bench of the voters and the fixture of each block in
-signoff/omvote_cml.toml take VBN from an om_cmlbias fed with 30 uA.
+The cell is drawn as a block three rows high and 7.20 um wide (section 8).
+verilog/om_cmlbias.v holds the pins alone, since VBN is an analog level, so
+signoff/omvote_cml.toml names the bench dc_bias and its row mirror_bias in
+place of the logic check for this cell. Every bench of the voters and the
+fixture of each block in signoff/omvote_cml.toml take VBN from an
+om_cmlbias fed with 30 uA.
 
 bench/dc_bias.sp sweeps IREF from 10 to 100 uA into om_cmlbias and reads
 the current of one tail device of the voters' size, whose drain is held
@@ -852,7 +870,16 @@ A test holds the typical corner within 5 %.
 ### 13.5 Sign-off
 
 om_cmlmaj3_bdd is listed in signoff/omvote_cml.toml with its xschem
-netlist, its Verilog model and its benches dc_bdd and tran_bdd. It has no
-layout yet, so signoff judges its rows on the schematic, as the items
-ROW/schematic, and the rows on the extracted netlist, with drc, lvs, pex,
-lef, original and logic of the cell, stand in signoff/pending.
+netlist, its Verilog model and its benches dc_bdd and tran_bdd, and with
+`layout = ""`, as it has no layout yet. signoff then judges each of its
+rows on the schematic as the item ROW/schematic, while the row itself, and
+drc, lvs, pex, lef, original and logic of the cell, stand in
+signoff/pending. The rows on the schematic are given below from the run of
+`signoff run signoff/omvote_cml.toml` of 2026-12-21.
+
+| row | typ_3p30V_25C | slow_3p00V_125C | bound |
+|---|---|---|---|
+| vsr_bdd/schematic | 99.602 % | 100.17 % | 95 % or more |
+| swing_bdd/schematic | 0.275 % | 0.336 % | 5 % or less |
+| upset_bdd/schematic (own) | 99.069 % | 99.96 % | 95 % or more |
+| tail_bdd/schematic (own) | 0.615 % | 0.270 % | 5 % or less |
