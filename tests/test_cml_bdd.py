@@ -347,3 +347,31 @@ def test_mirror_against_iref_times_the_ratio(tmp_path):
 
 def test_corner_table_holds_both_corners():
     assert sorted(corners.read(ROOT / figures.LIMITS)) == sorted(CORNERS)
+
+
+def test_delays_against_a_second_measure(tmp_path):
+    """tpLH and tpHL of Y on one path, measured again by .meas trig and targ lines.
+
+    The second deck keeps the path xa_b1c0 alone and puts the midpoint of
+    Y, taken from the first run's settled levels, into its targ values.
+    """
+    corner = "typ_3p30V_25C"
+    first = runs.tran_figures(corner, ROOT, runs=tmp_path / "first", voter="bdd")
+    middle = (figures.need(first, "a_b1c0_y_high") + figures.need(first, "a_b1c0_y_low")) / 2
+
+    text = (ROOT / "bench" / "tran_bdd.sp").read_text()
+    kept = [line for line in text[:text.index(".control")].splitlines()
+            if not re.match(r"^x[abc]_", line) or line.startswith("xa_b1c0 ")]
+    kept += [".tran 10p 100n",
+             ".meas tran in_rise when v(xa_b1c0.a)=v(xa_b1c0.a_n) rise=2",
+             ".meas tran in_fall when v(xa_b1c0.a)=v(xa_b1c0.a_n) fall=2",
+             f".meas tran y_rise when v(xa_b1c0.y)={middle:.6f} rise=2",
+             f".meas tran y_fall when v(xa_b1c0.y)={middle:.6f} fall=2",
+             ".meas tran y_tplh param='y_rise - in_rise'",
+             ".meas tran y_tphl param='y_fall - in_fall'", ".end"]
+    deck_path = tmp_path / "second.sp"
+    deck_path.write_text("\n".join(kept) + "\n")
+    second = figures.parse(runs.simulate(deck_path, corner, ROOT, runs=tmp_path / "second"))
+
+    for edge in figures.EDGES:
+        assert figures.need(second, f"y_{edge}") == pytest.approx(figures.delay(first, "a_b1c0", "y", edge), rel=0.02)

@@ -16,7 +16,7 @@ ENTRY   = "omvote/cml/__main__.py"
 # tests of tests/test_cml.py and tests/test_cml_bdd.py that start no simulation
 SYNTHETIC = ("not dc_least and not configured_low and not stage_low and not half_width "
              "and not hand_product and not models and not dc_runs and not shared_node "
-             "and not exchange_y and not mirror_against")
+             "and not exchange_y and not mirror_against and not second_measure")
 TESTS     = ("tests/test_cml.py", "tests/test_cml_bdd.py")
 
 # Deliberate test bugs, each applied to a copy of one file of omvote/cml only:
