@@ -339,8 +339,9 @@ def test_bdd_swing_against_hand_product(tmp_path):
 
 
 def test_mirror_against_iref_times_the_ratio(tmp_path):
-    assert runs.mirror_ratio(ROOT) == pytest.approx(figures.MIRROR_RATIO)
-    hand = runs.hand_mirror("typ_3p30V_25C", ROOT, runs=tmp_path)
+    ratio = runs.mirror_ratio(ROOT)
+    assert ratio == pytest.approx(figures.MIRROR_RATIO)
+    hand = figures.hand_mirror(runs.bias_figures("typ_3p30V_25C", ROOT, runs=tmp_path), ratio)
     assert abs(hand["error_pct"]) < 5
     assert hand["hand_ua"] == pytest.approx(30.0)
 

@@ -337,6 +337,13 @@ def bias_summary(figures):
             "iss_30_ua": 1e6 * need(figures, "iss_30")}
 
 
+def hand_mirror(figures, ratio):
+    """Tail current of dc_bias at 30 uA against IREF times the mirror ratio."""
+    hand = 30e-6 * ratio
+    tail = need(figures, "iss_30")
+    return {"hand_ua": hand * 1e6, "tail_ua": tail * 1e6, "error_pct": 100 * (tail - hand) / hand}
+
+
 def vbn_step(figures):
     """Largest departure of VBN from rest after either edge, and 2 ns after it, in mV."""
     rest = need(figures, "vbn_rest")

@@ -6,12 +6,12 @@ import pathlib
 
 from omvote import corners
 from omvote.cml import BDD, BIAS, CONFIG, LIMITS, SHARED, VOTER
-from omvote.cml.figures import (OUTPUTS, REFERENCES_UA, REPLICA_LIMIT_PCT, STATED_SWING_BDD_V,
-                                STATED_SWING_V, dc_summary, greatest_magnitude, input_low_levels,
-                                level_value, mirror_errors, need, parse, points, summary,
-                                swing_error, tran_summary, vbn_step, vsr_min, worst_replica_pct)
+from omvote.cml.figures import (EDGES, OUTPUTS, REFERENCES_UA, REPLICA_LIMIT_PCT, STATED_SWING_BDD_V,
+                                STATED_SWING_V, dc_summary, greatest_magnitude, hand_mirror,
+                                input_low_levels, level_value, mirror_errors, need, parse, paths, points,
+                                summary, swing_error, tran_summary, vbn_step, vsr_min, worst_replica_pct)
 from omvote.cml.runs import (LEVEL_ROWS, NETLISTS, NOMINAL_ISS, WRONG_REPLICAS, bias_figures,
-                             dc_figures, hand_mirror, hand_swing, mirror_ratio, operating_point,
+                             dc_figures, hand_swing, mirror_ratio, operating_point,
                              replica_width, simulate, step_figures, tran_figures,
                              worst_supply_current)
 
@@ -157,6 +157,12 @@ def report(root=".", corner_names=None):
 # om_cmlmaj3_bdd
 # ----------------------------------------------------------------------------
 
+def table(title, columns, rows, intro=None):
+    """Lines of one report section: its title, an optional sentence and a table."""
+    lines = ["", f"## {title}", ""] + ([intro, ""] if intro else [])
+    return lines + ["| " + " | ".join(columns) + " |", "|" + "---|" * len(columns)] + rows
+
+
 def report_bdd(root=".", corner_names=None):
     """Markdown of the BDD voter's figures at both corners, from the xschem netlists.
 
@@ -164,7 +170,6 @@ def report_bdd(root=".", corner_names=None):
     """
     names = corner_names or list(corners.read(pathlib.Path(root) / LIMITS))
     least_vsr = vsr_min(pathlib.Path(root) / LIMITS, "vsr_bdd")
-    shared = (BDD, SHARED)
     lines = ["# om_cmlmaj3_bdd sizing figures", "",
              "Written by omvote.cml (make cml-report) from bench/dc_bdd.sp, bench/op_bdd.sp, "
              "bench/tran_bdd.sp and bench/load_eds.sp on the xschem netlists. The shared-node "
@@ -172,70 +177,63 @@ def report_bdd(root=".", corner_names=None):
     lines += level_tables(root, names, "bdd", BDD)
 
     # DC figures over the nominal range, the cell and the shared-node case
-    lines += ["", "## DC figures through three om_cmos2cml stages", "",
-              "| corner | I_SS uA | VSR % | upset VSR % | tail error % | swing of Y V | swing of Y_N V | misses |",
-              "|---|---|---|---|---|---|---|---|"]
-    shared_lines, beside = [], []
+    cell, shared, beside = [], [], []
     for corner in names:
         for point, iss in NOMINAL_ISS.items():
             found = dc_summary(dc_figures(corner, root, iss, point, voter="bdd"), least_vsr)
-            lines.append(f"| {corner} | {iss * 1e6:.0f} | {found['vsr_pct']:.2f} | "
-                         f"{found['vsr_upset_pct']:.2f} | {found['tail_error_pct']:.2f} | "
-                         f"{found['swing_y_v']:.4f} | {found['swing_yn_v']:.4f} | {found['misses']} |")
-            dc = dc_figures(corner, root, iss, point, voter="bdd", swap=shared)
+            cell.append(f"| {corner} | {iss * 1e6:.0f} | {found['vsr_pct']:.2f} | "
+                        f"{found['vsr_upset_pct']:.2f} | {found['tail_error_pct']:.2f} | "
+                        f"{found['swing_y_v']:.4f} | {found['swing_yn_v']:.4f} | {found['misses']} |")
+            dc = dc_figures(corner, root, iss, point, voter="bdd", swap=(BDD, SHARED))
             case = dc_summary(dc, least_vsr)
             worst = min((p for p in points(dc) if p.kind == "upset"), key=lambda p: p.vsr_pct)
-            shared_lines.append(f"| {corner} | {iss * 1e6:.0f} | {case['vsr_pct']:.2f} | "
-                                f"{case['vsr_upset_pct']:.2f} | {worst.name} | {case['misses']} |")
+            shared.append(f"| {corner} | {iss * 1e6:.0f} | {case['vsr_pct']:.2f} | "
+                          f"{case['vsr_upset_pct']:.2f} | {worst.name} | {case['misses']} |")
             if point == "nominal":
                 beside.append(f"| {corner} | {found['vsr_upset_pct']:.2f} | {case['vsr_upset_pct']:.2f} | "
                               f"{worst.name} |")
-    lines += ["", "## Shared C node case", "",
-              "| corner | I_SS uA | VSR % | upset VSR % | least upset case | misses |",
-              "|---|---|---|---|---|---|"]
-    lines += shared_lines
-    lines += ["", "## Least upset VSR of the cell and of the shared-node case at 30 uA", "",
-              "| corner | om_cmlmaj3_bdd % | shared C node % | shared case's least upset |",
-              "|---|---|---|---|"]
-    lines += beside
+    lines += table("DC figures through three om_cmos2cml stages",
+                   ["corner", "I_SS uA", "VSR %", "upset VSR %", "tail error %", "swing of Y V",
+                    "swing of Y_N V", "misses"], cell)
+    lines += table("Shared C node case",
+                   ["corner", "I_SS uA", "VSR %", "upset VSR %", "least upset case", "misses"], shared)
+    lines += table("Least upset VSR of the cell and of the shared-node case at 30 uA",
+                   ["corner", "om_cmlmaj3_bdd %", "shared C node %", "shared case's least upset"], beside)
 
     # transient swing and delays
-    lines += ["", "## Transient swing at 30 uA and 10 fF", "",
-              "| corner | stated swing of Y V | stated swing of Y_N V | swing of Y V | swing of Y_N V | worse error % |",
-              "|---|---|---|---|---|---|"]
-    delays, spread = [], []
+    swings, delays, spread = [], [], []
     for corner in names:
         tran  = tran_figures(corner, root, voter="bdd")
         found = tran_summary(tran, corner)
         stated = STATED_SWING_BDD_V[corner]
-        lines.append(f"| {corner} | {stated['y']:.4f} | {stated['yn']:.4f} | {found['swing_y_v']:.4f} | "
-                     f"{found['swing_yn_v']:.4f} | {found['swing_error_pct']:.2f} |")
-        for path in ("a_b1c0", "a_b0c1", "b_a1c0", "b_a0c1", "c_a1b0", "c_a0b1"):
-            values = [1e12 * need(tran, f"{path}_{output}_{edge}") for output in OUTPUTS for edge in ("tplh", "tphl")]
+        swings.append(f"| {corner} | {stated['y']:.4f} | {stated['yn']:.4f} | {found['swing_y_v']:.4f} | "
+                      f"{found['swing_yn_v']:.4f} | {found['swing_error_pct']:.2f} |")
+        for path in paths():
+            values = [1e12 * need(tran, f"{path}_{output}_{edge}") for output in OUTPUTS for edge in EDGES]
             delays.append(f"| {corner} | {path} | " + " | ".join(f"{v:.0f}" for v in values) + " |")
         spread.append(f"| {corner} | " + " | ".join(
             f"{found[f'{output}_{edge}_ps']:.0f} | {found[f'{output}_{edge}_spread_ps']:.0f}"
-            for output in OUTPUTS for edge in ("tplh", "tphl")) + f" | {found['exchange_ps']:.1f} |")
-    lines += ["", "## Delays of each toggled copy and background, ps", "",
-              "Each delay runs from the toggled voter input's differential crossing to the "
-              "output's pass through the middle of its own settled levels, with the branch "
-              "that the edge wakes idle for 20 ns.", "",
-              "| corner | copy and background | Y tpLH | Y tpHL | Y_N tpLH | Y_N tpHL |",
-              "|---|---|---|---|---|---|"]
-    lines += delays
-    lines += ["", "## Worst delay of each output and its spread over backgrounds, ps", "",
-              "| corner | Y tpLH | spread | Y tpHL | spread | Y_N tpLH | spread | Y_N tpHL | spread | Y against Y_N exchanged |",
-              "|---|---|---|---|---|---|---|---|---|---|"]
-    lines += spread
+            for output in OUTPUTS for edge in EDGES) + f" | {found['exchange_ps']:.1f} |")
+    lines += table("Transient swing at 30 uA and 10 fF",
+                   ["corner", "stated swing of Y V", "stated swing of Y_N V", "swing of Y V",
+                    "swing of Y_N V", "worse error %"], swings)
+    lines += table("Delays of each toggled copy and background, ps",
+                   ["corner", "copy and background", "Y tpLH", "Y tpHL", "Y_N tpLH", "Y_N tpHL"], delays,
+                   "Each delay runs from the toggled voter input's differential crossing to the "
+                   "output's pass through the middle of its own settled levels, with the branch "
+                   "that the edge wakes idle for 20 ns.")
+    lines += table("Worst delay of each output and its spread over backgrounds, ps",
+                   ["corner", "Y tpLH", "spread", "Y tpHL", "spread", "Y_N tpLH", "spread", "Y_N tpHL",
+                    "spread", "Y against Y_N exchanged"], spread)
 
     # hand calculation
-    lines += ["", "## Swing against I_on x R_D", "",
-              "| corner | case | I_on uA | R_D kOhm | I_on x R_D V | DC swing V | difference % |",
-              "|---|---|---|---|---|---|---|"]
+    hands = []
     for corner in names:
         hand = hand_swing(corner, root, voter="bdd")
-        lines.append(f"| {corner} | {hand['case']} | {hand['ion_ua']:.2f} | {hand['rd_kohm']:.2f} | "
+        hands.append(f"| {corner} | {hand['case']} | {hand['ion_ua']:.2f} | {hand['rd_kohm']:.2f} | "
                      f"{hand['hand_v']:.4f} | {hand['swing_v']:.4f} | {hand['error_pct']:.2f} |")
+    lines += table("Swing against I_on x R_D",
+                   ["corner", "case", "I_on uA", "R_D kOhm", "I_on x R_D V", "DC swing V", "difference %"], hands)
     return "\n".join(lines) + "\n"
 
 
@@ -250,36 +248,34 @@ def report_bias(root=".", corner_names=None):
     lines = [f"# {BIAS} figures", "",
              "Written by omvote.cml (make cml-report) from bench/dc_bias.sp and "
              "bench/tran_bias.sp on the xschem netlists. The mirror ratio is the voters' "
-             f"tail W/L over the reference device's, from the netlists: {ratio:g}.", ""]
+             f"tail W/L over the reference device's, from the netlists: {ratio:g}."]
 
-    # tail current over the reference current
+    # tail current over the reference current, and the hand product at 30 uA
     figures = {corner: bias_figures(corner, root) for corner in names}
     errors  = {corner: mirror_errors(figures[corner]) for corner in names}
-    lines += ["## Tail current against IREF x the mirror ratio", "",
-              "| IREF uA | " + " | ".join(f"{corner} I_SS uA | error %" for corner in names) + " |",
-              "|---|" + "---|---|" * len(names)]
-    for ua in REFERENCES_UA:
-        cells = [f"{1e6 * need(figures[corner], f'iss_{ua}'):.2f} | {errors[corner][ua]:.2f}" for corner in names]
-        lines.append(f"| {ua} | " + " | ".join(cells) + " |")
-
-    # hand calculation
-    lines += ["", "## Tail current at 30 uA against IREF x the mirror ratio", "",
-              "| corner | mirror ratio | IREF x ratio uA | simulated uA | difference % |",
-              "|---|---|---|---|---|"]
+    sweep = [f"| {ua} | " + " | ".join(f"{1e6 * need(figures[corner], f'iss_{ua}'):.2f} | "
+                                       f"{errors[corner][ua]:.2f}" for corner in names) + " |"
+             for ua in REFERENCES_UA]
+    hands = []
     for corner in names:
-        hand = hand_mirror(corner, root)
-        lines.append(f"| {corner} | {hand['ratio']:g} | {hand['hand_ua']:.2f} | {hand['tail_ua']:.3f} | "
+        hand = hand_mirror(figures[corner], ratio)
+        hands.append(f"| {corner} | {ratio:g} | {hand['hand_ua']:.2f} | {hand['tail_ua']:.3f} | "
                      f"{hand['error_pct']:.2f} |")
+    lines += table("Tail current against IREF x the mirror ratio",
+                   ["IREF uA"] + [f"{corner} {column}" if column == "I_SS uA" else column
+                                  for corner in names for column in ("I_SS uA", "error %")], sweep)
+    lines += table("Tail current at 30 uA against IREF x the mirror ratio",
+                   ["corner", "mirror ratio", "IREF x ratio uA", "simulated uA", "difference %"], hands)
 
     # step of VBN
-    lines += ["", "## VBN when 16 voting paths toggle together", "",
-              "Sixteen paths of three om_cmos2cml and one om_cmlmaj3_eds share one om_cmlbias "
-              "at 30 uA, and every copy of every path toggles at once.", "",
-              "| corner | VBN at rest V | largest departure mV | departure 2 ns after the edge mV |",
-              "|---|---|---|---|"]
+    steps = []
     for corner in names:
         step_run = step_figures(corner, root)
         step = vbn_step(step_run)
-        lines.append(f"| {corner} | {need(step_run, 'vbn_rest'):.4f} | {step['step_mv']:.2f} | "
+        steps.append(f"| {corner} | {need(step_run, 'vbn_rest'):.4f} | {step['step_mv']:.2f} | "
                      f"{step['after_2ns_mv']:.3f} |")
+    lines += table("VBN when 16 voting paths toggle together",
+                   ["corner", "VBN at rest V", "largest departure mV", "departure 2 ns after the edge mV"], steps,
+                   "Sixteen paths of three om_cmos2cml and one om_cmlmaj3_eds share one om_cmlbias "
+                   "at 30 uA, and every copy of every path toggles at once.")
     return "\n".join(lines) + "\n"

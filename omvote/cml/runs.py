@@ -195,15 +195,6 @@ def bias_figures(corner, root=".", runs=None, netlist="schematic"):
     return parse(simulate("bench/dc_bias.sp", corner, root, runs=runs, netlist=netlist))
 
 
-def hand_mirror(corner, root=".", runs=None):
-    """Tail current of dc_bias at 30 uA against IREF times the netlists' mirror ratio."""
-    ratio = mirror_ratio(root)
-    hand  = 30e-6 * ratio
-    tail  = need(bias_figures(corner, root, runs), "iss_30")
-    return {"ratio": ratio, "hand_ua": hand * 1e6, "tail_ua": tail * 1e6,
-            "error_pct": 100 * (tail - hand) / hand}
-
-
 def step_figures(corner, root=".", runs=None):
     return parse(simulate("bench/tran_bias.sp", corner, root, runs=runs))
 
