@@ -1219,7 +1219,7 @@ The reading "Reading of the bias, the BDD voter and the converter" of the
 design review holds F1 to F5. F1 and F4 bind om_cmlmaj3_bdd and are
 answered here (doc/cml.md, sections 12 and 13). F2, F3 and F5 bear on
 om_cml2cmos, the delay hand check and the path power, which are not built
-yet and stand in signoff/pending. D1 to D4 are findings of the design of
+yet and stand in signoff/pending. D1 to D5 are findings of the design of
 om_cmlbias and om_cmlmaj3_bdd, each from a run of 2026-12-21 on this
 machine.
 
@@ -1315,3 +1315,13 @@ machine.
      - dc_bias in ``make cml-report`` of 2026-12-21 and the row
        mirror_bias in ``signoff run signoff/omvote_cml.toml``.
      - open for the voters' sweep (signoff/pending, brief:cml_sweeps)
+   * - D5
+     - low
+     - The VBN step of bench/tran_bias.sp is printed in
+       build/reports/cml_bias.md and doc/cml.md, section 12, with no hand
+       calculation or second simulation of its own, so a wrong sign or
+       scale of its reading would pass unseen.
+     - None yet. The synthetic tests pick the farthest departure in both
+       directions, and the step is judged by no row.
+     - tests/test_cml_bdd.py, synthetic cases only.
+     - open
