@@ -29,6 +29,7 @@ main, with CI=true, HOME set to an empty folder and no standard input. The
 | 2026-12-20 | one Liberty table reader for the tests, the kit DRC runner killed whole past its limit (commit 547e6a6) | 2 | 1037 s | 77 MB | omvote_row SIGNOFF PASS, omvote_cml SIGNOFF OPEN, 496 tests passed |
 | 2026-12-20 | current-mode blocks three rows high, pin landing check, abutment on the row grid (commit 7b1dbba) | 2 | 1012 s | 78 MB | omvote_row SIGNOFF PASS, omvote_cml SIGNOFF OPEN, 580 tests passed |
 | 2026-12-20 | macro grid, routed probe om_cml_path, row cells in omvote_cml (commit 5d0d034) | 2 | 1126 s | 101 MB | omvote_row SIGNOFF PASS, omvote_cml SIGNOFF OPEN, 626 tests passed |
+| 2026-12-21 | om_cmlbias drawn, om_cmlmaj3_bdd at schematic level, the BDD and bias benches (commit 22d467d) | 2 | 2263 s | 102 MB | omvote_row SIGNOFF PASS, omvote_cml SIGNOFF OPEN, 708 tests passed |
 
 In the first two runs pytest took about 15 s, most of it in the layout
 generator tests, and signoff's drc and abutment checks took about 20 s. In
@@ -116,6 +117,20 @@ runs signoff's routed check once more on its own (11 s). build/ grew to
 101 MB: signoff's folders take 46 MB, the venv 32 MB and the probe's flow
 folder 7.2 MB.
 
+The run of commit 22d467d took 2263 s, twice the 1126 s of commit
+5d0d034 above, and stays inside the 45 minutes aimed at.
+Other runs of this work went on on cores 2 to 7 while it ran. The
+characterisation ran its 1220 decks in 444.7 s, against 282.4 s in the run
+of commit 7b1dbba, with no deck added. pytest took 919 s and signoff's run
+of omvote_cml 495 s in its spec check alone, which now simulates dc_bdd,
+tran_bdd and dc_bias at both corners beside the EDS benches. A second
+pytest run of the same clone with `--durations=30`, on cores 2 and 3 with
+cores 0 and 1 idle, took 927 s. Its slowest tests were the two kit DRC
+runs of tests/test_abut.py on every composition of the row grid (126 s
+and 104 s, now 468 compositions with om_cmlbias among the blocks), the
+buffer sizing at a tenth of the time step (121 s), and the two tran_bdd
+tests of tests/test_cml_bdd.py (57 s and 47 s).
+
 ## 2. Run counts
 
 A CI run starts the ngspice runs listed below. Every deck runs in batch
@@ -125,8 +140,8 @@ mode, measures with .meas and writes no rawfile.
 |---|---|---|
 | characterisation (`make lib`) | 1220 | 26 for each of om_inv_1, om_buf_2 and om_maj3_1, one for each of om_tiehi and om_tielo and 530 for om_dfrbp_1, at each of the two corners (doc/char.md) |
 | buffer sizing (`make buf-size`) | 2 | bench/buf_size.sp at both corners |
-| pytest | 27 | two read from the tests added with the repair of the block and buffer checks: bench/buf_size.sp at the typical corner at time steps of 1 ps and 0.1 ps (tests/test_bufsize.py); tests/test_block_mutants.py starts none. Two read from the tests added with om_buf_2: bench/buf_size.sp at the typical corner (tests/test_bufsize.py) and the trig-targ deck of tests/test_review_pair.py. Nine runs of tests/test_cml.py, read from the tests: dc_eds at both corners, dc_eds and load_eds at the typical corner, op_eds at both corners, op_eds and load_eds at the typical corner, and dc_eds with a half-width replica at the slow corner; tests/test_cml_mutants.py starts none. The other 14 were counted by a logging wrapper around ngspice in one pytest run of commit 217a7c2: six decks that test the ngspice step and the characteriser's failure on a flat output, the om_inv_1 threshold sweep and its operating-point check, the bare MCML pair, the om_maj3_1 delay bench at the typical corner, and the second simulations of om_maj3_1, om_inv_1 and the flip-flop (two). The tests added between that commit and tests/test_cml.py start no ngspice run |
-| signoff spec of omvote_cml | 34 | dc_eds and tran_eds at both corners, and 30 mismatch samples of dc_eds at the typical corner, on the extracted netlists |
+| pytest | 37 | ten read from tests/test_cml_bdd.py: dc_bdd at both corners, dc_bdd with the shared-node case at both corners, tran_bdd at the typical corner twice (the exchange test and the second measure) with the second measure's own deck, dc_bdd and load_eds at the typical corner for the hand swing, and dc_bias at the typical corner. Two read from the tests added with the repair of the block and buffer checks: bench/buf_size.sp at the typical corner at time steps of 1 ps and 0.1 ps (tests/test_bufsize.py); tests/test_block_mutants.py starts none. Two read from the tests added with om_buf_2: bench/buf_size.sp at the typical corner (tests/test_bufsize.py) and the trig-targ deck of tests/test_review_pair.py. Nine runs of tests/test_cml.py, read from the tests: dc_eds at both corners, dc_eds and load_eds at the typical corner, op_eds at both corners, op_eds and load_eds at the typical corner, and dc_eds with a half-width replica at the slow corner; tests/test_cml_mutants.py starts none. The other 14 were counted by a logging wrapper around ngspice in one pytest run of commit 217a7c2: six decks that test the ngspice step and the characteriser's failure on a flat output, the om_inv_1 threshold sweep and its operating-point check, the bare MCML pair, the om_maj3_1 delay bench at the typical corner, and the second simulations of om_maj3_1, om_inv_1 and the flip-flop (two). The tests added between that commit and tests/test_cml.py start no ngspice run |
+| signoff spec of omvote_cml | 40 | dc_eds, tran_eds and dc_bias at both corners, and 30 mismatch samples of dc_eds at the typical corner, on the extracted netlists; dc_bdd and tran_bdd at both corners on the schematic |
 | signoff logic and arcs | set by signoff | not counted here; since commit 5d0d034 both configurations run the row cells' arcs and logic |
 
 The flip-flop's share of the characterisation in two CI runs on 2 cores is
