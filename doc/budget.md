@@ -30,6 +30,7 @@ main, with CI=true, HOME set to an empty folder and no standard input. The
 | 2026-12-20 | current-mode blocks three rows high, pin landing check, abutment on the row grid (commit 7b1dbba) | 2 | 1012 s | 78 MB | omvote_row SIGNOFF PASS, omvote_cml SIGNOFF OPEN, 580 tests passed |
 | 2026-12-20 | macro grid, routed probe om_cml_path, row cells in omvote_cml (commit 5d0d034) | 2 | 1126 s | 101 MB | omvote_row SIGNOFF PASS, omvote_cml SIGNOFF OPEN, 626 tests passed |
 | 2026-12-21 | om_cmlbias drawn, om_cmlmaj3_bdd at schematic level, the BDD and bias benches (commit 22d467d) | 2 | 2263 s | 102 MB | omvote_row SIGNOFF PASS, omvote_cml SIGNOFF OPEN, 708 tests passed |
+| 2026-12-21 | the same work after the mends of the second read and this record (commit ba1b0b6) | 2 | 2398 s | 102 MB | omvote_row SIGNOFF PASS, omvote_cml SIGNOFF OPEN, 708 tests passed |
 
 In the first two runs pytest took about 15 s, most of it in the layout
 generator tests, and signoff's drc and abutment checks took about 20 s. In
@@ -129,7 +130,9 @@ cores 0 and 1 idle, took 927 s. Its slowest tests were the two kit DRC
 runs of tests/test_abut.py on every composition of the row grid (126 s
 and 104 s, now 468 compositions with om_cmlbias among the blocks), the
 buffer sizing at a tenth of the time step (121 s), and the two tran_bdd
-tests of tests/test_cml_bdd.py (57 s and 47 s).
+tests of tests/test_cml_bdd.py (57 s and 47 s). The run of commit ba1b0b6
+had the machine to itself: the characterisation took 473.3 s and pytest
+933 s, so the slower characterisation is not owed to the other work.
 
 ## 2. Run counts
 
