@@ -15,17 +15,13 @@ import klayout.db as db
 import klayout.rdb as rdb
 
 from omvote import template as tp
-from omvote.cml import STAGE, VOTER
+from omvote.cml import BIAS, BLOCKS, STAGE, VOTER
 
 TOP       = "om_cml_abut"
 DBU       = 0.001       # um
 GAP       = 20.0        # um between two compositions
 RUNNER    = ("ihp-sg13g2", "libs.tech", "klayout", "tech", "drc", "run_drc.py")
 LIMIT     = 1800        # s a runner may take, where a run takes a few minutes
-
-# blocks composed
-BIAS      = "om_cmlbias"
-BLOCKS    = (STAGE, VOTER, BIAS)
 
 # flips of a block composed on an even and on an odd row
 FLIPS     = (("R0", "MY"), ("MX", "R180"))
