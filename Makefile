@@ -19,10 +19,10 @@ export PYTHONPATH         := $(CURDIR)
 # CML_OUTPUTS holds the blocks with Y and Y_N outputs, and PROBE_CELLS the
 # blocks that the routed probe places (omvote/platform.py's BLOCKS).
 ROW_CELLS   := om_tap om_fill_1 om_tiehi om_tielo om_inv_1 om_buf_2 om_maj3_1 om_dfrbp_1
-CML_CELLS   := om_cmos2cml om_cmlmaj3_eds om_cmlbias
-CML_OUTPUTS := om_cmos2cml om_cmlmaj3_eds
+CML_CELLS   := om_cmos2cml om_cmlmaj3_eds om_cmlmaj3_bdd om_cmlbias
+CML_OUTPUTS := om_cmos2cml om_cmlmaj3_eds om_cmlmaj3_bdd
 PROBE_CELLS := om_cmos2cml om_cmlmaj3_eds
-SCH_CELLS   := om_cmlmaj3_bdd om_cmlmaj3_bdd_shared
+SCH_CELLS   := om_cmlmaj3_bdd_shared
 CHAR_CELLS  := om_tiehi om_tielo om_inv_1 om_buf_2 om_maj3_1 om_dfrbp_1
 CORNERS     := typ_3p30V_25C slow_3p00V_125C
 VIEW_SRC    := omvote/template.py omvote/draw.py omvote/sizing.py
@@ -216,8 +216,9 @@ build/reports/cml_eds.md: $(CML_NET) $(CML_EXT) $(CML_BENCH) $(CML_SRC) \
 	$(PYTHON) -m omvote.cml report eds > $@.tmp && mv $@.tmp $@ && cat $@
 
 # om_cmlmaj3_bdd levels, DC figures with the shared-node case beside them, transient
-# swing and delays over both backgrounds, and swing against I_on x R_D
-build/reports/cml_bdd.md: $(CML_NET) $(SCH_NET) $(BDD_BENCH) $(CML_SRC) \
+# swing and delays over both backgrounds, extracted against xschem netlists, and
+# swing against I_on x R_D
+build/reports/cml_bdd.md: $(CML_NET) $(CML_EXT) $(SCH_NET) $(BDD_BENCH) $(CML_SRC) \
         signoff/omvote_cml.limits.toml signoff/omvote_cml.toml
 	@mkdir -p $(@D)
 	$(PYTHON) -m omvote.cml report bdd > $@.tmp && mv $@.tmp $@ && cat $@

@@ -15,7 +15,7 @@ import klayout.db as db
 import klayout.rdb as rdb
 
 from omvote import template as tp
-from omvote.cml import BIAS, BLOCKS, STAGE, VOTER
+from omvote.cml import BDD, BIAS, BLOCKS, STAGE, VOTER
 
 TOP       = "om_cml_abut"
 DBU       = 0.001       # um

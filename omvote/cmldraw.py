@@ -82,11 +82,16 @@ class Block(Drawing):
         self.rect("Metal1", x - pad, y - pad, x + pad, y + pad)
         self.rect("Metal2", x - pad, y - pad, x + pad, y + pad)
 
-    def row(self, y, xs):
-        """Metal2 net row at y with a Via1 down to each strap at xs."""
+    def row(self, y, xs, span=()):
+        """Metal2 net row at y with a Via1 down to each strap at xs.
+
+        The row reaches on to every x of span, which draws two rows alike
+        where one of them has no strap at the other's end.
+        """
         for x in xs:
             self.via1(x, y)
-        self.rect("Metal2", min(xs) - VIA_PAD / 2, y - M2_WIDTH / 2, max(xs) + VIA_PAD / 2, y + M2_WIDTH / 2)
+        ends = list(xs) + list(span)
+        self.rect("Metal2", min(ends) - VIA_PAD / 2, y - M2_WIDTH / 2, max(ends) + VIA_PAD / 2, y + M2_WIDTH / 2)
 
     def track(self, net, y, x0, x1):
         """Metal1 gate track segment, labelled as the net's pin."""

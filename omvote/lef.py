@@ -15,7 +15,8 @@ from omvote import template as tp
 
 CLASSES   = {"om_tap": "CORE WELLTAP", "om_fill_1": "CORE SPACER",
              "om_tiehi": "CORE TIEHIGH", "om_tielo": "CORE TIELOW",
-             "om_cmos2cml": "BLOCK", "om_cmlmaj3_eds": "BLOCK", "om_cmlbias": "BLOCK"}
+             "om_cmos2cml": "BLOCK", "om_cmlmaj3_eds": "BLOCK", "om_cmlmaj3_bdd": "BLOCK",
+             "om_cmlbias": "BLOCK"}
 DIRECTION = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
 SUPPLIES  = {"VDD": "POWER", "VSS": "GROUND"}
 EDGES     = {"VDD": "top", "VSS": "bottom"}

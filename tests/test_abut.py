@@ -17,7 +17,7 @@ GDS  = ROOT / "build" / "gds"
 ROW  = round(tp.HEIGHT / abut.DBU)
 
 # widths in sites of the drawn cells, for the synthetic ones
-SITES = {"om_cmos2cml": 22, "om_cmlmaj3_eds": 134, "om_cmlbias": 15, "om_tap": 6, "om_inv_1": 3, "om_dfrbp_1": 34, "om_fill_1": 1}
+SITES = {"om_cmos2cml": 22, "om_cmlmaj3_eds": 134, "om_cmlmaj3_bdd": 101, "om_cmlbias": 15, "om_tap": 6, "om_inv_1": 3, "om_dfrbp_1": 34, "om_fill_1": 1}
 
 # probe layers of the synthetic rails
 VSS = (200, 0)
@@ -51,6 +51,7 @@ def stand_ins(folder):
         (folder / f"{cell}.gds").write_bytes((GDS / f"{cell}.gds").read_bytes())
     for name, cells in ((abut.STAGE, ("om_tap", "om_inv_1", "om_tap")),
                         (abut.VOTER, ("om_tap", "om_dfrbp_1", "om_tap")),
+                        (abut.BDD, ("om_tap", "om_inv_1", "om_dfrbp_1", "om_tap")),
                         (abut.BIAS, ("om_tap", "om_inv_1", "om_tap"))):
         layout = db.Layout()
         layout.dbu = abut.DBU
@@ -113,14 +114,14 @@ def test_count_of_compositions():
     surround = [c for c in found if c.key[0] == "surround"]
     staggered = [c for c in found if c.key[0] == "stagger"]
     stacked = [c for c in found if c.key[0] == "stack"]
-    assert len(surround) == 3 * 4 * 3
-    assert len(staggered) == 3 * 4 * 3 * 5 * 2
-    assert len(stacked) == 3 * 4 * 3 * 2
-    assert len(found) == len(by_key(found)) == 468
+    assert len(surround) == 4 * 4 * 3
+    assert len(staggered) == 4 * 4 * 4 * 5 * 2
+    assert len(stacked) == 4 * 4 * 4 * 2
+    assert len(found) == len(by_key(found)) == 816
 
 
-def test_blocks_composed_hold_the_tail_bias():
-    assert abut.BLOCKS == ("om_cmos2cml", "om_cmlmaj3_eds", "om_cmlbias")
+def test_blocks_composed_hold_both_voters_and_the_tail_bias():
+    assert abut.BLOCKS == ("om_cmos2cml", "om_cmlmaj3_eds", "om_cmlmaj3_bdd", "om_cmlbias")
     surrounded = {c.key[1] for c in abut.compositions(sizes()) if c.key[0] == "surround"}
     assert surrounded == set(abut.BLOCKS)
 
@@ -230,7 +231,7 @@ def test_stacked_flip_of_the_wrong_row_refused():
 
 def test_compositions_abut_and_stand_apart(tmp_path):
     _, frames = abut.compose(synthetic(tmp_path / "gds"), tmp_path / "abut.gds")
-    assert len(frames) == 468
+    assert len(frames) == 816
     gap = round(abut.GAP / abut.DBU)
     boxes = [frame for _, frame in frames]
     for i, first in enumerate(boxes):
@@ -305,13 +306,17 @@ def test_main_prints_every_placement(tmp_path, monkeypatch, capsys):
     clean_runner(monkeypatch, tmp_path)
     assert abut.main(["--gds", str(synthetic(tmp_path / "gds")), "--run", str(tmp_path / "run")]) == 0
     lines = [line.strip() for line in capsys.readouterr().out.splitlines()]
-    assert lines[0].startswith("468 compositions of om_cmos2cml om_cmlmaj3_eds om_cmlbias")
+    assert lines[0].startswith("816 compositions of om_cmos2cml om_cmlmaj3_eds om_cmlmaj3_bdd om_cmlbias")
     assert "om_cmos2cml MX row 1 | both sides, rows 0 to 4: om_tap R0, om_inv_1 MX, om_dfrbp_1 R0, " \
            "om_tap MX, om_inv_1 R0 | rows 0 and 4 over its width: 1 om_tap, 1 om_inv_1, 13 om_fill_1" in lines[1:]
     assert "om_cmlmaj3_eds R180 row 1 | right om_cmos2cml MX row -1 (-2)" in lines[1:]
     assert "om_cmlbias MY row 0 | both sides, rows -1 to 3: om_tap MX, om_inv_1 R0, om_dfrbp_1 MX, " \
            "om_tap R0, om_inv_1 MX | rows -1 and 3 over its width: 1 om_tap, 1 om_inv_1, 6 om_fill_1" in lines[1:]
     assert "om_cmlbias R0 row 0 | right om_cmlbias MX row 1 (+1)" in lines[1:]
+    assert "om_cmlmaj3_bdd MX row 1 | both sides, rows 0 to 4: om_tap R0, om_inv_1 MX, om_dfrbp_1 R0, " \
+           "om_tap MX, om_inv_1 R0 | rows 0 and 4 over its width: 3 om_tap, 3 om_inv_1, 2 om_dfrbp_1, " \
+           "6 om_fill_1" in lines[1:]
+    assert "om_cmlbias R180 row 1 | right om_cmlmaj3_bdd MX row -1 (-2)" in lines[1:]
     assert lines[-1] == "the kit's KLayout DRC without density: 0 violations"
 
 

@@ -602,7 +602,7 @@ def test_worst_supply_current_at_either_end(worst, other, worst_share, other_sha
 def test_extracted_run_takes_the_netlists_of_signoff_extract(tmp_path):
     deck = runs.prepare(ROOT / "bench" / "dc_eds.sp", "typ_3p30V_25C", tmp_path / "run", ROOT, netlist="extracted")
     text = deck.read_text()
-    for cell in cml.CELLS:
+    for cell in (cml.BIAS, cml.STAGE, cml.VOTER):
         assert (ROOT / "build" / "extracted" / f"{cell}.spice").read_text() in text
     assert "\nXM" not in text
 

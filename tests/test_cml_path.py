@@ -17,7 +17,7 @@ DEF    = ROOT / cmlpath.RESULTS / "6_final.def"
 RTL    = ROOT / cmlpath.RTL
 
 # blocks of the LEF folder that the probe does not place
-UNPLACED = ("om_cmlbias",)
+UNPLACED = ("om_cmlmaj3_bdd", "om_cmlbias")
 
 
 # ----------------------------------------------------------------------------
@@ -46,8 +46,9 @@ def whole(length, width, pitch, offset, first):
 def test_every_block_of_the_lef_folder_gets_straps_of_both_nets():
     """Each block gets Metal4 of both nets, and Metal5 of both nets on any row it stands.
 
-    om_cmlbias is a block that the probe does not place, so the platform's
-    grid leaves it out, and its straps are counted all the same.
+    om_cmlmaj3_bdd and om_cmlbias are blocks that the probe does not place,
+    so the platform's grid leaves them out, and their straps are counted
+    all the same.
     """
     text = platform.pdn()
     blocks = {}

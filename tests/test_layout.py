@@ -211,6 +211,7 @@ def test_antenna_refuses_a_pin_with_no_area(tmp_path):
 
 BLOCK_PINS = {"om_cmos2cml": {"A", "A_N", "VBN", "Y", "Y_N", "VDD", "VSS"},
               "om_cmlmaj3_eds": {"A", "A_N", "B", "B_N", "C", "C_N", "VBN", "Y", "Y_N", "VDD", "VSS"},
+              "om_cmlmaj3_bdd": {"A", "A_N", "B", "B_N", "C", "C_N", "VBN", "Y", "Y_N", "VDD", "VSS"},
               "om_cmlbias": {"IREF", "VBN", "VDD", "VSS"}}
 
 
@@ -287,6 +288,30 @@ def test_bias_is_at_least_the_strap_width_and_one_nmos_device_wide():
     assert platform.strap_faults({"om_cmlbias": (width, height)}) == []
     # MNR, 4 um long, with SIDE on both sides, rounded up to whole sites
     assert width == pytest.approx(7.20)
+
+
+def test_row_reaches_its_span_past_the_last_via(own_tmp):
+    block = cmldraw.Block("om_probe", 20.0)
+    block.row(4.0, [5.0, 6.0], (2.0, 9.0))
+    block.row(5.0, [5.0, 6.0])
+    layer = block.layout.layer(*tp.LAYERS["Metal2"])
+    spans = sorted((box.bottom, box.left, box.right) for box in
+                   (shape.dbox for shape in block.cell.shapes(layer).each()) if box.width() > cmldraw.VIA_PAD + 1e-6)
+    pad = cmldraw.VIA_PAD / 2
+    assert [(round(left, 3), round(right, 3)) for _, left, right in spans] == \
+        [(round(2.0 - pad, 3), round(9.0 + pad, 3)), (round(5.0 - pad, 3), round(6.0 + pad, 3))]
+
+
+def test_bdd_output_rows_span_alike(tmp_path):
+    layout, _ = drawn("om_cmlmaj3_bdd", tmp_path)
+    metal2 = db.Region(layout.top_cell().shapes(layout.find_layer(*tp.LAYERS["Metal2"]))).merged()
+    spans = []
+    for row in (4, 5):                              # Y_N and Y
+        y = round((cmldraw.ROW_Y0 + row * cmldraw.ROW_PITCH) / layout.dbu)
+        band = metal2 & db.Region(db.Box(0, y - 5, round(60.0 / layout.dbu), y + 5))
+        assert band.count() == 1
+        spans.append((band.bbox().left, band.bbox().right))
+    assert spans[0] == spans[1]
 
 
 def test_vss_line_right_of_the_loads_is_refused(own_tmp):
