@@ -11,7 +11,8 @@ import pytest
 
 ROOT    = pathlib.Path(__file__).resolve().parent.parent
 PATCHES = {"dfrbp_d_reset_swapped.patch": {"xschem/om_dfrbp_1.sch", "layout/om_dfrbp_1.py"},
-           "eds_tail_cut.patch":          {"xschem/om_cmlmaj3_eds.sch", "layout/om_cmlmaj3_eds.py"}}
+           "eds_tail_cut.patch":          {"xschem/om_cmlmaj3_eds.sch", "layout/om_cmlmaj3_eds.py"},
+           "bdd_outputs_exchanged.patch": {"xschem/om_cmlmaj3_bdd.sch", "layout/om_cmlmaj3_bdd.py"}}
 
 
 def changed(before, after):
@@ -66,3 +67,22 @@ def test_tail_cut_patch_parts_the_tail_source_in_both_views(tmp_path):
     schematic = (tmp_path / "xschem" / "om_cmlmaj3_eds.sch").read_text()
     assert schematic.count("lab=tail_cut}") == 2
     assert schematic.count("lab=tail}") == (ROOT / "xschem" / "om_cmlmaj3_eds.sch").read_text().count("lab=tail}") - 2
+
+
+def test_exchange_patch_exchanges_the_outputs_in_both_views(tmp_path):
+    patched_views(tmp_path, "bdd_outputs_exchanged.patch")
+    layout = (tmp_path / "layout" / "om_cmlmaj3_bdd.py").read_text()
+    assert 'voter.tab("Y", load_y_n, -1)' in layout and 'voter.tab("Y_N", load_y, +1)' in layout
+    before = (ROOT / "xschem" / "om_cmlmaj3_bdd.sch").read_text().splitlines()
+    after = (tmp_path / "xschem" / "om_cmlmaj3_bdd.sch").read_text().splitlines()
+    exchanged = {"lab=Y}": "lab=Y_N}", "lab=Y_N}": "lab=Y}"}
+    assert len(before) == len(after)
+    moved = 0
+    for old, new in zip(before, after):
+        label = next((key for key in exchanged if key in old), None)
+        if label and "opin.sym" not in old:
+            assert new == old.replace(label, exchanged[label])
+            moved += 1
+        else:
+            assert new == old
+    assert moved == 16
