@@ -1220,8 +1220,8 @@ design review holds F1 to F5. F1 and F4 bind om_cmlmaj3_bdd and are
 answered here (doc/cml.md, sections 12 and 13). F2, F3 and F5 bear on
 om_cml2cmos, the delay hand check and the path power, which are not built
 yet and stand in signoff/pending. D1 to D5 are findings of the design of
-om_cmlbias and om_cmlmaj3_bdd, each from a run of 2026-12-21 on this
-machine.
+om_cmlbias and om_cmlmaj3_bdd, and D6 a finding of the drawing of
+om_cmlmaj3_bdd, each from a run of 2026-12-21 on this machine.
 
 .. list-table::
    :header-rows: 1
@@ -1247,9 +1247,10 @@ machine.
        whose least upset is ub_lo0 at every point of 27 to 33 uA.
        tests/test_cml_bdd.py requires the shared case within 0.5 % of the
        reading's 92.0 % and 89.5 % with a B upset as its least case. The
-       row upset_bdd on the schematic at both corners in ``signoff run
-       signoff/omvote_cml.toml``.
-     - closed on the schematic; the extracted row waits for the layout
+       row upset_bdd on the extracted netlist of the drawn cell in
+       ``signoff run signoff/omvote_cml.toml`` of 2026-12-21: 99.069 %
+       (tt) and 99.96 % (ss).
+     - closed
    * - F4
      - medium
      - The BDD of MAJ is self-dual, so a single background reports an
@@ -1325,3 +1326,21 @@ machine.
        directions, and the step is judged by no row.
      - tests/test_cml_bdd.py, synthetic cases only.
      - open
+   * - D6
+     - medium
+     - In the BDD voter the first output drain lies on B1 (Y_N) and the
+       last on C0 (Y), so Metal2 output rows that end at their own last
+       via differ in length by about one strip. signoff extract of two
+       earlier drawings (not committed) put the outputs' wiring
+       capacitance 9.44 % apart with the
+       rows of om_cmlmaj3_eds, and 5.77 % apart with Y_N and Y between u1
+       and u0, against the 5 % that tests/test_wiring.py holds.
+     - Y_N and Y lie side by side between u1 and u0, and both output rows
+       are drawn over the span from the first output drain to the last
+       (omvote/cmldraw.py, the row's span), so they have one length and
+       cross the same straps. Each output gains about 2.5 fF.
+     - ``make cml-wiring`` of 2026-12-21: Y 16.758 fF, Y_N 16.510 fF,
+       1.50 % apart. tests/test_wiring.py holds every block with outputs
+       under 5 %, and tests/test_layout.py requires the two rows of the
+       drawn cell to span the same x.
+     - closed

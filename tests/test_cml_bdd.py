@@ -101,6 +101,15 @@ def test_vsr_row_of_the_bdd(tmp_path):
         figures.vsr_min(path, "vsr_bdd")
 
 
+@pytest.mark.parametrize("bench", ["dc_bdd", "tran_bdd"])
+def test_extracted_bdd_run_takes_the_netlists_of_signoff_extract(bench, tmp_path):
+    deck = runs.prepare(ROOT / "bench" / f"{bench}.sp", "typ_3p30V_25C", tmp_path / "run", ROOT, netlist="extracted")
+    text = deck.read_text()
+    for cell in (BIAS, runs.STAGE, BDD):
+        assert (ROOT / "build" / "extracted" / f"{cell}.spice").read_text() in text
+    assert "\nXM" not in text and VOTER not in text
+
+
 def test_bdd_input_levels_are_the_eds_levels():
     assert figures.input_low_levels(ROOT / figures.CONFIG, BDD) == figures.input_low_levels(ROOT / figures.CONFIG, VOTER)
 

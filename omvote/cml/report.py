@@ -172,15 +172,19 @@ def report_bdd(root=".", corner_names=None):
     least_vsr = vsr_min(pathlib.Path(root) / LIMITS, "vsr_bdd")
     lines = ["# om_cmlmaj3_bdd sizing figures", "",
              "Written by omvote.cml (make cml-report) from bench/dc_bdd.sp, bench/op_bdd.sp, "
-             "bench/tran_bdd.sp and bench/load_eds.sp on the xschem netlists. The shared-node "
-             f"case is {SHARED} in the same decks.", ""]
+             "bench/tran_bdd.sp and bench/load_eds.sp on the xschem netlists, and bench/dc_bdd.sp "
+             f"and bench/tran_bdd.sp on the extracted ones. The shared-node case is {SHARED} in "
+             "the same decks.", ""]
     lines += level_tables(root, names, "bdd", BDD)
 
     # DC figures over the nominal range, the cell and the shared-node case
-    cell, shared, beside = [], [], []
+    cell, shared, beside, runs = [], [], [], {}
     for corner in names:
         for point, iss in NOMINAL_ISS.items():
-            found = dc_summary(dc_figures(corner, root, iss, point, voter="bdd"), least_vsr)
+            dc = dc_figures(corner, root, iss, point, voter="bdd")
+            if point == "nominal":
+                runs[corner, "schematic"] = [dc]
+            found = dc_summary(dc, least_vsr)
             cell.append(f"| {corner} | {iss * 1e6:.0f} | {found['vsr_pct']:.2f} | "
                         f"{found['vsr_upset_pct']:.2f} | {found['tail_error_pct']:.2f} | "
                         f"{found['swing_y_v']:.4f} | {found['swing_yn_v']:.4f} | {found['misses']} |")
@@ -204,6 +208,7 @@ def report_bdd(root=".", corner_names=None):
     swings, delays, spread = [], [], []
     for corner in names:
         tran  = tran_figures(corner, root, voter="bdd")
+        runs[corner, "schematic"].append(tran)
         found = tran_summary(tran, corner)
         stated = STATED_SWING_BDD_V[corner]
         swings.append(f"| {corner} | {stated['y']:.4f} | {stated['yn']:.4f} | {found['swing_y_v']:.4f} | "
@@ -225,6 +230,29 @@ def report_bdd(root=".", corner_names=None):
     lines += table("Worst delay of each output and its spread over backgrounds, ps",
                    ["corner", "Y tpLH", "spread", "Y tpHL", "spread", "Y_N tpLH", "spread", "Y_N tpHL",
                     "spread", "Y against Y_N exchanged"], spread)
+
+    # extracted against schematic
+    compared = []
+    for corner in names:
+        runs[corner, "extracted"] = [dc_figures(corner, root, voter="bdd", netlist="extracted"),
+                                     tran_figures(corner, root, voter="bdd", netlist="extracted")]
+        for netlist in NETLISTS:
+            dc, tran = runs[corner, netlist]
+            static, moving = dc_summary(dc, least_vsr), tran_summary(tran, corner)
+            compared.append(
+                f"| {corner} | {netlist} | {static['vsr_pct']:.3f} | {static['vsr_upset_pct']:.3f} | "
+                f"{worst_supply_current(dc) * 1e6:.3f} | {static['swing_y_v']:.4f} | "
+                f"{static['swing_yn_v']:.4f} | {moving['swing_y_v']:.4f} | {moving['swing_yn_v']:.4f} | "
+                + " | ".join(f"{moving[f'{output}_{edge}_ps']:.0f}" for output in OUTPUTS for edge in EDGES)
+                + " |")
+    lines += table("Extracted against schematic netlists at 30 uA",
+                   ["corner", "netlist", "VSR %", "upset VSR %", "tail current uA", "DC swing of Y V",
+                    "DC swing of Y_N V", "swing of Y V", "swing of Y_N V", "Y tpLH ps", "Y tpHL ps",
+                    "Y_N tpLH ps", "Y_N tpHL ps"], compared,
+                   "The extracted netlists are those of signoff extract in build/extracted, with "
+                   "Magic's wiring capacitance. The tail current is the supply current of the case "
+                   "farthest off the set I_SS. The swings of Y and Y_N are the transient ones at "
+                   "10 fF, and each delay is the worst over the copies and both backgrounds.")
 
     # hand calculation
     hands = []

@@ -10,9 +10,9 @@ what triple modular redundancy costs.
 This release holds the row template and its cells: om_tap, om_fill_1, the
 tie cells om_tiehi and om_tielo, the reference inverter om_inv_1, the buffer
 om_buf_2, the static voter om_maj3_1 and the flip-flop om_dfrbp_1, and the
-current-mode voter om_cmlmaj3_eds, its input stage om_cmos2cml and the tail
-bias om_cmlbias, drawn as blocks with LEF abstracts, and the second
-current-mode voter om_cmlmaj3_bdd at schematic level. doc/template.md describes the row, doc/maj3.md
+current-mode voters om_cmlmaj3_eds and om_cmlmaj3_bdd, their input stage
+om_cmos2cml and the tail bias om_cmlbias, drawn as blocks with LEF
+abstracts. doc/template.md describes the row, doc/maj3.md
 the voter, doc/dfrbp.md the flip-flop, doc/buf.md the buffer and the tie
 cells, doc/char.md the characterisation, doc/block.md the routed TMR counter
 block and doc/cml.md the current-mode cells and their routed probe
@@ -50,8 +50,8 @@ signoff/omvote_row.toml holds the row cells and the routed block, and
 signoff/omvote_cml.toml the current-mode blocks, whose benches call
 `python3 -m omvote.cml` after each run (`post`), with the row cells and the
 routed probe om_cml_path, whose routed check reads every cell it uses. The second ends SIGNOFF
-OPEN while om_cmlmaj3_bdd, which has no layout yet, and om_cml2cmos, which
-is not designed yet, hold rows in signoff/pending.
+OPEN while om_cml2cmos, which is not designed yet, holds a row in
+signoff/pending.
 
 The kit's own KLayout LVS runner can be run with `make lvs-klayout`. Its
 output is shown as the kit prints it and is not judged by the project. Note
@@ -90,11 +90,11 @@ outside build/.
 | `buf-size` | build/reports/buf_size.md, the delay from an om_inv_1 driver through om_buf_2 into 10 fF for eight first stages at both corners, failing unless the drawn one is the least at typ_3p30V_25C |
 | `tap-pitch` | build/reports/tap_pitch.txt, the tap pitch from LU.a and LU.b |
 | `cml-report` | build/reports/cml_eds.md, on the xschem netlists at both corners: the levels of om_cmlmaj3_eds, the low output of om_cmos2cml against the voter's configured low input level, the DC figures over 27 to 33 uA, the replica check against replicas of half and twice the load's width, the transient swings of Y and Y_N, the DC and transient figures on the extracted netlists beside the xschem ones, and the swing against I_on x R_D |
-| | build/reports/cml_bdd.md, on the xschem netlists at both corners: the levels of om_cmlmaj3_bdd, its DC figures over 27 to 33 uA with the swing of each output, the shared-node case's figures beside the cell's, the transient swings, each output's delays under both complementary backgrounds with their spread, and the swing against I_on x R_D |
+| | build/reports/cml_bdd.md, on the xschem netlists at both corners: the levels of om_cmlmaj3_bdd, its DC figures over 27 to 33 uA with the swing of each output, the shared-node case's figures beside the cell's, the transient swings, each output's delays under both complementary backgrounds with their spread, the DC and transient figures with each output's worst delays on the extracted netlists beside the xschem ones, and the swing against I_on x R_D |
 | | build/reports/cml_bias.md: the tail current of om_cmlbias against IREF over 10 to 100 uA at both corners, the same at 30 uA against IREF x the mirror ratio of the netlists, and VBN when sixteen voting paths toggle together |
-| `cml-abut` | build/reports/cml_abut.txt, the kit's KLayout DRC without density on om_cmos2cml and om_cmlmaj3_eds placed on the row grid: each block in R0 and MY on row 0 and in MX and R180 on row 1 with columns of om_tap, om_inv_1 and om_dfrbp_1 beside it and filled rows above and below, each pair staggered by -2 to +2 rows and each pair stacked, with every composition named |
+| `cml-abut` | build/reports/cml_abut.txt, the kit's KLayout DRC without density on om_cmos2cml, om_cmlmaj3_eds, om_cmlmaj3_bdd and om_cmlbias placed on the row grid: each block in R0 and MY on row 0 and in MX and R180 on row 1 with columns of om_tap, om_inv_1 and om_dfrbp_1 beside it and filled rows above and below, each pair staggered by -2 to +2 rows and each pair stacked, with every composition named |
 | `cml-picture` | doc/cml_blocks.png, om_cmos2cml beside om_cmlmaj3_eds drawn by KLayout, renewed only on request |
-| `cml-wiring` | build/reports/cml_wiring.md, the wiring capacitance of Y and Y_N of both current-mode blocks from their extracted netlists, failing at 5 % apart or more |
+| `cml-wiring` | build/reports/cml_wiring.md, the wiring capacitance of Y and Y_N of om_cmos2cml and both voters from their extracted netlists, failing at 5 % apart or more |
 | `cml-path` | the routed probe om_cml_path (three om_dfrbp_1, three om_cmos2cml and om_cmlmaj3_eds, with a static reference voter) through the OpenROAD flow in build/cml_path, signoff's routed check alone on it, and build/reports/cml_path.md: the blocks on the row grid, the detail-route violations, the via arrays on every block rail, the current-mode nets against rtl/om_cml_path.v and signoff's routed result, failing on any fault |
 | `signoff` | `signoff-row` and `signoff-cml` |
 | `signoff-row` | `signoff run signoff/omvote_row.toml`, the row cells and the routed block |

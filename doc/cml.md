@@ -19,8 +19,9 @@ device on the opposite line, so a copy whose two lines are both low gives
 both outputs high, which the voter's tree masks at every level. Three
 stages and one voter make the voting path up to the converter.
 
-Both cells are drawn as blocks of one height (section 8), and signoff
-judges them on their extracted netlists (sections 9 and 10).
+Both cells are drawn as blocks of one height (section 8), as are the
+second voter and the bias, and signoff judges them on their extracted
+netlists (sections 9, 10 and 13).
 
 The pins are listed below.
 
@@ -242,8 +243,9 @@ is about 1 % of the swing at tt. A test holds the typical corner within
 
 ## 8. Layout
 
-Both cells are drawn by KLayout Python generators, layout/om_cmos2cml.py
-and layout/om_cmlmaj3_eds.py, on the floor plan of omvote/cmldraw.py. They
+The blocks are drawn by KLayout Python generators, layout/om_cmos2cml.py,
+layout/om_cmlmaj3_eds.py, layout/om_cmlmaj3_bdd.py and layout/om_cmlbias.py,
+on the floor plan of omvote/cmldraw.py. They
 are blocks (LEF CLASS BLOCK) placed among the row cells, so the floor plan
 follows the row. Each block is three rows high (13.86 um, 33 Metal1
 tracks), with its VSS rail centred on the bottom edge and its VDD rail
@@ -315,6 +317,15 @@ seven strips. The mismatch row vsr_eds_mismatch was taken as the measure of
 the pairs' matching instead, and it is met on the extracted netlist
 (section 10).
 
+om_cmlmaj3_bdd is drawn by layout/om_cmlmaj3_bdd.py with the placement
+table and helpers of om_cmlmaj3_eds. Its five pairs are strips of eight
+5 um fingers with the same common centroid, in the order A, B1 (on n1),
+B0 (on n0), C1 (on u1) and C0 (on u0), and the loads stand over a middle
+gap of 2.20 um between C1 and C0. C0 is drawn the other way round from C1,
+with the C_N device outside, so that each output takes one outer and one
+inner device of the C level. The ten pair devices, 200 um of gate width,
+take 34.7 um of the cell's 48.48 um.
+
 om_cmlbias, the tail bias, is drawn by layout/om_cmlbias.py on the same
 floor plan. It holds no loads, so its third row carries one ntap1 strip
 from 1.24 um inside each side. The reference device MNR (4/4 um) stands at
@@ -340,21 +351,36 @@ drains on Y_N and C00 both on Y, and C10 has Y_N on its outer device while
 C01 has Y on its outer device. The Y_N and Y rows lie side by side between
 the n1 and n0 rows, which end before the C strips, and the two output lines
 rise in the middle gap to the loads, which stand over it. The Metal2 line
-of the load gates crosses both output lines. The wiring capacitance of each
-output, summed over Magic's capacitors on that net, is given below from the
-run of `make cml-wiring` of 2026-12-20 on the three-row blocks
-(omvote/wiring.py, on the netlists of `signoff extract`).
+of the load gates crosses both output lines.
+
+In om_cmlmaj3_bdd the first output drain lies on B1 (Y_N) and the last on
+C0 (Y). The Y_N and Y rows lie side by side between the u1 and u0 rows,
+and both are drawn over the span from the first output drain to the last,
+so they have one length and cross the same straps. The Y row therefore
+runs on over B1, where it has no via. Rows that ended at their own last
+via left the two outputs' wiring 5.77 % apart in an earlier drawing
+(design review, D6).
+
+The wiring capacitance of each output, summed over Magic's capacitors on
+that net, is given below from the run of `make cml-wiring` of 2026-12-21
+(omvote/wiring.py, on the netlists of `signoff extract`). The figures of
+om_cmos2cml and om_cmlmaj3_eds equal those of the run of 2026-12-20.
 
 | cell | Y (fF) | Y_N (fF) | larger over smaller (%) | all wiring (fF) |
 |---|---|---|---|---|
 | om_cmos2cml | 0.984 | 1.015 | 3.13 | 7.728 |
 | om_cmlmaj3_eds | 10.574 | 10.875 | 2.85 | 99.379 |
+| om_cmlmaj3_bdd | 16.758 | 16.510 | 1.50 | 77.344 |
 
-tests/test_wiring.py holds both cells under 5 %. The sum over all
+The outputs of om_cmlmaj3_bdd carry more wiring than those of
+om_cmlmaj3_eds, because their rows run over four strips beside each other
+and beside u1 and u0. om_cmlbias has
+4.271 fF of wiring in all. tests/test_wiring.py holds every cell with
+outputs under 5 %. The sum over all
 capacitors equals signoff's pex figure wiring_fF of the same netlists.
 
-The LEF abstracts (lef/om_cmos2cml.lef, lef/om_cmlmaj3_eds.lef and
-lef/om_cmlbias.lef, written by omvote/lef.py) carry no SITE, because the cells are blocks, and declare
+The LEF abstracts (lef/om_cmos2cml.lef, lef/om_cmlmaj3_eds.lef,
+lef/om_cmlmaj3_bdd.lef and lef/om_cmlbias.lef, written by omvote/lef.py) carry no SITE, because the cells are blocks, and declare
 SYMMETRY X Y, the four flips that the grid gives a block and that `make
 cml-abut` composes. The VDD and VSS pins hold only their rails. Every other
 Metal1 of the supply nets is written under OBS, so that no supply pin has a
@@ -398,27 +424,34 @@ and om_fill_1. Each ordered pair of blocks, a block with itself included,
 stands side by side with the right block staggered by -2 to +2 rows in both
 flips of its row, and each ordered pair stands one above the other, head to
 head on a VDD rail and foot to foot on a VSS rail. The run prints every
-composition, 468 in all with om_cmlbias among the blocks. Its run of
-2026-12-21, the first with om_cmlbias, found no violation.
+composition, 816 in all with om_cmlmaj3_bdd and om_cmlbias among the
+blocks. Its run of 2026-12-21, the first with om_cmlmaj3_bdd, found no
+violation.
 
 The areas are given below for the LEF SIZE, the area that a placer
-reserves, from the run of `signoff run signoff/omvote_cml.toml` of
-2026-12-20 on the three-row blocks. signoff's figure area_um2 of that run
-is the box of every drawn shape, which includes the NWell past the sides
-and the top edge and the half rails past the edges, and it is given beside.
-One voting path holds three input stages and one voter, and is compared
-below with the static voter om_maj3_1.
+reserves, and for signoff's figure area_um2, from the run of `signoff run
+signoff/omvote_cml.toml` of 2026-12-21. The figures of om_cmos2cml and
+om_cmlmaj3_eds equal those of the run of 2026-12-20. signoff's area_um2 is
+the box of every drawn shape, which includes the NWell past the sides and
+the top edge and the half rails past the edges. One voting path holds
+three input stages and one voter, and its signoff area is the sum of its
+cells' figures. The paths are compared below with the static voter
+om_maj3_1, whose LEF area and signoff area_um2 are both 42.134 um2. The
+ratio is taken on the LEF area.
 
 | cell or path | width (um) | LEF area (um2) | signoff area_um2 | against om_maj3_1 |
 |---|---|---|---|---|
 | om_cmos2cml | 10.56 | 146.36 | 172.75 | 3.5 |
 | om_cmlmaj3_eds | 64.32 | 891.48 | 959.80 | 21.2 |
-| voting path, 3 om_cmos2cml and 1 om_cmlmaj3_eds | | 1330.56 | | 31.6 |
-| om_maj3_1 | 9.12 | 42.134 | | 1 |
+| om_cmlmaj3_bdd | 48.48 | 671.93 | 727.90 | 15.9 |
+| om_cmlbias | 7.20 | 99.79 | 123.56 | 2.4 |
+| EDS voting path, 3 om_cmos2cml and 1 om_cmlmaj3_eds | | 1330.56 | 1478.05 | 31.6 |
+| BDD voting path, 3 om_cmos2cml and 1 om_cmlmaj3_bdd | | 1111.02 | 1246.15 | 26.4 |
+| om_maj3_1 | 9.12 | 42.134 | 42.134 | 1 |
 
-om_cmlbias is 7.20 um wide and takes 99.79 um2 of LEF area. Its signoff
-area_um2 is 123.56 um2 in the run of `signoff run signoff/omvote_cml.toml
---only drc,lvs,pex,lef,original,abutment,rebuilt,logic` of 2026-12-21.
+The BDD path takes 219.54 um2 (16.5 %) less LEF area than the EDS path,
+because its voter has ten pair devices against fourteen. One om_cmlbias
+can bias several paths (section 12), so it is not counted in a path.
 
 The fourteen pair devices of the voter, 280 um of gate width, take 48.6 um
 of its 64.32 um, and the 4/4 um tail device takes 4.68 um of the stage's
@@ -446,25 +479,26 @@ only wiring capacitance (parasitics = "c") and the drawn devices have the
 schematic's sizes. The run of `make cml-report` of 2026-12-21, with VBN
 from om_cmlbias in place of the fixture, wrote build/reports/cml_eds.md
 equal line for line to the run with the fixture on the same day, so the
-figures of sections 3 to 9 stand. The transient swings differ by up to 0.6 mV. The
-extracted figures of this own run equal those of signoff's spec rows
-in section 10, which simulate the same netlists in their own runs.
+figures of sections 3 to 9 stand. The transient swings differ by up to
+0.6 mV. The extracted figures of this own run equal those of signoff's
+spec rows in section 10, which simulate the same netlists in their own
+runs. Section 13.6 sets the extracted om_cmlmaj3_bdd against its
+schematic.
 
 ## 10. Sign-off
 
-signoff/omvote_cml.toml lists om_cmos2cml, om_cmlmaj3_eds and om_cmlbias
-as blocks (`row = false`) with their GDS, xschem netlists, LEF abstracts and
-Verilog models, and om_cmlmaj3_bdd, which has no layout yet, with its
-schematic (section 13.5). Every bench and every block's fixture biases VBN
-through an om_cmlbias fed with 30 uA. The run of `signoff run
+signoff/omvote_cml.toml lists om_cmos2cml, om_cmlmaj3_eds, om_cmlmaj3_bdd
+and om_cmlbias as blocks (`row = false`) with their GDS, xschem netlists,
+LEF abstracts and Verilog models. Every bench and every block's fixture
+biases VBN through an om_cmlbias fed with 30 uA. The run of `signoff run
 signoff/omvote_cml.toml` of 2026-12-21 passed drc, lvs, pex, lef, original
-and rebuilt for the three drawn blocks, logic for om_cmos2cml and
-om_cmlmaj3_eds, and caught the fault eds_tail_cut. For om_cmlbias, which
-has no logic, the bench dc_bias and its row mirror_bias stand in for
-logic. The run ended SIGNOFF OPEN, with only the items of om_cmlmaj3_bdd on
-its missing layout and the row of om_cml2cmos open. The rows of
-om_cmlmaj3_eds and om_cmlbias on the extracted netlists are given below
-from the same run.
+and rebuilt for the four blocks, logic for om_cmos2cml and both voters at
+both corners, and caught the faults eds_tail_cut and
+bdd_outputs_exchanged. For om_cmlbias, which has no logic, the bench
+dc_bias and its row mirror_bias stand in for logic. The run ended SIGNOFF
+OPEN, with only the row of om_cml2cmos open. The rows of om_cmlmaj3_eds
+and om_cmlbias on the extracted netlists are given below from the same
+run, and those of om_cmlmaj3_bdd in section 13.5.
 
 | row | typ_3p30V_25C | slow_3p00V_125C | bound |
 |---|---|---|---|
@@ -869,17 +903,47 @@ A test holds the typical corner within 5 %.
 
 ### 13.5 Sign-off
 
-om_cmlmaj3_bdd is listed in signoff/omvote_cml.toml with its xschem
-netlist, its Verilog model and its benches dc_bdd and tran_bdd, and with
-`layout = ""`, as it has no layout yet. signoff then judges each of its
-rows on the schematic as the item ROW/schematic, while the row itself, and
-drc, lvs, pex, lef, original and logic of the cell, stand in
-signoff/pending. The rows on the schematic are given below from the run of
-`signoff run signoff/omvote_cml.toml` of 2026-12-21.
+om_cmlmaj3_bdd is listed in signoff/omvote_cml.toml as a block with its
+GDS, xschem netlist, LEF abstract, Verilog model and the benches dc_bdd
+and tran_bdd, and with the input levels and fixture of om_cmlmaj3_eds.
+The run of `signoff run signoff/omvote_cml.toml` of 2026-12-21 passed
+drc, lvs (13 devices and 11 ports), pex, lef, original and rebuilt for the
+cell, and logic at both corners (96 steps on each output). Its rows on the
+extracted netlist are given below from the same run.
 
 | row | typ_3p30V_25C | slow_3p00V_125C | bound |
 |---|---|---|---|
-| vsr_bdd/schematic | 99.602 % | 100.17 % | 95 % or more |
-| swing_bdd/schematic | 0.275 % | 0.336 % | 5 % or less |
-| upset_bdd/schematic (own) | 99.069 % | 99.96 % | 95 % or more |
-| tail_bdd/schematic (own) | 0.615 % | 0.270 % | 5 % or less |
+| vsr_bdd | 99.602 % | 100.17 % | 95 % or more |
+| swing_bdd | 0.275 % | 0.392 % | 5 % or less |
+| upset_bdd (own) | 99.069 % | 99.96 % | 95 % or more |
+| tail_bdd (own) | 0.615 % | 0.270 % | 5 % or less |
+
+The fault bdd_outputs_exchanged (tests/faults/bdd_outputs_exchanged.patch)
+exchanges Y and Y_N of the cell in the schematic and in the layout
+generator of a copy, so that the two views still agree. Logic fails on
+the copy at tt, where all 96 steps of Y differ from the model, the first
+with Y at 3.035 V where the model gives 1.
+
+### 13.6 Extracted against schematic
+
+The run of `make cml-report` of 2026-12-21 (build/reports/cml_bdd.md)
+also runs bench/dc_bdd.sp and bench/tran_bdd.sp on the extracted netlists
+of `signoff extract` at 30 uA, with every cell of the path extracted. The
+table below sets them against the xschem netlists. The tail current is
+the supply current of the case farthest off the set I_SS, the swings of Y
+and Y_N are the settled transient ones at 10 fF, and each delay is the
+worst over the three copies and both backgrounds.
+
+| corner | netlist | VSR (%) | upset VSR (%) | tail current (uA) | swing of Y (V) | swing of Y_N (V) | Y tpLH (ps) | Y tpHL (ps) | Y_N tpLH (ps) | Y_N tpHL (ps) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| typ_3p30V_25C | schematic | 99.602 | 99.069 | 30.184 | 0.2616 | 0.2616 | 660 | 944 | 660 | 944 |
+| typ_3p30V_25C | extracted | 99.602 | 99.069 | 30.184 | 0.2616 | 0.2616 | 783 | 1052 | 794 | 1045 |
+| slow_3p00V_125C | schematic | 100.175 | 99.960 | 30.081 | 0.4768 | 0.4768 | 961 | 1377 | 961 | 1376 |
+| slow_3p00V_125C | extracted | 100.175 | 99.960 | 30.081 | 0.4766 | 0.4765 | 1161 | 1544 | 1182 | 1535 |
+
+The DC figures agree to the printed digits, as for om_cmlmaj3_eds, and the
+DC swing of each output stays 0.2609 V at tt and 0.4784 V at ss. The
+wiring adds about 16.6 fF to each output (section 8) beside the 10 fF
+load, so the worst delays grow by 11 to 23 %. The two outputs stay within
+2 % of each other on each edge, at 783 and 794 ps rising and 1052 and
+1045 ps falling at tt.

@@ -5,12 +5,13 @@
 The current-mode cells are MOS current-mode logic (MCML) blocks on
 sg13_hv_nmos and sg13_hv_pmos at 3.3 V. om_cmlmaj3_eds and om_cmlmaj3_bdd
 are majority voters built by the differential-symmetric method and from the
-reduced binary decision diagram, as "Current-Mode Digital Circuits" (M.Sc.
+binary decision diagram, as "Current-Mode Digital Circuits" (M.Sc.
 dissertation, Universidade de Aveiro, 2010, in translation) defines them in
 section 3.1. om_cmlbias supplies the tail bias VBN, and om_cml2cmos restores
-full CMOS levels. om_cmlmaj3_eds and its input stage om_cmos2cml are designed
-to schematic level, and doc/cml.md gives their sizing and figures. The other
-cells are not built yet, and signoff/pending holds a row for each.
+full CMOS levels. Both voters, their input stage om_cmos2cml and om_cmlbias
+are drawn as blocks and signed off on their extracted netlists, and
+doc/cml.md gives their sizing, layout and figures. om_cml2cmos is not built
+yet, and signoff/pending holds a row for it.
 
 The cells are judged by the locked specification rows of
 signoff/omvote_cml.limits.toml, which hold each voter to a voltage swing ratio
