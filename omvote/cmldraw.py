@@ -1,7 +1,7 @@
 # ============================================================================
 # cmldraw.py : block drawing of the current-mode cells
 # ============================================================================
-"""Floor plan shared by om_cmos2cml, om_cmlmaj3_eds and om_cmlbias.
+"""Floor plan shared by om_cmos2cml, both voters and om_cmlbias.
 
 Every block is three rows high, with its VSS rail on the bottom edge and
 its VDD rail on the top edge at the row rails' width, so that a block in R0
@@ -60,6 +60,49 @@ M2_WIDTH    = 0.24
 TAB         = 0.78          # pin tab length, holds a Metal2 track
 PSD_PAST    = 0.45          # pSD past the load Activ, pSD.i1 0.40 from the gates
 HALF        = tp.M1_WIDTH / 2
+
+# ----------------------------------------------------------------------------
+# Voter placement (um)
+# ----------------------------------------------------------------------------
+
+FINGER_W    = 5.0           # 20 um in four fingers
+TAIL_W      = 4.0           # MNT
+TAIL_L      = 4.0
+GAP         = 1.0           # Activ to Activ between strips
+MIDDLE_GAP  = 2.2           # under the loads, holds both output lines
+STRIP       = round(2 * tp.END_DIFF + 8 * L + 7 * tp.INNER_DIFF, 3)     # 6.94, one pair
+TAIL_STRIP  = round(2 * tp.END_DIFF + TAIL_L, 3)
+
+# Every pair is one strip of eight fingers, outer device on fingers 1, 2,
+# 7 and 8 and inner device on 3 to 6, around five shared source diffusions
+# (common centroid).
+OUTER       = [0, 1, 6, 7]
+DRAIN_OUTER = [1, 7]
+DRAIN_INNER = [3, 5]
+SOURCES     = [0, 2, 4, 6, 8]
+
+GATE_TRACKS = {"A": TRACK_TRUE, "B": TRACK_TRUE, "C": TRACK_TRUE,
+               "A_N": TRACK_COMP, "B_N": TRACK_COMP, "C_N": TRACK_COMP}
+LEVELS      = {"A": ("A", "A_N"), "B": ("B", "B_N"), "C": ("C", "C_N")}
+
+
+def voter_plan(strips, middle):
+    """x of each pair strip, the loads' centre and the block width.
+
+    The strips follow the tail in the order given, with the middle gap
+    after the strip named middle.
+    """
+    names = [name for name, *_ in strips]
+    if middle not in names[:-1]:
+        raise ValueError(f"no strip {middle} with a strip after it for the loads' gap")
+    x = SIDE + TAIL_STRIP + GAP
+    strip_x = {}
+    for name in names:
+        strip_x[name] = tp.snap(x)
+        x += STRIP + (MIDDLE_GAP if name == middle else GAP)
+    centre = tp.snap(strip_x[middle] + STRIP + MIDDLE_GAP / 2)
+    right  = strip_x[names[-1]] + STRIP + SIDE
+    return strip_x, centre, tp.snap(tp.SITE_WIDTH * -(-right // tp.SITE_WIDTH))
 
 
 class Block(Drawing):
@@ -175,9 +218,42 @@ class Block(Drawing):
         self.poly_contact(gate_x[0], TRACK_TRUE)
         return diff_x[0], diff_x[1], gate_x[0]
 
+    def pairs(self, strips, strip_x, vias):
+        """Every pair strip, its straps added to vias by net, and the level tracks."""
+        for name, source, (outer_gate, outer_drain), (inner_gate, inner_drain) in strips:
+            gates = [outer_gate if k in OUTER else inner_gate for k in range(8)]
+            diff_x = self.nmos_strip(strip_x[name], FINGER_W, gates, GATE_TRACKS)
+            vias[source] += [diff_x[k] for k in SOURCES]
+            vias[outer_drain] += [diff_x[k] for k in DRAIN_OUTER]
+            vias[inner_drain] += [diff_x[k] for k in DRAIN_INNER]
+        for level, (true, complement) in LEVELS.items():
+            names = [name for name, *_ in strips if name.startswith(level)]
+            x0 = strip_x[names[0]] - 0.3
+            x1 = strip_x[names[-1]] + STRIP + 0.3
+            self.track(true, GATE_TRACKS[true], x0, x1)
+            self.track(complement, GATE_TRACKS[complement], x0, x1)
+
     # ------------------------------------------------------------------------
     # Loads, ties and rails
     # ------------------------------------------------------------------------
+
+    def outputs(self, centre, rows, vias, alike=False):
+        """The loads over centre, the Metal2 net rows and the output lines.
+
+        rows names the net of each row from the bottom up. alike draws the
+        Y and Y_N rows over the span of both outputs' straps. Returns the
+        load drains (Y_N, Y), where the pin tabs go.
+        """
+        load_y_n, load_y = self.loads(centre)
+        vias["Y_N"].append(load_y_n)
+        vias["Y"].append(load_y)
+        outputs = vias["Y"] + vias["Y_N"]
+        for k, net in enumerate(rows):
+            span = (min(outputs), max(outputs)) if alike and net in ("Y", "Y_N") else ()
+            self.row(ROW_Y0 + k * ROW_PITCH, sorted(vias[net]), span)
+        for net, x in (("Y_N", load_y_n), ("Y", load_y)):
+            self.line(x, ROW_Y0 + rows.index(net) * ROW_PITCH, LOAD_Y[0] + 0.2)
+        return load_y_n, load_y
 
     def loads(self, centre):
         """The two loads, Y_N left and Y right of a shared VDD source.

@@ -314,6 +314,15 @@ def test_bdd_output_rows_span_alike(tmp_path):
     assert spans[0] == spans[1]
 
 
+@pytest.mark.parametrize("middle", ["C0", "C2"])
+def test_voter_plan_without_a_strip_after_the_loads_gap_is_refused(middle):
+    strips = [("A", "tail", ("A", "n1"), ("A_N", "n0")), ("C1", "n1", ("C", "Y_N"), ("C_N", "Y")),
+              ("C0", "n0", ("C_N", "Y"), ("C", "Y_N"))]
+    assert cmldraw.voter_plan(strips, "C1")[1] > cmldraw.voter_plan(strips, "A")[1]
+    with pytest.raises(ValueError, match=f"no strip {middle} with a strip after it for the loads' gap"):
+        cmldraw.voter_plan(strips, middle)
+
+
 def test_vss_line_right_of_the_loads_is_refused(own_tmp):
     block = cmldraw.Block("om_probe", 10.0)
     with pytest.raises(ValueError, match="VSS strap must stand left of the loads"):
