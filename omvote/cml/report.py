@@ -251,8 +251,9 @@ def report_bdd(root=".", corner_names=None):
                     "Y_N tpLH ps", "Y_N tpHL ps"], compared,
                    "The extracted netlists are those of signoff extract in build/extracted, with "
                    "Magic's wiring capacitance. The tail current is the supply current of the case "
-                   "farthest off the set I_SS. The swings of Y and Y_N are the transient ones at "
-                   "10 fF, and each delay is the worst over the copies and both backgrounds.")
+                   "farthest off the set I_SS. The columns swing of Y and swing of Y_N are the "
+                   "settled transient swings at 10 fF, and each delay is the worst over the copies "
+                   "and both backgrounds.")
 
     # hand calculation
     hands = []

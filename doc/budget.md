@@ -31,6 +31,7 @@ main, with CI=true, HOME set to an empty folder and no standard input. The
 | 2026-12-20 | macro grid, routed probe om_cml_path, row cells in omvote_cml (commit 5d0d034) | 2 | 1126 s | 101 MB | omvote_row SIGNOFF PASS, omvote_cml SIGNOFF OPEN, 626 tests passed |
 | 2026-12-21 | om_cmlbias drawn, om_cmlmaj3_bdd at schematic level, the BDD and bias benches (commit 22d467d) | 2 | 2263 s | 102 MB | omvote_row SIGNOFF PASS, omvote_cml SIGNOFF OPEN, 708 tests passed |
 | 2026-12-21 | the same work after the mends of the second read and this record (commit ba1b0b6) | 2 | 2398 s | 102 MB | omvote_row SIGNOFF PASS, omvote_cml SIGNOFF OPEN, 708 tests passed |
+| 2026-12-21 | om_cmlmaj3_bdd drawn and signed off on its extracted netlist, fault bdd_outputs_exchanged (commit 5b34184) | 2 | 2605 s | 128 MB | omvote_row SIGNOFF PASS, omvote_cml SIGNOFF OPEN, 723 tests passed |
 
 In the first two runs pytest took about 15 s, most of it in the layout
 generator tests, and signoff's drc and abutment checks took about 20 s. In
@@ -133,6 +134,18 @@ buffer sizing at a tenth of the time step (121 s), and the two tran_bdd
 tests of tests/test_cml_bdd.py (57 s and 47 s). The run of commit ba1b0b6
 had the machine to itself: the characterisation took 473.3 s and pytest
 933 s, so the slower characterisation is not owed to the other work.
+
+The run of commit 5b34184, with om_cmlmaj3_bdd drawn, took 2605 s, the
+same as the 2601 s of commit f3766e2 and 95 s inside the 45 minutes
+aimed at. The machine ran nothing else. The characterisation took
+479.9 s and pytest 1014 s, as the run printed them. In signoff's run of
+omvote_cml the spec check took 591 s, now with dc_bdd and tran_bdd on the
+extracted netlists, the arcs and logic checks 272 s each and the faults
+check 129 s with the second fault. tests/test_abut.py now composes 816
+layouts with om_cmlmaj3_bdd among the blocks. In a pytest run of the same
+code with `--durations=25` on the 8-core machine outside CI, its two kit
+DRC runs on every composition took 186 s (blocks built of row cells) and
+118 s (the drawn blocks), the largest shares of pytest.
 
 ## 2. Run counts
 

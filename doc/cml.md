@@ -317,8 +317,10 @@ seven strips. The mismatch row vsr_eds_mismatch was taken as the measure of
 the pairs' matching instead, and it is met on the extracted netlist
 (section 10).
 
-om_cmlmaj3_bdd is drawn by layout/om_cmlmaj3_bdd.py with the placement
-table and helpers of om_cmlmaj3_eds. Its five pairs are strips of eight
+om_cmlmaj3_bdd is drawn by layout/om_cmlmaj3_bdd.py with the voter
+placement of omvote/cmldraw.py that also draws om_cmlmaj3_eds, so each
+generator holds only its table of strips and its Metal2 rows. Its five
+pairs are strips of eight
 5 um fingers with the same common centroid, in the order A, B1 (on n1),
 B0 (on n0), C1 (on u1) and C0 (on u0), and the loads stand over a middle
 gap of 2.20 um between C1 and C0. C0 is drawn the other way round from C1,
