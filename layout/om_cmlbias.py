@@ -28,8 +28,7 @@ bias = cd.Block("om_cmlbias", width, loads=False)
 # Reference MNR
 # ----------------------------------------------------------------------------
 
-source_x, drain_x, gate_x = bias.tail(cd.SIDE, REF_W, REF_L)
-bias.track("VBN", cd.TRACK_TRUE, gate_x - REF_L / 2 + 0.3, gate_x + REF_L / 2)
+source_x, drain_x = bias.tail(cd.SIDE, REF_W, REF_L)
 bias.line(source_x, cd.VSS_RAIL[0], cd.STRIP_Y + 0.2)
 
 # ----------------------------------------------------------------------------

@@ -36,8 +36,7 @@ vias  = {net: [] for net in ROWS}
 # Tail source
 # ----------------------------------------------------------------------------
 
-source_x, drain_x, gate_x = voter.tail(cd.SIDE, cd.TAIL_W, cd.TAIL_L)
-voter.track("VBN", cd.TRACK_TRUE, gate_x - cd.TAIL_L / 2 + 0.3, gate_x + cd.TAIL_L / 2)
+source_x, drain_x = voter.tail(cd.SIDE, cd.TAIL_W, cd.TAIL_L)
 voter.line(source_x, cd.VSS_RAIL[0], cd.VSS_LINE)
 vias["tail"].append(drain_x)
 

@@ -26,8 +26,7 @@ stage = cd.Block("om_cmos2cml", width)
 # Tail source
 # ----------------------------------------------------------------------------
 
-source_x, drain_x, gate_x = stage.tail(cd.SIDE, TAIL_W, TAIL_L)
-stage.track("VBN", cd.TRACK_TRUE, gate_x - TAIL_L / 2 + 0.3, gate_x + TAIL_L / 2)
+source_x, drain_x = stage.tail(cd.SIDE, TAIL_W, TAIL_L)
 stage.line(source_x, cd.VSS_RAIL[0], cd.VSS_LINE)
 
 # ----------------------------------------------------------------------------

@@ -212,11 +212,15 @@ class Block(Drawing):
         return diff_x
 
     def tail(self, x0, width, length):
-        """Tail source MNT, one long finger; returns (source x, drain x, gate x)."""
+        """Tail source MNT, one long finger with its gate on the VBN track.
+
+        Returns the x of its source and of its drain.
+        """
         gate_x, diff_x = self.strip(x0, STRIP_Y, width, 1, length)
         self.fingers(gate_x, TRACK_TRUE, STRIP_Y + width + tp.GATE_ENDCAP, length)
         self.poly_contact(gate_x[0], TRACK_TRUE)
-        return diff_x[0], diff_x[1], gate_x[0]
+        self.track("VBN", TRACK_TRUE, gate_x[0] - length / 2 + 0.3, gate_x[0] + length / 2)
+        return diff_x[0], diff_x[1]
 
     def pairs(self, strips, strip_x, vias):
         """Every pair strip, its straps added to vias by net, and the level tracks."""
