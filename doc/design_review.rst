@@ -1221,7 +1221,8 @@ answered here (doc/cml.md, sections 12 and 13). F2, F3 and F5 bear on
 om_cml2cmos, the delay hand check and the path power, which are not built
 yet and stand in signoff/pending. D1 to D5 are findings of the design of
 om_cmlbias and om_cmlmaj3_bdd, and D6 a finding of the drawing of
-om_cmlmaj3_bdd, each from a run of 2026-12-21 on this machine.
+om_cmlmaj3_bdd, each from a run of 2026-12-21 on this machine. D7 is the
+failure of the project's CI on the landing of the drawn BDD voter.
 
 .. list-table::
    :header-rows: 1
@@ -1343,4 +1344,23 @@ om_cmlmaj3_bdd, each from a run of 2026-12-21 on this machine.
        1.50 % apart. tests/test_wiring.py holds every block with outputs
        under 5 %, and tests/test_layout.py requires the two rows of the
        drawn cell to span the same x.
+     - closed
+   * - D7
+     - high
+     - The project's CI failed test_drawn_blocks_abut_clean on commit
+       43573f6: the kit DRC runner exited 1 with no full report. The same
+       composition of 816 layouts run here again: klayout crashed with
+       signal 11 in the kit's sg13g2_maximal deck in one run of three at
+       8 threads, and one run of four at 2 threads spun at full load for
+       over 10 minutes until it was killed. The message named only the
+       runner's log, which CI does not keep.
+     - The abutment check runs each deck of the kit's runner on one
+       thread (omvote/abut.py, THREADS, given as the runner's
+       --density_thr): six runs of the maximal deck at one thread all
+       ended clean in 76 s each. A runner that breaks off now fails with
+       its last printed line in the message. The rules run are unchanged.
+     - tests/test_abut.py: a stand-in runner that breaks off fails with
+       its last line named and is given --density_thr=1; the drawn and
+       stand-in compositions in test_drawn_blocks_abut_clean and
+       test_row_cell_blocks_compose_clean.
      - closed

@@ -22,6 +22,9 @@ DBU       = 0.001       # um
 GAP       = 20.0        # um between two compositions
 RUNNER    = ("ihp-sg13g2", "libs.tech", "klayout", "tech", "drc", "run_drc.py")
 LIMIT     = 1800        # s a runner may take, where a run takes a few minutes
+THREADS   = 1           # KLayout threads of each deck: with 2 or 8 the kit's
+                        # sg13g2_maximal deck crashed (signal 11) or spun
+                        # without end in some runs of one composition
 
 # flips of a block composed on an even and on an odd row
 FLIPS     = (("R0", "MY"), ("MX", "R180"))
@@ -295,7 +298,7 @@ def run_drc(gds, run_dir, pdk_root=None, timeout=LIMIT):
     (run_dir / "tmp").mkdir(parents=True, exist_ok=True)
     env = dict(os.environ, PDK="ihp-sg13g2", TMPDIR=str((run_dir / "tmp").resolve()))
     process = subprocess.Popen([sys.executable, str(runner), f"--path={gds}", f"--topcell={TOP}",
-                                f"--run_dir={run_dir}", "--no_density"],
+                                f"--run_dir={run_dir}", "--no_density", f"--density_thr={THREADS}"],
                                env=env, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
                                start_new_session=True)
     try:
@@ -310,10 +313,17 @@ def run_drc(gds, run_dir, pdk_root=None, timeout=LIMIT):
     (run_dir / "runner.log").write_text(result.stdout)
     reports = sorted(run_dir.glob(f"*{TOP}*_full.lyrdb"))
     if result.returncode != 0 and not reports:
-        raise AbutError(f"the kit DRC runner failed (exit {result.returncode}); see {run_dir / 'runner.log'}")
+        raise AbutError(f"the kit DRC runner failed (exit {result.returncode}): {last_line(result.stdout)}; "
+                        f"see {run_dir / 'runner.log'}")
     if len(reports) != 1:
         raise AbutError(f"{len(reports)} full DRC reports in {run_dir}, not one")
     return reports[0], result.returncode
+
+
+def last_line(output, width=300):
+    """The runner's last printed line, cut to width, which names why it broke off."""
+    lines = [line.strip() for line in output.splitlines() if line.strip()]
+    return lines[-1][:width] if lines else "it printed nothing"
 
 
 def loaded(report):

@@ -392,6 +392,26 @@ def test_missing_runner_refused(tmp_path):
         abut.run_drc(tmp_path / "abut.gds", tmp_path / "run", pdk_root=tmp_path)
 
 
+def test_runner_that_breaks_off_fails_naming_its_last_line_and_runs_one_thread(tmp_path):
+    # a stand-in runner that records its arguments and breaks off with no
+    # report, as the kit's did when klayout crashed in its second deck
+    runner = tmp_path.joinpath(*abut.RUNNER)
+    runner.parent.mkdir(parents=True)
+    runner.write_text("import pathlib, sys\n"
+                      f"pathlib.Path({str(tmp_path / 'argv')!r}).write_text('\\n'.join(sys.argv[1:]))\n"
+                      "print('Running checks')\n"
+                      "print('returned non-zero exit status 11.')\n"
+                      "sys.exit(1)\n")
+    with pytest.raises(abut.AbutError, match=r"failed \(exit 1\): returned non-zero exit status 11\.; see"):
+        abut.run_drc(tmp_path / "abut.gds", tmp_path / "run", pdk_root=tmp_path)
+    assert "--density_thr=1" in (tmp_path / "argv").read_text().splitlines()
+
+
+def test_last_line_of_a_silent_runner_says_so():
+    assert abut.last_line("\n  \n") == "it printed nothing"
+    assert abut.last_line("a\nb " + "x" * 400 + "\n\n") == ("b " + "x" * 400)[:300]
+
+
 def test_runner_past_its_time_out_is_killed_whole_and_fails(tmp_path):
     # a stand-in runner that starts a child, as the kit's starts klayout, and never ends
     runner = tmp_path.joinpath(*abut.RUNNER)

@@ -92,7 +92,7 @@ outside build/.
 | `cml-report` | build/reports/cml_eds.md, on the xschem netlists at both corners: the levels of om_cmlmaj3_eds, the low output of om_cmos2cml against the voter's configured low input level, the DC figures over 27 to 33 uA, the replica check against replicas of half and twice the load's width, the transient swings of Y and Y_N, the DC and transient figures on the extracted netlists beside the xschem ones, and the swing against I_on x R_D |
 | | build/reports/cml_bdd.md, on the xschem netlists at both corners: the levels of om_cmlmaj3_bdd, its DC figures over 27 to 33 uA with the swing of each output, the shared-node case's figures beside the cell's, the transient swings, each output's delays under both complementary backgrounds with their spread, the DC and transient figures with each output's worst delays on the extracted netlists beside the xschem ones, and the swing against I_on x R_D |
 | | build/reports/cml_bias.md: the tail current of om_cmlbias against IREF over 10 to 100 uA at both corners, the same at 30 uA against IREF x the mirror ratio of the netlists, and VBN when sixteen voting paths toggle together |
-| `cml-abut` | build/reports/cml_abut.txt, the kit's KLayout DRC without density on om_cmos2cml, om_cmlmaj3_eds, om_cmlmaj3_bdd and om_cmlbias placed on the row grid: each block in R0 and MY on row 0 and in MX and R180 on row 1 with columns of om_tap, om_inv_1 and om_dfrbp_1 beside it and filled rows above and below, each pair staggered by -2 to +2 rows and each pair stacked, with every composition named |
+| `cml-abut` | build/reports/cml_abut.txt, the kit's KLayout DRC without density, each deck on one KLayout thread (review D7), on om_cmos2cml, om_cmlmaj3_eds, om_cmlmaj3_bdd and om_cmlbias placed on the row grid: each block in R0 and MY on row 0 and in MX and R180 on row 1 with columns of om_tap, om_inv_1 and om_dfrbp_1 beside it and filled rows above and below, each pair staggered by -2 to +2 rows and each pair stacked, with every composition named |
 | `cml-picture` | doc/cml_blocks.png, om_cmos2cml beside om_cmlmaj3_eds drawn by KLayout, renewed only on request |
 | `cml-wiring` | build/reports/cml_wiring.md, the wiring capacitance of Y and Y_N of om_cmos2cml and both voters from their extracted netlists, failing at 5 % apart or more |
 | `cml-path` | the routed probe om_cml_path (three om_dfrbp_1, three om_cmos2cml and om_cmlmaj3_eds, with a static reference voter) through the OpenROAD flow in build/cml_path, signoff's routed check alone on it, and build/reports/cml_path.md: the blocks on the row grid, the detail-route violations, the via arrays on every block rail, the current-mode nets against rtl/om_cml_path.v and signoff's routed result, failing on any fault |
