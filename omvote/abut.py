@@ -321,9 +321,15 @@ def run_drc(gds, run_dir, pdk_root=None, timeout=LIMIT):
 
 
 def last_line(output, width=300):
-    """The runner's last printed line, cut to width, which names why it broke off."""
+    """The runner's last printed line, which names why it broke off.
+
+    A longer line keeps its end: the runner's last line is the failed
+    klayout command, with the deck and the exit status at its end.
+    """
     lines = [line.strip() for line in output.splitlines() if line.strip()]
-    return lines[-1][:width] if lines else "it printed nothing"
+    if not lines:
+        return "it printed nothing"
+    return lines[-1] if len(lines[-1]) <= width else "..." + lines[-1][-width:]
 
 
 def loaded(report):

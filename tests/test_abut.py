@@ -409,7 +409,10 @@ def test_runner_that_breaks_off_fails_naming_its_last_line_and_runs_one_thread(t
 
 def test_last_line_of_a_silent_runner_says_so():
     assert abut.last_line("\n  \n") == "it printed nothing"
-    assert abut.last_line("a\nb " + "x" * 400 + "\n\n") == ("b " + "x" * 400)[:300]
+    failed = "Command 'klayout -b -r " + "x" * 400 + " tables=\"sg13g2_maximal\"' returned non-zero exit status 11."
+    cut = abut.last_line("a\n" + failed + "\n\n")
+    assert cut == "..." + failed[-300:] and cut.endswith("sg13g2_maximal\"' returned non-zero exit status 11.")
+    assert abut.last_line("a\n" + "y" * 300 + "\n") == "y" * 300
 
 
 def test_runner_past_its_time_out_is_killed_whole_and_fails(tmp_path):
