@@ -1364,3 +1364,268 @@ failure of the project's CI on the landing of the drawn BDD voter.
        stand-in compositions in test_drawn_blocks_abut_clean and
        test_row_cell_blocks_compose_clean.
      - closed
+
+13. Cases of the second audit of the grid, path and probe checks
+================================================================
+
+A second mutation audit of the checks added with the blocks on the row
+grid, the macro grid and the routed probe changed 96 lines of a copy one
+at a time and ran the matching tests. 69 changes failed a test, 3 could
+never change a result, and 24 passed every test. The 24 are the cases
+below (E1 to E19, where one row may hold several changes of one check).
+In each case the product's check was already right and its test was
+missing, so the fix is a test, and the change itself is now a deliberate
+test bug of tests/test_block_mutants.py, which applies it to a copy of the
+repository and requires a test of the copy to fail. The copy's suites for
+the routed path, the LEF reader and the abutment check without the kit's
+DRC are cmlpath, lefread and abut_no_drc.
+
+Each of the 22 changes named in the table failed the test given beside it
+in a run on copies of 2026-12-21 (one copy a change, the suite started from
+another folder), and ``pytest tests/test_block_mutants.py
+tests/test_cml_mutants.py`` passed whole on the same day.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 27 27 24 10
+
+   * - id
+     - severity
+     - failing case
+     - fix, or reason for none
+     - test or run
+     - status
+   * - E1
+     - high
+     - ``faults_of()`` of omvote/cmlpath.py without the net faults, or
+       without the grid faults, passed every test, so a probe whose
+       current-mode nets differ from rtl/om_cml_path.v, or whose block is
+       off the grid, not FIXED or in a flip its row can't take, would pass
+       with the difference only printed.
+     - A test gives ``faults_of()`` one grid, one via and one net fault
+       and requires all three, in that order.
+     - tests/test_cml_path.py, test_faults_of_names_the_grid_via_and_net_faults;
+       mutants path_faults_without_nets, path_faults_without_grid.
+     - closed
+   * - E2
+     - high
+     - ``main()`` of omvote/cmlpath.py returning 0 whatever it found
+       passed, because no test ran it.
+     - Tests run ``main`` on a copy of the probe's files: 0 with the
+       report printed as built, 1 with ``stage_a is PLACED, not FIXED``
+       on stderr when the copy's DEF places stage_a PLACED, and 1 when a
+       file is missing.
+     - tests/test_cml_path.py, test_main_*; mutant path_main_passes_all.
+     - closed
+   * - E3
+     - medium
+     - Counting only a FAIL line of signoff's routed check as a fault
+       passed, so a routed check printed as N/A or OPEN counted as passed.
+     - The routed check is a fault whenever its line does not start with
+       PASS, asserted for FAIL, N/A and OPEN.
+     - tests/test_cml_path.py, test_a_routed_check_that_did_not_pass_is_a_fault;
+       mutant path_routed_only_fail_counts.
+     - closed
+   * - E4
+     - medium
+     - ``signoff_routed()`` running on past the routed check's indented
+       lines into the next check's passed.
+     - A signoff output with a failed drc check after the routed one must
+       give the three lines of the routed check and the verdict line only.
+     - tests/test_cml_path.py, test_signoff_routed_stops_at_the_next_check;
+       mutant path_routed_runs_on.
+     - closed
+   * - E5
+     - low
+     - Without its own check, an RTL that leaves a current-mode pin open
+       (``.VBN()``) ended in ``KeyError: None``, and no test held the
+       message.
+     - The RTL with voter's VBN left open must be refused with ``the RTL
+       leaves voter/VBN open``.
+     - tests/test_cml_path.py,
+       test_an_rtl_that_leaves_a_current_mode_pin_open_is_refused; mutant
+       path_open_rtl_pin_unnamed.
+     - closed
+   * - E6
+     - high
+     - ``write()`` of omvote/platform.py ignoring ``strap_faults()``
+       passed, so the platform would be written for a block that a Metal4
+       strap of one net misses.
+     - The platform written with block straps 40 um apart from x 30 um,
+       which miss both blocks, must be refused with om_cmos2cml's VSS
+       strap named, and nothing written.
+     - tests/test_block.py, test_a_block_that_a_metal4_strap_misses_is_refused;
+       mutant platform_without_strap_faults.
+     - closed
+   * - E7
+     - medium
+     - The tracks test compared the written tracks with
+       ``platform.LAYERS`` itself, so a LAYERS without Metal5 passed while
+       MAX_ROUTING_LAYER is Metal5.
+     - The test reads MAX_ROUTING_LAYER = Metal5 from the written
+       config.mk and requires tracks on Metal1 to Metal5, named in the
+       test.
+     - tests/test_block.py,
+       test_tracks_are_made_on_metal1_to_the_highest_routing_layer; mutant
+       platform_tracks_without_metal5.
+     - closed
+   * - E8
+     - medium
+     - The LEF reader of omvote/lef.py, each check taken out in turn, read
+       without complaint a MACRO inside an open MACRO, a macro defined
+       twice, SIZE 0 BY 4.62 and a pin closed by another pin's name.
+     - Each is a refused case with its line named: ``line 13 is not LEF:
+       MACRO om_other``, ``line 14: macro om_probe is defined twice``,
+       ``SIZE 0.000 BY 4.620`` and ``SIZE 1.440 BY 0.000``, ``END B``
+       closing pin A.
+     - tests/test_lef_pins.py, test_garbled_lef_is_refused; mutants
+       lef_macro_inside_a_macro, lef_macro_twice, lef_size_zero,
+       lef_pin_ended_by_any_name.
+     - closed
+   * - E9
+     - medium
+     - The reset-path check of omvote/block.py accepted a Q_N point of
+       either edge, so a reset path through a falling Q_N (the clear arc)
+       passed.
+     - The routed block's reset path with its Q_N point made falling must
+       be refused with ``rising Q_N``.
+     - tests/test_block.py,
+       test_block_reset_path_report_that_misses_a_part_fails; mutant
+       reset_q_n_either_edge.
+     - closed
+   * - E10
+     - low
+     - ``--root`` with ``--picture`` drawing the GDS under the current
+       folder, not under the root, passed.
+     - ``main`` run from another folder with ``--root`` must draw
+       the root's 6_final.gds (the drawing step is replaced by a recorder
+       in the test).
+     - tests/test_block.py, test_main_draws_the_picture_of_the_root_given;
+       mutant picture_of_the_folder.
+     - closed
+   * - E11
+     - medium
+     - omvote/bufsize.py taking a measured delay of exactly 0 s as a delay
+       passed, and such a candidate would win the ranking.
+     - A fall delay of 0 must be refused with ``n300_fall is 0.0, not a
+       delay``.
+     - tests/test_bufsize.py, test_a_delay_of_zero_is_refused; mutant
+       zero_delay_taken.
+     - closed
+   * - E12
+     - medium
+     - WIDTH_TOL doubled to a whole 5 nm step passed. The one refusal
+       case, 5 nm off, was refused only by floating-point rounding.
+     - Chains 3 nm off in the first stage's NMOS and PMOS and in the
+       output stage's PMOS must be refused. Chains 2 nm off in both stages
+       are read.
+     - tests/test_bufsize.py,
+       test_a_chain_whose_widths_disagree_with_its_name_is_refused and
+       test_a_chain_just_inside_the_grid_is_read; mutant width_tol_doubled.
+     - closed
+   * - E13
+     - medium
+     - The output stage's PMOS width was never compared in a test.
+     - Output stages of 1.2/4.2 um and 1.2/4.083 um must be refused with
+       the widths named.
+     - tests/test_bufsize.py,
+       test_a_chain_whose_widths_disagree_with_its_name_is_refused; mutant
+       output_pmos_unread.
+     - closed
+   * - E14
+     - high
+     - omvote/abut.py killing only the runner, not its process group,
+       passed test_runner_past_its_time_out_is_killed_whole_and_fails
+       after 600 s, because the test had no time bound of its own. The
+       same test read /proc straight after the kill and failed once on the
+       unchanged code under load (the killed sleep still in state R with
+       PPid 1).
+     - The test runs the call in a thread and fails if it has not
+       returned 20 s after its 3 s time-out, killing the runner's child
+       itself so that nothing stays behind. It then polls the child's
+       state every 0.1 s, 50 times at most, until it is gone or a zombie.
+     - tests/test_abut.py,
+       test_runner_past_its_time_out_is_killed_whole_and_fails; mutant
+       abut_kills_only_the_runner. On a copy with only the runner killed,
+       the test failed in 20.0 s (2026-12-21).
+     - closed
+   * - E15
+     - medium
+     - Two full DRC reports in a run folder were judged on the first by
+       name when the count check was taken out.
+     - A stand-in runner that writes two full reports must be refused with
+       ``2 full DRC reports``.
+     - tests/test_abut.py, test_runner_that_leaves_two_full_reports_refused;
+       mutant abut_first_of_two_reports.
+     - closed
+   * - E16
+     - low
+     - Without its database unit check, a cell drawn at another database
+       unit was refused later, as a block of the wrong height.
+     - A voter drawn at 0.5 nm must be refused with its database unit
+       named.
+     - tests/test_abut.py,
+       test_cell_at_another_database_unit_refused_by_its_unit; mutant
+       abut_any_database_unit.
+     - closed
+   * - E17
+     - medium
+     - Without its origin check, a cell whose prBoundary does not start at
+       the origin was placed shifted and composed without complaint.
+     - A stage whose prBoundary starts 5 nm right of the origin must be
+       refused with the boundary's place named.
+     - tests/test_abut.py, test_prboundary_off_the_origin_refused; mutant
+       abut_boundary_anywhere.
+     - closed
+   * - E18
+     - low
+     - A marker of a cell held by exactly the crowd limit of compositions
+       named by the cell instead of by each composition passed.
+     - The marker test runs at one composition, at CROWD and at CROWD + 1,
+       and requires the compositions named up to CROWD.
+     - tests/test_abut.py,
+       test_marker_of_a_cell_named_by_its_place_or_by_its_cell; mutant
+       abut_crowd_limit_included.
+     - closed
+   * - E19
+     - medium
+     - A copy of tests/test_block_mutants.py and tests/test_cml_mutants.py
+       imports its own omvote only because pyproject.toml is copied with
+       it. Nothing asserted so.
+     - Every run of a copy loads tests/origin_plugin.py, which prints the
+       folder omvote was imported from, and each unchanged-copy test
+       requires it to be the copy's.
+     - tests/test_block_mutants.py and tests/test_cml_mutants.py,
+       test_unchanged_copy_passes_from_elsewhere.
+     - closed
+
+The audit's report does not list its three changes that could never
+change a result, so they can't be named here. Three changes
+of the same kind found in a reading of the same files are listed below,
+each with the reason it cannot change a result. Each was applied to a copy
+on 2026-12-21, and the suites that read the changed code passed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - change
+     - reason
+     - suites run on the copy
+   * - omvote/block.py, ``instances()`` compares ``len(found)`` with the
+       declared count in place of its own counter
+     - A component listed twice is refused before it is counted, so the
+       counter always equals the number of names found.
+     - block, cmlpath
+   * - omvote/cmlpath.py, ``members()`` also keeps pins left open, under
+       the net None
+     - The None net is never looked up. A pin open in the RTL is refused
+       first, and one open in the final netlist is reported before its
+       net would be read.
+     - cmlpath
+   * - omvote/abut.py, ``landings()`` counts the places of a marker
+       unsorted
+     - The order only sets the order of a Counter's keys. ``main`` prints
+       each rule's places sorted, and the results are compared as
+       dictionaries.
+     - abut_no_drc, abut

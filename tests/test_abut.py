@@ -3,7 +3,11 @@
 # ============================================================================
 
 import itertools
+import os
 import pathlib
+import signal
+import threading
+import time
 
 import klayout.db as db
 import klayout.rdb as rdb
@@ -288,6 +292,30 @@ def test_flip_of_the_other_row_refused():
         abut.stagger(abut.STAGE, "R0", abut.VOTER, "R0", 1, sizes())
 
 
+def redraw(folder, cell, dbu=abut.DBU, left=0.0):
+    """One synthetic cell drawn again at another database unit, or its prBoundary moved right by left um."""
+    width, height = (value * abut.DBU for value in sizes()[cell])
+    layout = db.Layout()
+    layout.dbu = dbu
+    top = layout.create_cell(cell)
+    top.shapes(layout.layer(*tp.LAYERS["prBoundary"])).insert(db.DBox(left, 0, left + width, height))
+    layout.write(str(folder / f"{cell}.gds"))
+
+
+def test_cell_at_another_database_unit_refused_by_its_unit(tmp_path):
+    gds = synthetic(tmp_path / "gds")
+    redraw(gds, abut.VOTER, dbu=0.0005)
+    with pytest.raises(abut.AbutError, match=r"om_cmlmaj3_eds.gds has a database unit of 0.0005 um, not 0.001"):
+        abut.compose(gds, tmp_path / "abut.gds")
+
+
+def test_prboundary_off_the_origin_refused(tmp_path):
+    gds = synthetic(tmp_path / "gds")
+    redraw(gds, abut.STAGE, left=0.005)
+    with pytest.raises(abut.AbutError, match=r"om_cmos2cml has its prBoundary at 0.005, 0 um, not at the origin"):
+        abut.compose(gds, tmp_path / "abut.gds")
+
+
 @pytest.mark.parametrize("cell", ["om_cmlmaj3_eds", "om_fill_1"])
 def test_missing_layout_refused(cell, tmp_path):
     gds = synthetic(tmp_path / "gds")
@@ -337,18 +365,24 @@ def test_marker_outside_every_composition_named_so(tmp_path):
     assert abut.landings(report, frames) == {"NW.b": {"outside every composition": 1}}
 
 
-def test_marker_of_a_cell_named_by_its_place_or_by_its_cell(tmp_path):
+@pytest.mark.parametrize("count", [1, abut.CROWD, abut.CROWD + 1])
+def test_marker_of_a_cell_named_by_its_place_or_by_its_cell(tmp_path, count):
+    # a cell that the crowd limit of compositions holds is still named by
+    # each of them; one more, and the cell is named instead
     _, frames = abut.compose(synthetic(tmp_path / "gds"), tmp_path / "probe.gds")
-    for count, place in ((1, abut.describe(frames[7][0])), (4, "inside om_cmlmaj3_eds, which 4 compositions hold")):
-        database = rdb.ReportDatabase("probe")
-        top = database.create_cell(abut.TOP)
-        cell = database.create_cell(abut.VOTER)
-        for _, frame in frames[7:7 + count]:
-            cell.add_reference(rdb.RdbReference(db.DCplxTrans(frame.to_dtype(abut.DBU).p1 - db.DPoint()), top.rdb_id()))
-        category = database.create_category("NW.b")
-        database.create_item(cell.rdb_id(), category.rdb_id()).add_value(db.DBox(1, 1, 2, 2))
-        database.save(str(tmp_path / f"cell_{count}.lyrdb"))
-        assert abut.landings(tmp_path / f"cell_{count}.lyrdb", frames) == {"NW.b": {place: 1}}
+    database = rdb.ReportDatabase("probe")
+    top = database.create_cell(abut.TOP)
+    cell = database.create_cell(abut.VOTER)
+    for _, frame in frames[7:7 + count]:
+        cell.add_reference(rdb.RdbReference(db.DCplxTrans(frame.to_dtype(abut.DBU).p1 - db.DPoint()), top.rdb_id()))
+    category = database.create_category("NW.b")
+    database.create_item(cell.rdb_id(), category.rdb_id()).add_value(db.DBox(1, 1, 2, 2))
+    database.save(str(tmp_path / f"cell_{count}.lyrdb"))
+    places = {abut.describe(composition): 1 for composition, _ in frames[7:7 + count]}
+    assert len(places) == count
+    if count > abut.CROWD:
+        places = {f"inside om_cmlmaj3_eds, which {count} compositions hold": 1}
+    assert abut.landings(tmp_path / f"cell_{count}.lyrdb", frames) == {"NW.b": places}
 
 
 # ----------------------------------------------------------------------------
@@ -415,19 +449,59 @@ def test_last_line_of_a_silent_runner_says_so():
     assert abut.last_line("a\n" + "y" * 300 + "\n") == "y" * 300
 
 
+def test_runner_that_leaves_two_full_reports_refused(tmp_path):
+    runner = tmp_path.joinpath(*abut.RUNNER)
+    runner.parent.mkdir(parents=True)
+    runner.write_text("import pathlib, sys\n"
+                      "run = pathlib.Path([a for a in sys.argv if a.startswith('--run_dir=')][0].split('=', 1)[1])\n"
+                      f"for name in ('a', 'b'):\n"
+                      f"    (run / (name + '_{abut.TOP}_full.lyrdb')).write_text('')\n")
+    with pytest.raises(abut.AbutError, match=r"2 full DRC reports in .*, not one"):
+        abut.run_drc(tmp_path / "abut.gds", tmp_path / "run", pdk_root=tmp_path)
+
+
+def ended(pid, polls=50):
+    """True once a process is gone or a zombie, polled every 0.1 s a fixed number of times."""
+    status = pathlib.Path(f"/proc/{pid}/status")
+    for _ in range(polls):
+        try:
+            if "State:\tZ" in status.read_text():
+                return True
+        except FileNotFoundError:
+            return True
+        time.sleep(0.1)
+    return False
+
+
 def test_runner_past_its_time_out_is_killed_whole_and_fails(tmp_path):
-    # a stand-in runner that starts a child, as the kit's starts klayout, and never ends
+    # A stand-in runner that starts a child, as the kit's starts klayout, and
+    # never ends. The call must return within 20 s of its 3 s time-out: a
+    # child left alive holds the runner's output open, and the call waits.
     runner = tmp_path.joinpath(*abut.RUNNER)
     runner.parent.mkdir(parents=True)
     runner.write_text("import pathlib, subprocess, sys, time\n"
                       "child = subprocess.Popen(['sleep', '600'])\n"
                       f"pathlib.Path({str(tmp_path / 'child.pid')!r}).write_text(str(child.pid))\n"
                       "time.sleep(600)\n")
-    with pytest.raises(abut.AbutError, match="did not finish within 3 s and was killed"):
-        abut.run_drc(tmp_path / "abut.gds", tmp_path / "run", pdk_root=tmp_path, timeout=3)
+    errors = []
+
+    def call():
+        try:
+            abut.run_drc(tmp_path / "abut.gds", tmp_path / "run", pdk_root=tmp_path, timeout=3)
+        except abut.AbutError as error:
+            errors.append(str(error))
+
+    thread = threading.Thread(target=call, daemon=True)
+    thread.start()
+    thread.join(20)
     pid = int((tmp_path / "child.pid").read_text())
-    status = pathlib.Path(f"/proc/{pid}/status")
-    assert not status.exists() or "State:\tZ" in status.read_text()
+    if thread.is_alive():
+        # kill the child here, so that the call returns and no sleep stays behind
+        os.kill(pid, signal.SIGKILL)
+        thread.join(5)
+        pytest.fail("run_drc did not return within 20 s of its 3 s time-out: the runner's child outlived the kill")
+    assert ended(pid), f"the runner's child {pid} still runs 5 s after run_drc returned"
+    assert len(errors) == 1 and "did not finish within 3 s and was killed" in errors[0]
 
 
 # ----------------------------------------------------------------------------

@@ -33,6 +33,13 @@ def test_tracks_are_the_site_and_the_metal1_pitch():
     assert "export PLACE_SITE          = OmSite" in platform.config("slow_3p00V_125C")
 
 
+def test_tracks_are_made_on_metal1_to_the_highest_routing_layer():
+    # read against the flow's MAX_ROUTING_LAYER, not against the platform's own list
+    assert "export MAX_ROUTING_LAYER   = Metal5" in platform.config(platform.TIMED)
+    layers = [line.split()[1] for line in platform.tracks().splitlines()[1:]]
+    assert layers == ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+
+
 def test_tap_distance_is_the_derived_pitch():
     assert f"-distance {tp.TAP_PITCH * tp.SITE_WIDTH:.1f}" in platform.tapcell()
     assert "-tapcell_master om_tap -endcap_master om_tap" in platform.tapcell()
@@ -57,6 +64,14 @@ def test_a_pin_five_nanometres_off_every_track_is_refused(root, tmp_path):
     path.write_text(text.replace("RECT 0.300 1.510 0.600 1.850 ;", "RECT 0.485 1.510 0.600 1.850 ;"))
     with pytest.raises(platform.PlatformError, match="om_inv_1/A"):
         platform.write(tmp_path / "out", root)
+
+
+def test_a_block_that_a_metal4_strap_misses_is_refused(root, tmp_path, monkeypatch):
+    # straps 40 um apart from x 30 um miss both 10.56 um stages and 64.32 um voters
+    monkeypatch.setattr(platform, "BLOCK_M4", (1.84, 40.0, 30.0))
+    with pytest.raises(platform.PlatformError, match="om_cmos2cml is 10.56 um wide and gets no Metal4 strap of VSS"):
+        platform.write(tmp_path / "out", root)
+    assert not (tmp_path / "out").exists()
 
 
 def test_a_missing_block_gds_fails(root, tmp_path):
@@ -239,6 +254,7 @@ def test_block_reset_path_q_n_delay_against_a_hand_interpolation_of_the_preset_t
 @pytest.mark.parametrize("change, message", [
     (lambda text: "No paths found.\n", "no path"),
     (lambda text: text.replace("/Q_N (om_dfrbp_1)", "/Q (om_dfrbp_1)"), "rising Q_N"),
+    (lambda text: re.sub(r" \^ (\S+/Q_N \(om_dfrbp_1\))", r" v \1", text), "rising Q_N"),
     (lambda text: text.replace("(om_maj3_1)", "(om_inv_1)"), "voter output"),
     (lambda text: re.sub(r".*slack \(.*\n", "", text), "lacks"),
     (lambda text: text.replace("q[0] (out)", "q[1] (out)"), "not reset_b to q"),
@@ -309,6 +325,15 @@ def test_setup_and_hold_skew_are_read_from_their_own_reports(results, capsys, se
     assert (found["setup_skew"], found["hold_skew"]) == (setup, hold)
     assert block.main(["--root", str(results)]) == 0
     assert f"| clock skew at slow_3p00V_125C, setup and hold | {setup:.3f} / {hold:.3f} ns |" in capsys.readouterr().out
+
+
+def test_main_draws_the_picture_of_the_root_given(results, tmp_path, monkeypatch):
+    drawn = []
+    monkeypatch.setattr(block, "picture", lambda gds, png: drawn.append((gds, png)))
+    (tmp_path / "elsewhere").mkdir()
+    monkeypatch.chdir(tmp_path / "elsewhere")
+    assert block.main(["--root", str(results), "--picture", "block.png"]) == 0
+    assert drawn == [(results / block.RESULTS / "6_final.gds", "block.png")]
 
 
 def test_a_missing_report_fails_main(results, capsys):

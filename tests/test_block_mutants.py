@@ -11,7 +11,7 @@ import sys
 
 import pytest
 
-from omvote import block
+from omvote import block, cmlpath
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -23,6 +23,9 @@ SUITES = {
     "lef":     ("tests/test_layout.py", "lef_written"),
     "abut":    ("tests/test_abut.py", "too_close_fails_main"),
     "wiring":  ("tests/test_wiring.py", ""),
+    "cmlpath": ("tests/test_cml_path.py", ""),
+    "lefread": ("tests/test_lef_pins.py", "garbled_lef"),
+    "abut_no_drc": ("tests/test_abut.py", "not compose_clean and not too_close and not abut_clean"),
 }
 
 # Deliberate test bugs, each applied to a copy of the repository only:
@@ -76,11 +79,78 @@ MUTANTS = [
     ("abut_main_passes_all", "omvote/abut.py", "    return 1 if found else 0\n", "    return 0\n", "abut"),
     ("wiring_counts_a_second_definition", "omvote/wiring.py",
      "            if inside and seen:\n", "            if False:\n", "wiring"),
+
+    # verdict of the routed voting path
+    ("path_faults_without_nets", "omvote/cmlpath.py",
+     'faults = found["grid"] + found["via_faults"] + found["nets"]', 'faults = found["grid"] + found["via_faults"]',
+     "cmlpath"),
+    ("path_faults_without_grid", "omvote/cmlpath.py",
+     'faults = found["grid"] + found["via_faults"] + found["nets"]', 'faults = found["via_faults"] + found["nets"]',
+     "cmlpath"),
+    ("path_main_passes_all", "omvote/cmlpath.py", "    return 1 if faults else 0\n", "    return 0\n", "cmlpath"),
+    ("path_routed_only_fail_counts", "omvote/cmlpath.py",
+     'if not found["signoff"][0].startswith("PASS"):', 'if found["signoff"][0].startswith("FAIL"):', "cmlpath"),
+    ("path_routed_runs_on", "omvote/cmlpath.py",
+     '        if not line.startswith(" "):\n            break\n',
+     '        if not line.startswith(" "):\n            continue\n', "cmlpath"),
+    ("path_open_rtl_pin_unnamed", "omvote/cmlpath.py",
+     '            if net is None:\n                raise PathError(f"the RTL leaves {name}/{pin} open")\n', "",
+     "cmlpath"),
+
+    # platform writer
+    ("platform_without_strap_faults", "omvote/platform.py", "    faults = strap_faults(blocks)\n",
+     "    faults = []\n", "block"),
+    ("platform_tracks_without_metal5", "omvote/platform.py",
+     'LAYERS     = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")',
+     'LAYERS     = ("Metal1", "Metal2", "Metal3", "Metal4")', "block"),
+
+    # LEF reader
+    ("lef_macro_inside_a_macro", "omvote/lef.py", "if macro is not None or len(words) != 2:",
+     "if len(words) != 2:", "lefread"),
+    ("lef_macro_twice", "omvote/lef.py",
+     '                if words[1] in macros:\n'
+     '                    raise LefError(f"line {number}: macro {words[1]} is defined twice")\n', "", "lefread"),
+    ("lef_size_zero", "omvote/lef.py",
+     "                    if not (macro.width > 0 and macro.height > 0):\n                        raise garbled\n", "",
+     "lefread"),
+    ("lef_pin_ended_by_any_name", "omvote/lef.py", "and pin is not None and words[1] == pin:",
+     "and pin is not None:", "lefread"),
+
+    # routed counter block
+    ("reset_q_n_either_edge", "omvote/block.py",
+     'point["pin"].endswith("/Q_N") and point["edge"] == "rise"', 'point["pin"].endswith("/Q_N")', "block"),
+    ("picture_of_the_folder", "omvote/block.py",
+     'picture(pathlib.Path(args.root) / RESULTS / "6_final.gds", args.picture)',
+     'picture(pathlib.Path(RESULTS) / "6_final.gds", args.picture)', "block"),
+
+    # buffer sizing
+    ("zero_delay_taken", "omvote/bufsize.py", "            if value <= 0:\n", "            if value < 0:\n",
+     "bufsize"),
+    ("width_tol_doubled", "omvote/bufsize.py", "WIDTH_TOL  = 0.0025", "WIDTH_TOL  = 0.005", "bufsize"),
+    ("output_pmos_unread", "omvote/bufsize.py",
+     "if abs(wn - sizing.BUF_WN2) > WIDTH_TOL or abs(wp - sizing.BUF_WP2) > WIDTH_TOL:",
+     "if abs(wn - sizing.BUF_WN2) > WIDTH_TOL:", "bufsize"),
+
+    # abutment check
+    ("abut_kills_only_the_runner", "omvote/abut.py", "        os.killpg(process.pid, signal.SIGKILL)\n",
+     "        process.kill()\n", "abut_no_drc"),
+    ("abut_first_of_two_reports", "omvote/abut.py", "    if len(reports) != 1:\n", "    if not reports:\n",
+     "abut_no_drc"),
+    ("abut_any_database_unit", "omvote/abut.py",
+     '        if abs(source.dbu - DBU) > 1e-12:\n'
+     '            raise AbutError(f"{path} has a database unit of {source.dbu} um, not {DBU}")\n', "", "abut_no_drc"),
+    ("abut_boundary_anywhere", "omvote/abut.py",
+     '        if box.left != 0 or box.bottom != 0:\n'
+     '            raise AbutError(f"{cell} has its prBoundary at {um(box.left)}, {um(box.bottom)} um, '
+     'not at the origin")\n', "", "abut_no_drc"),
+    ("abut_crowd_limit_included", "omvote/abut.py", "len(set(places)) > CROWD:", "len(set(places)) >= CROWD:",
+     "abut_no_drc"),
 ]
 
 # the built files that the suites read, and those of the routed block
 BUILT = ("gds", "lef", "lib", "netlist", "extracted")
 BLOCK_FILES = tuple(str(path) for path in block.flow_files("").values()) + (f"{block.REPORTS}/hold_path.rpt",)
+PATH_FILES  = tuple(str(path) for path in cmlpath.paths("").values())
 
 
 def copy_project(target):
@@ -89,7 +159,7 @@ def copy_project(target):
         shutil.copytree(ROOT / folder, target / folder, ignore=shutil.ignore_patterns("__pycache__"))
     for folder in BUILT:
         shutil.copytree(ROOT / "build" / folder, target / "build" / folder)
-    for name in BLOCK_FILES:
+    for name in BLOCK_FILES + PATH_FILES:
         (target / name).parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(ROOT / name, target / name)
     shutil.copy(ROOT / "pyproject.toml", target / "pyproject.toml")
@@ -98,13 +168,14 @@ def copy_project(target):
 def run_suite(project, elsewhere, suite):
     """pytest of one suite of the copy, started from another folder."""
     path, selection = SUITES[suite]
-    command = [sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", str(project / path)]
+    command = [sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", "-p", "origin_plugin",
+               str(project / path)]
     if selection:
         command += ["-k", selection]
     # the abutment suite starts the kit's DRC, which starts klayout, so the
     # run has a process group of its own and is killed whole past its limit
     process = subprocess.Popen(command, cwd=elsewhere, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
-                               start_new_session=True)
+                               start_new_session=True, env=dict(os.environ, PYTHONPATH=str(project / "tests")))
     try:
         stdout, stderr = process.communicate(timeout=900)
     except subprocess.TimeoutExpired:
@@ -134,6 +205,7 @@ def project(original, tmp_path):
 def test_unchanged_copy_passes_from_elsewhere(suite, original):
     result = run_suite(original, original.parent / "elsewhere", suite)
     assert result.returncode == 0, result.stdout[-2000:]
+    assert f"omvote imported from {(original / 'omvote').resolve()}" in result.stdout.splitlines()
 
 
 def test_every_mutant_names_a_suite_and_every_suite_is_mutated():

@@ -98,7 +98,13 @@ def test_a_deck_chain_that_names_no_width_and_a_single_candidate_fail():
     ("wn=0.65 wp=2.21", "wn=0.9 wp=3.06", "chain n325 simulates a first stage of 0.9/3.06 um, its name gives 0.65/2.21"),
     ("wn=0.65 wp=2.21", "wn=0.655 wp=2.21", "chain n325 simulates a first stage of 0.655/2.21"),
     ("wn=0.65 wp=2.21", "wn=0.65 wp=2.205", "chain n325 simulates a first stage of 0.65/2.205"),
+    ("wn=0.65 wp=2.21", "wn=0.653 wp=2.21", "chain n325 simulates a first stage of 0.653/2.21"),
+    ("wn=0.65 wp=2.21", "wn=0.65 wp=2.213", "chain n325 simulates a first stage of 0.65/2.213"),
     ("m_n325 x_n325 vdd 0 stage wn=1.2", "m_n325 x_n325 vdd 0 stage wn=1.8", "chain n325 simulates an output stage"),
+    ("m_n325 x_n325 vdd 0 stage wn=1.2 wp=4.08", "m_n325 x_n325 vdd 0 stage wn=1.2 wp=4.2",
+     "chain n325 simulates an output stage of 1.2/4.2 um"),
+    ("m_n325 x_n325 vdd 0 stage wn=1.2 wp=4.08", "m_n325 x_n325 vdd 0 stage wn=1.2 wp=4.083",
+     "chain n325 simulates an output stage of 1.2/4.083 um"),
     ("wn=0.65 wp=2.21", "wp=2.21", "names no wn and wp"),
     ("wn=0.65 wp=2.21", "wn=0.6S wp=2.21", "names no wn and wp"),
     ("xo_n325 m_n325 x_n325 vdd 0 stage wn=1.2 wp=4.08\n", "", "chain n325 of the deck lacks"),
@@ -112,6 +118,13 @@ def test_a_chain_whose_widths_disagree_with_its_name_is_refused(old, new, messag
 
 def test_a_chain_just_inside_the_grid_is_read():
     assert bufsize.candidates(CHAIN.replace("wn=0.65 wp=2.21", "wn=0.652 wp=2.212"))["n325"] == 0.325
+    assert bufsize.candidates(CHAIN.replace("stage wn=1.2 wp=4.08\nxs_n325", "stage wn=1.202 wp=4.078\nxs_n325"))
+
+
+def test_a_delay_of_zero_is_refused():
+    text = "n300_fall = 0.00000e+00 targ= 1.1e-09 trig= 1.1e-09\nn300_rise = 2.35e-10 targ= 5.4e-09 trig= 5.1e-09\n"
+    with pytest.raises(bufsize.SizeError, match="n300_fall is 0.0, not a delay"):
+        bufsize.parse(text, ["n300"])
 
 
 def test_output_is_read_and_a_missing_or_garbled_measure_fails():

@@ -2,6 +2,7 @@
 # test_cml_mutants.py : the MCML checks' tests against changed checks
 # ============================================================================
 
+import os
 import pathlib
 import shutil
 import subprocess
@@ -49,15 +50,16 @@ def copy_project(target):
     """The files that the MCML tests read, in a folder of its own."""
     for folder in ("omvote", "bench", "signoff", "tests/cases", "build/netlist", "build/extracted"):
         shutil.copytree(ROOT / folder, target / folder, ignore=shutil.ignore_patterns("__pycache__"))
-    for name in ("pyproject.toml",) + TESTS:
+    for name in ("pyproject.toml", "tests/origin_plugin.py") + TESTS:
         shutil.copy(ROOT / name, target / name)
 
 
 def run_tests(project, elsewhere):
     """pytest of the copy's MCML tests, started from another folder."""
-    return subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider",
+    return subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", "-p", "origin_plugin",
                            *[str(project / name) for name in TESTS], "-k", SYNTHETIC],
-                          cwd=elsewhere, capture_output=True, text=True, timeout=300)
+                          cwd=elsewhere, capture_output=True, text=True, timeout=300,
+                          env=dict(os.environ, PYTHONPATH=str(project / "tests")))
 
 
 @pytest.fixture
@@ -70,6 +72,7 @@ def project(tmp_path):
 def test_unchanged_copy_passes_from_elsewhere(project):
     result = run_tests(project, project.parent / "elsewhere")
     assert result.returncode == 0, result.stdout[-2000:]
+    assert f"omvote imported from {(project / 'omvote').resolve()}" in result.stdout.splitlines()
 
 
 @pytest.mark.parametrize("name, path, old, new", MUTANTS, ids=[m[0] for m in MUTANTS])

@@ -169,6 +169,14 @@ def test_a_garbled_netlist_is_refused(text, message):
         cmlpath.read_netlist(text)
 
 
+def test_an_rtl_that_leaves_a_current_mode_pin_open_is_refused():
+    rtl = RTL.read_text()
+    assert rtl.count(".VBN(vbn), .Y(y), .Y_N(y_n)") == 1
+    with pytest.raises(cmlpath.PathError, match=re.escape("the RTL leaves voter/VBN open")):
+        cmlpath.current_mode_faults(rtl.replace(".VBN(vbn), .Y(y), .Y_N(y_n)", ".VBN(), .Y(y), .Y_N(y_n)"),
+                                    FINAL.read_text())
+
+
 def test_an_rtl_without_blocks_is_refused():
     with pytest.raises(cmlpath.PathError, match="holds no current-mode block"):
         cmlpath.current_mode_faults("module m (a); input a; endmodule", FINAL.read_text())
@@ -264,6 +272,67 @@ def test_a_failed_routed_check_and_violations_are_faults():
     found["signoff"] = ["FAIL  routed       11 of 12 items passed, 9 s"] + found["signoff"][1:]
     assert cmlpath.faults_of(found) == ["1 detail-route violations",
                                         "signoff's routed check: FAIL  routed       11 of 12 items passed, 9 s"]
+
+
+def test_faults_of_names_the_grid_via_and_net_faults():
+    found = cmlpath.figures(ROOT)
+    found.update(grid=["stage_a is PLACED, not FIXED"], via_faults=["stage_b has no Via1 on its VDD rail"],
+                 nets=["voter/VBN is on net_vbn, not vbn"])
+    assert cmlpath.faults_of(found) == ["stage_a is PLACED, not FIXED", "stage_b has no Via1 on its VDD rail",
+                                        "voter/VBN is on net_vbn, not vbn"]
+
+
+@pytest.mark.parametrize("verdict", ["FAIL", "N/A", "OPEN"])
+def test_a_routed_check_that_did_not_pass_is_a_fault(verdict):
+    found = cmlpath.figures(ROOT)
+    line = f"{verdict:<5} routed       not run"
+    found["signoff"] = [line]
+    assert cmlpath.faults_of(found) == [f"signoff's routed check: {line}"]
+
+
+def test_signoff_routed_stops_at_the_next_check():
+    output = ("signoff 1.6c: omvote_cml\n"
+              "PASS  routed       2 of 2 items passed, 18 s\n"
+              "        pass lvs: 276 devices match\n"
+              "        pass drc/KLayout: no violation\n"
+              "FAIL  drc          1 of 2 items passed, 3 s\n"
+              "        fail drc/om_cmos2cml: 1 violation\n"
+              "SIGNOFF FAIL omvote_cml\n")
+    part, verdict = cmlpath.signoff_routed(output)
+    assert part == ["PASS  routed       2 of 2 items passed, 18 s", "        pass lvs: 276 devices match",
+                    "        pass drc/KLayout: no violation"]
+    assert verdict == "SIGNOFF FAIL omvote_cml"
+
+
+def copy_of_the_probe(target):
+    """A project folder holding copies of the files that omvote.cmlpath reads."""
+    for path in cmlpath.paths(ROOT).values():
+        name = path.relative_to(ROOT)
+        (target / name).parent.mkdir(parents=True, exist_ok=True)
+        (target / name).write_bytes(path.read_bytes())
+    return target
+
+
+def test_main_passes_on_the_routed_probe_and_prints_its_report(tmp_path, capsys):
+    assert cmlpath.main(["--root", str(copy_of_the_probe(tmp_path))]) == 0
+    out, err = capsys.readouterr()
+    assert out.startswith("# om_cml_path, routed") and "Off the grid: none." in out
+    assert err == ""
+
+
+def test_main_fails_on_a_block_that_is_not_fixed(tmp_path, capsys):
+    root = copy_of_the_probe(tmp_path)
+    path = root / cmlpath.RESULTS / "6_final.def"
+    text = path.read_text()
+    assert text.count("- stage_a om_cmos2cml + FIXED") == 1
+    path.write_text(text.replace("- stage_a om_cmos2cml + FIXED", "- stage_a om_cmos2cml + PLACED"))
+    assert cmlpath.main(["--root", str(root)]) == 1
+    assert capsys.readouterr().err == "omvote.cmlpath: stage_a is PLACED, not FIXED\n"
+
+
+def test_main_fails_on_a_missing_file(tmp_path, capsys):
+    assert cmlpath.main(["--root", str(tmp_path)]) == 1
+    assert "omvote.cmlpath: no rtl file" in capsys.readouterr().err
 
 
 def test_signoff_output_without_its_routed_check_fails():

@@ -185,8 +185,16 @@ def test_rail_rule_gates_blocks_only_unless_asked():
     (abstract(TAB).replace("RECT 0.300", "POLYGON 0.300"), "POLYGON shapes are not read"),
     (abstract(TAB).replace("ORIGIN 0 0", "ORIGIN 0 0.5"), "only ORIGIN 0 0 is read"),
     (abstract(TAB).replace("END om_probe", "END om_other"), "is not LEF: END om_other"),
+    (abstract(TAB).replace("END om_probe", "MACRO om_other\n  SIZE 1.440 BY 4.620 ;\nEND om_other\nEND om_probe"),
+     "line 13 is not LEF: MACRO om_other"),
+    (abstract(TAB).replace("\nEND LIBRARY", "MACRO om_probe\n  SIZE 2.880 BY 4.620 ;\nEND om_probe\nEND LIBRARY"),
+     "line 14: macro om_probe is defined twice"),
+    (abstract(TAB, size=(0, 4.62)), "line 5 is not LEF: SIZE 0.000 BY 4.620"),
+    (abstract(TAB, size=(1.44, 0)), "line 5 is not LEF: SIZE 1.440 BY 0.000"),
+    (abstract(TAB).replace("  END A", "  END B"), "line 12 is not LEF: END B"),
 ], ids=["size_without_numbers", "no_macro", "no_size", "no_end", "short_rect", "rect_without_layer",
-        "polygon", "origin", "wrong_end"])
+        "polygon", "origin", "wrong_end", "macro_inside_a_macro", "macro_twice", "no_width", "no_height",
+        "pin_ended_by_another_name"])
 def test_garbled_lef_is_refused(text, message):
     with pytest.raises(lef.LefError, match=message.replace("(", r"\(")):
         lef.unreachable(text)
