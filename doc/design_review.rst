@@ -1452,8 +1452,8 @@ tests/test_cml_mutants.py`` passed whole on the same day.
        passed, so the platform would be written for a block that a Metal4
        strap of one net misses.
      - The platform written with block straps 40 um apart from x 30 um,
-       which miss both blocks, must be refused with om_cmos2cml's VSS
-       strap named, and nothing written.
+       which cross the voter and miss the 10.56 um stage, must be refused
+       with om_cmos2cml's VSS strap named, and nothing written.
      - tests/test_block.py, test_a_block_that_a_metal4_strap_misses_is_refused;
        mutant platform_without_strap_faults.
      - closed

@@ -67,7 +67,7 @@ def test_a_pin_five_nanometres_off_every_track_is_refused(root, tmp_path):
 
 
 def test_a_block_that_a_metal4_strap_misses_is_refused(root, tmp_path, monkeypatch):
-    # straps 40 um apart from x 30 um miss both 10.56 um stages and 64.32 um voters
+    # straps 40 um apart from x 30 um cross the 64.32 um voter and miss the 10.56 um stage
     monkeypatch.setattr(platform, "BLOCK_M4", (1.84, 40.0, 30.0))
     with pytest.raises(platform.PlatformError, match="om_cmos2cml is 10.56 um wide and gets no Metal4 strap of VSS"):
         platform.write(tmp_path / "out", root)

@@ -17,14 +17,14 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 # test files of the copy, each with the tests that one run takes
 SUITES = {
-    "bufsize": ("tests/test_bufsize.py", "not liberty and not tenth"),
-    "block":   ("tests/test_block.py", ""),
-    "counter": ("tests/test_counter.py", ""),
-    "lef":     ("tests/test_layout.py", "lef_written"),
-    "abut":    ("tests/test_abut.py", "too_close_fails_main"),
-    "wiring":  ("tests/test_wiring.py", ""),
-    "cmlpath": ("tests/test_cml_path.py", ""),
-    "lefread": ("tests/test_lef_pins.py", "garbled_lef"),
+    "bufsize":     ("tests/test_bufsize.py", "not liberty and not tenth"),
+    "block":       ("tests/test_block.py", ""),
+    "counter":     ("tests/test_counter.py", ""),
+    "lef":         ("tests/test_layout.py", "lef_written"),
+    "abut":        ("tests/test_abut.py", "too_close_fails_main"),
+    "wiring":      ("tests/test_wiring.py", ""),
+    "cmlpath":     ("tests/test_cml_path.py", ""),
+    "lefread":     ("tests/test_lef_pins.py", "garbled_lef"),
     "abut_no_drc": ("tests/test_abut.py", "not compose_clean and not too_close and not abut_clean"),
 }
 

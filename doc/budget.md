@@ -32,6 +32,9 @@ main, with CI=true, HOME set to an empty folder and no standard input. The
 | 2026-12-21 | om_cmlbias drawn, om_cmlmaj3_bdd at schematic level, the BDD and bias benches (commit 22d467d) | 2 | 2263 s | 102 MB | omvote_row SIGNOFF PASS, omvote_cml SIGNOFF OPEN, 708 tests passed |
 | 2026-12-21 | the same work after the mends of the second read and this record (commit ba1b0b6) | 2 | 2398 s | 102 MB | omvote_row SIGNOFF PASS, omvote_cml SIGNOFF OPEN, 708 tests passed |
 | 2026-12-21 | om_cmlmaj3_bdd drawn and signed off on its extracted netlist, fault bdd_outputs_exchanged (commit 5b34184) | 2 | 2605 s | 128 MB | omvote_row SIGNOFF PASS, omvote_cml SIGNOFF OPEN, 723 tests passed |
+| 2026-12-21 | abutment DRC on one KLayout thread, the mutant's text (commit 4faceee) | 2 | 2469 s | not read | omvote_row SIGNOFF PASS, omvote_cml SIGNOFF OPEN, 725 tests passed |
+| 2026-12-21 | the same work after the mend of the runner's last line (commit 168f1e9) | 2 | 2618 s | not read | omvote_row SIGNOFF PASS, omvote_cml SIGNOFF OPEN, 725 tests passed |
+| 2026-12-21 | tests for the checks that a second audit's changes passed (commit e7387b4) | 2 | 2743 s | 128 MB | omvote_row SIGNOFF PASS, omvote_cml SIGNOFF OPEN, 778 tests passed |
 
 In the first two runs pytest took about 15 s, most of it in the layout
 generator tests, and signoff's drc and abutment checks took about 20 s. In
@@ -146,6 +149,20 @@ layouts with om_cmlmaj3_bdd among the blocks. In a pytest run of the same
 code with `--durations=25` on the 8-core machine outside CI, its two kit
 DRC runs on every composition took 186 s (blocks built of row cells) and
 118 s (the drawn blocks), the largest shares of pytest.
+
+The runs of commits 4faceee and 168f1e9 are the first with the abutment
+DRC on one KLayout thread. A local pytest ran on six other cores for the
+first 16 minutes of the run of commit 4faceee.
+
+The run of commit e7387b4 took 2743 s, 43 s over the 45 minutes aimed at
+and inside the limit of 60 minutes. A local pytest of the same code ran on
+cores 2 to 7 for its first 18 minutes. The characterisation took 477.6 s,
+the probe's flow 73 s and pytest 1027 s, as the run printed them. In
+signoff's run of omvote_cml the spec check took 707 s and the arcs and
+logic checks about 400 s each, beside each other. pytest now holds 22 more
+runs of changed copies in tests/test_block_mutants.py and three more of
+unchanged ones. On the 8-core machine outside CI, tests/test_block_mutants.py
+and tests/test_cml_mutants.py took 251 s together in a run of the same day.
 
 ## 2. Run counts
 
