@@ -421,6 +421,13 @@ def test_runner_exit_follows_its_report(tmp_path):
     assert abut.judged(report_with(tmp_path / "none.lyrdb", {}), 0) == {}
 
 
+def stand_in_runner(root, text):
+    """A Python file in place of the kit's DRC runner under root."""
+    runner = root.joinpath(*abut.RUNNER)
+    runner.parent.mkdir(parents=True)
+    runner.write_text(text)
+
+
 def test_missing_runner_refused(tmp_path):
     with pytest.raises(abut.AbutError, match="no kit DRC runner"):
         abut.run_drc(tmp_path / "abut.gds", tmp_path / "run", pdk_root=tmp_path)
@@ -429,13 +436,11 @@ def test_missing_runner_refused(tmp_path):
 def test_runner_that_breaks_off_fails_naming_its_last_line_and_runs_one_thread(tmp_path):
     # a stand-in runner that records its arguments and breaks off with no
     # report, as the kit's did when klayout crashed in its second deck
-    runner = tmp_path.joinpath(*abut.RUNNER)
-    runner.parent.mkdir(parents=True)
-    runner.write_text("import pathlib, sys\n"
-                      f"pathlib.Path({str(tmp_path / 'argv')!r}).write_text('\\n'.join(sys.argv[1:]))\n"
-                      "print('Running checks')\n"
-                      "print('returned non-zero exit status 11.')\n"
-                      "sys.exit(1)\n")
+    stand_in_runner(tmp_path, "import pathlib, sys\n"
+                              f"pathlib.Path({str(tmp_path / 'argv')!r}).write_text('\\n'.join(sys.argv[1:]))\n"
+                              "print('Running checks')\n"
+                              "print('returned non-zero exit status 11.')\n"
+                              "sys.exit(1)\n")
     with pytest.raises(abut.AbutError, match=r"failed \(exit 1\): returned non-zero exit status 11\.; see"):
         abut.run_drc(tmp_path / "abut.gds", tmp_path / "run", pdk_root=tmp_path)
     assert "--density_thr=1" in (tmp_path / "argv").read_text().splitlines()
@@ -450,12 +455,10 @@ def test_last_line_of_a_silent_runner_says_so():
 
 
 def test_runner_that_leaves_two_full_reports_refused(tmp_path):
-    runner = tmp_path.joinpath(*abut.RUNNER)
-    runner.parent.mkdir(parents=True)
-    runner.write_text("import pathlib, sys\n"
-                      "run = pathlib.Path([a for a in sys.argv if a.startswith('--run_dir=')][0].split('=', 1)[1])\n"
-                      f"for name in ('a', 'b'):\n"
-                      f"    (run / (name + '_{abut.TOP}_full.lyrdb')).write_text('')\n")
+    stand_in_runner(tmp_path, "import pathlib, sys\n"
+                              "run = pathlib.Path(next(a[10:] for a in sys.argv if a.startswith('--run_dir=')))\n"
+                              "for name in ('a', 'b'):\n"
+                              f"    (run / (name + '_{abut.TOP}_full.lyrdb')).write_text('')\n")
     with pytest.raises(abut.AbutError, match=r"2 full DRC reports in .*, not one"):
         abut.run_drc(tmp_path / "abut.gds", tmp_path / "run", pdk_root=tmp_path)
 
@@ -477,12 +480,10 @@ def test_runner_past_its_time_out_is_killed_whole_and_fails(tmp_path):
     # A stand-in runner that starts a child, as the kit's starts klayout, and
     # never ends. The call must return within 20 s of its 3 s time-out: a
     # child left alive holds the runner's output open, and the call waits.
-    runner = tmp_path.joinpath(*abut.RUNNER)
-    runner.parent.mkdir(parents=True)
-    runner.write_text("import pathlib, subprocess, sys, time\n"
-                      "child = subprocess.Popen(['sleep', '600'])\n"
-                      f"pathlib.Path({str(tmp_path / 'child.pid')!r}).write_text(str(child.pid))\n"
-                      "time.sleep(600)\n")
+    stand_in_runner(tmp_path, "import pathlib, subprocess, sys, time\n"
+                              "child = subprocess.Popen(['sleep', '600'])\n"
+                              f"pathlib.Path({str(tmp_path / 'child.pid')!r}).write_text(str(child.pid))\n"
+                              "time.sleep(600)\n")
     errors = []
 
     def call():
