@@ -1541,9 +1541,10 @@ tests/test_cml_mutants.py`` passed whole on the same day.
        unchanged code under load (the killed sleep still in state R with
        PPid 1).
      - The test runs the call in a thread and fails if it has not
-       returned 20 s after its 3 s time-out, killing the runner's child
-       itself so that nothing stays behind. It then polls the child's
-       state every 0.1 s, 50 times at most, until it is gone or a zombie.
+       returned 20 s after its start (its time-out is 3 s), killing the
+       runner's child itself so that nothing stays behind. It then polls
+       the child's state every 0.1 s, 50 times at most, until it is gone
+       or a zombie.
      - tests/test_abut.py,
        test_runner_past_its_time_out_is_killed_whole_and_fails; mutant
        abut_kills_only_the_runner. On a copy with only the runner killed,

@@ -478,8 +478,9 @@ def ended(pid, polls=50):
 
 def test_runner_past_its_time_out_is_killed_whole_and_fails(tmp_path):
     # A stand-in runner that starts a child, as the kit's starts klayout, and
-    # never ends. The call must return within 20 s of its 3 s time-out: a
-    # child left alive holds the runner's output open, and the call waits.
+    # never ends. The call, with a time-out of 3 s, must return within 20 s
+    # of its start: a child left alive holds the runner's output open, and
+    # the call waits.
     stand_in_runner(tmp_path, "import pathlib, subprocess, sys, time\n"
                               "child = subprocess.Popen(['sleep', '600'])\n"
                               f"pathlib.Path({str(tmp_path / 'child.pid')!r}).write_text(str(child.pid))\n"
@@ -500,7 +501,7 @@ def test_runner_past_its_time_out_is_killed_whole_and_fails(tmp_path):
         # kill the child here, so that the call returns and no sleep stays behind
         os.kill(pid, signal.SIGKILL)
         thread.join(5)
-        pytest.fail("run_drc did not return within 20 s of its 3 s time-out: the runner's child outlived the kill")
+        pytest.fail("run_drc with a 3 s time-out did not return within 20 s: the runner's child outlived the kill")
     assert ended(pid), f"the runner's child {pid} still runs 5 s after run_drc returned"
     assert len(errors) == 1 and "did not finish within 3 s and was killed" in errors[0]
 

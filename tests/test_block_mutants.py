@@ -150,7 +150,7 @@ MUTANTS = [
 # the built files that the suites read, and those of the routed block
 BUILT = ("gds", "lef", "lib", "netlist", "extracted")
 BLOCK_FILES = tuple(str(path) for path in block.flow_files("").values()) + (f"{block.REPORTS}/hold_path.rpt",)
-PATH_FILES  = tuple(str(path) for path in cmlpath.paths("").values())
+PATH_FILES  = tuple(str(path) for path in cmlpath.paths("").values() if path.parts[0] == "build")
 
 
 def copy_project(target):
