@@ -3,7 +3,29 @@
 # ============================================================================
 
 SHELL  := /bin/bash
-PYTHON ?= python3
+
+# ----------------------------------------------------------------------------
+# Python environment
+# ----------------------------------------------------------------------------
+
+# Every step runs the venv under build/, which make writes before anything
+# else through the included stamp, so a fresh clone needs no set-up of its own.
+# Tools that call python3 themselves (signoff's post commands) find the venv
+# first on PATH.
+SYSTEM_PYTHON := $(shell command -v python3)
+VENV          := $(CURDIR)/build/venv
+PYTHON        := $(VENV)/bin/python
+export PATH   := $(VENV)/bin:$(PATH)
+
+ifeq ($(filter clean,$(MAKECMDGOALS)),)
+include build/venv/omvote.mk
+endif
+
+build/venv/omvote.mk: pyproject.toml
+	$(SYSTEM_PYTHON) -m venv --system-site-packages build/venv
+	$(PYTHON) -m pip install -q --upgrade pip
+	$(PYTHON) -m pip install -q -e .
+	@echo "# $@ : stamp of the venv, written by make" > $@
 
 # This machine sets PDK to another kit, and the kit's .spiceinit and
 # xschemrc resolve their paths through it, so every step gets its own.
