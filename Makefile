@@ -48,7 +48,8 @@ SCH_CELLS   := om_cmlmaj3_bdd_shared
 CHAR_CELLS  := om_tiehi om_tielo om_inv_1 om_buf_2 om_maj3_1 om_dfrbp_1
 CORNERS     := typ_3p30V_25C slow_3p00V_125C
 VIEW_SRC    := omvote/template.py omvote/draw.py omvote/sizing.py
-CHAR_SRC    := $(filter-out omvote/char/sta.py,$(wildcard omvote/char/*.py)) omvote/corners.py omvote/ngspice.py omvote/lef.py
+CHAR_SRC    := $(filter-out omvote/char/sta.py,$(wildcard omvote/char/*.py)) omvote/corners.py omvote/ngspice.py omvote/lef.py \
+               omvote/cml/__init__.py
 CML_SRC     := $(wildcard omvote/cml/*.py) omvote/corners.py omvote/ngspice.py
 
 GDS       := $(ROW_CELLS:%=build/gds/%.gds)
@@ -63,12 +64,11 @@ BIAS_BENCH := bench/dc_bias.sp bench/tran_bias.sp
 ROW_LEF   := $(ROW_CELLS:%=build/lef/%.lef)
 LEF       := $(ROW_LEF) build/lef/omvote_site.lef $(CML_CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CHAR_CELLS:%=build/extracted/%.spice)
-LIB       := $(CORNERS:%=build/lib/omvote_row_%.lib)
+LIB       := $(CORNERS:%=build/lib/omvote_%.lib)
 VERILOG   := $(ROW_CELLS:%=build/verilog/%.v)
 
 .PHONY: all gds netlist lef extract extract-cml cml-wiring cml-abut cml-picture cml-path lib lib-arcs verilog views platform block block-picture vm maj3-delay buf-size tap-pitch \
-        review-pair cml-report test pytest signoff signoff-row signoff-cml \
-        pending lvs-klayout release clean
+        review-pair cml-report test pytest signoff pending lvs-klayout release clean
 
 all: lef lib verilog block build/reports/inv_vm.md build/reports/maj3_delay.md build/reports/buf_size.md build/reports/tap_pitch.txt review-pair \
      build/reports/cml_eds.md build/reports/cml_bdd.md build/reports/cml_bias.md build/reports/cml_wiring.md \
@@ -116,19 +116,20 @@ verilog: $(VERILOG)
 
 # signoff's extraction, the netlist that its arcs check simulates again
 $(EXTRACTED) &: $(CHAR_CELLS:%=build/gds/%.gds) $(CHAR_CELLS:%=build/netlist/%.spice)
-	signoff extract signoff/omvote_row.toml $(CHAR_CELLS)
+	signoff extract signoff/omvote.toml $(CHAR_CELLS)
 
 $(CML_EXT) &: $(CML_GDS) $(CML_NET)
-	signoff extract signoff/omvote_cml.toml $(CML_CELLS)
+	signoff extract signoff/omvote.toml $(CML_CELLS)
 
-$(LIB) &: $(EXTRACTED) $(ROW_LEF) $(CHAR_SRC) signoff/omvote_row.limits.toml
+# the current-mode blocks enter with their area and pin directions only
+$(LIB) &: $(EXTRACTED) $(ROW_LEF) $(CML_CELLS:%=build/lef/%.lef) $(CML_NET) $(CHAR_SRC) signoff/omvote.limits.toml
 	$(PYTHON) -m omvote.char --out build/lib --record build/reports/char.md
 
 # every arc that the Liberty writes must be one that OpenSTA builds
 lib-arcs: $(LIB)
 	$(PYTHON) -m omvote.char.sta $(LIB)
 
-$(VERILOG) &: build/lib/omvote_row_typ_3p30V_25C.lib omvote/char/verilog.py omvote/char/cells.py
+$(VERILOG) &: build/lib/omvote_typ_3p30V_25C.lib omvote/char/verilog.py omvote/char/cells.py
 	$(PYTHON) -m omvote.char.verilog $< --out build/verilog
 
 # committed views, renewed only on request
@@ -142,9 +143,14 @@ views: lef lib verilog
 # Routed block
 # ----------------------------------------------------------------------------
 
-BLOCK_RESULTS := build/block/results/omvote/om_tmr_cnt4/base
-BLOCK_SRC     := rtl/om_tmr_cnt4.v block/config.mk block/om_tmr_cnt4.sdc block/final_reports.tcl
-FLOW          := $(MAKE) -j1 -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk \
+# om_tmr_top holds the TMR counter om_tmr_cnt4 and the EDS voting path
+# om_cml_path as instances cnt and path, flattened by Yosys alone with "_"
+# between the names, so that the flow and signoff read plain identifiers.
+BLOCK_RTL     := rtl/om_tmr_top.v rtl/om_tmr_cnt4.v rtl/om_cml_path.v
+BLOCK_RESULTS := build/block/results/omvote/om_tmr_top/base
+BLOCK_SRC     := build/rtl/om_tmr_top.v block/om_tmr_top.mk block/om_tmr_top.sdc block/om_tmr_top.pins.tcl \
+                 block/om_tmr_top.macros.tcl block/om_cml_path.macros.tcl block/final_reports.tcl
+FLOW          := $(MAKE) -j1 -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/om_tmr_top.mk \
                  WORK_HOME=$(CURDIR)/build/block OMVOTE_ROOT=$(CURDIR) NUM_CORES=$(shell nproc)
 
 platform: build/platform/omvote/config.mk
@@ -152,19 +158,32 @@ build/platform/omvote/config.mk: $(ROW_LEF) build/lef/omvote_site.lef $(PROBE_CE
         $(PROBE_CELLS:%=build/gds/%.gds) $(LIB) omvote/platform.py omvote/lef.py omvote/template.py
 	$(PYTHON) -m omvote.platform --out build/platform/omvote
 
+build/rtl/om_tmr_top.v: $(BLOCK_RTL) $(wildcard verilog/om_*.v)
+	@mkdir -p $(@D)
+	yosys -q -l build/rtl/om_tmr_top.yosys.log -p "read_verilog -lib $(wildcard verilog/om_*.v); \
+	    read_verilog $(BLOCK_RTL); hierarchy -check -top om_tmr_top; flatten -separator _; opt_clean -purge; \
+	    write_verilog -noattr -noexpr $@.tmp"
+	mv $@.tmp $@
+
 # The flow's klayout loads the kit's PCell library, so it gets a TMPDIR too.
 # The flow's own make runs one step at a time (-j1): under make -j it asks for
 # 2_1_floorplan.sdc, which only the floorplan step writes, before that step has run.
-block: build/reports/block.md
+block: build/reports/block.md build/reports/block_path.md
 $(BLOCK_RESULTS)/6_final.gds: build/platform/omvote/config.mk $(BLOCK_SRC)
 	rm -rf build/block && mkdir -p build/block/tmp
 	start=$$(date +%s); TMPDIR=$(CURDIR)/build/block/tmp $(FLOW) finish > build/block/flow.log 2>&1 \
 	    || { tail -40 build/block/flow.log; exit 1; }; \
 	    echo "$$(( $$(date +%s) - start )) s" > build/block/flow_seconds.txt
 
+# the counter's clock tree, buffers and reset path
 build/reports/block.md: $(BLOCK_RESULTS)/6_final.gds omvote/block.py
 	@mkdir -p $(@D)
 	$(PYTHON) -m omvote.block > $@.tmp && mv $@.tmp $@ && cat $@
+
+# the voting path's grid, rail vias and current-mode nets
+build/reports/block_path.md: $(BLOCK_RESULTS)/6_final.gds omvote/cmlpath.py omvote/lef.py
+	@mkdir -p $(@D)
+	$(PYTHON) -m omvote.cmlpath > $@.tmp && mv $@.tmp $@ && cat $@
 
 # committed picture, renewed only on request
 block-picture: build/reports/block.md
@@ -180,7 +199,7 @@ PATH_SRC     := rtl/om_cml_path.v block/om_cml_path.mk block/om_cml_path.sdc blo
 PATH_FLOW    := $(MAKE) -j1 -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/om_cml_path.mk \
                 WORK_HOME=$(CURDIR)/build/cml_path OMVOTE_ROOT=$(CURDIR) NUM_CORES=$(shell nproc)
 
-# three copies, three om_cmos2cml and om_cmlmaj3_eds placed, routed and judged by signoff's routed check
+# three copies, three om_cmos2cml and om_cmlmaj3_eds placed and routed on their own
 cml-path: build/reports/cml_path.md
 $(PATH_RESULTS)/6_final.gds: build/platform/omvote/config.mk $(PATH_SRC)
 	rm -rf build/cml_path && mkdir -p build/cml_path/tmp
@@ -188,15 +207,16 @@ $(PATH_RESULTS)/6_final.gds: build/platform/omvote/config.mk $(PATH_SRC)
 	    || { tail -40 build/cml_path/flow.log; exit 1; }; \
 	    echo "$$(( $$(date +%s) - start )) s" > build/cml_path/flow_seconds.txt
 
-# signoff's routed check alone, before the whole run of signoff-cml, which empties its folder again
+# signoff's routed check alone on the probe in place of the block; like every
+# signoff run it empties build/signoff/omvote first
 build/reports/cml_path_signoff.txt: $(PATH_RESULTS)/6_final.gds $(GDS) $(NETLIST) $(CML_GDS) $(CML_NET) $(LEF) $(LIB) $(VERILOG) \
-        signoff/omvote_cml.toml
+        signoff/omvote.toml
 	@mkdir -p $(@D)
-	signoff run signoff/omvote_cml.toml --only routed -v > $@.tmp 2>&1 || { cat $@.tmp; exit 1; }
+	signoff run signoff/omvote.toml --only routed -v -D routed=$(PATH_RESULTS) > $@.tmp 2>&1 || { cat $@.tmp; exit 1; }
 	mv $@.tmp $@
 
 build/reports/cml_path.md: build/reports/cml_path_signoff.txt omvote/cmlpath.py omvote/lef.py
-	$(PYTHON) -m omvote.cmlpath > $@.tmp && mv $@.tmp $@ && cat $@
+	$(PYTHON) -m omvote.cmlpath --design om_cml_path > $@.tmp && mv $@.tmp $@ && cat $@
 
 # ----------------------------------------------------------------------------
 # Benches and derivations
@@ -213,7 +233,7 @@ build/reports/tap_pitch.txt: omvote/tap.py omvote/template.py
 	$(PYTHON) -m omvote.tap > $@.tmp && mv $@.tmp $@ && cat $@
 
 maj3-delay: build/reports/maj3_delay.md
-build/reports/maj3_delay.md: bench/maj3_delay.sp signoff/omvote_row.limits.toml \
+build/reports/maj3_delay.md: bench/maj3_delay.sp signoff/omvote.limits.toml \
         build/netlist/om_inv_1.spice build/netlist/om_maj3_1.spice \
         omvote/delay.py omvote/corners.py omvote/ngspice.py signoff/pending
 	@mkdir -p $(@D)
@@ -233,7 +253,7 @@ review-pair:
 # replicas, transient swing, extracted against schematic and swing against I_on x R_D
 cml-report: build/reports/cml_eds.md build/reports/cml_bdd.md build/reports/cml_bias.md
 build/reports/cml_eds.md: $(CML_NET) $(CML_EXT) $(CML_BENCH) $(CML_SRC) \
-        signoff/omvote_cml.limits.toml signoff/omvote_cml.toml
+        signoff/omvote.limits.toml signoff/omvote.toml
 	@mkdir -p $(@D)
 	$(PYTHON) -m omvote.cml report eds > $@.tmp && mv $@.tmp $@ && cat $@
 
@@ -241,12 +261,12 @@ build/reports/cml_eds.md: $(CML_NET) $(CML_EXT) $(CML_BENCH) $(CML_SRC) \
 # swing and delays over both backgrounds, extracted against xschem netlists, and
 # swing against I_on x R_D
 build/reports/cml_bdd.md: $(CML_NET) $(CML_EXT) $(SCH_NET) $(BDD_BENCH) $(CML_SRC) \
-        signoff/omvote_cml.limits.toml signoff/omvote_cml.toml
+        signoff/omvote.limits.toml signoff/omvote.toml
 	@mkdir -p $(@D)
 	$(PYTHON) -m omvote.cml report bdd > $@.tmp && mv $@.tmp $@ && cat $@
 
 # om_cmlbias tail current over IREF and the VBN step of sixteen paths
-build/reports/cml_bias.md: $(CML_NET) $(BIAS_BENCH) $(CML_SRC) signoff/omvote_cml.limits.toml
+build/reports/cml_bias.md: $(CML_NET) $(BIAS_BENCH) $(CML_SRC) signoff/omvote.limits.toml
 	@mkdir -p $(@D)
 	$(PYTHON) -m omvote.cml report bias > $@.tmp && mv $@.tmp $@ && cat $@
 
@@ -273,16 +293,17 @@ cml-picture: $(CML_GDS) omvote/abut.py omvote/block.py
 
 test: pytest signoff pending
 
-pytest: lef lib verilog block cml-path $(CML_NET) $(SCH_NET)
-	$(PYTHON) -m pytest -q tests
+# Each of the two steps writes its wall time to build/reports/stages/, where
+# .ci/run reads it for its stage table.
+pytest: lef lib verilog block $(CML_NET) $(SCH_NET)
+	@mkdir -p build/reports/stages
+	start=$$(date +%s); $(PYTHON) -m pytest -q tests; status=$$?; \
+	    echo "$$(( $$(date +%s) - start ))" > build/reports/stages/pytest.txt; exit $$status
 
-signoff: signoff-row signoff-cml
-
-signoff-row: gds netlist lef lib verilog block
-	signoff run signoff/omvote_row.toml
-
-signoff-cml: gds netlist lef lib verilog cml-path
-	signoff run signoff/omvote_cml.toml -v
+signoff: gds netlist lef lib verilog block
+	@mkdir -p build/reports/stages
+	start=$$(date +%s); signoff run signoff/omvote.toml -v; status=$$?; \
+	    echo "$$(( $$(date +%s) - start ))" > build/reports/stages/signoff.txt; exit $$status
 
 pending:
 	@echo "signoff/pending (what is not met):"
@@ -291,8 +312,7 @@ pending:
 release:
 	@if grep -v '^\s*#' signoff/pending | grep -q '[^[:space:]]'; then \
 	    echo "release refused: signoff/pending holds rows"; exit 1; fi
-	signoff run signoff/omvote_row.toml --release
-	signoff run signoff/omvote_cml.toml --release
+	signoff run signoff/omvote.toml --release
 
 # The kit's own LVS runner, for designers; its verdict is printed as it is.
 lvs-klayout: gds netlist

@@ -1,5 +1,5 @@
 # ============================================================================
-# block.py : figures and picture of the routed TMR counter block
+# block.py : figures and picture of the routed block
 # ============================================================================
 
 import argparse
@@ -10,13 +10,19 @@ import sys
 
 from omvote.platform import BUFFER, ROW_CELLS
 
-DESIGN     = "om_tmr_cnt4"
-RESULTS    = "build/block/results/omvote/om_tmr_cnt4/base"
-LOGS       = "build/block/logs/omvote/om_tmr_cnt4/base"
-REPORTS    = "build/block/reports/omvote/om_tmr_cnt4/base"
+DESIGN     = "om_tmr_top"
+RESULTS    = "build/block/results/omvote/om_tmr_top/base"
+LOGS       = "build/block/logs/omvote/om_tmr_top/base"
+REPORTS    = "build/block/reports/omvote/om_tmr_top/base"
+
+# om_tmr_top holds the counter om_tmr_cnt4 as instance cnt and the voting
+# path om_cml_path as instance path; flattening joins the names with "_"
+COUNTER    = "cnt"
 BITS       = 4
 COPIES     = tuple(f"reg{bit}_{copy}" for bit in range(BITS) for copy in "abc")
-REQUIRED   = {"om_dfrbp_1": len(COPIES), "om_maj3_1": 4 * BITS}
+COUNTER_CELLS = {"om_dfrbp_1": len(COPIES), "om_maj3_1": 4 * BITS}
+PATH_CELLS = {"om_dfrbp_1": 3, "om_maj3_1": 6, "om_cmos2cml": 3, "om_cmlmaj3_eds": 1}
+REQUIRED   = {cell: COUNTER_CELLS.get(cell, 0) + PATH_CELLS.get(cell, 0) for cell in {**COUNTER_CELLS, **PATH_CELLS}}
 COMPONENT  = re.compile(r"^\s*-\s+(\S+)\s+(\S+)")
 
 # who added a buffer, by the instance names that OpenROAD gives
@@ -56,8 +62,13 @@ def components(def_text):
     return counts
 
 
+def routed(name):
+    """Name of a counter instance or net in the flattened block."""
+    return f"{COUNTER}_{name}"
+
+
 def check_cells(counts):
-    """Faults of a block that should use every row cell, 12 flip-flops and 16 voters."""
+    """Faults of a block that should use every row cell and hold exactly the cells of REQUIRED."""
     faults = [f"no {cell} in the block" for cell in ROW_CELLS if counts.get(cell, 0) < 1]
     faults += [f"{counts.get(cell, 0)} of {cell}, not {number}" for cell, number in REQUIRED.items()
                if counts.get(cell, 0) != number]
@@ -66,8 +77,9 @@ def check_cells(counts):
 
 def check_copies(placed):
     """Faults of a block that lost a copy of a register or gave it another cell."""
+    names = [routed(name) for name in COPIES]
     return [f"copy {name} is {'missing' if name not in placed else placed[name]}, not om_dfrbp_1"
-            for name in COPIES if placed.get(name) != "om_dfrbp_1"]
+            for name in names if placed.get(name) != "om_dfrbp_1"]
 
 
 def added_buffers(placed):

@@ -3,6 +3,7 @@
 # ============================================================================
 
 import argparse
+import dataclasses
 import pathlib
 import re
 import sys
@@ -11,11 +12,35 @@ from omvote import block, lef
 from omvote import template as tp
 from omvote.platform import BLOCKS
 
-DESIGN   = "om_cml_path"
-RTL      = "rtl/om_cml_path.v"
-RESULTS  = "build/cml_path/results/omvote/om_cml_path/base"
-LOGS     = "build/cml_path/logs/omvote/om_cml_path/base"
-SIGNOFF  = "build/reports/cml_path_signoff.txt"
+
+
+@dataclasses.dataclass(frozen=True)
+class Design:
+    """A routed design that holds the voting path, and the files its checks read."""
+    name:    str
+    rtl:     str            # netlist whose current-mode nets the final one keeps
+    work:    str            # WORK_HOME of its flow
+    signoff: str = ""       # signoff's routed check, where it is run apart
+
+    @property
+    def results(self):
+        return f"{self.work}/results/omvote/{self.name}/base"
+
+    @property
+    def logs(self):
+        return f"{self.work}/logs/omvote/{self.name}/base"
+
+
+# The block judged by signoff holds the path as instance path, and its flow
+# reads the netlist that Yosys flattens from rtl/. The probe om_cml_path is
+# the path alone, routed by `make cml-path`.
+DESIGNS  = {"om_tmr_top":  Design("om_tmr_top", "build/rtl/om_tmr_top.v", "build/block"),
+            "om_cml_path": Design("om_cml_path", "rtl/om_cml_path.v", "build/cml_path",
+                                  "build/reports/cml_path_signoff.txt")}
+DESIGN   = "om_tmr_top"
+RTL      = DESIGNS[DESIGN].rtl
+RESULTS  = DESIGNS[DESIGN].results
+LOGS     = DESIGNS[DESIGN].logs
 
 # pins that carry MCML levels or the tail bias; the stages' A and A_N are CMOS
 CURRENT_MODE = {"om_cmos2cml": ("VBN", "Y", "Y_N"),
@@ -35,41 +60,60 @@ class PathError(Exception):
 # Structural Verilog
 # ----------------------------------------------------------------------------
 
-IDENT     = r"[A-Za-z_][\w$]*"
+IDENT     = r"(?:[A-Za-z_][\w$]*|\\\S+)"
+NET       = rf"{IDENT}(?:\s*\[\d+\])?"
 INSTANCE  = re.compile(rf"^({IDENT})\s+({IDENT})\s*\((.*)\)$", re.S)
-CONNECT   = re.compile(rf"^\.({IDENT})\s*\(\s*({IDENT})?\s*\)$")
+CONNECT   = re.compile(rf"^\.({IDENT})\s*\(\s*({NET})?\s*\)$")
+RANGE     = re.compile(r"^\[\s*(\d+)\s*:\s*(\d+)\s*\]\s*(.*)$", re.S)
 DECLARED  = ("input", "output", "inout", "wire")
+
+
+def plain(name):
+    """A net or instance name without the escape of Verilog, and a bit without spaces."""
+    name = re.sub(r"\s+", "", name)
+    return name[1:] if name.startswith("\\") else name
 
 
 def read_netlist(text):
     """(ports, {instance: (cell, {pin: net})}) of a flat structural Verilog module.
 
-    Refuses what it does not read: more or less than one module, a bus, an
-    expression in a connection, or a statement of another kind.
+    A bus is read bit by bit, as name[k]. Refuses what it does not read:
+    more or less than one module, an expression in a connection, or a
+    statement of another kind.
     """
     text = re.sub(r"//[^\n]*|/\*.*?\*/", " ", text, flags=re.S)
     modules = re.findall(rf"\bmodule\s+({IDENT})\s*\((.*?)\)\s*;(.*?)\bendmodule\b", text, re.S)
     if len(modules) != 1:
         raise PathError(f"the netlist holds {len(modules)} modules, not one")
     _, header, body = modules[0]
-    ports = {word.strip() for word in header.split(",") if word.strip()}
-    instances, declared = {}, set()
+    ports = {plain(word) for word in header.split(",") if word.strip()}
+    instances, declared, buses = {}, set(), {}
     for statement in (part.strip() for part in body.split(";")):
         if not statement:
             continue
         keyword = statement.split()[0]
         if keyword in DECLARED:
-            if "[" in statement:
-                raise PathError(f"a bus is not read: {statement!r}")
-            names = [name.strip() for name in statement[len(keyword):].split(",")]
+            rest = statement[len(keyword):].strip()
+            bits = None
+            if rest.startswith("["):
+                bus = RANGE.match(rest)
+                if not bus:
+                    raise PathError(f"unparsed bus: {statement!r}")
+                high, low, rest = int(bus.group(1)), int(bus.group(2)), bus.group(3)
+                bits = range(min(high, low), max(high, low) + 1)
+            names = [name.strip() for name in rest.split(",")]
             if not all(re.fullmatch(IDENT, name) for name in names):
                 raise PathError(f"unparsed declaration: {statement!r}")
-            declared.update(names)
+            for name in map(plain, names):
+                declared.add(name)
+                if bits is not None:
+                    buses[name] = [f"{name}[{bit}]" for bit in bits]
             continue
         match = INSTANCE.match(statement)
         if not match:
             raise PathError(f"unparsed statement: {statement!r}")
         cell, name, body_of_pins = match.groups()
+        name = plain(name)
         pins = {}
         for part in (piece.strip() for piece in body_of_pins.split(",")):
             connect = CONNECT.match(part)
@@ -77,13 +121,14 @@ def read_netlist(text):
                 raise PathError(f"unparsed connection of {name}: {part!r}")
             if connect.group(1) in pins:
                 raise PathError(f"{name} connects pin {connect.group(1)} twice")
-            pins[connect.group(1)] = connect.group(2)
+            pins[connect.group(1)] = plain(connect.group(2)) if connect.group(2) else None
         if name in instances:
             raise PathError(f"instance {name} is written twice")
         instances[name] = (cell, pins)
     undeclared = sorted(ports - declared)
     if undeclared:
         raise PathError(f"ports without a direction: {', '.join(undeclared)}")
+    ports = {bit for port in ports for bit in buses.get(port, [port])}
     return ports, instances
 
 
@@ -350,20 +395,22 @@ def signoff_routed(output):
 # Report
 # ----------------------------------------------------------------------------
 
-def paths(root="."):
-    root = pathlib.Path(root)
-    found = {"rtl": root / RTL, "netlist": root / RESULTS / "6_final.v", "def": root / RESULTS / "6_final.def",
-             "route log": root / LOGS / "5_2_route.log", "signoff output": root / SIGNOFF,
-             "flow time": root / "build" / "cml_path" / "flow_seconds.txt"}
+def paths(root=".", design=DESIGN):
+    root, chosen = pathlib.Path(root), DESIGNS[design]
+    found = {"rtl": root / chosen.rtl, "netlist": root / chosen.results / "6_final.v",
+             "def": root / chosen.results / "6_final.def", "route log": root / chosen.logs / "5_2_route.log",
+             "flow time": root / chosen.work / "flow_seconds.txt"}
+    if chosen.signoff:
+        found["signoff output"] = root / chosen.signoff
     found.update({f"LEF of {cell}": root / "lef" / f"{cell}.lef" for cell in BLOCKS})
     return found
 
 
-def figures(root="."):
-    files = paths(root)
+def figures(root=".", design=DESIGN):
+    files = paths(root, design)
     for name, path in files.items():
         if not path.is_file():
-            raise PathError(f"no {name} file {path}; run make cml-path")
+            raise PathError(f"no {name} file {path}; run make {'block' if design == DESIGN else 'cml-path'}")
     def_text = files["def"].read_text()
     abstracts = {}
     for cell in BLOCKS:
@@ -371,7 +418,8 @@ def figures(root="."):
     placed = placements(def_text)
     vias = rail_vias(placed, special_vias(def_text), abstracts)
     nets, compared = current_mode_faults(files["rtl"].read_text(), files["netlist"].read_text())
-    routed, verdict = signoff_routed(files["signoff output"].read_text())
+    routed, verdict = (signoff_routed(files["signoff output"].read_text()) if "signoff output" in files
+                       else (None, None))
     try:
         counts = block.components(def_text)
     except block.BlockError as error:
@@ -379,16 +427,18 @@ def figures(root="."):
     seconds = files["flow time"].read_text().split()
     if len(seconds) != 2 or not seconds[0].isdigit() or seconds[1] != "s":
         raise PathError(f"unparsed flow time {' '.join(seconds)!r}")
-    return {"placed": placed, "grid": grid_faults(placed, rows(def_text)), "vias": vias, "seconds": int(seconds[0]),
-            "via_faults": via_faults(vias), "nets": nets, "compared": compared,
-            "violations": route_violations(files["route log"].read_text()), "counts": counts,
-            "signoff": routed, "verdict": verdict}
+    return {"design": DESIGNS[design], "placed": placed, "grid": grid_faults(placed, rows(def_text)),
+            "vias": vias, "seconds": int(seconds[0]), "via_faults": via_faults(vias), "nets": nets,
+            "compared": compared, "violations": route_violations(files["route log"].read_text()),
+            "counts": counts, "signoff": routed, "verdict": verdict}
 
 
 def report(found):
-    lines = [f"# {DESIGN}, routed", "",
-             "Written by omvote.cmlpath from the OpenROAD flow's final DEF, netlist and route log, "
-             "and from the output of `signoff run signoff/omvote_cml.toml --only routed`.", "",
+    design = found["design"]
+    source = (", and from the output of `signoff run signoff/omvote.toml --only routed` on it."
+              if found["signoff"] is not None else ". signoff's routed check judges the block in `make signoff`.")
+    lines = [f"# {design.name}, the EDS voting path routed", "",
+             f"Written by omvote.cmlpath from the OpenROAD flow's final DEF, netlist and route log{source}", "",
              "## 1. Blocks on the row grid", "",
              "Each block as the final DEF places it.", "",
              "| instance | cell | x (um) | y (um) | flip | status |", "|---|---|---|---|---|---|"]
@@ -406,15 +456,16 @@ def report(found):
               for (name, net), counts in sorted(found["vias"].items())]
     lines += ["", "Missing: " + ("; ".join(found["via_faults"]) if found["via_faults"] else "none") + ".", "",
               "## 4. Current-mode nets", "",
-              f"{found['compared']} current-mode pins of the blocks compared with {RTL}, each net by the ports "
-              "and instance pins it joins.", "",
+              f"{found['compared']} current-mode pins of the blocks compared with {design.rtl}, each net by the "
+              "ports and instance pins it joins.", "",
               "Differences: " + ("; ".join(found["nets"]) if found["nets"] else "none") + ".", "",
               "## 5. Cells", "",
               "| cell | instances |", "|---|---|"]
     lines += [f"| {cell} | {count} |" for cell, count in sorted(found["counts"].items())]
-    lines += ["", "## 6. signoff's routed check", "",
-              "The lines of the routed check and the last line, as signoff printed them.", "", "```"]
-    lines += found["signoff"] + [found["verdict"], "```"]
+    if found["signoff"] is not None:
+        lines += ["", "## 6. signoff's routed check", "",
+                  "The lines of the routed check and the last line, as signoff printed them.", "", "```"]
+        lines += found["signoff"] + [found["verdict"], "```"]
     return "\n".join(lines)
 
 
@@ -422,17 +473,18 @@ def faults_of(found):
     faults = found["grid"] + found["via_faults"] + found["nets"]
     if found["violations"]:
         faults.append(f"{found['violations']} detail-route violations")
-    if not found["signoff"][0].startswith("PASS"):
+    if found["signoff"] is not None and not found["signoff"][0].startswith("PASS"):
         faults.append(f"signoff's routed check: {found['signoff'][0].strip()}")
     return faults
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="omvote.cmlpath", description="report of the routed EDS voting path")
-    parser.add_argument("--root", default=".", help="project folder that holds build/cml_path")
+    parser.add_argument("--root", default=".", help="project folder that holds build/")
+    parser.add_argument("--design", default=DESIGN, choices=sorted(DESIGNS))
     args = parser.parse_args(argv)
     try:
-        found = figures(args.root)
+        found = figures(args.root, args.design)
     except (PathError, lef.LefError, OSError) as error:
         print(f"omvote.cmlpath: {error}", file=sys.stderr)
         return 1

@@ -5,7 +5,7 @@
 import pathlib
 import tomllib
 
-LIMITS   = "signoff/omvote_row.limits.toml"
+LIMITS   = "signoff/omvote.limits.toml"
 SECTIONS = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "sf": "mos_sf", "fs": "mos_fs"}
 
 

@@ -158,7 +158,7 @@ def config(corner):
         "export PROCESS             = ihp-sg13g2",
         "export TECH_LEF            = $(PLATFORM_DIR)/sg13g2_tech.lef",
         "export SC_LEF              = $(PLATFORM_DIR)/omvote.lef",
-        f"export LIB_FILES           = $(PLATFORM_DIR)/lib/omvote_row_{corner}.lib",
+        f"export LIB_FILES           = $(PLATFORM_DIR)/lib/omvote_{corner}.lib",
         "export GDS_FILES           = $(sort $(wildcard $(PLATFORM_DIR)/gds/*.gds))",
         f"export DONT_USE_CELLS      = om_tap om_fill_1 {' '.join(BLOCKS)}",
         "export FILL_CELLS          = om_fill_1",
@@ -214,7 +214,7 @@ def write(out, root=".", pdk_root=None, flow_home=None):
     tech = need(pathlib.Path(pdk_root, *TECH_LEF), "technology LEF")
     site = need(root / "build" / "lef" / "omvote_site.lef", "site LEF")
     cells = [need(root / "build" / "lef" / f"{cell}.lef", f"LEF of {cell}") for cell in ROW_CELLS + BLOCKS]
-    libs = [need(root / "build" / "lib" / f"omvote_row_{corner}.lib", f"Liberty of {corner}") for corner in CORNERS]
+    libs = [need(root / "build" / "lib" / f"omvote_{corner}.lib", f"Liberty of {corner}") for corner in CORNERS]
     gds = [need(root / "build" / "gds" / f"{cell}.gds", f"GDS of {cell}") for cell in ROW_CELLS + BLOCKS]
     flow = [need(pathlib.Path(flow_home, *KIT_FLOW, name), "flow file") for name in FLOW_FILES]
     blocks = {}

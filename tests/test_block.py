@@ -1,5 +1,5 @@
 # ============================================================================
-# test_block.py : platform writer and the routed TMR counter block
+# test_block.py : platform writer and the routed block
 # ============================================================================
 
 import pathlib
@@ -53,7 +53,7 @@ def test_platform_holds_the_site_every_row_cell_and_every_block(root, tmp_path):
     assert sorted(path.name for path in (out / "gds").iterdir()) == sorted(f"{cell}.gds" for cell in cells)
     assert "GDS_FILES           = $(sort $(wildcard $(PLATFORM_DIR)/gds/*.gds))" in (out / "config.mk").read_text()
     assert sorted(path.name for path in (out / "lib").iterdir()) == \
-        sorted(f"omvote_row_{corner}.lib" for corner in platform.CORNERS)
+        sorted(f"omvote_{corner}.lib" for corner in platform.CORNERS)
 
 
 def test_a_pin_five_nanometres_off_every_track_is_refused(root, tmp_path):
@@ -94,7 +94,7 @@ def test_a_missing_lef_fails(root, tmp_path):
 
 
 def test_a_missing_liberty_fails(root, tmp_path):
-    (root / "build" / "lib" / "omvote_row_slow_3p00V_125C.lib").unlink()
+    (root / "build" / "lib" / "omvote_slow_3p00V_125C.lib").unlink()
     with pytest.raises(platform.PlatformError, match="no Liberty of slow_3p00V_125C"):
         platform.write(tmp_path / "out", root)
     assert not (tmp_path / "out").exists()
@@ -104,17 +104,21 @@ def test_a_missing_liberty_fails(root, tmp_path):
 # Routed block
 # ----------------------------------------------------------------------------
 
-def test_final_netlist_uses_every_row_cell_twelve_flip_flops_and_sixteen_voters():
+def test_final_netlist_uses_every_row_cell_and_the_flip_flops_voters_and_blocks_of_both_parts():
     counts = block.components((ROOT / block.RESULTS / "6_final.def").read_text())
     assert block.check_cells(counts) == []
-    assert counts["om_dfrbp_1"] == 12 and counts["om_maj3_1"] == 16
+    assert counts["om_dfrbp_1"] == 12 + 3 and counts["om_maj3_1"] == 16 + 6
+    assert counts["om_cmos2cml"] == 3 and counts["om_cmlmaj3_eds"] == 1
     assert all(counts.get(cell, 0) >= 1 for cell in block.ROW_CELLS)
 
 
 def test_every_copy_of_every_register_survives_to_the_routed_def():
     placed = block.instances((ROOT / block.RESULTS / "6_final.def").read_text())
     assert block.check_copies(placed) == []
-    assert sorted(name for name, cell in placed.items() if cell == "om_dfrbp_1") == sorted(block.COPIES)
+    copies = sorted(name for name, cell in placed.items() if cell == "om_dfrbp_1" and name.startswith("cnt_"))
+    assert copies == sorted(f"cnt_{name}" for name in block.COPIES)
+    assert sorted(name for name, cell in placed.items() if cell == "om_dfrbp_1" and name.startswith("path_")) == \
+        ["path_reg_a", "path_reg_b", "path_reg_c"]
 
 
 def test_clock_tree_is_built_of_om_buf_2():
@@ -124,19 +128,25 @@ def test_clock_tree_is_built_of_om_buf_2():
 
 def test_cell_check_names_a_missing_cell_and_a_wrong_count():
     counts = {"om_tap": 2, "om_fill_1": 5, "om_tiehi": 8, "om_tielo": 4, "om_inv_1": 8, "om_buf_2": 9,
-              "om_maj3_1": 15, "om_dfrbp_1": 12}
-    assert block.check_cells(counts) == ["15 of om_maj3_1, not 16"]
+              "om_maj3_1": 21, "om_dfrbp_1": 15, "om_cmos2cml": 3, "om_cmlmaj3_eds": 1}
+    assert block.check_cells(counts) == ["21 of om_maj3_1, not 22"]
+    counts["om_maj3_1"], counts["om_cmos2cml"] = 22, 4
+    assert block.check_cells(counts) == ["4 of om_cmos2cml, not 3"]
+    counts["om_cmos2cml"] = 3
     del counts["om_fill_1"]
     assert "no om_fill_1 in the block" in block.check_cells(counts)
 
 
 def test_copy_check_names_a_lost_and_a_changed_copy():
-    placed = {name: "om_dfrbp_1" for name in block.COPIES}
+    placed = {f"cnt_{name}": "om_dfrbp_1" for name in block.COPIES}
     assert block.check_copies(placed) == []
-    del placed["reg2_b"]
-    placed["reg0_c"] = "om_inv_1"
-    assert block.check_copies(placed) == ["copy reg0_c is om_inv_1, not om_dfrbp_1",
-                                          "copy reg2_b is missing, not om_dfrbp_1"]
+    del placed["cnt_reg2_b"]
+    placed["cnt_reg0_c"] = "om_inv_1"
+    assert block.check_copies(placed) == ["copy cnt_reg0_c is om_inv_1, not om_dfrbp_1",
+                                          "copy cnt_reg2_b is missing, not om_dfrbp_1"]
+    # a copy under its name in the counter alone is not the block's
+    assert block.check_copies({name: "om_dfrbp_1" for name in block.COPIES})[0] == \
+        "copy cnt_reg0_a is missing, not om_dfrbp_1"
 
 
 def test_buffers_are_grouped_by_the_step_that_added_them():
@@ -224,7 +234,7 @@ RESET_REPORT = ROOT / block.REPORTS / "reset_path.rpt"
 def reset_table(pin, kind, name):
     from liberty.parser import parse_liberty
 
-    library = parse_liberty((ROOT / "build" / "lib" / "omvote_row_slow_3p00V_125C.lib").read_text())
+    library = parse_liberty((ROOT / "build" / "lib" / "omvote_slow_3p00V_125C.lib").read_text())
     cell = [group for group in library.get_groups("cell") if str(group.args[0]) == "om_dfrbp_1"][0]
     output = [group for group in cell.get_groups("pin") if str(group.args[0]) == pin][0]
     timing = [group for group in output.get_groups("timing")
@@ -308,12 +318,12 @@ def test_main_fails_when_the_clock_tree_holds_no_buffer(results, capsys):
 def test_main_fails_when_a_copy_is_lost(results, capsys):
     name = f"{block.RESULTS}/6_final.def"
     text = (results / name).read_text()
-    line = re.search(r"^\s*- reg1_b om_dfrbp_1 .*\n", text, re.M).group(0)
+    line = re.search(r"^\s*- cnt_reg1_b om_dfrbp_1 .*\n", text, re.M).group(0)
     declared = int(re.search(r"^COMPONENTS (\d+) ;", text, re.M).group(1))
     change(results, name, line, "")
     change(results, name, f"COMPONENTS {declared} ;", f"COMPONENTS {declared - 1} ;")
     assert block.main(["--root", str(results)]) == 1
-    assert "omvote.block: copy reg1_b is missing, not om_dfrbp_1" in capsys.readouterr().err
+    assert "omvote.block: copy cnt_reg1_b is missing, not om_dfrbp_1" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("setup, hold", [(0.046, 0.031), (0.031, 0.046)])
@@ -372,7 +382,7 @@ def clock_paths(text):
 def buffer_rise(lookup):
     from liberty.parser import parse_liberty
 
-    library = parse_liberty((ROOT / "build" / "lib" / "omvote_row_slow_3p00V_125C.lib").read_text())
+    library = parse_liberty((ROOT / "build" / "lib" / "omvote_slow_3p00V_125C.lib").read_text())
     cell = [group for group in library.get_groups("cell") if str(group.args[0]) == "om_buf_2"][0]
     output = [group for group in cell.get_groups("pin") if str(group.args[0]) == "X"][0]
     table = output.get_groups("timing")[0].get_groups("cell_rise")[0]

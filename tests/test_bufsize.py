@@ -187,7 +187,7 @@ def test_drawn_stage_delay_agrees_with_the_two_liberty_arcs_edge_by_edge(lookup)
     from liberty.parser import parse_liberty
 
     corner = bufsize.CHOSEN_AT
-    library = parse_liberty((ROOT / "lib" / f"omvote_row_{corner}.lib").read_text())
+    library = parse_liberty((ROOT / "lib" / f"omvote_{corner}.lib").read_text())
     buffer = [group for group in library.get_groups("cell") if str(group.args[0]) == "om_buf_2"][0]
     pin_a = [group for group in buffer.get_groups("pin") if str(group.args[0]) == "A"][0]
     inverter, buf = arc(library, "om_inv_1", "Y"), arc(library, "om_buf_2", "X")

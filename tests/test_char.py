@@ -19,7 +19,7 @@ from omvote.char import verilog as model
 
 ROOT  = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
-LIBS  = {corner: ROOT / "build" / "lib" / f"omvote_row_{corner}.lib"
+LIBS  = {corner: ROOT / "build" / "lib" / f"omvote_{corner}.lib"
          for corner in ("typ_3p30V_25C", "slow_3p00V_125C")}
 
 # ----------------------------------------------------------------------------
@@ -272,7 +272,7 @@ def typical_without_arc(cell, pin, related):
 @pytest.mark.parametrize("corner", sorted(LIBS))
 def test_liberty_has_every_cell_with_the_lef_area(corner):
     library = parse_liberty(LIBS[corner].read_text())
-    assert LIBS[corner].read_text().startswith(f"/* omvote_row_{corner}.lib : written by omvote.char")
+    assert LIBS[corner].read_text().startswith(f"/* omvote_{corner}.lib : written by omvote.char")
     for cell in list(cells.PHYSICAL) + list(cells.LOGIC) + list(cells.CONSTANT):
         width, height, _ = lef.read_macros((ROOT / "lef" / f"{cell}.lef").read_text())[cell]
         assert float(cell_group(library, cell).get("area")) == pytest.approx(width * height, abs=1e-4)
@@ -282,7 +282,10 @@ def test_committed_liberty_and_verilog_name_their_generator():
     for path in (ROOT / "lib").glob("*.lib"):
         assert "written by omvote.char" in path.read_text().splitlines()[0]
     # the current-mode models are sources, not built from a Liberty file
-    row = tomllib.loads((ROOT / "signoff" / "omvote_row.toml").read_text())["library"]["cells"]
+    config = tomllib.loads((ROOT / "signoff" / "omvote.toml").read_text())
+    blocks = {cell["name"] for cell in config["cell"] if cell.get("row") is False}
+    row = [cell for cell in config["library"]["cells"] if cell not in blocks]
+    assert len(row) == 8
     for cell in row:
         assert "Written by omvote.char.verilog" in (ROOT / "verilog" / f"{cell}.v").read_text()
 
@@ -424,7 +427,7 @@ def test_char_job_without_its_extracted_netlist_fails(tmp_path):
     from omvote.char import __main__ as char
 
     (tmp_path / "signoff").mkdir()
-    shutil.copyfile(ROOT / "signoff" / "omvote_row.limits.toml", tmp_path / "signoff" / "omvote_row.limits.toml")
+    shutil.copyfile(ROOT / "signoff" / "omvote.limits.toml", tmp_path / "signoff" / "omvote.limits.toml")
     with pytest.raises(char.CharError, match="no extracted netlist"):
         char.job("om_inv_1", "typ_3p30V_25C", (0, 0), tmp_path)
     with pytest.raises(char.CharError, match="no extracted netlist"):

@@ -506,7 +506,7 @@ def test_stated_swing_is_the_dc_least(corner, tmp_path):
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_configured_low_level_is_the_stage_low_output(corner, tmp_path):
-    # the logic check drives the voter at the level line of signoff/omvote_cml.toml
+    # the logic check drives the voter at the level line of signoff/omvote.toml
     low = figures.need(runs.operating_point(corner, ROOT, runs=tmp_path), "stage_low")
     vdd = corners.read(ROOT / cml.LIMITS)[corner]["vdd"]
     levels = figures.input_low_levels(ROOT / cml.CONFIG)

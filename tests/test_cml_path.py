@@ -1,5 +1,5 @@
 # ============================================================================
-# test_cml_path.py : macro grid and the routed EDS voting path probe
+# test_cml_path.py : macro grid and the routed EDS voting path
 # ============================================================================
 
 import pathlib
@@ -15,6 +15,7 @@ CASES  = ROOT / "tests" / "cases"
 FINAL  = ROOT / cmlpath.RESULTS / "6_final.v"
 DEF    = ROOT / cmlpath.RESULTS / "6_final.def"
 RTL    = ROOT / cmlpath.RTL
+PROBE  = ROOT / cmlpath.DESIGNS["om_cml_path"].rtl
 
 # blocks of the LEF folder that the probe does not place
 UNPLACED = ("om_cmlmaj3_bdd", "om_cmlbias")
@@ -117,7 +118,7 @@ def test_final_netlist_keeps_every_current_mode_net_of_the_rtl():
 
 
 def test_a_buffer_on_the_vbn_port_fails():
-    faults, _ = cmlpath.current_mode_faults(RTL.read_text(), (CASES / "om_cml_path_vbn_buffered.v").read_text())
+    faults, _ = cmlpath.current_mode_faults(PROBE.read_text(), (CASES / "om_cml_path_vbn_buffered.v").read_text())
     assert len(faults) == 4
     assert "voter/VBN is on net_vbn, not vbn; added input1/X; lost vbn" in faults
     assert all(fault.split("/")[0] in ("stage_a", "stage_b", "stage_c", "voter") for fault in faults)
@@ -128,38 +129,49 @@ def test_exchanged_voter_outputs_fail():
     assert final.count(".Y(y),") == 1 and final.count(".Y_N(y_n));") == 1
     swapped = final.replace(".Y(y),", ".Y(TMP),").replace(".Y_N(y_n));", ".Y_N(y));").replace(".Y(TMP),", ".Y(y_n),")
     faults, _ = cmlpath.current_mode_faults(RTL.read_text(), swapped)
-    assert faults == ["voter/Y is on y_n, not y; added y_n; lost y", "voter/Y_N is on y, not y_n; added y; lost y_n"]
+    assert faults == ["path_voter/Y is on y_n, not y; added y_n; lost y",
+                      "path_voter/Y_N is on y, not y_n; added y; lost y_n"]
 
 
 def test_a_block_of_another_cell_fails():
-    final = FINAL.read_text().replace("om_cmos2cml stage_b", "om_cmlmaj3_eds stage_b")
+    final = FINAL.read_text().replace("om_cmos2cml path_stage_b", "om_cmlmaj3_eds path_stage_b")
     faults, _ = cmlpath.current_mode_faults(RTL.read_text(), final)
-    assert faults == ["block stage_b is om_cmlmaj3_eds in the final netlist, not om_cmos2cml"]
+    assert faults == ["block path_stage_b is om_cmlmaj3_eds in the final netlist, not om_cmos2cml"]
 
 
 def test_a_block_the_rtl_does_not_hold_fails():
-    extra = " om_cmos2cml stage_d (.A(q_a), .A_N(qn_a), .VBN(), .Y(), .Y_N());\nendmodule"
+    extra = " om_cmos2cml path_stage_d (.A(path_q_a), .A_N(path_qn_a), .VBN(), .Y(), .Y_N());\nendmodule"
     faults, _ = cmlpath.current_mode_faults(RTL.read_text(), FINAL.read_text().replace("endmodule", extra))
-    assert faults == ["block stage_d (om_cmos2cml) is in the final netlist and not in the RTL"]
+    assert faults == ["block path_stage_d (om_cmos2cml) is in the final netlist and not in the RTL"]
 
 
 def test_a_fifth_pin_on_vbn_fails_at_every_vbn_pin():
     extra = " om_inv_1 tap_vbn (.A(vbn), .Y());\nendmodule"
     faults, _ = cmlpath.current_mode_faults(RTL.read_text(), FINAL.read_text().replace("endmodule", extra))
-    assert len(faults) == 4 and "voter/VBN is on vbn, which joins other pins; added tap_vbn/A" in faults
+    assert len(faults) == 4 and "path_voter/VBN is on vbn, which joins other pins; added tap_vbn/A" in faults
 
 
 def test_a_stage_input_buffered_is_no_current_mode_fault():
     """The stages' A and A_N are CMOS inputs, which the flow may repair."""
     final = FINAL.read_text()
-    rtl = RTL.read_text().replace(".A(q_a), .A_N(qn_a), .VBN(vbn)", ".A(q_a), .A_N(qn_b), .VBN(vbn)")
-    assert rtl != RTL.read_text()
+    assert RTL.read_text().count(".A_N(path_qn_a)") == 1
+    rtl = RTL.read_text().replace(".A_N(path_qn_a)", ".A_N(path_qn_b)")
     assert cmlpath.current_mode_faults(rtl, final)[0] == []
+
+
+def test_a_bus_is_read_bit_by_bit_and_an_escaped_name_without_its_escape():
+    ports, instances = cmlpath.read_netlist("module m (a, y); input [1:0] a; output y; wire [3:2] n;\n"
+                                            "om_inv_1 \\u/1  (.A(a[1]), .Y(n[2])); om_inv_1 v (.A(n [2]), .Y(y));\n"
+                                            "endmodule")
+    assert ports == {"a[0]", "a[1]", "y"}
+    assert instances == {"u/1": ("om_inv_1", {"A": "a[1]", "Y": "n[2]"}),
+                         "v": ("om_inv_1", {"A": "n[2]", "Y": "y"})}
 
 
 @pytest.mark.parametrize("text, message", [
     ("", "holds 0 modules"),
-    ("module m (a); input [1:0] a; endmodule", "a bus is not read"),
+    ("module m (a); input [1:] a; endmodule", "unparsed bus"),
+    ("module m (a); input [1:0] a; om_inv_1 u (.A(a[x])); endmodule", "unparsed connection of u"),
     ("module m (a); input a; om_inv_1 u (.A(~a)); endmodule", "unparsed connection of u"),
     ("module m (a); input a; assign b = a; endmodule", "unparsed statement"),
     ("module m (a, b); input a; endmodule", "ports without a direction: b"),
@@ -171,10 +183,10 @@ def test_a_garbled_netlist_is_refused(text, message):
 
 def test_an_rtl_that_leaves_a_current_mode_pin_open_is_refused():
     rtl = RTL.read_text()
-    assert rtl.count(".VBN(vbn), .Y(y), .Y_N(y_n)") == 1
-    with pytest.raises(cmlpath.PathError, match=re.escape("the RTL leaves voter/VBN open")):
-        cmlpath.current_mode_faults(rtl.replace(".VBN(vbn), .Y(y), .Y_N(y_n)", ".VBN(), .Y(y), .Y_N(y_n)"),
-                                    FINAL.read_text())
+    voter = re.search(r"\.VBN\(vbn\),\s*\.Y\(y\),", rtl).group(0)
+    assert rtl.count(voter) == 1
+    with pytest.raises(cmlpath.PathError, match=re.escape("the RTL leaves path_voter/VBN open")):
+        cmlpath.current_mode_faults(rtl.replace(voter, voter.replace(".VBN(vbn)", ".VBN()")), FINAL.read_text())
 
 
 def test_an_rtl_without_blocks_is_refused():
@@ -183,15 +195,25 @@ def test_an_rtl_without_blocks_is_refused():
 
 
 # ----------------------------------------------------------------------------
-# Routed probe
+# Voting path in the routed block
 # ----------------------------------------------------------------------------
 
-def test_the_routed_probe_has_no_fault():
+def test_the_routed_path_has_no_fault():
     found = cmlpath.figures(ROOT)
     assert cmlpath.faults_of(found) == []
     assert found["violations"] == 0
     assert sorted(name for name, (cell, *_) in found["placed"].items() if cell in platform.BLOCKS) == \
-        ["stage_a", "stage_b", "stage_c", "voter"]
+        ["path_stage_a", "path_stage_b", "path_stage_c", "path_voter"]
+
+
+def test_the_block_reads_no_signoff_output_and_the_probe_needs_its_own(tmp_path):
+    assert "signoff output" not in cmlpath.paths(ROOT)
+    probe = cmlpath.paths(ROOT, "om_cml_path")
+    assert probe["signoff output"] == ROOT / "build" / "reports" / "cml_path_signoff.txt"
+    assert probe["rtl"] == PROBE and probe["def"].parts[-6:-1] == ("cml_path", "results", "omvote", "om_cml_path",
+                                                                   "base")
+    with pytest.raises(cmlpath.PathError, match="run make cml-path"):
+        cmlpath.figures(tmp_path, "om_cml_path")
 
 
 def test_rail_vias_match_the_hand_count():
@@ -204,11 +226,11 @@ def test_rail_vias_match_the_hand_count():
     with VDD, and the voter, on rows 5 to 7, twice with VDD and once with VSS.
     """
     vias = cmlpath.figures(ROOT)["vias"]
-    for stage in ("stage_a", "stage_b", "stage_c"):
+    for stage in ("path_stage_a", "path_stage_b", "path_stage_c"):
         assert vias[(stage, "VSS")] == {"Via1": 2, "Via2": 2, "Via3": 2, "Via4": 4}
         assert vias[(stage, "VDD")] == {"Via1": 2, "Via2": 2, "Via3": 2, "Via4": 2}
-    assert vias[("voter", "VDD")] == {"Via1": 13, "Via2": 13, "Via3": 13, "Via4": 26}
-    assert vias[("voter", "VSS")] == {"Via1": 14, "Via2": 14, "Via3": 14, "Via4": 14}
+    assert vias[("path_voter", "VDD")] == {"Via1": 13, "Via2": 13, "Via3": 13, "Via4": 26}
+    assert vias[("path_voter", "VSS")] == {"Via1": 14, "Via2": 14, "Via3": 14, "Via4": 14}
 
 
 def test_a_rail_without_vias_fails():
@@ -223,7 +245,7 @@ def test_a_rail_without_vias_fails():
                                                and 30.72 <= via[0] <= 41.28)]
             for net, found in vias.items()}
     faults = cmlpath.via_faults(cmlpath.rail_vias(placed, kept, abstracts))
-    assert faults == ["stage_b has no Via1 on its VDD rail"]
+    assert faults == ["path_stage_b has no Via1 on its VDD rail"]
 
 
 @pytest.mark.parametrize("orient, rect", [("N", (1.0, 2.0, 3.0, 4.0)), ("FN", (7.0, 2.0, 9.0, 4.0)),
@@ -267,9 +289,10 @@ def test_a_cut_route_log_fails(log, message):
 
 
 def test_a_failed_routed_check_and_violations_are_faults():
+    # as the probe's report reads it, with signoff's routed check run apart
     found = cmlpath.figures(ROOT)
     found["violations"] = 1
-    found["signoff"] = ["FAIL  routed       11 of 12 items passed, 9 s"] + found["signoff"][1:]
+    found["signoff"] = ["FAIL  routed       11 of 12 items passed, 9 s", "        pass lvs: 276 devices match"]
     assert cmlpath.faults_of(found) == ["1 detail-route violations",
                                         "signoff's routed check: FAIL  routed       11 of 12 items passed, 9 s"]
 
@@ -304,7 +327,7 @@ def test_signoff_routed_stops_at_the_next_check():
     assert verdict == "SIGNOFF FAIL omvote_cml"
 
 
-def copy_of_the_probe(target):
+def copy_of_the_block(target):
     """A project folder holding copies of the files that omvote.cmlpath reads."""
     for path in cmlpath.paths(ROOT).values():
         name = path.relative_to(ROOT)
@@ -313,21 +336,22 @@ def copy_of_the_probe(target):
     return target
 
 
-def test_main_passes_on_the_routed_probe_and_prints_its_report(tmp_path, capsys):
-    assert cmlpath.main(["--root", str(copy_of_the_probe(tmp_path))]) == 0
+def test_main_passes_on_the_routed_path_and_prints_its_report(tmp_path, capsys):
+    assert cmlpath.main(["--root", str(copy_of_the_block(tmp_path))]) == 0
     out, err = capsys.readouterr()
-    assert out.startswith("# om_cml_path, routed") and "Off the grid: none." in out
+    assert out.startswith("# om_tmr_top, the EDS voting path routed") and "Off the grid: none." in out
+    assert "## 6." not in out
     assert err == ""
 
 
 def test_main_fails_on_a_block_that_is_not_fixed(tmp_path, capsys):
-    root = copy_of_the_probe(tmp_path)
+    root = copy_of_the_block(tmp_path)
     path = root / cmlpath.RESULTS / "6_final.def"
     text = path.read_text()
-    assert text.count("- stage_a om_cmos2cml + FIXED") == 1
-    path.write_text(text.replace("- stage_a om_cmos2cml + FIXED", "- stage_a om_cmos2cml + PLACED"))
+    assert text.count("- path_stage_a om_cmos2cml + FIXED") == 1
+    path.write_text(text.replace("- path_stage_a om_cmos2cml + FIXED", "- path_stage_a om_cmos2cml + PLACED"))
     assert cmlpath.main(["--root", str(root)]) == 1
-    assert capsys.readouterr().err == "omvote.cmlpath: stage_a is PLACED, not FIXED\n"
+    assert capsys.readouterr().err == "omvote.cmlpath: path_stage_a is PLACED, not FIXED\n"
 
 
 def test_main_fails_on_a_missing_file(tmp_path, capsys):
@@ -354,7 +378,7 @@ def test_a_missing_flow_file_fails(tmp_path):
 
 @pytest.mark.parametrize("change, message", [
     (("END VIAS", "END VIA"), "the DEF has no VIAS section"),
-    (("+ FIXED ( 4800 4620 ) N", "+ UNPLACED"), "component stage_a names no cell or is not placed"),
+    (("+ FIXED ( 4800 4620 ) N", "+ UNPLACED"), "component path_stage_a names no cell or is not placed"),
 ])
 def test_a_garbled_def_fails(change, message):
     text = DEF.read_text()

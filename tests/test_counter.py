@@ -53,7 +53,7 @@ def test_bench_catches_a_sum_that_reads_the_wrong_gate(tmp_path):
 def test_rtl_writes_three_copies_of_every_bit_as_cells_of_their_own():
     names = re.findall(r"^\s*om_dfrbp_1\s+(\S+)\s*\(", RTL.read_text(), re.M)
     assert tuple(names) == block.COPIES
-    assert len(re.findall(r"^\s*om_maj3_1\s", RTL.read_text(), re.M)) == block.REQUIRED["om_maj3_1"]
+    assert len(re.findall(r"^\s*om_maj3_1\s", RTL.read_text(), re.M)) == block.COUNTER_CELLS["om_maj3_1"]
 
 
 # ----------------------------------------------------------------------------

@@ -176,7 +176,7 @@ import subprocess
 from liberty.parser import parse_liberty
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-LIB  = ROOT / "build" / "lib" / "omvote_row_typ_3p30V_25C.lib"
+LIB  = ROOT / "build" / "lib" / "omvote_typ_3p30V_25C.lib"
 
 
 def simulate(folder, text):

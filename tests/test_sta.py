@@ -10,7 +10,7 @@ from omvote.char import sta
 
 ROOT  = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
-LIBS  = [ROOT / "lib" / f"omvote_row_{corner}.lib" for corner in ("typ_3p30V_25C", "slow_3p00V_125C")]
+LIBS  = [ROOT / "lib" / f"omvote_{corner}.lib" for corner in ("typ_3p30V_25C", "slow_3p00V_125C")]
 
 DROPPED = "om_dfrbp_1: RESET_B -> Q_N Reg Set/Clr v -> ^ is written but OpenSTA dropped it"
 
@@ -95,13 +95,13 @@ def test_missing_sta_fails(monkeypatch):
 
 def test_sta_warning_of_an_unknown_cell_fails():
     with pytest.raises(sta.StaError, match="Warning"):
-        sta.sta_arcs(LIBS[0], "omvote_row_typ_3p30V_25C", ["om_inv_1", "om_nocell"])
+        sta.sta_arcs(LIBS[0], "omvote_typ_3p30V_25C", ["om_inv_1", "om_nocell"])
 
 
 REPORT = """omvote-cell om_inv_1
 Cell om_inv_1
-Library omvote_row_typ_3p30V_25C
-File lib/omvote_row_typ_3p30V_25C.lib
+Library omvote_typ_3p30V_25C
+File lib/omvote_typ_3p30V_25C.lib
  VDD power
  VSS ground
  A input 0.00-0.00

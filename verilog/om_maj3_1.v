@@ -1,7 +1,7 @@
 // ============================================================================
 // om_maj3_1.v : static majority voter model
 // ============================================================================
-// Written by omvote.char.verilog from lib/omvote_row_typ_3p30V_25C.lib.
+// Written by omvote.char.verilog from lib/omvote_typ_3p30V_25C.lib.
 // Specify delays are the Liberty tables at 0.2 ns input slew and 0.01 pF load.
 
 `timescale 1ns/1ps

@@ -1,7 +1,7 @@
 // ============================================================================
 // om_tiehi.v : constant 1 tie cell model
 // ============================================================================
-// Written by omvote.char.verilog from lib/omvote_row_typ_3p30V_25C.lib.
+// Written by omvote.char.verilog from lib/omvote_typ_3p30V_25C.lib.
 
 `celldefine
 module om_tiehi (L_HI);

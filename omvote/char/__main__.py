@@ -1,5 +1,5 @@
 # ============================================================================
-# __main__.py : characterise the row cells and write their Liberty
+# __main__.py : characterise the row cells, write every cell's Liberty
 # ============================================================================
 
 import argparse
@@ -10,10 +10,11 @@ import shutil
 import sys
 import time
 
-from omvote import corners, lef, ngspice
+from omvote import cml, corners, lef, ngspice
 from omvote.char import cells, deck, flop, liberty, measure
 
 EXTRACTED = "build/extracted"
+NETLISTS  = "build/netlist"
 RUNS      = "build/run/char"
 
 
@@ -148,7 +149,8 @@ def assemble(cell, vdd, outputs):
 
 def areas(root):
     found = {}
-    for cell in list(cells.PHYSICAL) + list(cells.LOGIC) + list(cells.CONSTANT) + list(cells.SEQUENTIAL):
+    for cell in list(cells.PHYSICAL) + list(cells.LOGIC) + list(cells.CONSTANT) + list(cells.SEQUENTIAL) \
+            + list(cml.BLOCKS):
         path = pathlib.Path(root) / "build" / "lef" / f"{cell}.lef"
         if not path.is_file():
             raise CharError(f"no LEF {path}; run make lef")
@@ -173,6 +175,7 @@ def main(argv=None):
         if unknown:
             raise CharError(f"no locked corner {' '.join(unknown)}")
         sizes = areas(root)
+        blocks = {cell: lef.read_ports(root / NETLISTS / f"{cell}.spice", cell) for cell in cml.BLOCKS}
         every = list(cells.SEQUENTIAL) + list(cells.LOGIC) + list(cells.CONSTANT)
         work = [(cell, corner, point) for cell in every for corner in names for point in points(cell)]
         pool = concurrent.futures.ThreadPoolExecutor(max(1, args.workers))
@@ -221,8 +224,9 @@ def main(argv=None):
                 seconds = (sum(outputs[(cell, corner, point)][2] for point in points(cell))
                            + sum(taken for _, _, taken in mine.values()))
                 record.append(f"| {cell} | {corner} | {runs} | {seconds:.1f} |")
-            name = f"omvote_row_{corner}"
-            text = liberty.library(name, locked[corner], results, sizes, f"{EXTRACTED}/*.spice", flops, constants)
+            name = f"omvote_{corner}"
+            text = liberty.library(name, locked[corner], results, sizes, f"{EXTRACTED}/*.spice", flops, constants,
+                                   blocks)
             (out / f"{name}.lib").write_text(text)
             print(out / f"{name}.lib")
     except (CharError, corners.CornerError, measure.MeasureError, cells.CellError, lef.LefError,

@@ -1,5 +1,5 @@
 # ============================================================================
-# liberty.py : Liberty library of the row cells at one corner
+# liberty.py : Liberty library of every omvote cell at one corner
 # ============================================================================
 
 from liberty.types import Attribute, EscapedString, Group
@@ -11,6 +11,7 @@ ENERGY_TEMPLATE     = "energy_5x5"
 CONSTRAINT_TEMPLATE = "constraint_3x3"
 WIDTH_TEMPLATE      = "width_3"
 DRIVEN              = {"clear": "fall", "preset": "rise"}     # output edge of an asynchronous arc
+BLOCK_DIRECTIONS    = {"I": "input", "O": "output"}            # xschem pin kinds of a block's signals
 
 
 class LibertyError(Exception):
@@ -235,12 +236,31 @@ def physical_cell(cell, area):
     return Group("cell", [cell], [Attribute("area", f"{area:.6g}"), Attribute("dont_use", "true")], supply_pins())
 
 
+def block_cell(cell, area, ports):
+    """Current-mode block: its area and the direction of each signal pin, no function or arc.
+
+    Its outputs swing a few hundred millivolts below VDD, so no 50 % threshold
+    times them and the Liberty holds no table.
+    """
+    pins = []
+    for port, direction in ports:
+        if port in ("VDD", "VSS"):
+            continue
+        if direction not in BLOCK_DIRECTIONS:
+            raise LibertyError(f"{cell}: pin {port} has direction {direction}, which a block pin can't take")
+        pins.append(Group("pin", [port], [Attribute("direction", BLOCK_DIRECTIONS[direction])]))
+    if not pins:
+        raise LibertyError(f"{cell}: no signal pin")
+    return Group("cell", [cell], [Attribute("area", f"{area:.6g}"), Attribute("dont_use", "true")],
+                 supply_pins() + pins)
+
+
 # ----------------------------------------------------------------------------
 # Library
 # ----------------------------------------------------------------------------
 
-def library(name, corner, logic, areas, source, flops=None, constants=None):
-    """Liberty text of one corner; logic, flops and constants map each cell to its result."""
+def library(name, corner, logic, areas, source, flops=None, constants=None, blocks=None):
+    """Liberty text of one corner; logic, flops and constants map each cell to its result, blocks to its ports."""
     vdd, temp = corner["vdd"], corner["temp"]
     attributes = [
         Attribute("delay_model", "table_lookup"),
@@ -293,5 +313,6 @@ def library(name, corner, logic, areas, source, flops=None, constants=None):
     groups += [logic_cell(cell, areas[cell], logic[cell]) for cell in logic]
     groups += [constant_cell(cell, areas[cell], leakage) for cell, leakage in (constants or {}).items()]
     groups += [flop_cell(cell, areas[cell], result) for cell, result in (flops or {}).items()]
+    groups += [block_cell(cell, areas[cell], ports) for cell, ports in (blocks or {}).items()]
     text = str(Group("library", [name], attributes, groups))
     return f"/* {name}.lib : written by omvote.char from {source} */\n{text}\n"

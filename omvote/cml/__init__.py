@@ -2,8 +2,8 @@
 # __init__.py : omvote MCML voter benches, checks and runs
 # ============================================================================
 
-LIMITS   = "signoff/omvote_cml.limits.toml"
-CONFIG   = "signoff/omvote_cml.toml"
+LIMITS   = "signoff/omvote.limits.toml"
+CONFIG   = "signoff/omvote.toml"
 VOTER    = "om_cmlmaj3_eds"
 BDD      = "om_cmlmaj3_bdd"
 SHARED   = "om_cmlmaj3_bdd_shared"       # schematic case, the reduced BDD

@@ -14,10 +14,11 @@ current-mode voters om_cmlmaj3_eds and om_cmlmaj3_bdd, their input stage
 om_cmos2cml and the tail bias om_cmlbias, drawn as blocks with LEF
 abstracts. doc/template.md describes the row, doc/maj3.md
 the voter, doc/dfrbp.md the flip-flop, doc/buf.md the buffer and the tie
-cells, doc/char.md the characterisation, doc/block.md the routed TMR counter
-block and doc/cml.md the current-mode cells and their routed probe
-om_cml_path, and signoff/pending lists every
-cell, report, check and missed figure that is not met yet.
+cells, doc/char.md the characterisation, doc/block.md the routed block
+om_tmr_top (the TMR counter and the EDS voting path), doc/cml.md the
+current-mode cells and their routed probe om_cml_path, and doc/budget.md
+the CI time of each stage. signoff/pending lists every cell, report, check
+and missed figure that is not met yet.
 
 ## 1. Set-up
 
@@ -26,31 +27,35 @@ Two commands do all the set-up and work, from the repository root:
 | command | what it does |
 |---|---|
 | `make` | the main job: layouts, netlists, LEF abstracts, extraction, characterisation with Liberty and Verilog at both corners, the routed block, the routed probe of the current-mode voting path, the inverter threshold bench, the voter delay bench, the buffer sizing bench, the tap pitch, and the reports of om_cmlmaj3_eds, om_cmlmaj3_bdd and om_cmlbias |
-| `make test` | the views, the routed block and the routed probe, pytest, then `signoff run` on signoff/omvote_row.toml and on signoff/omvote_cml.toml, then prints signoff/pending |
+| `make test` | the views and the routed block, pytest, then `signoff run signoff/omvote.toml`, then prints signoff/pending |
 
-`bash .ci/run` installs what both need (Debian and PyPI packages, and this
-package with `pip install -e .`) and then calls `make test`.
+Both commands first write a Python venv under build/venv (with the system's
+site packages) and install this package into it with `pip install -e .`,
+so a fresh clone needs nothing else. Every step runs with the venv first on
+PATH. `bash .ci/run` installs the Debian packages that both need, runs the
+stages of the CI budget one after another (doc/budget.md) with `make test`
+as the last, and prints the wall time of each stage.
 
 ## 2. Tools
 
 The project needs these tools on PATH, as the `chip` machine provides them:
 KLayout with the kit's SG13_dev PCells, xschem, ngspice, OpenROAD with the
-OpenROAD flow scripts in $FLOW_HOME, OpenSTA (`sta`), Icarus Verilog, GNU
+OpenROAD flow scripts in $FLOW_HOME, OpenSTA (`sta`), Yosys, Icarus Verilog, GNU
 Make, Python 3.11, and `signoff`. `.ci/run` installs Icarus Verilog from
 Debian's iverilog package where the machine lacks it. The kit is found through `$PDK_ROOT/ihp-sg13g2`. This machine
 sets PDK to another kit, so the Makefile and every own script export
 PDK=ihp-sg13g2 for each tool step.
 
 `signoff` is the project's sign-off. It judges the layouts against the kit's
-DRC decks, the xschem netlists (its lvs), the LEF abstracts and, once they
-exist, the Verilog and Liberty views. The last line of its output decides:
+DRC decks, the xschem netlists (its lvs), the LEF abstracts, the Verilog and
+Liberty views and the routed block. The last line of its output decides:
 only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is
-listed in signoff/pending with its reason. Two configurations are run:
-signoff/omvote_row.toml holds the row cells and the routed block, and
-signoff/omvote_cml.toml the current-mode blocks, whose benches call
-`python3 -m omvote.cml` after each run (`post`), with the row cells and the
-routed probe om_cml_path, whose routed check reads every cell it uses. The second ends SIGNOFF
-OPEN while om_cml2cmos, which is not designed yet, holds a row in
+listed in signoff/pending with its reason. One configuration,
+signoff/omvote.toml, holds every cell of the library and includes the
+locked signoff/omvote.limits.toml. The benches of the current-mode blocks
+call `python3 -m omvote.cml` after each run (`post`), and its routed check
+judges om_tmr_top, the one block that uses every row cell. The run ends
+SIGNOFF OPEN while om_cml2cmos, which is not designed yet, holds a row in
 signoff/pending.
 
 The kit's own KLayout LVS runner can be run with `make lvs-klayout`. Its
@@ -78,12 +83,12 @@ outside build/.
 | `lef` | build/lef/CELL.lef and build/lef/omvote_site.lef, the current-mode blocks as CLASS BLOCK |
 | `extract` | build/extracted/CELL.spice of the logic cells, by `signoff extract` |
 | `extract-cml` | build/extracted/CELL.spice of om_cmos2cml and om_cmlmaj3_eds, by `signoff extract` |
-| `lib` | build/lib/omvote_row_CORNER.lib at typ_3p30V_25C and slow_3p00V_125C, by `python -m omvote.char` |
+| `lib` | build/lib/omvote_CORNER.lib at typ_3p30V_25C and slow_3p00V_125C, by `python -m omvote.char`: the row cells characterised, the current-mode blocks with their area and pin directions only |
 | `lib-arcs` | reads both Liberty files with OpenSTA and fails unless it builds exactly the arcs that each file writes |
 | `verilog` | build/verilog/CELL.v, models whose specify delays come from the typical Liberty |
 | `views` | copies the built LEF, Liberty and Verilog views into lef/, lib/ and verilog/ for commit |
 | `platform` | build/platform/omvote, the flow platform of the row cells and the current-mode blocks, with a macro grid of Metal4 straps on every block's rails |
-| `block` | the TMR counter block om_tmr_cnt4 through the OpenROAD flow in build/block, and build/reports/block.md with the clock tree, the buffers that each step added and the reset path through a copy's Q_N and its voter |
+| `block` | the routed block om_tmr_top (the TMR counter om_tmr_cnt4 and the EDS voting path om_cml_path, flattened by Yosys into build/rtl/om_tmr_top.v) through the OpenROAD flow in build/block, build/reports/block.md with the counter's clock tree, the buffers that each step added and the reset path through a copy's Q_N and its voter, and build/reports/block_path.md with the voting path's blocks on the row grid, the via arrays on every block rail and the current-mode nets against rtl/, failing on any fault |
 | `block-picture` | doc/block.png, the routed block drawn by KLayout, renewed only on request |
 | `vm` | build/reports/inv_vm.md, the om_inv_1 threshold against PMOS width |
 | `maj3-delay` | build/reports/maj3_delay.md, om_maj3_1 delay of every switching input against om_inv_1 at both corners |
@@ -95,9 +100,7 @@ outside build/.
 | `cml-abut` | build/reports/cml_abut.txt, the kit's KLayout DRC without density, each deck on one KLayout thread (review D7), on om_cmos2cml, om_cmlmaj3_eds, om_cmlmaj3_bdd and om_cmlbias placed on the row grid: each block in R0 and MY on row 0 and in MX and R180 on row 1 with columns of om_tap, om_inv_1 and om_dfrbp_1 beside it and filled rows above and below, each pair staggered by -2 to +2 rows and each pair stacked, with every composition named |
 | `cml-picture` | doc/cml_blocks.png, om_cmos2cml beside om_cmlmaj3_eds drawn by KLayout, renewed only on request |
 | `cml-wiring` | build/reports/cml_wiring.md, the wiring capacitance of Y and Y_N of om_cmos2cml and both voters from their extracted netlists, failing at 5 % apart or more |
-| `cml-path` | the routed probe om_cml_path (three om_dfrbp_1, three om_cmos2cml and om_cmlmaj3_eds, with a static reference voter) through the OpenROAD flow in build/cml_path, signoff's routed check alone on it, and build/reports/cml_path.md: the blocks on the row grid, the detail-route violations, the via arrays on every block rail, the current-mode nets against rtl/om_cml_path.v and signoff's routed result, failing on any fault |
-| `signoff` | `signoff-row` and `signoff-cml` |
-| `signoff-row` | `signoff run signoff/omvote_row.toml`, the row cells and the routed block |
-| `signoff-cml` | `signoff run signoff/omvote_cml.toml`, the current-mode blocks, the row cells and the routed probe |
+| `cml-path` | the routed probe om_cml_path (three om_dfrbp_1, three om_cmos2cml and om_cmlmaj3_eds, with a static reference voter) through the OpenROAD flow in build/cml_path, signoff's routed check alone on it (`-D routed=...`, which empties build/signoff/omvote), and build/reports/cml_path.md with the same checks as block_path.md and signoff's routed result; not run by `make test` |
+| `signoff` | `signoff run signoff/omvote.toml -v`, every cell and the routed block |
 | `release` | refuses while signoff/pending holds a row |
 | `lvs-klayout` | the kit's KLayout LVS runner on each cell |
