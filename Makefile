@@ -121,8 +121,10 @@ $(EXTRACTED) &: $(CHAR_CELLS:%=build/gds/%.gds) $(CHAR_CELLS:%=build/netlist/%.s
 $(CML_EXT) &: $(CML_GDS) $(CML_NET)
 	signoff extract signoff/omvote.toml $(CML_CELLS)
 
-# the current-mode blocks enter with their area and pin directions only
-$(LIB) &: $(EXTRACTED) $(ROW_LEF) $(CML_CELLS:%=build/lef/%.lef) $(CML_NET) $(CHAR_SRC) signoff/omvote.limits.toml
+# the current-mode blocks enter with their area, pin directions and the
+# capacitance of their CMOS inputs, simulated on their extracted netlists
+$(LIB) &: $(EXTRACTED) $(ROW_LEF) $(CML_CELLS:%=build/lef/%.lef) $(CML_NET) build/extracted/om_cmos2cml.spice \
+        build/extracted/om_cmlbias.spice $(CHAR_SRC) signoff/omvote.limits.toml
 	$(PYTHON) -m omvote.char --out build/lib --record build/reports/char.md
 
 # every arc that the Liberty writes must be one that OpenSTA builds

@@ -1255,7 +1255,7 @@ library (omvote_slow_3p00V_125C) {
     }
   }
   cell (om_cmos2cml) {
-    area : 146.362;
+    area : 146.3616;
     dont_use : true;
     pg_pin (VDD) {
       voltage_name : VDD;
@@ -1267,9 +1267,15 @@ library (omvote_slow_3p00V_125C) {
     }
     pin (A) {
       direction : input;
+      capacitance : 0.00382615;
+      rise_capacitance : 0.00382513;
+      fall_capacitance : 0.00382717;
     }
     pin (A_N) {
       direction : input;
+      capacitance : 0.00393793;
+      rise_capacitance : 0.00393693;
+      fall_capacitance : 0.00393893;
     }
     pin (VBN) {
       direction : input;
@@ -1282,7 +1288,7 @@ library (omvote_slow_3p00V_125C) {
     }
   }
   cell (om_cmlmaj3_eds) {
-    area : 891.475;
+    area : 891.4752;
     dont_use : true;
     pg_pin (VDD) {
       voltage_name : VDD;
@@ -1321,7 +1327,7 @@ library (omvote_slow_3p00V_125C) {
     }
   }
   cell (om_cmlmaj3_bdd) {
-    area : 671.933;
+    area : 671.9328;
     dont_use : true;
     pg_pin (VDD) {
       voltage_name : VDD;

@@ -1255,7 +1255,7 @@ library (omvote_typ_3p30V_25C) {
     }
   }
   cell (om_cmos2cml) {
-    area : 146.362;
+    area : 146.3616;
     dont_use : true;
     pg_pin (VDD) {
       voltage_name : VDD;
@@ -1267,9 +1267,15 @@ library (omvote_typ_3p30V_25C) {
     }
     pin (A) {
       direction : input;
+      capacitance : 0.00357277;
+      rise_capacitance : 0.00357315;
+      fall_capacitance : 0.00357239;
     }
     pin (A_N) {
       direction : input;
+      capacitance : 0.00368629;
+      rise_capacitance : 0.00368673;
+      fall_capacitance : 0.00368585;
     }
     pin (VBN) {
       direction : input;
@@ -1282,7 +1288,7 @@ library (omvote_typ_3p30V_25C) {
     }
   }
   cell (om_cmlmaj3_eds) {
-    area : 891.475;
+    area : 891.4752;
     dont_use : true;
     pg_pin (VDD) {
       voltage_name : VDD;
@@ -1321,7 +1327,7 @@ library (omvote_typ_3p30V_25C) {
     }
   }
   cell (om_cmlmaj3_bdd) {
-    area : 671.933;
+    area : 671.9328;
     dont_use : true;
     pg_pin (VDD) {
       voltage_name : VDD;

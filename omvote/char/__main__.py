@@ -11,7 +11,7 @@ import sys
 import time
 
 from omvote import cml, corners, lef, ngspice
-from omvote.char import cells, deck, flop, liberty, measure
+from omvote.char import blockpins, cells, deck, flop, liberty, measure
 
 EXTRACTED = "build/extracted"
 NETLISTS  = "build/netlist"
@@ -26,14 +26,15 @@ class CharError(Exception):
 # One ngspice run
 # ----------------------------------------------------------------------------
 
-def run(cell, folder, text, root):
-    """Run one deck in a fresh folder beside the cell's extracted netlist."""
+def run(cell, folder, text, root, extra=()):
+    """Run one deck in a fresh folder beside the cell's extracted netlist and any extra netlists."""
     netlist = pathlib.Path(root) / EXTRACTED / f"{cell}.spice"
     if not netlist.is_file():
         raise CharError(f"no extracted netlist {netlist}; run signoff extract first")
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
-    shutil.copyfile(netlist, folder / f"{cell}.spice")
+    for path in (netlist,) + tuple(extra):
+        shutil.copyfile(path, folder / pathlib.Path(path).name)
     (folder / "deck.sp").write_text(text)
     start = time.monotonic()
     output = ngspice.run(folder / "deck.sp", folder)
@@ -60,6 +61,22 @@ def job(cell, corner, point, root):
         name = f"slew{point[0]}_load{point[1]}"
     output, seconds = run(cell, root / RUNS / cell / corner / name, text, root)
     return placed, measure.parse(output, wanted), seconds
+
+
+def block_job(cell, corner, root):
+    """Input capacitance of a block's CMOS pins at one corner, {pin: {rise, fall}} in F."""
+    root = pathlib.Path(root)
+    header = corners.header(corner, root / corners.LIMITS)
+    vdd = corners.read(root / corners.LIMITS)[corner]["vdd"]
+    ports = lef.read_ports(root / NETLISTS / f"{cell}.spice", cell)
+    bias_ports = lef.read_ports(root / NETLISTS / f"{blockpins.BIAS_CELL}.spice", blockpins.BIAS_CELL)
+    text = blockpins.capacitance_deck(cell, ports, bias_ports, header)
+    folder = root / RUNS / cell / corner / "capacitance"
+    bias = root / EXTRACTED / f"{blockpins.BIAS_CELL}.spice"
+    if not bias.is_file():
+        raise CharError(f"no extracted netlist {bias}; run signoff extract first")
+    output, seconds = run(cell, folder, text, root, extra=(bias,))
+    return blockpins.capacitances(cell, measure.parse(output, blockpins.names(cell)), vdd), seconds
 
 
 def points(cell):
@@ -181,6 +198,8 @@ def main(argv=None):
         pool = concurrent.futures.ThreadPoolExecutor(max(1, args.workers))
         try:
             futures = {key: pool.submit(job, *key, root) for key in work}
+            pins = {(cell, corner): pool.submit(block_job, cell, corner, root)
+                    for cell in blockpins.CMOS_INPUTS for corner in names}
 
             # the searches need the CLK to Q delays of their own corner
             timing, searches = {}, {}
@@ -195,6 +214,7 @@ def main(argv=None):
                                                                      flop.deadline(test, references), root)
             outputs = {key: future.result() for key, future in futures.items()}
             constraints = {key: future.result() for key, future in searches.items()}
+            block_pins = {key: future.result() for key, future in pins.items()}
         finally:
             pool.shutdown(wait=True, cancel_futures=True)
 
@@ -224,18 +244,22 @@ def main(argv=None):
                 seconds = (sum(outputs[(cell, corner, point)][2] for point in points(cell))
                            + sum(taken for _, _, taken in mine.values()))
                 record.append(f"| {cell} | {corner} | {runs} | {seconds:.1f} |")
+            for cell in blockpins.CMOS_INPUTS:
+                record.append(f"| {cell} | {corner} | 1 | {block_pins[(cell, corner)][1]:.1f} |")
+            loads = {cell: block_pins[(cell, corner)][0] for cell in blockpins.CMOS_INPUTS}
             name = f"omvote_{corner}"
             text = liberty.library(name, locked[corner], results, sizes, f"{EXTRACTED}/*.spice", flops, constants,
-                                   blocks)
+                                   blocks, loads)
             (out / f"{name}.lib").write_text(text)
             print(out / f"{name}.lib")
     except (CharError, corners.CornerError, measure.MeasureError, cells.CellError, lef.LefError,
-            flop.SearchError, liberty.LibertyError, ngspice.SimulationError, OSError) as error:
+            flop.SearchError, liberty.LibertyError, ngspice.SimulationError, blockpins.BlockPinError,
+            OSError) as error:
         print(f"omvote.char: {error}", file=sys.stderr)
         return 1
 
     record.append("")
-    total = len(work) + sum(steps for _, steps, _ in constraints.values())
+    total = len(work) + len(block_pins) + sum(steps for _, steps, _ in constraints.values())
     record.append(f"{total} ngspice runs on {args.workers} workers, wall time {time.monotonic() - start:.1f} s")
     path = pathlib.Path(args.record)
     path.parent.mkdir(parents=True, exist_ok=True)

@@ -66,7 +66,7 @@ def output_pin(pin, function, timing):
 def cell_group(cell, area, leakage, groups):
     """Cell with its area and mean leakage; leakage lists W by state."""
     mean = sum(leakage) / len(leakage)
-    return Group("cell", [cell], [Attribute("area", f"{area:.6g}"),
+    return Group("cell", [cell], [Attribute("area", f"{area:.10g}"),
                                   Attribute("cell_leakage_power", f"{mean * 1e12:.6g}")], groups)
 
 
@@ -233,25 +233,35 @@ def constant_cell(cell, area, leakage):
 
 
 def physical_cell(cell, area):
-    return Group("cell", [cell], [Attribute("area", f"{area:.6g}"), Attribute("dont_use", "true")], supply_pins())
+    return Group("cell", [cell], [Attribute("area", f"{area:.10g}"), Attribute("dont_use", "true")], supply_pins())
 
 
-def block_cell(cell, area, ports):
-    """Current-mode block: its area and the direction of each signal pin, no function or arc.
+def block_cell(cell, area, ports, loads=None):
+    """Current-mode block: its area, the direction of each signal pin and the
+    capacitance of its CMOS inputs (loads, {pin: {rise, fall}} in F), no function or arc.
 
     Its outputs swing a few hundred millivolts below VDD, so no 50 % threshold
     times them and the Liberty holds no table.
     """
-    pins = []
+    pins, loads = [], loads or {}
     for port, direction in ports:
         if port in ("VDD", "VSS"):
             continue
         if direction not in BLOCK_DIRECTIONS:
             raise LibertyError(f"{cell}: pin {port} has direction {direction}, which a block pin can't take")
-        pins.append(Group("pin", [port], [Attribute("direction", BLOCK_DIRECTIONS[direction])]))
+        attributes = [Attribute("direction", BLOCK_DIRECTIONS[direction])]
+        if port in loads:
+            rise, fall = loads[port]["rise"] * 1e12, loads[port]["fall"] * 1e12
+            attributes += [Attribute("capacitance", f"{(rise + fall) / 2:.6g}"),
+                           Attribute("rise_capacitance", f"{rise:.6g}"),
+                           Attribute("fall_capacitance", f"{fall:.6g}")]
+        pins.append(Group("pin", [port], attributes))
+    unknown = sorted(set(loads) - {port for port, _ in ports})
+    if unknown:
+        raise LibertyError(f"{cell}: capacitance of {' '.join(unknown)}, which is no pin")
     if not pins:
         raise LibertyError(f"{cell}: no signal pin")
-    return Group("cell", [cell], [Attribute("area", f"{area:.6g}"), Attribute("dont_use", "true")],
+    return Group("cell", [cell], [Attribute("area", f"{area:.10g}"), Attribute("dont_use", "true")],
                  supply_pins() + pins)
 
 
@@ -259,8 +269,9 @@ def block_cell(cell, area, ports):
 # Library
 # ----------------------------------------------------------------------------
 
-def library(name, corner, logic, areas, source, flops=None, constants=None, blocks=None):
-    """Liberty text of one corner; logic, flops and constants map each cell to its result, blocks to its ports."""
+def library(name, corner, logic, areas, source, flops=None, constants=None, blocks=None, loads=None):
+    """Liberty text of one corner; logic, flops and constants map each cell to its result, blocks to its
+    ports, and loads a block to the capacitance of its CMOS inputs."""
     vdd, temp = corner["vdd"], corner["temp"]
     attributes = [
         Attribute("delay_model", "table_lookup"),
@@ -313,6 +324,6 @@ def library(name, corner, logic, areas, source, flops=None, constants=None, bloc
     groups += [logic_cell(cell, areas[cell], logic[cell]) for cell in logic]
     groups += [constant_cell(cell, areas[cell], leakage) for cell, leakage in (constants or {}).items()]
     groups += [flop_cell(cell, areas[cell], result) for cell, result in (flops or {}).items()]
-    groups += [block_cell(cell, areas[cell], ports) for cell, ports in (blocks or {}).items()]
+    groups += [block_cell(cell, areas[cell], ports, (loads or {}).get(cell)) for cell, ports in (blocks or {}).items()]
     text = str(Group("library", [name], attributes, groups))
     return f"/* {name}.lib : written by omvote.char from {source} */\n{text}\n"

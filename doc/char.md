@@ -8,8 +8,16 @@ ngspice at each corner of the locked limits, typ_3p30V_25C (tt, 3.3 V,
 25 C) and slow_3p00V_125C (ss, 3.0 V, 125 C). Every run loads the kit's
 .spiceinit and the section of cornerMOShv.lib that the corner's process
 names, runs on one thread in batch mode, measures with .meas and writes no
-rawfile. It writes lib/omvote_row_CORNER.lib with liberty-parser, and `make
-verilog` writes the Verilog models from the typical library.
+rawfile. It writes lib/omvote_CORNER.lib with liberty-parser, and `make
+verilog` writes the Verilog models from the typical library. The same file
+holds the current-mode blocks with their LEF area and pin directions, and
+the input capacitance of the CMOS inputs A and A_N of om_cmos2cml, which
+the flip-flop copies drive. That capacitance is the charge of each input
+over a rail-to-rail ramp of 0.2 ns with the other input low and VBN from
+om_cmlbias at 30 uA, on the extracted netlists (omvote/char/blockpins.py,
+one ngspice run a corner). tests/test_blockpins.py compares it at the
+typical corner with a second simulation that shares charge through a
+100 fF series capacitor.
 
 The delay, transition and energy tables have 5 x 5 points, listed below.
 Delays are taken at 50 % of the supply and transitions from 20 to 80 %. The

@@ -489,9 +489,11 @@ schematic.
 
 ## 10. Sign-off
 
-signoff/omvote_cml.toml lists om_cmos2cml, om_cmlmaj3_eds, om_cmlmaj3_bdd
+signoff/omvote.toml lists om_cmos2cml, om_cmlmaj3_eds, om_cmlmaj3_bdd
 and om_cmlbias as blocks (`row = false`) with their GDS, xschem netlists,
-LEF abstracts and Verilog models. Every bench and every block's fixture
+LEF abstracts and Verilog models, beside the row cells. Until 2026-12-21
+they were judged in a configuration of their own, signoff/omvote_cml.toml,
+and the runs named below are of that configuration. Every bench and every block's fixture
 biases VBN through an om_cmlbias fed with 30 uA. The run of `signoff run
 signoff/omvote_cml.toml` of 2026-12-21 passed drc, lvs, pex, lef, original
 and rebuilt for the four blocks, logic for om_cmos2cml and both voters at
@@ -540,7 +542,7 @@ below compares the two, from the run of `make cml-report` of 2026-12-20
 | slow_3p00V_125C | 2.5213 | 2.5210 | -0.3 |
 
 tests/test_cml.py simulates the stage's low output at both corners and
-requires the level of every voter input in signoff/omvote_cml.toml within
+requires the level of every voter input in signoff/omvote.toml within
 10 mV of it, so a change of sizing that moves the stage's output fails
 until the line is written again. A second test compares the stage's low
 output at tt with VDD less the drop of one bare load at 30 uA from
@@ -558,7 +560,10 @@ built of om_maj3_1 with tie cells as NAND and NOR and one om_inv_1. Both
 outputs leave through om_buf_2. `make cml-path` runs the OpenROAD flow
 with block/om_cml_path.mk, and omvote/cmlpath.py writes
 build/reports/cml_path.md from its final DEF, netlist and route log and
-from signoff's routed check.
+from signoff's routed check. The same path, with the same placement, is the
+instance path of the judged block om_tmr_top (doc/block.md), and `make
+block` runs the same checks on it into build/reports/block_path.md. CI runs
+the block, not the probe.
 
 The static part is there for two reasons. The study can compare both voters
 in one block, and signoff's routed check asks the block to use every row
@@ -657,14 +662,17 @@ here, and no block is placed in R180.
 ### 11.3 Configuration
 
 The routed LVS reads the schematic of every cell in the DEF, so the
-configuration that judges om_cml_path must list the row cells too. A third
-configuration would have to include a locked limits file of its own name,
-and there is none, so the row cells are added to signoff/omvote_cml.toml
-with their Liberty at both corners. That run then judges, for the row
-cells, the same drawn, Liberty, arcs and logic checks as omvote_row does,
-and nothing less for the blocks. The liberty check asks every cell of the
-Liberty to be listed, and the routed check asks every listed row cell to
-be used, which is why the probe uses all eight.
+configuration that judges a routed path must list the row cells too. The
+row cells were first added to signoff/omvote_cml.toml for the probe, so
+that configuration judged their Liberty, arcs and logic a second time
+beside signoff/omvote_row.toml (design review, T2). One configuration,
+signoff/omvote.toml, now holds every cell, and its routed check judges
+om_tmr_top, which holds the counter and this path (doc/block.md). The
+probe stays a flow of its own (`make cml-path`), whose report takes
+signoff's routed check alone on the probe with `-D routed=...`. The liberty
+check asks every cell of the Liberty to be listed, and the routed check
+asks every listed row cell to be used, which is why the probe uses all
+eight.
 
 ## 12. om_cmlbias
 
@@ -699,10 +707,11 @@ The pins and devices are listed below.
 
 The cell is drawn as a block three rows high and 7.20 um wide (section 8).
 verilog/om_cmlbias.v holds the pins alone, since VBN is an analog level, so
-signoff/omvote_cml.toml names the bench dc_bias and its row mirror_bias in
-place of the logic check for this cell. Every bench of the voters and the
-fixture of each block in signoff/omvote_cml.toml take VBN from an
-om_cmlbias fed with 30 uA.
+signoff/omvote.toml names the bench dc_bias and its row mirror_bias in
+place of the logic check for this cell, and lists IREF as a bias port,
+which takes a reference current and carries no signal. Every bench of the
+voters and the fixture of each block in signoff/omvote.toml take VBN from
+an om_cmlbias fed with 30 uA.
 
 bench/dc_bias.sp sweeps IREF from 10 to 100 uA into om_cmlbias and reads
 the current of one tail device of the voters' size, whose drain is held
@@ -905,7 +914,7 @@ A test holds the typical corner within 5 %.
 
 ### 13.5 Sign-off
 
-om_cmlmaj3_bdd is listed in signoff/omvote_cml.toml as a block with its
+om_cmlmaj3_bdd is listed in signoff/omvote.toml as a block with its
 GDS, xschem netlist, LEF abstract, Verilog model and the benches dc_bdd
 and tran_bdd, and with the input levels and fixture of om_cmlmaj3_eds.
 The run of `signoff run signoff/omvote_cml.toml` of 2026-12-21 passed

@@ -14,7 +14,7 @@ doc/cml.md gives their sizing, layout and figures. om_cml2cmos is not built
 yet, and signoff/pending holds a row for it.
 
 The cells are judged by the locked specification rows of
-signoff/omvote_cml.limits.toml, which hold each voter to a voltage swing ratio
+signoff/omvote.limits.toml, which hold each voter to a voltage swing ratio
 (VSR, I_on / I_SS) of 95 % or more and to its stated swing within 5 % at both
 corners.
 

@@ -151,7 +151,7 @@ it (pSD.d1), so that the band runs on across every tap.
 
 ## 5. Fault
 
-The fault dfrbp_d_reset_swapped of signoff/omvote_row.toml applies
+The fault dfrbp_d_reset_swapped of signoff/omvote.toml applies
 tests/faults/dfrbp_d_reset_swapped.patch, which exchanges D and RESET_B in
 the schematic and the layout generator of om_dfrbp_1 only. Its build remakes
 the netlist and the GDS of the cell, and its Verilog model, Liberty and LEF
