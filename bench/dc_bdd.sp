@@ -48,8 +48,11 @@ xuc_lo1 vdd 0   vdd 0   0   0   vbn vdd path
 xuc_hi0 0   vdd 0   vdd vdd vdd vbn vdd path
 xuc_hi1 vdd 0   vdd 0   vdd vdd vbn vdd path
 
-* A DC measure needs two points, so a spare source is swept.
+* A DC measure needs two points, so a spare source is swept. The sparse
+* solver KLU finds the same operating points of the twenty paths in about
+* half the time, which each mismatch sample of the sign-off run repeats.
 vsweep sweep 0 0
+.options klu
 .dc vsweep 0 1 1
 
 * set current
