@@ -1630,3 +1630,127 @@ on 2026-12-21, and the suites that read the changed code passed.
        each rule's places sorted, and the results are compared as
        dictionaries.
      - abut_no_drc, abut
+
+14. Cases of the CI budget and the one configuration
+====================================================
+
+The reading of the CI budget and the report checkpoints (design review,
+cases T1 to T5) found that CI of commit f29414d took 1,830 s on one machine
+and 2,562 to 2,743 s on another, on 2 cores, against the 60 minutes of the
+specification, and that the finished brief would pass that limit. Cases T2
+and T3 bind the repair below. T1, T4 and T5 bind the report checkpoints,
+which come with reports/cml.md and stay open until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 27 27 24 10
+
+   * - id
+     - severity
+     - failing case
+     - fix, or reason for none
+     - test or run
+     - status
+   * - T1
+     - high
+     - A transient checkpoint of a whole voter deck runs all six paths
+       (79 to 85 s at one thread), so the checkpoints of a report would
+       take about 20 min on 2 cores against 3 min.
+     - None yet: the checkpoints come with reports/cml.md, which is not
+       written yet (signoff/pending, brief:cml_sweeps).
+     - none yet
+     - open
+   * - T2
+     - high
+     - The routed check of signoff/omvote_cml.toml read every master of
+       the probe's DEF and needed every listed row cell used, so the row
+       cells' drawn views, Liberty, arcs and logic were judged twice, once
+       in each configuration.
+     - One configuration, signoff/omvote.toml, holds all twelve cells and
+       includes the locked signoff/omvote.limits.toml. Its routed check
+       judges om_tmr_top, one block of the counter and the EDS voting path
+       (doc/block.md). One Liberty file a corner holds every cell, the
+       blocks with their area, pin directions and the input capacitance
+       of om_cmos2cml's CMOS pins. signoff/omvote_row.toml and
+       signoff/omvote_cml.toml are gone, and their limits files stay as
+       copies of the lock.
+     - RUN_T2
+     - closed
+   * - T3
+     - high
+     - Priced from measured counts, the finished brief needs about 64 min
+       of CI on 2 cores, and no stage's time was printed.
+     - .ci/run prints the wall time of each stage of the plan's section 14
+       and whether it is inside its budget. make and make test write the
+       venv under build/ themselves. RUN_T3
+     - RUN_T3B
+     - STATUS_T3
+   * - T4
+     - high
+     - An end-point checkpoint at ss and 100 uA fails every landing, and
+       a boundary between pass and miss can move while the nominal and
+       end points hold.
+     - None yet: binds the checkpoints of reports/cml.md.
+     - none yet
+     - open
+   * - T5
+     - medium
+     - Y and Y_N of om_cmlmaj3_bdd exchanged move the worst figures over
+       both backgrounds by at most 1.8 %.
+     - None yet: binds the transient checkpoints of reports/cml.md.
+     - none yet
+     - open
+
+The repair itself found the cases below, each in a run of this work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 27 27 24 10
+
+   * - id
+     - severity
+     - failing case
+     - fix, or reason for none
+     - test or run
+     - status
+   * - G1
+     - high
+     - Tried as a new user would, ``make`` on a fresh clone stopped with
+       "No module named 'liberty'", because only .ci/run made the venv
+       and installed the Python packages.
+     - The Makefile includes build/venv/omvote.mk, whose rule writes the
+       venv (with the system's site packages) and installs the package
+       into it before any other step, and puts the venv first on PATH for
+       every step. .ci/run no longer makes a venv or changes PATH.
+     - .ci/run on a clean clone (RUN_G1), which calls make with no venv
+       on PATH.
+     - closed
+   * - G2
+     - high
+     - With the blocks in the Liberty files, signoff's liberty check
+       refused om_cmos2cml (A and A_N have no capacitance) and om_cmlbias
+       (IREF has no capacitance): a block pin that is not listed under
+       ``levels`` or ``bias`` needs a capacitance.
+     - A and A_N of om_cmos2cml are CMOS inputs that the flip-flops drive,
+       so their capacitance is now simulated on the extracted netlists
+       (omvote/char/blockpins.py) and written at both corners. IREF takes
+       a reference current and carries no signal, so it is listed as a
+       bias port of om_cmlbias.
+     - tests/test_blockpins.py (refusals, both orders, a charge just past
+       zero, the second simulation by charge sharing, 0.7 % apart at
+       typ_3p30V_25C); the liberty check of RUN_G1.
+     - closed
+   * - G3
+     - high
+     - With the blocks in the Liberty files, signoff's logic check took
+       its vector step of 1.8 ns from the library's tables instead of the
+       6 ns it used while the blocks had no Liberty, and both voters
+       missed the level of 1 (2.879 V against 2.95 V at
+       slow_3p00V_125C), so logic failed in the first run of the one
+       configuration.
+     - ``step_ns = 6`` on om_cmos2cml and both voters, the step of every
+       earlier run, with the reason in signoff/omvote.toml. The voters'
+       settling is a figure of reports/cml.md, not of the logic check.
+     - The logic check of RUN_G1.
+     - closed
+
