@@ -273,8 +273,12 @@ cml-picture: $(CML_GDS) omvote/abut.py omvote/block.py
 
 test: pytest signoff pending
 
+# One pytest worker a core. Tests that read one shared run carry one
+# xdist_group, and loadgroup gives each group to a single worker.
+PYTEST_WORKERS ?= $(shell nproc)
+
 pytest: lef lib verilog block cml-path $(CML_NET) $(SCH_NET)
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n $(PYTEST_WORKERS) --dist loadgroup tests
 
 signoff: signoff-row signoff-cml
 

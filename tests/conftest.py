@@ -47,3 +47,13 @@ def table_at(table, x, y):
 @pytest.fixture
 def lookup():
     return table_at
+
+
+# ----------------------------------------------------------------------------
+# Order of the run
+# ----------------------------------------------------------------------------
+
+def pytest_collection_modifyitems(items):
+    # Long tests go first, so that under xdist the short ones fill the gaps
+    # and the workers end together.
+    items.sort(key=lambda item: item.get_closest_marker("long") is None)

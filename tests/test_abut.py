@@ -510,6 +510,7 @@ def test_runner_past_its_time_out_is_killed_whole_and_fails(tmp_path):
 # Kit DRC runs
 # ----------------------------------------------------------------------------
 
+@pytest.mark.long
 def test_row_cell_blocks_compose_clean(tmp_path, capsys):
     # blocks built of the row cells themselves, so that any marker comes
     # from the composition and not from a block
@@ -518,6 +519,7 @@ def test_row_cell_blocks_compose_clean(tmp_path, capsys):
     assert capsys.readouterr().out.splitlines()[-1] == "the kit's KLayout DRC without density: 0 violations"
 
 
+@pytest.mark.long
 def test_row_cell_blocks_too_close_are_caught(tmp_path):
     # 0.1 um between the two blocks, so the four rails at their edges break M1.b
     chosen = [("stagger", abut.VOTER, "R0", abut.STAGE, "R0", 0)]
@@ -525,6 +527,7 @@ def test_row_cell_blocks_too_close_are_caught(tmp_path):
     assert abut.judged(*abut.run_drc(gds, tmp_path / "run")) == {"M1.b": 8}
 
 
+@pytest.mark.long
 def test_voter_beside_a_stage_too_close_fails_main_with_every_rule_named(tmp_path, monkeypatch, capsys):
     # 0.1 um between a voter and a stage: the ThickGateOx regions (TGO.e) and
     # the rails at the two edges (M1.b) come too close; the wells overlap,
@@ -538,5 +541,6 @@ def test_voter_beside_a_stage_too_close_fails_main_with_every_rule_named(tmp_pat
     assert rule_lines(out) == ["M1.b: 4", "TGO.e: 1"]
 
 
+@pytest.mark.long
 def test_drawn_blocks_abut_clean(tmp_path):
     assert abut.main(["--gds", str(GDS), "--run", str(tmp_path / "run")]) == 0

@@ -222,6 +222,7 @@ def test_clock_to_q_point_agrees_with_a_second_simulation(tmp_path):
     assert abs(rise - fall) > 0.05 * rise
 
 
+@pytest.mark.long
 def test_setup_point_agrees_with_a_second_simulation(tmp_path):
     # D and clock slew 0.2 ns is the middle of the 3 x 3 table
     setup = group_of(flop_pin("D"), "CLK", "setup_rising").get_groups("rise_constraint")[0].get_array("values")[1][1]

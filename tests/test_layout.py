@@ -87,6 +87,11 @@ def test_generator_without_output_fails(tmp_path):
 # Temporary folder of each klayout process
 # ----------------------------------------------------------------------------
 
+# The three generators refused below still load the kit's PCell library,
+# which writes and deletes its fixed file in the shared /tmp, so under
+# xdist they run one after another on one worker.
+
+@pytest.mark.xdist_group("shared_temporary_folder")
 def test_generator_with_missing_tmpdir_fails(tmp_path):
     process = start("om_fill_1", tmp_path / "om_fill_1.gds", tmp_path / "absent")
     output, _ = process.communicate(timeout=300)
@@ -95,6 +100,7 @@ def test_generator_with_missing_tmpdir_fails(tmp_path):
     assert not (tmp_path / "om_fill_1.gds").exists()
 
 
+@pytest.mark.xdist_group("shared_temporary_folder")
 def test_generator_with_unset_tmpdir_fails(tmp_path):
     process = start("om_fill_1", tmp_path / "om_fill_1.gds", None)
     output, _ = process.communicate(timeout=300)
@@ -103,6 +109,7 @@ def test_generator_with_unset_tmpdir_fails(tmp_path):
     assert not (tmp_path / "om_fill_1.gds").exists()
 
 
+@pytest.mark.xdist_group("shared_temporary_folder")
 def test_generator_with_shared_tmpdir_fails(tmp_path):
     process = start("om_fill_1", tmp_path / "om_fill_1.gds", "/tmp")
     output, _ = process.communicate(timeout=300)
@@ -124,6 +131,7 @@ def test_own_temp_folder_refuses_a_fallback(tmp_path, monkeypatch):
         own_temp_folder("om_probe")
 
 
+@pytest.mark.long
 @pytest.mark.parametrize("round_number", [1, 2])
 def test_eight_generators_at_once_each_write_their_layout(tmp_path, round_number):
     cells = ["om_tap", "om_fill_1", "om_inv_1"] * 3
