@@ -183,7 +183,14 @@ def arc(library, cell, pin):
     return output.get_groups("timing")[0]
 
 
-def test_drawn_stage_delay_agrees_with_the_two_liberty_arcs_edge_by_edge(lookup):
+@pytest.fixture(scope="session")
+def chosen_corner_run():
+    """bufsize's own run at the choosing corner, which two tests read."""
+    return bufsize.run_corner(bufsize.CHOSEN_AT, ROOT)
+
+
+@pytest.mark.xdist_group("bufsize_chosen_corner")
+def test_drawn_stage_delay_agrees_with_the_two_liberty_arcs_edge_by_edge(lookup, chosen_corner_run):
     from liberty.parser import parse_liberty
 
     corner = bufsize.CHOSEN_AT
@@ -195,7 +202,7 @@ def test_drawn_stage_delay_agrees_with_the_two_liberty_arcs_edge_by_edge(lookup)
     # The driver's input rises, so its output and X fall, and the reverse.
     # The bench has no wiring and the tables have, and the two edges lie 4 %
     # apart, so this catches a factor of 2 but not an exchanged edge.
-    bench = bufsize.run_corner(corner, ROOT)[bufsize.drawn()]
+    bench = chosen_corner_run[bufsize.drawn()]
     for edge in ("fall", "rise"):
         load = float(pin_a.get(f"{edge}_capacitance"))
         driver = lookup(inverter.get_groups(f"cell_{edge}")[0], 0.2, load)
@@ -204,20 +211,23 @@ def test_drawn_stage_delay_agrees_with_the_two_liberty_arcs_edge_by_edge(lookup)
         assert bench[edge] * 1e9 == pytest.approx(driver + stage, rel=0.10)
 
 
-def test_ranking_at_the_choosing_corner_holds_at_a_tenth_of_the_time_step(tmp_path):
+@pytest.mark.long
+@pytest.mark.xdist_group("bufsize_chosen_corner")
+def test_ranking_at_the_choosing_corner_holds_at_a_tenth_of_the_time_step(tmp_path, chosen_corner_run):
     # The drawn stage leads its neighbours by well under 1 ps, the deck's
     # time step. A second run at 0.1 ps with tighter tolerances must give
-    # every mean within 0.02 ps and the same least.
+    # every mean within 0.02 ps and the same least. The run at 1 ps is
+    # run_corner's own, the committed deck as it stands.
     from omvote import delay, ngspice
 
-    results = {}
-    for step, options in (("1p", ""), ("0.1p", ".options reltol=1e-5 vntol=1e-8\n")):
-        run_dir = tmp_path / step
-        deck = delay.prepare(bufsize.CHOSEN_AT, run_dir, ROOT, bufsize.DECK, ("om_inv_1",))
-        text = deck.read_text()
-        assert text.count(".tran 1p 11n") == 1
-        deck.write_text(text.replace(".tran 1p 11n", f"{options}.tran {step} 11n"))
-        results[step] = bufsize.parse(ngspice.run(deck, run_dir), bufsize.candidates(text))
+    results = {"1p": chosen_corner_run}
+    run_dir = tmp_path / "0.1p"
+    deck = delay.prepare(bufsize.CHOSEN_AT, run_dir, ROOT, bufsize.DECK, ("om_inv_1",))
+    text = deck.read_text()
+    assert text.count(".tran 1p 11n") == 1
+    deck.write_text(text.replace(".tran 1p 11n", ".options reltol=1e-5 vntol=1e-8\n.tran 0.1p 11n"))
+    results["0.1p"] = bufsize.parse(ngspice.run(deck, run_dir), bufsize.candidates(text))
+    assert sorted(results["0.1p"]) == sorted(results["1p"])
     assert bufsize.least(results["0.1p"]) == bufsize.least(results["1p"]) == bufsize.drawn()
     for name in results["1p"]:
         assert bufsize.mean(results["0.1p"][name]) == pytest.approx(bufsize.mean(results["1p"][name]), abs=0.02e-12)
