@@ -328,8 +328,16 @@ def test_shared_node_case_gives_the_reviews_upset(corner, upset, tmp_path):
     assert worst.name.startswith("ub_lo")
 
 
-def test_backgrounds_exchange_y_and_y_n(tmp_path):
-    tran = runs.tran_figures("typ_3p30V_25C", ROOT, runs=tmp_path, voter="bdd")
+@pytest.fixture(scope="session")
+def tran_typical(tmp_path_factory):
+    """The one tran_bdd run at typ_3p30V_25C, which two tests read."""
+    return runs.tran_figures("typ_3p30V_25C", ROOT, runs=tmp_path_factory.mktemp("tran_bdd"), voter="bdd")
+
+
+@pytest.mark.long
+@pytest.mark.xdist_group("bdd_tran_typical")
+def test_backgrounds_exchange_y_and_y_n(tran_typical):
+    tran = tran_typical
     found = figures.tran_summary(tran, "typ_3p30V_25C")
 
     # the pattern, not the output, sets the delay of one background
@@ -359,14 +367,16 @@ def test_corner_table_holds_both_corners():
     assert sorted(corners.read(ROOT / figures.LIMITS)) == sorted(CORNERS)
 
 
-def test_delays_against_a_second_measure(tmp_path):
+@pytest.mark.long
+@pytest.mark.xdist_group("bdd_tran_typical")
+def test_delays_against_a_second_measure(tran_typical, tmp_path):
     """tpLH and tpHL of Y on one path, measured again by .meas trig and targ lines.
 
     The second deck keeps the path xa_b1c0 alone and puts the midpoint of
     Y, taken from the first run's settled levels, into its targ values.
     """
     corner = "typ_3p30V_25C"
-    first = runs.tran_figures(corner, ROOT, runs=tmp_path / "first", voter="bdd")
+    first = tran_typical
     middle = (figures.need(first, "a_b1c0_y_high") + figures.need(first, "a_b1c0_y_low")) / 2
 
     text = (ROOT / "bench" / "tran_bdd.sp").read_text()
