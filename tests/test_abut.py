@@ -463,6 +463,19 @@ def test_runner_that_leaves_two_full_reports_refused(tmp_path):
         abut.run_drc(tmp_path / "abut.gds", tmp_path / "run", pdk_root=tmp_path)
 
 
+def test_runner_is_given_every_deck_but_density(tmp_path):
+    # a stand-in runner that records its arguments and leaves one clean report
+    stand_in_runner(tmp_path, "import pathlib, sys\n"
+                              f"pathlib.Path({str(tmp_path / 'argv')!r}).write_text('\\n'.join(sys.argv[1:]))\n"
+                              "run = pathlib.Path(next(a[10:] for a in sys.argv if a.startswith('--run_dir=')))\n"
+                              f"(run / 'abut_{abut.TOP}_full.lyrdb').write_text('')\n")
+    gds, run = tmp_path / "abut.gds", tmp_path / "run"
+    report, returncode = abut.run_drc(gds, run, pdk_root=tmp_path)
+    assert report == run / f"abut_{abut.TOP}_full.lyrdb" and returncode == 0
+    assert (tmp_path / "argv").read_text().splitlines() == [
+        f"--path={gds}", f"--topcell={abut.TOP}", f"--run_dir={run}", "--no_density", f"--density_thr={abut.THREADS}"]
+
+
 def ended(pid, polls=50):
     """True once a process is gone or a zombie, polled every 0.1 s a fixed number of times."""
     status = pathlib.Path(f"/proc/{pid}/status")
