@@ -15,17 +15,17 @@ from omvote import block, cmlpath
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
-# test files of the copy, each with the tests that one run takes
+# test file of the copy of each suite
 SUITES = {
-    "bufsize":     ("tests/test_bufsize.py", "not liberty and not tenth"),
-    "block":       ("tests/test_block.py", ""),
-    "counter":     ("tests/test_counter.py", ""),
-    "lef":         ("tests/test_layout.py", "lef_written"),
-    "abut":        ("tests/test_abut.py", "too_close_fails_main"),
-    "wiring":      ("tests/test_wiring.py", ""),
-    "cmlpath":     ("tests/test_cml_path.py", ""),
-    "lefread":     ("tests/test_lef_pins.py", "garbled_lef"),
-    "abut_no_drc": ("tests/test_abut.py", "not compose_clean and not too_close and not abut_clean"),
+    "bufsize":     "tests/test_bufsize.py",
+    "block":       "tests/test_block.py",
+    "counter":     "tests/test_counter.py",
+    "lef":         "tests/test_layout.py",
+    "abut":        "tests/test_abut.py",
+    "wiring":      "tests/test_wiring.py",
+    "cmlpath":     "tests/test_cml_path.py",
+    "lefread":     "tests/test_lef_pins.py",
+    "abut_no_drc": "tests/test_abut.py",
 }
 
 # Deliberate test bugs, each applied to a copy of the repository only:
@@ -147,6 +147,74 @@ MUTANTS = [
      "abut_no_drc"),
 ]
 
+# Tests of its suite's file that each mutant must fail, and the only ones
+# its run takes; the unchanged copy runs all of a suite's. The abut mutants
+# fail the kit's DRC of a voter too close to a stage as well, but a
+# stand-in runner catches them in a second where that DRC takes half a minute.
+MUST_FAIL = {
+    "rank_by_fall":                      ("test_least_ranks_by_the_mean_where_the_edges_disagree",
+                                          "test_main_fails_when_the_drawn_stage_is_not_the_least"),
+    "rank_by_rise":                      ("test_least_ranks_by_the_mean_where_the_edges_disagree",
+                                          "test_main_passes_when_the_drawn_stage_is_least_and_prints_its_mean"),
+    "rank_by_larger_edge":               ("test_least_ranks_by_the_mean_where_the_edges_disagree",
+                                          "test_main_fails_when_the_drawn_stage_is_not_the_least"),
+    "mean_is_the_sum":                   ("test_mean_is_half_the_sum_of_the_two_edges",
+                                          "test_main_passes_when_the_drawn_stage_is_least_and_prints_its_mean"),
+    "first_stage_widths_unread":         ("test_a_chain_whose_widths_disagree_with_its_name_is_refused",),
+    "deck_n325_simulates_n450":          ("test_committed_deck_names_eight_candidates_with_the_drawn_one_among_them",),
+    "bufsize_main_passes_all":           ("test_main_fails_when_the_drawn_stage_is_not_the_least",),
+    "no_clock_tree_fault":               ("test_main_fails_when_the_clock_tree_holds_no_buffer",),
+    "no_copy_fault":                     ("test_main_fails_when_a_copy_is_lost",),
+    "skew_reports_exchanged":            ("test_setup_and_hold_skew_are_read_from_their_own_reports",),
+    "latency_doubled_when_read":         ("test_clock_latency_is_read_from_the_rise_section",
+                                          "test_main_passes_on_the_results_as_built_and_prints_the_reported_latency",
+                                          "test_clock_insertion_delay_agrees_with_a_hand_sum_of_the_buffer_arcs"),
+    "latency_doubled_when_printed":      ("test_main_passes_on_the_results_as_built_and_prints_the_reported_latency",),
+    "vote1_reads_copy_a_twice":          ("test_every_voter_reads_three_copies_and_every_copy_its_own_bit",
+                                          "test_structure_check_names_a_changed_connection"),
+    "reg2_c_takes_sum_1":                ("test_every_voter_reads_three_copies_and_every_copy_its_own_bit",
+                                          "test_structure_check_names_a_changed_connection"),
+    "reg0_b_reset_tied_high":            ("test_every_voter_reads_three_copies_and_every_copy_its_own_bit",
+                                          "test_structure_check_names_a_changed_connection"),
+    "voter_block_written_as_core":       ("test_block_lef_written_now_is_a_block_and_equals_the_committed_one",),
+    "blocks_given_a_site":               ("test_block_lef_written_now_is_a_block_and_equals_the_committed_one",),
+    "blocks_given_abutment":             ("test_block_lef_written_now_is_a_block_and_equals_the_committed_one",),
+    "abut_drc_without_metal":            ("test_runner_is_given_every_deck_but_density",),
+    "abut_main_passes_all":              ("test_marker_named_by_its_composition",),
+    "wiring_counts_a_second_definition": ("test_a_second_definition_or_a_nested_subcircuit_is_refused",),
+    "path_faults_without_nets":          ("test_faults_of_names_the_grid_via_and_net_faults",),
+    "path_faults_without_grid":          ("test_faults_of_names_the_grid_via_and_net_faults",
+                                          "test_main_fails_on_a_block_that_is_not_fixed"),
+    "path_main_passes_all":              ("test_main_fails_on_a_block_that_is_not_fixed",),
+    "path_routed_only_fail_counts":      ("test_a_routed_check_that_did_not_pass_is_a_fault",),
+    "path_routed_runs_on":               ("test_signoff_routed_stops_at_the_next_check",),
+    "path_open_rtl_pin_unnamed":         ("test_an_rtl_that_leaves_a_current_mode_pin_open_is_refused",),
+    "platform_without_strap_faults":     ("test_a_block_that_a_metal4_strap_misses_is_refused",),
+    "platform_tracks_without_metal5":    ("test_tracks_are_made_on_metal1_to_the_highest_routing_layer",),
+    "lef_macro_inside_a_macro":          ("test_garbled_lef_is_refused",),
+    "lef_macro_twice":                   ("test_garbled_lef_is_refused",),
+    "lef_size_zero":                     ("test_garbled_lef_is_refused",),
+    "lef_pin_ended_by_any_name":         ("test_garbled_lef_is_refused",),
+    "reset_q_n_either_edge":             ("test_block_reset_path_report_that_misses_a_part_fails",),
+    "picture_of_the_folder":             ("test_main_draws_the_picture_of_the_root_given",),
+    "zero_delay_taken":                  ("test_a_delay_of_zero_is_refused",),
+    "width_tol_doubled":                 ("test_a_chain_whose_widths_disagree_with_its_name_is_refused",),
+    "output_pmos_unread":                ("test_a_chain_whose_widths_disagree_with_its_name_is_refused",),
+    "abut_kills_only_the_runner":        ("test_runner_past_its_time_out_is_killed_whole_and_fails",),
+    "abut_first_of_two_reports":         ("test_runner_that_leaves_two_full_reports_refused",),
+    "abut_any_database_unit":            ("test_cell_at_another_database_unit_refused_by_its_unit",),
+    "abut_boundary_anywhere":            ("test_prboundary_off_the_origin_refused",),
+    "abut_crowd_limit_included":         ("test_marker_of_a_cell_named_by_its_place_or_by_its_cell",),
+}
+
+# tests of each suite that the unchanged copy runs
+SUITE_TESTS = {suite: tuple(sorted({test for mutant in MUTANTS if mutant[4] == suite
+                                     for test in MUST_FAIL[mutant[0]]}))
+               for suite in SUITES}
+
+# a test of a copy that waits up to 20 s for a runner's child that a mutant leaves alive
+LONG = {"test_runner_past_its_time_out_is_killed_whole_and_fails"}
+
 # the built files that the suites read, and those of the routed block
 BUILT = ("gds", "lef", "lib", "netlist", "extracted")
 BLOCK_FILES = tuple(str(path) for path in block.flow_files("").values()) + (f"{block.REPORTS}/hold_path.rpt",)
@@ -165,13 +233,10 @@ def copy_project(target):
     shutil.copy(ROOT / "pyproject.toml", target / "pyproject.toml")
 
 
-def run_suite(project, elsewhere, suite):
-    """pytest of one suite of the copy, started from another folder."""
-    path, selection = SUITES[suite]
-    command = [sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", "-p", "origin_plugin",
-               str(project / path)]
-    if selection:
-        command += ["-k", selection]
+def run_suite(project, elsewhere, suite, tests):
+    """pytest of the named tests of one suite of the copy, started from another folder."""
+    command = [sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", "-p", "origin_plugin"]
+    command += [f"{project / SUITES[suite]}::{test}" for test in tests]
     # the abutment suite starts the kit's DRC, which starts klayout, so the
     # run has a process group of its own and is killed whole past its limit
     process = subprocess.Popen(command, cwd=elsewhere, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
@@ -201,9 +266,14 @@ def project(original, tmp_path):
     return tmp_path / "project"
 
 
-@pytest.mark.parametrize("suite", sorted(SUITES))
+def marks(tests):
+    """The long mark for a run of a copy that takes a long test."""
+    return pytest.mark.long if LONG & set(tests) else ()
+
+
+@pytest.mark.parametrize("suite", [pytest.param(suite, marks=marks(SUITE_TESTS[suite])) for suite in sorted(SUITES)])
 def test_unchanged_copy_passes_from_elsewhere(suite, original):
-    result = run_suite(original, original.parent / "elsewhere", suite)
+    result = run_suite(original, original.parent / "elsewhere", suite, SUITE_TESTS[suite])
     assert result.returncode == 0, result.stdout[-2000:]
     assert f"omvote imported from {(original / 'omvote').resolve()}" in result.stdout.splitlines()
 
@@ -211,14 +281,18 @@ def test_unchanged_copy_passes_from_elsewhere(suite, original):
 def test_every_mutant_names_a_suite_and_every_suite_is_mutated():
     assert {mutant[4] for mutant in MUTANTS} == set(SUITES)
     assert len({mutant[0] for mutant in MUTANTS}) == len(MUTANTS)
+    assert set(MUST_FAIL) == {mutant[0] for mutant in MUTANTS}
+    assert all(MUST_FAIL[name] for name in MUST_FAIL)
 
 
-@pytest.mark.parametrize("name, path, old, new, suite", MUTANTS, ids=[m[0] for m in MUTANTS])
+@pytest.mark.parametrize("name, path, old, new, suite",
+                         [pytest.param(*mutant, marks=marks(MUST_FAIL[mutant[0]]), id=mutant[0])
+                          for mutant in MUTANTS])
 def test_mutant_fails_a_test_from_elsewhere(name, path, old, new, suite, project):
     target = project / path
     text = target.read_text()
     assert text.count(old) == 1, f"{name}: the changed text is not in {path} once"
     target.write_text(text.replace(old, new))
-    result = run_suite(project, project.parent / "elsewhere", suite)
+    result = run_suite(project, project.parent / "elsewhere", suite, MUST_FAIL[name])
     assert result.returncode == 1, result.stdout[-2000:]
     assert " failed" in result.stdout.splitlines()[-1]
