@@ -45,6 +45,49 @@ MUTANTS = [
                                       'delay(figures, f"{copy}_{other}", "y", edge)'),
 ]
 
+CML_FILE, BDD_FILE = TESTS
+
+
+def named(path, *tests):
+    return [f"{path}::{test}" for test in tests]
+
+
+# tests that each mutant must fail, the only ones its run takes
+LEAST = named(CML_FILE, "test_just_past_95_is_a_miss", "test_least_pattern_in_either_order",
+              "test_collapsed_tail_is_a_miss", "test_least_pattern_vsr_at_either_end",
+              "test_least_upset_vsr_at_either_end", "test_post_prints_figures") + \
+        named(BDD_FILE, "test_least_high_level_of_y_in_either_place", "test_least_high_level_of_y_n_in_either_place",
+              "test_upset_just_past_95", "test_least_upset_in_either_order",
+              "test_least_transient_swing_in_either_place")
+WORST = named(CML_FILE, "test_collapsed_tail_is_a_miss", "test_worst_tail_at_either_end",
+              "test_worst_replica_at_either_end", "test_worst_supply_current_at_either_end") + \
+        named(BDD_FILE, "test_mirror_error_farthest_in_either_order", "test_mirror_error_just_past_5_percent",
+              "test_vbn_step_farthest_in_either_direction")
+GREATEST = named(BDD_FILE, "test_greatest_low_level_of_y_in_either_place", "test_worst_delay_in_either_place",
+                 "test_spread_over_backgrounds_in_either_order")
+MUST_FAIL = {
+    "replica_limit_60":        named(CML_FILE, "test_replica_just_past_the_limit_fails"),
+    "replica_limit_2":         named(CML_FILE, "test_replica_just_inside_the_limit_passes"),
+    "least_takes_first":       LEAST + named(CML_FILE, "test_wrong_function_reads_low"),
+    "least_takes_last":        LEAST,
+    "worst_takes_first":       WORST,
+    "worst_takes_last":        WORST,
+    "swing_takes_first":       named(CML_FILE, "test_least_swing_at_either_end"),
+    "swing_takes_last":        named(CML_FILE, "test_least_swing_of_the_patterns", "test_least_swing_at_either_end"),
+    "tail_without_abs":        named(CML_FILE, "test_collapsed_tail_is_a_miss", "test_worst_tail_at_either_end"),
+    "post_without_deck_check": named(CML_FILE, "test_post_refuses_a_deck_that_holds_an_input"),
+    "post_without_kind_cell":  named(BDD_FILE, "test_post_of_dc_bdd_on_an_eds_deck_fails",
+                                     "test_post_of_dc_bias_without_the_bias_cell_fails"),
+    "greatest_takes_first":    GREATEST + named(BDD_FILE, "test_swing_just_past_5_percent_of_its_own_stated_swing"),
+    "greatest_takes_last":     GREATEST + named(BDD_FILE, "test_unexchanged_delay_gives_exchange_error"),
+    "mirror_without_abs":      named(BDD_FILE, "test_mirror_error_farthest_in_either_order"),
+    "stated_swing_of_y":       named(BDD_FILE, "test_swing_just_past_5_percent_of_its_own_stated_swing"),
+    "exchange_same_output":    named(BDD_FILE, "test_exchanged_backgrounds_give_no_exchange_error",
+                                     "test_unexchanged_delay_gives_exchange_error"),
+}
+# tests that the unchanged copy runs
+EVERY = sorted({test for tests in MUST_FAIL.values() for test in tests})
+
 
 def copy_project(target):
     """The files that the MCML tests read, in a folder of its own."""
@@ -54,10 +97,10 @@ def copy_project(target):
         shutil.copy(ROOT / name, target / name)
 
 
-def run_tests(project, elsewhere):
-    """pytest of the copy's MCML tests, started from another folder."""
+def run_tests(project, elsewhere, tests):
+    """pytest of the named MCML tests of the copy, started from another folder."""
     return subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", "-p", "origin_plugin",
-                           *[str(project / name) for name in TESTS], "-k", SYNTHETIC],
+                           *[str(project / name) for name in tests], "-k", SYNTHETIC],
                           cwd=elsewhere, capture_output=True, text=True, timeout=300,
                           env=dict(os.environ, PYTHONPATH=str(project / "tests")))
 
@@ -70,9 +113,14 @@ def project(tmp_path):
 
 
 def test_unchanged_copy_passes_from_elsewhere(project):
-    result = run_tests(project, project.parent / "elsewhere")
+    result = run_tests(project, project.parent / "elsewhere", EVERY)
     assert result.returncode == 0, result.stdout[-2000:]
     assert f"omvote imported from {(project / 'omvote').resolve()}" in result.stdout.splitlines()
+
+
+def test_every_mutant_names_the_tests_it_must_fail():
+    assert set(MUST_FAIL) == {mutant[0] for mutant in MUTANTS}
+    assert all(test.split("::")[0] in TESTS for test in EVERY)
 
 
 @pytest.mark.parametrize("name, path, old, new", MUTANTS, ids=[m[0] for m in MUTANTS])
@@ -81,6 +129,6 @@ def test_mutant_fails_a_test_from_elsewhere(name, path, old, new, project):
     text = module.read_text()
     assert text.count(old) == 1, f"{name}: the changed text is not in {path} once"
     module.write_text(text.replace(old, new))
-    result = run_tests(project, project.parent / "elsewhere")
+    result = run_tests(project, project.parent / "elsewhere", MUST_FAIL[name])
     assert result.returncode == 1, result.stdout[-2000:]
     assert " failed" in result.stdout.splitlines()[-1]
