@@ -496,9 +496,10 @@ the upsets at both corners. Each case below is closed by a test of
 tests/test_cml.py or tests/test_cml_mutants.py, or by the run of ``make
 cml-report`` of 2026-12-20. tests/test_cml_mutants.py applies each named
 change to a copy of the file of omvote/cml that holds the changed text,
-runs the copy's tests/test_cml.py from a folder outside the copy without
-its simulations, and requires a failure; the unchanged copy must pass
-the same run.
+runs the tests of the copy's tests/test_cml.py and tests/test_cml_bdd.py
+that the change must fail, from a folder outside the copy and without
+their simulations, and requires a failure; the unchanged copy must pass
+every test so named.
 
 .. list-table::
    :header-rows: 1
@@ -739,9 +740,10 @@ matching tests, and 21 changes passed every test. The cases below are the
 ones it named, with two lesser points of the same audit (A11, A12) and two
 faults seen while this repair was built (A13, A14). tests/test_block_mutants.py
 applies each named change to a copy of the repository as a deliberate test
-bug, runs the matching test file of the copy from another folder and
-requires it to fail. It also requires each unchanged copy to pass. All 21
-changes failed a test in the run of 2026-12-20.
+bug, runs the tests of the copy that the change must fail from another
+folder and requires one of them to fail. It also requires each unchanged
+copy to pass every test named for its suite. All 21 changes failed a test
+in the run of 2026-12-20.
 
 .. list-table::
    :header-rows: 1
@@ -867,7 +869,9 @@ changes failed a test in the run of 2026-12-20.
        TGO.e 1 (section 10). Which flips must abut is left to the repair
        of the current-mode floor plan.
      - tests/test_abut.py; mutants abut_drc_without_metal,
-       abut_main_passes_all.
+       abut_main_passes_all. A copy's run catches them by
+       test_runner_is_given_every_deck_but_density and
+       test_marker_named_by_its_composition, without the kit's DRC.
      - closed
    * - A11
      - low
