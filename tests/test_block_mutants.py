@@ -148,9 +148,10 @@ MUTANTS = [
 ]
 
 # Tests of its suite's file that each mutant must fail, and the only ones
-# its run takes; the unchanged copy runs all of a suite's. The abut mutants
-# fail the kit's DRC of a voter too close to a stage as well, but a
-# stand-in runner catches them in a second where that DRC takes half a minute.
+# its run takes; the unchanged copy runs all of a suite's. abut_drc_without_metal
+# and abut_main_passes_all also fail the kit's DRC of a voter too close to a
+# stage, but stand-in runners catch them in a second, where that DRC takes
+# half a minute.
 MUST_FAIL = {
     "rank_by_fall":                      ("test_least_ranks_by_the_mean_where_the_edges_disagree",
                                           "test_main_fails_when_the_drawn_stage_is_not_the_least"),
