@@ -295,11 +295,15 @@ cml-picture: $(CML_GDS) omvote/abut.py omvote/block.py
 
 test: pytest signoff pending
 
-# Each of the two steps writes its wall time to build/reports/stages/, where
-# .ci/run reads it for its stage table.
+# One pytest worker a core. Tests that read one shared run carry one
+# xdist_group, and loadgroup gives each group to a single worker. Each of the
+# two steps writes its wall time to build/reports/stages/, where .ci/run
+# reads it for its stage table.
+PYTEST_WORKERS ?= $(shell nproc)
+
 pytest: lef lib verilog block $(CML_NET) $(SCH_NET)
 	@mkdir -p build/reports/stages
-	start=$$(date +%s); $(PYTHON) -m pytest -q tests; status=$$?; \
+	start=$$(date +%s); $(PYTHON) -m pytest -q -n $(PYTEST_WORKERS) --dist loadgroup tests; status=$$?; \
 	    echo "$$(( $$(date +%s) - start ))" > build/reports/stages/pytest.txt; exit $$status
 
 signoff: gds netlist lef lib verilog block
