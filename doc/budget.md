@@ -174,8 +174,9 @@ mode, measures with .meas and writes no rawfile.
 | characterisation (`make lib`) | 1220 | 26 for each of om_inv_1, om_buf_2 and om_maj3_1, one for each of om_tiehi and om_tielo and 530 for om_dfrbp_1, at each of the two corners (doc/char.md) |
 | buffer sizing (`make buf-size`) | 2 | bench/buf_size.sp at both corners |
 | pytest | 35 | nine read from tests/test_cml_bdd.py: dc_bdd at both corners, dc_bdd with the shared-node case at both corners, tran_bdd at the typical corner once, which the exchange test and the second measure both read, with the second measure's own deck, dc_bdd and load_eds at the typical corner for the hand swing, and dc_bias at the typical corner. One read from the tests added with the repair of the block and buffer checks: bench/buf_size.sp at the typical corner at a time step of 0.1 ps, set beside the run at 1 ps below (tests/test_bufsize.py); tests/test_block_mutants.py starts none. Two read from the tests added with om_buf_2: bench/buf_size.sp at the typical corner, which the Liberty comparison and the ranking at a tenth of the time step both read (tests/test_bufsize.py), and the trig-targ deck of tests/test_review_pair.py. Nine runs of tests/test_cml.py, read from the tests: dc_eds at both corners, dc_eds and load_eds at the typical corner, op_eds at both corners, op_eds and load_eds at the typical corner, and dc_eds with a half-width replica at the slow corner; tests/test_cml_mutants.py starts none. The other 14 were counted by a logging wrapper around ngspice in one pytest run of commit 217a7c2: six decks that test the ngspice step and the characteriser's failure on a flat output, the om_inv_1 threshold sweep and its operating-point check, the bare MCML pair, the om_maj3_1 delay bench at the typical corner, and the second simulations of om_maj3_1, om_inv_1 and the flip-flop (two). The tests added between that commit and tests/test_cml.py start no ngspice run |
-| signoff spec of omvote_cml | 40 | dc_eds, tran_eds, dc_bdd, tran_bdd and dc_bias at both corners, and 30 mismatch samples of dc_eds at the typical corner, on the extracted netlists |
-| signoff logic and arcs | set by signoff | not counted here; since commit 5d0d034 both configurations run the row cells' arcs and logic |
+| signoff spec | 40 | dc_eds, tran_eds, dc_bdd, tran_bdd and dc_bias at both corners, and 30 mismatch samples of dc_eds at the typical corner, on the extracted netlists; dc_eds and dc_bdd run on the sparse solver KLU, which took one mismatch sample from 21 s to 12 s in a run by hand with the same operating points |
+| signoff logic and arcs | set by signoff | not counted here; from commit 5d0d034 to the one configuration both configurations ran the row cells' arcs and logic, and the one configuration runs them once |
+| characterisation of the blocks' CMOS inputs | 2 | om_cmos2cml's A and A_N at each corner (omvote/char/blockpins.py), inside `make lib` |
 
 The flip-flop's share of the characterisation in two CI runs on 2 cores is
 listed below. In the run of commit 217a7c2 its timing and leakage decks ran
