@@ -1678,7 +1678,12 @@ which come with reports/cml.md and stay open until then.
        of om_cmos2cml's CMOS pins. signoff/omvote_row.toml and
        signoff/omvote_cml.toml are gone, and their limits files stay as
        copies of the lock.
-     - RUN_T2
+     - .ci/run of commit b00c5bb on a clean clone, 2 cores, 2026-12-21:
+       ``signoff run signoff/omvote.toml`` took 551 s and ended SIGNOFF
+       OPEN with only vsr_cml2cmos open, its routed check passed 12 of 12
+       on om_tmr_top, and the three faults were each caught by logic.
+       tests/test_block.py and tests/test_cml_path.py run the counter's
+       and the path's own checks on the block.
      - closed
    * - T3
      - high
@@ -1686,9 +1691,16 @@ which come with reports/cml.md and stay open until then.
        of CI on 2 cores, and no stage's time was printed.
      - .ci/run prints the wall time of each stage of the plan's section 14
        and whether it is inside its budget. make and make test write the
-       venv under build/ themselves. RUN_T3
-     - RUN_T3B
-     - STATUS_T3
+       venv under build/ themselves. pytest runs on every core
+       (pytest-xdist, tests that read one shared run kept on one worker),
+       a planted bug runs only the tests it must fail, and the tests that
+       read one buffer or tran_bdd run share it. signoff runs once, and
+       the voters' DC benches use the sparse solver KLU.
+     - The same run printed 74 s for install and views, 431 s for the
+       characterisation, 78 s for the flow, 491 s for pytest (799 tests)
+       and 551 s for signoff, 1,625 s in all (doc/budget.md, section 1).
+     - open: pytest is 71 s over its 420 s and the run 125 s over the
+       25 minutes of this repair
    * - T4
      - high
      - An end-point checkpoint at ss and 100 uA fails every landing, and
@@ -1726,8 +1738,8 @@ The repair itself found the cases below, each in a run of this work.
        venv (with the system's site packages) and installs the package
        into it before any other step, and puts the venv first on PATH for
        every step. .ci/run no longer makes a venv or changes PATH.
-     - .ci/run on a clean clone (RUN_G1), which calls make with no venv
-       on PATH.
+     - .ci/run of commit b00c5bb on a clean clone, which calls make with
+       no venv on PATH.
      - closed
    * - G2
      - high
@@ -1742,7 +1754,8 @@ The repair itself found the cases below, each in a run of this work.
        bias port of om_cmlbias.
      - tests/test_blockpins.py (refusals, both orders, a charge just past
        zero, the second simulation by charge sharing, 0.7 % apart at
-       typ_3p30V_25C); the liberty check of RUN_G1.
+       typ_3p30V_25C); the liberty and arcs checks of the run of commit
+       b00c5bb (arcs compares the two pins with ngspice at both corners).
      - closed
    * - G3
      - high
@@ -1755,6 +1768,6 @@ The repair itself found the cases below, each in a run of this work.
      - ``step_ns = 6`` on om_cmos2cml and both voters, the step of every
        earlier run, with the reason in signoff/omvote.toml. The voters'
        settling is a figure of reports/cml.md, not of the logic check.
-     - The logic check of RUN_G1.
+     - The logic check of the run of commit b00c5bb, 42 of 42 passed.
      - closed
 

@@ -1,9 +1,51 @@
 # omvote budgets
 
-## 1. CI time and disk
+## 1. CI stages
 
-The specification allows .ci/run 60 minutes on 2 cores, and the project aims
-for 45. Each landing records its measured wall time and the disk used under
+.ci/run runs CI in the stages below, one after another, reads each stage's
+wall time from its own clock and prints it beside the stage's budget on 2
+cores. pytest and `signoff run` are the steps of `make test`, the README's
+test command, and each writes its own wall time to build/reports/stages/,
+where .ci/run reads it. The budgets are those of the plan's section 14, set
+for the end of both releases. The report checkpoints come with
+reports/cml.md, which is not written yet.
+
+| stage | budget on 2 cores | f29414d, two configurations | b00c5bb, one configuration |
+|---|---|---|---|
+| install, netlists, GDS, LEF, extraction | 240 s | about 280 s | 74 s |
+| characterisation of every row cell | 540 s | 313 s | 431 s |
+| OpenROAD flows | 300 s | about 95 s (two) | 78 s (one) |
+| pytest | 420 s | 784 s | 491 s, over |
+| signoff run | 840 s | about 1,360 s (two) | 551 s |
+| report checkpoints | 180 s | none | none |
+| whole run | 60 min, 25 min for this repair | 1,830 s | 1,625 s |
+
+The figures of f29414d are those of the run of 2026-12-21 on another
+machine that the plan's section 14 names. The run of commit b00c5bb
+was `bash .ci/run` in a fresh clone, under `taskset -c 0,1`, with HOME set
+to an empty folder, on 2026-12-21, while a pytest of the same tests ran on
+two other cores of the machine. It ended with exit 0, 799 tests passed and
+SIGNOFF OPEN, with only the row vsr_cml2cmos of om_cml2cmos (not designed
+yet) open.
+
+Two figures miss. pytest took 491 s, 71 s over its budget, and the whole
+run took 1,625 s (27.1 min), 125 s over the 25 minutes that this repair
+set. pytest now runs on both cores (pytest-xdist, tests that read one
+shared run kept on one worker), and each planted bug runs only the tests
+it must fail. Runs of the same tests under `taskset` on two cores of this
+machine took 373 to 476 s as the load on the other cores changed, against
+905 to 1,127 s for the tests of commit 6934d00 run beside them. About
+360 s of the work is the kit's KLayout DRC on one thread: the two runs on
+every composition of the row grid (blocks built of row cells, and the
+drawn blocks) and the two runs of blocks placed too close, beside the
+buffer bench at a tenth of the time step. signoff's run fell from about
+1,360 s in two configurations to 551 s in one, with the DC benches of the
+voters on the sparse solver KLU.
+
+## 2. CI time and disk
+
+The specification allows .ci/run 60 minutes on 2 cores, and the project aimed
+for 45 until the stage budgets above. Each landing records its measured wall time and the disk used under
 build/ in the table below. Every run was `bash .ci/run` in a fresh clone of
 main, with CI=true, HOME set to an empty folder and no standard input. The
 2-core runs were started under `taskset -c 0,1`.
@@ -35,6 +77,8 @@ main, with CI=true, HOME set to an empty folder and no standard input. The
 | 2026-12-21 | abutment DRC on one KLayout thread, the mutant's text (commit 4faceee) | 2 | 2469 s | not read | omvote_row SIGNOFF PASS, omvote_cml SIGNOFF OPEN, 725 tests passed |
 | 2026-12-21 | the same work after the mend of the runner's last line (commit 168f1e9) | 2 | 2618 s | not read | omvote_row SIGNOFF PASS, omvote_cml SIGNOFF OPEN, 725 tests passed |
 | 2026-12-21 | tests for the checks that a second audit's changes passed (commit e7387b4) | 2 | 2743 s | 128 MB | omvote_row SIGNOFF PASS, omvote_cml SIGNOFF OPEN, 778 tests passed |
+| 2026-12-21 | one configuration and the block om_tmr_top, before the pytest speed-up (commit 2b1ed82) | 2 | stopped in pytest (868 s) after stages of 58, 722 and 79 s | not read | 796 passed, 1 failed: a planted bug's text that the block's reading had changed; no signoff run |
+| 2026-12-21 | one configuration, om_tmr_top, pytest on both cores (commit b00c5bb) | 2 | 1625 s | 125 MB | SIGNOFF OPEN, 799 tests passed |
 
 In the first two runs pytest took about 15 s, most of it in the layout
 generator tests, and signoff's drc and abutment checks took about 20 s. In
@@ -164,7 +208,7 @@ runs of changed copies in tests/test_block_mutants.py and three more of
 unchanged ones. On the 8-core machine outside CI, tests/test_block_mutants.py
 and tests/test_cml_mutants.py took 251 s together in a run of the same day.
 
-## 2. Run counts
+## 3. Run counts
 
 A CI run starts the ngspice runs listed below. Every deck runs in batch
 mode, measures with .meas and writes no rawfile.
