@@ -1696,11 +1696,13 @@ which come with reports/cml.md and stay open until then.
        a planted bug runs only the tests it must fail, and the tests that
        read one buffer or tran_bdd run share it. signoff runs once, and
        the voters' DC benches use the sparse solver KLU.
-     - The same run printed 74 s for install and views, 431 s for the
-       characterisation, 78 s for the flow, 491 s for pytest (799 tests)
-       and 551 s for signoff, 1,625 s in all (doc/budget.md, section 1).
-     - open: pytest is 71 s over its 420 s and the run 125 s over the
-       25 minutes of this repair
+     - The run of b00c5bb printed 74 s for install and views, 431 s for
+       the characterisation, 78 s for the flow, 491 s for pytest (799
+       tests, over its 420 s while other cores were busy) and 551 s for
+       signoff, 1,625 s in all. The run of 35ff0ec, with the other cores
+       idle, printed 50, 325, 57, 384 and 586 s, 1,402 s in all, every
+       stage inside its budget (doc/budget.md, section 1).
+     - closed
    * - T4
      - high
      - An end-point checkpoint at ss and 100 uA fails every landing, and

@@ -10,15 +10,15 @@ where .ci/run reads it. The budgets are those of the plan's section 14, set
 for the end of both releases. The report checkpoints come with
 reports/cml.md, which is not written yet.
 
-| stage | budget on 2 cores | f29414d, two configurations | b00c5bb, one configuration |
-|---|---|---|---|
-| install, netlists, GDS, LEF, extraction | 240 s | about 280 s | 74 s |
-| characterisation of every row cell | 540 s | 313 s | 431 s |
-| OpenROAD flows | 300 s | about 95 s (two) | 78 s (one) |
-| pytest | 420 s | 784 s | 491 s, over |
-| signoff run | 840 s | about 1,360 s (two) | 551 s |
-| report checkpoints | 180 s | none | none |
-| whole run | 60 min, 25 min for this repair | 1,830 s | 1,625 s |
+| stage | budget on 2 cores | f29414d, two configurations | b00c5bb, one configuration | 35ff0ec, one configuration |
+|---|---|---|---|---|
+| install, netlists, GDS, LEF, extraction | 240 s | about 280 s | 74 s | 50 s |
+| characterisation of every row cell | 540 s | 313 s | 431 s | 325 s |
+| OpenROAD flows | 300 s | about 95 s (two) | 78 s (one) | 57 s (one) |
+| pytest | 420 s | 784 s | 491 s, over | 384 s |
+| signoff run | 840 s | about 1,360 s (two) | 551 s | 586 s |
+| report checkpoints | 180 s | none | none | none |
+| whole run | 60 min, 25 min for this repair | 1,830 s | 1,625 s | 1,402 s |
 
 The figures of f29414d are those of the run of 2026-12-21 on another
 machine that the plan's section 14 names. The run of commit b00c5bb
@@ -28,9 +28,9 @@ two other cores of the machine. It ended with exit 0, 799 tests passed and
 SIGNOFF OPEN, with only the row vsr_cml2cmos of om_cml2cmos (not designed
 yet) open.
 
-Two figures miss. pytest took 491 s, 71 s over its budget, and the whole
-run took 1,625 s (27.1 min), 125 s over the 25 minutes that this repair
-set. pytest now runs on both cores (pytest-xdist, tests that read one
+Two figures missed there. pytest took 491 s, 71 s over its budget, and
+the whole run took 1,625 s (27.1 min), 125 s over the 25 minutes that this
+repair set. pytest now runs on both cores (pytest-xdist, tests that read one
 shared run kept on one worker), and each planted bug runs only the tests
 it must fail. Runs of the same tests under `taskset` on two cores of this
 machine took 373 to 476 s as the load on the other cores changed, against
@@ -41,6 +41,14 @@ drawn blocks) and the two runs of blocks placed too close, beside the
 buffer bench at a tenth of the time step. signoff's run fell from about
 1,360 s in two configurations to 551 s in one, with the DC benches of the
 voters on the sparse solver KLU.
+
+The run of commit 35ff0ec, which adds only this record to b00c5bb, was
+started the same way on the same day with the other six cores idle. It
+ended with exit 0, 799 tests passed and SIGNOFF OPEN with only
+vsr_cml2cmos open, in 1,402 s (23.4 min), with every stage inside its
+budget. The two runs of the same code differ by 223 s, most of it in the
+characterisation (431 and 325 s) and pytest (491 and 384 s), which is the
+margin that a busy machine takes.
 
 ## 2. CI time and disk
 
@@ -79,6 +87,7 @@ main, with CI=true, HOME set to an empty folder and no standard input. The
 | 2026-12-21 | tests for the checks that a second audit's changes passed (commit e7387b4) | 2 | 2743 s | 128 MB | omvote_row SIGNOFF PASS, omvote_cml SIGNOFF OPEN, 778 tests passed |
 | 2026-12-21 | one configuration and the block om_tmr_top, before the pytest speed-up (commit 2b1ed82) | 2 | stopped in pytest (868 s) after stages of 58, 722 and 79 s | not read | 796 passed, 1 failed: a planted bug's text that the block's reading had changed; no signoff run |
 | 2026-12-21 | one configuration, om_tmr_top, pytest on both cores (commit b00c5bb) | 2 | 1625 s | 125 MB | SIGNOFF OPEN, 799 tests passed |
+| 2026-12-21 | the same code with the stage record (commit 35ff0ec), other cores idle | 2 | 1402 s | 125 MB | SIGNOFF OPEN, 799 tests passed |
 
 In the first two runs pytest took about 15 s, most of it in the layout
 generator tests, and signoff's drc and abutment checks took about 20 s. In
