@@ -150,8 +150,8 @@ views: lef lib verilog
 # between the names, so that the flow and signoff read plain identifiers.
 BLOCK_RTL     := rtl/om_tmr_top.v rtl/om_tmr_cnt4.v rtl/om_cml_path.v
 BLOCK_RESULTS := build/block/results/omvote/om_tmr_top/base
-BLOCK_SRC     := build/rtl/om_tmr_top.v block/om_tmr_top.mk block/om_tmr_top.sdc block/om_tmr_top.pins.tcl \
-                 block/om_tmr_top.macros.tcl block/om_cml_path.macros.tcl block/final_reports.tcl
+BLOCK_SRC     := build/rtl/om_tmr_top.v block/om_tmr_top.mk block/omvote_flow.mk block/om_tmr_top.sdc \
+                 block/om_tmr_top.pins.tcl block/om_tmr_top.macros.tcl block/om_cml_path.macros.tcl block/final_reports.tcl
 FLOW          := $(MAKE) -j1 -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/om_tmr_top.mk \
                  WORK_HOME=$(CURDIR)/build/block OMVOTE_ROOT=$(CURDIR) NUM_CORES=$(shell nproc)
 
@@ -196,8 +196,8 @@ block-picture: build/reports/block.md
 # ----------------------------------------------------------------------------
 
 PATH_RESULTS := build/cml_path/results/omvote/om_cml_path/base
-PATH_SRC     := rtl/om_cml_path.v block/om_cml_path.mk block/om_cml_path.sdc block/om_cml_path.macros.tcl \
-                block/om_cml_path.pins.tcl
+PATH_SRC     := rtl/om_cml_path.v block/om_cml_path.mk block/omvote_flow.mk block/om_cml_path.sdc \
+                block/om_cml_path.macros.tcl block/om_cml_path.pins.tcl
 PATH_FLOW    := $(MAKE) -j1 -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/om_cml_path.mk \
                 WORK_HOME=$(CURDIR)/build/cml_path OMVOTE_ROOT=$(CURDIR) NUM_CORES=$(shell nproc)
 

@@ -3,6 +3,7 @@
 # ============================================================================
 
 import argparse
+import dataclasses
 import json
 import pathlib
 import re
@@ -10,10 +11,32 @@ import sys
 
 from omvote.platform import BUFFER, ROW_CELLS
 
-DESIGN     = "om_tmr_top"
-RESULTS    = "build/block/results/omvote/om_tmr_top/base"
-LOGS       = "build/block/logs/omvote/om_tmr_top/base"
-REPORTS    = "build/block/reports/omvote/om_tmr_top/base"
+
+@dataclasses.dataclass(frozen=True)
+class Design:
+    """A routed design of the platform, and the folders that its flow writes."""
+    name:    str
+    rtl:     str            # the netlist that the flow takes as its synthesis result
+    work:    str            # WORK_HOME of its flow
+    signoff: str = ""       # signoff's routed check, where it is run apart
+
+    def folder(self, kind):
+        return f"{self.work}/{kind}/omvote/{self.name}/base"
+
+    @property
+    def results(self):
+        return self.folder("results")
+
+    @property
+    def logs(self):
+        return self.folder("logs")
+
+
+BLOCK      = Design("om_tmr_top", "build/rtl/om_tmr_top.v", "build/block")
+DESIGN     = BLOCK.name
+RESULTS    = BLOCK.results
+LOGS       = BLOCK.logs
+REPORTS    = BLOCK.folder("reports")
 
 # om_tmr_top holds the counter om_tmr_cnt4 as instance cnt and the voting
 # path om_cml_path as instance path; flattening joins the names with "_"
@@ -171,7 +194,7 @@ def flow_files(root="."):
     """{name: path} of every flow file that figures() reads."""
     root = pathlib.Path(root)
     return {"def": root / RESULTS / "6_final.def", "report": root / LOGS / "6_report.json",
-            "route": root / LOGS / "5_2_route.json", "time": root / "build" / "block" / "flow_seconds.txt",
+            "route": root / LOGS / "5_2_route.json", "time": root / BLOCK.work / "flow_seconds.txt",
             "reset path": root / REPORTS / "reset_path.rpt", "latency": root / REPORTS / "clock_latency.rpt",
             "setup skew": root / REPORTS / "clock_skew_setup.rpt", "hold skew": root / REPORTS / "clock_skew_hold.rpt"}
 

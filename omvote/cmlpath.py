@@ -3,7 +3,6 @@
 # ============================================================================
 
 import argparse
-import dataclasses
 import pathlib
 import re
 import sys
@@ -12,32 +11,13 @@ from omvote import block, lef
 from omvote import template as tp
 from omvote.platform import BLOCKS
 
-
-
-@dataclasses.dataclass(frozen=True)
-class Design:
-    """A routed design that holds the voting path, and the files its checks read."""
-    name:    str
-    rtl:     str            # netlist whose current-mode nets the final one keeps
-    work:    str            # WORK_HOME of its flow
-    signoff: str = ""       # signoff's routed check, where it is run apart
-
-    @property
-    def results(self):
-        return f"{self.work}/results/omvote/{self.name}/base"
-
-    @property
-    def logs(self):
-        return f"{self.work}/logs/omvote/{self.name}/base"
-
-
 # The block judged by signoff holds the path as instance path, and its flow
 # reads the netlist that Yosys flattens from rtl/. The probe om_cml_path is
 # the path alone, routed by `make cml-path`.
-DESIGNS  = {"om_tmr_top":  Design("om_tmr_top", "build/rtl/om_tmr_top.v", "build/block"),
-            "om_cml_path": Design("om_cml_path", "rtl/om_cml_path.v", "build/cml_path",
-                                  "build/reports/cml_path_signoff.txt")}
-DESIGN   = "om_tmr_top"
+DESIGNS  = {block.DESIGN:  block.BLOCK,
+            "om_cml_path": block.Design("om_cml_path", "rtl/om_cml_path.v", "build/cml_path",
+                                        "build/reports/cml_path_signoff.txt")}
+DESIGN   = block.DESIGN
 RTL      = DESIGNS[DESIGN].rtl
 RESULTS  = DESIGNS[DESIGN].results
 LOGS     = DESIGNS[DESIGN].logs

@@ -93,7 +93,9 @@ itself stays a flow of its own (`make cml-path`), which CI does not run.
 
 `make block` writes the platform to build/platform/omvote with
 omvote.platform and then runs the flow of $FLOW_HOME with
-block/om_tmr_top.mk, its work folder in build/block. The platform is made
+block/om_tmr_top.mk, its work folder in build/block. That file sets the
+design's netlist, floorplan and density, and reads block/omvote_flow.mk,
+which holds the settings that the probe om_cml_path shares. The platform is made
 from the kit's technology LEF, the site and cell LEFs, the Liberty files of
 both corners and the cells' GDS, and is refused if a signal pin of a cell
 LEF misses every track crossing. It sets the following.
