@@ -1701,8 +1701,10 @@ which come with reports/cml.md and stay open until then.
        tests, over its 420 s while other cores were busy) and 551 s for
        signoff, 1,625 s in all. The run of 35ff0ec, with the other cores
        idle, printed 50, 325, 57, 384 and 586 s, 1,402 s in all, every
-       stage inside its budget (doc/budget.md, section 1).
-     - closed
+       stage inside its budget. The run of 0206aad printed 53, 432, 78,
+       435 and 615 s, 1,614 s in all (doc/budget.md, section 1).
+     - open: one run of three met every budget and 25 minutes; the run
+       of 0206aad had pytest 15 s over and the run 114 s over
    * - T4
      - high
      - An end-point checkpoint at ss and 100 uA fails every landing, and

@@ -10,15 +10,15 @@ where .ci/run reads it. The budgets are those of the plan's section 14, set
 for the end of both releases. The report checkpoints come with
 reports/cml.md, which is not written yet.
 
-| stage | budget on 2 cores | f29414d, two configurations | b00c5bb, one configuration | 35ff0ec, one configuration |
-|---|---|---|---|---|
-| install, netlists, GDS, LEF, extraction | 240 s | about 280 s | 74 s | 50 s |
-| characterisation of every row cell | 540 s | 313 s | 431 s | 325 s |
-| OpenROAD flows | 300 s | about 95 s (two) | 78 s (one) | 57 s (one) |
-| pytest | 420 s | 784 s | 491 s, over | 384 s |
-| signoff run | 840 s | about 1,360 s (two) | 551 s | 586 s |
-| report checkpoints | 180 s | none | none | none |
-| whole run | 60 min, 25 min for this repair | 1,830 s | 1,625 s | 1,402 s |
+| stage | budget on 2 cores | f29414d, two configurations | b00c5bb | 35ff0ec | 0206aad |
+|---|---|---|---|---|---|
+| install, netlists, GDS, LEF, extraction | 240 s | about 280 s | 74 s | 50 s | 53 s |
+| characterisation of every row cell | 540 s | 313 s | 431 s | 325 s | 432 s |
+| OpenROAD flows | 300 s | about 95 s (two) | 78 s (one) | 57 s (one) | 78 s (one) |
+| pytest | 420 s | 784 s | 491 s, over | 384 s | 435 s, over |
+| signoff run | 840 s | about 1,360 s (two) | 551 s | 586 s | 615 s |
+| report checkpoints | 180 s | none | none | none | none |
+| whole run | 60 min, 25 min for this repair | 1,830 s | 1,625 s | 1,402 s | 1,614 s |
 
 The figures of f29414d are those of the run of 2026-12-21 on another
 machine that the plan's section 14 names. The run of commit b00c5bb
@@ -47,8 +47,19 @@ started the same way on the same day with the other six cores idle. It
 ended with exit 0, 799 tests passed and SIGNOFF OPEN with only
 vsr_cml2cmos open, in 1,402 s (23.4 min), with every stage inside its
 budget. The two runs of the same code differ by 223 s, most of it in the
-characterisation (431 and 325 s) and pytest (491 and 384 s), which is the
-margin that a busy machine takes.
+characterisation (431 and 325 s) and pytest (491 and 384 s).
+
+The run of commit 0206aad, which shares the flow settings of both designs
+in one file and changes no check, was started the same way with the other
+cores idle as far as this project's work goes. It ended with exit 0, 799
+tests passed and SIGNOFF OPEN with only vsr_cml2cmos open, in 1,614 s
+(26.9 min). pytest took 435 s, 15 s over its budget, and the whole run was
+114 s over the 25 minutes of this repair. The characterisation, which runs
+the same 1,222 decks in every run, took 432 s against 325 s in the run of
+35ff0ec, so the machine itself was slower. Of the three runs of the one
+configuration, only that of 35ff0ec met every budget and the 25 minutes,
+so the repair has no margin yet. The largest share of pytest that is left
+is the kit's KLayout DRC on one thread (about 360 s of work).
 
 ## 2. CI time and disk
 
@@ -88,6 +99,7 @@ main, with CI=true, HOME set to an empty folder and no standard input. The
 | 2026-12-21 | one configuration and the block om_tmr_top, before the pytest speed-up (commit 2b1ed82) | 2 | stopped in pytest (868 s) after stages of 58, 722 and 79 s | not read | 796 passed, 1 failed: a planted bug's text that the block's reading had changed; no signoff run |
 | 2026-12-21 | one configuration, om_tmr_top, pytest on both cores (commit b00c5bb) | 2 | 1625 s | 125 MB | SIGNOFF OPEN, 799 tests passed |
 | 2026-12-21 | the same code with the stage record (commit 35ff0ec), other cores idle | 2 | 1402 s | 125 MB | SIGNOFF OPEN, 799 tests passed |
+| 2026-12-21 | one file of flow settings for both designs (commit 0206aad) | 2 | 1614 s | 125 MB | SIGNOFF OPEN, 799 tests passed |
 
 In the first two runs pytest took about 15 s, most of it in the layout
 generator tests, and signoff's drc and abutment checks took about 20 s. In
