@@ -1775,3 +1775,25 @@ The repair itself found the cases below, each in a run of this work.
      - The logic check of the run of commit b00c5bb, 42 of 42 passed.
      - closed
 
+
+15. Statements of the documents
+===============================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 27 27 24 10
+
+   * - id
+     - severity
+     - failing case
+     - fix, or reason for none
+     - test or run
+     - status
+   * - K1
+     - medium
+     - The voters' maximum toggle rate was neither given nor pending,
+       and the om_dfrbp_1 datasheet, section 6, read a negative recovery
+       as before the clock edge.
+     - Pending row brief:cml_toggle_rate; recovery's sign restated.
+     - none: documents only
+     - closed

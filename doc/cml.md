@@ -222,7 +222,8 @@ within 5 % of the stated swing. The transient figures above are from the
 run of `make cml-report` of 2026-12-20 on the xschem netlists, whose
 section "Transient swing" prints them with the worse error (0.23 % at tt,
 0.41 % at ss). omvote/cml/figures.py holds the stated values, and a test
-requires them to equal the DC run's least swing within 0.2 %.
+requires them to equal the DC run's least swing within 0.2 %. The maximum
+toggle rate of om_cmlmaj3_eds is not measured yet (signoff/pending).
 
 ## 7. Swing against a hand product
 
@@ -897,6 +898,8 @@ delay of Y falling on the background B = 1, C = 0 to be more than 1.5 times
 that of Y_N. The settled swings of Y and Y_N are 0.2616 V at tt and
 0.4768 V at ss, within 0.34 % of their stated swings. The row swing_bdd
 takes the worse of the two outputs, each against its own stated swing.
+The maximum toggle rate of om_cmlmaj3_bdd is not measured yet
+(signoff/pending).
 
 ### 13.4 Swing against a hand product
 

@@ -192,8 +192,9 @@ A constraint is the least value at which Q still reaches its new level no
 later than 1.10 times the CLK to Q delay of the Liberty table at the same
 clock slew and load (for RESET_B low, the RESET_B to Q delay), and ends
 within 10 % of its rail. Removal is the least value at which Q stays within
-10 % of VSS. A negative hold or recovery means that D or RESET_B may change
-that long before the clock edge. In `signoff run signoff/omvote_row.toml`
+10 % of VSS. A negative hold means that D may change that long before the
+clock edge, and a negative recovery means that RESET_B may rise that long
+after it. In `signoff run signoff/omvote_row.toml`
 on the same commit, signoff's arcs check found the cell working at each
 constraint and disturbed 30 % short of it, and the delays (the RESET_B to
 Q_N preset arc among them), slews, energy, pin capacitances and leakage of
