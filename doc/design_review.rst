@@ -1702,7 +1702,9 @@ which come with reports/cml.md and stay open until then.
        signoff, 1,625 s in all. The run of 35ff0ec, with the other cores
        idle, printed 50, 325, 57, 384 and 586 s, 1,402 s in all, every
        stage inside its budget. The run of 0206aad printed 53, 432, 78,
-       435 and 615 s, 1,614 s in all (doc/budget.md, section 1).
+       435 and 615 s, 1,614 s in all. The run of 76b1f24, the same code,
+       printed 34, 219, 35, 242 and 311 s, 841 s in all (doc/budget.md,
+       section 1).
      - open: one run of three met every budget and 25 minutes; the run
        of 0206aad had pytest 15 s over and the run 114 s over
    * - T4

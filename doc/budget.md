@@ -10,15 +10,15 @@ where .ci/run reads it. The budgets are those of the plan's section 14, set
 for the end of both releases. The report checkpoints come with
 reports/cml.md, which is not written yet.
 
-| stage | budget on 2 cores | f29414d, two configurations | b00c5bb | 35ff0ec | 0206aad |
-|---|---|---|---|---|---|
-| install, netlists, GDS, LEF, extraction | 240 s | about 280 s | 74 s | 50 s | 53 s |
-| characterisation of every row cell | 540 s | 313 s | 431 s | 325 s | 432 s |
-| OpenROAD flows | 300 s | about 95 s (two) | 78 s (one) | 57 s (one) | 78 s (one) |
-| pytest | 420 s | 784 s | 491 s, over | 384 s | 435 s, over |
-| signoff run | 840 s | about 1,360 s (two) | 551 s | 586 s | 615 s |
-| report checkpoints | 180 s | none | none | none | none |
-| whole run | 60 min, 25 min for this repair | 1,830 s | 1,625 s | 1,402 s | 1,614 s |
+| stage | budget on 2 cores | f29414d, two configurations | b00c5bb | 35ff0ec | 0206aad | 76b1f24 |
+|---|---|---|---|---|---|---|
+| install, netlists, GDS, LEF, extraction | 240 s | about 280 s | 74 s | 50 s | 53 s | 34 s |
+| characterisation of every row cell | 540 s | 313 s | 431 s | 325 s | 432 s | 219 s |
+| OpenROAD flows | 300 s | about 95 s (two) | 78 s (one) | 57 s (one) | 78 s (one) | 35 s (one) |
+| pytest | 420 s | 784 s | 491 s, over | 384 s | 435 s, over | 242 s |
+| signoff run | 840 s | about 1,360 s (two) | 551 s | 586 s | 615 s | 311 s |
+| report checkpoints | 180 s | none | none | none | none | none |
+| whole run | 60 min, 25 min for this repair | 1,830 s | 1,625 s | 1,402 s | 1,614 s | 841 s |
 
 The figures of f29414d are those of the run of 2026-12-21 on another
 machine that the plan's section 14 names. The run of commit b00c5bb
@@ -61,6 +61,14 @@ configuration, only that of 35ff0ec met every budget and the 25 minutes,
 so the repair has no margin yet. The largest share of pytest that is left
 is the kit's KLayout DRC on one thread (about 360 s of work).
 
+The run of commit 76b1f24, whose code and tests are those of 0206aad (it
+changes documents and adds one project row to signoff/pending), was started
+the same way on 2026-12-22 with the other cores idle. It ended with exit 0,
+799 tests passed and SIGNOFF OPEN with only vsr_cml2cmos open, in 841 s
+(14.0 min), every stage inside its budget. The same decks and tests took
+about half the time of the day before, so the spread between runs of one
+code on this machine is up to a factor of two.
+
 ## 2. CI time and disk
 
 The specification allows .ci/run 60 minutes on 2 cores, and the project aimed
@@ -100,6 +108,7 @@ main, with CI=true, HOME set to an empty folder and no standard input. The
 | 2026-12-21 | one configuration, om_tmr_top, pytest on both cores (commit b00c5bb) | 2 | 1625 s | 125 MB | SIGNOFF OPEN, 799 tests passed |
 | 2026-12-21 | the same code with the stage record (commit 35ff0ec), other cores idle | 2 | 1402 s | 125 MB | SIGNOFF OPEN, 799 tests passed |
 | 2026-12-21 | one file of flow settings for both designs (commit 0206aad) | 2 | 1614 s | 125 MB | SIGNOFF OPEN, 799 tests passed |
+| 2026-12-22 | documents: toggle rate pending, sign of recovery (commit 76b1f24) | 2 | 841 s | 125 MB | SIGNOFF OPEN, 799 tests passed |
 
 In the first two runs pytest took about 15 s, most of it in the layout
 generator tests, and signoff's drc and abutment checks took about 20 s. In
