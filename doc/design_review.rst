@@ -1703,9 +1703,8 @@ which come with reports/cml.md and stay open until then.
        idle, printed 50, 325, 57, 384 and 586 s, 1,402 s in all, every
        stage inside its budget. The run of 0206aad printed 53, 432, 78,
        435 and 615 s, 1,614 s in all. The run of 76b1f24, the same code,
-       printed 34, 219, 35, 242 and 311 s, 841 s in all (doc/budget.md,
-       section 1).
-     - open: one run of three met every budget and 25 minutes; the run
+       took 841 s with every stage inside (doc/budget.md, section 1).
+     - open: two runs of four met every budget and 25 minutes; the run
        of 0206aad had pytest 15 s over and the run 114 s over
    * - T4
      - high
@@ -1776,7 +1775,6 @@ The repair itself found the cases below, each in a run of this work.
        settling is a figure of reports/cml.md, not of the logic check.
      - The logic check of the run of commit b00c5bb, 42 of 42 passed.
      - closed
-
 
 15. Statements of the documents
 ===============================
